@@ -1,0 +1,3 @@
+* opril_fill schematic
+.subckt opril_fill VDD VSS
+.ends opril_fill

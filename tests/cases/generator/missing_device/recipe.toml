@@ -1,0 +1,14 @@
+cell = "missing_device"
+kind = "logic"
+
+[[stage]]
+name = "inv"
+devices = ["XMN0", "XMN9", "XMP0"]
+
+[pins.A]
+direction = "input"
+track = 6
+
+[pins.Y]
+direction = "output"
+track = 5

@@ -1,0 +1,46 @@
+# OPRIL
+
+OPRIL (Orbit-Proof Retiming and Interface Latches) is a cell library for IHP SG13G2 at 1.2 V. It serves a radiation-tolerant serial uplink: hardened register banks in the digital part, and current-mode latches in the serialiser's front end. Every layout is generated from source by the project's Rust generator on the project's own row template, and signed off with `signoff`.
+
+## Building
+
+    make          # builds every view into build/
+    make test     # unit tests, the model test, then signoff run
+
+`make` creates a Python virtual environment in `.venv` with the packages of `requirements.txt`, builds the generator with cargo, and for each cell emits its stage models, solves them and draws the cell. `make lef` copies the built LEF views over the committed ones in `lef/`, which `signoff` compares with each rebuild.
+
+## Required tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off, `signoff run signoff/opril.toml` |
+| cargo and rustc | the generator `opril` |
+| Python 3.11 with venv | the solver step and the tests |
+| KLayout, Magic, netgen, ngspice | used by `signoff` for DRC, extraction, LVS and simulation |
+| IHP SG13G2 under `$PDK_ROOT` | the process kit |
+
+Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. Until then the run ends `SIGNOFF OPEN`, and `signoff/pending` lists every item that is not met, with its reason.
+
+## Packages
+
+| Package | Version | Why |
+|---|---|---|
+| gds21 | 0.2.0 | GDS writing; the newest release on crates.io |
+| lef21 | 0.2.0 | LEF writing; the newest release on crates.io |
+| z3-solver | 5.5.0.0 | the solver step, pinned so that rlimit counts and enumeration orders repeat |
+| klayout | 0.30.12 | the template rule checks; the same release as the machine's KLayout module |
+
+lef21 0.2.0 ends the MACRO and SITE lines and their END lines with a semicolon, which LEF 5.8 does not allow, and keeps the fields of an antenna figure private. The generator mends the first in its LEF writer and builds the antenna figure through serde.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| src/ | the generator (binary `opril`) |
+| solver/ | the solver step, `solve.py` |
+| tech/ | the row template and the kit rule values that the generator uses |
+| cells/NAME/ | schematic, recipe and Verilog model of each cell |
+| lef/ | committed LEF views |
+| signoff/ | sign-off configuration, locked limits and the list of open items |
+| docs/ | the user guide, the budget table and the review table |
+| tests/ | unit tests, cases and planted faults |
