@@ -50,6 +50,7 @@ test: unit test-model signoff
 
 unit: $(OPRIL) $(PYTHON) views
 	$(CARGO) test --release --locked --quiet
+	$(PYTHON) tests/template_rules.py $(CELLS)
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
 test-model: $(OPRIL) $(PYTHON)

@@ -66,7 +66,7 @@ def run_check(cells, gds=BUILD_GDS, lef=BUILD_LEF, tech=TECH):
     return result
 
 
-def um(value, dbu=0.001):
+def to_dbu(value, dbu=0.001):
     return round(value / dbu)
 
 
@@ -86,9 +86,9 @@ def edit_layout(folder, cell, edit):
 
 
 def band_contacts(layout, top, layers):
-    band = db.Box(0, um(BAND_LOW, layout.dbu), top.bbox().right, um(BAND_HIGH, layout.dbu))
-    return [shape for shape in top.shapes(layers["Cont"]).each() if band.contains(shape.bbox().p1)
-            and band.contains(shape.bbox().p2)]
+    low, high = to_dbu(BAND_LOW, layout.dbu), to_dbu(BAND_HIGH, layout.dbu)
+    return [shape for shape in top.shapes(layers["Cont"]).each()
+            if shape.bbox().bottom >= low and shape.bbox().top <= high]
 
 
 def edit_lef(folder, cell, edit):
@@ -119,15 +119,15 @@ def draw_cell(folder, name, width, straps, loose=()):
     middle = (BAND_LOW + BAND_HIGH) / 2
 
     def box(key, x0, y0, x1, y1):
-        top.shapes(layer[key]).insert(db.Box(um(x0), um(y0), um(x1), um(y1)))
+        top.shapes(layer[key]).insert(db.Box(to_dbu(x0), to_dbu(y0), to_dbu(x1), to_dbu(y1)))
 
-    # outline, rails and band
+    # draw outline, rails and band
     box("prBoundary", 0, 0, width, HEIGHT)
     box("Metal1", 0, -half_rail, width, half_rail)
     box("Metal1", 0, HEIGHT - half_rail, width, HEIGHT + half_rail)
     box("Activ", 0, BAND_LOW, width, BAND_HIGH)
 
-    # strapped and loose contacts
+    # draw strapped and loose contacts
     for centre in straps:
         box("Cont", centre - 0.08, middle - 0.08, centre + 0.08, middle + 0.08)
         box("Metal1", centre - 0.08, middle - 0.13, centre + 0.08, HEIGHT)
@@ -207,7 +207,7 @@ class BandPolyTest(CheckCase):
 
         def edit(layout, top, layers):
             left = top.bbox_per_layer(layers["GatPoly"]).left
-            top.shapes(layers["GatPoly"]).insert(db.Box(left, um(bottom), left + um(0.13), um(top_edge)))
+            top.shapes(layers["GatPoly"]).insert(db.Box(left, to_dbu(bottom), left + to_dbu(0.13), to_dbu(top_edge)))
 
         edit_layout(self.folder, cell, edit)
         return run_check([cell], self.folder, self.folder)
@@ -262,8 +262,8 @@ class BandContactTest(CheckCase):
                     metal = db.Region(top.shapes(layers["Metal1"]))
                     for shape in band_contacts(layout, top, layers):
                         contact = shape.bbox()
-                        metal -= db.Region(db.Box(contact.left - um(0.1), contact.top + um(0.05),
-                                                  contact.right + um(0.1), contact.top + um(0.2)))
+                        metal -= db.Region(db.Box(contact.left - to_dbu(0.1), contact.top + to_dbu(0.05),
+                                                  contact.right + to_dbu(0.1), contact.top + to_dbu(0.2)))
                     top.shapes(layers["Metal1"]).clear()
                     top.shapes(layers["Metal1"]).insert(metal)
 

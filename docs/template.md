@@ -1,0 +1,73 @@
+# Row template
+
+Every OPRIL row cell is drawn on the project's own template, 5.04 um high, on the site `opril_core` of 0.48 um by 5.04 um (lef/opril_site.lef). The kit's 3.78 um row is not used. A cell is a whole number of sites wide, and alternate rows are flipped, so that two rows share each rail, its tie and the NWell between them.
+
+From VSS upwards a cell holds the substrate tie under the VSS rail, the NMOS band, a row of NMOS gate contacts, the lower NWell edge, the N+ tie band, a row of PMOS gate contacts, the PMOS band and the well tie under the VDD rail. Gate poly never crosses the tie band, because poly over N+ Activ forms a transistor. Every input therefore has a PMOS gate and an NMOS gate of its own, joined across the band by a Metal1 jumper between two poly contacts.
+
+The values live in `tech/template.toml`, and the kit rules in `tech/sg13g2.toml`, with the rule names of "SG13G2 Layout Rules", the kit's layout rules document. The generator checks every relation below before it draws, and stops with the name of the broken rule.
+
+## Heights
+
+Heights are y in um from the centre of the VSS rail. The VDD rail is centred on y = 5.04.
+
+| Item | Value (um) | Set by |
+|---|---|---|
+| Cell height | 5.04 | 12 Metal1 tracks of 0.42 |
+| Metal1 tracks | y = 0.42 k, k = 0 to 12 | the kit's Metal1 pitch |
+| Signal tracks | k = 2 to 10 (0.84 to 4.20) | M1.e (0.22 to a rail wider than 0.3 um); tracks 1 and 11 are too near the rails |
+| Rails | Metal1, 0.44 wide, centred on 0 and 5.04 | template |
+| Substrate tie (P+ Activ) | -0.15 to 0.15 | Cnt.a (0.16) and Cnt.c (0.07), centred on the rail |
+| pSD over the substrate tie | -0.18 to 0.18, and 0.07 beyond each side of the cell | pSD.c1 (0.03) |
+| NMOS band | 0.48 to 1.40 | bottom: pSD.j (0.30 from the tie's pSD); top: NW.d (0.31 to the NWell) |
+| NMOS Activ | top-aligned at 1.40 | so that drains meet the gap |
+| NMOS gate contact row | track 4 (1.68) | Cnt.e (0.14 to the NMOS Activ), M1.b (0.18 to the contact stubs below) |
+| NWell lower edge | 1.71 | NW.e (0.24 below the tie band) |
+| Tie band (N+ Activ) | 1.95 to 2.25, contacts on track 5 (2.10) | Gat.d (0.07 to the NMOS gate pads), Cnt.c |
+| pSD lower edge | 2.28 | pSD.d1 (0.03 above the tie band) |
+| PMOS gate contact row | track 6 (2.52) | Gat.d (0.07 to the tie band) |
+| PMOS band | 2.76 to 4.56 | bottom: M1.b (0.18 from the contact stubs to the gate pads) and Cnt.e; top: pSD.i (0.30 below the pSD edge) |
+| PMOS Activ | bottom-aligned at 2.76 | so that drains meet the gap |
+| pSD upper edge | 4.86 | pSD.d1 (0.03 below the well tie) |
+| Well tie (N+ Activ) | 4.89 to 5.19 | Cnt.c, centred on the rail |
+| NWell upper edge | 5.43 | NW.e (0.24 above the well tie) |
+
+The NMOS and PMOS Activ are 1.36 um apart, more than the least gap of 1.14 um that NW.d, NW.e, the band, Cnt.e and Cnt.a give, because the gate contact rows sit on tracks 4 and 6 and the band's contacts on track 5.
+
+nSD is not drawn. N+ Activ is Activ outside pSD, as in the kit's own cells.
+
+## Widths and sides
+
+| Item | Value (um) | Set by |
+|---|---|---|
+| Site | 0.48 | template |
+| Gate pitch, contact between | 0.51 | Gat.a (0.13), Cnt.f (0.11) on both sides of Cnt.a |
+| Gate pitch, shared diffusion without contact | 0.31 | Gat.a, Gat.b (0.18) |
+| Activ beyond an outer gate | 0.34 | Cnt.f, Cnt.a, Cnt.c; at least Act.c (0.23) |
+| Gate pitch across a diffusion break | 1.02 | two ends of 0.34 and Act.b (0.21) |
+| NMOS Activ to the cell side | 0.105 | half of Act.b |
+| PMOS Activ to the cell side | 0.18 | pSD.c, because the tap beside it has no pSD |
+| Poly to the cell side | 0.09 | half of Gat.b |
+| Inner Metal1 to the cell side | 0.09 | half of M1.b |
+| NWell beyond each side | 0.24 | NW.e, so that a row may end at any cell |
+| Gate contact pad | poly 0.30 square, Metal1 0.26 by 0.16 | Cnt.d (0.07); M1.c1 (0.05) on the two ends |
+
+## Ties, straps and taps
+
+Every row cell draws the substrate tie under VSS, the well tie under VDD and the tie band, all three across its whole width, so that they run on across abutment. Tie contacts sit at the centre of every site on both rails.
+
+Every row cell also contacts its tie band and joins it to VDD with a Metal1 strap, so that the wells are tied in every cell. The strap runs from the band contact up to a PMOS source column that is already at VDD, or straight to the rail in the tap and the filler. No point of the band may lie more than 5.76 um from a strapped band contact of the same cell, which stays inside LU.d (6.0 um). Rail tie, band and straps form a ladder, so the PMOS devices between two straps sit inside a closed ring of ties.
+
+| Cell | Width | Ties |
+|---|---|---|
+| opril_tap | 0.96 um (2 sites) | an N+ bar from the tie band to the well tie, 0.30 wide at x = 0.33 to 0.63, contacted every 0.34 um and strapped to VDD; no pSD in the PMOS band |
+| opril_fill | 0.48 um (1 site) | one band contact and its strap at the site's centre |
+
+The tap is two sites wide because two bars of 0.30 um in one site each would lie 0.18 um apart when two taps abut, under Act.b. The bar keeps 0.33 um from each side, which clears a neighbour's pSD (pSD.d1) and a neighbour's PMOS Activ (Act.b). opril_tap is placed only at both ends of a row, since every row cell ties its own wells.
+
+## Pins and wiring
+
+Signal pins are Metal1 bars centred on tracks 2 to 10. An input is reached at its gate pads on track 4 or 6, which are joined by the jumper. An output is a bar on its recipe's track, across the vertical Metal1 wire that joins its NMOS and PMOS drains. Horizontal nets run on the tracks over the device bands, and vertical nets on the contact columns. Metal2, when a cell needs it, is declared as OBS in its LEF.
+
+## Track budget
+
+The template holds 12 Metal1 tracks. The first flip-flop, opril_dfrh_1, decides whether that is enough: if it cannot be routed in 5.04 um, the height of every cell becomes 5.46 um, and the reason is written here.
