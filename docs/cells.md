@@ -12,7 +12,7 @@ The first release holds the row cells below. Each one is drawn by the generator 
 
 The inverter is sized from the kit's sg13g2_inv_2: an NMOS of 1.48 um and a PMOS of 2.24 um, each folded into two fingers of 0.74 um and 1.12 um, with 0.13 um gates. The stage model returns four orders of four sites. The generator draws the one with the least diffusion on Y, VSS Y VSS below and VDD Y VDD above, so Y has one contact column in each row and one straight riser across the gap.
 
-Its area beside the kit's cell is given below. The figure of opril_inv_2 is `opril_inv_2.area_um2` of the `signoff run signoff/opril.toml` of commit 91336a1, and the kit's figure is the area of sg13g2_inv_2 in the kit's Liberty file sg13g2_stdcell_typ_1p20V_25C.lib.
+Its area beside the kit's cell is given below. The figure of opril_inv_2 is `opril_inv_2.area_um2` of the `signoff run signoff/opril.toml` in the budget run of commit 42de898 (`docs/budget.md`), and the kit's figure is the area of sg13g2_inv_2 in the kit's Liberty file sg13g2_stdcell_typ_1p20V_25C.lib.
 
 | Cell | Size | Area | Ratio |
 |---|---|---|---|
