@@ -91,3 +91,32 @@ fn failed_model_removes_the_last_views() {
     assert!(!passed);
     nothing_written(&build, "bad_model");
 }
+
+/// The inverter drawn from a solution written out here, against figures worked out from the rules.
+#[test]
+fn inverter_from_a_worked_solution() {
+    // Gate centres: 0.18 (PMOS side) + 0.34 (end Activ) + 0.065 (half gate) = 0.585 um,
+    // then one contacted pitch of 0.51 um, and the same end again: 1.68 um, so 4 sites of 0.48 um.
+    // Rows VSS (A) Y (A) VSS and VDD (A) Y (A) VDD.
+    // Gate area on A: (1.48 + 2.24) um * 0.13 um = 0.4836 um2, the figure of the kit's sg13g2_inv_2.
+    let build = scratch("worked");
+    let folder = build.join("model").join("opril_inv_2");
+    std::fs::create_dir_all(&folder).unwrap();
+    let solution = r#"{"status": "optimal", "solutions": [{
+        "col_XMN0_0": 0, "flip_XMN0_0": false, "col_XMN0_1": 1, "flip_XMN0_1": true,
+        "col_XMP0_0": 0, "flip_XMP0_0": false, "col_XMP0_1": 1, "flip_XMP0_1": true,
+        "end_n_left": 2, "end_n_right": 2, "end_p_left": 1, "end_p_right": 1,
+        "x_0": 585, "x_1": 1095, "width": 1680, "sites": 4}]}"#;
+    std::fs::write(folder.join("inv.json"), solution).unwrap();
+    let done = Command::new(env!("CARGO_BIN_EXE_opril"))
+        .args(["draw", "opril_inv_2", "--cells", "cells", "--tech", "tech", "--build"])
+        .arg(&build)
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .output()
+        .unwrap();
+    println!("{}", String::from_utf8_lossy(&done.stdout));
+    assert!(done.status.success(), "{}", String::from_utf8_lossy(&done.stderr));
+    let lef = std::fs::read_to_string(build.join("lef").join("opril_inv_2.lef")).unwrap();
+    assert!(lef.contains("SIZE 1.92 BY 5.04 ;"), "{lef}");
+    assert!(lef.contains("ANTENNAGATEAREA 0.4836 LAYER Metal1 ;"), "{lef}");
+}
