@@ -12,11 +12,13 @@ PYTHON := $(VENV)/bin/python
 OPRIL := target/release/opril
 CARGO := cargo
 
-.PHONY: all views cells cell site test unit test-model signoff lef clean
+.PHONY: all views cells cell site extract char verilog test unit test-model signoff update clean
+
+TYPICAL := typ_1p20V_25C
 
 all: views
 
-views: cells site
+views: cells site extract char verilog
 
 # tools
 $(PYTHON): requirements.txt
@@ -41,9 +43,21 @@ cell: $(OPRIL) $(PYTHON)
 	done
 	$(OPRIL) draw $(CELL)
 
-# copy the built abstracts over the committed ones
-lef: views
+# extraction and characterisation
+extract: cells
+	signoff extract signoff/opril.toml $(CELLS)
+
+char: extract $(OPRIL)
+	$(OPRIL) char $(CELLS)
+
+verilog: char $(OPRIL)
+	$(OPRIL) verilog --lib build/lib/opril_$(TYPICAL).lib $(CELLS)
+
+# copy the built views over the committed ones
+update: views
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
 
 # tests
 test: unit test-model signoff

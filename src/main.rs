@@ -1,14 +1,19 @@
 // OPRIL cell generator
 
+mod characterise;
 mod draw;
 mod error;
 mod gds;
 mod geom;
 mod lef;
+mod liberty;
+mod logic;
+mod measure;
 mod recipe;
 mod spice;
 mod stage;
 mod tech;
+mod verilog;
 
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
@@ -19,23 +24,32 @@ use stage::StageModel;
 use tech::Tech;
 
 const USAGE: &str = "usage: opril model CELL | opril orders CELL | opril draw CELL | opril site
-options: --cells DIR (cells)  --tech DIR (tech)  --build DIR (build)";
+       opril char [--corner NAME]... [--jobs N] CELL... | opril verilog --lib FILE CELL...
+options: --cells DIR (cells)  --tech DIR (tech)  --build DIR (build)  --limits FILE (signoff/opril.limits.toml)";
 
 struct Options {
     command: String,
-    cell: Option<String>,
+    names: Vec<String>,
+    corners: Vec<String>,
+    jobs: Option<usize>,
+    lib: Option<PathBuf>,
     cells: PathBuf,
     tech: PathBuf,
     build: PathBuf,
+    limits: PathBuf,
 }
 
 fn options(arguments: &[String]) -> Result<Options> {
     let mut found = Options {
         command: String::new(),
-        cell: None,
+        names: Vec::new(),
+        corners: Vec::new(),
+        jobs: None,
+        lib: None,
         cells: PathBuf::from("cells"),
         tech: PathBuf::from("tech"),
         build: PathBuf::from("build"),
+        limits: PathBuf::from("signoff/opril.limits.toml"),
     };
     let mut words = arguments.iter();
     let mut plain = Vec::new();
@@ -45,18 +59,29 @@ fn options(arguments: &[String]) -> Result<Options> {
             "--cells" => found.cells = PathBuf::from(value("--cells")?),
             "--tech" => found.tech = PathBuf::from(value("--tech")?),
             "--build" => found.build = PathBuf::from(value("--build")?),
+            "--limits" => found.limits = PathBuf::from(value("--limits")?),
+            "--lib" => found.lib = Some(PathBuf::from(value("--lib")?)),
+            "--corner" => found.corners.push(value("--corner")?),
+            "--jobs" => {
+                let text = value("--jobs")?;
+                found.jobs = Some(text.parse().ok().filter(|count: &usize| *count > 0).ok_or_else(|| Error::new(format!("--jobs {text} is no count")))?);
+            }
             other if other.starts_with("--") => return Err(Error::new(format!("unknown option {other}\n{USAGE}"))),
             other => plain.push(other.to_string()),
         }
     }
-    match plain.as_slice() {
-        [command] if command == "site" => found.command = command.clone(),
-        [command, cell] if ["model", "orders", "draw"].contains(&command.as_str()) => {
-            found.command = command.clone();
-            found.cell = Some(cell.clone());
-        }
-        _ => return Err(Error::new(USAGE)),
+    let Some((command, names)) = plain.split_first() else { return Err(Error::new(USAGE)) };
+    let wanted = match command.as_str() {
+        "site" => names.is_empty(),
+        "model" | "orders" | "draw" => names.len() == 1,
+        "char" | "verilog" => !names.is_empty(),
+        _ => false,
+    };
+    if !wanted || (command == "verilog") != found.lib.is_some() {
+        return Err(Error::new(USAGE));
     }
+    found.command = command.clone();
+    found.names = names.to_vec();
     Ok(found)
 }
 
@@ -169,10 +194,66 @@ fn logic_cell(tech: &Tech, source: &Source, stages: Vec<(StageModel, Vec<stage::
     Err(first_error.expect("at least one variant"))
 }
 
+/// Verilog models of the cells, with specify delays from one Liberty file.
+fn verilog_models(options: &Options, tech: &Tech) -> Result<()> {
+    let path = options.lib.as_ref().expect("checked with the options");
+    let library = liberty::read(&error::read_text(path)?).map_err(|problem| Error::at(path, problem))?;
+    let index: Vec<f64> = library
+        .children("lu_table_template")
+        .next()
+        .ok_or_else(|| Error::at(path, "no lu_table_template"))?
+        .numbers("index_1")
+        .map_err(|problem| Error::at(path, problem))?;
+    let middle = (index.len() / 2, index.len() / 2);
+    for name in &options.names {
+        let source = Source::load(&options.cells, name, tech)?;
+        let ports: Vec<verilog::Port> = source
+            .schematic
+            .ports
+            .iter()
+            .map(|port| verilog::Port {
+                name: port.clone(),
+                direction: match source.recipe.pins.get(port).map(|pin| pin.direction) {
+                    Some(recipe::Direction::Input) => "input",
+                    Some(recipe::Direction::Output) => "output",
+                    None => "inout",
+                },
+            })
+            .collect();
+        let mut functions = Vec::new();
+        for port in &source.schematic.ports {
+            if let Some(text) = source.recipe.pins.get(port).and_then(|pin| pin.function.as_ref()) {
+                let function = logic::parse(text).map_err(|problem| Error::at(&source.recipe_path, problem))?;
+                functions.push((port.clone(), function));
+            }
+        }
+        let cell = library.child("cell", name);
+        if cell.is_none() {
+            return Err(Error::at(path, format!("the library has no cell {name}")));
+        }
+        let shown = path.file_name().map(|file| file.to_string_lossy().to_string()).unwrap_or_default();
+        let text = verilog::model(name, &ports, &functions, cell, middle, &shown).map_err(|problem| Error::at(path, problem))?;
+        let target = options.build.join("verilog").join(format!("{name}.v"));
+        error::write_text(&target, &text)?;
+        println!("opril: wrote {}", target.display());
+    }
+    Ok(())
+}
+
 fn run(arguments: &[String]) -> Result<()> {
     let options = options(arguments)?;
     let tech = Tech::load(&options.tech)?;
-    match (options.command.as_str(), options.cell.as_deref()) {
+    match (options.command.as_str(), options.names.first().map(String::as_str)) {
+        ("char", _) => characterise::run(&characterise::Options {
+            cells: options.names.clone(),
+            corners: options.corners.clone(),
+            jobs: options.jobs,
+            cells_folder: options.cells.clone(),
+            build: options.build.clone(),
+            tech: options.tech.clone(),
+            limits: options.limits.clone(),
+        }),
+        ("verilog", _) => verilog_models(&options, &tech),
         ("site", _) => {
             let path = options.build.join("lef").join("opril_site.lef");
             lef::write_site(&tech, &path)?;

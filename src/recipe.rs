@@ -36,6 +36,8 @@ pub struct Stage {
 pub struct Pin {
     pub direction: Direction,
     pub track: i64,
+    #[serde(default)]
+    pub function: Option<String>,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -176,6 +178,11 @@ pub fn check(recipe: &Recipe, path: &Path, schematic: &Schematic, tech: &Tech) -
     for (name, pin) in &recipe.pins {
         if !signals.contains(name.as_str()) {
             return fail(format!("[pins] names {name}, which is no signal port of the schematic"));
+        }
+        match (pin.direction, &pin.function) {
+            (Direction::Output, None) => return fail(format!("output {name} has no function")),
+            (Direction::Input, Some(_)) => return fail(format!("input {name} has a function")),
+            _ => {}
         }
         if pin.track < template.first_signal_track || pin.track > template.last_signal_track {
             return fail(format!(

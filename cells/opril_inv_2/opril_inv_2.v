@@ -1,4 +1,4 @@
-// opril_inv_2 functional model
+// opril_inv_2 model, written by opril char from opril_typ_1p20V_25C.lib; do not edit
 `timescale 1ns / 1ps
 `celldefine
 module opril_inv_2 (A, Y, VDD, VSS);
@@ -7,6 +7,10 @@ module opril_inv_2 (A, Y, VDD, VSS);
   inout VDD;
   inout VSS;
 
-  not (Y, A);
+  assign Y = ~A;
+
+  specify
+    (A => Y) = (0.2374, 0.2220);
+  endspecify
 endmodule
 `endcelldefine

@@ -1,4 +1,4 @@
-// opril_tap model
+// opril_tap model, written by opril char from opril_typ_1p20V_25C.lib; do not edit
 `timescale 1ns / 1ps
 `celldefine
 module opril_tap (VDD, VSS);

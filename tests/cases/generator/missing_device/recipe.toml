@@ -12,3 +12,4 @@ track = 6
 [pins.Y]
 direction = "output"
 track = 5
+function = "!A"

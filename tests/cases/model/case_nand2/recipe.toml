@@ -16,3 +16,4 @@ track = 6
 [pins.Y]
 direction = "output"
 track = 5
+function = "!(A&B)"

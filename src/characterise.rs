@@ -1,0 +1,653 @@
+// Characteriser
+
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::Mutex;
+
+use serde::Deserialize;
+
+use crate::error::{read_text, write_text, Error, Result};
+use crate::liberty::{self, Table};
+use crate::logic::{self, Expr, Sense};
+use crate::measure::{self, Edge, Wave};
+use crate::recipe::{Direction, Source};
+use crate::tech::Tech;
+
+#[derive(Deserialize)]
+struct Settings {
+    library: String,
+    time_unit: String,
+    capacitive_load_unit: (f64, String),
+    voltage_unit: String,
+    current_unit: String,
+    leakage_power_unit: String,
+    pulling_resistance_unit: String,
+    input_threshold_pct: f64,
+    output_threshold_pct: f64,
+    slew_lower_threshold_pct: f64,
+    slew_upper_threshold_pct: f64,
+    slew_derate_from_library: f64,
+    default_max_transition: f64,
+    delay_template: String,
+    power_template: String,
+    index_1: Vec<f64>,
+    index_2: Vec<f64>,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+pub struct Corner {
+    pub name: String,
+    pub process: String,
+    pub vdd: f64,
+    pub temp: f64,
+    #[serde(default = "typical")]
+    pub res: String,
+    #[serde(default = "typical")]
+    pub cap: String,
+    #[serde(default = "typical")]
+    pub hbt: String,
+}
+
+fn typical() -> String {
+    "typ".into()
+}
+
+#[derive(Deserialize)]
+struct Limits {
+    corner: Vec<Corner>,
+}
+
+pub struct Options {
+    pub cells: Vec<String>,
+    pub corners: Vec<String>,
+    pub jobs: Option<usize>,
+    pub cells_folder: PathBuf,
+    pub build: PathBuf,
+    pub tech: PathBuf,
+    pub limits: PathBuf,
+}
+
+/// What the characteriser needs of a cell.
+struct CellInfo {
+    name: String,
+    area: f64,
+    ports: Vec<String>,
+    inputs: Vec<String>,
+    outputs: Vec<(String, String, Expr)>,
+    netlist: Option<PathBuf>,
+}
+
+/// One ngspice run in a folder of its own.
+struct Job {
+    corner: usize,
+    cell: usize,
+    kind: JobKind,
+    folder: PathBuf,
+}
+
+#[derive(Clone, Debug)]
+enum JobKind {
+    Arc { input: String, output: String, sense: Sense, slew: usize, side: BTreeMap<String, bool>, times: Times },
+    Leakage { vectors: Vec<BTreeMap<String, bool>> },
+}
+
+/// Times of an arc deck, in ns.
+#[derive(Clone, Copy, Debug)]
+struct Times {
+    first: f64,
+    second: f64,
+    stop: f64,
+    ramp: f64,
+    step: f64,
+}
+
+const DONE: &str = "opril: deck done";
+
+pub fn load_corners(path: &Path) -> Result<Vec<Corner>> {
+    let limits: Limits = toml::from_str(&read_text(path)?).map_err(|error| Error::at(path, format!("cannot read the corners: {}", error.message())))?;
+    if limits.corner.is_empty() {
+        return Err(Error::at(path, "no [[corner]]"));
+    }
+    Ok(limits.corner)
+}
+
+fn area_from_lef(path: &Path) -> Result<f64> {
+    let text = read_text(path)?;
+    let size = text
+        .lines()
+        .find_map(|line| {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            match words.as_slice() {
+                ["SIZE", width, "BY", height, ..] => Some((width.parse::<f64>().ok()?, height.trim_end_matches(';').parse::<f64>().ok()?)),
+                _ => None,
+            }
+        })
+        .ok_or_else(|| Error::at(path, "no SIZE"))?;
+    Ok(size.0 * size.1)
+}
+
+impl CellInfo {
+    fn load(options: &Options, tech: &Tech, name: &str) -> Result<CellInfo> {
+        let source = Source::load(&options.cells_folder, name, tech)?;
+        let area = area_from_lef(&options.build.join("lef").join(format!("{name}.lef")))?;
+        let mut inputs = Vec::new();
+        let mut outputs = Vec::new();
+        for port in &source.schematic.ports {
+            let Some(pin) = source.recipe.pins.get(port) else { continue };
+            match pin.direction {
+                Direction::Input => inputs.push(port.clone()),
+                Direction::Output => {
+                    let text = pin
+                        .function
+                        .clone()
+                        .ok_or_else(|| Error::at(&source.recipe_path, format!("output {port} has no function")))?;
+                    let function = logic::parse(&text).map_err(|error| Error::at(&source.recipe_path, format!("function of {port}: {error}")))?;
+                    let mut used = Vec::new();
+                    function.pins(&mut used);
+                    if let Some(stranger) = used.iter().find(|pin| !inputs.contains(pin) && !source.recipe.pins.contains_key(*pin)) {
+                        return Err(Error::at(&source.recipe_path, format!("function of {port} names {stranger}, which is no input")));
+                    }
+                    outputs.push((port.clone(), text, function));
+                }
+            }
+        }
+        let netlist = if source.schematic.devices.is_empty() {
+            None
+        } else {
+            let path = options.build.join("extracted").join(format!("{name}.spice"));
+            let text = read_text(&path)?;
+            if !text.starts_with(&format!("* {name}, extracted by")) {
+                return Err(Error::at(&path, "this is not the netlist that signoff extract writes"));
+            }
+            let header = text.lines().find(|line| line.to_ascii_lowercase().starts_with(".subckt")).unwrap_or("");
+            let ports: Vec<&str> = header.split_whitespace().skip(2).collect();
+            if ports != source.schematic.ports.iter().map(String::as_str).collect::<Vec<_>>() {
+                return Err(Error::at(&path, format!("its ports are '{}', not those of the schematic", ports.join(" "))));
+            }
+            Some(path)
+        };
+        Ok(CellInfo { name: name.to_string(), area, ports: source.schematic.ports.clone(), inputs, outputs, netlist })
+    }
+}
+
+fn models(corner: &Corner, pdk: &Path) -> String {
+    let folder = pdk.join("ihp-sg13g2/libs.tech/ngspice/models");
+    let diode = if corner.process == "ss" || corner.process == "ff" { corner.process.as_str() } else { "tt" };
+    let mut out = String::new();
+    for (file, section) in [
+        ("MOSlv", format!("mos_{}", corner.process)),
+        ("MOShv", format!("mos_{}", corner.process)),
+        ("RES", format!("res_{}", corner.res)),
+        ("CAP", format!("cap_{}", corner.cap)),
+        ("HBT", format!("hbt_{}", corner.hbt)),
+        ("DIO", format!("dio_{diode}")),
+    ] {
+        writeln!(out, ".lib \"{}\" {section}", folder.join(format!("corner{file}.lib")).display()).unwrap();
+    }
+    out
+}
+
+fn spiceinit(pdk: &Path) -> Result<String> {
+    let folder = pdk.join("ihp-sg13g2/libs.tech/ngspice/osdi");
+    let mut found: Vec<PathBuf> = std::fs::read_dir(&folder)
+        .map_err(|error| Error::at(&folder, format!("cannot list the kit's compiled models: {error}")))?
+        .filter_map(|entry| entry.ok().map(|entry| entry.path()))
+        .filter(|path| path.extension().is_some_and(|suffix| suffix == "osdi"))
+        .collect();
+    found.sort();
+    if found.is_empty() {
+        return Err(Error::at(&folder, "no compiled model"));
+    }
+    let mut out = String::from("set num_threads=1\nset ngbehavior=hs\n");
+    for path in found {
+        writeln!(out, "osdi '{}'", path.display()).unwrap();
+    }
+    Ok(out)
+}
+
+fn volts(level: bool, vdd: f64) -> f64 {
+    if level {
+        vdd
+    } else {
+        0.0
+    }
+}
+
+fn deck_head(title: &str, corner: &Corner, cell: &CellInfo, pdk: &Path) -> String {
+    let mut out = format!("* {title}\n");
+    out += &models(corner, pdk);
+    writeln!(out, ".include \"{}\"", std::fs::canonicalize(cell.netlist.as_ref().expect("a netlist")).expect("the netlist exists").display()).unwrap();
+    writeln!(out, ".temp {}", corner.temp).unwrap();
+    writeln!(out, ".option reltol=1e-4").unwrap();
+    writeln!(out, "vvdd VDD 0 {}", corner.vdd).unwrap();
+    writeln!(out, "vvss VSS 0 0").unwrap();
+    writeln!(out, "xdut {} {}", cell.ports.join(" "), cell.name).unwrap();
+    out
+}
+
+fn arc_deck(settings: &Settings, corner: &Corner, cell: &CellInfo, kind: &JobKind, pdk: &Path) -> String {
+    let JobKind::Arc { input, output, slew, side, times, .. } = kind else { unreachable!() };
+    let title = format!("opril char: {} {input} to {output}, input slew {} ns, corner {}", cell.name, settings.index_1[*slew], corner.name);
+    let mut out = deck_head(&title, corner, cell, pdk);
+    let vdd = corner.vdd;
+    let t = times;
+    writeln!(
+        out,
+        "vin_{input} {input} 0 pwl(0 0 {:.6}n 0 {:.6}n {vdd} {:.6}n {vdd} {:.6}n 0)",
+        t.first,
+        t.first + t.ramp,
+        t.second,
+        t.second + t.ramp
+    )
+    .unwrap();
+    for (pin, level) in side {
+        writeln!(out, "vin_{pin} {pin} 0 {}", volts(*level, vdd)).unwrap();
+    }
+    for (pin, _, _) in &cell.outputs {
+        writeln!(out, "cload_{pin} {pin} 0 {}p", settings.index_2[0]).unwrap();
+    }
+    out += ".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=12\n";
+    for (column, load) in settings.index_2.iter().enumerate() {
+        writeln!(out, "alter cload_{output} = {load}p").unwrap();
+        writeln!(out, "tran {:.6}n {:.6}n 0 {:.6}n", t.step, t.stop, t.step).unwrap();
+        writeln!(out, "wrdata load{column}.txt v({input}) v({output}) i(vvdd) i(vin_{input})").unwrap();
+        writeln!(out, "echo \"opril: load {column} written\"").unwrap();
+    }
+    writeln!(out, "echo \"{DONE}\"\nquit\n.endc\n.end").unwrap();
+    out
+}
+
+fn leakage_deck(corner: &Corner, cell: &CellInfo, vectors: &[BTreeMap<String, bool>], pdk: &Path) -> String {
+    let title = format!("opril char: {} leakage, corner {}", cell.name, corner.name);
+    let mut out = deck_head(&title, corner, cell, pdk);
+    for pin in &cell.inputs {
+        writeln!(out, "vin_{pin} {pin} 0 dc 0").unwrap();
+    }
+    out += ".control\nset numdgt=10\n";
+    for (index, vector) in vectors.iter().enumerate() {
+        for (pin, level) in vector {
+            writeln!(out, "alter vin_{pin} dc = {}", volts(*level, corner.vdd)).unwrap();
+        }
+        writeln!(out, "op\nlet leak{index} = -{}*i(vvdd)\nprint leak{index}", corner.vdd).unwrap();
+    }
+    writeln!(out, "echo \"{DONE}\"\nquit\n.endc\n.end").unwrap();
+    out
+}
+
+fn when(vector: &BTreeMap<String, bool>, order: &[String]) -> String {
+    order.iter().map(|pin| if vector[pin] { pin.clone() } else { format!("!{pin}") }).collect::<Vec<_>>().join("&")
+}
+
+fn run_ngspice(folder: &Path) -> Result<String> {
+    let done = Command::new("ngspice")
+        .args(["-b", "deck.sp", "-o", "ngspice.log"])
+        .current_dir(folder)
+        .stdin(Stdio::null())
+        .stdout(Stdio::null())
+        .stderr(Stdio::null())
+        .status()
+        .map_err(|error| Error::at(folder, format!("cannot start ngspice: {error}")))?;
+    let log = folder.join("ngspice.log");
+    let text = read_text(&log)?;
+    if !done.success() {
+        return Err(Error::at(&log, format!("ngspice exited with {done}")));
+    }
+    let faults = measure::log_faults(&text, DONE);
+    if !faults.is_empty() {
+        return Err(Error::at(&log, faults.join("; ")));
+    }
+    Ok(text)
+}
+
+/// Run every job, as many at once as there are workers; each job's log text, in the jobs' order.
+fn run_all(jobs: &[Job], workers: usize) -> Result<Vec<String>> {
+    let next = AtomicUsize::new(0);
+    let results: Mutex<Vec<Option<Result<String>>>> = Mutex::new((0..jobs.len()).map(|_| None).collect());
+    std::thread::scope(|scope| {
+        for _ in 0..workers.max(1) {
+            scope.spawn(|| loop {
+                let index = next.fetch_add(1, Ordering::SeqCst);
+                let Some(job) = jobs.get(index) else { break };
+                let result = run_ngspice(&job.folder);
+                results.lock().expect("no worker panicked")[index] = Some(result);
+            });
+        }
+    });
+    results.into_inner().expect("no worker panicked").into_iter().map(|one| one.expect("every job ran")).collect()
+}
+
+/// The tables of one arc at one corner.
+struct ArcTables {
+    cell_rise: Table,
+    rise_transition: Table,
+    cell_fall: Table,
+    fall_transition: Table,
+    rise_power: Table,
+    fall_power: Table,
+    /// Input charge over the swing, for the input's rise and fall, at the first slew and load.
+    capacitance: Option<(f64, f64)>,
+}
+
+#[allow(clippy::too_many_arguments)]
+fn measure_arc(settings: &Settings, corner: &Corner, job: &Job, leakage_watts: f64, tables: &mut ArcTables) -> Result<()> {
+    let JobKind::Arc { input, output, sense, slew, times, .. } = &job.kind else { unreachable!() };
+    let vdd = corner.vdd;
+    let ns = 1e-9;
+    let levels = (
+        vdd * settings.input_threshold_pct / 100.0,
+        vdd * settings.slew_lower_threshold_pct / 100.0,
+        vdd * settings.output_threshold_pct / 100.0,
+        vdd * settings.slew_upper_threshold_pct / 100.0,
+    );
+    let (first_output, second_output) = match sense {
+        Sense::Negative => (Edge::Fall, Edge::Rise),
+        _ => (Edge::Rise, Edge::Fall),
+    };
+    let to_time = |seconds: f64| seconds / ns;
+    let to_energy = |joules: f64| joules / (1e-12 * settings.capacitive_load_unit.0);
+    for (column, load) in settings.index_2.iter().enumerate() {
+        let path = job.folder.join(format!("load{column}.txt"));
+        let wave = Wave::read(&path)?;
+        let (t1, t2, stop) = (times.first * ns, times.second * ns, wave.end());
+        if stop < times.stop * ns * 0.999 {
+            return Err(Error::at(&path, format!("the waveform ends at {stop:e} s, before the run's end")));
+        }
+        let first = measure::transition(&wave, &path, &format!("v({input})"), &format!("v({output})"), Edge::Rise, first_output, t1, levels)?;
+        let second = measure::transition(&wave, &path, &format!("v({input})"), &format!("v({output})"), Edge::Fall, second_output, t2, levels)?;
+
+        // settled outputs before each input edge and at the end
+        let time = wave.time();
+        let out = wave.column(&format!("v({output})"), &path)?;
+        let level_at = |t: f64| out[time.partition_point(|one| *one < t).min(out.len() - 1)];
+        let settled = |value: f64, edge: Edge| match edge {
+            Edge::Rise => value > 0.98 * vdd,
+            Edge::Fall => value < 0.02 * vdd,
+        };
+        if !settled(level_at(t2), first_output) || !settled(*out.last().unwrap(), second_output) {
+            return Err(Error::at(&path, format!("{output} does not settle within the run, {} ns between edges", times.second - times.first)));
+        }
+
+        // energy from the supply beyond leakage, less the load's charge on a rising output
+        let current = wave.column("i(vvdd)", &path)?;
+        let power: Vec<f64> = current.iter().map(|amps| -vdd * amps).collect();
+        let first_energy = measure::integral(time, &power, t1, t2) - leakage_watts * (t2 - t1);
+        let second_energy = measure::integral(time, &power, t2, stop) - leakage_watts * (stop - t2);
+        let load_energy = load * 1e-12 * vdd * vdd;
+        let (rise_energy, fall_energy) = match first_output {
+            Edge::Rise => (first_energy - load_energy, second_energy),
+            Edge::Fall => (second_energy - load_energy, first_energy),
+        };
+        let (rise, fall) = match first_output {
+            Edge::Rise => (&first, &second),
+            Edge::Fall => (&second, &first),
+        };
+        let slew_scale = 1.0 / settings.slew_derate_from_library;
+        tables.cell_rise.values[*slew][column] = Some(to_time(rise.delay));
+        tables.cell_fall.values[*slew][column] = Some(to_time(fall.delay));
+        tables.rise_transition.values[*slew][column] = Some(to_time(rise.slew * slew_scale));
+        tables.fall_transition.values[*slew][column] = Some(to_time(fall.slew * slew_scale));
+        tables.rise_power.values[*slew][column] = Some(to_energy(rise_energy));
+        tables.fall_power.values[*slew][column] = Some(to_energy(fall_energy));
+
+        // input charge at the lightest point
+        if *slew == 0 && column == 0 {
+            let driven = wave.column(&format!("i(vin_{input})"), &path)?;
+            let rising = -measure::integral(time, driven, t1, t2);
+            let falling = measure::integral(time, driven, t2, stop);
+            let farads = |coulombs: f64| coulombs / vdd / (1e-12 * settings.capacitive_load_unit.0);
+            tables.capacitance = Some((farads(rising), farads(falling)));
+        }
+    }
+    Ok(())
+}
+
+/// The greatest load of the table at which the slower output transition, at the fastest input slew, stays within the
+/// library's max_transition; between two loads it is interpolated.
+pub fn max_capacitance(loads: &[f64], rise: &[f64], fall: &[f64], limit: f64) -> std::result::Result<f64, String> {
+    let slower: Vec<f64> = rise.iter().zip(fall).map(|(a, b)| a.max(*b)).collect();
+    if loads.is_empty() || slower.len() != loads.len() || rise.len() != fall.len() {
+        return Err("max_capacitance needs one transition of each edge at each load".into());
+    }
+    if slower[0] > limit {
+        return Err(format!("the output transition at the lightest load, {} ns, is beyond max_transition", slower[0]));
+    }
+    match (1..loads.len()).find(|k| slower[*k] > limit) {
+        Some(k) => {
+            let (c0, c1, s0, s1) = (loads[k - 1], loads[k], slower[k - 1], slower[k]);
+            Ok(c0 + (limit - s0) * (c1 - c0) / (s1 - s0))
+        }
+        None => Ok(loads[loads.len() - 1]),
+    }
+}
+
+pub fn run(options: &Options) -> Result<()> {
+    let tech = Tech::load(&options.tech)?;
+    let settings_path = options.tech.join("liberty.toml");
+    let settings: Settings =
+        toml::from_str(&read_text(&settings_path)?).map_err(|error| Error::at(&settings_path, format!("cannot parse: {}", error.message())))?;
+    let mut corners = load_corners(&options.limits)?;
+    if !options.corners.is_empty() {
+        corners.retain(|corner| options.corners.contains(&corner.name));
+    }
+    let pdk = PathBuf::from(std::env::var("PDK_ROOT").map_err(|_| Error::new("PDK_ROOT is not set"))?);
+    let init = spiceinit(&pdk)?;
+    let cells = options.cells.iter().map(|name| CellInfo::load(options, &tech, name)).collect::<Result<Vec<_>>>()?;
+
+    // jobs, each in its own folder
+    let span = (settings.slew_upper_threshold_pct - settings.slew_lower_threshold_pct) / 100.0;
+    let heaviest = settings.index_2.iter().copied().fold(0.0, f64::max);
+    let mut jobs = Vec::new();
+    for (corner_index, corner) in corners.iter().enumerate() {
+        for (cell_index, cell) in cells.iter().enumerate() {
+            if cell.netlist.is_none() {
+                continue;
+            }
+            let folder = options.build.join("char").join(&corner.name).join(&cell.name);
+            if folder.exists() {
+                std::fs::remove_dir_all(&folder).map_err(|error| Error::at(&folder, format!("cannot remove: {error}")))?;
+            }
+            for (output, _, function) in &cell.outputs {
+                let mut used = Vec::new();
+                function.pins(&mut used);
+                for input in used {
+                    let sense = logic::sense(function, &input, &cell.inputs).map_err(Error::new)?;
+                    if sense == Sense::Non {
+                        return Err(Error::new(format!("{} {input} to {output} is not unate, which the characteriser does not handle yet", cell.name)));
+                    }
+                    let side = logic::sensitising(function, &input, &cell.inputs).map_err(Error::new)?.expect("a unate arc moves the output");
+                    for (slew, value) in settings.index_1.iter().enumerate() {
+                        let ramp = value * settings.slew_derate_from_library / span;
+                        let settle = 1.5 + 15.0 * heaviest;
+                        let first = 0.1;
+                        let second = first + ramp + settle;
+                        let stop = second + ramp + settle + 0.001;
+                        let step = (ramp / 50.0).clamp(0.0005, 0.005);
+                        let times = Times { first, second, stop, ramp, step };
+                        let kind = JobKind::Arc { input: input.clone(), output: output.clone(), sense, slew, side: side.clone(), times };
+                        jobs.push(Job { corner: corner_index, cell: cell_index, kind, folder: folder.join(format!("{input}-{output}-slew{slew}")) });
+                    }
+                }
+            }
+            let vectors: Vec<BTreeMap<String, bool>> = (0..1u32 << cell.inputs.len())
+                .map(|code| cell.inputs.iter().enumerate().map(|(bit, pin)| (pin.clone(), code >> bit & 1 == 1)).collect())
+                .collect();
+            jobs.push(Job { corner: corner_index, cell: cell_index, kind: JobKind::Leakage { vectors }, folder: folder.join("leakage") });
+        }
+    }
+    for job in &jobs {
+        let (corner, cell) = (&corners[job.corner], &cells[job.cell]);
+        let deck = match &job.kind {
+            JobKind::Arc { .. } => arc_deck(&settings, corner, cell, &job.kind, &pdk),
+            JobKind::Leakage { vectors } => leakage_deck(corner, cell, vectors, &pdk),
+        };
+        write_text(&job.folder.join("deck.sp"), &deck)?;
+        write_text(&job.folder.join(".spiceinit"), &init)?;
+    }
+
+    // ngspice runs
+    let workers = options.jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
+    println!("opril char: {} ngspice runs on {workers} workers", jobs.len());
+    let logs = run_all(&jobs, workers)?;
+
+    // leakage first, since the energies are taken beyond it
+    let mut leakage: BTreeMap<(usize, usize), Vec<(String, f64)>> = BTreeMap::new();
+    for (job, text) in jobs.iter().zip(&logs) {
+        if let JobKind::Leakage { vectors } = &job.kind {
+            let names: Vec<String> = (0..vectors.len()).map(|index| format!("leak{index}")).collect();
+            let found = measure::printed(text, &names, &job.folder.join("ngspice.log"))?;
+            let cell = &cells[job.cell];
+            let states = vectors.iter().zip(&names).map(|(vector, name)| (when(vector, &cell.inputs), found[name] / 1e-12)).collect();
+            leakage.insert((job.corner, job.cell), states);
+        }
+    }
+
+    // tables
+    let mut arcs: BTreeMap<(usize, usize, String, String), ArcTables> = BTreeMap::new();
+    for job in &jobs {
+        let JobKind::Arc { input, output, .. } = &job.kind else { continue };
+        let states = &leakage[&(job.corner, job.cell)];
+        let mean_watts = states.iter().map(|(_, value)| value).sum::<f64>() / states.len() as f64 * 1e-12;
+        let new = || Table::new(&settings.index_1, &settings.index_2);
+        let tables = arcs.entry((job.corner, job.cell, input.clone(), output.clone())).or_insert_with(|| ArcTables {
+            cell_rise: new(),
+            rise_transition: new(),
+            cell_fall: new(),
+            fall_transition: new(),
+            rise_power: new(),
+            fall_power: new(),
+            capacitance: None,
+        });
+        measure_arc(&settings, &corners[job.corner], job, mean_watts, tables)?;
+    }
+
+    // libraries
+    for (corner_index, corner) in corners.iter().enumerate() {
+        let header = liberty::Header {
+            name: format!("{}_{}", settings.library, corner.name),
+            comment: format!("OPRIL at {}, written by opril char from the netlists of signoff extract", corner.name),
+            vdd: corner.vdd,
+            temperature: corner.temp,
+            time_unit: settings.time_unit.clone(),
+            capacitive_load_unit: settings.capacitive_load_unit.clone(),
+            voltage_unit: settings.voltage_unit.clone(),
+            current_unit: settings.current_unit.clone(),
+            leakage_power_unit: settings.leakage_power_unit.clone(),
+            pulling_resistance_unit: settings.pulling_resistance_unit.clone(),
+            input_threshold_pct: settings.input_threshold_pct,
+            output_threshold_pct: settings.output_threshold_pct,
+            slew_lower_threshold_pct: settings.slew_lower_threshold_pct,
+            slew_upper_threshold_pct: settings.slew_upper_threshold_pct,
+            slew_derate_from_library: settings.slew_derate_from_library,
+            default_max_transition: settings.default_max_transition,
+            delay_template: settings.delay_template.clone(),
+            power_template: settings.power_template.clone(),
+            index_1: settings.index_1.clone(),
+            index_2: settings.index_2.clone(),
+        };
+        let mut entries = Vec::new();
+        for (cell_index, cell) in cells.iter().enumerate() {
+            let mut pins = Vec::new();
+            for (output, text, _) in &cell.outputs {
+                let mut timings = Vec::new();
+                let mut powers = Vec::new();
+                let mut limit = f64::INFINITY;
+                for input in &cell.inputs {
+                    let Some(tables) = arcs.get(&(corner_index, cell_index, input.clone(), output.clone())) else { continue };
+                    let sense = logic::sense(&cell.outputs.iter().find(|one| &one.0 == output).unwrap().2, input, &cell.inputs).map_err(Error::new)?;
+                    timings.push(liberty::Timing {
+                        related: input.clone(),
+                        sense,
+                        cell_rise: tables.cell_rise.clone(),
+                        rise_transition: tables.rise_transition.clone(),
+                        cell_fall: tables.cell_fall.clone(),
+                        fall_transition: tables.fall_transition.clone(),
+                    });
+                    powers.push(liberty::Power { related: input.clone(), rise: tables.rise_power.clone(), fall: tables.fall_power.clone() });
+                    let row = |found: &Table| (0..settings.index_2.len()).map(|column| found.get(0, column)).collect::<Option<Vec<f64>>>();
+                    if let (Some(rise), Some(fall)) = (row(&tables.rise_transition), row(&tables.fall_transition)) {
+                        let found = max_capacitance(&settings.index_2, &rise, &fall, settings.default_max_transition)
+                            .map_err(|error| Error::new(format!("{} {output} at {}: {error}", cell.name, corner.name)))?;
+                        limit = limit.min(found);
+                    }
+                }
+                pins.push(liberty::Pin {
+                    name: output.clone(),
+                    output: true,
+                    function: Some(text.clone()),
+                    rise_capacitance: None,
+                    fall_capacitance: None,
+                    max_transition: None,
+                    max_capacitance: limit.is_finite().then_some(limit),
+                    timings,
+                    powers,
+                });
+            }
+            for input in &cell.inputs {
+                let found: Vec<(f64, f64)> = arcs
+                    .iter()
+                    .filter(|((c, k, pin, _), _)| *c == corner_index && *k == cell_index && pin == input)
+                    .filter_map(|(_, tables)| tables.capacitance)
+                    .collect();
+                let count = found.len().max(1) as f64;
+                pins.push(liberty::Pin {
+                    name: input.clone(),
+                    output: false,
+                    function: None,
+                    rise_capacitance: (!found.is_empty()).then(|| found.iter().map(|pair| pair.0).sum::<f64>() / count),
+                    fall_capacitance: (!found.is_empty()).then(|| found.iter().map(|pair| pair.1).sum::<f64>() / count),
+                    max_transition: Some(settings.default_max_transition),
+                    max_capacitance: None,
+                    timings: vec![],
+                    powers: vec![],
+                });
+            }
+            entries.push(liberty::Cell {
+                name: cell.name.clone(),
+                area: cell.area,
+                leakage: leakage.get(&(corner_index, cell_index)).cloned().unwrap_or_default(),
+                pins,
+            });
+        }
+        let path = options.build.join("lib").join(format!("{}.lib", header.name));
+        let text = liberty::write(&header, &entries).map_err(|error| Error::at(&path, format!("not written: {error}")))?;
+        write_text(&path, &text)?;
+        println!("opril char: wrote {}", path.display());
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const LOADS: [f64; 3] = [0.01, 0.1, 0.3];
+
+    #[test]
+    fn table_end_when_the_limit_is_not_reached() {
+        assert_eq!(max_capacitance(&LOADS, &[0.1, 0.5, 1.0], &[0.1, 0.4, 0.8], 2.5).unwrap(), 0.3);
+    }
+
+    #[test]
+    fn just_past_the_limit_at_the_last_load() {
+        let found = max_capacitance(&LOADS, &[0.1, 0.5, 2.5001], &[0.1, 0.4, 0.8], 2.5).unwrap();
+        assert!(found < 0.3 && found > 0.2999, "{found}");
+        assert_eq!(max_capacitance(&LOADS, &[0.1, 0.5, 2.5], &[0.1, 0.4, 0.8], 2.5).unwrap(), 0.3);
+    }
+
+    #[test]
+    fn the_slower_edge_rules_in_both_orders() {
+        let rise_slower = max_capacitance(&LOADS, &[0.1, 1.5, 3.5], &[0.1, 0.5, 1.0], 2.5).unwrap();
+        let fall_slower = max_capacitance(&LOADS, &[0.1, 0.5, 1.0], &[0.1, 1.5, 3.5], 2.5).unwrap();
+        assert!((rise_slower - 0.2).abs() < 1e-12, "{rise_slower}");
+        assert!((fall_slower - 0.2).abs() < 1e-12, "{fall_slower}");
+    }
+
+    #[test]
+    fn beyond_the_limit_at_the_lightest_load_fails() {
+        assert!(max_capacitance(&LOADS, &[3.0, 3.5, 4.0], &[0.1, 0.5, 1.0], 2.5).is_err());
+        assert!(max_capacitance(&LOADS, &[0.1, 0.5], &[0.1, 0.5, 1.0], 2.5).is_err());
+    }
+}

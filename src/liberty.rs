@@ -1,0 +1,565 @@
+// Liberty writer
+
+use std::fmt::Write;
+
+use crate::logic::Sense;
+
+/// A table of measured values; a point that was not measured stays None and stops the write.
+#[derive(Clone, Debug)]
+pub struct Table {
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    pub values: Vec<Vec<Option<f64>>>,
+}
+
+impl Table {
+    pub fn new(index_1: &[f64], index_2: &[f64]) -> Table {
+        Table { index_1: index_1.to_vec(), index_2: index_2.to_vec(), values: vec![vec![None; index_2.len()]; index_1.len()] }
+    }
+
+    pub fn get(&self, row: usize, column: usize) -> Option<f64> {
+        self.values.get(row).and_then(|values| values.get(column)).copied().flatten()
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct Timing {
+    pub related: String,
+    pub sense: Sense,
+    pub cell_rise: Table,
+    pub rise_transition: Table,
+    pub cell_fall: Table,
+    pub fall_transition: Table,
+}
+
+#[derive(Clone, Debug)]
+pub struct Power {
+    pub related: String,
+    pub rise: Table,
+    pub fall: Table,
+}
+
+#[derive(Clone, Debug)]
+pub struct Pin {
+    pub name: String,
+    pub output: bool,
+    pub function: Option<String>,
+    pub rise_capacitance: Option<f64>,
+    pub fall_capacitance: Option<f64>,
+    pub max_transition: Option<f64>,
+    pub max_capacitance: Option<f64>,
+    pub timings: Vec<Timing>,
+    pub powers: Vec<Power>,
+}
+
+#[derive(Clone, Debug)]
+pub struct Cell {
+    pub name: String,
+    pub area: f64,
+    pub leakage: Vec<(String, f64)>,
+    pub pins: Vec<Pin>,
+}
+
+#[derive(Clone, Debug)]
+pub struct Header {
+    pub name: String,
+    pub comment: String,
+    pub vdd: f64,
+    pub temperature: f64,
+    pub time_unit: String,
+    pub capacitive_load_unit: (f64, String),
+    pub voltage_unit: String,
+    pub current_unit: String,
+    pub leakage_power_unit: String,
+    pub pulling_resistance_unit: String,
+    pub input_threshold_pct: f64,
+    pub output_threshold_pct: f64,
+    pub slew_lower_threshold_pct: f64,
+    pub slew_upper_threshold_pct: f64,
+    pub slew_derate_from_library: f64,
+    pub default_max_transition: f64,
+    pub delay_template: String,
+    pub power_template: String,
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+}
+
+/// A number with six significant digits, as characterisers print them.
+pub fn number(value: f64) -> String {
+    if value == 0.0 {
+        return "0".into();
+    }
+    let exponent = value.abs().log10().floor() as i32;
+    if (-4..6).contains(&exponent) {
+        let decimals = (5 - exponent).max(0) as usize;
+        let text = format!("{value:.decimals$}");
+        let text = if text.contains('.') { text.trim_end_matches('0').trim_end_matches('.').to_string() } else { text };
+        if text == "-0" { "0".into() } else { text }
+    } else {
+        let text = format!("{value:.5e}");
+        let (mantissa, power) = text.split_once('e').expect("scientific form");
+        let mantissa = mantissa.trim_end_matches('0').trim_end_matches('.');
+        format!("{mantissa}e{power}")
+    }
+}
+
+fn list(values: &[f64]) -> String {
+    values.iter().map(|value| number(*value)).collect::<Vec<_>>().join(", ")
+}
+
+fn table(out: &mut String, indent: &str, kind: &str, template: &str, found: &Table, place: &str) -> Result<(), String> {
+    writeln!(out, "{indent}{kind} ({template}) {{").unwrap();
+    writeln!(out, "{indent}  index_1 (\"{}\");", list(&found.index_1)).unwrap();
+    writeln!(out, "{indent}  index_2 (\"{}\");", list(&found.index_2)).unwrap();
+    writeln!(out, "{indent}  values ( \\").unwrap();
+    for (row, values) in found.values.iter().enumerate() {
+        let mut texts = Vec::new();
+        for (column, value) in values.iter().enumerate() {
+            let value = value.ok_or_else(|| format!("{place} {kind} has no value at index_1 {row}, index_2 {column}"))?;
+            texts.push(number(value));
+        }
+        let end = if row + 1 == found.values.len() { " \\" } else { ", \\" };
+        writeln!(out, "{indent}    \"{}\"{end}", texts.join(", ")).unwrap();
+    }
+    writeln!(out, "{indent}  );").unwrap();
+    writeln!(out, "{indent}}}").unwrap();
+    Ok(())
+}
+
+fn sense(sense: Sense) -> &'static str {
+    match sense {
+        Sense::Positive => "positive_unate",
+        Sense::Negative => "negative_unate",
+        Sense::Non => "non_unate",
+    }
+}
+
+/// The library as text, or the first entry that is missing.
+pub fn write(header: &Header, cells: &[Cell]) -> Result<String, String> {
+    let mut out = String::new();
+    let h = header;
+    let o = &mut out;
+    writeln!(o, "library ({}) {{", h.name).unwrap();
+    writeln!(o, "  comment : \"{}\";", h.comment).unwrap();
+    writeln!(o, "  delay_model : table_lookup;").unwrap();
+    writeln!(o, "  capacitive_load_unit ({},{});", number(h.capacitive_load_unit.0), h.capacitive_load_unit.1).unwrap();
+    writeln!(o, "  current_unit : \"{}\";", h.current_unit).unwrap();
+    writeln!(o, "  leakage_power_unit : \"{}\";", h.leakage_power_unit).unwrap();
+    writeln!(o, "  pulling_resistance_unit : \"{}\";", h.pulling_resistance_unit).unwrap();
+    writeln!(o, "  time_unit : \"{}\";", h.time_unit).unwrap();
+    writeln!(o, "  voltage_unit : \"{}\";", h.voltage_unit).unwrap();
+    writeln!(o, "  default_cell_leakage_power : 0;").unwrap();
+    writeln!(o, "  default_fanout_load : 1;").unwrap();
+    writeln!(o, "  default_inout_pin_cap : 0;").unwrap();
+    writeln!(o, "  default_input_pin_cap : 0;").unwrap();
+    writeln!(o, "  default_output_pin_cap : 0;").unwrap();
+    writeln!(o, "  default_leakage_power_density : 0;").unwrap();
+    writeln!(o, "  default_max_transition : {};", number(h.default_max_transition)).unwrap();
+    for edge in ["fall", "rise"] {
+        writeln!(o, "  input_threshold_pct_{edge} : {};", number(h.input_threshold_pct)).unwrap();
+        writeln!(o, "  output_threshold_pct_{edge} : {};", number(h.output_threshold_pct)).unwrap();
+        writeln!(o, "  slew_lower_threshold_pct_{edge} : {};", number(h.slew_lower_threshold_pct)).unwrap();
+        writeln!(o, "  slew_upper_threshold_pct_{edge} : {};", number(h.slew_upper_threshold_pct)).unwrap();
+    }
+    writeln!(o, "  slew_derate_from_library : {};", number(h.slew_derate_from_library)).unwrap();
+    writeln!(o, "  nom_process : 1;").unwrap();
+    writeln!(o, "  nom_temperature : {};", number(h.temperature)).unwrap();
+    writeln!(o, "  nom_voltage : {};", number(h.vdd)).unwrap();
+    writeln!(o, "  voltage_map (VDD, {});", number(h.vdd)).unwrap();
+    writeln!(o, "  voltage_map (VSS, 0);").unwrap();
+    writeln!(o, "  operating_conditions ({}) {{", h.name).unwrap();
+    writeln!(o, "    process : 1;").unwrap();
+    writeln!(o, "    temperature : {};", number(h.temperature)).unwrap();
+    writeln!(o, "    voltage : {};", number(h.vdd)).unwrap();
+    writeln!(o, "  }}").unwrap();
+    writeln!(o, "  default_operating_conditions : {};", h.name).unwrap();
+    for (kind, name, variable) in [
+        ("lu_table_template", &h.delay_template, "input_net_transition"),
+        ("power_lut_template", &h.power_template, "input_transition_time"),
+    ] {
+        writeln!(o, "  {kind} ({name}) {{").unwrap();
+        writeln!(o, "    variable_1 : {variable};").unwrap();
+        writeln!(o, "    variable_2 : total_output_net_capacitance;").unwrap();
+        writeln!(o, "    index_1 (\"{}\");", list(&h.index_1)).unwrap();
+        writeln!(o, "    index_2 (\"{}\");", list(&h.index_2)).unwrap();
+        writeln!(o, "  }}").unwrap();
+    }
+
+    for cell in cells {
+        writeln!(o, "  cell ({}) {{", cell.name).unwrap();
+        writeln!(o, "    area : {};", number(cell.area)).unwrap();
+        if !cell.leakage.is_empty() {
+            let mean = cell.leakage.iter().map(|(_, value)| value).sum::<f64>() / cell.leakage.len() as f64;
+            writeln!(o, "    cell_leakage_power : {};", number(mean)).unwrap();
+            for (when, value) in &cell.leakage {
+                writeln!(o, "    leakage_power () {{").unwrap();
+                writeln!(o, "      value : {};", number(*value)).unwrap();
+                writeln!(o, "      when : \"{when}\";").unwrap();
+                writeln!(o, "      related_pg_pin : VDD;").unwrap();
+                writeln!(o, "    }}").unwrap();
+            }
+        }
+        writeln!(o, "    pg_pin (VDD) {{").unwrap();
+        writeln!(o, "      pg_type : primary_power;").unwrap();
+        writeln!(o, "      voltage_name : VDD;").unwrap();
+        writeln!(o, "    }}").unwrap();
+        writeln!(o, "    pg_pin (VSS) {{").unwrap();
+        writeln!(o, "      pg_type : primary_ground;").unwrap();
+        writeln!(o, "      voltage_name : VSS;").unwrap();
+        writeln!(o, "    }}").unwrap();
+        for pin in &cell.pins {
+            let place = format!("{} pin {}", cell.name, pin.name);
+            writeln!(o, "    pin ({}) {{", pin.name).unwrap();
+            writeln!(o, "      direction : {};", if pin.output { "output" } else { "input" }).unwrap();
+            writeln!(o, "      related_power_pin : VDD;").unwrap();
+            writeln!(o, "      related_ground_pin : VSS;").unwrap();
+            if let Some(function) = &pin.function {
+                writeln!(o, "      function : \"{function}\";").unwrap();
+            }
+            if !pin.output {
+                let rise = pin.rise_capacitance.ok_or_else(|| format!("{place} has no rise capacitance"))?;
+                let fall = pin.fall_capacitance.ok_or_else(|| format!("{place} has no fall capacitance"))?;
+                writeln!(o, "      capacitance : {};", number((rise + fall) / 2.0)).unwrap();
+                writeln!(o, "      rise_capacitance : {};", number(rise)).unwrap();
+                writeln!(o, "      fall_capacitance : {};", number(fall)).unwrap();
+            }
+            if let Some(value) = pin.max_transition {
+                writeln!(o, "      max_transition : {};", number(value)).unwrap();
+            }
+            if let Some(value) = pin.max_capacitance {
+                writeln!(o, "      max_capacitance : {};", number(value)).unwrap();
+            }
+            for timing in &pin.timings {
+                writeln!(o, "      timing () {{").unwrap();
+                writeln!(o, "        related_pin : \"{}\";", timing.related).unwrap();
+                writeln!(o, "        timing_sense : {};", sense(timing.sense)).unwrap();
+                writeln!(o, "        timing_type : combinational;").unwrap();
+                let here = format!("{place} from {}", timing.related);
+                table(o, "        ", "cell_rise", &h.delay_template, &timing.cell_rise, &here)?;
+                table(o, "        ", "rise_transition", &h.delay_template, &timing.rise_transition, &here)?;
+                table(o, "        ", "cell_fall", &h.delay_template, &timing.cell_fall, &here)?;
+                table(o, "        ", "fall_transition", &h.delay_template, &timing.fall_transition, &here)?;
+                writeln!(o, "      }}").unwrap();
+            }
+            for power in &pin.powers {
+                writeln!(o, "      internal_power () {{").unwrap();
+                writeln!(o, "        related_pin : \"{}\";", power.related).unwrap();
+                writeln!(o, "        related_pg_pin : VDD;").unwrap();
+                let here = format!("{place} from {}", power.related);
+                table(o, "        ", "rise_power", &h.power_template, &power.rise, &here)?;
+                table(o, "        ", "fall_power", &h.power_template, &power.fall, &here)?;
+                writeln!(o, "      }}").unwrap();
+            }
+            writeln!(o, "    }}").unwrap();
+        }
+        writeln!(o, "  }}").unwrap();
+    }
+    writeln!(o, "}}").unwrap();
+    Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn header() -> Header {
+        Header {
+            name: "test".into(),
+            comment: "test".into(),
+            vdd: 1.2,
+            temperature: 25.0,
+            time_unit: "1ns".into(),
+            capacitive_load_unit: (1.0, "pf".into()),
+            voltage_unit: "1V".into(),
+            current_unit: "1uA".into(),
+            leakage_power_unit: "1pW".into(),
+            pulling_resistance_unit: "1kohm".into(),
+            input_threshold_pct: 50.0,
+            output_threshold_pct: 50.0,
+            slew_lower_threshold_pct: 20.0,
+            slew_upper_threshold_pct: 80.0,
+            slew_derate_from_library: 1.0,
+            default_max_transition: 2.5074,
+            delay_template: "DELAY".into(),
+            power_template: "POWER".into(),
+            index_1: vec![0.1, 0.2],
+            index_2: vec![0.01, 0.02],
+        }
+    }
+
+    fn full(values: [[f64; 2]; 2]) -> Table {
+        let mut found = Table::new(&[0.1, 0.2], &[0.01, 0.02]);
+        for (row, line) in values.iter().enumerate() {
+            for (column, value) in line.iter().enumerate() {
+                found.values[row][column] = Some(*value);
+            }
+        }
+        found
+    }
+
+    fn cell(delay: Table) -> Cell {
+        let timing = Timing {
+            related: "A".into(),
+            sense: Sense::Negative,
+            cell_rise: delay.clone(),
+            rise_transition: full([[1.0, 2.0], [3.0, 4.0]]),
+            cell_fall: full([[1.0, 2.0], [3.0, 4.0]]),
+            fall_transition: full([[1.0, 2.0], [3.0, 4.0]]),
+        };
+        let output = Pin {
+            name: "Y".into(),
+            output: true,
+            function: Some("!A".into()),
+            rise_capacitance: None,
+            fall_capacitance: None,
+            max_transition: None,
+            max_capacitance: Some(0.3),
+            timings: vec![timing],
+            powers: vec![],
+        };
+        let input = Pin {
+            name: "A".into(),
+            output: false,
+            function: None,
+            rise_capacitance: Some(0.002),
+            fall_capacitance: Some(0.003),
+            max_transition: Some(2.5074),
+            max_capacitance: None,
+            timings: vec![],
+            powers: vec![],
+        };
+        Cell { name: "inv".into(), area: 9.6768, leakage: vec![("A".into(), 100.0), ("!A".into(), 50.0)], pins: vec![output, input] }
+    }
+
+    #[test]
+    fn values_out_of_order_are_written_as_measured() {
+        let text = write(&header(), &[cell(full([[0.5, 0.2], [0.9, 0.1]]))]).unwrap();
+        assert!(text.contains("\"0.5, 0.2\", \\\n"), "{text}");
+        assert!(text.contains("\"0.9, 0.1\" \\\n"), "{text}");
+        assert!(text.contains("cell_leakage_power : 75;"), "{text}");
+        assert!(text.contains("capacitance : 0.0025;"), "{text}");
+    }
+
+    #[test]
+    fn a_missing_point_stops_the_write() {
+        let mut delay = full([[1.0, 2.0], [3.0, 4.0]]);
+        delay.values[1][0] = None;
+        let error = write(&header(), &[cell(delay)]).unwrap_err();
+        assert!(error.contains("cell_rise has no value at index_1 1, index_2 0"), "{error}");
+    }
+
+    #[test]
+    fn numbers_keep_six_digits() {
+        assert_eq!(number(0.0178818), "0.0178818");
+        assert_eq!(number(125.956), "125.956");
+        assert_eq!(number(9.6768), "9.6768");
+        assert_eq!(number(2.5e-7), "2.5e-7");
+        assert_eq!(number(-0.00123456789), "-0.00123457");
+        assert_eq!(number(1.2), "1.2");
+    }
+}
+
+/// A Liberty group as read back: kind, names, attributes in order, and the groups inside.
+#[derive(Clone, Debug, Default)]
+pub struct Group {
+    pub kind: String,
+    pub names: Vec<String>,
+    pub attributes: Vec<(String, String)>,
+    pub groups: Vec<Group>,
+}
+
+impl Group {
+    pub fn get(&self, key: &str) -> Option<&str> {
+        self.attributes.iter().find(|(name, _)| name == key).map(|(_, value)| value.as_str())
+    }
+
+    pub fn children<'a>(&'a self, kind: &'a str) -> impl Iterator<Item = &'a Group> + 'a {
+        self.groups.iter().filter(move |group| group.kind == kind)
+    }
+
+    pub fn child(&self, kind: &str, name: &str) -> Option<&Group> {
+        self.groups.iter().find(|group| group.kind == kind && group.names.first().map(String::as_str) == Some(name))
+    }
+
+    /// The numbers of a complex attribute such as values ("1, 2", "3, 4").
+    pub fn numbers(&self, key: &str) -> std::result::Result<Vec<f64>, String> {
+        let text = self.get(key).ok_or_else(|| format!("{} {:?} has no {key}", self.kind, self.names))?;
+        text.split([',', '"', ' ', '\t', '\n'])
+            .filter(|word| !word.is_empty())
+            .map(|word| word.parse::<f64>().map_err(|_| format!("cannot read '{word}' in {key}")))
+            .collect()
+    }
+}
+
+/// Read a Liberty file into its top group.
+pub fn read(text: &str) -> std::result::Result<Group, String> {
+    let mut cleaned = String::with_capacity(text.len());
+    let mut rest = text;
+    while let Some(start) = rest.find("/*") {
+        cleaned.push_str(&rest[..start]);
+        let end = rest[start..].find("*/").ok_or("a comment is not closed")?;
+        rest = &rest[start + end + 2..];
+    }
+    cleaned.push_str(rest);
+    let cleaned = cleaned.replace("\\\n", " ");
+    let tokens = tokens(&cleaned)?;
+    let mut at = 0;
+    let top = group(&tokens, &mut at)?;
+    if at != tokens.len() {
+        return Err("text after the library group".into());
+    }
+    Ok(top)
+}
+
+fn tokens(text: &str) -> std::result::Result<Vec<String>, String> {
+    let mut found = Vec::new();
+    let chars: Vec<char> = text.chars().collect();
+    let mut k = 0;
+    while k < chars.len() {
+        let c = chars[k];
+        if c.is_whitespace() {
+            k += 1;
+        } else if "(){};:,".contains(c) {
+            found.push(c.to_string());
+            k += 1;
+        } else if c == '"' {
+            let start = k;
+            k += 1;
+            while k < chars.len() && chars[k] != '"' {
+                k += 1;
+            }
+            if k == chars.len() {
+                return Err("a string is not closed".into());
+            }
+            k += 1;
+            found.push(chars[start..k].iter().collect());
+        } else {
+            let start = k;
+            while k < chars.len() && !chars[k].is_whitespace() && !"(){};:,\"".contains(chars[k]) {
+                k += 1;
+            }
+            found.push(chars[start..k].iter().collect());
+        }
+    }
+    Ok(found)
+}
+
+fn group(tokens: &[String], at: &mut usize) -> std::result::Result<Group, String> {
+    let token = |k: usize| tokens.get(k).map(String::as_str).ok_or_else(|| "the file ends inside a group".to_string());
+    let kind = token(*at)?.to_string();
+    if token(*at + 1)? != "(" {
+        return Err(format!("'(' expected after {kind}"));
+    }
+    *at += 2;
+    let mut names = Vec::new();
+    while token(*at)? != ")" {
+        if token(*at)? != "," {
+            names.push(token(*at)?.trim_matches('"').to_string());
+        }
+        *at += 1;
+    }
+    *at += 1;
+    if token(*at)? != "{" {
+        return Err(format!("'{{' expected after {kind} ({})", names.join(", ")));
+    }
+    *at += 1;
+    let mut found = Group { kind, names, ..Default::default() };
+    loop {
+        let name = token(*at)?.to_string();
+        if name == "}" {
+            *at += 1;
+            return Ok(found);
+        }
+        match token(*at + 1)? {
+            ":" => {
+                let mut value = Vec::new();
+                *at += 2;
+                while token(*at)? != ";" {
+                    value.push(token(*at)?.trim_matches('"').to_string());
+                    *at += 1;
+                }
+                *at += 1;
+                found.attributes.push((name, value.join(" ")));
+            }
+            "(" => {
+                let mut close = *at + 2;
+                while token(close)? != ")" {
+                    close += 1;
+                }
+                if token(close + 1)? == "{" {
+                    found.groups.push(group(tokens, at)?);
+                } else {
+                    let value: Vec<String> = tokens[*at + 2..close].iter().filter(|word| *word != ",").map(|word| word.trim_matches('"').to_string()).collect();
+                    found.attributes.push((name, value.join(", ")));
+                    *at = close + 1;
+                    if token(*at)? == ";" {
+                        *at += 1;
+                    }
+                }
+            }
+            other => return Err(format!("cannot read '{name} {other}'")),
+        }
+    }
+}
+
+#[cfg(test)]
+mod reading {
+    use super::*;
+
+    #[test]
+    fn reads_back_what_it_writes() {
+        let mut table = Table::new(&[0.1, 0.2], &[0.01, 0.02]);
+        for (row, line) in [[1.0, 2.0], [3.0, 4.0]].iter().enumerate() {
+            for (column, value) in line.iter().enumerate() {
+                table.values[row][column] = Some(*value);
+            }
+        }
+        let timing = Timing {
+            related: "A".into(),
+            sense: Sense::Negative,
+            cell_rise: table.clone(),
+            rise_transition: table.clone(),
+            cell_fall: table.clone(),
+            fall_transition: table,
+        };
+        let pin = Pin {
+            name: "Y".into(),
+            output: true,
+            function: Some("!A".into()),
+            rise_capacitance: None,
+            fall_capacitance: None,
+            max_transition: None,
+            max_capacitance: None,
+            timings: vec![timing],
+            powers: vec![],
+        };
+        let header = Header {
+            name: "lib".into(),
+            comment: "c".into(),
+            vdd: 1.2,
+            temperature: 25.0,
+            time_unit: "1ns".into(),
+            capacitive_load_unit: (1.0, "pf".into()),
+            voltage_unit: "1V".into(),
+            current_unit: "1uA".into(),
+            leakage_power_unit: "1pW".into(),
+            pulling_resistance_unit: "1kohm".into(),
+            input_threshold_pct: 50.0,
+            output_threshold_pct: 50.0,
+            slew_lower_threshold_pct: 20.0,
+            slew_upper_threshold_pct: 80.0,
+            slew_derate_from_library: 1.0,
+            default_max_transition: 2.5,
+            delay_template: "D".into(),
+            power_template: "P".into(),
+            index_1: vec![0.1, 0.2],
+            index_2: vec![0.01, 0.02],
+        };
+        let text = write(&header, &[Cell { name: "inv".into(), area: 1.0, leakage: vec![], pins: vec![pin] }]).unwrap();
+        let top = read(&text).unwrap();
+        let timing = top.child("cell", "inv").unwrap().child("pin", "Y").unwrap().children("timing").next().unwrap();
+        assert_eq!(timing.get("related_pin"), Some("A"));
+        assert_eq!(timing.children("cell_rise").next().unwrap().numbers("values").unwrap(), vec![1.0, 2.0, 3.0, 4.0]);
+        assert!(read("library (x) { a : 1; ").is_err());
+    }
+}

@@ -21,6 +21,50 @@ Its area beside the kit's cell is given below. The figure of opril_inv_2 is `opr
 
 The width is the same as the kit's. The area is larger by the height of the template, whose tie band and split gates take 1.26 um more than the kit's row.
 
+## Liberty and Verilog views
+
+`make` characterises every cell at both corners of the specification with `opril char`, from the netlists that `signoff extract` writes, and writes `lib/opril_typ_1p20V_25C.lib` and `lib/opril_slow_1p08V_125C.lib` (committed copies of `build/lib/`). The Verilog model of each cell (`cells/NAME/NAME.v`) is written from the typical Liberty file by `opril verilog`, with its specify delays taken at the middle grid point of each table.
+
+| Corner | Process | Supply | Temperature | Models |
+|---|---|---|---|---|
+| typ_1p20V_25C | tt | 1.2 V | 25 C | mos_tt, res_typ, cap_typ, hbt_typ |
+| slow_1p08V_125C | ss | 1.08 V | 125 C | mos_ss, res_wcs, cap_wcs, hbt_wcs |
+
+The units, thresholds and table indexes are those of the kit's own Liberty files: times in ns, loads in pF, delays at 50 % of the swing, slews from 20 % to 80 %, and 7 by 7 tables on the index values of TIMING_DELAY_7x7ds1 (input slews of 0.0186 to 2.5074 ns, loads of 0.001 to 0.3 pF). Each ngspice run drives one input with a straight ramp whose 20 to 80 % time is the table's slew, first up and then down, for all seven loads in turn. The figures are defined as follows.
+
+| Figure | Definition |
+|---|---|
+| cell_rise, cell_fall | from the input crossing 50 % to the output crossing 50 % |
+| rise_transition, fall_transition | output from 20 % to 80 % of the swing |
+| rise_power, fall_power | energy from VDD over the edge's half of the run, less leakage; the rising edge also less the load's C V2 |
+| rise_capacitance, fall_capacitance | charge that the input source delivers over its edge, over the swing, at the fastest slew and lightest load |
+| leakage_power | VDD power at the operating point of each input state; cell_leakage_power is their mean |
+| max_capacitance | the greatest load of the table at which the slower output transition, at the fastest input slew, stays within max_transition (2.5074 ns) |
+| max_transition (inputs) | the last slew index, 2.5074 ns, as in the kit |
+
+`signoff run` simulates the delays, slews, capacitances, energies and leakage again. It does not simulate max_capacitance, so the bench `maxcap` (`benches/max_capacitance.py`) finds the load limit of opril_inv_2 by its own ngspice runs, with ngspice's measures, at both corners, and the row `inv_2_max_capacitance` holds Liberty's figure to within 5 % of it. At 0.3 pF that bench saw the output rise in 0.6053 ns at the typical corner, and the typical Liberty table holds 0.6053 ns at that point.
+
+## opril_inv_2 beside sg13g2_inv_2
+
+The table gives each figure at the middle grid point of the tables (input slew 0.3294 ns, load 0.0648 pF), beside the kit's sg13g2_inv_2 at the same point and corner. The kit's tables use other loads, so its figures are interpolated in its tables, as a timing tool reads them. The table was printed by `python3 benches/kit_table.py` from the Liberty files of `opril char` at commit COMMIT and from the kit's Liberty files sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib.
+
+| Corner | Figure | opril_inv_2 | sg13g2_inv_2 | Ratio |
+|---|---|---|---|---|
+| typ_1p20V_25C | rise delay | 237.4 ps | 248.7 ps | 0.95 |
+| typ_1p20V_25C | fall delay | 222 ps | 234.8 ps | 0.95 |
+| typ_1p20V_25C | rise slew | 172.2 ps | 197.8 ps | 0.87 |
+| typ_1p20V_25C | fall slew | 142 ps | 170.2 ps | 0.83 |
+| typ_1p20V_25C | input capacitance | 6.252 fF | 5.675 fF | 1.10 |
+| typ_1p20V_25C | leakage | 91.51 pW | 126 pW | 0.73 |
+| slow_1p08V_125C | rise delay | 303.1 ps | 332.2 ps | 0.91 |
+| slow_1p08V_125C | fall delay | 285 ps | 318.1 ps | 0.90 |
+| slow_1p08V_125C | rise slew | 225.2 ps | 258.1 ps | 0.87 |
+| slow_1p08V_125C | fall slew | 186 ps | 227.4 ps | 0.82 |
+| slow_1p08V_125C | input capacitance | 6.015 fF | 5.343 fF | 1.13 |
+| slow_1p08V_125C | leakage | 602.5 pW | 612.9 pW | 0.98 |
+
+opril_inv_2 has the kit's transistor sizes. At this point it is 5 to 10 % faster, with slews 13 to 18 % sharper, and its input capacitance is 10 to 13 % higher. That capacitance includes the two gate pads and the jumper that the split gates add. The kit's figures come from the kit's own characterisation, whose netlists and set-up are not this project's, so each ratio compares two characterisations as well as two layouts.
+
 ## Rules for cells not built yet
 
 These rules come from the second review of the plan (`doc/design_review.rst`). Each one binds the part when it is built, and each is a row of `signoff/pending` until then.
