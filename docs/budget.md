@@ -2,7 +2,7 @@
 
 The whole of CI must end within 60 minutes. Each stage is measured on a fresh clone, once with all eight cores and once held to two cores with `taskset -c 0,1`, and the table is renewed by every issue that adds a stage.
 
-The figures below are from clones of commit 42de898, and for extraction and characterisation from the working tree of the characteriser's commit, timed with `date` around `signoff extract signoff/opril.toml` and `opril char opril_inv_2 opril_tap opril_fill`, once as they are and once under `taskset -c 0,1`, run with an empty HOME and CARGO_HOME inside the clone, as `.ci/run` runs. The first stage includes downloading the crates and the Python packages.
+The compile, view, test and sign-off figures are from clones of commit 42de898, run with an empty HOME and CARGO_HOME inside the clone, as `.ci/run` runs them. The first stage includes downloading the crates and the Python packages. The extraction and characterisation figures are from the working tree of commit df5e26c, timed around `signoff extract signoff/opril.toml` and `opril char opril_inv_2 opril_tap opril_fill`. The whole-CI figures are from `.ci/run` on clones of commit COMMIT.
 
 | Stage | Budget on 8 cores | Command | 8 cores | 2 cores |
 |---|---|---|---|---|

@@ -46,7 +46,7 @@ The units, thresholds and table indexes are those of the kit's own Liberty files
 
 ## opril_inv_2 beside sg13g2_inv_2
 
-The table gives each figure at the middle grid point of the tables (input slew 0.3294 ns, load 0.0648 pF), beside the kit's sg13g2_inv_2 at the same point and corner. The kit's tables use other loads, so its figures are interpolated in its tables, as a timing tool reads them. The table was printed by `python3 benches/kit_table.py` from the Liberty files of `opril char` at commit COMMIT and from the kit's Liberty files sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib.
+The table gives each figure at the middle grid point of the tables (input slew 0.3294 ns, load 0.0648 pF), beside the kit's sg13g2_inv_2 at the same point and corner. The kit's tables use other loads, so its figures are interpolated in its tables, as a timing tool reads them. The table was printed by `python3 benches/kit_table.py` from the Liberty files of `opril char` at commit df5e26c and from the kit's Liberty files sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib.
 
 | Corner | Figure | opril_inv_2 | sg13g2_inv_2 | Ratio |
 |---|---|---|---|---|
