@@ -4,8 +4,12 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 
 CELLS := opril_inv_2 opril_tap opril_fill
+
+# cells with a schematic, recipe and Verilog model whose layout is not drawn yet
+DRAFTS := opril_dfrh_1
+
 SOLVER_SEED := 1
-SOLVER_RLIMIT := 20000000
+SOLVER_RLIMIT := 100000000
 
 VENV := .venv
 PYTHON := $(VENV)/bin/python
@@ -36,11 +40,16 @@ site: $(OPRIL)
 cells: $(OPRIL) $(PYTHON)
 	for cell in $(CELLS); do $(MAKE) --no-print-directory cell CELL=$$cell; done
 
+JOBS := $(shell nproc)
+SOLVE = $(PYTHON) solver/solve.py --seed $(SOLVER_SEED) --rlimit $(SOLVER_RLIMIT)
+
 cell: $(OPRIL) $(PYTHON)
 	$(OPRIL) model $(CELL)
-	for model in $$(find build/model/$(CELL) -name '*.smt2' 2>/dev/null | sort); do \
-	  $(PYTHON) solver/solve.py $$model --out $${model%.smt2}.json --seed $(SOLVER_SEED) --rlimit $(SOLVER_RLIMIT); \
-	done
+	if [ -d build/model/$(CELL) ]; then find build/model/$(CELL) -name '*.smt2' | sort | xargs -r -P $(JOBS) -I{} sh -c '$(SOLVE) {} --out $$(dirname {})/$$(basename {} .smt2).json'; fi
+	$(OPRIL) row $(CELL)
+	if [ -f build/model/$(CELL)/row.smt2 ]; then $(SOLVE) build/model/$(CELL)/row.smt2 --out build/model/$(CELL)/row.json; fi
+	$(OPRIL) track $(CELL)
+	if [ -f build/model/$(CELL)/track.smt2 ]; then $(SOLVE) build/model/$(CELL)/track.smt2 --out build/model/$(CELL)/track.json; fi
 	$(OPRIL) draw $(CELL)
 
 # extraction and characterisation
@@ -50,8 +59,10 @@ extract: cells
 char: extract $(OPRIL)
 	$(OPRIL) char $(CELLS)
 
+# models of the combinational cells come from Liberty; those of sequential cells are sources in cells/
 verilog: char $(OPRIL)
 	$(OPRIL) verilog --lib build/lib/opril_$(TYPICAL).lib $(CELLS)
+	for cell in $(DRAFTS); do cp cells/$$cell/$$cell.v build/verilog/; done
 
 # copy the built views over the committed ones
 update: views
@@ -66,9 +77,11 @@ unit: $(OPRIL) $(PYTHON) views
 	$(CARGO) test --release --locked --quiet
 	$(PYTHON) tests/template_rules.py $(CELLS)
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+	$(PYTHON) benches/dfrh_function.py
+	$(PYTHON) tests/dfrh_model.py
 
 test-model: $(OPRIL) $(PYTHON)
-	$(PYTHON) tests/model_test.py --seed $(SOLVER_SEED) --rlimit $(SOLVER_RLIMIT) $(CELLS)
+	$(PYTHON) tests/model_test.py --seed $(SOLVER_SEED) --rlimit $(SOLVER_RLIMIT) $(CELLS) $(DRAFTS)
 
 signoff: views
 	@echo "open items (signoff/pending):"

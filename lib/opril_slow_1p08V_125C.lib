@@ -81,52 +81,52 @@ library (opril_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0219846, 0.072064, 0.105906, 0.161676, 0.254919, 0.410229, 0.66902", \
-            "0.0465903, 0.106831, 0.140837, 0.196816, 0.290248, 0.445704, 0.704596", \
-            "0.0597666, 0.141942, 0.176035, 0.231993, 0.325472, 0.480993, 0.739947", \
-            "0.0766165, 0.198336, 0.244505, 0.303115, 0.396532, 0.552051, 0.811043", \
-            "0.096544, 0.276174, 0.346191, 0.432485, 0.539505, 0.694959, 0.953842", \
-            "0.117949, 0.376815, 0.482666, 0.614363, 0.77742, 0.977043, 1.23997", \
-            "0.136763, 0.499832, 0.655483, 0.853647, 1.10275, 1.40867, 1.78159" \
+            "0.0226659, 0.072743, 0.106589, 0.162362, 0.255606, 0.410918, 0.66971", \
+            "0.0479016, 0.10748, 0.141499, 0.197484, 0.290924, 0.446385, 0.705282", \
+            "0.0616393, 0.142625, 0.17668, 0.23265, 0.326139, 0.481668, 0.740628", \
+            "0.0792223, 0.19928, 0.245248, 0.303761, 0.397186, 0.552717, 0.811715", \
+            "0.100136, 0.277552, 0.347257, 0.433311, 0.540147, 0.695609, 0.954504", \
+            "0.122822, 0.378804, 0.484219, 0.615555, 0.778331, 0.977744, 1.24062", \
+            "0.14327, 0.502644, 0.657717, 0.855382, 1.10407, 1.40967, 1.78236" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0123024, 0.0814705, 0.129647, 0.209325, 0.342738, 0.565095, 0.935689", \
-            "0.0291905, 0.0829071, 0.129654, 0.209334, 0.34274, 0.565099, 0.93569", \
-            "0.0435355, 0.0950858, 0.134785, 0.209547, 0.342754, 0.565102, 0.935695", \
-            "0.0658749, 0.134, 0.164136, 0.225237, 0.345279, 0.565099, 0.935693", \
-            "0.100867, 0.204616, 0.243305, 0.293494, 0.387644, 0.577655, 0.935695", \
-            "0.157257, 0.315552, 0.374751, 0.447139, 0.538893, 0.682919, 0.980884", \
-            "0.25251, 0.485733, 0.578552, 0.691445, 0.828888, 0.99847, 1.22926" \
+            "0.0130136, 0.0821845, 0.130362, 0.210039, 0.343453, 0.56581, 0.936404", \
+            "0.029874, 0.0835633, 0.130378, 0.210046, 0.343458, 0.565813, 0.936406", \
+            "0.0443729, 0.0956011, 0.135382, 0.210228, 0.343468, 0.565812, 0.936408", \
+            "0.067239, 0.134425, 0.164541, 0.225797, 0.345933, 0.565818, 0.936406", \
+            "0.103004, 0.205236, 0.243749, 0.293868, 0.38815, 0.578275, 0.936409", \
+            "0.160306, 0.316547, 0.375445, 0.447645, 0.539275, 0.683379, 0.981471", \
+            "0.256708, 0.487299, 0.579698, 0.692264, 0.82947, 0.998886, 1.22967" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0207137, 0.0632688, 0.0919996, 0.139369, 0.218583, 0.35054, 0.570428", \
-            "0.0455613, 0.0991505, 0.128024, 0.175553, 0.254907, 0.386966, 0.606921", \
-            "0.0598241, 0.134735, 0.164271, 0.211744, 0.291107, 0.423196, 0.643184", \
-            "0.0793098, 0.190774, 0.232858, 0.285028, 0.364174, 0.496172, 0.716132", \
-            "0.104754, 0.270724, 0.334716, 0.413418, 0.510811, 0.643134, 0.862748", \
-            "0.137163, 0.379437, 0.476776, 0.597339, 0.746193, 0.928037, 1.15722", \
-            "0.177801, 0.522391, 0.667236, 0.850116, 1.07862, 1.3582, 1.69819" \
+            "0.0213057, 0.0638514, 0.0925848, 0.139956, 0.219172, 0.35113, 0.571018", \
+            "0.0467883, 0.0997107, 0.128593, 0.176129, 0.255487, 0.387549, 0.607508", \
+            "0.0615327, 0.13535, 0.164827, 0.212307, 0.291679, 0.423776, 0.643768", \
+            "0.081712, 0.191641, 0.23353, 0.285577, 0.364735, 0.496742, 0.71671", \
+            "0.108135, 0.27198, 0.335682, 0.414164, 0.511391, 0.643691, 0.863315", \
+            "0.141809, 0.381263, 0.478194, 0.598426, 0.747021, 0.928675, 1.15777", \
+            "0.184081, 0.525011, 0.669298, 0.851709, 1.07983, 1.35912, 1.69889" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00977328, 0.0649024, 0.103301, 0.166808, 0.273145, 0.450375, 0.745756", \
-            "0.0258784, 0.0670299, 0.103322, 0.166815, 0.273153, 0.450379, 0.74576", \
-            "0.0394614, 0.080199, 0.109939, 0.167629, 0.273163, 0.450378, 0.745759", \
-            "0.0614764, 0.118578, 0.141145, 0.185973, 0.277743, 0.450384, 0.745762", \
-            "0.0964659, 0.185457, 0.217403, 0.257659, 0.324833, 0.468307, 0.746073", \
-            "0.153054, 0.292866, 0.34271, 0.402841, 0.477731, 0.582128, 0.803331", \
-            "0.248358, 0.46159, 0.541692, 0.637342, 0.75213, 0.891531, 1.0677" \
+            "0.0103381, 0.0654719, 0.103871, 0.167378, 0.273715, 0.450944, 0.746326", \
+            "0.026413, 0.0675169, 0.103881, 0.16739, 0.273718, 0.450948, 0.746328", \
+            "0.0402707, 0.0805076, 0.110372, 0.168169, 0.273734, 0.450953, 0.746332", \
+            "0.0626743, 0.11887, 0.141429, 0.186368, 0.278255, 0.450951, 0.74633", \
+            "0.0983875, 0.185948, 0.217752, 0.257915, 0.325185, 0.468781, 0.746634", \
+            "0.155908, 0.29367, 0.343283, 0.403238, 0.478013, 0.582433, 0.803761", \
+            "0.25241, 0.462946, 0.542656, 0.638013, 0.752587, 0.89185, 1.06796" \
           );
         }
       }
@@ -137,26 +137,26 @@ library (opril_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0055693, 0.00607462, 0.00613037, 0.00616788, 0.00619223, 0.00620741, 0.00621635", \
-            "0.00542191, 0.00574811, 0.00586692, 0.00597461, 0.00606044, 0.00612178, 0.00616246", \
-            "0.00553657, 0.00565561, 0.0057527, 0.00586405, 0.00597017, 0.00605608, 0.00611807", \
-            "0.00588865, 0.0057009, 0.00572524, 0.0057874, 0.00587715, 0.00597208, 0.00605365", \
-            "0.00676857, 0.00610391, 0.00599468, 0.00592759, 0.00591343, 0.00594778, 0.00600834", \
-            "0.00878231, 0.00733981, 0.00699856, 0.00668696, 0.00643056, 0.00625455, 0.0061636", \
-            "0.0131513, 0.0104874, 0.00973343, 0.00897438, 0.0082456, 0.00760096, 0.00708493" \
+            "0.00583205, 0.00633535, 0.00639196, 0.0064302, 0.00645508, 0.00647063, 0.0064798", \
+            "0.00566496, 0.00600051, 0.00612187, 0.00623199, 0.00631986, 0.00638273, 0.00642446", \
+            "0.0057732, 0.0059035, 0.00600352, 0.00611791, 0.00622685, 0.00631508, 0.00637876", \
+            "0.00611702, 0.00594398, 0.00597123, 0.00603662, 0.00612976, 0.00622785, 0.00631201", \
+            "0.00698463, 0.00634213, 0.00623591, 0.00617189, 0.00616111, 0.00619904, 0.00626303", \
+            "0.00898074, 0.00757218, 0.00723483, 0.00692656, 0.00667338, 0.00650077, 0.00641348", \
+            "0.0133276, 0.0107112, 0.00996324, 0.00920877, 0.00848371, 0.00784241, 0.00732976" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.00121504, -0.000720859, -0.000674297, -0.000643684, -0.000624109, -0.000612015, -0.000604694", \
-            "-0.00141266, -0.00102372, -0.000904775, -0.000805333, -0.000730711, -0.00067952, -0.000646268", \
-            "-0.00129653, -0.00112731, -0.0010173, -0.000904372, -0.000806317, -0.000732157, -0.000680861", \
-            "-0.000926808, -0.00109345, -0.00105314, -0.000977321, -0.000884567, -0.000797525, -0.000728575", \
-            "-1.06667e-5, -0.000668747, -0.000775123, -0.000833042, -0.000836507, -0.000799861, -0.000748198", \
-            "0.0020533, 0.000654886, 0.000302276, -2.02232e-5, -0.000281705, -0.000457727, -0.000552786", \
-            "0.00647695, 0.00399117, 0.00323001, 0.00244476, 0.00168088, 0.0010036, 0.000462569" \
+            "-0.00115075, -0.000660848, -0.000613597, -0.000582405, -0.000562406, -0.000550029, -0.000542518", \
+            "-0.00137, -0.000971126, -0.000849794, -0.000748173, -0.000671789, -0.00061932, -0.000585207", \
+            "-0.00126108, -0.0010794, -0.000966338, -0.000850438, -0.000749778, -0.000673601, -0.000620877", \
+            "-0.000899829, -0.00105105, -0.0010074, -0.000928061, -0.000831848, -0.000741816, -0.000670563", \
+            "4.93651e-6, -0.000631969, -0.000734937, -0.000789292, -0.000788933, -0.000748493, -0.00069349", \
+            "0.0020537, 0.000685407, 0.000336865, 1.80515e-5, -0.000239718, -0.000411803, -0.000502855", \
+            "0.00645871, 0.00401331, 0.0032579, 0.00247732, 0.00171745, 0.00104397, 0.000506894" \
           );
         }
       }
@@ -165,9 +165,9 @@ library (opril_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00601474;
-      rise_capacitance : 0.00601562;
-      fall_capacitance : 0.00601387;
+      capacitance : 0.00623985;
+      rise_capacitance : 0.00624079;
+      fall_capacitance : 0.00623891;
       max_transition : 2.5074;
     }
   }

@@ -81,52 +81,52 @@ library (opril_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0165993, 0.0485742, 0.0702332, 0.105874, 0.165412, 0.264547, 0.429708", \
-            "0.033028, 0.0819654, 0.10365, 0.139382, 0.199049, 0.298303, 0.463558", \
-            "0.0410214, 0.109865, 0.136856, 0.173029, 0.232671, 0.331939, 0.497224", \
-            "0.0509775, 0.148791, 0.188162, 0.237394, 0.300524, 0.399754, 0.565004", \
-            "0.0621983, 0.199544, 0.25728, 0.3302, 0.421871, 0.535945, 0.701236", \
-            "0.0727715, 0.262367, 0.345072, 0.451884, 0.588287, 0.758431, 0.969243", \
-            "0.0785962, 0.336326, 0.451932, 0.60397, 0.802664, 1.05563, 1.37155" \
+            "0.017014, 0.0490031, 0.0706653, 0.106308, 0.165849, 0.264985, 0.430148", \
+            "0.0341116, 0.0823736, 0.104061, 0.1398, 0.199475, 0.298734, 0.463992", \
+            "0.042487, 0.110419, 0.137301, 0.173444, 0.233091, 0.332362, 0.497653", \
+            "0.0529134, 0.149557, 0.188765, 0.237875, 0.300933, 0.40017, 0.565427", \
+            "0.0647467, 0.200619, 0.258139, 0.330868, 0.422393, 0.536355, 0.701649", \
+            "0.0761577, 0.263855, 0.346264, 0.452831, 0.589025, 0.759002, 0.969688", \
+            "0.0830189, 0.33835, 0.453576, 0.605288, 0.803706, 1.05644, 1.37217" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00883816, 0.0526322, 0.0838018, 0.135353, 0.221672, 0.365538, 0.605314", \
-            "0.025079, 0.0593999, 0.0860303, 0.135364, 0.221681, 0.365539, 0.605315", \
-            "0.0359875, 0.0782117, 0.0994079, 0.141599, 0.222086, 0.36555, 0.60532", \
-            "0.0530847, 0.114365, 0.138474, 0.172239, 0.239027, 0.368562, 0.605319", \
-            "0.080734, 0.170434, 0.205885, 0.250248, 0.308156, 0.412341, 0.618731", \
-            "0.127042, 0.255542, 0.308701, 0.375159, 0.458198, 0.563195, 0.725452", \
-            "0.208822, 0.38756, 0.465003, 0.564197, 0.689687, 0.844651, 1.03762" \
+            "0.00916277, 0.0530947, 0.0842644, 0.135816, 0.222135, 0.366, 0.605776", \
+            "0.0256519, 0.0597326, 0.0864202, 0.135821, 0.222139, 0.366005, 0.605779", \
+            "0.0368153, 0.0784646, 0.0997128, 0.141983, 0.222533, 0.366009, 0.605784", \
+            "0.0542509, 0.114762, 0.138758, 0.172537, 0.239404, 0.368993, 0.605779", \
+            "0.0823894, 0.17103, 0.20631, 0.250571, 0.308434, 0.412676, 0.619144", \
+            "0.129356, 0.256436, 0.309367, 0.375656, 0.458564, 0.563469, 0.725762", \
+            "0.211782, 0.388859, 0.466008, 0.56496, 0.690251, 0.845063, 1.03793" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0156529, 0.0411696, 0.0583859, 0.0867339, 0.13411, 0.213009, 0.34447", \
-            "0.0329288, 0.0760969, 0.0936299, 0.122043, 0.169501, 0.248473, 0.379987", \
-            "0.0423467, 0.103759, 0.127423, 0.157425, 0.204832, 0.283785, 0.415302", \
-            "0.0550481, 0.143836, 0.178719, 0.222012, 0.276188, 0.354978, 0.486391", \
-            "0.0717372, 0.198895, 0.250813, 0.31571, 0.396587, 0.496474, 0.629405", \
-            "0.0930416, 0.271951, 0.347844, 0.444519, 0.566459, 0.717075, 0.902188", \
-            "0.120033, 0.367195, 0.475508, 0.616019, 0.796963, 1.0242, 1.30485" \
+            "0.0159984, 0.0415157, 0.0587339, 0.0870836, 0.134461, 0.213361, 0.344822", \
+            "0.0339109, 0.0764542, 0.0939627, 0.122382, 0.169845, 0.24882, 0.380336", \
+            "0.0436153, 0.104241, 0.127805, 0.157758, 0.20517, 0.284128, 0.415648", \
+            "0.056837, 0.144514, 0.17925, 0.222434, 0.276518, 0.355314, 0.486732", \
+            "0.0741723, 0.199863, 0.251578, 0.316302, 0.397045, 0.496832, 0.629739", \
+            "0.0963108, 0.273324, 0.348935, 0.445369, 0.567112, 0.717577, 0.902577", \
+            "0.124356, 0.3691, 0.477039, 0.61723, 0.797907, 1.02492, 1.30541" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00692098, 0.0390913, 0.0622413, 0.100528, 0.164638, 0.271487, 0.44957", \
-            "0.0218835, 0.0470305, 0.0655256, 0.100841, 0.164644, 0.271494, 0.449574", \
-            "0.0325099, 0.0658431, 0.080094, 0.108922, 0.16616, 0.271497, 0.449581", \
-            "0.0494668, 0.0991745, 0.117857, 0.141954, 0.186528, 0.277592, 0.449574", \
-            "0.0771655, 0.152418, 0.180575, 0.215212, 0.259237, 0.327508, 0.470561", \
-            "0.123749, 0.235658, 0.27917, 0.332408, 0.397705, 0.478704, 0.588282", \
-            "0.205862, 0.367362, 0.433299, 0.515435, 0.616762, 0.739462, 0.889432" \
+            "0.00714935, 0.0394342, 0.0625846, 0.100872, 0.164981, 0.271831, 0.449913", \
+            "0.0222691, 0.0472368, 0.065807, 0.10117, 0.164992, 0.271835, 0.449916", \
+            "0.0331796, 0.0660294, 0.080314, 0.109193, 0.166478, 0.271836, 0.449923", \
+            "0.0503971, 0.0994427, 0.118068, 0.14212, 0.186762, 0.277893, 0.44992", \
+            "0.0786124, 0.152877, 0.180896, 0.21544, 0.259414, 0.32773, 0.470841", \
+            "0.125882, 0.236388, 0.279711, 0.332785, 0.39797, 0.478895, 0.588471", \
+            "0.208706, 0.368465, 0.434129, 0.516046, 0.617202, 0.739767, 0.889648" \
           );
         }
       }
@@ -137,26 +137,26 @@ library (opril_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00690742, 0.00758415, 0.0076914, 0.00776794, 0.00781957, 0.00785266, 0.00787329", \
-            "0.0070489, 0.00717695, 0.00730148, 0.00744417, 0.00757905, 0.00768739, 0.00776545", \
-            "0.00750148, 0.00724533, 0.00727763, 0.00736027, 0.00747618, 0.00759513, 0.00769522", \
-            "0.00859627, 0.00775376, 0.00761466, 0.00753283, 0.00752158, 0.00757013, 0.00764706", \
-            "0.0110661, 0.00930493, 0.00887331, 0.00847871, 0.00815781, 0.00794379, 0.00783788", \
-            "0.0163544, 0.0132182, 0.0122876, 0.0113381, 0.0104197, 0.00960899, 0.00896752", \
-            "0.0273404, 0.0223541, 0.0205926, 0.0186749, 0.0166743, 0.0147047, 0.0128893" \
+            "0.00722312, 0.00790352, 0.00801245, 0.00809046, 0.0081432, 0.00817706, 0.0081982", \
+            "0.00733954, 0.00748271, 0.007611, 0.00775753, 0.00789596, 0.00800716, 0.00808732", \
+            "0.00778233, 0.00754528, 0.0075814, 0.00766821, 0.00778842, 0.00791127, 0.00801449", \
+            "0.00886294, 0.00804761, 0.00791243, 0.00783464, 0.0078278, 0.00788093, 0.00796209", \
+            "0.0113136, 0.00959153, 0.00916479, 0.00877447, 0.00845778, 0.00824823, 0.00814704", \
+            "0.0165788, 0.0134946, 0.0125711, 0.0116273, 0.0107136, 0.00990721, 0.00927021", \
+            "0.0275392, 0.0226152, 0.0208644, 0.0189553, 0.0169612, 0.0149968, 0.0131858" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.00184736, -0.00114766, -0.00105983, -0.000999848, -0.000960519, -0.00093575, -0.000920459", \
-            "-0.00180119, -0.00155703, -0.00141195, -0.00126901, -0.0011487, -0.0010596, -0.000998731", \
-            "-0.00137445, -0.00154175, -0.00147045, -0.00136026, -0.00123851, -0.00113134, -0.00104973", \
-            "-0.000304237, -0.00110142, -0.00120438, -0.00124107, -0.00121403, -0.00114966, -0.00107854", \
-            "0.00214366, 0.000369513, -4.06368e-5, -0.000396208, -0.000662878, -0.000823364, -0.000897178", \
-            "0.0074141, 0.0041926, 0.0032522, 0.00231659, 0.0014411, 0.000699011, 0.000134983", \
-            "0.0183891, 0.0132424, 0.0114234, 0.00945894, 0.00744948, 0.00552355, 0.00380026" \
+            "-0.00177477, -0.00107529, -0.000986176, -0.000925081, -0.000884922, -0.00085959, -0.000843932", \
+            "-0.0017575, -0.00149709, -0.00134829, -0.00120177, -0.00107839, -0.000986946, -0.000924431", \
+            "-0.00134159, -0.00148833, -0.00141277, -0.00129822, -0.00117233, -0.00106169, -0.000977485", \
+            "-0.000286619, -0.00105515, -0.00115364, -0.00118568, -0.00115381, -0.00108484, -0.00100985", \
+            "0.00214112, 0.000407687, 2.85034e-6, -0.000347899, -0.00060968, -0.00076508, -0.000833952", \
+            "0.00738742, 0.00421963, 0.00328697, 0.00235747, 0.00148722, 0.000750134, 0.000191291", \
+            "0.0183358, 0.0132533, 0.0114455, 0.00949021, 0.00748783, 0.00556756, 0.0038494" \
           );
         }
       }
@@ -165,9 +165,9 @@ library (opril_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00625168;
-      rise_capacitance : 0.00625256;
-      fall_capacitance : 0.0062508;
+      capacitance : 0.00647679;
+      rise_capacitance : 0.00647773;
+      fall_capacitance : 0.00647584;
       max_transition : 2.5074;
     }
   }

@@ -11,6 +11,7 @@ import z3
 
 DECLARED = re.compile(r"\(declare-(?:const\s+(\S+)\s+(\w+)|fun\s+(\S+)\s+\(\s*\)\s+(\w+))\)")
 ENUMERATE = re.compile(r'\(set-info\s+:opril-enumerate\s+"([^"]*)"\)')
+OBJECTIVE = re.compile(r"^\s*\((minimize|maximize)\s", re.M)
 COMMANDS = re.compile(r"^\s*\((check-sat|get-objectives|get-model|exit)\)\s*$", re.M)
 
 
@@ -53,19 +54,22 @@ def solve(path, seed, rlimit, most):
     # optimum
     z3.set_param("smt.random_seed", seed)
     z3.set_param("sat.random_seed", seed)
-    optimizer = z3.Optimize()
+    # a model without an objective only asks for a solution, which a plain solver finds far sooner
+    optimizer = z3.Optimize() if OBJECTIVE.search(text) else z3.Solver()
     optimizer.set("rlimit", rlimit)
     try:
         optimizer.from_string(COMMANDS.sub("", text))
     except z3.Z3Exception as problem:
-        raise Stop("error", f"{path}: cannot parse: {problem}", 2)
+        lines = str(problem).replace("\\n", "\n").splitlines()
+        shown = "; ".join(lines[:3]) + (f"; and {len(lines) - 3} more" if len(lines) > 3 else "")
+        raise Stop("error", f"{path}: cannot parse: {shown}", 2)
     verdict = optimizer.check()
     if verdict == z3.unsat:
         raise Stop("unsat", f"{path} has no solution")
     if verdict != z3.sat:
         raise Stop("undecided", f"{path}: {optimizer.reason_unknown()} (rlimit {rlimit})")
     best = optimizer.model()
-    objectives = [(objective, best.eval(objective, model_completion=True)) for objective in optimizer.objectives()]
+    objectives = [(objective, best.eval(objective, model_completion=True)) for objective in optimizer.objectives()] if isinstance(optimizer, z3.Optimize) else []
 
     # every solution at the optimum
     solver = z3.Solver()

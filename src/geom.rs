@@ -18,6 +18,18 @@ impl Rect {
     pub fn centred(x: i64, y: i64, width: i64, height: i64) -> Rect {
         Rect::new(x - width / 2, y - height / 2, x - width / 2 + width, y - height / 2 + height)
     }
+
+    pub fn width(&self) -> i64 {
+        self.x1 - self.x0
+    }
+
+    pub fn height(&self) -> i64 {
+        self.y1 - self.y0
+    }
+
+    pub fn moved(&self, dx: i64, dy: i64) -> Rect {
+        Rect::new(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+    }
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
@@ -26,6 +38,8 @@ pub enum Layer {
     GatPoly,
     Cont,
     Metal1,
+    Via1,
+    Metal2,
     PSd,
     NWell,
     Boundary,
@@ -38,6 +52,8 @@ impl Layer {
             Layer::GatPoly => "GatPoly",
             Layer::Cont => "Cont",
             Layer::Metal1 => "Metal1",
+            Layer::Via1 => "Via1",
+            Layer::Metal2 => "Metal2",
             Layer::PSd => "pSD",
             Layer::NWell => "NWell",
             Layer::Boundary => "prBoundary",

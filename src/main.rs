@@ -9,10 +9,13 @@ mod lef;
 mod liberty;
 mod logic;
 mod measure;
+mod plan;
 mod recipe;
+mod row;
 mod spice;
 mod stage;
 mod tech;
+mod track;
 mod verilog;
 
 use std::path::{Path, PathBuf};
@@ -23,7 +26,7 @@ use recipe::{Kind, Source};
 use stage::StageModel;
 use tech::Tech;
 
-const USAGE: &str = "usage: opril model CELL | opril orders CELL | opril draw CELL | opril site
+const USAGE: &str = "usage: opril model|row|track|orders|draw CELL | opril site
        opril char [--corner NAME]... [--jobs N] CELL... | opril verilog --lib FILE CELL...
 options: --cells DIR (cells)  --tech DIR (tech)  --build DIR (build)  --limits FILE (signoff/opril.limits.toml)";
 
@@ -73,7 +76,7 @@ fn options(arguments: &[String]) -> Result<Options> {
     let Some((command, names)) = plain.split_first() else { return Err(Error::new(USAGE)) };
     let wanted = match command.as_str() {
         "site" => names.is_empty(),
-        "model" | "orders" | "draw" => names.len() == 1,
+        "model" | "row" | "track" | "orders" | "draw" => names.len() == 1,
         "char" | "verilog" => !names.is_empty(),
         _ => false,
     };
@@ -152,20 +155,99 @@ fn orders(options: &Options, tech: &Tech, name: &str) -> Result<()> {
     Ok(())
 }
 
+fn model_folder(options: &Options, name: &str) -> PathBuf {
+    options.build.join("model").join(name)
+}
+
+/// Each stage with the orders that its solved model allows.
+fn stage_choices(options: &Options, tech: &Tech, source: &Source) -> Result<Vec<row::StageChoices>> {
+    let folder = model_folder(options, &source.recipe.cell);
+    let models = source.recipe.stages.iter().map(|stage| StageModel::new(source, &stage.name, tech)).collect::<Result<Vec<_>>>()?;
+    let shareable = row::shareable(&models);
+    let outputs: std::collections::BTreeSet<String> =
+        source.recipe.pins.iter().filter(|(_, pin)| pin.direction == recipe::Direction::Output).map(|(name, _)| name.clone()).collect();
+    let mut found = Vec::new();
+    for model in models {
+        let variants = model.read_solution(&folder.join(format!("{}.json", model.stage)))?;
+        let choices = row::StageChoices::new(model, variants, &shareable, &outputs);
+        if choices.shapes.is_empty() {
+            return Err(Error::at(&source.recipe_path, format!("no order of stage {} puts an output's drains at one x", choices.model.stage)));
+        }
+        found.push(choices);
+    }
+    Ok(found)
+}
+
+/// Where the stages stand: a lone stage in its order with the least signal diffusion, else the row model's solution.
+fn placement(options: &Options, tech: &Tech, source: &Source, choices: &[row::StageChoices]) -> Result<row::Placement> {
+    if let [only] = choices {
+        let best = (0..only.shapes.len())
+            .min_by_key(|index| (only.model.signal_columns(&only.variants[only.shapes[*index].variant]), *index))
+            .expect("a stage has a shape");
+        let variant = &only.variants[only.shapes[best].variant];
+        return Ok(row::Placement {
+            stages: vec![row::PlacedStage { stage: 0, shape: best, origin: 0 }],
+            width: variant.width,
+            sites: variant.sites,
+            straps: Vec::new(),
+        });
+    }
+    let rules = row::apart(source, choices)?;
+    row::read_solution(tech, &model_folder(options, &source.recipe.cell).join("row.json"), choices, &rules)
+}
+
+fn row_model(options: &Options, tech: &Tech, name: &str) -> Result<()> {
+    let source = Source::load(&options.cells, name, tech)?;
+    if source.recipe.stages.len() < 2 {
+        println!("opril: {name} has no row to solve");
+        return Ok(());
+    }
+    let choices = stage_choices(options, tech, &source)?;
+    let rules = row::apart(&source, &choices)?;
+    let path = model_folder(options, name).join("row.smt2");
+    error::write_text(&path, &row::smt(tech, &source, &choices, &rules))?;
+    println!("opril: wrote {}", path.display());
+    Ok(())
+}
+
+fn track_model(options: &Options, tech: &Tech, name: &str) -> Result<()> {
+    let source = Source::load(&options.cells, name, tech)?;
+    if source.recipe.stages.is_empty() {
+        println!("opril: {name} has no tracks to solve");
+        return Ok(());
+    }
+    let choices = stage_choices(options, tech, &source)?;
+    let placed = placement(options, tech, &source, &choices)?;
+
+    // print the row as placed
+    println!("opril: {name} row of {} sites", placed.sites);
+    for stage in &placed.stages {
+        let choice = &choices[stage.stage];
+        let shape = &choice.shapes[stage.shape];
+        let mirrored = if shape.mirrored { ", mirrored" } else { "" };
+        println!("  stage {}: order {}{mirrored} at {} nm", choice.model.stage, shape.variant, stage.origin);
+    }
+
+    let layout = plan::Plan::new(tech, &source, &choices, &placed)?;
+    let model = track::TrackModel::new(tech, &layout, &source);
+    let path = model_folder(options, name).join("track.smt2");
+    error::write_text(&path, &model.smt())?;
+    println!("opril: wrote {}", path.display());
+    Ok(())
+}
+
 fn draw(options: &Options, tech: &Tech, name: &str) -> Result<()> {
     let source = Source::load(&options.cells, name, tech)?;
     let cell = match source.recipe.kind {
         Kind::Tap => draw::tap(tech, &source),
         Kind::Fill => draw::fill(tech, &source),
         Kind::Logic => {
-            let folder = options.build.join("model").join(name);
-            let mut stages = Vec::new();
-            for stage in &source.recipe.stages {
-                let model = StageModel::new(&source, &stage.name, tech)?;
-                let variants = model.read_solution(&folder.join(format!("{}.json", stage.name)))?;
-                stages.push((model, variants));
-            }
-            logic_cell(tech, &source, stages)?
+            let choices = stage_choices(options, tech, &source)?;
+            let placed = placement(options, tech, &source, &choices)?;
+            let layout = plan::Plan::new(tech, &source, &choices, &placed)?;
+            let model = track::TrackModel::new(tech, &layout, &source);
+            let routing = model.read_solution(&model_folder(options, name).join("track.json"))?;
+            draw::logic(tech, &source, &layout, &routing)?
         }
     };
     let (gds, lef) = outputs(options, name);
@@ -173,25 +255,6 @@ fn draw(options: &Options, tech: &Tech, name: &str) -> Result<()> {
     lef::write_cell(tech, &cell, &lef)?;
     println!("opril: wrote {} and {} ({} by {} nm)", gds.display(), lef.display(), cell.width, cell.height);
     Ok(())
-}
-
-/// Draw the first variant that wires, trying those with the least signal diffusion first.
-fn logic_cell(tech: &Tech, source: &Source, stages: Vec<(StageModel, Vec<stage::Variant>)>) -> Result<geom::Cell> {
-    let [(model, variants)] = stages.as_slice() else {
-        return Err(Error::at(&source.recipe_path, format!("{} stages need the row model, which this generator does not have yet", stages.len())));
-    };
-    let mut order: Vec<usize> = (0..variants.len()).collect();
-    order.sort_by_key(|index| (model.signal_columns(&variants[*index]), *index));
-    let mut first_error = None;
-    for index in order {
-        match draw::logic(tech, source, &[(model.clone(), variants[index].clone())]) {
-            Ok(cell) => return Ok(cell),
-            Err(error) => {
-                first_error.get_or_insert(error);
-            }
-        }
-    }
-    Err(first_error.expect("at least one variant"))
 }
 
 /// Verilog models of the cells, with specify delays from one Liberty file.
@@ -261,6 +324,8 @@ fn run(arguments: &[String]) -> Result<()> {
             Ok(())
         }
         ("model", Some(cell)) => model(&options, &tech, cell),
+        ("row", Some(cell)) => row_model(&options, &tech, cell),
+        ("track", Some(cell)) => track_model(&options, &tech, cell),
         ("orders", Some(cell)) => orders(&options, &tech, cell),
         ("draw", Some(cell)) => draw(&options, &tech, cell),
         _ => Err(Error::new(USAGE)),

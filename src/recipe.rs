@@ -40,6 +40,40 @@ pub struct Pin {
     pub function: Option<String>,
 }
 
+/// The storage nodes of one latch of one bit, and the pairs of them that one strike must not reach together.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Storage {
+    pub bit: i64,
+    pub latch: String,
+    pub nodes: Vec<String>,
+    #[serde(default)]
+    pub pairs: Vec<[String; 2]>,
+}
+
+/// Tracks that the cell's trunks may use, by default every signal track of the template, and the most trunks
+/// of one net.
+#[derive(Clone, Debug, Default, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Routing {
+    #[serde(default)]
+    pub tracks: Option<[i64; 2]>,
+    #[serde(default)]
+    pub trunks: Option<usize>,
+}
+
+pub const TRUNKS: usize = 3;
+
+impl Routing {
+    pub fn tracks(&self, tech: &Tech) -> [i64; 2] {
+        self.tracks.unwrap_or([tech.template.first_signal_track, tech.template.last_signal_track])
+    }
+
+    pub fn trunks(&self) -> usize {
+        self.trunks.unwrap_or(TRUNKS)
+    }
+}
+
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Recipe {
@@ -47,12 +81,23 @@ pub struct Recipe {
     pub kind: Kind,
     #[serde(default, rename = "stage")]
     pub stages: Vec<Stage>,
+    /// The floorplan's order of the stages from left to right; without it the row model searches every order.
+    #[serde(default)]
+    pub order: Vec<String>,
     #[serde(default)]
     pub fold: BTreeMap<String, i64>,
     #[serde(default)]
     pub pins: BTreeMap<String, Pin>,
     #[serde(default)]
-    pub storage: BTreeMap<String, Vec<String>>,
+    pub storage: Vec<Storage>,
+    #[serde(default)]
+    pub routing: Routing,
+}
+
+impl Recipe {
+    pub fn storage_nets(&self) -> Vec<&str> {
+        self.storage.iter().flat_map(|one| one.nodes.iter().map(String::as_str)).collect()
+    }
 }
 
 pub const SUPPLIES: [&str; 2] = ["VDD", "VSS"];
@@ -137,6 +182,15 @@ pub fn check(recipe: &Recipe, path: &Path, schematic: &Schematic, tech: &Tech) -
     if let Some(name) = devices.keys().find(|name| !placed.contains_key(*name)) {
         return fail(format!("the device {name} is in no stage"));
     }
+    if !recipe.order.is_empty() {
+        let mut listed = recipe.order.clone();
+        listed.sort();
+        let mut named: Vec<String> = recipe.stages.iter().map(|stage| stage.name.clone()).collect();
+        named.sort();
+        if listed != named {
+            return fail("order must name every stage exactly once".into());
+        }
+    }
 
     for (name, count) in &recipe.fold {
         let Some(device) = devices.get(name.as_str()) else {
@@ -197,12 +251,24 @@ pub fn check(recipe: &Recipe, path: &Path, schematic: &Schematic, tech: &Tech) -
         .iter()
         .flat_map(|one| [one.drain.as_str(), one.gate.as_str(), one.source.as_str()])
         .collect();
-    for (bit, held) in &recipe.storage {
-        for net in held {
+    for held in &recipe.storage {
+        for net in &held.nodes {
             if !nets.contains(net.as_str()) {
-                return fail(format!("[storage] {bit} names the net {net}, which no device of the schematic touches"));
+                return fail(format!("[[storage]] of bit {} names the net {net}, which no device of the schematic touches", held.bit));
             }
         }
+        for pair in &held.pairs {
+            if pair.iter().any(|net| !held.nodes.contains(net)) || pair[0] == pair[1] {
+                return fail(format!("[[storage]] of bit {} pairs {} and {}, which are not two of its nodes", held.bit, pair[0], pair[1]));
+            }
+        }
+    }
+    let [low, high] = recipe.routing.tracks(tech);
+    if low < template.first_signal_track || high > template.last_signal_track || low > high {
+        return fail(format!("[routing] tracks {low} to {high} lie outside the signal tracks"));
+    }
+    if recipe.routing.trunks() == 0 {
+        return fail("[routing] trunks must be at least 1".to_string());
     }
     Ok(())
 }

@@ -9,7 +9,7 @@ use serde_json::Value;
 use crate::error::{read_text, Error, Result};
 use crate::recipe::{Source, SUPPLIES};
 use crate::spice::Polarity;
-use crate::tech::Tech;
+use crate::tech::{NetKind, Tech};
 
 #[derive(Clone, Debug)]
 pub struct Finger {
@@ -28,14 +28,8 @@ pub struct StageModel {
     pub stage: String,
     pub fingers: Vec<Finger>,
     pub nets: Vec<String>,
-    /// Nets that join two diffusions of one row and nothing else, so that they need no contact when shared.
-    pub internal: BTreeSet<String>,
-    pub site_width: i64,
-    pub shared_contacted: i64,
-    pub shared_plain: i64,
-    pub broken: i64,
-    pub end_nmos: i64,
-    pub end_pmos: i64,
+    pub kinds: BTreeMap<String, NetKind>,
+    pub tech: Tech,
 }
 
 /// One placed finger of a variant.
@@ -57,11 +51,34 @@ pub struct Variant {
     pub ends: BTreeMap<Polarity, (String, String)>,
 }
 
+/// A finger as drawn in a row: its gate centre and orientation.
+#[derive(Clone, Debug)]
+pub struct RowFinger {
+    pub finger: Finger,
+    pub flipped: bool,
+    pub x: i64,
+}
+
+/// What a neighbour in the row sees of one row of a variant.
+#[derive(Clone, Debug, PartialEq, Eq, Hash)]
+pub struct RowEdge {
+    pub first_x: i64,
+    pub last_x: i64,
+    pub left_net: String,
+    pub right_net: String,
+    pub left_gate: String,
+    pub right_gate: String,
+    pub left_width: i64,
+    pub right_width: i64,
+    pub left_offset: i64,
+    pub right_offset: i64,
+}
+
 fn symbol(name: &str) -> String {
     name.chars().map(|c| if c.is_ascii_alphanumeric() { c } else { '_' }).collect()
 }
 
-fn row_name(polarity: Polarity) -> &'static str {
+pub fn row_name(polarity: Polarity) -> &'static str {
     match polarity {
         Polarity::N => "n",
         Polarity::P => "p",
@@ -84,6 +101,45 @@ impl Finger {
             &self.drain
         }
     }
+}
+
+/// How each diffusion net of a cell is drawn: supplies, nets that join two diffusions of one row and nothing else,
+/// and the rest.
+pub fn net_kinds(source: &Source) -> BTreeMap<String, NetKind> {
+    let mut kinds = BTreeMap::new();
+    let ports: BTreeSet<&str> = source.schematic.ports.iter().map(String::as_str).collect();
+    let gates: BTreeSet<&str> = source.schematic.devices.iter().map(|one| one.gate.as_str()).collect();
+    let storage: BTreeSet<&str> = source.recipe.storage_nets().into_iter().collect();
+    let mut users: BTreeMap<&str, Vec<(Polarity, &str)>> = BTreeMap::new();
+    for one in &source.schematic.devices {
+        users.entry(one.drain.as_str()).or_default().push((one.polarity, one.name.as_str()));
+        users.entry(one.source.as_str()).or_default().push((one.polarity, one.name.as_str()));
+    }
+    let stage_of: BTreeMap<&str, &str> = source
+        .recipe
+        .stages
+        .iter()
+        .flat_map(|stage| stage.devices.iter().map(move |device| (device.as_str(), stage.name.as_str())))
+        .collect();
+    for (net, list) in users {
+        let kind = if SUPPLIES.contains(&net) {
+            NetKind::Supply
+        } else if list.len() == 2
+            && list.iter().all(|(_, device)| source.fingers(device) == 1)
+            && list[0].0 == list[1].0
+            && list[0].1 != list[1].1
+            && stage_of.get(list[0].1) == stage_of.get(list[1].1)
+            && !ports.contains(net)
+            && !gates.contains(net)
+            && !storage.contains(net)
+        {
+            NetKind::Internal
+        } else {
+            NetKind::Signal
+        };
+        kinds.insert(net.to_string(), kind);
+    }
+    kinds
 }
 
 impl StageModel {
@@ -116,19 +172,13 @@ impl StageModel {
             }
         }
         let nets: BTreeSet<String> = fingers.iter().flat_map(|one| [one.drain.clone(), one.source.clone()]).collect();
-        let internal = internal_nets(source, &fingers);
         Ok(StageModel {
             cell: source.recipe.cell.clone(),
             stage: stage_name.to_string(),
             fingers,
             nets: nets.into_iter().collect(),
-            internal,
-            site_width: tech.template.site_width,
-            shared_contacted: tech.contacted_pitch(),
-            shared_plain: tech.shared_pitch(),
-            broken: tech.break_pitch(),
-            end_nmos: tech.end_margin(false),
-            end_pmos: tech.end_margin(true),
+            kinds: net_kinds(source),
+            tech: tech.clone(),
         })
     }
 
@@ -140,38 +190,34 @@ impl StageModel {
         [Polarity::N, Polarity::P].into_iter().filter(|polarity| !self.row(*polarity).is_empty()).collect()
     }
 
+    pub fn kind(&self, net: &str) -> NetKind {
+        self.kinds.get(net).copied().unwrap_or(NetKind::Signal)
+    }
+
     fn net_id(&self, net: &str) -> usize {
         self.nets.iter().position(|one| one == net).expect("net of the stage") + 1
     }
 
-    fn shared_cost(&self, net: &str) -> i64 {
-        if self.internal.contains(net) {
-            self.shared_plain
-        } else {
-            self.shared_contacted
-        }
-    }
-
-    fn end(&self, polarity: Polarity) -> i64 {
-        match polarity {
-            Polarity::N => self.end_nmos,
-            Polarity::P => self.end_pmos,
-        }
-    }
-
+    /// What tells two orders apart for a neighbour: the nets at the two ends of each row.
     pub fn order_symbols(&self) -> Vec<String> {
-        self.fingers.iter().flat_map(|one| [format!("col_{}", one.id), format!("flip_{}", one.id)]).collect()
+        self.rows()
+            .into_iter()
+            .flat_map(|polarity| {
+                let name = row_name(polarity);
+                [format!("end_{name}_left"), format!("end_{name}_right")]
+            })
+            .collect()
     }
 
     /// The model in SMT-LIB 2. Lengths are in nm; the objective is the width in sites.
     pub fn smt(&self) -> String {
+        let tech = &self.tech;
         let mut out = String::new();
         let w = &mut out;
         writeln!(w, "; stage model of {} stage {}", self.cell, self.stage).unwrap();
         writeln!(w, "; written by opril model; lengths in nm").unwrap();
         for (index, net) in self.nets.iter().enumerate() {
-            let kind = if self.internal.contains(net) { "internal" } else { "contacted" };
-            writeln!(w, "; net {} = {} ({kind})", index + 1, net).unwrap();
+            writeln!(w, "; net {} = {} ({:?})", index + 1, net, self.kind(net)).unwrap();
         }
         writeln!(w, "(set-info :source |opril stage model {} {}|)", self.cell, self.stage).unwrap();
         writeln!(w, "(set-info :opril-enumerate \"{}\")", self.order_symbols().join(" ")).unwrap();
@@ -183,28 +229,24 @@ impl StageModel {
             writeln!(w, "(declare-const flip_{} Bool)", one.id).unwrap();
         }
 
-        // nets at each side of each finger
+        // nets and contact offsets at each side of each finger
+        let offset = |net: &str| tech.end_offset(self.kind(net));
         for one in &self.fingers {
             let (drain, source) = (self.net_id(&one.drain), self.net_id(&one.source));
             writeln!(w, "(define-fun left_{0} () Int (ite flip_{0} {1} {2}))", one.id, drain, source).unwrap();
             writeln!(w, "(define-fun right_{0} () Int (ite flip_{0} {2} {1}))", one.id, drain, source).unwrap();
-            writeln!(
-                w,
-                "(define-fun share_{0} () Int (ite flip_{0} {1} {2}))",
-                one.id,
-                self.shared_cost(&one.source),
-                self.shared_cost(&one.drain)
-            )
-            .unwrap();
+            writeln!(w, "(define-fun offl_{0} () Int (ite flip_{0} {1} {2}))", one.id, offset(&one.drain), offset(&one.source)).unwrap();
+            writeln!(w, "(define-fun offr_{0} () Int (ite flip_{0} {2} {1}))", one.id, offset(&one.drain), offset(&one.source)).unwrap();
         }
 
+        let reach = tech.rules.cnt_a / 2 + tech.rules.cnt_c;
         let rows = self.rows();
         let columns = rows.iter().map(|polarity| self.row(*polarity).len()).max().unwrap_or(0);
         for polarity in &rows {
             let row = self.row(*polarity);
             let count = row.len();
             let name = row_name(*polarity);
-            writeln!(w, "; {} row of {count} fingers", name).unwrap();
+            writeln!(w, "; {name} row of {count} fingers").unwrap();
             for one in &row {
                 writeln!(w, "(assert (and (<= 0 col_{0}) (< col_{0} {count})))", one.id).unwrap();
             }
@@ -220,7 +262,7 @@ impl StageModel {
                 }
             }
 
-            // cost between neighbouring columns
+            // pitch between neighbouring columns
             for column in 0..count.saturating_sub(1) {
                 writeln!(w, "(declare-const cost_{name}_{column} Int)").unwrap();
                 for left in &row {
@@ -228,10 +270,18 @@ impl StageModel {
                         if left.id == right.id {
                             continue;
                         }
+                        let same = left.gate == right.gate;
+                        let share = format!(
+                            "(ite flip_{} {} {})",
+                            left.id,
+                            tech.share_pitch(self.kind(&left.source), same),
+                            tech.share_pitch(self.kind(&left.drain), same)
+                        );
+                        let broken = format!("(+ offr_{} offl_{} {})", left.id, right.id, 2 * reach + tech.rules.act_b);
                         let cost = if left.width == right.width {
-                            format!("(ite (= right_{} left_{}) share_{} {})", left.id, right.id, left.id, self.broken)
+                            format!("(ite (= right_{} left_{}) {share} {broken})", left.id, right.id)
                         } else {
-                            self.broken.to_string()
+                            broken
                         };
                         writeln!(
                             w,
@@ -245,19 +295,30 @@ impl StageModel {
                 }
             }
 
-            // nets at the row's two ends
-            writeln!(w, "(declare-const end_{name}_left Int)").unwrap();
-            writeln!(w, "(declare-const end_{name}_right Int)").unwrap();
+            // nets and contact offsets at the row's two ends
+            for declared in ["end_{}_left", "end_{}_right", "off_{}_left", "off_{}_right"] {
+                writeln!(w, "(declare-const {} Int)", declared.replace("{}", name)).unwrap();
+            }
             for one in &row {
-                writeln!(w, "(assert (=> (= col_{0} 0) (= end_{1}_left left_{0})))", one.id, name).unwrap();
-                writeln!(w, "(assert (=> (= col_{0} {2}) (= end_{1}_right right_{0})))", one.id, name, count - 1).unwrap();
+                writeln!(w, "(assert (=> (= col_{0} 0) (and (= end_{1}_left left_{0}) (= off_{1}_left offl_{0}))))", one.id, name).unwrap();
+                writeln!(
+                    w,
+                    "(assert (=> (= col_{0} {2}) (and (= end_{1}_right right_{0}) (= off_{1}_right offr_{0}))))",
+                    one.id,
+                    name,
+                    count - 1
+                )
+                .unwrap();
             }
         }
 
         // gate centres
-        let first = rows.iter().map(|polarity| self.end(*polarity)).max().unwrap_or(0);
+        let firsts: Vec<String> = rows
+            .iter()
+            .map(|polarity| format!("(+ off_{}_left {})", row_name(*polarity), tech.side_margin(*polarity == Polarity::P) + reach))
+            .collect();
         writeln!(w, "(declare-const x_0 Int)").unwrap();
-        writeln!(w, "(assert (= x_0 {first}))").unwrap();
+        writeln!(w, "(assert (= x_0 {}))", maximum(&firsts)).unwrap();
         for column in 0..columns.saturating_sub(1) {
             let costs: Vec<String> = rows
                 .iter()
@@ -271,13 +332,21 @@ impl StageModel {
         // width and sites
         let ends: Vec<String> = rows
             .iter()
-            .map(|polarity| format!("(+ x_{} {})", self.row(*polarity).len() - 1, self.end(*polarity)))
+            .map(|polarity| {
+                let name = row_name(*polarity);
+                format!(
+                    "(+ x_{} off_{name}_right {})",
+                    self.row(*polarity).len() - 1,
+                    tech.side_margin(*polarity == Polarity::P) + reach
+                )
+            })
             .collect();
+        let site = tech.template.site_width;
         writeln!(w, "(declare-const width Int)").unwrap();
         writeln!(w, "(assert (= width {}))", maximum(&ends)).unwrap();
         writeln!(w, "(declare-const sites Int)").unwrap();
-        writeln!(w, "(assert (<= width (* {} sites)))", self.site_width).unwrap();
-        writeln!(w, "(assert (> width (* {} (- sites 1))))", self.site_width).unwrap();
+        writeln!(w, "(assert (<= width (* {site} sites)))").unwrap();
+        writeln!(w, "(assert (> width (* {site} (- sites 1))))").unwrap();
         writeln!(w, "(minimize sites)").unwrap();
         writeln!(w, "(check-sat)").unwrap();
         writeln!(w, "(get-objectives)").unwrap();
@@ -322,15 +391,13 @@ impl StageModel {
             let mut ends = BTreeMap::new();
             for polarity in self.rows() {
                 let name = row_name(polarity);
-                let left = int(&format!("end_{name}_left"))?;
-                let right = int(&format!("end_{name}_right"))?;
                 let net = |id: i64| -> Result<String> {
                     self.nets
                         .get((id - 1) as usize)
                         .cloned()
                         .ok_or_else(|| Error::at(path, format!("solution {number} gives net number {id}, which the model lacks")))
                 };
-                ends.insert(polarity, (net(left)?, net(right)?));
+                ends.insert(polarity, (net(int(&format!("end_{name}_left"))?)?, net(int(&format!("end_{name}_right"))?)?));
             }
             let variant = Variant { placed, columns: xs, width: int("width")?, sites: int("sites")?, ends };
             self.check_variant(&variant, path, number)?;
@@ -339,7 +406,7 @@ impl StageModel {
         Ok(variants)
     }
 
-    /// A solution must be an order of this stage, whatever wrote it.
+    /// A solution must be an order of this stage whose columns keep the pitch rules, whatever wrote it.
     fn check_variant(&self, variant: &Variant, path: &Path, number: usize) -> Result<()> {
         for polarity in self.rows() {
             let row = self.row(polarity);
@@ -348,11 +415,30 @@ impl StageModel {
             if seen != (0..row.len() as i64).collect::<Vec<_>>() {
                 return Err(Error::at(path, format!("solution {number}: the {} row's columns are {seen:?}", row_name(polarity))));
             }
+            let fingers = self.ordered(variant, polarity);
+            for (index, pair) in fingers.windows(2).enumerate() {
+                let need = self.pitch(pair[0].0, pair[0].1, pair[1].0, pair[1].1);
+                let have = variant.columns[index + 1] - variant.columns[index];
+                if have < need {
+                    return Err(Error::at(path, format!("solution {number}: columns {index} and {} are {have} nm apart, under {need} nm", index + 1)));
+                }
+            }
         }
-        if variant.sites * self.site_width < variant.width || variant.width <= 0 {
+        if variant.sites * self.tech.template.site_width < variant.width || variant.width <= 0 {
             return Err(Error::at(path, format!("solution {number}: {} sites do not hold {} nm", variant.sites, variant.width)));
         }
         Ok(())
+    }
+
+    /// Least distance between the gates of two neighbouring fingers.
+    pub fn pitch(&self, left: &Finger, left_flipped: bool, right: &Finger, right_flipped: bool) -> i64 {
+        let tech = &self.tech;
+        let net = left.right(left_flipped);
+        if net == right.left(right_flipped) && left.width == right.width {
+            tech.share_pitch(self.kind(net), left.gate == right.gate)
+        } else {
+            tech.break_pitch(tech.end_offset(self.kind(net)), tech.end_offset(self.kind(right.left(right_flipped))))
+        }
     }
 
     /// Fingers of a row in column order, with their orientation.
@@ -362,7 +448,45 @@ impl StageModel {
         row.into_iter().map(|(one, placed)| (one, placed.flipped)).collect()
     }
 
-    /// Diffusion that a variant gives to signal nets, in contact columns; less is better.
+    /// A row of a variant as drawn, mirrored about the stage's width if asked.
+    pub fn row_fingers(&self, variant: &Variant, polarity: Polarity, mirrored: bool) -> Vec<RowFinger> {
+        let mut found: Vec<RowFinger> = self
+            .ordered(variant, polarity)
+            .into_iter()
+            .enumerate()
+            .map(|(index, (finger, flipped))| RowFinger { finger: finger.clone(), flipped, x: variant.columns[index] })
+            .collect();
+        if mirrored {
+            found.reverse();
+            for one in &mut found {
+                one.flipped = !one.flipped;
+                one.x = variant.width - one.x;
+            }
+        }
+        found
+    }
+
+    /// What a neighbour sees of one row of a variant.
+    pub fn edge(&self, variant: &Variant, polarity: Polarity, mirrored: bool) -> Option<RowEdge> {
+        let row = self.row_fingers(variant, polarity, mirrored);
+        let (first, last) = (row.first()?, row.last()?);
+        let left_net = first.finger.left(first.flipped).to_string();
+        let right_net = last.finger.right(last.flipped).to_string();
+        Some(RowEdge {
+            first_x: first.x,
+            last_x: last.x,
+            left_offset: self.tech.end_offset(self.kind(&left_net)),
+            right_offset: self.tech.end_offset(self.kind(&right_net)),
+            left_net,
+            right_net,
+            left_gate: first.finger.gate.clone(),
+            right_gate: last.finger.gate.clone(),
+            left_width: first.finger.width,
+            right_width: last.finger.width,
+        })
+    }
+
+    /// Contact columns that a variant gives to signal nets; fewer means less diffusion on them.
     pub fn signal_columns(&self, variant: &Variant) -> usize {
         let mut count = 0;
         for polarity in self.rows() {
@@ -370,11 +494,11 @@ impl StageModel {
             for (index, (one, flipped)) in row.iter().enumerate() {
                 let left = one.left(*flipped);
                 let shared_left = index > 0 && row[index - 1].0.right(row[index - 1].1) == left;
-                if !shared_left && !SUPPLIES.contains(&left) {
+                if !shared_left && self.kind(left) != NetKind::Supply {
                     count += 1;
                 }
                 let right = one.right(*flipped);
-                if !SUPPLIES.contains(&right) && !self.internal.contains(right) {
+                if self.kind(right) == NetKind::Signal {
                     count += 1;
                 }
             }
@@ -383,7 +507,7 @@ impl StageModel {
     }
 }
 
-fn maximum(terms: &[String]) -> String {
+pub fn maximum(terms: &[String]) -> String {
     match terms {
         [] => "0".to_string(),
         [one] => one.clone(),
@@ -392,33 +516,4 @@ fn maximum(terms: &[String]) -> String {
             format!("(ite (>= {first} {tail}) {first} {tail})")
         }
     }
-}
-
-/// Nets that touch exactly two diffusions, in one row of one stage, and no gate or port.
-fn internal_nets(source: &Source, fingers: &[Finger]) -> BTreeSet<String> {
-    let mut found = BTreeSet::new();
-    let ports: BTreeSet<&str> = source.schematic.ports.iter().map(String::as_str).collect();
-    let gates: BTreeSet<&str> = source.schematic.devices.iter().map(|one| one.gate.as_str()).collect();
-    let storage: BTreeSet<&str> = source.recipe.storage.values().flatten().map(String::as_str).collect();
-    let mut users: BTreeMap<&str, Vec<(Polarity, &str)>> = BTreeMap::new();
-    for one in &source.schematic.devices {
-        users.entry(one.drain.as_str()).or_default().push((one.polarity, one.name.as_str()));
-        users.entry(one.source.as_str()).or_default().push((one.polarity, one.name.as_str()));
-    }
-    let here: BTreeSet<&str> = fingers.iter().map(|one| one.device.as_str()).collect();
-    for (net, list) in users {
-        let single_fingers = list.iter().all(|(_, device)| source.fingers(device) == 1);
-        if list.len() == 2
-            && single_fingers
-            && list[0].0 == list[1].0
-            && list[0].1 != list[1].1
-            && list.iter().all(|(_, device)| here.contains(device))
-            && !ports.contains(net)
-            && !gates.contains(net)
-            && !storage.contains(net)
-        {
-            found.insert(net.to_string());
-        }
-    }
-    found
 }

@@ -153,6 +153,14 @@ pub struct Template {
     pub strap_reach: i64,
 }
 
+/// How a diffusion net is drawn where two gates share it.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum NetKind {
+    Supply,
+    Internal,
+    Signal,
+}
+
 #[derive(Clone, Debug)]
 pub struct Tech {
     pub grid: i64,
@@ -274,30 +282,59 @@ impl Tech {
         track * self.template.track_pitch
     }
 
-    /// Centre-to-centre pitch of two gates with a contacted diffusion between them.
-    pub fn contacted_pitch(&self) -> i64 {
-        self.rules.gat_a + 2 * self.rules.cnt_f + self.rules.cnt_a
+    /// From a gate's centre to a contact column beside it: compact, or clear for a Metal1 post through the gate rows.
+    pub fn contact_offset(&self, routable: bool) -> i64 {
+        let r = &self.rules;
+        if routable {
+            self.pad_metal_half() + r.m1_b + r.m1_a / 2
+        } else {
+            r.gat_a / 2 + r.cnt_f + r.cnt_a / 2
+        }
     }
 
-    /// Centre-to-centre pitch of two gates that share a diffusion without a contact.
-    pub fn shared_pitch(&self) -> i64 {
-        self.rules.gat_a + self.rules.gat_b
+    /// Centre-to-centre pitch of two gates that share a diffusion: without a contact, with one for a supply, or
+    /// with one for a signal, which needs room for a post unless both gates are one net under one poly bar.
+    pub fn share_pitch(&self, kind: NetKind, same_gate: bool) -> i64 {
+        let r = &self.rules;
+        match (kind, same_gate) {
+            (NetKind::Internal, true) => r.gat_a + r.gat_b,
+            (NetKind::Internal, false) => self.poly_pad() + r.gat_b,
+            (NetKind::Supply, _) | (NetKind::Signal, true) => 2 * self.contact_offset(false),
+            (NetKind::Signal, false) => 2 * self.contact_offset(true),
+        }
     }
 
-    /// Activ beyond the outer gate edge, holding a contact column.
-    pub fn end_extension(&self) -> i64 {
-        self.rules.cnt_f + self.rules.cnt_a + self.rules.cnt_c
+    /// Activ beyond a gate's centre at the end of a diffusion, with the end contact at the given offset.
+    pub fn end_reach(&self, offset: i64) -> i64 {
+        offset + self.rules.cnt_a / 2 + self.rules.cnt_c
     }
 
     /// Centre-to-centre pitch of two gates on either side of a diffusion break.
-    pub fn break_pitch(&self) -> i64 {
-        self.rules.gat_a + 2 * self.end_extension() + self.rules.act_b
+    pub fn break_pitch(&self, left_offset: i64, right_offset: i64) -> i64 {
+        self.end_reach(left_offset) + self.rules.act_b + self.end_reach(right_offset)
     }
 
-    /// From the stage's side to the centre of its first gate, in the NMOS or PMOS row.
-    pub fn end_margin(&self, pmos: bool) -> i64 {
-        let edge = if pmos { self.template.pmos_edge } else { self.template.nmos_edge };
-        edge + self.end_extension() + self.rules.gat_a / 2
+    /// Offset of the end contact for a net of this kind.
+    pub fn end_offset(&self, kind: NetKind) -> i64 {
+        self.contact_offset(kind != NetKind::Supply)
+    }
+
+    /// From the cell side to a row's Activ.
+    pub fn side_margin(&self, pmos: bool) -> i64 {
+        if pmos {
+            self.template.pmos_edge
+        } else {
+            self.template.nmos_edge
+        }
+    }
+
+    pub fn strap_reach(&self) -> i64 {
+        self.template.strap_reach
+    }
+
+    /// Half the width of a gate pad's Metal1, which has its end caps on the left and right.
+    pub fn pad_metal_half(&self) -> i64 {
+        self.rules.cnt_a / 2 + self.rules.m1_c1
     }
 
     /// Side of the square poly pad under a gate contact.
@@ -329,7 +366,7 @@ impl Tech {
             ),
             (t.substrate_tie.1 - t.substrate_tie.0 >= contact + 2 * r.cnt_c, "substrate tie holds a contact (Cnt.c)".into()),
             (t.tie_band.1 - t.tie_band.0 >= r.act_a, "tie band width (Act.a)".into()),
-            (self.end_extension() >= r.act_c, "Activ beyond the outer gate (Act.c)".into()),
+            (self.end_reach(self.contact_offset(false)) - r.gat_a / 2 >= r.act_c, "Activ beyond the outer gate (Act.c)".into()),
             (t.substrate_tie.1 + r.psd_c1 <= t.substrate_psd.1, "pSD encloses the substrate tie (pSD.c1)".into()),
             (t.substrate_psd_overhang >= r.psd_c1, "pSD beyond the row end (pSD.c1)".into()),
             (t.nmos.0 - t.substrate_psd.1 >= r.psd_j, "NMOS gates clear the substrate pSD (pSD.j)".into()),
@@ -407,9 +444,14 @@ mod tests {
     #[test]
     fn pitches_follow_the_contact_rules() {
         let tech = tech();
-        assert_eq!(tech.contacted_pitch(), 510);
-        assert_eq!(tech.shared_pitch(), 310);
-        assert_eq!(tech.end_extension(), 340);
-        assert_eq!(tech.break_pitch(), 1020);
+        assert_eq!(tech.contact_offset(false), 255);
+        assert_eq!(tech.contact_offset(true), 390);
+        assert_eq!(tech.share_pitch(NetKind::Supply, false), 510);
+        assert_eq!(tech.share_pitch(NetKind::Signal, true), 510);
+        assert_eq!(tech.share_pitch(NetKind::Signal, false), 780);
+        assert_eq!(tech.share_pitch(NetKind::Internal, true), 310);
+        assert_eq!(tech.share_pitch(NetKind::Internal, false), 480);
+        assert_eq!(tech.break_pitch(255, 255), 1020);
+        assert_eq!(tech.break_pitch(390, 255), 1155);
     }
 }

@@ -92,22 +92,36 @@ fn failed_model_removes_the_last_views() {
     nothing_written(&build, "bad_model");
 }
 
-/// The inverter drawn from a solution written out here, against figures worked out from the rules.
+/// The inverter drawn from solutions written out here, against figures worked out from the rules.
 #[test]
 fn inverter_from_a_worked_solution() {
     // Gate centres: 0.18 (PMOS side) + 0.34 (end Activ) + 0.065 (half gate) = 0.585 um,
-    // then one contacted pitch of 0.51 um, and the same end again: 1.68 um, so 4 sites of 0.48 um.
+    // then one pitch of 0.51 um over Y, shared by two gates of one net, and the same end again:
+    // 1.68 um, so 4 sites of 0.48 um. The supply ends have their contacts 0.255 um from the gate.
     // Rows VSS (A) Y (A) VSS and VDD (A) Y (A) VDD.
     // Gate area on A: (1.48 + 2.24) um * 0.13 um = 0.4836 um2, the figure of the kit's sg13g2_inv_2.
     let build = scratch("worked");
     let folder = build.join("model").join("opril_inv_2");
     std::fs::create_dir_all(&folder).unwrap();
-    let solution = r#"{"status": "optimal", "solutions": [{
+    let stage = r#"{"status": "optimal", "solutions": [{
         "col_XMN0_0": 0, "flip_XMN0_0": false, "col_XMN0_1": 1, "flip_XMN0_1": true,
         "col_XMP0_0": 0, "flip_XMP0_0": false, "col_XMP0_1": 1, "flip_XMP0_1": true,
-        "end_n_left": 2, "end_n_right": 2, "end_p_left": 1, "end_p_right": 1,
+        "cost_n_0": 510, "end_n_left": 2, "end_n_right": 2, "off_n_left": 255, "off_n_right": 255,
+        "cost_p_0": 510, "end_p_left": 1, "end_p_right": 1, "off_p_left": 255, "off_p_right": 255,
         "x_0": 585, "x_1": 1095, "width": 1680, "sites": 4}]}"#;
-    std::fs::write(folder.join("inv.json"), solution).unwrap();
+    std::fs::write(folder.join("inv.json"), stage).unwrap();
+
+    // Centred in 1.92 um, the gates stand at 0.705 and 1.215 um and Y at 0.96 um. Y's riser runs from its
+    // NMOS contacts at 0.5 um to its PMOS contacts at 4.54 um and carries the centred pin bar. A's pad stands
+    // at its last place, 1.47 um, past the right gate, with its post over both pad rows, 1.6 to 2.6 um.
+    // The tie band is strapped on the left VDD column.
+    let routing = r#"{"status": "optimal", "solutions": [{
+        "lo_0": 500, "hi_0": 4540, "x_0": 960, "bar_0_0": true, "bar_0_1": false, "bar_0_2": false,
+        "lo_1": 1600, "hi_1": 2600, "x_1": 1470,
+        "at_1_0": false, "at_1_1": false, "at_1_2": false, "at_1_3": false, "at_1_4": true,
+        "strap_0": true, "strap_1": false}]}"#;
+    std::fs::write(folder.join("track.json"), routing).unwrap();
+
     let done = Command::new(env!("CARGO_BIN_EXE_opril"))
         .args(["draw", "opril_inv_2", "--cells", "cells", "--tech", "tech", "--build"])
         .arg(&build)
@@ -119,4 +133,47 @@ fn inverter_from_a_worked_solution() {
     let lef = std::fs::read_to_string(build.join("lef").join("opril_inv_2.lef")).unwrap();
     assert!(lef.contains("SIZE 1.92 BY 5.04 ;"), "{lef}");
     assert!(lef.contains("ANTENNAGATEAREA 0.4836 LAYER Metal1 ;"), "{lef}");
+}
+
+/// A solved two-stage cell, with its solutions copied into a fresh build folder and the track solution changed.
+fn buffer_with(name: &str, change: impl Fn(&mut serde_json::Value)) -> (bool, String, PathBuf) {
+    let build = scratch(name);
+    let folder = build.join("model").join("case_buf");
+    std::fs::create_dir_all(&folder).unwrap();
+    for stem in ["first", "last", "row"] {
+        std::fs::copy(Path::new(CASES).join("case_buf").join(format!("{stem}.json")), folder.join(format!("{stem}.json"))).unwrap();
+    }
+    let text = std::fs::read_to_string(Path::new(CASES).join("case_buf").join("track.json")).unwrap();
+    let mut routing: serde_json::Value = serde_json::from_str(&text).unwrap();
+    change(&mut routing["solutions"][0]);
+    std::fs::write(folder.join("track.json"), routing.to_string()).unwrap();
+    let (passed, text) = opril(&["draw", "case_buf"], &build);
+    (passed, text, build)
+}
+
+#[test]
+fn buffer_from_its_solutions() {
+    let (passed, text, build) = buffer_with("buffer", |_| {});
+    assert!(passed, "{text}");
+    assert!(build.join("gds").join("case_buf.gds").exists());
+}
+
+#[test]
+fn unassigned_net_is_rejected() {
+    let (passed, text, build) = buffer_with("unassigned", |solution| {
+        solution["used_y_0"] = serde_json::Value::Bool(false);
+    });
+    assert!(!passed);
+    assert!(text.contains("case_buf/track.json: the net y has no trunk"), "{text}");
+    nothing_written(&build, "case_buf");
+}
+
+#[test]
+fn terminal_off_its_trunks_is_rejected() {
+    let (passed, text, build) = buffer_with("unjoined", |solution| {
+        solution["join_1_0"] = serde_json::Value::Bool(false);
+    });
+    assert!(!passed);
+    assert!(text.contains("terminal 1 of y joins no trunk"), "{text}");
+    nothing_written(&build, "case_buf");
 }

@@ -7,7 +7,9 @@ OPRIL (Orbit-Proof Retiming and Interface Latches) is a cell library for IHP SG1
     make          # builds every view into build/
     make test     # unit tests, the model test, then signoff run
 
-`make` creates a Python virtual environment in `.venv` with the packages of `requirements.txt`, builds the generator with cargo, and for each cell emits its stage models, solves them and draws the cell. `make lef` copies the built LEF views over the committed ones in `lef/`, which `signoff` compares with each rebuild.
+`make` creates a Python virtual environment in `.venv` with the packages of `requirements.txt`, builds the generator with cargo, and for each cell emits its stage models, row model and track model, solves each with the solver step and draws the cell. It then extracts and characterises the cells and writes their Verilog models. `make update` copies the built LEF, Liberty and Verilog views over the committed ones, which `signoff` compares with each rebuild.
+
+`make test` also runs the flip-flop's schematic testbench (`benches/dfrh_function.py`) and the check of its Verilog model, which is a source file rather than one generated from Liberty (`tests/dfrh_model.py`). The model test solves the stage and row models of the flip-flop, whose layout is not drawn yet, and reports its track model as a listed miss.
 
 ## Required tools
 
@@ -15,7 +17,8 @@ OPRIL (Orbit-Proof Retiming and Interface Latches) is a cell library for IHP SG1
 |---|---|
 | `signoff` | the project's sign-off, `signoff run signoff/opril.toml` |
 | cargo and rustc | the generator `opril` |
-| Python 3.11 with venv | the solver step and the tests |
+| Python 3.11 with venv | the solver step, the benches and the tests |
+| Icarus Verilog | the check of the flip-flop's Verilog model |
 | KLayout, Magic, netgen, ngspice | used by `signoff` for DRC, extraction, LVS and simulation |
 | IHP SG13G2 under `$PDK_ROOT` | the process kit |
 
@@ -43,4 +46,5 @@ lef21 0.2.0 ends the MACRO and SITE lines and their END lines with a semicolon, 
 | lef/ | committed LEF views |
 | signoff/ | sign-off configuration, locked limits and the list of open items |
 | docs/ | the user guide, the budget table and the review table |
+| benches/ | ngspice testbenches and studies |
 | tests/ | unit tests, cases and planted faults |

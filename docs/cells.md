@@ -8,6 +8,8 @@ The first release holds the row cells below. Each one is drawn by the generator 
 | opril_tap | well and substrate tie, closes the tie ring at each row end | 0.96 um | 2 | VDD, VSS |
 | opril_fill | filler of one site, with its own band contact and strap | 0.48 um | 1 | VDD, VSS |
 
+opril_dfrh_1, the hardened flip-flop, has its schematic, recipe and Verilog model, and no layout yet.
+
 ## opril_inv_2
 
 The inverter is sized from the kit's sg13g2_inv_2: an NMOS of 1.48 um and a PMOS of 2.24 um, each folded into two fingers of 0.74 um and 1.12 um, with 0.13 um gates. The stage model returns four orders of four sites. The generator draws the one with the least diffusion on Y, VSS Y VSS below and VDD Y VDD above, so Y has one contact column in each row and one straight riser across the gap.
@@ -20,6 +22,40 @@ Its area beside the kit's cell is given below. The figure of opril_inv_2 is `opr
 | sg13g2_inv_2 | 1.92 by 3.78 um | 7.2576 um2 | 1 |
 
 The width is the same as the kit's. The area is larger by the height of the template, whose tie band and split gates take 1.26 um more than the kit's row.
+
+## opril_dfrh_1
+
+opril_dfrh_1 is the library's hardened D flip-flop: a rising-edge master-slave flip-flop with an active-low asynchronous reset and one output Q. Its schematic (`cells/opril_dfrh_1/opril_dfrh_1.spice`) and recipe are built, and its layout is not drawn yet, because the track model finds no routing for it (see the track budget in `docs/template.md`).
+
+| Pin | Direction | Function |
+|---|---|---|
+| D | input | data, captured on the rising edge of CLK |
+| CLK | input | clock |
+| RESET_B | input | asynchronous reset, active low; Q is 0 while it is low |
+| Q | output | stored bit |
+
+Master and slave are DICE latches of four nodes each, m0 to m3 and s0 to s3. The nodes 0 and 2 hold D and the nodes 1 and 3 its inverse, and the like pairs are (0, 2) and (1, 3). Each node has a clocked write stack and a clocked hold pair, whose pull-up is gated by the node before it and whose pull-down by the node after it, so a single disturbed node is restored by its neighbours. The master is written while CLK is low, and the slave while CLK is high. The slave is written along two separate paths, s0 from m1 and s2 from m3, with s1 and s3 from m0 and m2, and Q is driven from s1 by an inverter.
+
+The clock, reset and data inverters are duplicated. ckb_a, ck_a, rst_a and db_a serve the nodes 0 and 1 of both latches, and the _b nets the nodes 2 and 3, so that each internal clock, reset and data net reaches one node of each like pair only. Reset pulls the nodes 0 and 2 low through rst_a and rst_b and the nodes 1 and 3 high from RESET_B, and it cuts the master's write stacks that would pull against it, so no node is fought while RESET_B is low.
+
+The sizes follow the kit's sg13g2_dfrbp_1. Its latch devices are 0.42 um wide, and its clock and output inverters 0.74 um (NMOS) and 1.12 um (PMOS). In opril_dfrh_1 every latch NMOS is 0.42 um and every latch PMOS 0.64 um, the clock inverters and the output inverter are 0.74 and 1.12 um, and the reset and data inverters 0.42 and 0.64 um. The reset pull-ups of the nodes 1 and 3 are 1.28 um wide, in two fingers. The cell has 94 transistors against the kit's 34.
+
+### Function at schematic level
+
+`benches/dfrh_function.py` simulates the schematic at both corners of the specification with a 5 fF load. It drives a sequence of 36 ns with a clock period of 4 ns and checks Q at 26 times: capture of both values on the rising edge, hold while D moves with CLK low and high, reset from both stored values, reset held over rising edges, and release of reset with CLK high and low. It prints each check as it runs and fails on a wrong Q, a missing measurement or a failed run. It also prints each node of both latches at each check, and marks a node that is more than 10 % of the supply from its rail; those marks are not counted as failures. In the `make test` run of commit 7a1f0e2 all 52 checks passed. Two node samples were marked, both of the master at the slow corner at 25.2 ns, 0.35 ns after D rose with CLK low, while the master was still being written.
+
+The Verilog model (`cells/opril_dfrh_1/opril_dfrh_1.v`) is a source file, not generated from Liberty, and has no timing. `tests/dfrh_model.py` drives it with the bench's own input sequence in Icarus Verilog and compares Q with the bench's expected value at each of the 26 checks.
+
+### Area beside sg13g2_dfrbp_1
+
+The row model places the 17 stages of opril_dfrh_1 in 77 sites. The figure is from the line "opril_dfrh_1 row of 77 sites" of `make test-model` at commit 7a1f0e2. It is the placement's width before routing, since the cell is not drawn. The kit's figure is the area of sg13g2_dfrbp_1 in sg13g2_stdcell_typ_1p20V_25C.lib.
+
+| Cell | Size | Area | Ratio |
+|---|---|---|---|
+| opril_dfrh_1, as placed | 36.96 by 5.04 um | 186.28 um2 | 3.54 |
+| sg13g2_dfrbp_1 | 13.92 by 3.78 um | 52.6176 um2 | 1 |
+
+The placement is 2.7 times the kit's cell in width. The DICE latches take four nodes where the kit's latches take two, the clock, reset and data inverters are doubled, and the like pairs of each latch are held 5.0 um apart by the row model.
 
 ## Liberty and Verilog views
 

@@ -19,14 +19,14 @@ Heights are y in um from the centre of the VSS rail. The VDD rail is centred on 
 | Substrate tie (P+ Activ) | -0.15 to 0.15 | Cnt.a (0.16) and Cnt.c (0.07), centred on the rail |
 | pSD over the substrate tie | -0.18 to 0.18, and 0.07 beyond each side of the cell | pSD.c1 (0.03) |
 | NMOS band | 0.48 to 1.40 | bottom: pSD.j (0.30 from the tie's pSD); top: NW.d (0.31 to the NWell) |
-| NMOS Activ | top-aligned at 1.40 | so that drains meet the gap |
+| NMOS Activ | bottom-aligned at 0.48 | so that the VSS stubs stay short and a narrow device leaves the track above it free |
 | NMOS gate contact row | track 4 (1.68) | Cnt.e (0.14 to the NMOS Activ), M1.b (0.18 to the contact stubs below) |
 | NWell lower edge | 1.71 | NW.e (0.24 below the tie band) |
 | Tie band (N+ Activ) | 1.95 to 2.25, contacts on track 5 (2.10) | Gat.d (0.07 to the NMOS gate pads), Cnt.c |
 | pSD lower edge | 2.28 | pSD.d1 (0.03 above the tie band) |
 | PMOS gate contact row | track 6 (2.52) | Gat.d (0.07 to the tie band) |
 | PMOS band | 2.76 to 4.56 | bottom: M1.b (0.18 from the contact stubs to the gate pads) and Cnt.e; top: pSD.i (0.30 below the pSD edge) |
-| PMOS Activ | bottom-aligned at 2.76 | so that drains meet the gap |
+| PMOS Activ | top-aligned at 4.56 | so that the VDD stubs stay short and a narrow device leaves the tracks below it free |
 | pSD upper edge | 4.86 | pSD.d1 (0.03 below the well tie) |
 | Well tie (N+ Activ) | 4.89 to 5.19 | Cnt.c, centred on the rail |
 | NWell upper edge | 5.43 | NW.e (0.24 above the well tie) |
@@ -40,10 +40,13 @@ nSD is not drawn. N+ Activ is Activ outside pSD, as in the kit's own cells.
 | Item | Value (um) | Set by |
 |---|---|---|
 | Site | 0.48 | template |
-| Gate pitch, contact between | 0.51 | Gat.a (0.13), Cnt.f (0.11) on both sides of Cnt.a |
-| Gate pitch, shared diffusion without contact | 0.31 | Gat.a, Gat.b (0.18) |
-| Activ beyond an outer gate | 0.34 | Cnt.f, Cnt.a, Cnt.c; at least Act.c (0.23) |
-| Gate pitch across a diffusion break | 1.02 | two ends of 0.34 and Act.b (0.21) |
+| Gate pitch, supply contact between | 0.51 | Gat.a (0.13), Cnt.f (0.11) on both sides of Cnt.a |
+| Gate pitch, signal contact between two gates of one net | 0.51 | as above; the gates share one pad, so the post beside it is of the same net |
+| Gate pitch, signal contact between gates of two nets | 0.78 | the contact's post keeps M1.b (0.18) from the pad Metal1 on each side: 0.13 + 0.18 + 0.08 = 0.39 |
+| Gate pitch, shared diffusion without contact, one net | 0.31 | Gat.a, Gat.b (0.18) |
+| Gate pitch, shared diffusion without contact, two nets | 0.48 | each gate has a pad of its own: poly pad 0.30 and Gat.b |
+| Activ beyond an outer gate's centre | 0.405 to a supply, 0.54 to a signal | the end contact's offset (0.255 or 0.39), half of Cnt.a and Cnt.c (0.07); at least Act.c (0.23) |
+| Gate pitch across a diffusion break | the two ends and Act.b (0.21) | 1.02 between two supply ends |
 | NMOS Activ to the cell side | 0.105 | half of Act.b |
 | PMOS Activ to the cell side | 0.18 | pSD.c, because the tap beside it has no pSD |
 | Poly to the cell side | 0.09 | half of Gat.b |
@@ -66,7 +69,11 @@ The tap is two sites wide because two bars of 0.30 um in one site each would lie
 
 ## Pins and wiring
 
-Signal pins are Metal1 bars centred on tracks 2 to 10. An input is reached at its gate pads on track 4 or 6, which are joined by the jumper. An output is a bar on its recipe's track, across the vertical Metal1 wire that joins its NMOS and PMOS drains. Horizontal nets run on the tracks over the device bands, and vertical nets on the contact columns. Metal2, when a cell needs it, is declared as OBS in its LEF.
+Signal pins are Metal1 on tracks 2 to 10. An input is reached at its gate pads on track 4 or 6, which are joined by the jumper. An output is a Metal1 bar on its recipe's track, one site wide, across the riser that joins its NMOS and PMOS drains at one x; the bar is centred on the riser or reaches to either side, whichever keeps clear of the pads beside it.
+
+Every net with more than one terminal is wired by the track model. A terminal is a drain's contact column, a riser, or a gate pad. Each terminal has one vertical Metal1 post, at least 0.565 um long (M1.d over the 0.16 um width), from its own Metal1 to the trunks that it joins. A trunk is a horizontal wire on one signal track, in Metal2 with a via on the post, or in Metal1 where the track is free. A net has at most three trunks, joined at terminals that reach two of them. The via landing is 0.21 by 0.29 um, with V1.c (0.01) at the sides and V1.c1 (0.05) at the ends, and a Metal2 trunk ends 0.05 um beyond its last via and is at least 0.72 um long (M2.d). Metal2 is declared as OBS in the LEF.
+
+The plan of the architecture runs horizontal nets in Metal1 over the device bands and uses Metal2 for vertical stubs. The generator turns this round, because the posts of the contact columns and the gate pads break every Metal1 track over the bands and in the gap, while Metal2 over them is free.
 
 ## Track budget
 
