@@ -12,6 +12,7 @@ mod measure;
 mod plan;
 mod recipe;
 mod row;
+mod solution;
 mod spice;
 mod stage;
 mod tech;
@@ -189,7 +190,6 @@ fn placement(options: &Options, tech: &Tech, source: &Source, choices: &[row::St
             stages: vec![row::PlacedStage { stage: 0, shape: best, origin: 0 }],
             width: variant.width,
             sites: variant.sites,
-            straps: Vec::new(),
         });
     }
     let rules = row::apart(source, choices)?;

@@ -13,7 +13,6 @@ use crate::tech::{NetKind, Tech};
 /// One stretch of Activ with its gates.
 #[derive(Clone, Debug)]
 pub struct Run {
-    pub polarity: Polarity,
     pub rect: Rect,
 }
 
@@ -186,10 +185,7 @@ impl Plan {
                 let right_net = row[end].finger.right(row[end].flipped).to_string();
                 let left_offset = tech.end_offset(kind(&left_net));
                 let right_offset = tech.end_offset(kind(&right_net));
-                plan.runs.push(Run {
-                    polarity,
-                    rect: Rect::new(row[start].x - tech.end_reach(left_offset), bottom, row[end].x + tech.end_reach(right_offset), top),
-                });
+                plan.runs.push(Run { rect: Rect::new(row[start].x - tech.end_reach(left_offset), bottom, row[end].x + tech.end_reach(right_offset), top) });
                 let mut column = |x: i64, net: &str, contacted: bool| {
                     plan.columns.push(Column { polarity, x, net: net.to_string(), kind: kind(net), contacted, span });
                 };

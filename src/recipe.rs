@@ -251,7 +251,10 @@ pub fn check(recipe: &Recipe, path: &Path, schematic: &Schematic, tech: &Tech) -
         .iter()
         .flat_map(|one| [one.drain.as_str(), one.gate.as_str(), one.source.as_str()])
         .collect();
-    for held in &recipe.storage {
+    for (index, held) in recipe.storage.iter().enumerate() {
+        if recipe.storage[..index].iter().any(|other| other.bit == held.bit && other.latch == held.latch) {
+            return fail(format!("[[storage]] names the {} latch of bit {} twice", held.latch, held.bit));
+        }
         for net in &held.nodes {
             if !nets.contains(net.as_str()) {
                 return fail(format!("[[storage]] of bit {} names the net {net}, which no device of the schematic touches", held.bit));

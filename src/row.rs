@@ -4,9 +4,8 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 use std::path::Path;
 
-use serde_json::Value;
-
-use crate::error::{read_text, Error, Result};
+use crate::error::{Error, Result};
+use crate::solution;
 use crate::recipe::Source;
 use crate::spice::Polarity;
 use crate::stage::{RowEdge, StageModel, Variant};
@@ -42,8 +41,6 @@ pub struct Placement {
     pub stages: Vec<PlacedStage>,
     pub width: i64,
     pub sites: i64,
-    /// VDD columns that the row model left clear for tie-band straps.
-    pub straps: Vec<i64>,
 }
 
 /// SEP.pair and SEP.bit: stages whose diffusions must stay this far apart, edge to edge.
@@ -349,33 +346,16 @@ pub fn smt(tech: &Tech, source: &Source, choices: &[StageChoices], rules: &[Apar
 
 /// The placement of a solution, checked against the gaps and separations it must keep.
 pub fn read_solution(tech: &Tech, path: &Path, choices: &[StageChoices], rules: &[Apart]) -> Result<Placement> {
-    let text = read_text(path)?;
-    let value: Value = serde_json::from_str(&text).map_err(|error| Error::at(path, format!("cannot parse: {error}")))?;
-    if value.get("status").and_then(Value::as_str) != Some("optimal") {
-        return Err(Error::at(path, "the row model was not solved to its optimum"));
-    }
-    let solution = value
-        .get("solutions")
-        .and_then(Value::as_array)
-        .and_then(|list| list.first())
-        .ok_or_else(|| Error::at(path, "no solution"))?;
-    let int = |name: &str| -> Result<i64> {
-        solution.get(name).and_then(Value::as_i64).ok_or_else(|| Error::at(path, format!("no integer value for {name}")))
-    };
-    let boolean = |name: &str| -> Result<bool> {
-        solution.get(name).and_then(Value::as_bool).ok_or_else(|| Error::at(path, format!("no boolean value for {name}")))
-    };
+    let solutions = solution::read(path)?;
+    let first = &solutions[0];
+    let int = |name: &str| first.int(name);
     let mut stages = Vec::new();
-    let mut straps = Vec::new();
     for (index, one) in choices.iter().enumerate() {
         let shape = int(&format!("shape_{index}"))?;
         if shape < 0 || shape as usize >= one.shapes.len() {
             return Err(Error::at(path, format!("stage {index} takes shape {shape}, which it does not have")));
         }
         stages.push((int(&format!("pos_{index}"))?, PlacedStage { stage: index, shape: shape as usize, origin: int(&format!("origin_{index}"))? }));
-        if boolean(&format!("strap_{index}"))? {
-            straps.push(int(&format!("strapx_{index}"))?);
-        }
     }
     stages.sort_by_key(|(position, _)| *position);
     if stages.iter().enumerate().any(|(index, (position, _))| *position != index as i64) {
@@ -406,6 +386,5 @@ pub fn read_solution(tech: &Tech, path: &Path, choices: &[StageChoices], rules: 
     if sites * tech.template.site_width < width {
         return Err(Error::at(path, format!("{sites} sites do not hold {width} nm")));
     }
-    straps.sort();
-    Ok(Placement { stages, width, sites, straps })
+    Ok(Placement { stages, width, sites })
 }

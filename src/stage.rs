@@ -4,9 +4,8 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 use std::path::Path;
 
-use serde_json::Value;
-
-use crate::error::{read_text, Error, Result};
+use crate::error::{Error, Result};
+use crate::solution;
 use crate::recipe::{Source, SUPPLIES};
 use crate::spice::Polarity;
 use crate::tech::{NetKind, Tech};
@@ -355,32 +354,12 @@ impl StageModel {
 
     /// Every variant of a solution file, in the file's order.
     pub fn read_solution(&self, path: &Path) -> Result<Vec<Variant>> {
-        let text = read_text(path)?;
-        let value: Value = serde_json::from_str(&text).map_err(|error| Error::at(path, format!("cannot parse: {error}")))?;
-        let status = value.get("status").and_then(Value::as_str).unwrap_or("");
-        if status != "optimal" {
-            return Err(Error::at(path, format!("status is '{status}', not 'optimal'")));
-        }
-        let solutions = value
-            .get("solutions")
-            .and_then(Value::as_array)
-            .filter(|list| !list.is_empty())
-            .ok_or_else(|| Error::at(path, "no solutions"))?;
+        let solutions = solution::read(path)?;
         let columns = self.rows().iter().map(|polarity| self.row(*polarity).len()).max().unwrap_or(0);
         let mut variants = Vec::new();
-        for (number, solution) in solutions.iter().enumerate() {
-            let int = |name: &str| -> Result<i64> {
-                solution
-                    .get(name)
-                    .and_then(Value::as_i64)
-                    .ok_or_else(|| Error::at(path, format!("solution {number} has no integer value for {name}")))
-            };
-            let boolean = |name: &str| -> Result<bool> {
-                solution
-                    .get(name)
-                    .and_then(Value::as_bool)
-                    .ok_or_else(|| Error::at(path, format!("solution {number} has no boolean value for {name}")))
-            };
+        for (number, found) in solutions.iter().enumerate() {
+            let int = |name: &str| found.int(name);
+            let boolean = |name: &str| found.boolean(name);
             let mut placed = BTreeMap::new();
             for one in &self.fingers {
                 let column = int(&format!("col_{}", one.id))?;

@@ -4,11 +4,10 @@ use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::Path;
 
-use serde_json::Value;
-
-use crate::error::{read_text, Error, Result};
+use crate::error::{Error, Result};
 use crate::geom::Rect;
 use crate::plan::{Access, Plan};
+use crate::solution;
 use crate::recipe::Source;
 use crate::spice::Polarity;
 use crate::tech::Tech;
@@ -373,12 +372,11 @@ impl<'a> TrackModel<'a> {
 
         // trunks of different nets on one track
         let names: Vec<String> = self.routed.keys().flat_map(|net| (0..self.slots).map(move |slot| format!("{}_{slot}", symbol(net)))).collect();
-        let nets: Vec<&String> = self.routed.keys().flat_map(|net| std::iter::repeat_n(net, self.slots)).collect();
         let apart = 2 * s.trunk_end + s.metal2_space;
         let half = tech.rules.m1_a / 2;
         let apart_metal1 = 2 * half + s.metal1_space;
         for (i, a) in names.iter().enumerate() {
-            for (j, b) in names.iter().enumerate().skip(i + 1) {
+            for b in names.iter().skip(i + 1) {
                 // two trunks of one net on one track keep apart like those of two nets; a terminal joins both instead
                 writeln!(
                     w,
@@ -523,22 +521,10 @@ impl<'a> TrackModel<'a> {
 
     /// The routing of a solution, with every net joined and every rule of the model kept.
     pub fn read_solution(&self, path: &Path) -> Result<Routing> {
-        let text = read_text(path)?;
-        let value: Value = serde_json::from_str(&text).map_err(|error| Error::at(path, format!("cannot parse: {error}")))?;
-        if value.get("status").and_then(Value::as_str) != Some("optimal") {
-            return Err(Error::at(path, "the track model was not solved"));
-        }
-        let solution = value
-            .get("solutions")
-            .and_then(Value::as_array)
-            .and_then(|list| list.first())
-            .ok_or_else(|| Error::at(path, "no solution"))?;
-        let int = |name: &str| -> Result<i64> {
-            solution.get(name).and_then(Value::as_i64).ok_or_else(|| Error::at(path, format!("no integer value for {name}")))
-        };
-        let boolean = |name: &str| -> Result<bool> {
-            solution.get(name).and_then(Value::as_bool).ok_or_else(|| Error::at(path, format!("no boolean value for {name}")))
-        };
+        let solutions = solution::read(path)?;
+        let first = &solutions[0];
+        let int = |name: &str| first.int(name);
+        let boolean = |name: &str| first.boolean(name);
         let plan = self.plan;
         let mut places_found = Vec::new();
         let mut posts = Vec::new();

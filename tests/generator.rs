@@ -135,7 +135,8 @@ fn inverter_from_a_worked_solution() {
     assert!(lef.contains("ANTENNAGATEAREA 0.4836 LAYER Metal1 ;"), "{lef}");
 }
 
-/// A solved two-stage cell, with its solutions copied into a fresh build folder and the track solution changed.
+/// The two-stage case with the solutions that solver/solve.py wrote for its models, copied into a fresh build
+/// folder with the track solution changed.
 fn buffer_with(name: &str, change: impl Fn(&mut serde_json::Value)) -> (bool, String, PathBuf) {
     let build = scratch(name);
     let folder = build.join("model").join("case_buf");

@@ -42,13 +42,13 @@ The sizes follow the kit's sg13g2_dfrbp_1. Its latch devices are 0.42 um wide, a
 
 ### Function at schematic level
 
-`benches/dfrh_function.py` simulates the schematic at both corners of the specification with a 5 fF load. It drives a sequence of 36 ns with a clock period of 4 ns and checks Q at 26 times: capture of both values on the rising edge, hold while D moves with CLK low and high, reset from both stored values, reset held over rising edges, and release of reset with CLK high and low. It prints each check as it runs and fails on a wrong Q, a missing measurement or a failed run. It also prints each node of both latches at each check, and marks a node that is more than 10 % of the supply from its rail; those marks are not counted as failures. In the `make test` run of commit 7a1f0e2 all 52 checks passed. Two node samples were marked, both of the master at the slow corner at 25.2 ns, 0.35 ns after D rose with CLK low, while the master was still being written.
+`benches/dfrh_function.py` simulates the schematic at both corners of the specification with a 5 fF load. It drives a sequence of 36 ns with a clock period of 4 ns and checks Q at 26 times: capture of both values on the rising edge, hold while D moves with CLK low and high, reset from both stored values, reset held over rising edges, and release of reset with CLK high and low. It prints each check as it runs and fails on a wrong Q, a missing measurement or a failed run. It also prints each node of both latches at each check, and marks a node that is more than 10 % of the supply from its rail; those marks are not counted as failures. In the `make test` run of commit 83e8c35 all 52 checks passed. Two node samples were marked, both of the master at the slow corner at 25.2 ns, 0.4 ns after D rose with CLK low, while the master was still being written.
 
 The Verilog model (`cells/opril_dfrh_1/opril_dfrh_1.v`) is a source file, not generated from Liberty, and has no timing. `tests/dfrh_model.py` drives it with the bench's own input sequence in Icarus Verilog and compares Q with the bench's expected value at each of the 26 checks.
 
 ### Area beside sg13g2_dfrbp_1
 
-The row model places the 17 stages of opril_dfrh_1 in 77 sites. The figure is from the line "opril_dfrh_1 row of 77 sites" of `make test-model` at commit 7a1f0e2. It is the placement's width before routing, since the cell is not drawn. The kit's figure is the area of sg13g2_dfrbp_1 in sg13g2_stdcell_typ_1p20V_25C.lib.
+The row model places the 17 stages of opril_dfrh_1 in 77 sites. The figure is from the line "opril_dfrh_1 row of 77 sites" of `make test-model` at commit 83e8c35. It is the placement's width before routing, since the cell is not drawn. The kit's figure is the area of sg13g2_dfrbp_1 in sg13g2_stdcell_typ_1p20V_25C.lib.
 
 | Cell | Size | Area | Ratio |
 |---|---|---|---|

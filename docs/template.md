@@ -77,4 +77,23 @@ The plan of the architecture runs horizontal nets in Metal1 over the device band
 
 ## Track budget
 
-The template holds 12 Metal1 tracks. The first flip-flop, opril_dfrh_1, decides whether that is enough: if it cannot be routed in 5.04 um, the height of every cell becomes 5.46 um, and the reason is written here.
+The height stays 5.04 um. The plan moves every cell to 5.46 um if opril_dfrh_1 cannot be routed in 5.04 um. The track model of opril_dfrh_1 finds no routing in 5.04 um, and none in 5.46 um either. With two trunks per net it is proved unsat at both heights, and with three the solver stops undecided at its limit at both. The taller row would add 8 % to the area of every cell and still leave the flip-flop without a layout, so the height is decided again with the routing of the flip-flop.
+
+The table was printed by `python3 benches/track_budget.py opril_dfrh_1 --rlimit 2000000000` at commit 83e8c35. The study copies the template with the added track in the PMOS band, which raises the VDD rail, the top of the PMOS band and the well tie by 0.42 um and keeps the gap and the NMOS band, and solves the flip-flop's models on it with two and with three trunks per net.
+
+| Height | Trunks per net | Track solve | Time |
+|---|---|---|---|
+| 5.04 um | 2 | unsat | 11 s |
+| 5.04 um | 3 | undecided | 931 s |
+| 5.46 um | 2 | unsat | 13 s |
+| 5.46 um | 3 | undecided | 978 s |
+
+Two limits of the floorplan explain the result. At the middle of the row at least ten nets cross: the four nodes of each latch, each of which drives gates in both halves, and D and RESET_B, which reach the inverters and write stacks of both halves. The 5.04 um row has nine signal tracks, and the 5.46 um row ten. And most terminals of the flip-flop are gate pads. The post of an NMOS gate pad reaches only the tracks between the NMOS contacts below it and the PMOS pads above it, tracks 3 to 5 at most, however tall the PMOS band is, so every net that has NMOS gates at several places competes for those three tracks.
+
+A routed flip-flop needs one of these changes, each a change to the plan:
+
+| Change | Cost |
+|---|---|
+| A flip-flop of two rows, one half of the nodes in each | a double-height cell, which the block flow must be shown to place |
+| A taller template, with tracks added to the NMOS band as well | more area in every cell |
+| Stubs in Metal2 that cross the pad rows, as the plan's wiring names them, with trunks in Metal1 | a router for Metal2 stubs in the track model, and Metal1 tracks that the contact columns break |
