@@ -262,7 +262,7 @@ pub fn write(header: &Header, cells: &[Cell]) -> Result<String, String> {
 mod tests {
     use super::*;
 
-    fn header() -> Header {
+    pub(super) fn header() -> Header {
         Header {
             name: "test".into(),
             comment: "test".into(),
@@ -536,24 +536,10 @@ mod reading {
         let header = Header {
             name: "lib".into(),
             comment: "c".into(),
-            vdd: 1.2,
-            temperature: 25.0,
-            time_unit: "1ns".into(),
-            capacitive_load_unit: (1.0, "pf".into()),
-            voltage_unit: "1V".into(),
-            current_unit: "1uA".into(),
-            leakage_power_unit: "1pW".into(),
-            pulling_resistance_unit: "1kohm".into(),
-            input_threshold_pct: 50.0,
-            output_threshold_pct: 50.0,
-            slew_lower_threshold_pct: 20.0,
-            slew_upper_threshold_pct: 80.0,
-            slew_derate_from_library: 1.0,
             default_max_transition: 2.5,
             delay_template: "D".into(),
             power_template: "P".into(),
-            index_1: vec![0.1, 0.2],
-            index_2: vec![0.01, 0.02],
+            ..super::tests::header()
         };
         let text = write(&header, &[Cell { name: "inv".into(), area: 1.0, leakage: vec![], pins: vec![pin] }]).unwrap();
         let top = read(&text).unwrap();
