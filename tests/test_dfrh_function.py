@@ -33,13 +33,16 @@ def run_bench(*arguments):
     return done.returncode, done.stdout + done.stderr
 
 
-def planted(replace):
-    """A copy of the schematic with one deliberate fault, in a temporary folder."""
-    text = (ROOT / bench.SCHEMATIC).read_text()
-    changed = replace(text)
-    if changed == text:
-        raise AssertionError("the fault was not planted")
-    return written(changed, "opril_dfrh_1.spice")
+def planted(name):
+    """A copy of the schematic with the deliberate fault of tests/faults/NAME.patch, in a temporary folder."""
+    folder = Path(tempfile.mkdtemp())
+    copy = folder / bench.SCHEMATIC
+    copy.parent.mkdir(parents=True)
+    shutil.copy(ROOT / bench.SCHEMATIC, copy)
+    subprocess.run(["patch", "-p1", "--quiet", "-i", str(ROOT / "tests" / "faults" / f"{name}.patch")], cwd=folder, check=True)
+    if copy.read_text() == (ROOT / bench.SCHEMATIC).read_text():
+        raise AssertionError(f"the fault {name} was not planted")
+    return copy
 
 
 class Corners(unittest.TestCase):
@@ -194,7 +197,7 @@ class Bench(unittest.TestCase):
 
     def test_q_from_the_wrong_slave_node_fails(self):
         print("  a copy with Q inverted from s0 instead of s1")
-        schematic = planted(lambda text: re.sub(r"(?m)^(XQ[NP] Q) s1 ", r"\1 s0 ", text))
+        schematic = planted("dfrh_q_from_s0")
         status, output = run_bench("--corner", TYPICAL, "--schematic", str(schematic))
         print(output.strip().splitlines()[-1])
         self.assertEqual(status, 1, output)
@@ -202,21 +205,14 @@ class Bench(unittest.TestCase):
 
     def test_slave_on_the_wrong_clock_phase_fails(self):
         print("  a copy whose slave is transparent while CLK is low")
-        swap = {"ck_a": "ckb_a", "ckb_a": "ck_a", "ck_b": "ckb_b", "ckb_b": "ck_b"}
-
-        def fault(text):
-            lines = [re.sub(r"\b(ck_a|ckb_a|ck_b|ckb_b)\b", lambda found: swap[found[1]], line) if line.startswith("XS") else line
-                     for line in text.splitlines()]
-            return "\n".join(lines) + "\n"
-
-        status, output = run_bench("--corner", TYPICAL, "--schematic", str(planted(fault)))
+        status, output = run_bench("--corner", TYPICAL, "--schematic", str(planted("dfrh_slave_clock_swapped")))
         print(output.strip().splitlines()[-1])
         self.assertEqual(status, 1, output)
         self.assertRegex(output, r"while CLK is low, Q holds: .*WRONG")
 
     def test_a_missing_node_fails(self):
         print("  a copy without the node m3 cannot be sampled and fails")
-        schematic = planted(lambda text: re.sub(r"\bm3\b", "m3x", text))
+        schematic = planted("dfrh_node_m3_renamed")
         status, output = run_bench("--corner", TYPICAL, "--schematic", str(schematic))
         print(output.strip().splitlines()[-1])
         self.assertEqual(status, 1, output)
