@@ -1,7 +1,7 @@
 Second review of the plan
 =========================
 
-These cases were found by reading the plan and the specification, with no simulation. Each one held for the plan as written. None of the parts that they concern is built yet, so each rule below is written into the description of its part (``docs/cells.md``, *Rules for cells not built yet*) and each case is a row of ``signoff/pending``.
+These cases were found by reading the plan and the specification, with no simulation. Each one held for the plan as written. None of the parts that they concern is built yet, so each rule below is written into the description of its part (``doc/cells.md``, *Rules for cells not built yet*) and each case is a row of ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

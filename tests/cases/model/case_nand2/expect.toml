@@ -1,7 +1,7 @@
 # A NAND2 pull-up drawn either way takes the same width, and only the order
 # with VDD at both ends can share diffusion with a neighbour's VDD.
 #
-# Width worked out from the pitch rules in docs/template.md (lengths in um):
+# Width worked out from the pitch rules in doc/template.md (lengths in um):
 #   Y (A) VDD (B) Y:   end reach of a signal 0.39 + 0.08 + 0.07 = 0.54, twice,
 #                      and the shared VDD between two gates 0.51: 1.59
 #   VDD (A) Y (B) VDD: end reach of a supply 0.255 + 0.08 + 0.07 = 0.405, twice,

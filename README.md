@@ -45,6 +45,6 @@ lef21 0.2.0 ends the MACRO and SITE lines and their END lines with a semicolon, 
 | cells/NAME/ | schematic, recipe and Verilog model of each cell |
 | lef/ | committed LEF views |
 | signoff/ | sign-off configuration, locked limits and the list of open items |
-| docs/ | the user guide, the budget table and the review table |
+| doc/ | the user guide, the budget table and the design review table (`design_review.rst`) |
 | benches/ | ngspice testbenches and studies |
 | tests/ | unit tests, cases and planted faults |

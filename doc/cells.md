@@ -1,6 +1,6 @@
 # Cells
 
-The first release holds the row cells below. Each one is drawn by the generator from its schematic and recipe in `cells/NAME/`, on the row template of `docs/template.md`.
+The first release holds the row cells below. Each one is drawn by the generator from its schematic and recipe in `cells/NAME/`, on the row template of `doc/template.md`.
 
 | Cell | Function | Width | Sites | Pins |
 |---|---|---|---|---|
@@ -14,7 +14,7 @@ opril_dfrh_1, the hardened flip-flop, has its schematic, recipe and Verilog mode
 
 The inverter is sized from the kit's sg13g2_inv_2: an NMOS of 1.48 um and a PMOS of 2.24 um, each folded into two fingers of 0.74 um and 1.12 um, with 0.13 um gates. The stage model returns four orders of four sites. The generator draws the one with the least diffusion on Y, VSS Y VSS below and VDD Y VDD above, so Y has one contact column in each row and one straight riser across the gap.
 
-Its area beside the kit's cell is given below. The figure of opril_inv_2 is `opril_inv_2.area_um2` of the `signoff run signoff/opril.toml` in the budget run of commit 42de898 (`docs/budget.md`), and the kit's figure is the area of sg13g2_inv_2 in the kit's Liberty file sg13g2_stdcell_typ_1p20V_25C.lib.
+Its area beside the kit's cell is given below. The figure of opril_inv_2 is `opril_inv_2.area_um2` of the `signoff run signoff/opril.toml` in the budget run of commit 42de898 (`doc/budget.md`), and the kit's figure is the area of sg13g2_inv_2 in the kit's Liberty file sg13g2_stdcell_typ_1p20V_25C.lib.
 
 | Cell | Size | Area | Ratio |
 |---|---|---|---|
@@ -25,7 +25,7 @@ The width is the same as the kit's. The area is larger by the height of the temp
 
 ## opril_dfrh_1
 
-opril_dfrh_1 is the library's hardened D flip-flop: a rising-edge master-slave flip-flop with an active-low asynchronous reset and one output Q. Its schematic (`cells/opril_dfrh_1/opril_dfrh_1.spice`) and recipe are built, and its layout is not drawn yet, because the track model finds no routing for it (see the track budget in `docs/template.md`).
+opril_dfrh_1 is the library's hardened D flip-flop: a rising-edge master-slave flip-flop with an active-low asynchronous reset and one output Q. Its schematic (`cells/opril_dfrh_1/opril_dfrh_1.spice`) and recipe are built, and its layout is not drawn yet, because the track model finds no routing for it (see the track budget in `doc/template.md`).
 
 | Pin | Direction | Function |
 |---|---|---|

@@ -34,4 +34,4 @@ opril_dfrh_1 has 17 stages. With its order taken out of a copy of the recipe, th
 
 ## Track model
 
-The track model wires every net that has more than one terminal, as described under Pins and wiring in `docs/template.md`. Each terminal chooses its place where it has several (a gate pad along its poly bar), each net chooses up to three trunks with their tracks and ends, and each output chooses where its pin bar reaches. Every Metal1 piece keeps M1.b from every piece of another net, by the true distance between corners, and every Metal2 trunk keeps M2.b from the trunks of other nets on its track. The drawing reads the solution back and refuses one that leaves a net without a trunk, a terminal off its trunks, or two trunks of a net unjoined.
+The track model wires every net that has more than one terminal, as described under Pins and wiring in `doc/template.md`. Each terminal chooses its place where it has several (a gate pad along its poly bar), each net chooses up to three trunks with their tracks and ends, and each output chooses where its pin bar reaches. Every Metal1 piece keeps M1.b from every piece of another net, by the true distance between corners, and every Metal2 trunk keeps M2.b from the trunks of other nets on its track. The drawing reads the solution back and refuses one that leaves a net without a trunk, a terminal off its trunks, or two trunks of a net unjoined.
