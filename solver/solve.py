@@ -3,6 +3,7 @@
 
 import argparse
 import json
+import os
 import re
 import sys
 from pathlib import Path
@@ -13,6 +14,7 @@ DECLARED = re.compile(r"\(declare-(?:const\s+(\S+)\s+(\w+)|fun\s+(\S+)\s+\(\s*\)
 ENUMERATE = re.compile(r'\(set-info\s+:opril-enumerate\s+"([^"]*)"\)')
 OBJECTIVE = re.compile(r"^\s*\((minimize|maximize)\s", re.M)
 COMMANDS = re.compile(r"^\s*\((check-sat|get-objectives|get-model|exit)\)\s*$", re.M)
+END = "; end of opril model"
 
 
 class Stop(Exception):
@@ -35,6 +37,11 @@ def solve(path, seed, rlimit, most):
         text = path.read_text()
     except OSError as problem:
         raise Stop("error", f"{path}: {problem.strerror}", 2)
+
+    # a model cut short, even at a line boundary, lacks its last line
+    lines = text.rstrip("\n").split("\n")
+    if lines[-1] != END:
+        raise Stop("error", f"{path}: the model does not end with '{END}', so it is cut short or not the generator's", 2)
 
     # declared constants and the ones that tell solutions apart
     declared = {}
@@ -118,7 +125,14 @@ def main(argv):
         print(stop, file=sys.stderr)
         return stop.status
     args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(json.dumps(result, indent=1) + "\n")
+
+    # write the solution whole or not at all
+    partial = args.out.with_name(f".{args.out.name}.{os.getpid()}.partial")
+    try:
+        partial.write_text(json.dumps(result, indent=1) + "\n")
+        os.replace(partial, args.out)
+    finally:
+        partial.unlink(missing_ok=True)
     levels = ", ".join(f"{name} = {level}" for name, level in result["objectives"].items())
     print(f"solved {args.model}: {len(result['solutions'])} optimal solutions{', ' + levels if levels else ''}")
     return 0

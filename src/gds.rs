@@ -4,7 +4,7 @@ use std::path::Path;
 
 use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
 
-use crate::error::{Error, Result};
+use crate::error::{write_whole, Error, Result};
 use crate::geom::{Cell, Rect};
 use crate::tech::Tech;
 
@@ -62,8 +62,6 @@ pub fn library(tech: &Tech, cell: &Cell) -> GdsLibrary {
 }
 
 pub fn write(tech: &Tech, cell: &Cell, path: &Path) -> Result<()> {
-    if let Some(folder) = path.parent() {
-        std::fs::create_dir_all(folder).map_err(|error| Error::at(folder, format!("cannot create: {error}")))?;
-    }
-    library(tech, cell).save(path).map_err(|error| Error::at(path, format!("cannot write GDS: {error:?}")))
+    let library = library(tech, cell);
+    write_whole(path, |temporary| library.save(temporary).map_err(|error| Error::at(path, format!("cannot write GDS: {error:?}"))))
 }

@@ -114,7 +114,7 @@ fn model(options: &Options, tech: &Tech, name: &str) -> Result<()> {
     for stage in &source.recipe.stages {
         let model = StageModel::new(&source, &stage.name, tech)?;
         let path = folder.join(format!("{}.smt2", stage.name));
-        error::write_text(&path, &model.smt())?;
+        error::write_model(&path, &model.smt())?;
         println!("opril: wrote {}", path.display());
     }
     if source.recipe.stages.is_empty() {
@@ -205,7 +205,7 @@ fn row_model(options: &Options, tech: &Tech, name: &str) -> Result<()> {
     let choices = stage_choices(options, tech, &source)?;
     let rules = row::apart(&source, &choices)?;
     let path = model_folder(options, name).join("row.smt2");
-    error::write_text(&path, &row::smt(tech, &source, &choices, &rules))?;
+    error::write_model(&path, &row::smt(tech, &source, &choices, &rules))?;
     println!("opril: wrote {}", path.display());
     Ok(())
 }
@@ -231,7 +231,7 @@ fn track_model(options: &Options, tech: &Tech, name: &str) -> Result<()> {
     let layout = plan::Plan::new(tech, &source, &choices, &placed)?;
     let model = track::TrackModel::new(tech, &layout, &source);
     let path = model_folder(options, name).join("track.smt2");
-    error::write_text(&path, &model.smt())?;
+    error::write_model(&path, &model.smt())?;
     println!("opril: wrote {}", path.display());
     Ok(())
 }

@@ -74,6 +74,27 @@ class SolverStep(unittest.TestCase):
         self.assertIn("not declared", text)
         self.assertIsNone(solution)
 
+    def test_model_cut_at_a_line_boundary_fails(self):
+        status, text, solution = solve(CASES / "cut_at_line.smt2")
+        self.assertEqual(status, 2)
+        self.assertIn("error", text)
+        self.assertIn("cut_at_line.smt2", text)
+        self.assertIsNone(solution)
+
+    def test_model_cut_mid_line_fails(self):
+        status, text, solution = solve(CASES / "cut_mid_line.smt2")
+        self.assertEqual(status, 2)
+        self.assertIn("error", text)
+        self.assertIn("cut_mid_line.smt2", text)
+        self.assertIsNone(solution)
+
+    def test_constant_of_another_sort_fails(self):
+        status, text, solution = solve(CASES / "real_sort.smt2")
+        self.assertEqual(status, 2)
+        self.assertIn("error", text)
+        self.assertIn("r has the sort Real", text)
+        self.assertIsNone(solution)
+
     def test_missing_model_fails(self):
         status, text, solution = solve(CASES / "no_such_model.smt2")
         self.assertEqual(status, 2)

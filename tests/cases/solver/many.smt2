@@ -4,3 +4,4 @@
 (declare-const b Int)
 (assert (and (<= 0 a) (< a 8) (<= 0 b) (< b 5)))
 (check-sat)
+; end of opril model

@@ -8,3 +8,4 @@
 (minimize cost)
 (check-sat)
 (get-objectives)
+; end of opril model

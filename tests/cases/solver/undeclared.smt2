@@ -3,3 +3,4 @@
 (declare-const a Int)
 (assert (<= 0 a 2))
 (minimize a)
+; end of opril model

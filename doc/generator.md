@@ -1,6 +1,6 @@
 # Generator
 
-The generator `opril` draws a row cell from two sources in `cells/NAME/`: the schematic `NAME.spice`, a `.subckt` of the kit's sg13_lv_nmos and sg13_lv_pmos devices, and the recipe `recipe.toml`. It places and wires the cell through three models, each written in SMT-LIB 2 and solved by the solver step (`solver/solve.py`), which runs z3 with a fixed seed and a resource limit given as a count. A model that is unsat or undecided stops the build with that word.
+The generator `opril` draws a row cell from two sources in `cells/NAME/`: the schematic `NAME.spice`, a `.subckt` of the kit's sg13_lv_nmos and sg13_lv_pmos devices, and the recipe `recipe.toml`. It places and wires the cell through three models, each written in SMT-LIB 2 and solved by the solver step (`solver/solve.py`), which runs z3 with a fixed seed and a resource limit given as a count. A model that is unsat or undecided stops the build with that word. Every model file ends with the line `; end of opril model`, and the solver step refuses a file without it with the word "error" and the file's name, because a model cut at a line boundary still parses and would be solved with constraints missing. The generator and the solver step write each file under a temporary name and rename it when it is complete, so a file is either whole or absent.
 
 | Step | Command | Model | Decides |
 |---|---|---|---|
