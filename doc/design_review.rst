@@ -1,32 +1,101 @@
-Second review of the plan
-=========================
+Design review
+=============
 
-These cases were found by reading the plan and the specification, with no simulation. Each one held for the plan as written. None of the parts that they concern is built yet, so each rule below is written into the description of its part (``doc/cells.md``, *Rules for cells not built yet*) and each case is a row of ``signoff/pending``.
+Every finding of the design reviews stands in the table below with its severity, its fix or the reason for none, and the test or run that shows the fix. DR1 to DR8 come from the first review of the architecture, PR1 to PR5 from the second review of the plan, which read the plan and the specification without simulation, and B1 to B4 were found while the first cells were built. Where the test or run does not exist yet, the part that will carry it is a row of ``signoff/pending``, named in the last column.
+
+Severity is high where the fault breaks a binding row or the hardening itself, medium where it costs area, time or a figure, and low where a check would catch it later anyway.
 
 .. list-table::
    :header-rows: 1
+   :widths: 6 34 8 26 26
 
-   * - Case
-     - What goes wrong in the plan
-     - Rule for the part
-     - Pending row
-   * - 1. Strike on the internal reset or clock net
-     - One inverter makes the active-high reset for both low-going nodes of each DICE latch. A strike on its output pulls both high nodes of a latch low together, which DICE cannot repair. A strike on the local clock inverter can open the slave. The bench strikes only storage nodes, so ``hardened_over_kit`` misses both.
-     - Each internal clock and reset net reaches at most one node of each like pair, so the drivers are duplicated. The upset bench strikes every internal net and counts it in ``hardened_over_kit``.
-     - ``plan:case:internal_net_strike``
-   * - 2. The DICE sensitive pair side by side
-     - The row model carries only SEP.bit, so it may place the two diffusions of a sensitive pair under 1 um apart, while SEP.bit assumes that a strike reaches 5.0 um. SEP.pair is a stretch row at 2.0 um, and the double strike feeds only a table.
-     - The row model and the separation deck keep the two areas of each sensitive pair 5.0 um apart, held by a binding row of the project's own configuration, before opril_dfrh_1 is drawn.
-     - ``plan:case:pair_reach``
-   * - 3. Shared clock and reset buffers of a word
-     - A strike on the shared reset buffer of opril_dfrh4_1 resets all four bits, and one on the shared clock buffer can load all four. That is beyond a single-error code, and SEP.bit and SEP.word measure only storage diffusions.
-     - Each bit has its own clock and reset buffers, whose diffusions count as that bit's sensitive areas under SEP.bit and SEP.word, and the upset bench strikes them.
-     - ``plan:case:shared_word_buffers``
-   * - 4. A master strike stored by the slave
-     - A strike on the master node that feeds the slave, shortly before CLK falls, can still hold the node wrong at the edge. If the slave is written from that one node, it stores the wrong value, and the bench, which judges each latch's own recovery, never sees it.
-     - The slave is written through two separate paths from two like master nodes. The upset bench sweeps strikes in time across both clock edges and counts a wrong Q after the edge as an upset.
-     - ``plan:case:strike_timing``
-   * - 5. A bias mirror error that is too low
-     - ``bias_mirror`` sets only a maximum, so a tail current 20 % low passes. At 1.08 V the stack can push the tail source out of saturation, so a low current is the likely error, and neither the swing nor the current row catches it.
-     - ``bias.mirror_error_pct`` is the greatest absolute error over the latches measured at each corner. Its measurement is tested with errors of -6 % and +6 %, which must both fail.
-     - ``plan:case:mirror_error_sign``
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - DR1
+     - Gate poly of opril_inv_2 crosses the N+ tie band, which makes a transistor, or cuts the band so that the ring never closes.
+     - high
+     - Split gates, joined across the band by a Metal1 jumper between two poly contacts.
+     - ``tests/template_rules.py`` in ``make test`` (no GatPoly over the band), and drc and lvs of opril_inv_2 in ``signoff run``.
+   * - DR2
+     - A flip-flop 14 um wide does not fit between taps, and a band contacted only in taps breaks LU.d in signoff's abutment rows.
+     - high
+     - Every row cell contacts its own band. opril_tap stands only at row ends.
+     - ``tests/template_rules.py``, and drc and abutment in ``signoff run``. The routed block with taps only at row ends is not built yet (``opril:routed``).
+   * - DR3
+     - A depth-first enumerator over the 11 to 17 stages of opril_dfrh2_1 visits 10^10 leaves or more and never ends.
+     - high
+     - A dynamic programme over sets of placed stages, bounded by a measured count of states.
+     - Not built yet (``plan:part:enumerator``).
+   * - DR4
+     - A NAND2 pull-up has two least-width orders with different end nets, and only one shares diffusion with a neighbour.
+     - medium
+     - The stage model returns every least-width order with its end nets, and the row model chooses.
+     - ``make test-model``: case_nand2 returns both orders, and case_buffered_nand2 must place its NAND2 in an order other than its first.
+   * - DR5
+     - A holding DICE latch restores a single struck node at any charge, so ``hardened_over_kit`` has no value.
+     - high
+     - Strikes on the holding latch only, the ceiling over the kit's least charge printed as a lower bound, and a double strike on each like pair for the table.
+     - Not built yet (``plan:study:upset``).
+   * - DR6
+     - Two opril_dfrh2_1 of one word placed side by side hold storage nodes 1 to 2 um apart, while every cell passes SEP.bit.
+     - high
+     - SEP.word, measured by the separation deck on the routed block.
+     - Not built yet (``plan:study:separation``, ``plan:fault:word_neighbours``).
+   * - DR7
+     - A fault that drops the bench's mismatch models changes nothing, because signoff loads them itself.
+     - medium
+     - The fault and its row are dropped. signoff stops the row when nothing shows that mismatch acts.
+     - The divider bench under ``samples = 100``, not built yet (``plan:study:divider``).
+   * - DR8
+     - About 16,000 characterisation runs, the upset study and 100 samples take over 20 min on 8 cores.
+     - medium
+     - Budgets on 8 and on 2 cores, shared transients, at most 8 bisection steps, brackets measured once.
+     - ``doc/budget.md``, with both columns for each stage built so far.
+   * - PR1
+     - One inverter makes the reset of both low-going nodes of a DICE latch, so a strike on it flips the latch. The bench struck only storage nodes.
+     - high
+     - Duplicated clock and reset inverters, each net reaching one node of each like pair, and strikes on every net with diffusion.
+     - In part: the schematic of opril_dfrh_1. The upset bench is not built yet (``plan:case:internal_net_strike``).
+   * - PR2
+     - The row model carried only SEP.bit, so the two areas of a like pair could be placed under 1 um apart.
+     - high
+     - SEP.pair in the row model and the deck, and the specification's row ``pair_separation`` binding at 5.0 um.
+     - In part: the row model of opril_dfrh_1 in ``make test-model``. The deck is not built yet (``plan:case:pair_reach``).
+   * - PR3
+     - A strike on the clock or reset buffer shared by the bits of opril_dfrh4_1 loads or resets all four.
+     - high
+     - Each bit has its own clock and reset inverters, counted as its sensitive areas.
+     - Not built yet (``plan:case:shared_word_buffers``).
+   * - PR4
+     - A master node struck just before the edge is stored by a slave written from that one node.
+     - medium
+     - The slave is written from two like master nodes, and strikes are swept across both clock edges.
+     - In part: the schematic of opril_dfrh_1. The sweep is not built yet (``plan:case:strike_timing``).
+   * - PR5
+     - ``bias_mirror`` had only a maximum, so a tail current 20 % low passed.
+     - medium
+     - The figure is the greatest error by magnitude, and the row has a minimum of -5 %.
+     - Not built yet (``plan:case:mirror_error_sign``).
+   * - B1
+     - A tap of one site leaves 0.18 um of Activ between the N+ bars of two abutted taps, under Act.b (0.21 um).
+     - medium
+     - opril_tap is two sites wide.
+     - abutment in ``signoff run``.
+   * - B2
+     - The track model of opril_dfrh_1 has no solution at 5.04 um or at 5.46 um, because 11 to 12 nets cross its worst cut against 9 signal tracks.
+     - high
+     - The row stays 5.04 um tall, and the routing grid adds Metal2 in both directions and Metal3 inside a cell.
+     - Not built yet (``plan:part:routing_grid``). opril_dfrh_1 is a listed miss of ``make test-model``.
+   * - B3
+     - A signal contact between gates of two nets needs a 0.78 um gate pitch to clear the pads, so a NAND2 takes 5 sites against the kit's 4.
+     - medium
+     - Gate pads on any track of the gap that the rules allow, with the routing grid.
+     - case_nand2 in ``make test-model`` holds the present width. Not built yet (``plan:part:routing_grid``).
+   * - B4
+     - case_buffered_nand2 does not route, because the required tie-band strap takes the only shared VDD column.
+     - medium
+     - The tie policy of the architecture, where no strap is required.
+     - A listed miss of ``make test-model``. Not built yet (``plan:part:tie_policy``).
