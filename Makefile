@@ -79,6 +79,7 @@ unit: $(OPRIL) $(PYTHON) views
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 	$(PYTHON) benches/dfrh_function.py
 	$(PYTHON) tests/dfrh_model.py
+	$(PYTHON) tests/lef_read.py build/lef lef
 
 test-model: $(OPRIL) $(PYTHON)
 	$(PYTHON) tests/model_test.py --seed $(SOLVER_SEED) --rlimit $(SOLVER_RLIMIT) $(CELLS) $(DRAFTS)
