@@ -1,6 +1,7 @@
 // OPRIL cell generator
 
 mod characterise;
+mod cpsat;
 mod draw;
 mod error;
 mod gds;

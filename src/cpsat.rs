@@ -1,0 +1,305 @@
+// CP-SAT model writer
+
+use std::collections::BTreeMap;
+use std::fmt::Write;
+
+/// An integer or Boolean variable of a model, by its index.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub struct Var(usize);
+
+/// A Boolean variable or its negation, numbered as CP-SAT numbers literals.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub struct Lit(i64);
+
+impl Var {
+    pub fn index(self) -> usize {
+        self.0
+    }
+
+    pub fn lit(self) -> Lit {
+        Lit(self.0 as i64)
+    }
+
+    pub fn not(self) -> Lit {
+        Lit(-(self.0 as i64) - 1)
+    }
+}
+
+impl Lit {
+    pub fn not(self) -> Lit {
+        Lit(-self.0 - 1)
+    }
+}
+
+impl From<Var> for Lit {
+    fn from(var: Var) -> Lit {
+        var.lit()
+    }
+}
+
+/// A linear expression: a sum of variables times coefficients, plus a constant.
+#[derive(Clone, Debug, Default, PartialEq, Eq)]
+pub struct Expr {
+    terms: Vec<(Var, i64)>,
+    offset: i64,
+}
+
+impl Expr {
+    pub fn constant(value: i64) -> Expr {
+        Expr { terms: Vec::new(), offset: value }
+    }
+
+    pub fn var(var: Var) -> Expr {
+        Expr { terms: vec![(var, 1)], offset: 0 }
+    }
+
+    pub fn sum(vars: &[Var]) -> Expr {
+        Expr { terms: vars.iter().map(|var| (*var, 1)).collect(), offset: 0 }
+    }
+
+    pub fn term(mut self, coefficient: i64, var: Var) -> Expr {
+        self.terms.push((var, coefficient));
+        self
+    }
+
+    pub fn plus(mut self, value: i64) -> Expr {
+        self.offset += value;
+        self
+    }
+
+    pub fn add(mut self, other: &Expr, scale: i64) -> Expr {
+        self.terms.extend(other.terms.iter().map(|(var, coefficient)| (*var, coefficient * scale)));
+        self.offset += other.offset * scale;
+        self
+    }
+
+    /// The same sum with repeated variables merged and zero coefficients dropped, so that CP-SAT reads it.
+    fn merged(&self) -> Expr {
+        let mut sums: BTreeMap<Var, i64> = BTreeMap::new();
+        for (var, coefficient) in &self.terms {
+            *sums.entry(*var).or_default() += coefficient;
+        }
+        Expr { terms: sums.into_iter().filter(|(_, coefficient)| *coefficient != 0).collect(), offset: self.offset }
+    }
+
+    fn text(&self) -> String {
+        let merged = self.merged();
+        let vars: Vec<String> = merged.terms.iter().map(|(var, _)| var.0.to_string()).collect();
+        let coefficients: Vec<String> = merged.terms.iter().map(|(_, coefficient)| coefficient.to_string()).collect();
+        let mut out = format!("vars: [{}] coeffs: [{}]", vars.join(", "), coefficients.join(", "));
+        if merged.offset != 0 {
+            write!(out, " offset: {}", merged.offset).unwrap();
+        }
+        out
+    }
+}
+
+/// A model in CP-SAT's text format (a CpModelProto in protobuf text), with named variables.
+pub struct Model {
+    title: String,
+    variables: Vec<(String, i64, i64)>,
+    names: BTreeMap<String, Var>,
+    constraints: Vec<String>,
+    objective: Option<Expr>,
+    enumerated: Vec<Var>,
+}
+
+fn literals(list: &[Lit]) -> String {
+    list.iter().map(|lit| lit.0.to_string()).collect::<Vec<_>>().join(", ")
+}
+
+impl Model {
+    pub fn new(title: &str) -> Model {
+        Model { title: title.to_string(), variables: Vec::new(), names: BTreeMap::new(), constraints: Vec::new(), objective: None, enumerated: Vec::new() }
+    }
+
+    /// A new integer variable; a name is given once.
+    pub fn int(&mut self, name: &str, low: i64, high: i64) -> Var {
+        assert!(low <= high, "the variable {name} has the empty range {low} to {high}");
+        let var = Var(self.variables.len());
+        let earlier = self.names.insert(name.to_string(), var);
+        assert!(earlier.is_none(), "the variable {name} is declared twice");
+        self.variables.push((name.to_string(), low, high));
+        var
+    }
+
+    pub fn boolean(&mut self, name: &str) -> Var {
+        self.int(name, 0, 1)
+    }
+
+    pub fn find(&self, name: &str) -> Option<Var> {
+        self.names.get(name).copied()
+    }
+
+    pub fn name(&self, var: Var) -> &str {
+        &self.variables[var.0].0
+    }
+
+    pub fn len(&self) -> usize {
+        self.variables.len()
+    }
+
+    pub fn is_empty(&self) -> bool {
+        self.variables.is_empty()
+    }
+
+    fn push(&mut self, enforced: &[Lit], body: String) {
+        let mut text = String::from("constraints {");
+        if !enforced.is_empty() {
+            write!(text, " enforcement_literal: [{}]", literals(enforced)).unwrap();
+        }
+        write!(text, " {body} }}").unwrap();
+        self.constraints.push(text);
+    }
+
+    /// low <= expr <= high, where every literal of `enforced` is true.
+    pub fn linear(&mut self, enforced: &[Lit], expr: &Expr, low: i64, high: i64) {
+        let merged = expr.merged();
+        let (low, high) = (low.saturating_sub(merged.offset), high.saturating_sub(merged.offset));
+        let vars: Vec<String> = merged.terms.iter().map(|(var, _)| var.0.to_string()).collect();
+        let coefficients: Vec<String> = merged.terms.iter().map(|(_, coefficient)| coefficient.to_string()).collect();
+        self.push(enforced, format!("linear {{ vars: [{}] coeffs: [{}] domain: [{low}, {high}] }}", vars.join(", "), coefficients.join(", ")));
+    }
+
+    pub fn at_least(&mut self, enforced: &[Lit], expr: &Expr, low: i64) {
+        self.linear(enforced, expr, low, i64::MAX);
+    }
+
+    pub fn at_most(&mut self, enforced: &[Lit], expr: &Expr, high: i64) {
+        self.linear(enforced, expr, i64::MIN, high);
+    }
+
+    pub fn equal(&mut self, enforced: &[Lit], expr: &Expr, value: i64) {
+        self.linear(enforced, expr, value, value);
+    }
+
+    /// expr takes none of the values from low to high.
+    pub fn outside(&mut self, enforced: &[Lit], expr: &Expr, low: i64, high: i64) {
+        let merged = expr.merged();
+        let (low, high) = (low - merged.offset, high - merged.offset);
+        let vars: Vec<String> = merged.terms.iter().map(|(var, _)| var.0.to_string()).collect();
+        let coefficients: Vec<String> = merged.terms.iter().map(|(_, coefficient)| coefficient.to_string()).collect();
+        self.push(
+            enforced,
+            format!("linear {{ vars: [{}] coeffs: [{}] domain: [{}, {}, {}, {}] }}", vars.join(", "), coefficients.join(", "), i64::MIN, low - 1, high + 1, i64::MAX),
+        );
+    }
+
+    /// At least one literal is true.
+    pub fn any(&mut self, enforced: &[Lit], list: &[Lit]) {
+        self.push(enforced, format!("bool_or {{ literals: [{}] }}", literals(list)));
+    }
+
+    /// Every literal is true.
+    pub fn all(&mut self, enforced: &[Lit], list: &[Lit]) {
+        self.push(enforced, format!("bool_and {{ literals: [{}] }}", literals(list)));
+    }
+
+    pub fn at_most_one(&mut self, list: &[Lit]) {
+        self.push(&[], format!("at_most_one {{ literals: [{}] }}", literals(list)));
+    }
+
+    pub fn exactly_one(&mut self, list: &[Lit]) {
+        self.push(&[], format!("exactly_one {{ literals: [{}] }}", literals(list)));
+    }
+
+    pub fn all_different(&mut self, list: &[Expr]) {
+        let exprs: Vec<String> = list.iter().map(|expr| format!("exprs {{ {} }}", expr.text())).collect();
+        self.push(&[], format!("all_diff {{ {} }}", exprs.join(" ")));
+    }
+
+    /// target = the greatest of the expressions.
+    pub fn maximum(&mut self, target: &Expr, list: &[Expr]) {
+        let exprs: Vec<String> = list.iter().map(|expr| format!("exprs {{ {} }}", expr.text())).collect();
+        self.push(&[], format!("lin_max {{ target {{ {} }} {} }}", target.text(), exprs.join(" ")));
+    }
+
+    pub fn minimize(&mut self, expr: Expr) {
+        self.objective = Some(expr);
+    }
+
+    /// Variables whose values tell one solution from another; the solver step lists every solution at the optimum.
+    pub fn enumerate(&mut self, vars: &[Var]) {
+        self.enumerated = vars.to_vec();
+    }
+
+    /// The model as text; the end marker is added when it is written.
+    pub fn text(&self) -> String {
+        let mut out = String::new();
+        for line in self.title.lines() {
+            writeln!(out, "# {line}").unwrap();
+        }
+        if !self.enumerated.is_empty() {
+            let names: Vec<&str> = self.enumerated.iter().map(|var| self.name(*var)).collect();
+            writeln!(out, "# enumerate: {}", names.join(" ")).unwrap();
+        }
+        let first = self.title.lines().next().unwrap_or("").replace(['"', '\\'], "");
+        writeln!(out, "name: \"{first}\"").unwrap();
+        for (name, low, high) in &self.variables {
+            writeln!(out, "variables {{ name: \"{name}\" domain: [{low}, {high}] }}").unwrap();
+        }
+        for constraint in &self.constraints {
+            writeln!(out, "{constraint}").unwrap();
+        }
+        if let Some(objective) = &self.objective {
+            let merged = objective.merged();
+            let vars: Vec<String> = merged.terms.iter().map(|(var, _)| var.0.to_string()).collect();
+            let coefficients: Vec<String> = merged.terms.iter().map(|(_, coefficient)| coefficient.to_string()).collect();
+            write!(out, "objective {{ vars: [{}] coeffs: [{}]", vars.join(", "), coefficients.join(", ")).unwrap();
+            if merged.offset != 0 {
+                write!(out, " offset: {}", merged.offset).unwrap();
+            }
+            writeln!(out, " }}").unwrap();
+        }
+        out
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn literals_count_as_cp_sat_counts_them() {
+        let mut model = Model::new("literals");
+        let a = model.boolean("a");
+        let b = model.boolean("b");
+        assert_eq!(a.lit(), Lit(0));
+        assert_eq!(b.not(), Lit(-2));
+        assert_eq!(b.not().not(), b.lit());
+    }
+
+    #[test]
+    fn linear_constraint_moves_the_offset_to_the_domain() {
+        let mut model = Model::new("linear");
+        let x = model.int("x", 0, 9);
+        let y = model.int("y", 0, 9);
+        let on = model.boolean("on");
+        model.linear(&[on.lit()], &Expr::var(x).term(-2, y).term(1, x).plus(3), 5, 7);
+        let text = model.text();
+        assert!(text.contains("constraints { enforcement_literal: [2] linear { vars: [0, 1] coeffs: [2, -2] domain: [2, 4] } }"), "{text}");
+    }
+
+    #[test]
+    fn text_names_every_variable_and_the_objective() {
+        let mut model = Model::new("two orders\nsecond line");
+        let a = model.int("a", 0, 2);
+        let b = model.int("b", 0, 2);
+        model.all_different(&[Expr::var(a), Expr::var(b)]);
+        model.minimize(Expr::sum(&[a, b]).plus(1));
+        model.enumerate(&[a, b]);
+        let text = model.text();
+        assert!(text.starts_with("# two orders\n# second line\n# enumerate: a b\nname: \"two orders\"\n"), "{text}");
+        assert!(text.contains("variables { name: \"b\" domain: [0, 2] }"));
+        assert!(text.contains("all_diff { exprs { vars: [0] coeffs: [1] } exprs { vars: [1] coeffs: [1] } }"));
+        assert!(text.contains("objective { vars: [0, 1] coeffs: [1, 1] offset: 1 }"));
+    }
+
+    #[test]
+    #[should_panic(expected = "declared twice")]
+    fn a_name_is_declared_once() {
+        let mut model = Model::new("twice");
+        model.boolean("a");
+        model.boolean("a");
+    }
+}
