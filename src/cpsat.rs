@@ -29,6 +29,15 @@ impl Lit {
     pub fn not(self) -> Lit {
         Lit(-self.0 - 1)
     }
+
+    /// The literal as a 0/1 expression: its variable, or one less its variable.
+    pub fn expr(self) -> Expr {
+        if self.0 >= 0 {
+            Expr::var(Var(self.0 as usize))
+        } else {
+            Expr::constant(1).term(-1, Var((-self.0 - 1) as usize))
+        }
+    }
 }
 
 impl From<Var> for Lit {

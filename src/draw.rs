@@ -2,10 +2,10 @@
 
 use crate::error::{Error, Result};
 use crate::geom::{Cell, Label, Layer, Pin, PinDirection, PinUse, Rect};
-use crate::plan::{Access, Plan};
+use crate::plan::Plan;
 use crate::recipe::{Direction, Source};
 use crate::tech::Tech;
-use crate::track::{trunk_rect, Routing, Sizes};
+use crate::track::Routing;
 
 const VDD: &str = "VDD";
 const VSS: &str = "VSS";
@@ -98,18 +98,22 @@ pub fn fill(tech: &Tech, source: &Source) -> Cell {
 pub fn logic(tech: &Tech, source: &Source, plan: &Plan, routing: &Routing) -> Result<Cell> {
     let t = &tech.template;
     let r = &tech.rules;
-    let sizes = Sizes::new();
     let mut cell = Cell::new(&source.recipe.cell, plan.width, t.height);
     frame(tech, &mut cell, true);
     let step = r.cnt_a + r.cnt_b;
     let half_pad = tech.poly_pad() / 2;
 
-    // devices
+    // devices, each gate reaching up or down to its group's pad
     for run in &plan.runs {
         cell.add(Layer::Activ, run.rect);
     }
     for gate in &plan.gates {
-        let y = Plan::pad_y(tech, gate.polarity);
+        let group = plan
+            .groups
+            .iter()
+            .position(|group| group.polarity == gate.polarity && group.gates.contains(&gate.x))
+            .ok_or_else(|| Error::at(&source.recipe_path, format!("the gate of {} at {} is in no group", gate.net, gate.x)))?;
+        let (_, y) = routing.pads[&group];
         cell.add(Layer::GatPoly, Rect::new(gate.x - r.gat_a / 2, gate.end, gate.x + r.gat_a / 2, y));
     }
     for column in plan.columns.iter().filter(|column| column.contacted) {
@@ -123,49 +127,29 @@ pub fn logic(tech: &Tech, source: &Source, plan: &Plan, routing: &Routing) -> Re
         cell.wire(Layer::Metal1, *rect, net);
     }
 
-    // terminals with their pads, posts and vias
-    for (index, terminal) in plan.terminals.iter().enumerate() {
-        let net = terminal.net.as_str();
-        let x = routing.places[index];
-        if let Access::Pad { polarities, groups, .. } = &terminal.access {
-            for (polarity, group) in polarities.iter().zip(groups) {
-                let group = &plan.groups[*group];
-                let y = Plan::pad_y(tech, *polarity);
-                let low = (group.gates.iter().min().unwrap() - r.gat_a / 2).min(x - half_pad);
-                let high = (group.gates.iter().max().unwrap() + r.gat_a / 2).max(x + half_pad);
-                cell.add(Layer::GatPoly, Rect::new(low, y - half_pad, high, y + half_pad));
-                cell.wire(Layer::Cont, Rect::centred(x, y, r.cnt_a, r.cnt_a), net);
-                let metal = tech.pad_metal_half();
-                cell.wire(Layer::Metal1, Rect::new(x - metal, y - r.cnt_a / 2, x + metal, y + r.cnt_a / 2), net);
-            }
-        }
-        // the post as solved, which covers the terminal's own Metal1 and every landing
-        let (low, high) = routing.posts[index];
-        for slot in &routing.joins[index] {
-            let trunk = routing.trunks[net][*slot].as_ref().expect("a joined trunk");
-            let y = tech.track_y(trunk.track);
-            if trunk.metal1 {
-                continue;
-            }
-            cell.wire(Layer::Metal1, Rect::new(x - sizes.post, y - sizes.landing, x + sizes.post, y + sizes.landing), net);
-            cell.wire(Layer::Via1, Rect::centred(x, y, sizes.via, sizes.via), net);
-        }
-        cell.wire(Layer::Metal1, Rect::new(x - r.m1_a / 2, low, x + r.m1_a / 2, high), net);
-        if let Some(place) = routing.bars[index] {
-            cell.wire(Layer::Metal1, terminal.bars[place].moved(x, 0), net);
-        }
-    }
-    for (net, slots) in &routing.trunks {
-        for trunk in slots.iter().flatten() {
-            let layer = if trunk.metal1 { Layer::Metal1 } else { Layer::Metal2 };
-            cell.wire(layer, trunk_rect(tech, &sizes, trunk), net);
-        }
+    // pads with their poly bars
+    for (index, group) in plan.groups.iter().enumerate() {
+        let (x, y) = routing.pads[&index];
+        let low = (group.gates.iter().min().unwrap() - r.gat_a / 2).min(x - half_pad);
+        let high = (group.gates.iter().max().unwrap() + r.gat_a / 2).max(x + half_pad);
+        cell.add(Layer::GatPoly, Rect::new(low, y - half_pad, high, y + half_pad));
+        cell.wire(Layer::Cont, Rect::centred(x, y, r.cnt_a, r.cnt_a), &group.net);
+        let metal = tech.pad_metal_half();
+        cell.wire(Layer::Metal1, Rect::new(x - metal, y - r.cnt_a / 2, x + metal, y + r.cnt_a / 2), &group.net);
     }
 
-    // straps
-    for index in &routing.straps {
-        let (x, bottom) = plan.strap_columns[*index];
-        strap(tech, &mut cell, x, bottom);
+    // stubs, risers, pin bars, wires and vias
+    for (rect, net) in &routing.metal {
+        cell.wire(Layer::Metal1, *rect, net);
+    }
+    for (layer, rect, net) in &routing.shapes {
+        cell.wire(*layer, *rect, net);
+    }
+
+    // tie band contacts
+    for (contact, metal) in &routing.band {
+        cell.wire(Layer::Cont, *contact, VDD);
+        cell.wire(Layer::Metal1, *metal, VDD);
     }
 
     // pins, labels and obstructions
@@ -174,7 +158,7 @@ pub fn logic(tech: &Tech, source: &Source, plan: &Plan, routing: &Routing) -> Re
         let rects: Vec<(Layer, Rect)> = cell
             .shapes
             .iter()
-            .filter(|(layer, _, owner)| owner.as_deref() == Some(name.as_str()) && matches!(layer, Layer::Metal1 | Layer::Metal2))
+            .filter(|(layer, _, owner)| owner.as_deref() == Some(name.as_str()) && *layer == Layer::Metal1)
             .map(|(layer, rect, _)| (*layer, *rect))
             .collect();
         let y = tech.track_y(pin.track);
@@ -201,7 +185,11 @@ pub fn logic(tech: &Tech, source: &Source, plan: &Plan, routing: &Routing) -> Re
     cell.obstructions = cell
         .shapes
         .iter()
-        .filter(|(layer, _, owner)| matches!(layer, Layer::Metal1 | Layer::Metal2) && owner.as_deref().is_none_or(|net| !ports.contains(&net)))
+        .filter(|(layer, _, owner)| match layer {
+            Layer::Metal1 => owner.as_deref().is_none_or(|net| !ports.contains(&net)),
+            Layer::Metal2 | Layer::Metal3 => true,
+            _ => false,
+        })
         .map(|(layer, rect, _)| (*layer, *rect))
         .collect();
     cell.pin_order = source.schematic.ports.clone();

@@ -230,10 +230,11 @@ fn track_model(options: &Options, tech: &Tech, name: &str) -> Result<()> {
     }
 
     let layout = plan::Plan::new(tech, &source, &choices, &placed)?;
-    let model = track::TrackModel::new(tech, &layout, &source);
-    let path = model_folder(options, name).join("track.smt2");
-    error::write_model(&path, &model.smt())?;
-    println!("opril: wrote {}", path.display());
+    let model = track::TrackModel::new(tech, &layout, &source)?;
+    let written = model.model();
+    let path = model_folder(options, name).join("track.pbtxt");
+    error::write_model(&path, &written.text())?;
+    println!("opril: wrote {}: {}, {} variables", path.display(), model.summary(), written.len());
     Ok(())
 }
 
@@ -246,7 +247,7 @@ fn draw(options: &Options, tech: &Tech, name: &str) -> Result<()> {
             let choices = stage_choices(options, tech, &source)?;
             let placed = placement(options, tech, &source, &choices)?;
             let layout = plan::Plan::new(tech, &source, &choices, &placed)?;
-            let model = track::TrackModel::new(tech, &layout, &source);
+            let model = track::TrackModel::new(tech, &layout, &source)?;
             let routing = model.read_solution(&model_folder(options, name).join("track.json"))?;
             draw::logic(tech, &source, &layout, &routing)?
         }

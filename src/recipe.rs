@@ -60,6 +60,9 @@ pub struct Routing {
     pub tracks: Option<[i64; 2]>,
     #[serde(default)]
     pub trunks: Option<usize>,
+    /// Horizontal Metal3 on the tracks, for a cell that two routing layers cannot wire.
+    #[serde(default)]
+    pub metal3: bool,
 }
 
 pub const TRUNKS: usize = 3;

@@ -21,21 +21,24 @@ impl Solution {
             .ok_or_else(|| Error::at(&self.path, format!("solution {} has no integer value for {name}", self.number)))
     }
 
+    /// A Boolean, written by the solver step as 0 or 1.
     pub fn boolean(&self, name: &str) -> Result<bool> {
-        self.values
-            .get(name)
-            .and_then(Value::as_bool)
-            .ok_or_else(|| Error::at(&self.path, format!("solution {} has no boolean value for {name}", self.number)))
+        match self.values.get(name) {
+            Some(Value::Bool(value)) => Ok(*value),
+            Some(value) if value.as_i64() == Some(0) => Ok(false),
+            Some(value) if value.as_i64() == Some(1) => Ok(true),
+            _ => Err(Error::at(&self.path, format!("solution {} has no boolean value for {name}", self.number))),
+        }
     }
 }
 
-/// Every solution of a model that the solver step solved to its optimum.
+/// Every solution of a model that the solver step solved, to a proved optimum or to a solution that the model accepts.
 pub fn read(path: &Path) -> Result<Vec<Solution>> {
     let text = read_text(path)?;
     let value: Value = serde_json::from_str(&text).map_err(|error| Error::at(path, format!("cannot parse: {error}")))?;
     let status = value.get("status").and_then(Value::as_str).unwrap_or("");
-    if status != "optimal" {
-        return Err(Error::at(path, format!("status is '{status}', not 'optimal'")));
+    if status != "optimal" && status != "found" {
+        return Err(Error::at(path, format!("status is '{status}', neither 'optimal' nor 'found'")));
     }
     let list = value.get("solutions").and_then(Value::as_array).filter(|list| !list.is_empty()).ok_or_else(|| Error::at(path, "no solutions"))?;
     list.iter()

@@ -116,6 +116,30 @@ pub struct Rules {
     pub m1_b: i64,
     pub m1_c1: i64,
     pub m1_e: i64,
+    /// M1.d, in nm2.
+    pub m1_d: i64,
+    pub m2_a: i64,
+    pub m2_b: i64,
+    pub m2_c: i64,
+    pub m2_c1: i64,
+    /// M2.d, in nm2.
+    pub m2_d: i64,
+    pub m2_e: i64,
+    pub m3_a: i64,
+    pub m3_b: i64,
+    pub m3_c: i64,
+    pub m3_c1: i64,
+    /// M3.d, in nm2.
+    pub m3_d: i64,
+    pub m3_e: i64,
+    pub v1_a: i64,
+    pub v1_b: i64,
+    pub v1_c: i64,
+    pub v1_c1: i64,
+    pub v2_a: i64,
+    pub v2_b: i64,
+    pub v2_c: i64,
+    pub v2_c1: i64,
     pub lu_d: i64,
 }
 
@@ -193,6 +217,17 @@ impl Tech {
                 .ok_or_else(|| Error::at(&rules_path, format!("rule {name} is missing")))?;
             nm(entry.value, grid, name, &rules_path)
         };
+        let area = |name: &str| -> Result<i64> {
+            let entry = file
+                .rules
+                .get(name)
+                .ok_or_else(|| Error::at(&rules_path, format!("rule {name} is missing")))?;
+            let scaled = entry.value * 1e6;
+            if entry.value <= 0.0 || (scaled - scaled.round()).abs() > 1e-3 {
+                return Err(Error::at(&rules_path, format!("{name} = {} um2 is no whole number of nm2", entry.value)));
+            }
+            Ok(scaled.round() as i64)
+        };
         let rules = Rules {
             nw_c: rule("NW.c")?,
             nw_d: rule("NW.d")?,
@@ -221,9 +256,30 @@ impl Tech {
             m1_b: rule("M1.b")?,
             m1_c1: rule("M1.c1")?,
             m1_e: rule("M1.e")?,
+            m1_d: area("M1.d")?,
+            m2_a: rule("M2.a")?,
+            m2_b: rule("M2.b")?,
+            m2_c: rule("M2.c")?,
+            m2_c1: rule("M2.c1")?,
+            m2_d: area("M2.d")?,
+            m2_e: rule("M2.e")?,
+            m3_a: rule("M3.a")?,
+            m3_b: rule("M3.b")?,
+            m3_c: rule("M3.c")?,
+            m3_c1: rule("M3.c1")?,
+            m3_d: area("M3.d")?,
+            m3_e: rule("M3.e")?,
+            v1_a: rule("V1.a")?,
+            v1_b: rule("V1.b")?,
+            v1_c: rule("V1.c")?,
+            v1_c1: rule("V1.c1")?,
+            v2_a: rule("V2.a")?,
+            v2_b: rule("V2.b")?,
+            v2_c: rule("V2.c")?,
+            v2_c1: rule("V2.c1")?,
             lu_d: rule("LU.d")?,
         };
-        for name in ["Activ", "GatPoly", "Cont", "Metal1", "Metal1_pin", "Metal1_label", "pSD", "NWell", "prBoundary"] {
+        for name in ["Activ", "GatPoly", "Cont", "Metal1", "Metal1_pin", "Metal1_label", "Via1", "Metal2", "Via2", "Metal3", "pSD", "NWell", "prBoundary"] {
             if !file.layers.contains_key(name) {
                 return Err(Error::at(&rules_path, format!("layer {name} is missing")));
             }

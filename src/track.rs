@@ -1,649 +1,1457 @@
-// Track model: Metal2 trunks, Metal1 posts, pad places and straps of a placed row
+// Track model: a routing grid over a placed row
 
-use std::collections::BTreeMap;
-use std::fmt::Write;
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
 
+use crate::cpsat::{Expr, Lit, Model, Var};
 use crate::error::{Error, Result};
-use crate::geom::Rect;
+use crate::geom::{Layer, Rect};
 use crate::plan::{Access, Plan};
+use crate::recipe::{Direction, Source};
 use crate::solution;
-use crate::recipe::Source;
 use crate::spice::Polarity;
 use crate::tech::Tech;
 
-/// Sizes of the routing layers, from the rules.
+pub const VDD: &str = "VDD";
+pub const VSS: &str = "VSS";
+
+/// Sizes of the routing shapes, from the kit's rules.
 #[derive(Clone, Copy, Debug)]
 pub struct Sizes {
-    /// Half width of a post where it may carry a via landing.
-    pub post: i64,
-    /// Half height of a via landing on Metal1.
-    pub landing: i64,
-    /// Least length of a post, for Metal1's least area over the post's width.
-    pub post_least: i64,
-    /// Metal2 beyond a via's centre at a trunk's end.
-    pub trunk_end: i64,
-    pub trunk_half: i64,
-    pub via: i64,
-    pub metal1_space: i64,
-    pub metal2_space: i64,
-    pub via_space: i64,
-    /// Least trunk length between its end vias, for Metal2's least area.
-    pub trunk_least: i64,
+    pub metal1: i64,
+    pub metal2: i64,
+    pub metal3: i64,
+    pub via1: i64,
+    pub via2: i64,
+    /// Metal1 around a Via1, upright: V1.c at the sides and V1.c1 at the ends.
+    pub landing1: (i64, i64),
+    /// Metal2 around a Via1 or a Via2, along the track: M2.c1 and V2.c1 at the ends, M2.c and V2.c at the sides.
+    pub landing2: (i64, i64),
+    /// Metal3 around a Via2, along the track: M3.c1 at the ends and M3.c at the sides.
+    pub landing3: (i64, i64),
+    /// Metal1 of a band contact, Cont with M1.c1 at both ends and long enough for M1.d.
+    pub band_bar: (i64, i64),
+    /// Metal1 of a gate pad: Cont with M1.c1 at its left and right ends.
+    pub pad: (i64, i64),
+    /// Least run of Metal2 or Metal3 from a horizontal end, for M2.d and M3.d.
+    pub run2: i64,
+    pub run3: i64,
+    /// Metal1 that a lone Via1 landing lacks for M1.d.
+    pub landing_deficit: i64,
+    /// Least distance from the cell side: half of M1.b (the template's), M2.b and M3.b.
+    pub sides: [i64; 3],
+}
+
+fn up(value: i64, step: i64) -> i64 {
+    (value + step - 1).div_euclid(step) * step
 }
 
 impl Sizes {
-    pub fn new() -> Sizes {
-        // Metal2 and Via1 rules (M2.a, M2.b, M2.c1, M2.d, V1.a, V1.b, V1.c, V1.c1); Metal1 from the kit rules (M1.a, M1.b, M1.d)
-        let via = 190;
-        let metal1_width = 160;
-        let metal1_least_area: i64 = 90_000; // nm2: M1.d of 0.09 um2
-        let trunk_half = 100;
-        let trunk_end = via / 2 + 50;
-        let least_area = 144_000; // nm2 / 1000: M2.d of 0.144 um2 over a width of 0.2 um gives 0.72 um
+    pub fn new(tech: &Tech) -> Sizes {
+        let r = &tech.rules;
+        let grid = tech.grid;
+        let metal2 = r.m2_a.max(r.v1_a + 2 * r.m2_c).max(r.v2_a + 2 * r.v2_c);
+        let metal3 = r.m3_a.max(r.v2_a + 2 * r.m3_c);
+        let landing1 = (r.v1_a + 2 * r.v1_c, r.v1_a + 2 * r.v1_c1);
+        let landing2 = (r.v1_a.max(r.v2_a) + 2 * r.m2_c1.max(r.v2_c1), metal2);
+        let landing3 = (r.v2_a + 2 * r.m3_c1, metal3);
+        let bar = up((r.m1_d + r.m1_a - 1) / r.m1_a, 2 * grid).max(r.cnt_a + 2 * r.m1_c1);
+        // a horizontal piece that ends in a landing at one end and a node at the other
+        let run = |area: i64, width: i64, landing: i64| up((area + width - 1) / width - landing / 2 - width / 2, grid);
         Sizes {
-            post: via / 2 + 10,
-            // the landing joins its post, so Metal1's least area is held by the post
-            landing: via / 2 + 50,
-            post_least: ((metal1_least_area + metal1_width - 1) / metal1_width + 4) / 5 * 5,
-            trunk_end,
-            trunk_half,
-            via,
-            metal1_space: 180,
-            metal2_space: 210,
-            via_space: 220,
-            trunk_least: least_area / (2 * trunk_half) - 2 * trunk_end,
+            metal1: r.m1_a,
+            metal2,
+            metal3,
+            via1: r.v1_a,
+            via2: r.v2_a,
+            landing1,
+            landing2,
+            landing3,
+            band_bar: (r.m1_a, bar),
+            pad: (r.cnt_a + 2 * r.m1_c1, r.cnt_a),
+            run2: run(r.m2_d, metal2, landing2.0),
+            run3: run(r.m3_d, metal3, landing3.0),
+            landing_deficit: (r.m1_d - landing1.0 * landing1.1).max(0),
+            sides: [tech.template.metal_edge, up((r.m2_b + 1) / 2, grid), up((r.m3_b + 1) / 2, grid)],
         }
     }
 }
 
-impl Default for Sizes {
-    fn default() -> Self {
-        Sizes::new()
+/// Least spacing of two shapes of a layer, with the wide-metal rules M1.e, M2.e and M3.e.
+pub fn spacing(tech: &Tech, layer: Layer, a: &Rect, b: &Rect) -> i64 {
+    let r = &tech.rules;
+    let narrow = |rect: &Rect| rect.width().min(rect.height());
+    let run = (a.x1.min(b.x1) - a.x0.max(b.x0)).max(a.y1.min(b.y1) - a.y0.max(b.y0));
+    let wide = |limit: i64| (narrow(a) > limit || narrow(b) > limit) && run > 1000;
+    match layer {
+        Layer::Metal1 if wide(300) => r.m1_e,
+        Layer::Metal1 => r.m1_b,
+        Layer::Metal2 if wide(390) => r.m2_e,
+        Layer::Metal2 => r.m2_b,
+        Layer::Metal3 if wide(390) => r.m3_e,
+        Layer::Metal3 => r.m3_b,
+        Layer::Via1 => r.v1_b,
+        Layer::Via2 => r.v2_b,
+        Layer::Cont => r.cnt_b,
+        Layer::GatPoly => r.gat_b,
+        _ => 0,
     }
 }
 
-/// One Metal1 rectangle of the routing problem: in x fixed or at one of a terminal's places, in y fixed, the
-/// terminal's post, or a via landing on one of its net's trunks.
-#[derive(Clone, Debug)]
-struct Element {
-    net: String,
-    terminal: Option<usize>,
-    /// (x low, x high) for each place of the terminal, or one entry when fixed.
-    xs: Vec<(i64, i64)>,
-    y: Extent,
-    /// A strap candidate that must be chosen for the element to exist.
-    strap: Option<usize>,
-    /// The places in xs are those of the terminal's pin bar, not of the terminal.
-    bar: bool,
+/// Gaps between two rectangles in x and y, negative where they overlap.
+fn gaps(a: &Rect, b: &Rect) -> (i64, i64) {
+    ((b.x0 - a.x1).max(a.x0 - b.x1), (b.y0 - a.y1).max(a.y0 - b.y1))
 }
 
-#[derive(Clone, Debug)]
-enum Extent {
-    Fixed(i64, i64),
-    Post,
-    /// The landing of a via on this trunk slot of the terminal's net.
-    Landing(usize),
+/// Two rectangles that share more than a corner point.
+fn touching(a: &Rect, b: &Rect) -> bool {
+    let (dx, dy) = gaps(a, b);
+    dx <= 0 && dy <= 0 && (dx < 0 || dy < 0)
 }
 
-/// Required y gap between two rectangles whose x extents are the given gap apart.
-fn y_gap(x_gap: i64, space: i64) -> Option<i64> {
-    if x_gap >= space {
-        None
-    } else if x_gap <= 0 {
-        Some(space)
+/// Closer than the spacing, as the deck measures it (Euclidean).
+fn closer(a: &Rect, b: &Rect, space: i64) -> bool {
+    let (dx, dy) = gaps(a, b);
+    let (dx, dy) = (dx.max(0) as i128, dy.max(0) as i128);
+    dx * dx + dy * dy < (space as i128) * (space as i128)
+}
+
+/// The stretch between two rectangles that a third one must cover to join them.
+fn between(a: &Rect, b: &Rect) -> Rect {
+    let span = |a0: i64, a1: i64, b0: i64, b1: i64| if a1 < b0 { (a1, b0) } else if b1 < a0 { (b1, a0) } else { (a0.max(b0), a1.min(b1)) };
+    let (x0, x1) = span(a.x0, a.x1, b.x0, b.x1);
+    let (y0, y1) = span(a.y0, a.y1, b.y0, b.y1);
+    Rect { x0, y0, x1, y1 }
+}
+
+fn covers(outer: &Rect, inner: &Rect) -> bool {
+    outer.x0 <= inner.x0 && outer.y0 <= inner.y0 && outer.x1 >= inner.x1 && outer.y1 >= inner.y1
+}
+
+fn overlap_area(a: &Rect, b: &Rect) -> i64 {
+    let w = a.x1.min(b.x1) - a.x0.max(b.x0);
+    let h = a.y1.min(b.y1) - a.y0.max(b.y0);
+    if w > 0 && h > 0 {
+        w * h
     } else {
-        Some(((space * space - x_gap * x_gap) as f64).sqrt().ceil() as i64)
+        0
     }
 }
 
-/// Routing of one net.
-#[derive(Clone, Debug)]
-pub struct Trunk {
-    pub metal1: bool,
-    pub track: i64,
-    pub left: i64,
-    pub right: i64,
+fn area(rect: &Rect) -> i64 {
+    rect.width() * rect.height()
+}
+
+/// A routing layer of the grid.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Level {
+    Metal1,
+    Metal2,
+    Metal3,
+}
+
+impl Level {
+    fn layer(self) -> Layer {
+        match self {
+            Level::Metal1 => Layer::Metal1,
+            Level::Metal2 => Layer::Metal2,
+            Level::Metal3 => Layer::Metal3,
+        }
+    }
+
+    fn index(self) -> usize {
+        self as usize
+    }
 }
 
 #[derive(Clone, Debug)]
+enum Kind {
+    Node { level: Level, column: usize, track: i64 },
+    /// Horizontal or vertical wire between two nodes of one level.
+    Edge { from: usize, to: usize, vertical: bool },
+    /// Via1 (lower on Metal1) or Via2 (lower on Metal2).
+    Via { lower: usize, upper: usize },
+}
+
+#[derive(Clone, Debug)]
+struct Item {
+    kind: Kind,
+    name: String,
+    shapes: Vec<(Layer, Rect)>,
+    cost: i64,
+}
+
+/// A shape that the model may place: a gate pad at one place, an output's pin bar or a tie band contact.
+#[derive(Clone, Debug)]
+enum ChoiceKind {
+    Pad { group: usize, x: i64, track: i64 },
+    Bar { terminal: usize, place: usize },
+    Band { x: i64, upright: bool },
+}
+
+#[derive(Clone, Debug)]
+struct Choice {
+    name: String,
+    net: usize,
+    kind: ChoiceKind,
+    shapes: Vec<(Layer, Rect)>,
+}
+
+/// A place where a net must be reached: fixed Metal1 (a contact column's stub or an output's riser) or a gate pad.
+#[derive(Clone, Debug)]
+struct Terminal {
+    net: usize,
+    fixed: Vec<Rect>,
+    /// The choices whose Metal1 joins the terminal (pad places, pin bars).
+    choices: Vec<usize>,
+    /// The tie band contact that this terminal stands for, whose strap is optional.
+    band: Option<usize>,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Owner {
+    Item(usize),
+    Choice(usize),
+    Fixed(usize),
+}
+
+#[derive(Clone, Debug)]
+struct Entry {
+    layer: Layer,
+    rect: Rect,
+    owner: Owner,
+}
+
+/// The routing that a solution gives, ready to draw.
+#[derive(Clone, Debug, Default)]
 pub struct Routing {
-    pub trunks: BTreeMap<String, Vec<Option<Trunk>>>,
-    /// For each terminal: its x, its post, and the trunk slots it joins.
-    pub places: Vec<i64>,
-    pub posts: Vec<(i64, i64)>,
-    pub joins: Vec<Vec<usize>>,
-    pub straps: Vec<usize>,
-    /// For each terminal with a pin bar: the chosen place of the bar.
-    pub bars: Vec<Option<usize>>,
+    /// Nodes, wires, vias and their landings, by net.
+    pub shapes: Vec<(Layer, Rect, String)>,
+    /// Chosen pad of each gate group: (x, y of its track).
+    pub pads: BTreeMap<usize, (i64, i64)>,
+    /// Fixed Metal1 of the signal terminals and the chosen pin bars.
+    pub metal: Vec<(Rect, String)>,
+    /// Chosen tie band contacts: the contact and its Metal1.
+    pub band: Vec<(Rect, Rect)>,
+    pub straps: usize,
+    /// Net of every routed item, for the checks.
+    pub owners: BTreeMap<String, String>,
 }
 
 pub struct TrackModel<'a> {
     tech: &'a Tech,
     plan: &'a Plan,
-    sizes: Sizes,
-    tracks: (i64, i64),
+    pub sizes: Sizes,
     cell: String,
-    /// Terminals of each net that needs trunks.
-    routed: BTreeMap<String, Vec<usize>>,
-    elements: Vec<Element>,
-    /// Most trunks of one net.
-    slots: usize,
-}
-
-fn places(access: &Access) -> Vec<i64> {
-    match access {
-        Access::Fixed { x } => vec![*x],
-        Access::Pad { candidates, .. } => candidates.clone(),
-    }
-}
-
-impl<'a> TrackModel<'a> {
-    pub fn new(tech: &'a Tech, plan: &'a Plan, source: &Source) -> TrackModel<'a> {
-        let sizes = Sizes::new();
-        let slots = source.recipe.routing.trunks();
-        let r = &tech.rules;
-        let t = &tech.template;
-        let mut routed: BTreeMap<String, Vec<usize>> = BTreeMap::new();
-        for (index, terminal) in plan.terminals.iter().enumerate() {
-            routed.entry(terminal.net.clone()).or_default().push(index);
-        }
-        routed.retain(|_, list| list.len() > 1);
-
-        let mut elements = Vec::new();
-        for (index, terminal) in plan.terminals.iter().enumerate() {
-            let xs = places(&terminal.access);
-            let half = r.m1_a / 2;
-            elements.push(Element { net: terminal.net.clone(), terminal: Some(index), xs: xs.iter().map(|x| (x - half, x + half)).collect(), y: Extent::Post, strap: None, bar: false });
-            if routed.contains_key(&terminal.net) {
-                for slot in 0..slots {
-                    elements.push(Element {
-                        net: terminal.net.clone(),
-                        terminal: Some(index),
-                        xs: xs.iter().map(|x| (x - sizes.post, x + sizes.post)).collect(),
-                        y: Extent::Landing(slot),
-                        strap: None,
-                        bar: false,
-                    });
-                }
-            }
-            if let Access::Pad { polarities, .. } = &terminal.access {
-                let half = tech.pad_metal_half();
-                for polarity in polarities {
-                    elements.push(Element {
-                        net: terminal.net.clone(),
-                        terminal: Some(index),
-                        xs: xs.iter().map(|x| (x - half, x + half)).collect(),
-                        y: Extent::Fixed(Plan::pad_extent(tech, *polarity).0, Plan::pad_extent(tech, *polarity).1),
-                        strap: None,
-                        bar: false,
-                    });
-                }
-            }
-            if let (Some(first), [x]) = (terminal.bars.first(), xs.as_slice()) {
-                let bars = terminal.bars.iter().map(|bar| (x + bar.x0, x + bar.x1)).collect();
-                elements.push(Element { net: terminal.net.clone(), terminal: Some(index), xs: bars, y: Extent::Fixed(first.y0, first.y1), strap: None, bar: true });
-            }
-        }
-        for (net, rect) in &plan.supply {
-            elements.push(Element { net: net.clone(), terminal: None, xs: vec![(rect.x0, rect.x1)], y: Extent::Fixed(rect.y0, rect.y1), strap: None, bar: false });
-        }
-        let band_y = tech.track_y(t.tie_band_track);
-        for (index, (x, bottom)) in plan.strap_columns.iter().enumerate() {
-            elements.push(Element {
-                net: "VDD".into(),
-                terminal: None,
-                xs: vec![(x - r.m1_a / 2, x + r.m1_a / 2)],
-                y: Extent::Fixed(band_y - r.cnt_a / 2 - r.m1_c1, *bottom),
-                strap: Some(index),
-                bar: false,
-            });
-        }
-        let [low, high] = source.recipe.routing.tracks(tech);
-        TrackModel { tech, plan, sizes, tracks: (low, high), cell: source.recipe.cell.clone(), routed, elements, slots }
-    }
-
-    fn post(terminal: usize) -> (String, String) {
-        (format!("lo_{terminal}"), format!("hi_{terminal}"))
-    }
-
-    fn choice(terminal: usize, place: usize) -> String {
-        format!("at_{terminal}_{place}")
-    }
-
-    fn bar(terminal: usize, place: usize) -> String {
-        format!("bar_{terminal}_{place}")
-    }
-
-    fn y_terms(&self, element: &Element) -> (String, String) {
-        match (&element.y, element.terminal) {
-            (Extent::Fixed(low, high), _) => (low.to_string(), high.to_string()),
-            (Extent::Post, Some(terminal)) => TrackModel::post(terminal),
-            (Extent::Landing(slot), Some(_)) => {
-                let track = format!("track_{}_{slot}", symbol(&element.net));
-                let pitch = self.tech.template.track_pitch;
-                (format!("(- (* {pitch} {track}) {})", self.sizes.landing), format!("(+ (* {pitch} {track}) {})", self.sizes.landing))
-            }
-            _ => unreachable!("only a terminal has a post or a landing"),
-        }
-    }
-
-    /// Conditions under which an element stands at its k-th place.
-    fn stands(&self, element: &Element, place: usize) -> Vec<String> {
-        let mut found = Vec::new();
-        if let Some(terminal) = element.terminal {
-            if element.bar {
-                found.push(TrackModel::bar(terminal, place));
-            } else if element.xs.len() > 1 {
-                found.push(TrackModel::choice(terminal, place));
-            }
-        }
-        if let Some(strap) = element.strap {
-            found.push(format!("strap_{strap}"));
-        }
-        if let (Extent::Landing(slot), Some(terminal)) = (&element.y, element.terminal) {
-            found.push(format!("join_{terminal}_{slot}"));
-            found.push(format!("(not m1_{}_{slot})", symbol(&element.net)));
-        }
-        found
-    }
-
-    pub fn smt(&self) -> String {
-        let s = &self.sizes;
-        let plan = self.plan;
-        let tech = self.tech;
-        let t = &tech.template;
-        let mut out = String::new();
-        let w = &mut out;
-        writeln!(w, "; track model of {}; lengths in nm, tracks {} to {}", self.cell, self.tracks.0, self.tracks.1).unwrap();
-        writeln!(w, "(set-info :source |opril track model {}|)", self.cell).unwrap();
-        writeln!(w, "(set-logic QF_LIA)").unwrap();
-
-        // terminals: place, post
-        let floor = t.rail_width / 2 + s.metal1_space;
-        let ceiling = t.height - floor;
-        for (index, terminal) in plan.terminals.iter().enumerate() {
-            let (low, high) = TrackModel::post(index);
-            writeln!(w, "; terminal {index}: {} {:?}", terminal.net, terminal.access).unwrap();
-            writeln!(w, "(declare-const {low} Int)\n(declare-const {high} Int)").unwrap();
-            writeln!(w, "(assert (and (<= {low} {}) (>= {high} {})))", terminal.fixed.0, terminal.fixed.1).unwrap();
-            writeln!(w, "(assert (and (>= {low} {}) (<= {high} {})))", floor.min(terminal.fixed.0), ceiling.max(terminal.fixed.1)).unwrap();
-            writeln!(w, "(assert (>= (- {high} {low}) {}))", s.post_least).unwrap();
-            let candidates = places(&terminal.access);
-            writeln!(w, "(declare-const x_{index} Int)").unwrap();
-            if candidates.len() == 1 {
-                writeln!(w, "(assert (= x_{index} {}))", candidates[0]).unwrap();
-            } else {
-                let all: Vec<String> = (0..candidates.len()).map(|place| TrackModel::choice(index, place)).collect();
-                for (place, x) in candidates.iter().enumerate() {
-                    writeln!(w, "(declare-const {} Bool)", all[place]).unwrap();
-                    writeln!(w, "(assert (=> {} (= x_{index} {x})))", all[place]).unwrap();
-                }
-                let ones: Vec<String> = all.iter().map(|choice| format!("(ite {choice} 1 0)")).collect();
-                writeln!(w, "(assert (= 1 (+ {})))", ones.join(" ")).unwrap();
-            }
-        }
-
-        // pin bars
-        for (index, terminal) in plan.terminals.iter().enumerate() {
-            if terminal.bars.is_empty() {
-                continue;
-            }
-            let all: Vec<String> = (0..terminal.bars.len()).map(|place| TrackModel::bar(index, place)).collect();
-            for name in &all {
-                writeln!(w, "(declare-const {name} Bool)").unwrap();
-            }
-            let ones: Vec<String> = all.iter().map(|name| format!("(ite {name} 1 0)")).collect();
-            writeln!(w, "(assert (= 1 (+ {})))", ones.join(" ")).unwrap();
-        }
-
-        // trunks
-        let metal2_edge = (t.metal_edge + 15) + s.trunk_end;
-        for (net, terminals) in &self.routed {
-            for slot in 0..self.slots {
-                let name = format!("{}_{slot}", symbol(net));
-                writeln!(w, "; trunk {slot} of {net}").unwrap();
-                writeln!(w, "(declare-const used_{name} Bool)\n(declare-const m1_{name} Bool)\n(declare-const track_{name} Int)\n(declare-const left_{name} Int)\n(declare-const right_{name} Int)").unwrap();
-                writeln!(w, "(assert (and (<= {} track_{name}) (<= track_{name} {})))", self.tracks.0, self.tracks.1).unwrap();
-                writeln!(w, "(assert (and (>= left_{name} {metal2_edge}) (<= right_{name} {})))", plan.width - metal2_edge).unwrap();
-                writeln!(w, "(assert (=> used_{name} (>= (- right_{name} left_{name}) {})))", s.trunk_least).unwrap();
-                let mut lefts = Vec::new();
-                let mut rights = Vec::new();
-                for terminal in terminals {
-                    let join = format!("join_{terminal}_{slot}");
-                    let (low, high) = TrackModel::post(*terminal);
-                    writeln!(w, "(declare-const {join} Bool)").unwrap();
-                    writeln!(w, "(assert (=> {join} (and used_{name} (<= left_{name} x_{terminal}) (>= right_{name} x_{terminal}))))").unwrap();
-                    // a post meets a Metal1 trunk on its track, and a Metal2 trunk through a via and its landing
-                    let y = format!("(* {} track_{name})", t.track_pitch);
-                    let half = tech.rules.m1_a / 2;
-                    writeln!(
-                        w,
-                        "(assert (=> {join} (ite m1_{name} (and (<= {low} (- {y} {half})) (>= {high} (+ {y} {half}))) (and (<= {low} (- {y} {l})) (>= {high} (+ {y} {l}))))))",
-                        l = s.landing
-                    )
-                    .unwrap();
-                    lefts.push(format!("(and {join} (>= left_{name} (- x_{terminal} {})))", s.trunk_least));
-                    rights.push(format!("(and {join} (<= right_{name} (+ x_{terminal} {})))", s.trunk_least));
-                }
-                writeln!(w, "(assert (=> used_{name} (or {})))", lefts.join(" ")).unwrap();
-                writeln!(w, "(assert (=> used_{name} (or {})))", rights.join(" ")).unwrap();
-            }
-            // each further trunk is used only after the one before it, and meets an earlier trunk at a terminal
-            // that joins both, so the used trunks of a net form one tree
-            for slot in 1..self.slots {
-                let name = format!("{}_{slot}", symbol(net));
-                writeln!(w, "(assert (=> used_{name} used_{}_{}))", symbol(net), slot - 1).unwrap();
-                let links: Vec<String> = terminals
-                    .iter()
-                    .flat_map(|terminal| (0..slot).map(move |earlier| format!("(and join_{terminal}_{slot} join_{terminal}_{earlier})")))
-                    .collect();
-                writeln!(w, "(assert (=> used_{name} (or {})))", links.join(" ")).unwrap();
-            }
-            for terminal in terminals {
-                let any: Vec<String> = (0..self.slots).map(|slot| format!("join_{terminal}_{slot}")).collect();
-                writeln!(w, "(assert (or {}))", any.join(" ")).unwrap();
-            }
-
-            // vias of one net on one trunk keep their spacing
-            for (k, a) in terminals.iter().enumerate() {
-                for b in &terminals[k + 1..] {
-                    let (xa, xb) = (places(&plan.terminals[*a].access), places(&plan.terminals[*b].access));
-                    for (i, pa) in xa.iter().enumerate() {
-                        for (j, pb) in xb.iter().enumerate() {
-                            if (pa - pb).abs() < s.via + s.via_space {
-                                let mut when = Vec::new();
-                                if xa.len() > 1 {
-                                    when.push(TrackModel::choice(*a, i));
-                                }
-                                if xb.len() > 1 {
-                                    when.push(TrackModel::choice(*b, j));
-                                }
-                                for slot in 0..self.slots {
-                                    let name = format!("{}_{slot}", symbol(net));
-                                    writeln!(w, "(assert (not (and {} join_{a}_{slot} join_{b}_{slot} (not m1_{name}))))", when.join(" ")).unwrap();
-                                }
-                            }
-                        }
-                    }
-                }
-            }
-        }
-
-        // trunks of different nets on one track
-        let names: Vec<String> = self.routed.keys().flat_map(|net| (0..self.slots).map(move |slot| format!("{}_{slot}", symbol(net)))).collect();
-        let apart = 2 * s.trunk_end + s.metal2_space;
-        let half = tech.rules.m1_a / 2;
-        let apart_metal1 = 2 * half + s.metal1_space;
-        for (i, a) in names.iter().enumerate() {
-            for b in names.iter().skip(i + 1) {
-                // two trunks of one net on one track keep apart like those of two nets; a terminal joins both instead
-                writeln!(
-                    w,
-                    "(assert (=> (and used_{a} used_{b} (= track_{a} track_{b}) (not m1_{a}) (not m1_{b})) (or (<= (+ right_{a} {apart}) left_{b}) (<= (+ right_{b} {apart}) left_{a}))))"
-                )
-                .unwrap();
-                writeln!(
-                    w,
-                    "(assert (=> (and used_{a} used_{b} (= track_{a} track_{b}) m1_{a} m1_{b}) (or (<= (+ right_{a} {apart_metal1}) left_{b}) (<= (+ right_{b} {apart_metal1}) left_{a}))))"
-                )
-                .unwrap();
-            }
-        }
-
-        // straps within reach of every point of the tie band
-        let reach = tech.strap_reach();
-        let columns = &plan.strap_columns;
-        for (index, _) in columns.iter().enumerate() {
-            writeln!(w, "(declare-const strap_{index} Bool)").unwrap();
-        }
-        let first: Vec<String> = columns.iter().enumerate().filter(|(_, (x, _))| *x <= reach).map(|(index, _)| format!("strap_{index}")).collect();
-        writeln!(w, "(assert (or false {}))", first.join(" ")).unwrap();
-        for (index, (x, _)) in columns.iter().enumerate() {
-            if *x >= plan.width - reach {
-                continue;
-            }
-            let next: Vec<String> = columns
-                .iter()
-                .enumerate()
-                .filter(|(_, (other, _))| *other > *x && *other - *x <= 2 * reach)
-                .map(|(other, _)| format!("strap_{other}"))
-                .collect();
-            writeln!(w, "(assert (=> strap_{index} (or false {})))", next.join(" ")).unwrap();
-        }
-
-        // Metal1 trunks keep clear of every other piece of Metal1
-        let space = s.metal1_space;
-        for (net, _) in &self.routed {
-            for slot in 0..self.slots {
-                let name = format!("{}_{slot}", symbol(net));
-                let (x0, x1) = (format!("(- left_{name} {half})"), format!("(+ right_{name} {half})"));
-                let y = format!("(* {} track_{name})", t.track_pitch);
-                let (y0, y1) = (format!("(- {y} {half})"), format!("(+ {y} {half})"));
-                for element in &self.elements {
-                    if let (Extent::Landing(other), true) = (&element.y, element.net == *net) {
-                        if *other == slot {
-                            continue;
-                        }
-                    }
-                    let (el, eh) = self.y_terms(element);
-                    for (place, (e0, e1)) in element.xs.iter().enumerate() {
-                        let mut when = vec![format!("used_{name}"), format!("m1_{name}")];
-                        when.extend(self.stands(element, place));
-                        let apart = format!(
-                            "(or (>= (- {e0} {x1}) {space}) (>= (- {x0} {e1}) {space}) (>= (- {el} {y1}) {space}) (>= (- {y0} {eh}) {space}))"
-                        );
-                        let rule = if element.net == *net {
-                            format!("(or {apart} (and (<= {e0} {x1}) (>= {e1} {x0}) (<= {el} {y1}) (>= {eh} {y0})))")
-                        } else {
-                            apart
-                        };
-                        writeln!(w, "(assert (=> (and {}) {rule}))", when.join(" ")).unwrap();
-                    }
-                }
-            }
-        }
-
-        // Metal1 spacing between elements of different terminals
-        for (i, a) in self.elements.iter().enumerate() {
-            for b in &self.elements[i + 1..] {
-                if a.terminal.is_some() && a.terminal == b.terminal || a.terminal.is_none() && b.terminal.is_none() {
-                    continue;
-                }
-                for (pa, (a0, a1)) in a.xs.iter().enumerate() {
-                    for (pb, (b0, b1)) in b.xs.iter().enumerate() {
-                        let x_gap = (b0 - a1).max(a0 - b1);
-                        let Some(need) = y_gap(x_gap, s.metal1_space) else { continue };
-                        let (al, ah) = self.y_terms(a);
-                        let (bl, bh) = self.y_terms(b);
-                        let mut when = self.stands(a, pa);
-                        when.extend(self.stands(b, pb));
-                        let apart = format!("(or (>= (- {bl} {ah}) {need}) (>= (- {al} {bh}) {need}))");
-                        // pieces of one net may also merge where they overlap
-                        let rule = if a.net == b.net && x_gap <= 0 { format!("(or {apart} (and (<= {al} {bh}) (<= {bl} {ah})))") } else { apart };
-                        if when.is_empty() {
-                            writeln!(w, "(assert {rule})").unwrap();
-                        } else {
-                            writeln!(w, "(assert (=> (and {}) {rule}))", when.join(" ")).unwrap();
-                        }
-                    }
-                }
-            }
-        }
-
-        // poly bars of pads in one gate row keep apart
-        self.poly_rules(w);
-        writeln!(w, "(check-sat)").unwrap();
-        out
-    }
-
-    /// A bar joins a group's gates to its pad; bars of different nets in one row keep Gat.b apart.
-    fn poly_rules(&self, w: &mut String) {
-        let tech = self.tech;
-        let r = &tech.rules;
-        let half_pad = tech.poly_pad() / 2;
-        let plan = self.plan;
-        let mut bars: Vec<(usize, Polarity, String, Vec<(i64, i64)>)> = Vec::new();
-        for (index, terminal) in plan.terminals.iter().enumerate() {
-            if let Access::Pad { groups, candidates, .. } = &terminal.access {
-                for group in groups {
-                    let group = &plan.groups[*group];
-                    let low = group.gates.iter().min().unwrap() - r.gat_a / 2;
-                    let high = group.gates.iter().max().unwrap() + r.gat_a / 2;
-                    let spans = candidates.iter().map(|x| (low.min(x - half_pad), high.max(x + half_pad))).collect();
-                    bars.push((index, group.polarity, group.net.clone(), spans));
-                }
-            }
-        }
-        for (i, (ta, pa, na, sa)) in bars.iter().enumerate() {
-            for (tb, pb, nb, sb) in &bars[i + 1..] {
-                if pa != pb || na == nb {
-                    continue;
-                }
-                for (k, (a0, a1)) in sa.iter().enumerate() {
-                    for (l, (b0, b1)) in sb.iter().enumerate() {
-                        if (b0 - a1).max(a0 - b1) >= r.gat_b {
-                            continue;
-                        }
-                        let mut when = Vec::new();
-                        if sa.len() > 1 {
-                            when.push(TrackModel::choice(*ta, k));
-                        }
-                        if sb.len() > 1 {
-                            when.push(TrackModel::choice(*tb, l));
-                        }
-                        writeln!(w, "(assert (not (and true {})))", when.join(" ")).unwrap();
-                    }
-                }
-            }
-        }
-    }
-
-    /// The routing of a solution, with every net joined and every rule of the model kept.
-    pub fn read_solution(&self, path: &Path) -> Result<Routing> {
-        let solutions = solution::read(path)?;
-        let first = &solutions[0];
-        let int = |name: &str| first.int(name);
-        let boolean = |name: &str| first.boolean(name);
-        let plan = self.plan;
-        let mut places_found = Vec::new();
-        let mut posts = Vec::new();
-        let mut joins = vec![Vec::new(); plan.terminals.len()];
-        for (index, terminal) in plan.terminals.iter().enumerate() {
-            let x = int(&format!("x_{index}"))?;
-            if !places(&terminal.access).contains(&x) {
-                return Err(Error::at(path, format!("terminal {index} of {} stands at {x}, which is none of its places", terminal.net)));
-            }
-            places_found.push(x);
-            let (low, high) = (int(&format!("lo_{index}"))?, int(&format!("hi_{index}"))?);
-            if low > terminal.fixed.0 || high < terminal.fixed.1 || high - low < self.sizes.post_least {
-                return Err(Error::at(path, format!("the post of terminal {index} of {} does not cover its Metal1 or is too short", terminal.net)));
-            }
-            posts.push((low, high));
-        }
-        let mut trunks = BTreeMap::new();
-        for (net, terminals) in &self.routed {
-            let mut slots = Vec::new();
-            for slot in 0..self.slots {
-                let name = format!("{}_{slot}", symbol(net));
-                if !boolean(&format!("used_{name}"))? {
-                    slots.push(None);
-                    continue;
-                }
-                let trunk = Trunk {
-                    metal1: boolean(&format!("m1_{name}"))?,
-                    track: int(&format!("track_{name}"))?,
-                    left: int(&format!("left_{name}"))?,
-                    right: int(&format!("right_{name}"))?,
-                };
-                if trunk.track < self.tracks.0 || trunk.track > self.tracks.1 || trunk.right - trunk.left < self.sizes.trunk_least {
-                    return Err(Error::at(path, format!("trunk {slot} of {net} breaks the model's rules")));
-                }
-                for terminal in terminals {
-                    if boolean(&format!("join_{terminal}_{slot}"))? {
-                        joins[*terminal].push(slot);
-                    }
-                }
-                slots.push(Some(trunk));
-            }
-            if slots.iter().all(Option::is_none) {
-                return Err(Error::at(path, format!("the net {net} has no trunk")));
-            }
-            for terminal in terminals {
-                if joins[*terminal].is_empty() {
-                    return Err(Error::at(path, format!("terminal {terminal} of {net} joins no trunk")));
-                }
-                for slot in &joins[*terminal] {
-                    let trunk = slots[*slot].as_ref().expect("a joined slot is used");
-                    let y = trunk.track * self.tech.template.track_pitch;
-                    let reach = if trunk.metal1 { self.tech.rules.m1_a / 2 } else { self.sizes.landing };
-                    let (low, high) = posts[*terminal];
-                    if places_found[*terminal] < trunk.left || places_found[*terminal] > trunk.right || low > y - reach || high < y + reach {
-                        return Err(Error::at(path, format!("terminal {terminal} of {net} does not reach its trunk")));
-                    }
-                }
-            }
-            // the used trunks must be joined into one tree through terminals that join two of them
-            let used: Vec<usize> = (0..self.slots).filter(|slot| slots[*slot].is_some()).collect();
-            let mut reached = vec![used[0]];
-            let mut grown = true;
-            while grown {
-                grown = false;
-                for terminal in terminals {
-                    let list = &joins[*terminal];
-                    if list.iter().any(|slot| reached.contains(slot)) {
-                        for slot in list {
-                            if !reached.contains(slot) {
-                                reached.push(*slot);
-                                grown = true;
-                            }
-                        }
-                    }
-                }
-            }
-            if reached.len() != used.len() {
-                return Err(Error::at(path, format!("the trunks of {net} are not all joined")));
-            }
-            trunks.insert(net.clone(), slots);
-        }
-        let mut bars = Vec::new();
-        for (index, terminal) in plan.terminals.iter().enumerate() {
-            let mut chosen = Vec::new();
-            for place in 0..terminal.bars.len() {
-                if boolean(&TrackModel::bar(index, place))? {
-                    chosen.push(place);
-                }
-            }
-            match (terminal.bars.is_empty(), chosen.as_slice()) {
-                (true, _) => bars.push(None),
-                (false, [one]) => bars.push(Some(*one)),
-                (false, _) => return Err(Error::at(path, format!("terminal {index} of {} has no single pin bar", terminal.net))),
-            }
-        }
-        let mut straps = Vec::new();
-        for index in 0..plan.strap_columns.len() {
-            if boolean(&format!("strap_{index}"))? {
-                straps.push(index);
-            }
-        }
-        if straps.is_empty() {
-            return Err(Error::at(path, "no strap joins the tie band to VDD"));
-        }
-        Ok(Routing { trunks, places: places_found, posts, joins, straps, bars })
-    }
+    nets: Vec<String>,
+    columns: Vec<i64>,
+    items: Vec<Item>,
+    nodes: BTreeMap<(Level, usize, i64), usize>,
+    choices: Vec<Choice>,
+    terminals: Vec<Terminal>,
+    /// Fixed shapes of every net: rails, supply stubs, contact column stubs, risers.
+    fixed: Vec<(Layer, Rect, usize)>,
+    /// Nets that may own each item.
+    owners: Vec<Vec<usize>>,
+    /// Choices that a fixed shape rules out.
+    banned: Vec<bool>,
+    routed: Vec<bool>,
+    root: Vec<Option<usize>>,
+    metal3: bool,
+    /// Input pins: net and track.
+    inputs: Vec<(usize, i64)>,
+    /// Each net's items that join a fixed shape of it only through a further item.
+    notches: Vec<(usize, usize, Vec<Owner>)>,
 }
 
 pub fn symbol(name: &str) -> String {
     name.chars().map(|c| if c.is_ascii_alphanumeric() { c } else { '_' }).collect()
 }
 
-/// A rectangle of a trunk, on Metal1 or Metal2.
-pub fn trunk_rect(tech: &Tech, sizes: &Sizes, trunk: &Trunk) -> Rect {
-    let y = trunk.track * tech.template.track_pitch;
-    if trunk.metal1 {
-        let half = tech.rules.m1_a / 2;
-        Rect::new(trunk.left - half, y - half, trunk.right + half, y + half)
-    } else {
-        Rect::new(trunk.left - sizes.trunk_end, y - sizes.trunk_half, trunk.right + sizes.trunk_end, y + sizes.trunk_half)
+impl<'a> TrackModel<'a> {
+    pub fn new(tech: &'a Tech, plan: &'a Plan, source: &Source) -> Result<TrackModel<'a>> {
+        let sizes = Sizes::new(tech);
+        let t = &tech.template;
+        let r = &tech.rules;
+        let width = plan.width;
+        let mut model = TrackModel {
+            tech,
+            plan,
+            sizes,
+            cell: source.recipe.cell.clone(),
+            nets: vec![VSS.to_string(), VDD.to_string()],
+            columns: Vec::new(),
+            items: Vec::new(),
+            nodes: BTreeMap::new(),
+            choices: Vec::new(),
+            terminals: Vec::new(),
+            fixed: Vec::new(),
+            owners: Vec::new(),
+            banned: Vec::new(),
+            routed: Vec::new(),
+            root: Vec::new(),
+            metal3: source.recipe.routing.metal3,
+            inputs: Vec::new(),
+            notches: Vec::new(),
+        };
+        let mut symbols: BTreeMap<String, String> = BTreeMap::new();
+        let mut net = |model: &mut TrackModel, name: &str| -> Result<usize> {
+            if let Some(at) = model.nets.iter().position(|one| one == name) {
+                return Ok(at);
+            }
+            if let Some(other) = symbols.insert(symbol(name), name.to_string()) {
+                return Err(Error::at(&source.recipe_path, format!("the nets {other} and {name} have one name in the track model")));
+            }
+            model.nets.push(name.to_string());
+            Ok(model.nets.len() - 1)
+        };
+
+        // rails and supply stubs
+        model.fixed.push((Layer::Metal1, Rect::new(0, -t.rail_width / 2, width, t.rail_width / 2), 0));
+        model.fixed.push((Layer::Metal1, Rect::new(0, t.height - t.rail_width / 2, width, t.height + t.rail_width / 2), 1));
+        for (name, rect) in &plan.supply {
+            let at = net(&mut model, name)?;
+            model.fixed.push((Layer::Metal1, *rect, at));
+        }
+
+        // contact column stubs, each a terminal, and the outputs' risers with their pin bars
+        let mut columns: BTreeSet<i64> = BTreeSet::new();
+        for column in plan.columns.iter().filter(|column| column.contacted && column.kind != crate::tech::NetKind::Supply) {
+            let at = net(&mut model, &column.net)?;
+            let stub = Rect::new(column.x - r.m1_a / 2, column.span.0 - r.m1_c1, column.x + r.m1_a / 2, column.span.1 + r.m1_c1);
+            model.fixed.push((Layer::Metal1, stub, at));
+            model.terminals.push(Terminal { net: at, fixed: vec![stub], choices: Vec::new(), band: None });
+            columns.insert(column.x);
+        }
+        for terminal in plan.terminals.iter().filter(|one| !one.bars.is_empty()) {
+            let Access::Fixed { x } = terminal.access else { continue };
+            let at = net(&mut model, &terminal.net)?;
+            let riser = Rect::new(x - r.m1_a / 2, terminal.fixed.0, x + r.m1_a / 2, terminal.fixed.1);
+            model.fixed.push((Layer::Metal1, riser, at));
+            let mut choices = Vec::new();
+            for (place, bar) in terminal.bars.iter().enumerate() {
+                let index = model.terminals.len();
+                choices.push(model.choices.len());
+                model.choices.push(Choice {
+                    name: format!("bar_{}_{place}", symbol(&terminal.net)),
+                    net: at,
+                    kind: ChoiceKind::Bar { terminal: index, place },
+                    shapes: vec![(Layer::Metal1, bar.moved(x, 0))],
+                });
+            }
+            model.terminals.push(Terminal { net: at, fixed: vec![riser], choices, band: None });
+            columns.insert(x);
+        }
+
+        // gate pads: one terminal for each group, with a choice for each legal place and track
+        for (index, group) in plan.groups.iter().enumerate() {
+            let at = net(&mut model, &group.net)?;
+            let mut choices = Vec::new();
+            for x in &group.candidates {
+                for track in model.pad_tracks(group.polarity) {
+                    let Some(shapes) = model.pad_shapes(index, *x, track) else { continue };
+                    choices.push(model.choices.len());
+                    model.choices.push(Choice {
+                        name: format!("pad_{index}_{x}_{track}"),
+                        net: at,
+                        kind: ChoiceKind::Pad { group: index, x: *x, track },
+                        shapes,
+                    });
+                    columns.insert(*x);
+                }
+            }
+            model.terminals.push(Terminal { net: at, fixed: Vec::new(), choices, band: None });
+        }
+
+        // tie band contacts on the half-site grid, upright or along the band
+        let half = t.site_width / 2;
+        let band_y = tech.track_y(t.tie_band_track);
+        let mut x = half;
+        while x < width {
+            for upright in [true, false] {
+                let (w, h) = if upright { sizes.band_bar } else { (sizes.band_bar.1, sizes.band_bar.0) };
+                let metal = Rect::centred(x, band_y, w, h);
+                if metal.x0 < sizes.sides[0] || metal.x1 > width - sizes.sides[0] {
+                    continue;
+                }
+                let index = model.choices.len();
+                model.choices.push(Choice {
+                    name: format!("band_{x}_{}", if upright { "v" } else { "h" }),
+                    net: 1,
+                    kind: ChoiceKind::Band { x, upright },
+                    shapes: vec![(Layer::Metal1, metal), (Layer::Cont, Rect::centred(x, band_y, r.cnt_a, r.cnt_a))],
+                });
+                model.terminals.push(Terminal { net: 1, fixed: Vec::new(), choices: vec![index], band: Some(index) });
+            }
+            x += half;
+        }
+
+        // pins that the recipe puts on a pad track
+        for (name, pin) in &source.recipe.pins {
+            if pin.direction == Direction::Input {
+                let at = net(&mut model, name)?;
+                model.inputs.push((at, pin.track));
+            }
+        }
+
+        // columns: the terminals' places and the half-site grid
+        let mut x = half;
+        while x < width {
+            columns.insert(x);
+            x += half;
+        }
+        model.columns = columns.into_iter().collect();
+        model.build_grid();
+        model.choose_nets();
+        model.prune();
+        Ok(model)
     }
+
+    /// Tracks of the gap where a pad of this row may stand.
+    fn pad_tracks(&self, polarity: Polarity) -> Vec<i64> {
+        let band = self.tech.template.tie_band_track;
+        match polarity {
+            Polarity::N => (1..band).collect(),
+            Polarity::P => (band + 1..self.tech.template.height / self.tech.template.track_pitch).collect(),
+        }
+    }
+
+    /// Poly, Cont and Metal1 of a group's pad at x on a track, or None where the rules forbid it: the pad and its
+    /// bar keep Gat.d from every Activ, the contact keeps Cnt.e, and the pad lies on the gap side of its gates.
+    fn pad_shapes(&self, group: usize, x: i64, track: i64) -> Option<Vec<(Layer, Rect)>> {
+        let tech = self.tech;
+        let r = &tech.rules;
+        let t = &tech.template;
+        let plan = self.plan;
+        let group = &plan.groups[group];
+        let y = tech.track_y(track);
+        let half_pad = tech.poly_pad() / 2;
+        let low = (group.gates.iter().min().unwrap() - r.gat_a / 2).min(x - half_pad);
+        let high = (group.gates.iter().max().unwrap() + r.gat_a / 2).max(x + half_pad);
+        let bar = Rect::new(low, y - half_pad, high, y + half_pad);
+        let contact = Rect::centred(x, y, r.cnt_a, r.cnt_a);
+        let width = plan.width;
+        let mut activ: Vec<Rect> = plan.runs.iter().map(|run| run.rect).collect();
+        activ.push(Rect::new(0, t.substrate_tie.0, width, t.substrate_tie.1));
+        activ.push(Rect::new(0, t.tie_band.0, width, t.tie_band.1));
+        activ.push(Rect::new(0, t.well_tie.0, width, t.well_tie.1));
+        if activ.iter().any(|one| closer(one, &bar, r.gat_d) || closer(one, &contact, r.cnt_e)) {
+            return None;
+        }
+        let gates: Vec<&crate::plan::Gate> = plan.gates.iter().filter(|gate| gate.polarity == group.polarity && group.gates.contains(&gate.x)).collect();
+        let beside = |run: &&crate::plan::Run, x: i64| run.rect.x0 <= x && x <= run.rect.x1;
+        let gap_side = gates.iter().all(|gate| match group.polarity {
+            Polarity::N => y > gate.end && plan.runs.iter().filter(|run| run.rect.y1 <= t.tie_band.0 && beside(run, gate.x)).all(|run| run.rect.y1 < y),
+            Polarity::P => y < gate.end && plan.runs.iter().filter(|run| run.rect.y0 >= t.tie_band.1 && beside(run, gate.x)).all(|run| run.rect.y0 > y),
+        });
+        if !gap_side {
+            return None;
+        }
+        let mut shapes = vec![(Layer::GatPoly, bar)];
+        for gate in gates {
+            shapes.push((Layer::GatPoly, Rect::new(gate.x - r.gat_a / 2, gate.end, gate.x + r.gat_a / 2, y)));
+        }
+        shapes.push((Layer::Cont, contact));
+        shapes.push((Layer::Metal1, Rect::centred(x, y, self.sizes.pad.0, self.sizes.pad.1)));
+        Some(shapes)
+    }
+
+    fn node(&self, level: Level, column: usize, track: i64) -> Option<usize> {
+        self.nodes.get(&(level, column, track)).copied()
+    }
+
+    /// Nodes, wires and vias of every routing layer, each with its shapes.
+    fn build_grid(&mut self) {
+        let tech = self.tech;
+        let s = self.sizes;
+        let pitch = tech.template.track_pitch;
+        let top = tech.template.height / pitch;
+        let first = tech.template.first_signal_track;
+        let last = tech.template.last_signal_track;
+        let half = tech.template.site_width / 2;
+        let levels: Vec<Level> = if self.metal3 { vec![Level::Metal1, Level::Metal2, Level::Metal3] } else { vec![Level::Metal1, Level::Metal2] };
+        let width_of = |level: Level| match level {
+            Level::Metal1 => s.metal1,
+            Level::Metal2 => s.metal2,
+            Level::Metal3 => s.metal3,
+        };
+        let tracks = |level: Level| -> Vec<i64> {
+            match level {
+                Level::Metal1 => (0..=top).collect(),
+                _ => (1..top).collect(),
+            }
+        };
+        let name = |level: Level| match level {
+            Level::Metal1 => "1",
+            Level::Metal2 => "2",
+            Level::Metal3 => "3",
+        };
+        for level in &levels {
+            let w = width_of(*level);
+            for (column, x) in self.columns.clone().iter().enumerate() {
+                for track in tracks(*level) {
+                    let y = track * pitch;
+                    let index = self.items.len();
+                    self.items.push(Item {
+                        kind: Kind::Node { level: *level, column, track },
+                        name: format!("n{}_{x}_{track}", name(*level)),
+                        shapes: vec![(level.layer(), Rect::centred(*x, y, w, w))],
+                        cost: 0,
+                    });
+                    self.nodes.insert((*level, column, track), index);
+                }
+            }
+            // wires along the tracks: Metal1 only on the signal tracks, which clear the rails (M1.e)
+            for track in tracks(*level) {
+                if *level == Level::Metal1 && (track < first || track > last) {
+                    continue;
+                }
+                for column in 1..self.columns.len() {
+                    let (Some(from), Some(to)) = (self.node(*level, column - 1, track), self.node(*level, column, track)) else { continue };
+                    let (x0, x1) = (self.columns[column - 1], self.columns[column]);
+                    let y = track * pitch;
+                    self.items.push(Item {
+                        kind: Kind::Edge { from, to, vertical: false },
+                        name: format!("h{}_{x0}_{track}", name(*level)),
+                        shapes: vec![(level.layer(), Rect::new(x0 - w / 2, y - w / 2, x1 + w / 2, y + w / 2))],
+                        cost: x1 - x0,
+                    });
+                }
+            }
+            // wires across the tracks: Metal1 at every column, Metal2 on the half-site grid, Metal3 never
+            if *level == Level::Metal3 {
+                continue;
+            }
+            for (column, x) in self.columns.clone().iter().enumerate() {
+                if *level == Level::Metal2 && x % half != 0 {
+                    continue;
+                }
+                for track in tracks(*level) {
+                    let (Some(from), Some(to)) = (self.node(*level, column, track), self.node(*level, column, track + 1)) else { continue };
+                    self.items.push(Item {
+                        kind: Kind::Edge { from, to, vertical: true },
+                        name: format!("v{}_{x}_{track}", name(*level)),
+                        shapes: vec![(level.layer(), Rect::new(x - w / 2, track * pitch - w / 2, x + w / 2, (track + 1) * pitch + w / 2))],
+                        cost: pitch,
+                    });
+                }
+            }
+        }
+        // vias with their landings
+        for (lower, upper, cut, landing_low, landing_high, label) in [
+            (Level::Metal1, Level::Metal2, (Layer::Via1, s.via1), s.landing1, s.landing2, "via1"),
+            (Level::Metal2, Level::Metal3, (Layer::Via2, s.via2), s.landing2, s.landing3, "via2"),
+        ] {
+            if !levels.contains(&upper) {
+                continue;
+            }
+            for (column, x) in self.columns.clone().iter().enumerate() {
+                for track in tracks(upper) {
+                    let (Some(low), Some(high)) = (self.node(lower, column, track), self.node(upper, column, track)) else { continue };
+                    let y = track * pitch;
+                    self.items.push(Item {
+                        kind: Kind::Via { lower: low, upper: high },
+                        name: format!("{label}_{x}_{track}"),
+                        shapes: vec![
+                            (cut.0, Rect::centred(*x, y, cut.1, cut.1)),
+                            (lower.layer(), Rect::centred(*x, y, landing_low.0, landing_low.1)),
+                            (upper.layer(), Rect::centred(*x, y, landing_high.0, landing_high.1)),
+                        ],
+                        cost: 500,
+                    });
+                }
+            }
+        }
+    }
+
+    /// Nets that the model wires: those with two terminals or more, those whose lone terminal needs Metal1 for
+    /// M1.d, and VDD for the straps.
+    fn choose_nets(&mut self) {
+        let count = self.nets.len();
+        let mut terminals = vec![0; count];
+        let mut short = vec![false; count];
+        for terminal in &self.terminals {
+            if terminal.band.is_some() {
+                continue;
+            }
+            terminals[terminal.net] += 1;
+            let small = terminal.fixed.iter().map(area).sum::<i64>() < self.tech.rules.m1_d;
+            let pads = terminal.choices.iter().any(|choice| matches!(self.choices[*choice].kind, ChoiceKind::Pad { .. }));
+            short[terminal.net] |= small && (pads || !terminal.fixed.is_empty());
+        }
+        self.routed = (0..count).map(|net| net == 1 || (net > 1 && (terminals[net] > 1 || short[net]))).collect();
+        self.root = (0..count).map(|net| if net == 1 { None } else { self.terminals.iter().position(|one| one.net == net && one.band.is_none()) }).collect();
+    }
+
+    /// Every shape that can take part in a conflict, with what owns it.
+    fn entries(&self) -> Vec<Entry> {
+        let mut found = Vec::new();
+        for (index, item) in self.items.iter().enumerate() {
+            for (layer, rect) in &item.shapes {
+                found.push(Entry { layer: *layer, rect: *rect, owner: Owner::Item(index) });
+            }
+        }
+        for (index, choice) in self.choices.iter().enumerate() {
+            for (layer, rect) in &choice.shapes {
+                found.push(Entry { layer: *layer, rect: *rect, owner: Owner::Choice(index) });
+            }
+        }
+        for (layer, rect, net) in &self.fixed {
+            found.push(Entry { layer: *layer, rect: *rect, owner: Owner::Fixed(*net) });
+        }
+        found
+    }
+
+    /// Region of a net: its terminals' x span and two sites either side.
+    fn region(&self, net: usize) -> (i64, i64) {
+        if net == 1 {
+            return (i64::MIN, i64::MAX);
+        }
+        let mut low = i64::MAX;
+        let mut high = i64::MIN;
+        for terminal in self.terminals.iter().filter(|one| one.net == net) {
+            let rects = terminal.fixed.iter().copied().chain(terminal.choices.iter().flat_map(|choice| self.choices[*choice].shapes.iter().map(|(_, rect)| *rect)));
+            for rect in rects {
+                low = low.min(rect.x0);
+                high = high.max(rect.x1);
+            }
+        }
+        let margin = 2 * self.tech.template.site_width;
+        (low - margin, high + margin)
+    }
+
+    fn incident(&self, a: usize, b: usize) -> bool {
+        let ends = |index: usize| match self.items[index].kind {
+            Kind::Node { .. } => vec![],
+            Kind::Edge { from, to, .. } => vec![from, to],
+            Kind::Via { lower, upper } => vec![lower, upper],
+        };
+        ends(a).contains(&b) || ends(b).contains(&a) || {
+            let (x, y) = (ends(a), ends(b));
+            !x.is_empty() && x.iter().any(|node| y.contains(node))
+        }
+    }
+
+    /// Owners of each item: the routed nets whose region holds it, less those that a fixed shape shuts out; and
+    /// the choices that a fixed shape of another net rules out.
+    fn prune(&mut self) {
+        let width = self.plan.width;
+        let sides = self.sizes.sides;
+        let side = |layer: Layer| match layer {
+            Layer::Metal1 => sides[0],
+            Layer::Metal2 | Layer::Via1 => sides[1],
+            Layer::Metal3 | Layer::Via2 => sides[2],
+            _ => 0,
+        };
+        let regions: Vec<(i64, i64)> = (0..self.nets.len()).map(|net| self.region(net)).collect();
+        self.owners = self
+            .items
+            .iter()
+            .map(|item| {
+                let inside = item.shapes.iter().all(|(layer, rect)| rect.x0 >= side(*layer) && rect.x1 <= width - side(*layer));
+                if !inside {
+                    return Vec::new();
+                }
+                let (x0, x1) = item.shapes.iter().fold((i64::MAX, i64::MIN), |(low, high), (_, rect)| (low.min(rect.x0), high.max(rect.x1)));
+                (0..self.nets.len()).filter(|net| self.routed[*net] && regions[*net].0 <= x0 && x1 <= regions[*net].1).collect()
+            })
+            .collect();
+        self.banned = vec![false; self.choices.len()];
+
+        // fixed shapes shut out the items and choices of other nets; one of the same net close by must be joined
+        let entries = self.entries();
+        let tech = self.tech;
+        for fixed in entries.iter().filter(|entry| matches!(entry.owner, Owner::Fixed(_))) {
+            let Owner::Fixed(net) = fixed.owner else { continue };
+            for other in &entries {
+                if other.layer != fixed.layer || matches!(other.owner, Owner::Fixed(_)) {
+                    continue;
+                }
+                let space = spacing(tech, fixed.layer, &fixed.rect, &other.rect);
+                if !closer(&fixed.rect, &other.rect, space) {
+                    continue;
+                }
+                let joined = touching(&fixed.rect, &other.rect);
+                let gap = between(&fixed.rect, &other.rect);
+                let fillers: Vec<Owner> = if joined {
+                    Vec::new()
+                } else {
+                    entries.iter().filter(|one| one.layer == fixed.layer && one.owner != other.owner && covers(&one.rect, &gap)).map(|one| one.owner).collect()
+                };
+                if fillers.iter().any(|one| matches!(one, Owner::Fixed(n) if *n == net)) {
+                    continue;
+                }
+                match other.owner {
+                    Owner::Item(index) => {
+                        let keep = (joined || !fillers.is_empty()) && self.owners[index].contains(&net);
+                        self.owners[index].retain(|one| *one == net && keep);
+                        if keep && !joined {
+                            self.notches.push((index, net, fillers));
+                        }
+                    }
+                    Owner::Choice(index) => {
+                        if self.choices[index].net != net || (!joined && fillers.is_empty()) {
+                            self.banned[index] = true;
+                        } else if !joined {
+                            self.notches.push((usize::MAX - index, net, fillers));
+                        }
+                    }
+                    Owner::Fixed(_) => {}
+                }
+            }
+        }
+
+        // a wire or via belongs to the net of both its ends
+        for index in 0..self.items.len() {
+            let ends = match self.items[index].kind {
+                Kind::Node { .. } => continue,
+                Kind::Edge { from, to, .. } => [from, to],
+                Kind::Via { lower, upper } => [lower, upper],
+            };
+            let common: Vec<usize> = self.owners[index].iter().copied().filter(|net| ends.iter().all(|end| self.owners[*end].contains(net))).collect();
+            self.owners[index] = common;
+        }
+    }
+
+    fn stands(&self, level: Level, item: usize) -> bool {
+        matches!(self.items[item].kind, Kind::Node { level: one, .. } if one == level)
+    }
+
+    /// The model in CP-SAT's text format, with the variables that the drawing reads back.
+    pub fn model(&self) -> Model {
+        let tech = self.tech;
+        let mut model = Model::new(&format!(
+            "track model of {}: Metal1, Metal2{} on a grid of {} columns; lengths in nm\naccept: feasible",
+            self.cell,
+            if self.metal3 { " and Metal3" } else { "" },
+            self.columns.len()
+        ));
+        let nets = &self.nets;
+
+        // usage of each item by each net, and by any
+        let mut usage: Vec<BTreeMap<usize, Var>> = vec![BTreeMap::new(); self.items.len()];
+        let mut used: Vec<Option<Lit>> = vec![None; self.items.len()];
+        for (index, item) in self.items.iter().enumerate() {
+            for net in &self.owners[index] {
+                usage[index].insert(*net, model.boolean(&format!("{}__{}", item.name, symbol(&nets[*net]))));
+            }
+            used[index] = match usage[index].len() {
+                0 => None,
+                1 => Some(usage[index].values().next().unwrap().lit()),
+                _ => {
+                    let any = model.boolean(&format!("used_{}", item.name));
+                    let all: Vec<Var> = usage[index].values().copied().collect();
+                    model.equal(&[], &Expr::sum(&all).term(-1, any), 0);
+                    Some(any.lit())
+                }
+            };
+        }
+        let chosen: Vec<Option<Lit>> =
+            self.choices.iter().enumerate().map(|(index, choice)| (!self.banned[index]).then(|| model.boolean(&choice.name).lit())).collect();
+        let lit_of = |owner: Owner| -> Option<Lit> {
+            match owner {
+                Owner::Item(index) => used[index],
+                Owner::Choice(index) => chosen[index],
+                Owner::Fixed(_) => None,
+            }
+        };
+        let net_lit = |owner: Owner, net: usize| -> Option<Lit> {
+            match owner {
+                Owner::Item(index) => usage[index].get(&net).map(|var| var.lit()),
+                Owner::Choice(index) => chosen[index].filter(|_| self.choices[index].net == net),
+                Owner::Fixed(_) => None,
+            }
+        };
+        let owners_of = |owner: Owner| -> Vec<usize> {
+            match owner {
+                Owner::Item(index) => usage[index].keys().copied().collect(),
+                Owner::Choice(index) => {
+                    if chosen[index].is_some() {
+                        vec![self.choices[index].net]
+                    } else {
+                        Vec::new()
+                    }
+                }
+                Owner::Fixed(net) => vec![net],
+            }
+        };
+
+        // a wire or via of a net needs its two nodes
+        for (index, item) in self.items.iter().enumerate() {
+            let ends = match item.kind {
+                Kind::Node { .. } => continue,
+                Kind::Edge { from, to, .. } => [from, to],
+                Kind::Via { lower, upper } => [lower, upper],
+            };
+            for (net, var) in &usage[index] {
+                let needed: Vec<Lit> = ends.iter().map(|end| usage[*end][net].lit()).collect();
+                model.all(&[var.lit()], &needed);
+            }
+        }
+
+        // one choice of each kind: a pad for each group, a bar for each output
+        for terminal in &self.terminals {
+            if terminal.band.is_some() || terminal.choices.is_empty() {
+                continue;
+            }
+            let list: Vec<Lit> = terminal.choices.iter().filter_map(|choice| chosen[*choice]).collect();
+            model.exactly_one(&list);
+        }
+        for (net, track) in &self.inputs {
+            let list: Vec<Lit> = self
+                .choices
+                .iter()
+                .enumerate()
+                .filter(|(_, choice)| choice.net == *net && matches!(choice.kind, ChoiceKind::Pad { track: at, .. } if at == *track))
+                .filter_map(|(index, _)| chosen[index])
+                .collect();
+            model.any(&[], &list);
+        }
+
+        // shapes that conflict: the spacing of each layer by the true distance, and notches of one net
+        let entries = self.entries();
+        let mut by_layer: BTreeMap<Layer, Vec<&Entry>> = BTreeMap::new();
+        for entry in &entries {
+            by_layer.entry(entry.layer).or_default().push(entry);
+        }
+        for (layer, list) in &by_layer {
+            let cut = matches!(layer, Layer::Via1 | Layer::Via2 | Layer::Cont);
+            let mut sorted = list.clone();
+            sorted.sort_by_key(|entry| entry.rect.x0);
+            let widest = sorted.iter().map(|entry| entry.rect.width()).max().unwrap_or(0);
+            for (i, a) in sorted.iter().enumerate() {
+                for b in &sorted[i + 1..] {
+                    if b.rect.x0 - a.rect.x1 > 300 && b.rect.x0 - a.rect.x0 > widest + 300 {
+                        break;
+                    }
+                    if a.owner == b.owner || matches!((a.owner, b.owner), (Owner::Fixed(_), _) | (_, Owner::Fixed(_))) {
+                        continue;
+                    }
+                    if let (Owner::Item(x), Owner::Item(y)) = (a.owner, b.owner) {
+                        if self.incident(x, y) {
+                            continue;
+                        }
+                    }
+                    let space = spacing(tech, *layer, &a.rect, &b.rect);
+                    if !closer(&a.rect, &b.rect, space) {
+                        continue;
+                    }
+                    let (Some(la), Some(lb)) = (lit_of(a.owner), lit_of(b.owner)) else { continue };
+                    if cut {
+                        model.any(&[], &[la.not(), lb.not()]);
+                        continue;
+                    }
+                    if touching(&a.rect, &b.rect) {
+                        // no two nets on touching shapes
+                        let (first, second) = if owners_of(a.owner).len() <= owners_of(b.owner).len() { (a, b) } else { (b, a) };
+                        let others = owners_of(second.owner);
+                        for net in owners_of(first.owner) {
+                            if others.iter().all(|one| *one == net) {
+                                continue;
+                            }
+                            let mine = net_lit(first.owner, net).unwrap();
+                            match net_lit(second.owner, net) {
+                                Some(same) => model.at_most(&[], &Expr::constant(0).add(&literal(mine), 1).add(&literal(lit_of(second.owner).unwrap()), 1).add(&literal(same), -1), 1),
+                                None => model.any(&[], &[mine.not(), lit_of(second.owner).unwrap().not()]),
+                            }
+                        }
+                    } else {
+                        // a notch: close shapes of one net must be joined by a shape that covers the gap
+                        let gap = between(&a.rect, &b.rect);
+                        let mut fillers: Vec<Lit> = Vec::new();
+                        let mut fixed = false;
+                        for one in list.iter().filter(|one| covers(&one.rect, &gap) && one.owner != a.owner && one.owner != b.owner) {
+                            match one.owner {
+                                Owner::Fixed(_) => fixed = true,
+                                owner => fillers.extend(lit_of(owner)),
+                            }
+                        }
+                        if fixed {
+                            continue;
+                        }
+                        let mut clause = vec![la.not(), lb.not()];
+                        clause.extend(fillers);
+                        model.any(&[], &clause);
+                    }
+                }
+            }
+        }
+
+        // items and choices close to a fixed shape of their own net, joined only through a filler
+        for (at, net, fillers) in &self.notches {
+            let mine = if *at >= self.items.len() { chosen[usize::MAX - at] } else { usage[*at].get(net).map(|var| var.lit()) };
+            let Some(mine) = mine else { continue };
+            let mut clause = vec![mine.not()];
+            clause.extend(fillers.iter().filter_map(|owner| net_lit(*owner, *net)));
+            model.any(&[], &clause);
+        }
+
+        // poly of pads in one row
+        self.poly_rules(&mut model, &chosen);
+
+        // connection: a flow from each net's root reaches every terminal and every node that the net uses
+        self.flows(&mut model, &usage, &chosen);
+
+        // least areas
+        self.areas(&mut model, &usage, &used, &chosen);
+
+        // tie band contacts: LU.d across the cell and across any abutment, and optional straps
+        let lu = tech.rules.lu_d;
+        let width = self.plan.width;
+        let bands: Vec<(i64, Lit)> = self
+            .choices
+            .iter()
+            .enumerate()
+            .filter_map(|(index, choice)| match choice.kind {
+                ChoiceKind::Band { x, .. } => chosen[index].map(|lit| (x, lit)),
+                _ => None,
+            })
+            .collect();
+        model.any(&[], &bands.iter().filter(|(x, _)| *x <= lu).map(|(_, lit)| *lit).collect::<Vec<_>>());
+        model.any(&[], &bands.iter().filter(|(x, _)| width - *x <= lu).map(|(_, lit)| *lit).collect::<Vec<_>>());
+        for (x, lit) in &bands {
+            if width - x <= lu {
+                continue;
+            }
+            let next: Vec<Lit> = bands.iter().filter(|(other, _)| *other > *x && *other - *x <= 2 * lu).map(|(_, one)| *one).collect();
+            model.any(&[*lit], &next);
+        }
+
+        // objective: wire and vias, a little for each band contact, less for each strap
+        let mut objective = Expr::constant(0);
+        for (index, item) in self.items.iter().enumerate() {
+            if let (Some(lit), true) = (used[index], item.cost > 0) {
+                let weight = if item.shapes.iter().any(|(layer, _)| *layer == Layer::Metal3) && matches!(item.kind, Kind::Edge { .. }) { 2 } else { 1 };
+                objective = objective.add(&literal(lit), item.cost * weight);
+            }
+        }
+        for (_, lit) in &bands {
+            objective = objective.add(&literal(*lit), 200);
+        }
+        for name in self.strap_names() {
+            if let Some(var) = model.find(&name) {
+                objective = objective.term(-STRAP_BONUS, var);
+            }
+        }
+        model.minimize(objective);
+        model
+    }
+
+    fn strap_names(&self) -> Vec<String> {
+        self.terminals.iter().filter_map(|one| one.band.map(|choice| format!("strap_{}", self.choices[choice].name))).collect()
+    }
+
+    /// Bars of pads in one row keep Gat.b from the poly of other groups; the choices of one group are exclusive.
+    fn poly_rules(&self, model: &mut Model, chosen: &[Option<Lit>]) {
+        let gat_b = self.tech.rules.gat_b;
+        let pads: Vec<(usize, usize, usize)> = self
+            .choices
+            .iter()
+            .enumerate()
+            .filter_map(|(index, choice)| match choice.kind {
+                ChoiceKind::Pad { group, .. } => Some((index, group, choice.net)),
+                _ => None,
+            })
+            .collect();
+        for (i, (a, group_a, net_a)) in pads.iter().enumerate() {
+            for (b, group_b, net_b) in &pads[i + 1..] {
+                if group_a == group_b {
+                    continue;
+                }
+                let (Some(la), Some(lb)) = (chosen[*a], chosen[*b]) else { continue };
+                let polys = |index: usize| self.choices[index].shapes.iter().filter(|(layer, _)| *layer == Layer::GatPoly).map(|(_, rect)| *rect).collect::<Vec<_>>();
+                let clash = polys(*a).iter().any(|p| {
+                    polys(*b).iter().any(|q| closer(p, q, gat_b) && (net_a != net_b || !touching(p, q)) && !(net_a == net_b && touching(p, q)))
+                });
+                if clash {
+                    model.any(&[], &[la.not(), lb.not()]);
+                }
+            }
+        }
+    }
+
+    /// Arcs of the flow graph of a net: (from, to, literal that allows it), where a terminal is numbered after the
+    /// items; None allows it always.
+    fn arcs(&self, net: usize, usage: &[BTreeMap<usize, Var>], chosen: &[Option<Lit>]) -> Vec<(usize, usize, Option<Lit>)> {
+        let count = self.items.len();
+        let mut found = Vec::new();
+        for (index, item) in self.items.iter().enumerate() {
+            let Some(var) = usage[index].get(&net) else { continue };
+            match item.kind {
+                Kind::Edge { from, to, .. } => found.push((from, to, Some(var.lit()))),
+                Kind::Via { lower, upper } => found.push((lower, upper, Some(var.lit()))),
+                Kind::Node { .. } => {}
+            }
+        }
+        let metal1_nodes: Vec<usize> = (0..count).filter(|index| self.stands(Level::Metal1, *index) && usage[*index].contains_key(&net)).collect();
+        for (number, terminal) in self.terminals.iter().enumerate() {
+            if terminal.net != net {
+                continue;
+            }
+            let node = count + number;
+            for rect in &terminal.fixed {
+                for index in &metal1_nodes {
+                    if touching(rect, &self.items[*index].shapes[0].1) {
+                        found.push((node, *index, None));
+                    }
+                }
+            }
+            for choice in &terminal.choices {
+                let Some(lit) = chosen[*choice] else { continue };
+                for (layer, rect) in &self.choices[*choice].shapes {
+                    if *layer != Layer::Metal1 {
+                        continue;
+                    }
+                    for index in &metal1_nodes {
+                        if touching(rect, &self.items[*index].shapes[0].1) {
+                            found.push((node, *index, Some(lit)));
+                        }
+                    }
+                }
+            }
+        }
+        // the supplies' root: the rail and the stubs
+        if net == 1 {
+            let root = count + self.terminals.len();
+            for (layer, rect, owner) in &self.fixed {
+                if *owner != 1 || *layer != Layer::Metal1 {
+                    continue;
+                }
+                for index in &metal1_nodes {
+                    if touching(rect, &self.items[*index].shapes[0].1) {
+                        found.push((root, *index, None));
+                    }
+                }
+            }
+        }
+        found
+    }
+
+    fn flows(&self, model: &mut Model, usage: &[BTreeMap<usize, Var>], chosen: &[Option<Lit>]) {
+        let count = self.items.len();
+        for net in 0..self.nets.len() {
+            if !self.routed[net] {
+                continue;
+            }
+            let arcs = self.arcs(net, usage, chosen);
+            let nodes: Vec<usize> = (0..count).filter(|index| matches!(self.items[*index].kind, Kind::Node { .. }) && usage[*index].contains_key(&net)).collect();
+            let own: Vec<usize> = (0..self.terminals.len()).filter(|number| self.terminals[*number].net == net).collect();
+            let most = (nodes.len() + own.len()) as i64;
+            let symbol = symbol(&self.nets[net]);
+            let mut balance: BTreeMap<usize, Expr> = BTreeMap::new();
+            for (number, (from, to, lit)) in arcs.iter().enumerate() {
+                let flow = model.int(&format!("flow_{symbol}_{number}"), -most, most);
+                // an arc from a terminal carries flow only into a node that the net uses
+                let mut gates: Vec<Lit> = lit.iter().copied().collect();
+                if *from >= count {
+                    gates.push(usage[*to][&net].lit());
+                }
+                for gate in gates {
+                    model.at_most(&[], &Expr::var(flow).add(&literal(gate), -most), 0);
+                    model.at_least(&[], &Expr::var(flow).add(&literal(gate), most), 0);
+                }
+                let entry = balance.entry(*to).or_default();
+                *entry = entry.clone().term(1, flow);
+                let entry = balance.entry(*from).or_default();
+                *entry = entry.clone().term(-1, flow);
+            }
+            // every node that the net uses takes one unit; every terminal but the root takes one, a band contact
+            // takes one if it is strapped
+            for index in &nodes {
+                let sum = balance.remove(index).unwrap_or_default();
+                model.equal(&[], &sum.term(-1, usage[*index][&net]), 0);
+            }
+            for number in &own {
+                let sum = balance.remove(&(count + number)).unwrap_or_default();
+                if Some(*number) == self.root[net] {
+                    continue;
+                }
+                let terminal = &self.terminals[*number];
+                match terminal.band {
+                    Some(choice) => {
+                        let strap = model.boolean(&format!("strap_{}", self.choices[choice].name));
+                        match chosen[choice] {
+                            Some(lit) => model.at_most(&[], &Expr::var(strap).add(&literal(lit), -1), 0),
+                            None => model.equal(&[], &Expr::var(strap), 0),
+                        }
+                        model.equal(&[], &sum.term(-1, strap), 0);
+                    }
+                    None => model.equal(&[], &sum, 1),
+                }
+            }
+        }
+    }
+
+    /// M1.d for small fixed Metal1 and pads, M1.d beside each Via1 landing off the terminals, M2.d and M3.d by
+    /// ends that run on and leaves that hold a via.
+    fn areas(&self, model: &mut Model, usage: &[BTreeMap<usize, Var>], used: &[Option<Lit>], chosen: &[Option<Lit>]) {
+        let s = self.sizes;
+        let least = self.tech.rules.m1_d;
+        let metal1_edges = |node: usize| -> Vec<usize> {
+            (0..self.items.len())
+                .filter(|index| matches!(self.items[*index].kind, Kind::Edge { from, to, .. } if (from == node || to == node) && self.items[*index].shapes[0].0 == Layer::Metal1))
+                .collect()
+        };
+        let metal1_nodes: Vec<usize> = (0..self.items.len()).filter(|index| self.stands(Level::Metal1, *index)).collect();
+
+        // small fixed Metal1 and pads: the wires that leave them add what they lack
+        for terminal in &self.terminals {
+            let net = terminal.net;
+            let mut pieces: Vec<(Rect, Option<Lit>)> = terminal.fixed.iter().map(|rect| (*rect, None)).collect();
+            for choice in &terminal.choices {
+                if let (Some(lit), ChoiceKind::Pad { .. }) = (chosen[*choice], &self.choices[*choice].kind) {
+                    let metal = self.choices[*choice].shapes.iter().find(|(layer, _)| *layer == Layer::Metal1).unwrap().1;
+                    pieces.push((metal, Some(lit)));
+                }
+            }
+            for (piece, lit) in pieces {
+                let lacking = least - area(&piece);
+                if lacking <= 0 || terminal.band.is_some() {
+                    continue;
+                }
+                let mut sum = Expr::constant(0);
+                let mut seen = BTreeSet::new();
+                for node in metal1_nodes.iter().filter(|index| touching(&piece, &self.items[**index].shapes[0].1)) {
+                    for edge in metal1_edges(*node) {
+                        if !seen.insert(edge) {
+                            continue;
+                        }
+                        let Some(var) = usage[edge].get(&net) else { continue };
+                        let rect = self.items[edge].shapes[0].1;
+                        sum = sum.term(area(&rect) - overlap_area(&rect, &piece), *var);
+                    }
+                }
+                match lit {
+                    Some(lit) => model.at_least(&[], &sum.add(&literal(lit), -lacking), 0),
+                    None => model.at_least(&[], &sum, lacking),
+                }
+            }
+        }
+
+        // a Via1 landing away from a net's fixed Metal1 and pads needs a wire that adds what it lacks
+        for (index, item) in self.items.iter().enumerate() {
+            let Kind::Via { lower, .. } = item.kind else { continue };
+            if !self.stands(Level::Metal1, lower) {
+                continue;
+            }
+            let node_rect = self.items[lower].shapes[0].1;
+            let landing = item.shapes[1].1;
+            for (net, var) in &usage[index] {
+                let on_fixed = self.fixed.iter().any(|(layer, rect, owner)| *layer == Layer::Metal1 && owner == net && touching(rect, &node_rect));
+                if on_fixed {
+                    continue;
+                }
+                let mut enforced = vec![var.lit()];
+                for (choice, one) in self.choices.iter().enumerate() {
+                    if one.net == *net && one.shapes.iter().any(|(layer, rect)| *layer == Layer::Metal1 && touching(rect, &node_rect)) {
+                        if let Some(lit) = chosen[choice] {
+                            enforced.push(lit.not());
+                        }
+                    }
+                }
+                let mut sum = Expr::constant(0);
+                for edge in metal1_edges(lower) {
+                    if let Some(edge_var) = usage[edge].get(net) {
+                        let rect = self.items[edge].shapes[0].1;
+                        sum = sum.term(area(&rect) - overlap_area(&rect, &landing), *edge_var);
+                    }
+                }
+                model.at_least(&enforced, &sum, s.landing_deficit);
+            }
+        }
+
+        // Metal2 and Metal3: a leaf holds a via, and a horizontal end runs on for the least area
+        for level in [Level::Metal2, Level::Metal3] {
+            let run = if level == Level::Metal2 { s.run2 } else { s.run3 };
+            for (index, item) in self.items.iter().enumerate() {
+                let Kind::Node { level: at, column, track } = item.kind else { continue };
+                let Some(me) = used[index] else { continue };
+                if at != level {
+                    continue;
+                }
+                let edge = |a: usize, b: usize| -> Option<usize> {
+                    self.items.iter().position(|one| matches!(one.kind, Kind::Edge { from, to, .. } if (from == a && to == b) || (from == b && to == a)))
+                };
+                let neighbour = |column: Option<usize>, track: i64| column.and_then(|c| self.node(level, c, track));
+                let left = neighbour(column.checked_sub(1), track).and_then(|other| edge(other, index));
+                let right = neighbour(Some(column + 1), track).and_then(|other| edge(other, index));
+                let below = neighbour(Some(column), track - 1).and_then(|other| edge(other, index));
+                let above = neighbour(Some(column), track + 1).and_then(|other| edge(other, index));
+                let vias: Vec<usize> = (0..self.items.len())
+                    .filter(|one| matches!(self.items[*one].kind, Kind::Via { lower, upper } if lower == index || upper == index))
+                    .collect();
+
+                // a leaf holds a via
+                let mut sum = Expr::constant(0).add(&literal(me), -2);
+                for one in [left, right, below, above].into_iter().flatten() {
+                    if let Some(lit) = used[one] {
+                        sum = sum.add(&literal(lit), 1);
+                    }
+                }
+                for via in &vias {
+                    if let Some(lit) = used[*via] {
+                        sum = sum.add(&literal(lit), 2);
+                    }
+                }
+                model.at_least(&[], &sum, 0);
+
+                // an end along the track runs on to the other side
+                for (back, forward) in [(left, 1i64), (right, -1i64)] {
+                    let mut enforced = vec![me];
+                    let mut clause = vec![me.not()];
+                    for one in [back, below, above].into_iter().flatten() {
+                        if let Some(lit) = used[one] {
+                            enforced.push(lit.not());
+                            clause.push(lit);
+                        }
+                    }
+                    let mut needed = Vec::new();
+                    let mut length = 0;
+                    let mut at_column = column as i64;
+                    let mut possible = true;
+                    while length < run {
+                        let next = at_column + forward;
+                        if next < 0 || next as usize >= self.columns.len() {
+                            possible = false;
+                            break;
+                        }
+                        let (Some(a), Some(b)) = (self.node(level, at_column as usize, track), self.node(level, next as usize, track)) else {
+                            possible = false;
+                            break;
+                        };
+                        match edge(a, b).and_then(|one| used[one]) {
+                            Some(lit) => needed.push(lit),
+                            None => {
+                                possible = false;
+                                break;
+                            }
+                        }
+                        length += (self.columns[next as usize] - self.columns[at_column as usize]).abs();
+                        at_column = next;
+                    }
+                    if possible {
+                        model.all(&enforced, &needed);
+                    } else {
+                        model.any(&[], &clause);
+                    }
+                }
+            }
+        }
+    }
+
+    /// The routing of a solution, refused unless every net is connected over its terminals, no node has two nets,
+    /// and every choice is one of the model's.
+    pub fn read_solution(&self, path: &Path) -> Result<Routing> {
+        let solutions = solution::read(path)?;
+        let first = &solutions[0];
+        let flag = |name: &str| -> Result<bool> {
+            let value = first.int(name)?;
+            match value {
+                0 => Ok(false),
+                1 => Ok(true),
+                _ => Err(Error::at(path, format!("{name} is {value}, neither 0 nor 1"))),
+            }
+        };
+        let nets = &self.nets;
+        let mut routing = Routing::default();
+
+        // items by net
+        let mut taken: Vec<Option<usize>> = vec![None; self.items.len()];
+        for (index, item) in self.items.iter().enumerate() {
+            for net in &self.owners[index] {
+                if !flag(&format!("{}__{}", item.name, symbol(&nets[*net])))? {
+                    continue;
+                }
+                if let Some(other) = taken[index] {
+                    return Err(Error::at(path, format!("{} is owned by both {} and {}", item.name, nets[other], nets[*net])));
+                }
+                taken[index] = Some(*net);
+            }
+        }
+        for (index, item) in self.items.iter().enumerate() {
+            let ends = match item.kind {
+                Kind::Node { .. } => continue,
+                Kind::Edge { from, to, .. } => [from, to],
+                Kind::Via { lower, upper } => [lower, upper],
+            };
+            if let Some(net) = taken[index] {
+                if ends.iter().any(|end| taken[*end] != Some(net)) {
+                    return Err(Error::at(path, format!("{} of {} has an end that {} does not own", item.name, nets[net], nets[net])));
+                }
+            }
+        }
+
+        // choices
+        let mut picked = vec![false; self.choices.len()];
+        for (index, choice) in self.choices.iter().enumerate() {
+            if !self.banned[index] {
+                picked[index] = flag(&choice.name)?;
+            }
+        }
+        for terminal in self.terminals.iter().filter(|one| one.band.is_none() && !one.choices.is_empty()) {
+            let count = terminal.choices.iter().filter(|choice| picked[**choice]).count();
+            if count != 1 {
+                return Err(Error::at(path, format!("a terminal of {} has {count} places chosen, not one", nets[terminal.net])));
+            }
+        }
+        let bands: Vec<i64> = self
+            .choices
+            .iter()
+            .enumerate()
+            .filter_map(|(index, choice)| match choice.kind {
+                ChoiceKind::Band { x, .. } if picked[index] => Some(x),
+                _ => None,
+            })
+            .collect();
+        let lu = self.tech.rules.lu_d;
+        let width = self.plan.width;
+        let spaced = bands.windows(2).all(|pair| pair[1] - pair[0] <= 2 * lu);
+        if bands.is_empty() || bands[0] > lu || width - bands[bands.len() - 1] > lu || !spaced {
+            return Err(Error::at(path, format!("the tie band contacts at {bands:?} leave the band more than {lu} nm from a contact (LU.d)")));
+        }
+
+        // every routed net joins its terminals through the items that it owns
+        let count = self.items.len();
+        for net in 0..nets.len() {
+            if !self.routed[net] {
+                continue;
+            }
+            let mut links: Vec<(usize, usize)> = Vec::new();
+            for (index, item) in self.items.iter().enumerate() {
+                if taken[index] != Some(net) {
+                    continue;
+                }
+                match item.kind {
+                    Kind::Edge { from, to, .. } => links.push((from, to)),
+                    Kind::Via { lower, upper } => links.push((lower, upper)),
+                    Kind::Node { .. } => {}
+                }
+            }
+            let metal1: Vec<usize> = (0..count).filter(|index| self.stands(Level::Metal1, *index) && taken[*index] == Some(net)).collect();
+            for (number, terminal) in self.terminals.iter().enumerate() {
+                if terminal.net != net {
+                    continue;
+                }
+                let mut rects: Vec<Rect> = terminal.fixed.clone();
+                for choice in terminal.choices.iter().filter(|choice| picked[**choice]) {
+                    rects.extend(self.choices[*choice].shapes.iter().filter(|(layer, _)| *layer == Layer::Metal1).map(|(_, rect)| *rect));
+                }
+                for node in &metal1 {
+                    if rects.iter().any(|rect| touching(rect, &self.items[*node].shapes[0].1)) {
+                        links.push((count + number, *node));
+                    }
+                }
+            }
+            let root = count + self.terminals.len();
+            if net == 1 {
+                for (layer, rect, owner) in &self.fixed {
+                    if *owner == 1 && *layer == Layer::Metal1 {
+                        for node in &metal1 {
+                            if touching(rect, &self.items[*node].shapes[0].1) {
+                                links.push((root, *node));
+                            }
+                        }
+                    }
+                }
+            }
+            let start = if net == 1 { root } else { count + self.root[net].expect("a routed net has a root") };
+            let mut reached = BTreeSet::from([start]);
+            let mut grown = true;
+            while grown {
+                grown = false;
+                for (a, b) in &links {
+                    if reached.contains(a) != reached.contains(b) {
+                        reached.insert(*a);
+                        reached.insert(*b);
+                        grown = true;
+                    }
+                }
+            }
+            for (number, terminal) in self.terminals.iter().enumerate() {
+                if terminal.net != net || terminal.band.is_some() {
+                    continue;
+                }
+                if !reached.contains(&(count + number)) {
+                    return Err(Error::at(path, format!("the net {} does not reach one of its terminals", nets[net])));
+                }
+            }
+            for (index, owner) in taken.iter().enumerate() {
+                let node = match self.items[index].kind {
+                    Kind::Node { .. } => index,
+                    Kind::Edge { from, .. } => from,
+                    Kind::Via { lower, .. } => lower,
+                };
+                if *owner == Some(net) && !reached.contains(&node) {
+                    return Err(Error::at(path, format!("{} of {} is not connected to the rest of the net", self.items[index].name, nets[net])));
+                }
+            }
+            if net == 1 {
+                routing.straps = self
+                    .terminals
+                    .iter()
+                    .enumerate()
+                    .filter(|(number, terminal)| terminal.band.is_some_and(|choice| picked[choice]) && reached.contains(&(count + number)))
+                    .count();
+            }
+        }
+
+        // shapes to draw
+        for (index, item) in self.items.iter().enumerate() {
+            if let Some(net) = taken[index] {
+                for (layer, rect) in &item.shapes {
+                    routing.shapes.push((*layer, *rect, nets[net].clone()));
+                }
+                routing.owners.insert(item.name.clone(), nets[net].clone());
+            }
+        }
+        for terminal in &self.terminals {
+            for rect in &terminal.fixed {
+                routing.metal.push((*rect, nets[terminal.net].clone()));
+            }
+        }
+        for (index, choice) in self.choices.iter().enumerate() {
+            if !picked[index] {
+                continue;
+            }
+            let metal = choice.shapes.iter().find(|(layer, _)| *layer == Layer::Metal1).map(|(_, rect)| *rect).unwrap();
+            match choice.kind {
+                ChoiceKind::Pad { group, x, track } => {
+                    routing.pads.insert(group, (x, self.tech.track_y(track)));
+                }
+                ChoiceKind::Bar { .. } => routing.metal.push((metal, nets[choice.net].clone())),
+                ChoiceKind::Band { .. } => {
+                    let contact = choice.shapes.iter().find(|(layer, _)| *layer == Layer::Cont).map(|(_, rect)| *rect).unwrap();
+                    routing.band.push((contact, metal));
+                }
+            }
+        }
+        for group in 0..self.plan.groups.len() {
+            if !routing.pads.contains_key(&group) {
+                return Err(Error::at(path, format!("the gates of {} at {:?} have no pad", self.plan.groups[group].net, self.plan.groups[group].gates)));
+            }
+        }
+        Ok(routing)
+    }
+
+    /// Counts for the log: columns, items, choices and nets.
+    pub fn summary(&self) -> String {
+        let nodes = self.items.iter().filter(|item| matches!(item.kind, Kind::Node { .. })).count();
+        let open = self.owners.iter().filter(|list| !list.is_empty()).count();
+        let routed: Vec<&str> = (0..self.nets.len()).filter(|net| self.routed[*net]).map(|net| self.nets[net].as_str()).collect();
+        format!(
+            "{} columns, {nodes} nodes and {} wires and vias, {open} usable, {} choices, nets {}",
+            self.columns.len(),
+            self.items.len() - nodes,
+            self.choices.iter().enumerate().filter(|(index, _)| !self.banned[*index]).count(),
+            routed.join(" ")
+        )
+    }
+}
+
+/// Bonus for each strap from a tie band contact to VDD, in nm of wire.
+pub const STRAP_BONUS: i64 = 3000;
+
+/// A literal as a 0/1 expression: the variable, or one less it for a negation.
+fn literal(lit: Lit) -> Expr {
+    lit.expr()
 }
