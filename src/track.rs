@@ -29,13 +29,15 @@ pub struct Sizes {
     pub landing2: (i64, i64),
     /// Metal3 around a Via2, along the track: M3.c1 at the ends and M3.c at the sides.
     pub landing3: (i64, i64),
-    /// Metal1 of a band contact, Cont with M1.c1 at both ends and long enough for M1.d.
+    /// Metal1 of a band contact: width and height.
     pub band_bar: (i64, i64),
     /// Metal1 of a gate pad: Cont with M1.c1 at its left and right ends.
     pub pad: (i64, i64),
     /// Least run of Metal2 or Metal3 from a horizontal end, for M2.d and M3.d.
     pub run2: i64,
     pub run3: i64,
+    /// Least run of Metal2 from a horizontal end to a turn across the tracks, for M2.d.
+    pub corner2: i64,
     /// Metal1 that a lone Via1 landing lacks for M1.d.
     pub landing_deficit: i64,
     /// Least distance from the cell side: half of M1.b (the template's), M2.b and M3.b.
@@ -55,7 +57,12 @@ impl Sizes {
         let landing1 = (r.v1_a + 2 * r.v1_c, r.v1_a + 2 * r.v1_c1);
         let landing2 = (r.v1_a.max(r.v2_a) + 2 * r.m2_c1.max(r.v2_c1), metal2);
         let landing3 = (r.v2_a + 2 * r.m3_c1, metal3);
-        let bar = up((r.m1_d + r.m1_a - 1) / r.m1_a, 2 * grid).max(r.cnt_a + 2 * r.m1_c1);
+        // the band contact's Metal1 fills the height between the pad rows less M1.b on each side, and is wide
+        // enough for M1.d, so that it stands clear of every pad
+        let t = &tech.template;
+        let between_pads = (t.pmos_gate_track - t.nmos_gate_track) * t.track_pitch - r.cnt_a - 2 * r.m1_b;
+        let bar_height = (between_pads / (2 * grid)) * 2 * grid;
+        let bar_width = up((r.m1_d + bar_height - 1) / bar_height, 2 * grid).max(r.cnt_a + 2 * r.m1_c1);
         // a horizontal piece that ends in a landing at one end and a node at the other
         let run = |area: i64, width: i64, landing: i64| up((area + width - 1) / width - landing / 2 - width / 2, grid);
         Sizes {
@@ -67,10 +74,11 @@ impl Sizes {
             landing1,
             landing2,
             landing3,
-            band_bar: (r.m1_a, bar),
+            band_bar: (bar_width, bar_height),
             pad: (r.cnt_a + 2 * r.m1_c1, r.cnt_a),
             run2: run(r.m2_d, metal2, landing2.0),
             run3: run(r.m3_d, metal3, landing3.0),
+            corner2: up(run(r.m2_d, metal2, landing2.0) - t.track_pitch, grid).max(0),
             landing_deficit: (r.m1_d - landing1.0 * landing1.1).max(0),
             sides: [tech.template.metal_edge, up((r.m2_b + 1) / 2, grid), up((r.m3_b + 1) / 2, grid)],
         }
@@ -368,15 +376,15 @@ impl<'a> TrackModel<'a> {
         let band_y = tech.track_y(t.tie_band_track);
         let mut x = half;
         while x < width {
-            for upright in [true, false] {
-                let (w, h) = if upright { sizes.band_bar } else { (sizes.band_bar.1, sizes.band_bar.0) };
+            for upright in [true] {
+                let (w, h) = sizes.band_bar;
                 let metal = Rect::centred(x, band_y, w, h);
                 if metal.x0 < sizes.sides[0] || metal.x1 > width - sizes.sides[0] {
                     continue;
                 }
                 let index = model.choices.len();
                 model.choices.push(Choice {
-                    name: format!("band_{x}_{}", if upright { "v" } else { "h" }),
+                    name: format!("band_{x}"),
                     net: 1,
                     kind: ChoiceKind::Band { x, upright },
                     shapes: vec![(Layer::Metal1, metal), (Layer::Cont, Rect::centred(x, band_y, r.cnt_a, r.cnt_a))],
@@ -395,9 +403,14 @@ impl<'a> TrackModel<'a> {
         }
 
         // columns: the terminals' places and the half-site grid
+        // a grid column closer than a Metal2 width to a terminal's column is left out: its nodes would overlap
+        // the terminal's, and such pairs of near places make the search far slower
+        let places: Vec<i64> = columns.iter().copied().collect();
         let mut x = half;
         while x < width {
-            columns.insert(x);
+            if !places.iter().any(|place| *place != x && (place - x).abs() < sizes.metal2) {
+                columns.insert(x);
+            }
             x += half;
         }
         model.columns = columns.into_iter().collect();
@@ -506,9 +519,10 @@ impl<'a> TrackModel<'a> {
                 if *level == Level::Metal1 && (track < first || track > last) {
                     continue;
                 }
-                for column in 1..self.columns.len() {
-                    let (Some(from), Some(to)) = (self.node(*level, column - 1, track), self.node(*level, column, track)) else { continue };
-                    let (x0, x1) = (self.columns[column - 1], self.columns[column]);
+                let present: Vec<usize> = (0..self.columns.len()).filter(|column| self.node(*level, *column, track).is_some()).collect();
+                for pair in present.windows(2) {
+                    let (Some(from), Some(to)) = (self.node(*level, pair[0], track), self.node(*level, pair[1], track)) else { continue };
+                    let (x0, x1) = (self.columns[pair[0]], self.columns[pair[1]]);
                     let y = track * pitch;
                     self.items.push(Item {
                         kind: Kind::Edge { from, to, vertical: false },
@@ -602,7 +616,7 @@ impl<'a> TrackModel<'a> {
         found
     }
 
-    /// Region of a net: its terminals' x span and two sites either side.
+    /// Region of a net: its terminals' x span and a site either side.
     fn region(&self, net: usize) -> (i64, i64) {
         if net == 1 {
             return (i64::MIN, i64::MAX);
@@ -616,7 +630,7 @@ impl<'a> TrackModel<'a> {
                 high = high.max(rect.x1);
             }
         }
-        let margin = 2 * self.tech.template.site_width;
+        let margin = self.tech.template.site_width;
         (low - margin, high + margin)
     }
 
@@ -644,6 +658,7 @@ impl<'a> TrackModel<'a> {
             _ => 0,
         };
         let regions: Vec<(i64, i64)> = (0..self.nets.len()).map(|net| self.region(net)).collect();
+        let band_low = self.tech.track_y(self.tech.template.tie_band_track) - self.tech.template.track_pitch / 2;
         self.owners = self
             .items
             .iter()
@@ -653,7 +668,12 @@ impl<'a> TrackModel<'a> {
                     return Vec::new();
                 }
                 let (x0, x1) = item.shapes.iter().fold((i64::MAX, i64::MIN), |(low, high), (_, rect)| (low.min(rect.x0), high.max(rect.x1)));
-                (0..self.nets.len()).filter(|net| self.routed[*net] && regions[*net].0 <= x0 && x1 <= regions[*net].1).collect()
+                // straps run from the band up to the VDD rail or a VDD stub
+                let (y0, _) = item.shapes.iter().fold((i64::MAX, i64::MIN), |(low, high), (_, rect)| (low.min(rect.y0), high.max(rect.y1)));
+                let above_band = y0 >= band_low;
+                (0..self.nets.len())
+                    .filter(|net| self.routed[*net] && regions[*net].0 <= x0 && x1 <= regions[*net].1 && (*net != 1 || above_band))
+                    .collect()
             })
             .collect();
         self.banned = vec![false; self.choices.len()];
@@ -972,14 +992,14 @@ impl<'a> TrackModel<'a> {
 
     /// Arcs of the flow graph of a net: (from, to, literal that allows it), where a terminal is numbered after the
     /// items; None allows it always.
-    fn arcs(&self, net: usize, usage: &[BTreeMap<usize, Var>], chosen: &[Option<Lit>]) -> Vec<(usize, usize, Option<Lit>)> {
+    fn arcs(&self, net: usize, usage: &[BTreeMap<usize, Var>], chosen: &[Option<Lit>]) -> Vec<(usize, usize, Option<Lit>, Option<usize>)> {
         let count = self.items.len();
         let mut found = Vec::new();
         for (index, item) in self.items.iter().enumerate() {
             let Some(var) = usage[index].get(&net) else { continue };
             match item.kind {
-                Kind::Edge { from, to, .. } => found.push((from, to, Some(var.lit()))),
-                Kind::Via { lower, upper } => found.push((lower, upper, Some(var.lit()))),
+                Kind::Edge { from, to, .. } => found.push((from, to, Some(var.lit()), Some(index))),
+                Kind::Via { lower, upper } => found.push((lower, upper, Some(var.lit()), Some(index))),
                 Kind::Node { .. } => {}
             }
         }
@@ -992,7 +1012,7 @@ impl<'a> TrackModel<'a> {
             for rect in &terminal.fixed {
                 for index in &metal1_nodes {
                     if touching(rect, &self.items[*index].shapes[0].1) {
-                        found.push((node, *index, None));
+                        found.push((node, *index, None, None));
                     }
                 }
             }
@@ -1004,7 +1024,7 @@ impl<'a> TrackModel<'a> {
                     }
                     for index in &metal1_nodes {
                         if touching(rect, &self.items[*index].shapes[0].1) {
-                            found.push((node, *index, Some(lit)));
+                            found.push((node, *index, Some(lit), None));
                         }
                     }
                 }
@@ -1019,12 +1039,40 @@ impl<'a> TrackModel<'a> {
                 }
                 for index in &metal1_nodes {
                     if touching(rect, &self.items[*index].shapes[0].1) {
-                        found.push((root, *index, None));
+                        found.push((root, *index, None, None));
                     }
                 }
             }
         }
         found
+    }
+
+    /// What lets a wire carry no flow: None for a Metal2 or Metal3 wire along a track, which a leaf's via ties to
+    /// its net, and for a Metal1 wire on a fixed shape of the net; else the via or pad at either end that it adds
+    /// Metal1 to. A via and any other wire must carry flow, so that no piece of a net stands apart.
+    fn excuses(&self, item: usize, net: usize, usage: &[BTreeMap<usize, Var>], chosen: &[Option<Lit>]) -> Option<Vec<Lit>> {
+        let Kind::Edge { from, to, vertical } = self.items[item].kind else { return Some(Vec::new()) };
+        if !self.stands(Level::Metal1, from) {
+            return if vertical { Some(Vec::new()) } else { None };
+        }
+        let mut found = Vec::new();
+        for end in [from, to] {
+            let rect = self.items[end].shapes[0].1;
+            if self.fixed.iter().any(|(layer, fixed, owner)| *layer == Layer::Metal1 && *owner == net && touching(fixed, &rect)) {
+                return None;
+            }
+            for (index, one) in self.items.iter().enumerate() {
+                if matches!(one.kind, Kind::Via { lower, .. } if lower == end) {
+                    found.extend(usage[index].get(&net).map(|var| var.lit()));
+                }
+            }
+            for (index, choice) in self.choices.iter().enumerate() {
+                if choice.net == net && matches!(choice.kind, ChoiceKind::Pad { .. }) && choice.shapes.iter().any(|(layer, shape)| *layer == Layer::Metal1 && touching(shape, &rect)) {
+                    found.extend(chosen[index]);
+                }
+            }
+        }
+        Some(found)
     }
 
     fn flows(&self, model: &mut Model, usage: &[BTreeMap<usize, Var>], chosen: &[Option<Lit>]) {
@@ -1036,30 +1084,81 @@ impl<'a> TrackModel<'a> {
             let arcs = self.arcs(net, usage, chosen);
             let nodes: Vec<usize> = (0..count).filter(|index| matches!(self.items[*index].kind, Kind::Node { .. }) && usage[*index].contains_key(&net)).collect();
             let own: Vec<usize> = (0..self.terminals.len()).filter(|number| self.terminals[*number].net == net).collect();
-            let most = (nodes.len() + own.len()) as i64;
+            let most = (own.len() as i64 - 1).max(1);
             let symbol = symbol(&self.nets[net]);
             let mut balance: BTreeMap<usize, Expr> = BTreeMap::new();
-            for (number, (from, to, lit)) in arcs.iter().enumerate() {
-                let flow = model.int(&format!("flow_{symbol}_{number}"), -most, most);
-                // an arc from a terminal carries flow only into a node that the net uses
-                let mut gates: Vec<Lit> = lit.iter().copied().collect();
-                if *from >= count {
-                    gates.push(usage[*to][&net].lit());
-                }
-                for gate in gates {
-                    model.at_most(&[], &Expr::var(flow).add(&literal(gate), -most), 0);
-                    model.at_least(&[], &Expr::var(flow).add(&literal(gate), most), 0);
-                }
+            for (number, (from, to, lit, item)) in arcs.iter().enumerate() {
+                let (entering, leaving) = match item {
+                    // a wire or via carries flow either way, and some unless it only adds metal beside its net
+                    Some(item) => {
+                        let ahead = model.int(&format!("flow_{symbol}_{number}"), 0, most);
+                        let back = model.int(&format!("back_{symbol}_{number}"), 0, most);
+                        let on = usage[*item][&net];
+                        // one way only, so that no wire carries flow round in a loop
+                        let way = model.boolean(&format!("way_{symbol}_{number}"));
+                        model.at_most(&[], &Expr::var(ahead).term(-most, on), 0);
+                        model.at_most(&[], &Expr::var(back).term(-most, on), 0);
+                        model.at_most(&[], &Expr::var(ahead).term(-most, way), 0);
+                        model.at_most(&[], &Expr::var(back).term(most, way), most);
+                        if let Some(excuses) = self.excuses(*item, net, usage, chosen) {
+                            let mut sum = Expr::var(ahead).term(1, back).term(-1, on);
+                            for excuse in excuses {
+                                sum = sum.add(&literal(excuse), 1);
+                            }
+                            model.at_least(&[], &sum, 0);
+                        }
+                        (Expr::var(ahead).term(-1, back), Expr::var(ahead).term(-1, back))
+                    }
+                    None => {
+                        let flow = model.int(&format!("flow_{symbol}_{number}"), -most, most);
+                        // an arc from a terminal carries flow only into a node that the net uses
+                        let mut gates: Vec<Lit> = lit.iter().copied().collect();
+                        gates.push(usage[*to][&net].lit());
+                        for gate in gates {
+                            model.at_most(&[], &Expr::var(flow).add(&literal(gate), -most), 0);
+                            model.at_least(&[], &Expr::var(flow).add(&literal(gate), most), 0);
+                        }
+                        (Expr::var(flow), Expr::var(flow))
+                    }
+                };
                 let entry = balance.entry(*to).or_default();
-                *entry = entry.clone().term(1, flow);
+                *entry = entry.clone().add(&entering, 1);
                 let entry = balance.entry(*from).or_default();
-                *entry = entry.clone().term(-1, flow);
+                *entry = entry.clone().add(&leaving, -1);
             }
-            // every node that the net uses takes one unit; every terminal but the root takes one, a band contact
-            // takes one if it is strapped
+            // flow passes through the nodes; every terminal but the root takes one unit, a band contact one if it
+            // is strapped
             for index in &nodes {
                 let sum = balance.remove(index).unwrap_or_default();
-                model.equal(&[], &sum.term(-1, usage[*index][&net]), 0);
+                model.equal(&[], &sum, 0);
+            }
+
+            // a node that the net uses has a wire, a via or a terminal of the net
+            let mut touches: BTreeMap<usize, Expr> = BTreeMap::new();
+            let mut anchored: BTreeSet<usize> = BTreeSet::new();
+            for (from, to, lit, _) in &arcs {
+                for (end, other) in [(*from, *to), (*to, *from)] {
+                    if end >= count {
+                        continue;
+                    }
+                    match (other >= count, lit) {
+                        (true, None) => {
+                            anchored.insert(end);
+                        }
+                        (_, Some(lit)) => {
+                            let entry = touches.entry(end).or_default();
+                            *entry = entry.clone().add(&literal(*lit), 1);
+                        }
+                        (false, None) => {}
+                    }
+                }
+            }
+            for index in &nodes {
+                if anchored.contains(index) {
+                    continue;
+                }
+                let sum = touches.remove(index).unwrap_or_default();
+                model.at_least(&[], &sum.term(-1, usage[*index][&net]), 0);
             }
             for number in &own {
                 let sum = balance.remove(&(count + number)).unwrap_or_default();
@@ -1162,7 +1261,7 @@ impl<'a> TrackModel<'a> {
 
         // Metal2 and Metal3: a leaf holds a via, and a horizontal end runs on for the least area
         for level in [Level::Metal2, Level::Metal3] {
-            let run = if level == Level::Metal2 { s.run2 } else { s.run3 };
+            let (run, corner) = if level == Level::Metal2 { (s.run2, s.corner2) } else { (s.run3, s.run3) };
             for (index, item) in self.items.iter().enumerate() {
                 let Kind::Node { level: at, column, track } = item.kind else { continue };
                 let Some(me) = used[index] else { continue };
@@ -1205,34 +1304,33 @@ impl<'a> TrackModel<'a> {
                             clause.push(lit);
                         }
                     }
-                    let mut needed = Vec::new();
+                    // a turn across the tracks, far enough from the end, adds the rest
+                    let mut releases: Vec<Lit> = Vec::new();
                     let mut length = 0;
                     let mut at_column = column as i64;
-                    let mut possible = true;
                     while length < run {
                         let next = at_column + forward;
-                        if next < 0 || next as usize >= self.columns.len() {
-                            possible = false;
-                            break;
-                        }
-                        let (Some(a), Some(b)) = (self.node(level, at_column as usize, track), self.node(level, next as usize, track)) else {
-                            possible = false;
+                        let step = (next >= 0 && (next as usize) < self.columns.len())
+                            .then(|| (self.node(level, at_column as usize, track), self.node(level, next as usize, track)))
+                            .and_then(|(a, b)| Some((a?, b?)))
+                            .and_then(|(a, b)| edge(a, b).and_then(|one| used[one]).map(|lit| (lit, b)));
+                        let mut when = enforced.clone();
+                        when.extend(releases.iter().map(|lit| lit.not()));
+                        let Some((lit, reached)) = step else {
+                            let mut clause: Vec<Lit> = clause.clone();
+                            clause.extend(releases.iter().copied());
+                            model.any(&[], &clause);
                             break;
                         };
-                        match edge(a, b).and_then(|one| used[one]) {
-                            Some(lit) => needed.push(lit),
-                            None => {
-                                possible = false;
-                                break;
-                            }
-                        }
+                        model.all(&when, &[lit]);
                         length += (self.columns[next as usize] - self.columns[at_column as usize]).abs();
                         at_column = next;
-                    }
-                    if possible {
-                        model.all(&enforced, &needed);
-                    } else {
-                        model.any(&[], &clause);
+                        if length >= corner {
+                            for track_step in [-1, 1] {
+                                let turn = self.node(level, at_column as usize, track + track_step).and_then(|other| edge(other, reached)).and_then(|one| used[one]);
+                                releases.extend(turn);
+                            }
+                        }
                     }
                 }
             }

@@ -1,0 +1,18 @@
+# Sign-off configuration of the model cases: DRC and LVS of each case cell
+# as the generator draws it into build/test-model, between the library's taps.
+include = "signoff/opril.limits.toml"
+name = "model-cells"
+
+[library]
+cells = ["case_nand2", "case_nor2", "case_aoi21", "case_buffered_nand2", "case_tg_latch", "opril_tap"]
+layout = "build/test-model/gds/{cell}.gds"
+schematic = "tests/cases/model/{cell}/{cell}.spice"
+lef = ["build/test-model/lef/{cell}.lef", "build/lef/opril_site.lef"]
+verilog = ""
+tap = "opril_tap"
+
+[[cell]]
+name = "opril_tap"
+layout = "build/gds/opril_tap.gds"
+schematic = "cells/opril_tap/opril_tap.spice"
+lef = ["build/lef/opril_tap.lef", "build/lef/opril_site.lef"]
