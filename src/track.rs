@@ -616,7 +616,7 @@ impl<'a> TrackModel<'a> {
         found
     }
 
-    /// Region of a net: its terminals' x span and a site either side.
+    /// Region of a net: its terminals' x span and half a site either side.
     fn region(&self, net: usize) -> (i64, i64) {
         if net == 1 {
             return (i64::MIN, i64::MAX);
@@ -630,7 +630,7 @@ impl<'a> TrackModel<'a> {
                 high = high.max(rect.x1);
             }
         }
-        let margin = self.tech.template.site_width;
+        let margin = self.tech.template.site_width / 2;
         (low - margin, high + margin)
     }
 
