@@ -214,6 +214,14 @@ impl Model {
         self.push(&[], format!("lin_max {{ target {{ {} }} {} }}", target.text(), exprs.join(" ")));
     }
 
+    /// The true arcs (tail, head, literal) form one circuit through every node.
+    pub fn circuit(&mut self, arcs: &[(usize, usize, Lit)]) {
+        let tails: Vec<String> = arcs.iter().map(|arc| arc.0.to_string()).collect();
+        let heads: Vec<String> = arcs.iter().map(|arc| arc.1.to_string()).collect();
+        let list: Vec<Lit> = arcs.iter().map(|arc| arc.2).collect();
+        self.push(&[], format!("circuit {{ tails: [{}] heads: [{}] literals: [{}] }}", tails.join(", "), heads.join(", "), literals(&list)));
+    }
+
     pub fn minimize(&mut self, expr: Expr) {
         self.objective = Some(expr);
     }
@@ -293,6 +301,16 @@ mod tests {
         assert!(text.contains("variables { name: \"b\" domain: [0, 2] }"));
         assert!(text.contains("all_diff { exprs { vars: [0] coeffs: [1] } exprs { vars: [1] coeffs: [1] } }"));
         assert!(text.contains("objective { vars: [0, 1] coeffs: [1, 1] offset: 1 }"));
+    }
+
+    #[test]
+    fn circuit_lists_each_arc_with_its_literal() {
+        let mut model = Model::new("circuit");
+        let forward = model.boolean("forward");
+        let back = model.boolean("back");
+        model.circuit(&[(0, 1, forward.lit()), (1, 0, back.not())]);
+        let text = model.text();
+        assert!(text.contains("constraints { circuit { tails: [0, 1] heads: [1, 0] literals: [0, -2] } }"), "{text}");
     }
 
     #[test]

@@ -19,6 +19,7 @@ mod stage;
 mod tech;
 mod track;
 mod verilog;
+mod widen;
 
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
@@ -28,9 +29,11 @@ use recipe::{Kind, Source};
 use stage::StageModel;
 use tech::Tech;
 
-const USAGE: &str = "usage: opril model|row|track|orders|draw CELL | opril site
+const USAGE: &str = "usage: opril model|row|drawn|track|orders|draw CELL | opril site
+       opril widen CELL --seed N --limit T [--most N] [--python FILE]
        opril char [--corner NAME]... [--jobs N] CELL... | opril verilog --lib FILE CELL...
-options: --cells DIR (cells)  --tech DIR (tech)  --build DIR (build)  --limits FILE (signoff/opril.limits.toml)";
+options: --cells DIR (cells)  --tech DIR (tech)  --build DIR (build)  --limits FILE (signoff/opril.limits.toml)
+         --sites N and --metal3 stand in for the recipe's [routing]";
 
 struct Options {
     command: String,
@@ -38,6 +41,12 @@ struct Options {
     corners: Vec<String>,
     jobs: Option<usize>,
     lib: Option<PathBuf>,
+    sites: Option<i64>,
+    metal3: bool,
+    seed: Option<String>,
+    limit: Option<String>,
+    most: i64,
+    python: PathBuf,
     cells: PathBuf,
     tech: PathBuf,
     build: PathBuf,
@@ -51,6 +60,12 @@ fn options(arguments: &[String]) -> Result<Options> {
         corners: Vec::new(),
         jobs: None,
         lib: None,
+        sites: None,
+        metal3: false,
+        seed: None,
+        limit: None,
+        most: 8,
+        python: PathBuf::from(".venv/bin/python"),
         cells: PathBuf::from("cells"),
         tech: PathBuf::from("tech"),
         build: PathBuf::from("build"),
@@ -67,6 +82,19 @@ fn options(arguments: &[String]) -> Result<Options> {
             "--limits" => found.limits = PathBuf::from(value("--limits")?),
             "--lib" => found.lib = Some(PathBuf::from(value("--lib")?)),
             "--corner" => found.corners.push(value("--corner")?),
+            "--metal3" => found.metal3 = true,
+            "--seed" => found.seed = Some(value("--seed")?),
+            "--limit" => found.limit = Some(value("--limit")?),
+            "--python" => found.python = PathBuf::from(value("--python")?),
+            "--sites" | "--most" => {
+                let text = value(word)?;
+                let count = text.parse().ok().filter(|count: &i64| *count >= 0).ok_or_else(|| Error::new(format!("{word} {text} is no count")))?;
+                if word == "--sites" {
+                    found.sites = Some(count);
+                } else {
+                    found.most = count;
+                }
+            }
             "--jobs" => {
                 let text = value("--jobs")?;
                 found.jobs = Some(text.parse().ok().filter(|count: &usize| *count > 0).ok_or_else(|| Error::new(format!("--jobs {text} is no count")))?);
@@ -78,7 +106,8 @@ fn options(arguments: &[String]) -> Result<Options> {
     let Some((command, names)) = plain.split_first() else { return Err(Error::new(USAGE)) };
     let wanted = match command.as_str() {
         "site" => names.is_empty(),
-        "model" | "row" | "track" | "orders" | "draw" => names.len() == 1,
+        "model" | "row" | "drawn" | "track" | "orders" | "draw" => names.len() == 1,
+        "widen" => names.len() == 1 && found.seed.is_some() && found.limit.is_some(),
         "char" | "verilog" => !names.is_empty(),
         _ => false,
     };
@@ -98,6 +127,26 @@ fn remove(path: &Path) -> Result<()> {
     }
 }
 
+/// A cell's sources, with the recipe's [routing] overridden from the command line.
+fn load(options: &Options, tech: &Tech, name: &str) -> Result<Source> {
+    let mut source = Source::load(&options.cells, name, tech)?;
+    if let Some(sites) = options.sites {
+        source.recipe.routing.sites = sites;
+    }
+    if options.metal3 {
+        source.recipe.routing.metal3 = true;
+    }
+    Ok(source)
+}
+
+/// Write a model after removing the solution of any earlier one of that name.
+fn write_model(path: &Path, text: &str) -> Result<()> {
+    remove(&path.with_extension("json"))?;
+    error::write_model(path, text)?;
+    println!("opril: wrote {}", path.display());
+    Ok(())
+}
+
 fn outputs(options: &Options, cell: &str) -> (PathBuf, PathBuf) {
     (options.build.join("gds").join(format!("{cell}.gds")), options.build.join("lef").join(format!("{cell}.lef")))
 }
@@ -114,9 +163,7 @@ fn model(options: &Options, tech: &Tech, name: &str) -> Result<()> {
     let source = Source::load(&options.cells, name, tech)?;
     for stage in &source.recipe.stages {
         let model = StageModel::new(&source, &stage.name, tech)?;
-        let path = folder.join(format!("{}.smt2", stage.name));
-        error::write_model(&path, &model.smt())?;
-        println!("opril: wrote {}", path.display());
+        write_model(&folder.join(format!("{}.pbtxt", stage.name)), &model.model().text())?;
     }
     if source.recipe.stages.is_empty() {
         println!("opril: {name} has no stage to solve");
@@ -180,8 +227,19 @@ fn stage_choices(options: &Options, tech: &Tech, source: &Source) -> Result<Vec<
     Ok(found)
 }
 
-/// Where the stages stand: a lone stage in its order with the least signal diffusion, else the row model's solution.
+/// Least width of a cell in sites: its lone stage's, else the row model's.
+fn least_sites(options: &Options, tech: &Tech, source: &Source, choices: &[row::StageChoices]) -> Result<i64> {
+    if let [only] = choices {
+        return Ok(only.variants.iter().map(|variant| variant.sites).min().expect("a stage has an order"));
+    }
+    let rules = row::apart(source, choices)?;
+    Ok(row::read_solution(tech, &model_folder(options, &source.recipe.cell).join("row.json"), choices, &rules)?.sites)
+}
+
+/// Where the stages stand: a lone stage in its order with the least signal diffusion, else the row model's
+/// solution at the drawn width.
 fn placement(options: &Options, tech: &Tech, source: &Source, choices: &[row::StageChoices]) -> Result<row::Placement> {
+    let added = source.recipe.routing.sites;
     if let [only] = choices {
         let best = (0..only.shapes.len())
             .min_by_key(|index| (only.model.signal_columns(&only.variants[only.shapes[*index].variant]), *index))
@@ -190,29 +248,67 @@ fn placement(options: &Options, tech: &Tech, source: &Source, choices: &[row::St
         return Ok(row::Placement {
             stages: vec![row::PlacedStage { stage: 0, shape: best, origin: 0 }],
             width: variant.width,
-            sites: variant.sites,
+            sites: variant.sites + added,
+            cut: 0,
+            span: 0,
         });
     }
     let rules = row::apart(source, choices)?;
-    row::read_solution(tech, &model_folder(options, &source.recipe.cell).join("row.json"), choices, &rules)
+    let folder = model_folder(options, &source.recipe.cell);
+    let least = row::read_solution(tech, &folder.join("row.json"), choices, &rules)?;
+    if added == 0 {
+        return Ok(least);
+    }
+    let path = folder.join(format!("{DRAWN}.json"));
+    let drawn = row::read_solution(tech, &path, choices, &rules)?;
+    if drawn.sites != least.sites + added {
+        return Err(Error::at(&path, format!("the row is {} sites wide, not the least {} and {added} more", drawn.sites, least.sites)));
+    }
+    Ok(drawn)
 }
 
+/// Name of the row model at the drawn width.
+const DRAWN: &str = "row_drawn";
+
+/// The row model at the least width.
 fn row_model(options: &Options, tech: &Tech, name: &str) -> Result<()> {
-    let source = Source::load(&options.cells, name, tech)?;
+    let source = load(options, tech, name)?;
     if source.recipe.stages.len() < 2 {
         println!("opril: {name} has no row to solve");
         return Ok(());
     }
     let choices = stage_choices(options, tech, &source)?;
     let rules = row::apart(&source, &choices)?;
-    let path = model_folder(options, name).join("row.smt2");
-    error::write_model(&path, &row::smt(tech, &source, &choices, &rules))?;
-    println!("opril: wrote {}", path.display());
-    Ok(())
+    let folder = model_folder(options, name);
+    remove(&folder.join(format!("{DRAWN}.pbtxt")))?;
+    remove(&folder.join(format!("{DRAWN}.json")))?;
+    write_model(&folder.join("row.pbtxt"), &row::model(tech, &source, &choices, &rules, None).text())
+}
+
+/// The widths of a cell, and the row model at the drawn width when the recipe adds sites.
+fn drawn_model(options: &Options, tech: &Tech, name: &str) -> Result<()> {
+    let source = load(options, tech, name)?;
+    if source.recipe.stages.is_empty() {
+        println!("opril: {name} has no row to solve");
+        return Ok(());
+    }
+    let choices = stage_choices(options, tech, &source)?;
+    let least = least_sites(options, tech, &source, &choices)?;
+    let added = source.recipe.routing.sites;
+    println!("opril: {name} least width {least} sites, drawn at {} sites", least + added);
+    let folder = model_folder(options, name);
+    let path = folder.join(format!("{DRAWN}.pbtxt"));
+    remove(&path)?;
+    remove(&path.with_extension("json"))?;
+    if choices.len() < 2 || added == 0 {
+        return Ok(());
+    }
+    let rules = row::apart(&source, &choices)?;
+    write_model(&path, &row::model(tech, &source, &choices, &rules, Some(least + added)).text())
 }
 
 fn track_model(options: &Options, tech: &Tech, name: &str) -> Result<()> {
-    let source = Source::load(&options.cells, name, tech)?;
+    let source = load(options, tech, name)?;
     if source.recipe.stages.is_empty() {
         println!("opril: {name} has no tracks to solve");
         return Ok(());
@@ -221,7 +317,7 @@ fn track_model(options: &Options, tech: &Tech, name: &str) -> Result<()> {
     let placed = placement(options, tech, &source, &choices)?;
 
     // print the row as placed
-    println!("opril: {name} row of {} sites", placed.sites);
+    println!("opril: {name} row of {} sites, worst cut {}, span {}", placed.sites, placed.cut, placed.span);
     for stage in &placed.stages {
         let choice = &choices[stage.stage];
         let shape = &choice.shapes[stage.shape];
@@ -238,7 +334,7 @@ fn track_model(options: &Options, tech: &Tech, name: &str) -> Result<()> {
 }
 
 fn draw(options: &Options, tech: &Tech, name: &str) -> Result<()> {
-    let source = Source::load(&options.cells, name, tech)?;
+    let source = load(options, tech, name)?;
     let cell = match source.recipe.kind {
         Kind::Tap => draw::tap(tech, &source),
         Kind::Fill => draw::fill(tech, &source),
@@ -326,6 +422,20 @@ fn run(arguments: &[String]) -> Result<()> {
         }
         ("model", Some(cell)) => model(&options, &tech, cell),
         ("row", Some(cell)) => row_model(&options, &tech, cell),
+        ("drawn", Some(cell)) => drawn_model(&options, &tech, cell),
+        ("widen", Some(cell)) => widen::run(
+            &tech,
+            &widen::Settings {
+                cells: options.cells.clone(),
+                tech: options.tech.clone(),
+                build: options.build.join("widen"),
+                python: options.python.clone(),
+                seed: options.seed.clone().expect("checked with the options"),
+                limit: options.limit.clone().expect("checked with the options"),
+                most: options.most,
+            },
+            cell,
+        ),
         ("track", Some(cell)) => track_model(&options, &tech, cell),
         ("orders", Some(cell)) => orders(&options, &tech, cell),
         ("draw", Some(cell)) => draw(&options, &tech, cell),

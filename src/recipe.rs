@@ -51,27 +51,14 @@ pub struct Storage {
     pub pairs: Vec<[String; 2]>,
 }
 
-/// Tracks that the cell's trunks may use, by default every signal track of the template, and the most trunks
-/// of one net.
+/// What the drawn cell adds to the row model's least width, and whether its routing may use Metal3.
 #[derive(Clone, Debug, Default, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Routing {
     #[serde(default)]
-    pub tracks: Option<[i64; 2]>,
+    pub sites: i64,
     #[serde(default)]
-    pub trunks: Option<usize>,
-}
-
-pub const TRUNKS: usize = 3;
-
-impl Routing {
-    pub fn tracks(&self, tech: &Tech) -> [i64; 2] {
-        self.tracks.unwrap_or([tech.template.first_signal_track, tech.template.last_signal_track])
-    }
-
-    pub fn trunks(&self) -> usize {
-        self.trunks.unwrap_or(TRUNKS)
-    }
+    pub metal3: bool,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -81,9 +68,9 @@ pub struct Recipe {
     pub kind: Kind,
     #[serde(default, rename = "stage")]
     pub stages: Vec<Stage>,
-    /// The floorplan's order of the stages from left to right; without it the row model searches every order.
+    /// Refused: the row model searches every order of the stages.
     #[serde(default)]
-    pub order: Vec<String>,
+    pub order: Option<toml::Value>,
     #[serde(default)]
     pub fold: BTreeMap<String, i64>,
     #[serde(default)]
@@ -145,6 +132,12 @@ pub fn check(recipe: &Recipe, path: &Path, schematic: &Schematic, tech: &Tech) -
             return fail(format!("the schematic has no port {supply}"));
         }
     }
+    if recipe.order.is_some() {
+        return fail("the key order is no longer read, because the row model searches every order of the stages; remove it".into());
+    }
+    if recipe.routing.sites < 0 {
+        return fail(format!("[routing] sites = {}; the sites added to the least width are 0 or more", recipe.routing.sites));
+    }
     match recipe.kind {
         Kind::Tap | Kind::Fill => {
             if !recipe.stages.is_empty() || !devices.is_empty() {
@@ -182,16 +175,6 @@ pub fn check(recipe: &Recipe, path: &Path, schematic: &Schematic, tech: &Tech) -
     if let Some(name) = devices.keys().find(|name| !placed.contains_key(*name)) {
         return fail(format!("the device {name} is in no stage"));
     }
-    if !recipe.order.is_empty() {
-        let mut listed = recipe.order.clone();
-        listed.sort();
-        let mut named: Vec<String> = recipe.stages.iter().map(|stage| stage.name.clone()).collect();
-        named.sort();
-        if listed != named {
-            return fail("order must name every stage exactly once".into());
-        }
-    }
-
     for (name, count) in &recipe.fold {
         let Some(device) = devices.get(name.as_str()) else {
             return fail(format!("[fold] names the device {name}, which the schematic does not hold"));
@@ -265,13 +248,6 @@ pub fn check(recipe: &Recipe, path: &Path, schematic: &Schematic, tech: &Tech) -
                 return fail(format!("[[storage]] of bit {} pairs {} and {}, which are not two of its nodes", held.bit, pair[0], pair[1]));
             }
         }
-    }
-    let [low, high] = recipe.routing.tracks(tech);
-    if low < template.first_signal_track || high > template.last_signal_track || low > high {
-        return fail(format!("[routing] tracks {low} to {high} lie outside the signal tracks"));
-    }
-    if recipe.routing.trunks() == 0 {
-        return fail("[routing] trunks must be at least 1".to_string());
     }
     Ok(())
 }

@@ -4,9 +4,10 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 use std::path::Path;
 
+use crate::cpsat::{Expr, Lit, Model, Var};
 use crate::error::{Error, Result};
+use crate::recipe::{Source, SUPPLIES};
 use crate::solution;
-use crate::recipe::Source;
 use crate::spice::Polarity;
 use crate::stage::{RowEdge, StageModel, Variant};
 use crate::tech::{NetKind, Tech};
@@ -41,6 +42,9 @@ pub struct Placement {
     pub stages: Vec<PlacedStage>,
     pub width: i64,
     pub sites: i64,
+    /// Greatest count of nets across one boundary between neighbours, and the positions that the nets span.
+    pub cut: i64,
+    pub span: i64,
 }
 
 /// SEP.pair and SEP.bit: stages whose diffusions must stay this far apart, edge to edge.
@@ -121,10 +125,9 @@ fn kind_of(kinds: &BTreeMap<String, NetKind>, net: &str) -> NetKind {
     kinds.get(net).copied().unwrap_or(NetKind::Signal)
 }
 
-/// Least origin-to-origin distance of two shapes side by side, and whether their boundary can hold a strap.
-pub fn gap(tech: &Tech, kinds: &BTreeMap<String, NetKind>, left: &Shape, right: &Shape) -> Option<(i64, Option<i64>)> {
+/// Least origin-to-origin distance of two shapes side by side, or none when they share no row.
+pub fn gap(tech: &Tech, kinds: &BTreeMap<String, NetKind>, left: &Shape, right: &Shape) -> Option<i64> {
     let mut need: Option<i64> = None;
-    let mut strap = None;
     for (polarity, a) in &left.edges {
         let Some(b) = right.edges.get(polarity) else { continue };
         let shared = a.right_net == b.left_net && a.right_width == b.left_width;
@@ -135,12 +138,28 @@ pub fn gap(tech: &Tech, kinds: &BTreeMap<String, NetKind>, left: &Shape, right: 
         };
         let distance = a.last_x + pitch - b.first_x;
         need = Some(need.map_or(distance, |other| other.max(distance)));
-        if *polarity == Polarity::P && shared && a.right_net == "VDD" {
-            strap = Some(a.last_x + 2 * tech.contact_offset(true) - b.first_x);
-        }
     }
-    let need = need?;
-    Some((need, strap.map(|distance: i64| distance.max(need))))
+    need
+}
+
+/// Whether one shape is the other drawn mirrored, as its neighbours see it.
+fn mirrors(shape: &Shape, other: &Shape) -> bool {
+    let flipped = |edge: &RowEdge| RowEdge {
+        first_x: shape.width - edge.last_x,
+        last_x: shape.width - edge.first_x,
+        left_net: edge.right_net.clone(),
+        right_net: edge.left_net.clone(),
+        left_gate: edge.right_gate.clone(),
+        right_gate: edge.left_gate.clone(),
+        left_width: edge.right_width,
+        right_width: edge.left_width,
+        left_offset: edge.right_offset,
+        right_offset: edge.left_offset,
+    };
+    shape.width == other.width
+        && (shape.width - shape.activ.1, shape.width - shape.activ.0) == other.activ
+        && shape.edges.len() == other.edges.len()
+        && shape.edges.iter().all(|(polarity, edge)| other.edges.get(polarity) == Some(&flipped(edge)))
 }
 
 /// Left and right margins of a shape at the cell's sides, from its origin to the side.
@@ -204,13 +223,13 @@ pub fn apart(source: &Source, choices: &[StageChoices]) -> Result<Vec<Apart>> {
     Ok(found)
 }
 
-/// Nets that join two stages or more, by the stages that they touch.
-fn shared_nets(choices: &[StageChoices]) -> BTreeMap<String, BTreeSet<usize>> {
+/// Nets that join two stages or more, other than the supplies, by the stages that they touch.
+pub fn shared_nets(choices: &[StageChoices]) -> BTreeMap<String, BTreeSet<usize>> {
     let mut found: BTreeMap<String, BTreeSet<usize>> = BTreeMap::new();
     for (index, one) in choices.iter().enumerate() {
         for finger in &one.model.fingers {
             for net in [&finger.drain, &finger.gate, &finger.source] {
-                if net != "VDD" && net != "VSS" {
+                if !SUPPLIES.contains(&net.as_str()) {
                     found.entry(net.clone()).or_default().insert(index);
                 }
             }
@@ -220,131 +239,233 @@ fn shared_nets(choices: &[StageChoices]) -> BTreeMap<String, BTreeSet<usize>> {
     found
 }
 
-/// The row model in SMT-LIB 2, minimising the width in sites and then the stages that the nets span.
-pub fn smt(tech: &Tech, source: &Source, choices: &[StageChoices], rules: &[Apart]) -> String {
+/// Worst cut and span of an order of the stages, given as the stage at each position.
+pub fn cut_and_span(order: &[usize], nets: &BTreeMap<String, BTreeSet<usize>>) -> (i64, i64) {
+    let position: BTreeMap<usize, usize> = order.iter().enumerate().map(|(place, stage)| (*stage, place)).collect();
+    let mut cuts = vec![0; order.len().saturating_sub(1)];
+    let mut span = 0;
+    for stages in nets.values() {
+        let places: Vec<usize> = stages.iter().map(|stage| position[stage]).collect();
+        let (low, high) = (*places.iter().min().unwrap(), *places.iter().max().unwrap());
+        for cut in &mut cuts[low..high] {
+            *cut += 1;
+        }
+        span += (high - low) as i64;
+    }
+    (cuts.into_iter().max().unwrap_or(0), span)
+}
+
+/// Weights that make a sum of levels compare as the levels do, first level first; each level runs from 0 to its
+/// given most.
+pub fn weights(most: &[i64]) -> Vec<i64> {
+    let mut found = vec![1_i64; most.len()];
+    for level in (0..most.len().saturating_sub(1)).rev() {
+        found[level] = found[level + 1].checked_mul(most[level + 1] + 1).expect("the weights fit in 64 bits");
+    }
+    found
+}
+
+/// The row model in CP-SAT's text format. It minimises the width in sites, then the worst cut, then the span, or
+/// with `sites` given, it holds the width at that many sites and minimises the rest.
+pub fn model(tech: &Tech, source: &Source, choices: &[StageChoices], rules: &[Apart], sites: Option<i64>) -> Model {
     let kinds = &choices[0].model.kinds;
     let count = choices.len();
-    let reach = tech.strap_reach();
-    let mut out = String::new();
-    let w = &mut out;
-    writeln!(w, "; row model of {}, {count} stages; lengths in nm", source.recipe.cell).unwrap();
-    for (index, one) in choices.iter().enumerate() {
-        writeln!(w, "; stage {index} = {} with {} shapes", one.model.stage, one.shapes.len()).unwrap();
+    let site = tech.template.site_width;
+    let mut title = format!("row model of {}, {count} stages; lengths in nm", source.recipe.cell);
+    if let Some(sites) = sites {
+        write!(title, "\nwidth held at {sites} sites").unwrap();
     }
-    writeln!(w, "(set-info :source |opril row model {}|)", source.recipe.cell).unwrap();
-    writeln!(w, "(set-logic QF_LIA)").unwrap();
+    for (index, one) in choices.iter().enumerate() {
+        write!(title, "\nstage {index} = {} with {} shapes", one.model.stage, one.shapes.len()).unwrap();
+    }
+    let nets = shared_nets(choices);
+    for (number, (net, stages)) in nets.iter().enumerate() {
+        write!(title, "\nnet {number} = {net} on {} stages", stages.len()).unwrap();
+    }
+    let mut model = Model::new(&title);
+    let bound: i64 = choices
+        .iter()
+        .map(|one| one.shapes.iter().map(|shape| shape.width.max(shape.activ.1 - shape.activ.0)).max().unwrap_or(0) + SEPARATION + 2 * site)
+        .sum::<i64>()
+        / site
+        * site
+        + site;
 
     // position, shape and origin of each stage
+    let mut at = Vec::new();
+    let mut positions = Vec::new();
+    let mut uses = Vec::new();
+    let mut origins = Vec::new();
     for (index, one) in choices.iter().enumerate() {
-        writeln!(w, "(declare-const pos_{index} Int)\n(declare-const shape_{index} Int)\n(declare-const origin_{index} Int)").unwrap();
-        writeln!(w, "(declare-const strap_{index} Bool)\n(declare-const strapx_{index} Int)").unwrap();
-        writeln!(w, "(assert (and (<= 0 pos_{index}) (< pos_{index} {count})))").unwrap();
-        writeln!(w, "(assert (and (<= 0 shape_{index}) (< shape_{index} {})))", one.shapes.len()).unwrap();
-        writeln!(w, "(assert (>= origin_{index} 0))").unwrap();
+        let position = model.int(&format!("pos_{index}"), 0, count as i64 - 1);
+        let places: Vec<Var> = (0..count).map(|place| model.boolean(&format!("at_{index}_{place}"))).collect();
+        model.exactly_one(&places.iter().map(|var| var.lit()).collect::<Vec<_>>());
+        let sum = places.iter().enumerate().fold(Expr::default(), |sum, (place, var)| sum.term(place as i64, *var));
+        model.equal(&[], &sum.term(-1, position), 0);
+        let shape = model.int(&format!("shape_{index}"), 0, one.shapes.len() as i64 - 1);
+        let used: Vec<Var> = (0..one.shapes.len()).map(|number| model.boolean(&format!("use_{index}_{number}"))).collect();
+        model.exactly_one(&used.iter().map(|var| var.lit()).collect::<Vec<_>>());
+        let sum = used.iter().enumerate().fold(Expr::default(), |sum, (number, var)| sum.term(number as i64, *var));
+        model.equal(&[], &sum.term(-1, shape), 0);
+        origins.push(model.int(&format!("origin_{index}"), 0, bound));
+        positions.push(position);
+        at.push(places);
+        uses.push(used);
+    }
+    for place in 0..count {
+        let here: Vec<Lit> = at.iter().map(|places| places[place].lit()).collect();
+        model.exactly_one(&here);
     }
     if count > 1 {
-        let all: Vec<String> = (0..count).map(|index| format!("pos_{index}")).collect();
-        writeln!(w, "(assert (distinct {}))", all.join(" ")).unwrap();
+        model.all_different(&positions.iter().map(|var| Expr::var(*var)).collect::<Vec<_>>());
     }
-    for (position, name) in source.recipe.order.iter().enumerate() {
-        let index = choices.iter().position(|one| &one.model.stage == name).expect("the recipe names its stages");
-        writeln!(w, "; the floorplan puts {name} at {position}\n(assert (= pos_{index} {position}))").unwrap();
-    }
-    writeln!(w, "(declare-const width Int)\n(declare-const sites Int)").unwrap();
+    let width = model.int("width", 0, bound);
+    let sites_var = match sites {
+        Some(sites) => {
+            let held = model.int("sites", sites, sites);
+            model.at_most(&[], &Expr::var(width).term(-site, held), 0);
+            held
+        }
+        None => {
+            let least = model.int("sites", 1, bound / site);
+            model.linear(&[], &Expr::default().term(site, least).term(-1, width), 0, site - 1);
+            least
+        }
+    };
 
     // sides of the cell
     for (index, one) in choices.iter().enumerate() {
         for (number, shape) in one.shapes.iter().enumerate() {
             let (left, right) = margins(tech, shape);
-            writeln!(w, "(assert (=> (and (= pos_{index} 0) (= shape_{index} {number})) (>= origin_{index} {left})))").unwrap();
-            writeln!(w, "(assert (=> (= shape_{index} {number}) (>= width (+ origin_{index} {right}))))").unwrap();
+            model.at_least(&[at[index][0].lit(), uses[index][number].lit()], &Expr::var(origins[index]), left);
+            model.at_least(&[uses[index][number].lit()], &Expr::var(width).term(-1, origins[index]), right);
         }
-        writeln!(w, "(assert (=> (= pos_{index} {}) (not strap_{index})))", count - 1).unwrap();
     }
 
-    // neighbours
-    for (a, left) in choices.iter().enumerate() {
-        for (b, right) in choices.iter().enumerate() {
+    // Neighbours: a circuit through one shape of each stage, closed by the cell's sides, with an arc for each
+    // pair of shapes that can stand side by side. Arc by arc, the width adds up exactly, which bounds it well.
+    let mut nodes: Vec<(usize, usize)> = Vec::new();
+    for (index, one) in choices.iter().enumerate() {
+        nodes.extend((0..one.shapes.len()).map(|number| (index, number)));
+    }
+    let side = nodes.len();
+    let mut arcs = Vec::new();
+    let mut length = Expr::default();
+    let mut entering: Vec<Expr> = vec![Expr::default(); side];
+    let mut leaving: Vec<Expr> = vec![Expr::default(); side];
+    let mut next: BTreeMap<(usize, usize), Expr> = BTreeMap::new();
+    for (node, (index, number)) in nodes.iter().enumerate() {
+        let shape = &choices[*index].shapes[*number];
+        let (left, right) = margins(tech, shape);
+        let used = uses[*index][*number];
+        arcs.push((node, node, used.not()));
+        let first = model.boolean(&format!("first_{index}_{number}"));
+        let last = model.boolean(&format!("last_{index}_{number}"));
+        arcs.push((side, node, first.lit()));
+        arcs.push((node, side, last.lit()));
+        model.at_most(&[], &Expr::var(first).term(-1, at[*index][0]), 0);
+        model.at_most(&[], &Expr::var(last).term(-1, at[*index][count - 1]), 0);
+        model.at_least(&[first.lit()], &Expr::var(origins[*index]), left);
+        length = length.term(left.max(0), first).term(right, last);
+        entering[node] = entering[node].clone().term(1, first);
+        leaving[node] = leaving[node].clone().term(1, last);
+    }
+    for (from, (a, v)) in nodes.iter().enumerate() {
+        for (to, (b, u)) in nodes.iter().enumerate() {
             if a == b {
                 continue;
             }
-            for (v, shape_a) in left.shapes.iter().enumerate() {
-                for (u, shape_b) in right.shapes.iter().enumerate() {
-                    let next = format!("(and (= pos_{b} (+ pos_{a} 1)) (= shape_{a} {v}) (= shape_{b} {u}))");
-                    match gap(tech, kinds, shape_a, shape_b) {
-                        None => writeln!(w, "(assert (not {next}))").unwrap(),
-                        Some((plain, strap)) => {
-                            writeln!(w, "(assert (=> {next} (>= (- origin_{b} origin_{a}) {plain})))").unwrap();
-                            match strap {
-                                Some(distance) => {
-                                    // the strap stands halfway between the two PMOS gates, as the drawing puts the contact
-                                    let ends = shape_a.edges[&Polarity::P].last_x + shape_b.edges[&Polarity::P].first_x;
-                                    writeln!(
-                                        w,
-                                        "(assert (=> (and {next} strap_{a}) (and (>= (- origin_{b} origin_{a}) {distance}) (<= (* 2 strapx_{a}) (+ origin_{a} origin_{b} {ends})) (>= (+ (* 2 strapx_{a}) 10) (+ origin_{a} origin_{b} {ends})))))"
-                                    )
-                                    .unwrap();
-                                }
-                                None => writeln!(w, "(assert (=> {next} (not strap_{a})))").unwrap(),
-                            }
-                        }
-                    }
-                }
-            }
+            let Some(need) = gap(tech, kinds, &choices[*a].shapes[*v], &choices[*b].shapes[*u]) else { continue };
+            let arc = model.boolean(&format!("arc_{a}_{v}_{b}_{u}"));
+            arcs.push((from, to, arc.lit()));
+            model.at_least(&[arc.lit()], &Expr::var(origins[*b]).term(-1, origins[*a]), need);
+            length = length.term(need, arc);
+            leaving[from] = leaving[from].clone().term(1, arc);
+            entering[to] = entering[to].clone().term(1, arc);
+            let sum = next.remove(&(*a, *b)).unwrap_or_default().term(1, arc);
+            next.insert((*a, *b), sum);
         }
     }
-
-    // straps within reach of every point of the tie band
-    let first: Vec<String> = (0..count).map(|index| format!("(and strap_{index} (<= strapx_{index} {reach}))")).collect();
-    writeln!(w, "(assert (or {}))", first.join(" ")).unwrap();
-    for index in 0..count {
-        let next: Vec<String> = (0..count)
-            .filter(|other| *other != index)
-            .map(|other| format!("(and strap_{other} (> strapx_{other} strapx_{index}) (<= (- strapx_{other} strapx_{index}) {}))", 2 * reach))
-            .collect();
-        writeln!(w, "(assert (=> strap_{index} (or (>= strapx_{index} (- width {reach})) {})))", next.join(" ")).unwrap();
+    if count > 1 {
+        model.circuit(&arcs);
     }
 
-    // separation of sensitive diffusions
+    // each shape in use has one arc in and one out, which the circuit implies and the bound needs
+    for (node, (index, number)) in nodes.iter().enumerate() {
+        let used = uses[*index][*number];
+        model.equal(&[], &entering[node].clone().term(-1, used), 0);
+        model.equal(&[], &leaving[node].clone().term(-1, used), 0);
+    }
+    for place in [0, count - 1] {
+        let ends: Vec<Lit> = (0..count).map(|index| at[index][place].lit()).collect();
+        model.exactly_one(&ends);
+    }
+    for ((a, b), sum) in &next {
+        let neighbour = model.boolean(&format!("next_{a}_{b}"));
+        model.equal(&[], &sum.clone().term(-1, neighbour), 0);
+        model.equal(&[neighbour.lit()], &Expr::var(positions[*b]).term(-1, positions[*a]), 1);
+    }
+    model.at_least(&[], &Expr::var(width).add(&length, -1), 0);
+
+    // A row read backwards, with every stage mirrored, is as good, so one of the two is enough when every shape
+    // has its mirror image among its stage's shapes.
+    if count > 1 && choices.iter().all(|one| one.shapes.iter().all(|shape| one.shapes.iter().any(|other| mirrors(shape, other)))) {
+        model.at_least(&[], &Expr::var(positions[1]).term(-1, positions[0]), 1);
+    }
+    if count > 1 {
+        model.circuit(&arcs);
+    }
+
+    // separation of sensitive diffusions, on the side where the second stage stands
+    let activ = |index: usize, side: usize| {
+        uses[index].iter().zip(&choices[index].shapes).fold(Expr::var(origins[index]), |sum, (var, shape)| {
+            sum.term(if side == 0 { shape.activ.0 } else { shape.activ.1 }, *var)
+        })
+    };
     for rule in rules {
         let (a, b) = (rule.first, rule.second);
-        writeln!(w, "; {}", rule.rule).unwrap();
-        for (v, shape_a) in choices[a].shapes.iter().enumerate() {
-            for (u, shape_b) in choices[b].shapes.iter().enumerate() {
-                let both = format!("(and (= shape_{a} {v}) (= shape_{b} {u}))");
-                writeln!(
-                    w,
-                    "(assert (=> {both} (or (>= (- (+ origin_{b} {}) (+ origin_{a} {})) {d}) (>= (- (+ origin_{a} {}) (+ origin_{b} {})) {d}))))",
-                    shape_b.activ.0,
-                    shape_a.activ.1,
-                    shape_a.activ.0,
-                    shape_b.activ.1,
-                    d = rule.distance
-                )
-                .unwrap();
+        let right = model.boolean(&format!("side_{a}_{b}"));
+        model.at_least(&[right.lit()], &Expr::var(positions[b]).term(-1, positions[a]), 1);
+        model.at_least(&[right.not()], &Expr::var(positions[a]).term(-1, positions[b]), 1);
+        model.at_least(&[right.lit()], &activ(b, 0).add(&activ(a, 1), -1), rule.distance);
+        model.at_least(&[right.not()], &activ(a, 0).add(&activ(b, 1), -1), rule.distance);
+    }
+
+    // nets across each boundary between neighbours
+    let boundaries = count - 1;
+    let mut crossings: Vec<Vec<Var>> = vec![Vec::new(); boundaries];
+    for (number, stages) in nets.values().enumerate() {
+        for boundary in 0..boundaries {
+            let before = |stage: usize| at[stage][..=boundary].iter().fold(Expr::default(), |sum, var| sum.term(1, *var));
+            let left = model.boolean(&format!("lo_{number}_{boundary}"));
+            let right = model.boolean(&format!("hi_{number}_{boundary}"));
+            let cross = model.boolean(&format!("cross_{number}_{boundary}"));
+            for stage in stages {
+                model.at_least(&[], &Expr::var(left).add(&before(*stage), -1), 0);
+                model.at_least(&[], &Expr::var(right).add(&before(*stage), 1), 1);
             }
+            model.at_least(&[], &Expr::var(cross).term(-1, left).term(-1, right), -1);
+            crossings[boundary].push(cross);
         }
     }
-
-    // span of the nets between stages
-    let nets = shared_nets(choices);
-    let mut spans = Vec::new();
-    for (number, (net, stages)) in nets.iter().enumerate() {
-        writeln!(w, "; net {number} = {net}\n(declare-const low_{number} Int)\n(declare-const high_{number} Int)").unwrap();
-        for stage in stages {
-            writeln!(w, "(assert (and (<= low_{number} pos_{stage}) (>= high_{number} pos_{stage})))").unwrap();
-        }
-        spans.push(format!("(- high_{number} low_{number})"));
+    let most_cut = nets.len() as i64;
+    let worst = model.int("worst", 0, most_cut);
+    for crossing in &crossings {
+        model.at_least(&[], &Expr::var(worst).add(&Expr::sum(crossing), -1), 0);
     }
-    writeln!(w, "(declare-const span Int)\n(assert (= span (+ 0 {})))", spans.join(" ")).unwrap();
+    let most_span = most_cut * boundaries as i64;
+    let span = model.int("span", 0, most_span);
+    let all: Vec<Var> = crossings.iter().flatten().copied().collect();
+    model.equal(&[], &Expr::var(span).add(&Expr::sum(&all), -1), 0);
 
-    let site = tech.template.site_width;
-    writeln!(w, "(assert (<= width (* {site} sites)))\n(assert (> width (* {site} (- sites 1))))").unwrap();
-    writeln!(w, "(minimize sites)\n(minimize span)\n(check-sat)\n(get-objectives)").unwrap();
-    out
+    // width, then worst cut, then span
+    let weight = weights(&[bound / site, most_cut, most_span]);
+    model.minimize(Expr::default().term(weight[0], sites_var).term(weight[1], worst).term(weight[2], span));
+    model
 }
 
-/// The placement of a solution, checked against the gaps and separations it must keep.
+/// The placement of a solution, checked against the gaps, separations and figures that it must keep, with the
+/// room that the width leaves shared out between the stages.
 pub fn read_solution(tech: &Tech, path: &Path, choices: &[StageChoices], rules: &[Apart]) -> Result<Placement> {
     let solutions = solution::read(path)?;
     let first = &solutions[0];
@@ -362,12 +483,31 @@ pub fn read_solution(tech: &Tech, path: &Path, choices: &[StageChoices], rules: 
         return Err(Error::at(path, "the stages' positions are not 0 to n-1"));
     }
     let stages: Vec<PlacedStage> = stages.into_iter().map(|(_, placed)| placed).collect();
+    let width = int("width")?;
+    let sites = int("sites")?;
+    check(tech, choices, rules, &stages, width, sites).map_err(|message| Error::at(path, message))?;
+
+    // figures of the order
+    let order: Vec<usize> = stages.iter().map(|one| one.stage).collect();
+    let (cut, span) = cut_and_span(&order, &shared_nets(choices));
+    let (said_cut, said_span) = (int("worst")?, int("span")?);
+    if (said_cut, said_span) != (cut, span) {
+        return Err(Error::at(path, format!("the solution gives a worst cut of {said_cut} and a span of {said_span}; its order has {cut} and {span}")));
+    }
+
+    let stages = spread(tech, choices, rules, &stages, sites).map_err(|message| Error::at(path, message))?;
+    let width = placed_width(tech, choices, &stages);
+    Ok(Placement { stages, width, sites, cut, span })
+}
+
+/// Faults of a placement against the gaps, separations, sides and width that the row model keeps.
+fn check(tech: &Tech, choices: &[StageChoices], rules: &[Apart], stages: &[PlacedStage], width: i64, sites: i64) -> std::result::Result<(), String> {
     let kinds = &choices[0].model.kinds;
+    let shape = |one: &PlacedStage| &choices[one.stage].shapes[one.shape];
     for pair in stages.windows(2) {
-        let (a, b) = (&choices[pair[0].stage].shapes[pair[0].shape], &choices[pair[1].stage].shapes[pair[1].shape]);
-        let (need, _) = gap(tech, kinds, a, b).ok_or_else(|| Error::at(path, "two neighbouring stages share no row"))?;
+        let need = gap(tech, kinds, shape(&pair[0]), shape(&pair[1])).ok_or("two neighbouring stages share no row")?;
         if pair[1].origin - pair[0].origin < need {
-            return Err(Error::at(path, format!("stages {} and {} stand closer than {need} nm", pair[0].stage, pair[1].stage)));
+            return Err(format!("stages {} and {} stand closer than {need} nm", pair[0].stage, pair[1].stage));
         }
     }
     for rule in rules {
@@ -378,13 +518,109 @@ pub fn read_solution(tech: &Tech, path: &Path, choices: &[StageChoices], rules: 
         };
         let ((a0, a1), (b0, b1)) = (place(rule.first), place(rule.second));
         if b0 - a1 < rule.distance && a0 - b1 < rule.distance {
-            return Err(Error::at(path, format!("{} is broken: the diffusions are closer than {} nm", rule.rule, rule.distance)));
+            return Err(format!("{} is broken: the diffusions are closer than {} nm", rule.rule, rule.distance));
         }
     }
-    let width = int("width")?;
-    let sites = int("sites")?;
-    if sites * tech.template.site_width < width {
-        return Err(Error::at(path, format!("{sites} sites do not hold {width} nm")));
+    if let Some(first) = stages.first() {
+        if first.origin < margins(tech, shape(first)).0 {
+            return Err(format!("stage {} stands over the cell's left side", first.stage));
+        }
     }
-    Ok(Placement { stages, width, sites })
+    if placed_width(tech, choices, stages) > width || sites * tech.template.site_width < width {
+        return Err(format!("{sites} sites do not hold the row"));
+    }
+    Ok(())
+}
+
+/// Width of a placed row, from its left side to the right side of its rightmost stage.
+fn placed_width(tech: &Tech, choices: &[StageChoices], stages: &[PlacedStage]) -> i64 {
+    stages.iter().map(|one| one.origin + margins(tech, &choices[one.stage].shapes[one.shape]).1).max().unwrap_or(0)
+}
+
+/// The same order and shapes packed to the left, with the room left in the sites shared out evenly between
+/// neighbours on the grid; the drawing centres the rest.
+fn spread(tech: &Tech, choices: &[StageChoices], rules: &[Apart], stages: &[PlacedStage], sites: i64) -> std::result::Result<Vec<PlacedStage>, String> {
+    let kinds = &choices[0].model.kinds;
+    let shape = |one: &PlacedStage| &choices[one.stage].shapes[one.shape];
+
+    // pack each stage as far left as its gap and separations allow
+    let mut packed: Vec<PlacedStage> = Vec::new();
+    for one in stages {
+        let mut origin = margins(tech, shape(one)).0;
+        if let Some(last) = packed.last() {
+            origin = origin.max(last.origin + gap(tech, kinds, shape(last), shape(one)).ok_or("two neighbouring stages share no row")?);
+        }
+        for rule in rules {
+            let other = if rule.first == one.stage { rule.second } else if rule.second == one.stage { rule.first } else { continue };
+            if let Some(earlier) = packed.iter().find(|placed| placed.stage == other) {
+                origin = origin.max(earlier.origin + shape(earlier).activ.1 + rule.distance - shape(one).activ.0);
+            }
+        }
+        packed.push(PlacedStage { origin, ..one.clone() });
+    }
+    let room = sites * tech.template.site_width - placed_width(tech, choices, &packed);
+    if room < 0 {
+        return Err(format!("the row does not fit in {sites} sites"));
+    }
+    let share = room / (packed.len() as i64 + 1) / tech.grid * tech.grid;
+    for (position, one) in packed.iter_mut().enumerate() {
+        one.origin += share * position as i64;
+    }
+    check(tech, choices, rules, &packed, sites * tech.template.site_width, sites)?;
+    Ok(packed)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn nets(list: &[(&str, &[usize])]) -> BTreeMap<String, BTreeSet<usize>> {
+        list.iter().map(|(net, stages)| (net.to_string(), stages.iter().copied().collect())).collect()
+    }
+
+    #[test]
+    fn cut_counts_the_nets_across_each_boundary() {
+        let found = nets(&[("a", &[0, 1]), ("b", &[0, 1]), ("c", &[1, 2]), ("d", &[2, 3]), ("e", &[0, 3])]);
+        // stages 2 1 0 3: c and d after the first, a, b and d after the second, d and e after the third
+        assert_eq!(cut_and_span(&[2, 1, 0, 3], &found), (3, 7));
+        // stages 2 0 1 3: all five nets cross after the second stage
+        assert_eq!(cut_and_span(&[2, 0, 1, 3], &found), (5, 9));
+        // stages 0 3 2 1: a and b cross every boundary
+        assert_eq!(cut_and_span(&[0, 3, 2, 1], &found), (3, 9));
+    }
+
+    #[test]
+    fn cut_of_a_net_ends_at_its_last_stage() {
+        let found = nets(&[("a", &[0, 1])]);
+        assert_eq!(cut_and_span(&[0, 1, 2], &found), (1, 1));
+        assert_eq!(cut_and_span(&[2, 0, 1], &found), (1, 1));
+        assert_eq!(cut_and_span(&[0, 2, 1], &found), (1, 2));
+        assert_eq!(cut_and_span(&[0], &BTreeMap::new()), (0, 0));
+    }
+
+    #[test]
+    fn weighted_sum_compares_as_the_levels_do() {
+        let most = [9, 4, 12];
+        let weight = weights(&most);
+        assert_eq!(weight, vec![65, 13, 1]);
+        let sum = |levels: [i64; 3]| levels.iter().zip(&weight).map(|(level, weight)| level * weight).sum::<i64>();
+        let mut every = Vec::new();
+        for sites in 0..=most[0] {
+            for cut in 0..=most[1] {
+                for span in 0..=most[2] {
+                    every.push([sites, cut, span]);
+                }
+            }
+        }
+        for a in &every {
+            for b in &every {
+                assert_eq!(sum(*a).cmp(&sum(*b)), a.cmp(b), "{a:?} against {b:?}");
+            }
+        }
+        // one site less outweighs the worst cut and span at their greatest, either way round
+        assert!(sum([3, 4, 12]) < sum([4, 0, 0]));
+        assert!(sum([4, 0, 0]) > sum([3, 4, 12]));
+        assert!(sum([4, 1, 0]) > sum([4, 0, 12]));
+        assert!(sum([4, 0, 12]) < sum([4, 1, 0]));
+    }
 }

@@ -22,9 +22,10 @@ impl Solution {
     }
 
     pub fn boolean(&self, name: &str) -> Result<bool> {
+        // CP-SAT writes a Boolean as the integer 0 or 1
         self.values
             .get(name)
-            .and_then(Value::as_bool)
+            .and_then(|value| value.as_bool().or_else(|| value.as_i64().filter(|number| *number == 0 || *number == 1).map(|number| number == 1)))
             .ok_or_else(|| Error::at(&self.path, format!("solution {} has no boolean value for {name}", self.number)))
     }
 }

@@ -4,6 +4,7 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 use std::path::Path;
 
+use crate::cpsat::{Expr, Lit, Model, Var};
 use crate::error::{Error, Result};
 use crate::solution;
 use crate::recipe::{Source, SUPPLIES};
@@ -197,159 +198,157 @@ impl StageModel {
         self.nets.iter().position(|one| one == net).expect("net of the stage") + 1
     }
 
-    /// What tells two orders apart for a neighbour: the nets at the two ends of each row.
-    pub fn order_symbols(&self) -> Vec<String> {
-        self.rows()
-            .into_iter()
-            .flat_map(|polarity| {
-                let name = row_name(polarity);
-                [format!("end_{name}_left"), format!("end_{name}_right")]
-            })
-            .collect()
-    }
-
-    /// The model in SMT-LIB 2. Lengths are in nm; the objective is the width in sites.
-    pub fn smt(&self) -> String {
+    /// The model in CP-SAT's text format. Lengths are in nm; the objective is the width in sites.
+    pub fn model(&self) -> Model {
         let tech = &self.tech;
-        let mut out = String::new();
-        let w = &mut out;
-        writeln!(w, "; stage model of {} stage {}", self.cell, self.stage).unwrap();
-        writeln!(w, "; written by opril model; lengths in nm").unwrap();
+        let mut title = format!("stage model of {} stage {}\nwritten by opril model; lengths in nm", self.cell, self.stage);
         for (index, net) in self.nets.iter().enumerate() {
-            writeln!(w, "; net {} = {} ({:?})", index + 1, net, self.kind(net)).unwrap();
+            write!(title, "\nnet {} = {} ({:?})", index + 1, net, self.kind(net)).unwrap();
         }
-        writeln!(w, "(set-info :source |opril stage model {} {}|)", self.cell, self.stage).unwrap();
-        writeln!(w, "(set-info :opril-enumerate \"{}\")", self.order_symbols().join(" ")).unwrap();
-        writeln!(w, "(set-logic QF_LIA)").unwrap();
-
-        // order variables
-        for one in &self.fingers {
-            writeln!(w, "(declare-const col_{} Int)", one.id).unwrap();
-            writeln!(w, "(declare-const flip_{} Bool)", one.id).unwrap();
-        }
-
-        // nets and contact offsets at each side of each finger
-        let offset = |net: &str| tech.end_offset(self.kind(net));
-        for one in &self.fingers {
-            let (drain, source) = (self.net_id(&one.drain), self.net_id(&one.source));
-            writeln!(w, "(define-fun left_{0} () Int (ite flip_{0} {1} {2}))", one.id, drain, source).unwrap();
-            writeln!(w, "(define-fun right_{0} () Int (ite flip_{0} {2} {1}))", one.id, drain, source).unwrap();
-            writeln!(w, "(define-fun offl_{0} () Int (ite flip_{0} {1} {2}))", one.id, offset(&one.drain), offset(&one.source)).unwrap();
-            writeln!(w, "(define-fun offr_{0} () Int (ite flip_{0} {2} {1}))", one.id, offset(&one.drain), offset(&one.source)).unwrap();
-        }
-
+        let mut model = Model::new(&title);
         let reach = tech.rules.cnt_a / 2 + tech.rules.cnt_c;
         let rows = self.rows();
         let columns = rows.iter().map(|polarity| self.row(*polarity).len()).max().unwrap_or(0);
+        let offset = |net: &str| tech.end_offset(self.kind(net));
+        let margin = |polarity: Polarity| tech.side_margin(polarity == Polarity::P) + reach;
+
+        // bounds of the lengths
+        let pitches: Vec<i64> = rows
+            .iter()
+            .flat_map(|polarity| {
+                let row = self.row(*polarity);
+                let mut found = Vec::new();
+                for left in &row {
+                    for right in &row {
+                        for (a, b) in [(false, false), (false, true), (true, false), (true, true)] {
+                            found.push(self.pitch(left, a, right, b));
+                        }
+                    }
+                }
+                found
+            })
+            .collect();
+        let longest = pitches.iter().copied().max().unwrap_or(0);
+        let offsets: Vec<i64> = self.nets.iter().map(|net| offset(net)).collect();
+        let (least_offset, most_offset) = (offsets.iter().copied().min().unwrap_or(0), offsets.iter().copied().max().unwrap_or(0));
+        let most_margin = rows.iter().map(|polarity| margin(*polarity)).max().unwrap_or(0);
+        let bound = 2 * (most_margin + most_offset) + columns as i64 * longest;
+
+        // column and orientation of each finger
+        let mut at: BTreeMap<(String, usize), Var> = BTreeMap::new();
+        let mut flip: BTreeMap<String, Var> = BTreeMap::new();
         for polarity in &rows {
             let row = self.row(*polarity);
             let count = row.len();
-            let name = row_name(*polarity);
-            writeln!(w, "; {name} row of {count} fingers").unwrap();
             for one in &row {
-                writeln!(w, "(assert (and (<= 0 col_{0}) (< col_{0} {count})))", one.id).unwrap();
+                let column = model.int(&format!("col_{}", one.id), 0, count as i64 - 1);
+                flip.insert(one.id.clone(), model.boolean(&format!("flip_{}", one.id)));
+                let places: Vec<Var> = (0..count).map(|place| model.boolean(&format!("at_{}_{place}", one.id))).collect();
+                model.exactly_one(&places.iter().map(|var| var.lit()).collect::<Vec<_>>());
+                let mut sum = Expr::default();
+                for (place, var) in places.iter().enumerate() {
+                    sum = sum.term(place as i64, *var);
+                    at.insert((one.id.clone(), place), *var);
+                }
+                model.equal(&[], &sum.term(-1, column), 0);
             }
-            if count > 1 {
-                let all: Vec<String> = row.iter().map(|one| format!("col_{}", one.id)).collect();
-                writeln!(w, "(assert (distinct {}))", all.join(" ")).unwrap();
+            for place in 0..count {
+                let here: Vec<Lit> = row.iter().map(|one| at[&(one.id.clone(), place)].lit()).collect();
+                model.exactly_one(&here);
             }
 
             // fingers of one device in order, since they are alike
             for pair in row.windows(2) {
                 if pair[0].device == pair[1].device {
-                    writeln!(w, "(assert (< col_{} col_{}))", pair[0].id, pair[1].id).unwrap();
+                    let (left, right) = (model.find(&format!("col_{}", pair[0].id)).unwrap(), model.find(&format!("col_{}", pair[1].id)).unwrap());
+                    model.at_least(&[], &Expr::var(right).term(-1, left), 1);
                 }
             }
+        }
+        let oriented = |flip: &BTreeMap<String, Var>, one: &Finger, flipped: bool| if flipped { flip[&one.id].lit() } else { flip[&one.id].not() };
 
-            // pitch between neighbouring columns
-            for column in 0..count.saturating_sub(1) {
-                writeln!(w, "(declare-const cost_{name}_{column} Int)").unwrap();
+        // pitch between neighbouring columns
+        for polarity in &rows {
+            let row = self.row(*polarity);
+            let name = row_name(*polarity);
+            for column in 0..row.len().saturating_sub(1) {
+                let cost = model.int(&format!("cost_{name}_{column}"), 0, longest);
                 for left in &row {
                     for right in &row {
                         if left.id == right.id {
                             continue;
                         }
-                        let same = left.gate == right.gate;
-                        let share = format!(
-                            "(ite flip_{} {} {})",
-                            left.id,
-                            tech.share_pitch(self.kind(&left.source), same),
-                            tech.share_pitch(self.kind(&left.drain), same)
-                        );
-                        let broken = format!("(+ offr_{} offl_{} {})", left.id, right.id, 2 * reach + tech.rules.act_b);
-                        let cost = if left.width == right.width {
-                            format!("(ite (= right_{} left_{}) {share} {broken})", left.id, right.id)
-                        } else {
-                            broken
-                        };
-                        writeln!(
-                            w,
-                            "(assert (=> (and (= col_{} {column}) (= col_{} {})) (= cost_{name}_{column} {cost})))",
-                            left.id,
-                            right.id,
-                            column + 1
-                        )
-                        .unwrap();
+                        for (a, b) in [(false, false), (false, true), (true, false), (true, true)] {
+                            let when = [at[&(left.id.clone(), column)].lit(), at[&(right.id.clone(), column + 1)].lit(), oriented(&flip, left, a), oriented(&flip, right, b)];
+                            model.equal(&when, &Expr::var(cost), self.pitch(left, a, right, b));
+                        }
                     }
                 }
             }
 
             // nets and contact offsets at the row's two ends
-            for declared in ["end_{}_left", "end_{}_right", "off_{}_left", "off_{}_right"] {
-                writeln!(w, "(declare-const {} Int)", declared.replace("{}", name)).unwrap();
-            }
+            let last = row.len() - 1;
+            let net_count = self.nets.len() as i64;
+            let end_left = model.int(&format!("end_{name}_left"), 1, net_count);
+            let end_right = model.int(&format!("end_{name}_right"), 1, net_count);
+            let off_left = model.int(&format!("off_{name}_left"), least_offset, most_offset);
+            let off_right = model.int(&format!("off_{name}_right"), least_offset, most_offset);
             for one in &row {
-                writeln!(w, "(assert (=> (= col_{0} 0) (and (= end_{1}_left left_{0}) (= off_{1}_left offl_{0}))))", one.id, name).unwrap();
-                writeln!(
-                    w,
-                    "(assert (=> (= col_{0} {2}) (and (= end_{1}_right right_{0}) (= off_{1}_right offr_{0}))))",
-                    one.id,
-                    name,
-                    count - 1
-                )
-                .unwrap();
+                for flipped in [false, true] {
+                    let (left_net, right_net) = (one.left(flipped), one.right(flipped));
+                    let when = [at[&(one.id.clone(), 0)].lit(), oriented(&flip, one, flipped)];
+                    model.equal(&when, &Expr::var(end_left), self.net_id(left_net) as i64);
+                    model.equal(&when, &Expr::var(off_left), offset(left_net));
+                    let when = [at[&(one.id.clone(), last)].lit(), oriented(&flip, one, flipped)];
+                    model.equal(&when, &Expr::var(end_right), self.net_id(right_net) as i64);
+                    model.equal(&when, &Expr::var(off_right), offset(right_net));
+                }
             }
         }
 
         // gate centres
-        let firsts: Vec<String> = rows
-            .iter()
-            .map(|polarity| format!("(+ off_{}_left {})", row_name(*polarity), tech.side_margin(*polarity == Polarity::P) + reach))
-            .collect();
-        writeln!(w, "(declare-const x_0 Int)").unwrap();
-        writeln!(w, "(assert (= x_0 {}))", maximum(&firsts)).unwrap();
+        let mut xs = vec![model.int("x_0", 0, bound)];
+        let firsts: Vec<Expr> =
+            rows.iter().map(|polarity| Expr::var(model.find(&format!("off_{}_left", row_name(*polarity))).unwrap()).plus(margin(*polarity))).collect();
+        model.maximum(&Expr::var(xs[0]), &firsts);
         for column in 0..columns.saturating_sub(1) {
-            let costs: Vec<String> = rows
+            let costs: Vec<Expr> = rows
                 .iter()
                 .filter(|polarity| column + 1 < self.row(**polarity).len())
-                .map(|polarity| format!("cost_{}_{column}", row_name(*polarity)))
+                .map(|polarity| Expr::var(model.find(&format!("cost_{}_{column}", row_name(*polarity))).unwrap()))
                 .collect();
-            writeln!(w, "(declare-const x_{} Int)", column + 1).unwrap();
-            writeln!(w, "(assert (= x_{} (+ x_{column} {})))", column + 1, maximum(&costs)).unwrap();
+            let step = model.int(&format!("step_{column}"), 0, longest);
+            model.maximum(&Expr::var(step), &costs);
+            let next = model.int(&format!("x_{}", column + 1), 0, bound);
+            model.equal(&[], &Expr::var(next).term(-1, xs[column]).term(-1, step), 0);
+            xs.push(next);
         }
 
         // width and sites
-        let ends: Vec<String> = rows
+        let ends: Vec<Expr> = rows
             .iter()
             .map(|polarity| {
                 let name = row_name(*polarity);
-                format!(
-                    "(+ x_{} off_{name}_right {})",
-                    self.row(*polarity).len() - 1,
-                    tech.side_margin(*polarity == Polarity::P) + reach
-                )
+                Expr::var(xs[self.row(*polarity).len() - 1]).term(1, model.find(&format!("off_{name}_right")).unwrap()).plus(margin(*polarity))
             })
             .collect();
+        let width = model.int("width", 0, bound);
+        model.maximum(&Expr::var(width), &ends);
         let site = tech.template.site_width;
-        writeln!(w, "(declare-const width Int)").unwrap();
-        writeln!(w, "(assert (= width {}))", maximum(&ends)).unwrap();
-        writeln!(w, "(declare-const sites Int)").unwrap();
-        writeln!(w, "(assert (<= width (* {site} sites)))").unwrap();
-        writeln!(w, "(assert (> width (* {site} (- sites 1))))").unwrap();
-        writeln!(w, "(minimize sites)").unwrap();
-        writeln!(w, "(check-sat)").unwrap();
-        writeln!(w, "(get-objectives)").unwrap();
-        out
+        let sites = model.int("sites", 0, bound / site + 1);
+        model.linear(&[], &Expr::default().term(site, sites).term(-1, width), 0, site - 1);
+        model.minimize(Expr::var(sites));
+
+        // what a neighbour sees of an order: the nets at the ends of each row, and the width
+        let mut told: Vec<Var> = Vec::new();
+        for polarity in &rows {
+            let name = row_name(*polarity);
+            told.push(model.find(&format!("end_{name}_left")).unwrap());
+            told.push(model.find(&format!("end_{name}_right")).unwrap());
+        }
+        told.push(width);
+        model.enumerate(&told);
+        model
     }
 
     /// Every variant of a solution file, in the file's order.
@@ -483,16 +482,5 @@ impl StageModel {
             }
         }
         count
-    }
-}
-
-pub fn maximum(terms: &[String]) -> String {
-    match terms {
-        [] => "0".to_string(),
-        [one] => one.clone(),
-        [first, rest @ ..] => {
-            let tail = maximum(rest);
-            format!("(ite (>= {first} {tail}) {first} {tail})")
-        }
     }
 }

@@ -12,6 +12,9 @@ use crate::recipe::Source;
 use crate::spice::Polarity;
 use crate::tech::Tech;
 
+/// Most trunks of one net.
+const TRUNKS: usize = 3;
+
 /// Sizes of the routing layers, from the rules.
 #[derive(Clone, Copy, Debug)]
 pub struct Sizes {
@@ -141,7 +144,7 @@ fn places(access: &Access) -> Vec<i64> {
 impl<'a> TrackModel<'a> {
     pub fn new(tech: &'a Tech, plan: &'a Plan, source: &Source) -> TrackModel<'a> {
         let sizes = Sizes::new();
-        let slots = source.recipe.routing.trunks();
+        let slots = TRUNKS;
         let r = &tech.rules;
         let t = &tech.template;
         let mut routed: BTreeMap<String, Vec<usize>> = BTreeMap::new();
@@ -199,7 +202,7 @@ impl<'a> TrackModel<'a> {
                 bar: false,
             });
         }
-        let [low, high] = source.recipe.routing.tracks(tech);
+        let (low, high) = (tech.template.first_signal_track, tech.template.last_signal_track);
         TrackModel { tech, plan, sizes, tracks: (low, high), cell: source.recipe.cell.clone(), routed, elements, slots }
     }
 

@@ -1,6 +1,5 @@
 cell = "case_buf"
 kind = "logic"
-order = ["first", "last"]
 
 [[stage]]
 name = "first"

@@ -1,6 +1,5 @@
 cell = "case_buf_few_tracks"
 kind = "logic"
-order = ["first", "last"]
 
 [[stage]]
 name = "first"

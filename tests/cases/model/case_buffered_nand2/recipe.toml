@@ -1,6 +1,5 @@
 cell = "case_buffered_nand2"
 kind = "logic"
-order = ["first", "nand", "last"]
 
 [[stage]]
 name = "first"
