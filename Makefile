@@ -9,14 +9,14 @@ CELLS := opril_inv_2 opril_tap opril_fill
 DRAFTS := opril_dfrh_1
 
 SOLVER_SEED := 1
-SOLVER_RLIMIT := 100000000
+SOLVER_LIMIT := 60
 
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 OPRIL := target/release/opril
 CARGO := cargo
 
-.PHONY: all views cells cell site extract char verilog test unit test-model signoff update clean
+.PHONY: all views cells cell widen site extract char verilog test unit test-model signoff update clean
 
 TYPICAL := typ_1p20V_25C
 
@@ -41,16 +41,25 @@ cells: $(OPRIL) $(PYTHON)
 	for cell in $(CELLS); do $(MAKE) --no-print-directory cell CELL=$$cell; done
 
 JOBS := $(shell nproc)
-SOLVE = $(PYTHON) solver/solve.py --seed $(SOLVER_SEED) --rlimit $(SOLVER_RLIMIT)
+SOLVE = $(PYTHON) solver/solve.py --seed $(SOLVER_SEED) --limit $(SOLVER_LIMIT)
+MODEL = build/model/$(CELL)
 
+# The build solves the stage models, the row at its least width and, when the recipe adds sites, the row at the
+# drawn width, then the track model; an unsat or undecided model stops it.
 cell: $(OPRIL) $(PYTHON)
 	$(OPRIL) model $(CELL)
-	if [ -d build/model/$(CELL) ]; then find build/model/$(CELL) -name '*.smt2' | sort | xargs -r -P $(JOBS) -I{} sh -c '$(SOLVE) {} --out $$(dirname {})/$$(basename {} .smt2).json'; fi
+	if [ -d $(MODEL) ]; then find $(MODEL) -name '*.pbtxt' | sort | xargs -r -P $(JOBS) -I{} sh -c '$(SOLVE) {} --out $${0%.pbtxt}.json' {}; fi
 	$(OPRIL) row $(CELL)
-	if [ -f build/model/$(CELL)/row.smt2 ]; then $(SOLVE) build/model/$(CELL)/row.smt2 --out build/model/$(CELL)/row.json; fi
+	if [ -f $(MODEL)/row.pbtxt ]; then $(SOLVE) $(MODEL)/row.pbtxt --out $(MODEL)/row.json; fi
+	$(OPRIL) drawn $(CELL)
+	if [ -f $(MODEL)/row_drawn.pbtxt ]; then $(SOLVE) $(MODEL)/row_drawn.pbtxt --out $(MODEL)/row_drawn.json; fi
 	$(OPRIL) track $(CELL)
-	if [ -f build/model/$(CELL)/track.smt2 ]; then $(SOLVE) build/model/$(CELL)/track.smt2 --out build/model/$(CELL)/track.json; fi
+	if [ -f $(MODEL)/track.pbtxt ]; then $(SOLVE) $(MODEL)/track.pbtxt --out $(MODEL)/track.json; fi
 	$(OPRIL) draw $(CELL)
+
+# the sites and layers that a cell needs, logged in cells/CELL/widen.log
+widen: $(OPRIL) $(PYTHON)
+	$(OPRIL) widen $(CELL) --seed $(SOLVER_SEED) --limit $(SOLVER_LIMIT) --python $(PYTHON)
 
 # extraction and characterisation
 extract: cells
@@ -82,7 +91,7 @@ unit: $(OPRIL) $(PYTHON) views
 	$(PYTHON) tests/lef_read.py build/lef lef
 
 test-model: $(OPRIL) $(PYTHON)
-	$(PYTHON) tests/model_test.py --seed $(SOLVER_SEED) --rlimit $(SOLVER_RLIMIT) $(CELLS) $(DRAFTS)
+	$(PYTHON) tests/model_test.py --seed $(SOLVER_SEED) --limit $(SOLVER_LIMIT) $(CELLS) $(DRAFTS)
 
 signoff: views
 	@echo "open items (signoff/pending):"

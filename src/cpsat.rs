@@ -102,6 +102,7 @@ pub struct Model {
     constraints: Vec<String>,
     objective: Option<Expr>,
     enumerated: Vec<Var>,
+    hints: BTreeMap<Var, i64>,
 }
 
 fn literals(list: &[Lit]) -> String {
@@ -110,7 +111,7 @@ fn literals(list: &[Lit]) -> String {
 
 impl Model {
     pub fn new(title: &str) -> Model {
-        Model { title: title.to_string(), variables: Vec::new(), names: BTreeMap::new(), constraints: Vec::new(), objective: None, enumerated: Vec::new() }
+        Model { title: title.to_string(), variables: Vec::new(), names: BTreeMap::new(), constraints: Vec::new(), objective: None, enumerated: Vec::new(), hints: BTreeMap::new() }
     }
 
     /// A new integer variable; a name is given once.
@@ -226,6 +227,17 @@ impl Model {
         self.objective = Some(expr);
     }
 
+    /// A line added to the title comment.
+    pub fn note(&mut self, line: &str) {
+        self.title.push('\n');
+        self.title.push_str(line);
+    }
+
+    /// A value to try first; the solver step may take it or not, and it changes no answer.
+    pub fn hint(&mut self, var: Var, value: i64) {
+        self.hints.insert(var, value);
+    }
+
     /// Variables whose values tell one solution from another; the solver step lists every solution at the optimum.
     pub fn enumerate(&mut self, vars: &[Var]) {
         self.enumerated = vars.to_vec();
@@ -258,6 +270,11 @@ impl Model {
                 write!(out, " offset: {}", merged.offset).unwrap();
             }
             writeln!(out, " }}").unwrap();
+        }
+        if !self.hints.is_empty() {
+            let vars: Vec<String> = self.hints.keys().map(|var| var.0.to_string()).collect();
+            let values: Vec<String> = self.hints.values().map(|value| value.to_string()).collect();
+            writeln!(out, "solution_hint {{ vars: [{}] values: [{}] }}", vars.join(", "), values.join(", ")).unwrap();
         }
         out
     }
@@ -311,6 +328,18 @@ mod tests {
         model.circuit(&[(0, 1, forward.lit()), (1, 0, back.not())]);
         let text = model.text();
         assert!(text.contains("constraints { circuit { tails: [0, 1] heads: [1, 0] literals: [0, -2] } }"), "{text}");
+    }
+
+    #[test]
+    fn hints_follow_the_objective() {
+        let mut model = Model::new("hint");
+        let a = model.int("a", 0, 5);
+        let b = model.boolean("b");
+        model.minimize(Expr::var(a));
+        model.hint(b, 1);
+        model.hint(a, 3);
+        let text = model.text();
+        assert!(text.ends_with("objective { vars: [0] coeffs: [1] }\nsolution_hint { vars: [0, 1] values: [3, 1] }\n"), "{text}");
     }
 
     #[test]

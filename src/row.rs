@@ -75,37 +75,41 @@ impl StageChoices {
             masked.right_gate.clear();
             masked
         };
+        let shape_of = |index: usize, mirrored: bool| -> Option<Shape> {
+            // an output needs its NMOS and PMOS drains at one x for its riser
+            let variant = &variants[index];
+            let places: Vec<Vec<(i64, String)>> = [Polarity::N, Polarity::P]
+                .iter()
+                .map(|polarity| crate::plan::contact_places(tech, &model.kinds, &model.row_fingers(variant, *polarity, mirrored)))
+                .collect();
+            let unaligned = outputs.iter().any(|net| {
+                let lower: Vec<i64> = places[0].iter().filter(|(_, one)| one == net).map(|(x, _)| *x).collect();
+                let upper: Vec<i64> = places[1].iter().filter(|(_, one)| one == net).map(|(x, _)| *x).collect();
+                !lower.is_empty() && !upper.is_empty() && !lower.iter().any(|x| upper.contains(x))
+            });
+            if unaligned {
+                return None;
+            }
+            let edges: BTreeMap<Polarity, RowEdge> =
+                model.rows().into_iter().filter_map(|polarity| Some((polarity, model.edge(variant, polarity, mirrored)?))).collect();
+            let left = edges.values().map(|edge| edge.first_x - tech.end_reach(edge.left_offset)).min().unwrap_or(0);
+            let right = edges.values().map(|edge| edge.last_x + tech.end_reach(edge.right_offset)).max().unwrap_or(0);
+            Some(Shape { variant: index, mirrored, width: variant.width, edges, activ: (left, right) })
+        };
+        let key = |found: &Shape| -> Vec<(Polarity, String, String, i64, i64)> {
+            found
+                .edges
+                .iter()
+                .map(|(polarity, edge)| {
+                    let masked = mask(edge);
+                    (*polarity, masked.left_net, masked.right_net, edge.left_offset, edge.right_offset)
+                })
+                .collect()
+        };
         let mut shapes: Vec<Shape> = Vec::new();
-        for (index, variant) in variants.iter().enumerate() {
+        for index in 0..variants.len() {
             for mirrored in [false, true] {
-                // an output needs its NMOS and PMOS drains at one x for its riser
-                let places: Vec<Vec<(i64, String)>> = [Polarity::N, Polarity::P]
-                    .iter()
-                    .map(|polarity| crate::plan::contact_places(tech, &model.kinds, &model.row_fingers(variant, *polarity, mirrored)))
-                    .collect();
-                let unaligned = outputs.iter().any(|net| {
-                    let lower: Vec<i64> = places[0].iter().filter(|(_, one)| one == net).map(|(x, _)| *x).collect();
-                    let upper: Vec<i64> = places[1].iter().filter(|(_, one)| one == net).map(|(x, _)| *x).collect();
-                    !lower.is_empty() && !upper.is_empty() && !lower.iter().any(|x| upper.contains(x))
-                });
-                if unaligned {
-                    continue;
-                }
-                let edges: BTreeMap<Polarity, RowEdge> =
-                    model.rows().into_iter().filter_map(|polarity| Some((polarity, model.edge(variant, polarity, mirrored)?))).collect();
-                let left = edges.values().map(|edge| edge.first_x - tech.end_reach(edge.left_offset)).min().unwrap_or(0);
-                let right = edges.values().map(|edge| edge.last_x + tech.end_reach(edge.right_offset)).max().unwrap_or(0);
-                let shape = Shape { variant: index, mirrored, width: variant.width, edges, activ: (left, right) };
-                let key = |found: &Shape| -> Vec<(Polarity, String, String, i64, i64)> {
-                    found
-                        .edges
-                        .iter()
-                        .map(|(polarity, edge)| {
-                            let masked = mask(edge);
-                            (*polarity, masked.left_net, masked.right_net, edge.left_offset, edge.right_offset)
-                        })
-                        .collect()
-                };
+                let Some(shape) = shape_of(index, mirrored) else { continue };
                 match shapes.iter().position(|other| key(other) == key(&shape)) {
                     None => shapes.push(shape),
                     Some(at) => {
@@ -114,6 +118,15 @@ impl StageChoices {
                             shapes[at] = shape;
                         }
                     }
+                }
+            }
+        }
+
+        // keep the mirror image of every shape, so that a row read backwards can be built from the same shapes
+        for index in 0..shapes.len() {
+            if !shapes.iter().any(|other| mirrors(&shapes[index], other)) {
+                if let Some(shape) = shape_of(shapes[index].variant, !shapes[index].mirrored) {
+                    shapes.push(shape);
                 }
             }
         }
@@ -239,14 +252,15 @@ pub fn shared_nets(choices: &[StageChoices]) -> BTreeMap<String, BTreeSet<usize>
     found
 }
 
-/// Worst cut and span of an order of the stages, given as the stage at each position.
+/// Worst cut and span of an order of the stages, given as the stage at each position, perhaps of some stages only.
 pub fn cut_and_span(order: &[usize], nets: &BTreeMap<String, BTreeSet<usize>>) -> (i64, i64) {
     let position: BTreeMap<usize, usize> = order.iter().enumerate().map(|(place, stage)| (*stage, place)).collect();
     let mut cuts = vec![0; order.len().saturating_sub(1)];
     let mut span = 0;
     for stages in nets.values() {
-        let places: Vec<usize> = stages.iter().map(|stage| position[stage]).collect();
-        let (low, high) = (*places.iter().min().unwrap(), *places.iter().max().unwrap());
+        // a net counts from its leftmost placed stage to its rightmost
+        let places: Vec<usize> = stages.iter().filter_map(|stage| position.get(stage).copied()).collect();
+        let (Some(low), Some(high)) = (places.iter().min().copied(), places.iter().max().copied()) else { continue };
         for cut in &mut cuts[low..high] {
             *cut += 1;
         }
@@ -461,7 +475,52 @@ pub fn model(tech: &Tech, source: &Source, choices: &[StageChoices], rules: &[Ap
     // width, then worst cut, then span
     let weight = weights(&[bound / site, most_cut, most_span]);
     model.minimize(Expr::default().term(weight[0], sites_var).term(weight[1], worst).term(weight[2], span));
+
+    // start from the generator's own best arrangement
+    if let Some(found) = search(tech, choices, rules, sites) {
+        hint(&mut model, &found, choices, sites);
+        model.note(&format!("hint: {} sites, worst cut {}, span {}, found by local search", found.sites, found.cut, found.span));
+    }
     model
+}
+
+/// Hint the decisions of an arrangement to the solver.
+fn hint(model: &mut Model, found: &Arrangement, choices: &[StageChoices], sites: Option<i64>) {
+    let count = choices.len();
+    let mut values: BTreeMap<String, i64> = BTreeMap::new();
+    let position: Vec<usize> = (0..count).map(|stage| found.order.iter().position(|one| *one == stage).expect("every stage is in the order")).collect();
+    for (stage, one) in choices.iter().enumerate() {
+        values.insert(format!("pos_{stage}"), position[stage] as i64);
+        values.insert(format!("shape_{stage}"), found.shapes[stage] as i64);
+        values.insert(format!("origin_{stage}"), found.origins[stage]);
+        for place in 0..count {
+            values.insert(format!("at_{stage}_{place}"), (position[stage] == place) as i64);
+        }
+        for number in 0..one.shapes.len() {
+            let used = found.shapes[stage] == number;
+            values.insert(format!("use_{stage}_{number}"), used as i64);
+            values.insert(format!("first_{stage}_{number}"), (used && position[stage] == 0) as i64);
+            values.insert(format!("last_{stage}_{number}"), (used && position[stage] == count - 1) as i64);
+        }
+    }
+    for a in 0..count {
+        for b in 0..count {
+            let neighbours = position[b] == position[a] + 1;
+            values.insert(format!("next_{a}_{b}"), neighbours as i64);
+            for v in 0..choices[a].shapes.len() {
+                for u in 0..choices[b].shapes.len() {
+                    values.insert(format!("arc_{a}_{v}_{b}_{u}"), (neighbours && found.shapes[a] == v && found.shapes[b] == u) as i64);
+                }
+            }
+        }
+    }
+    values.insert("width".to_string(), found.width);
+    values.insert("sites".to_string(), sites.unwrap_or(found.sites));
+    for (name, value) in values {
+        if let Some(var) = model.find(&name) {
+            model.hint(var, value);
+        }
+    }
 }
 
 /// The placement of a solution, checked against the gaps, separations and figures that it must keep, with the
@@ -540,34 +599,201 @@ fn placed_width(tech: &Tech, choices: &[StageChoices], stages: &[PlacedStage]) -
 /// The same order and shapes packed to the left, with the room left in the sites shared out evenly between
 /// neighbours on the grid; the drawing centres the rest.
 fn spread(tech: &Tech, choices: &[StageChoices], rules: &[Apart], stages: &[PlacedStage], sites: i64) -> std::result::Result<Vec<PlacedStage>, String> {
-    let kinds = &choices[0].model.kinds;
-    let shape = |one: &PlacedStage| &choices[one.stage].shapes[one.shape];
-
-    // pack each stage as far left as its gap and separations allow
-    let mut packed: Vec<PlacedStage> = Vec::new();
+    let table = Table::new(tech, choices, rules);
+    let order: Vec<usize> = stages.iter().map(|one| one.stage).collect();
+    let mut shapes = vec![0; choices.len()];
     for one in stages {
-        let mut origin = margins(tech, shape(one)).0;
-        if let Some(last) = packed.last() {
-            origin = origin.max(last.origin + gap(tech, kinds, shape(last), shape(one)).ok_or("two neighbouring stages share no row")?);
-        }
-        for rule in rules {
-            let other = if rule.first == one.stage { rule.second } else if rule.second == one.stage { rule.first } else { continue };
-            if let Some(earlier) = packed.iter().find(|placed| placed.stage == other) {
-                origin = origin.max(earlier.origin + shape(earlier).activ.1 + rule.distance - shape(one).activ.0);
-            }
-        }
-        packed.push(PlacedStage { origin, ..one.clone() });
+        shapes[one.stage] = one.shape;
     }
-    let room = sites * tech.template.site_width - placed_width(tech, choices, &packed);
+    let (origins, width) = table.pack(&order, &shapes).ok_or("two neighbouring stages share no row")?;
+    let room = sites * tech.template.site_width - width;
     if room < 0 {
         return Err(format!("the row does not fit in {sites} sites"));
     }
-    let share = room / (packed.len() as i64 + 1) / tech.grid * tech.grid;
-    for (position, one) in packed.iter_mut().enumerate() {
-        one.origin += share * position as i64;
-    }
+    let share = room / (order.len() as i64 + 1) / tech.grid * tech.grid;
+    let packed: Vec<PlacedStage> = order
+        .iter()
+        .enumerate()
+        .map(|(position, stage)| PlacedStage { stage: *stage, shape: shapes[*stage], origin: origins[*stage] + share * position as i64 })
+        .collect();
     check(tech, choices, rules, &packed, sites * tech.template.site_width, sites)?;
     Ok(packed)
+}
+
+/// Gaps, margins and separations of the stages' shapes, by index, for packing rows quickly.
+struct Table {
+    /// gaps[a][v][b][u]: least origin distance of shape v of stage a with shape u of stage b to its right.
+    gaps: Vec<Vec<Vec<Vec<Option<i64>>>>>,
+    margins: Vec<Vec<(i64, i64)>>,
+    activ: Vec<Vec<(i64, i64)>>,
+    /// For each stage, the stages that must keep their Activ this far away.
+    apart: Vec<Vec<(usize, i64)>>,
+    nets: BTreeMap<String, BTreeSet<usize>>,
+    site: i64,
+}
+
+/// An order of the stages with a shape for each, packed to the left, and its figures.
+#[derive(Clone, Debug)]
+pub struct Arrangement {
+    pub order: Vec<usize>,
+    /// Shape and origin by stage.
+    pub shapes: Vec<usize>,
+    pub origins: Vec<i64>,
+    pub width: i64,
+    pub sites: i64,
+    pub cut: i64,
+    pub span: i64,
+}
+
+impl Table {
+    fn new(tech: &Tech, choices: &[StageChoices], rules: &[Apart]) -> Table {
+        let kinds = &choices[0].model.kinds;
+        let gaps = choices
+            .iter()
+            .map(|left| {
+                left.shapes
+                    .iter()
+                    .map(|shape_a| choices.iter().map(|right| right.shapes.iter().map(|shape_b| gap(tech, kinds, shape_a, shape_b)).collect()).collect())
+                    .collect()
+            })
+            .collect();
+        let mut apart = vec![Vec::new(); choices.len()];
+        for rule in rules {
+            apart[rule.first].push((rule.second, rule.distance));
+            apart[rule.second].push((rule.first, rule.distance));
+        }
+        Table {
+            gaps,
+            margins: choices.iter().map(|one| one.shapes.iter().map(|shape| margins(tech, shape)).collect()).collect(),
+            activ: choices.iter().map(|one| one.shapes.iter().map(|shape| shape.activ).collect()).collect(),
+            apart,
+            nets: shared_nets(choices),
+            site: tech.template.site_width,
+        }
+    }
+
+    /// Origins by stage and the width of an order with its shapes packed to the left.
+    fn pack(&self, order: &[usize], shapes: &[usize]) -> Option<(Vec<i64>, i64)> {
+        let mut origins = vec![0; shapes.len()];
+        let mut width = 0;
+        for (position, stage) in order.iter().enumerate() {
+            let shape = shapes[*stage];
+            let mut origin = self.margins[*stage][shape].0.max(0);
+            if position > 0 {
+                let last = order[position - 1];
+                origin = origin.max(origins[last] + self.gaps[last][shapes[last]][*stage][shape]?);
+            }
+            for (other, distance) in &self.apart[*stage] {
+                if order[..position].contains(other) {
+                    origin = origin.max(origins[*other] + self.activ[*other][shapes[*other]].1 + distance - self.activ[*stage][shape].0);
+                }
+            }
+            origins[*stage] = origin;
+            width = width.max(origin + self.margins[*stage][shape].1);
+        }
+        Some((origins, width))
+    }
+
+    /// The order with the shapes that pack it narrowest, ignoring the separations, then packed with them.
+    fn arrange(&self, order: &[usize]) -> Option<Arrangement> {
+        let first = order[0];
+        let mut reach: Vec<Option<i64>> = self.margins[first].iter().map(|(left, _)| Some(left.max(&0).to_owned())).collect();
+        let mut back: Vec<Vec<usize>> = Vec::new();
+        for pair in order.windows(2) {
+            let (a, b) = (pair[0], pair[1]);
+            let mut next = vec![None; self.margins[b].len()];
+            let mut from = vec![0; self.margins[b].len()];
+            for (u, slot) in next.iter_mut().enumerate() {
+                for (v, origin) in reach.iter().enumerate() {
+                    let (Some(origin), Some(need)) = (origin, self.gaps[a][v][b][u]) else { continue };
+                    if slot.is_none_or(|best| origin + need < best) {
+                        *slot = Some(origin + need);
+                        from[u] = v;
+                    }
+                }
+            }
+            reach = next;
+            back.push(from);
+        }
+        let last = *order.last()?;
+        let (mut shape, _) = reach
+            .iter()
+            .enumerate()
+            .filter_map(|(u, origin)| Some((u, (*origin)? + self.margins[last][u].1)))
+            .min_by_key(|(u, width)| (*width, *u))?;
+        let mut shapes = vec![0; self.margins.len()];
+        for (position, stage) in order.iter().enumerate().rev() {
+            shapes[*stage] = shape;
+            if position > 0 {
+                shape = back[position - 1][shape];
+            }
+        }
+        let (origins, width) = self.pack(order, &shapes)?;
+        let (cut, span) = cut_and_span(order, &self.nets);
+        Some(Arrangement { order: order.to_vec(), shapes, origins, width, sites: (width + self.site - 1) / self.site, cut, span })
+    }
+}
+
+/// A good arrangement to start the solver from, by local search: from a greedy row beginning with each stage in
+/// turn, the best single move of one stage or reversal of a run of stages is taken while it improves the row.
+/// Width in sites counts only above `held`, then the worst cut, the span and the width in nm.
+pub fn search(tech: &Tech, choices: &[StageChoices], rules: &[Apart], held: Option<i64>) -> Option<Arrangement> {
+    let table = Table::new(tech, choices, rules);
+    let count = choices.len();
+    let key = |one: &Arrangement| ((one.sites - held.unwrap_or(0)).max(0), one.cut, one.span, one.width);
+    let mut best: Option<Arrangement> = None;
+    for start in 0..count {
+        // grow the row from the start stage, each time with the stage that keeps it narrowest
+        let mut order = vec![start];
+        while order.len() < count {
+            let found = (0..count)
+                .filter(|stage| !order.contains(stage))
+                .filter_map(|stage| {
+                    let mut longer = order.clone();
+                    longer.push(stage);
+                    table.arrange(&longer).map(|one| ((one.width, stage), stage))
+                })
+                .min();
+            let Some((_, stage)) = found else { break };
+            order.push(stage);
+        }
+        let Some(mut current) = (if order.len() == count { table.arrange(&order) } else { None }) else { continue };
+
+        // take the best move while one improves the row
+        loop {
+            let mut moved: Option<Arrangement> = None;
+            let mut consider = |order: Vec<usize>| {
+                if let Some(one) = table.arrange(&order) {
+                    if key(&one) < moved.as_ref().map_or(key(&current), &key) {
+                        moved = Some(one);
+                    }
+                }
+            };
+            for from in 0..count {
+                for to in 0..count {
+                    if from != to {
+                        let mut order = current.order.clone();
+                        let stage = order.remove(from);
+                        order.insert(to, stage);
+                        consider(order);
+                    }
+                    if from < to {
+                        let mut order = current.order.clone();
+                        order[from..=to].reverse();
+                        consider(order);
+                    }
+                }
+            }
+            match moved {
+                Some(one) => current = one,
+                None => break,
+            }
+        }
+        if best.as_ref().is_none_or(|other| key(&current) < key(other)) {
+            best = Some(current);
+        }
+    }
+    best
 }
 
 #[cfg(test)]

@@ -1,3 +1,2 @@
-# Library cells whose row or track model fails today, each with its reason.
-# The model test reports them apart and fails once one of them passes.
-opril_dfrh_1 = "the track model finds no routing in the template; see the track budget in doc/template.md"
+# Library cells whose models fail today, each with the word that its failing solve must say and the reason.
+# The model test reports them apart, and fails when one of them passes or fails with another word.

@@ -1,13 +1,13 @@
 # The NAND2 between two inverters shares VDD on both sides only with VDD at
-# both ends of its pull-up, which its first order does not have (DR4).
-miss = "the track model finds no routing for this three-stage cell; the tie-band strap on the only shared VDD column and the pads beside it leave no room for Y"
+# both ends of its pull-up (DR4, DR10). The stage model must list both pull-up
+# orders, and the row must place the one with VDD at both ends.
 
 [stage.nand]
 sites = 5
 p_ends = [["Y", "Y"], ["VDD", "VDD"]]
 
-[row]
-not_first = ["nand"]
+[row.ends.nand]
+p = ["VDD", "VDD"]
 
 [track]
-says = "solved"
+says = "found"
