@@ -102,6 +102,7 @@ pub struct Model {
     constraints: Vec<String>,
     objective: Option<Expr>,
     enumerated: Vec<Var>,
+    feasible: bool,
 }
 
 fn literals(list: &[Lit]) -> String {
@@ -110,7 +111,7 @@ fn literals(list: &[Lit]) -> String {
 
 impl Model {
     pub fn new(title: &str) -> Model {
-        Model { title: title.to_string(), variables: Vec::new(), names: BTreeMap::new(), constraints: Vec::new(), objective: None, enumerated: Vec::new() }
+        Model { title: title.to_string(), variables: Vec::new(), names: BTreeMap::new(), constraints: Vec::new(), objective: None, enumerated: Vec::new(), feasible: false }
     }
 
     /// A new integer variable; a name is given once.
@@ -223,6 +224,11 @@ impl Model {
         self.enumerated = vars.to_vec();
     }
 
+    /// The solver step takes the first solution found within its limit instead of a proved optimum.
+    pub fn accept_feasible(&mut self) {
+        self.feasible = true;
+    }
+
     /// The model as text; the end marker is added when it is written.
     pub fn text(&self) -> String {
         let mut out = String::new();
@@ -232,6 +238,9 @@ impl Model {
         if !self.enumerated.is_empty() {
             let names: Vec<&str> = self.enumerated.iter().map(|var| self.name(*var)).collect();
             writeln!(out, "# enumerate: {}", names.join(" ")).unwrap();
+        }
+        if self.feasible {
+            writeln!(out, "# accept: feasible").unwrap();
         }
         let first = self.title.lines().next().unwrap_or("").replace(['"', '\\'], "");
         writeln!(out, "name: \"{first}\"").unwrap();
@@ -293,6 +302,17 @@ mod tests {
         assert!(text.contains("variables { name: \"b\" domain: [0, 2] }"));
         assert!(text.contains("all_diff { exprs { vars: [0] coeffs: [1] } exprs { vars: [1] coeffs: [1] } }"));
         assert!(text.contains("objective { vars: [0, 1] coeffs: [1, 1] offset: 1 }"));
+    }
+
+    #[test]
+    fn header_says_when_a_feasible_solution_is_accepted() {
+        let mut model = Model::new("track");
+        let a = model.int("a", 0, 3);
+        model.minimize(Expr::var(a));
+        assert!(!model.text().contains("# accept:"));
+        model.accept_feasible();
+        let text = model.text();
+        assert!(text.starts_with("# track\n# accept: feasible\nname: \"track\"\n"), "{text}");
     }
 
     #[test]

@@ -36,8 +36,8 @@ pub fn read_text(path: &Path) -> Result<String> {
     std::fs::read_to_string(path).map_err(|error| Error::at(path, format!("cannot read: {error}")))
 }
 
-/// Last line of every model file; the solver step refuses a model without it.
-pub const MODEL_END: &str = "; end of opril model";
+/// Last line of every model file, a comment in protobuf text format; the solver step refuses a model without it.
+pub const MODEL_END: &str = "# end of opril model";
 
 /// Write a file whole or not at all: the text goes to a temporary name beside it, which is then renamed.
 pub fn write_whole(path: &Path, write: impl FnOnce(&Path) -> Result<()>) -> Result<()> {
@@ -86,7 +86,7 @@ mod tests {
     #[test]
     fn failed_write_leaves_the_old_file() {
         let folder = scratch("failed");
-        let path = folder.join("model.smt2");
+        let path = folder.join("model.pbtxt");
         std::fs::write(&path, "old\n").unwrap();
         let result = write_whole(&path, |temporary| {
             std::fs::write(temporary, "half of a new").unwrap();
@@ -100,9 +100,9 @@ mod tests {
     #[test]
     fn model_ends_with_its_marker() {
         let folder = scratch("marker");
-        let path = folder.join("stage.smt2");
-        write_model(&path, "(check-sat)").unwrap();
-        assert_eq!(std::fs::read_to_string(&path).unwrap(), format!("(check-sat)\n{MODEL_END}\n"));
+        let path = folder.join("stage.pbtxt");
+        write_model(&path, "name: \"stage\"").unwrap();
+        assert_eq!(std::fs::read_to_string(&path).unwrap(), "name: \"stage\"\n# end of opril model\n");
         assert_eq!(std::fs::read_dir(&folder).unwrap().count(), 1);
     }
 }
