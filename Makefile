@@ -9,7 +9,7 @@ CELLS := opril_inv_2 opril_tap opril_fill
 DRAFTS := opril_dfrh_1
 
 SOLVER_SEED := 1
-SOLVER_RLIMIT := 100000000
+SOLVER_LIMIT := 60
 
 VENV := .venv
 PYTHON := $(VENV)/bin/python
@@ -41,7 +41,7 @@ cells: $(OPRIL) $(PYTHON)
 	for cell in $(CELLS); do $(MAKE) --no-print-directory cell CELL=$$cell; done
 
 JOBS := $(shell nproc)
-SOLVE = $(PYTHON) solver/solve.py --seed $(SOLVER_SEED) --rlimit $(SOLVER_RLIMIT)
+SOLVE = $(PYTHON) solver/solve.py --seed $(SOLVER_SEED) --limit $(SOLVER_LIMIT)
 
 cell: $(OPRIL) $(PYTHON)
 	$(OPRIL) model $(CELL)
@@ -82,7 +82,7 @@ unit: $(OPRIL) $(PYTHON) views
 	$(PYTHON) tests/lef_read.py build/lef lef
 
 test-model: $(OPRIL) $(PYTHON)
-	$(PYTHON) tests/model_test.py --seed $(SOLVER_SEED) --rlimit $(SOLVER_RLIMIT) $(CELLS) $(DRAFTS)
+	$(PYTHON) tests/model_test.py --seed $(SOLVER_SEED) --limit $(SOLVER_LIMIT) $(CELLS) $(DRAFTS)
 
 signoff: views
 	@echo "open items (signoff/pending):"

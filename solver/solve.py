@@ -3,18 +3,17 @@
 
 import argparse
 import json
+import math
 import os
-import re
 import sys
+import tempfile
 from pathlib import Path
 
-import z3
+from ortools.sat.python import cp_model
 
-DECLARED = re.compile(r"\(declare-(?:const\s+(\S+)\s+(\w+)|fun\s+(\S+)\s+\(\s*\)\s+(\w+))\)")
-ENUMERATE = re.compile(r'\(set-info\s+:opril-enumerate\s+"([^"]*)"\)')
-OBJECTIVE = re.compile(r"^\s*\((minimize|maximize)\s", re.M)
-COMMANDS = re.compile(r"^\s*\((check-sat|get-objectives|get-model|exit)\)\s*$", re.M)
-END = "; end of opril model"
+END = "# end of opril model"
+ENUMERATE = "# enumerate:"
+ACCEPT = "# accept:"
 
 
 class Stop(Exception):
@@ -25,102 +24,190 @@ class Stop(Exception):
         self.status = status
 
 
-def value(model, constant, sort):
-    found = model.eval(constant, model_completion=True)
-    if sort == "Bool":
-        return z3.is_true(found)
-    return found.as_long()
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        print(f"error: {message}", file=sys.stderr)
+        sys.exit(2)
 
 
-def solve(path, seed, rlimit, most):
+def captured(call):
+    """Run call with file descriptor 2 sent to a temporary file; returns its result and what was written there."""
+    sys.stderr.flush()
+    with tempfile.TemporaryFile() as log:
+        saved = os.dup(2)
+        os.dup2(log.fileno(), 2)
+        try:
+            result = call()
+        finally:
+            os.dup2(saved, 2)
+            os.close(saved)
+        log.seek(0)
+        return result, log.read().decode(errors="replace")
+
+
+def header(path, text):
+    """The enumerated names and the accept setting from the comment lines at the top of a model."""
+    enumerate_lines, accept_lines = [], []
+    for line in text.split("\n"):
+        if not line.startswith("#"):
+            break
+        if line.startswith(ENUMERATE):
+            enumerate_lines.append(line[len(ENUMERATE):].split())
+        elif line.startswith(ACCEPT):
+            accept_lines.append(line[len(ACCEPT):].strip())
+    if len(enumerate_lines) > 1 or len(accept_lines) > 1:
+        raise Stop("error", f"{path}: the header has more than one '{ENUMERATE}' or '{ACCEPT}' line", 2)
+    names = enumerate_lines[0] if enumerate_lines else []
+    if enumerate_lines and not names:
+        raise Stop("error", f"{path}: the '{ENUMERATE}' line names no variable", 2)
+    accept = accept_lines[0] if accept_lines else "optimal"
+    if accept not in ("optimal", "feasible"):
+        raise Stop("error", f"{path}: '{ACCEPT} {accept}' is neither 'optimal' nor 'feasible'", 2)
+    if names and accept == "feasible":
+        raise Stop("error", f"{path}: a model that accepts a feasible solution cannot enumerate its optima", 2)
+    return names, accept
+
+
+def load(path):
+    """The model, its variables by name, the enumerated names and the accept setting."""
     try:
         text = path.read_text()
-    except OSError as problem:
-        raise Stop("error", f"{path}: {problem.strerror}", 2)
+    except (OSError, UnicodeDecodeError) as problem:
+        raise Stop("error", f"{path}: {getattr(problem, 'strerror', None) or problem}", 2)
 
-    # a model cut short, even at a line boundary, lacks its last line
-    lines = text.rstrip("\n").split("\n")
-    if lines[-1] != END:
+    # refuse a model cut short, which lacks its last line even when cut at a line boundary
+    if text.rstrip("\n").split("\n")[-1] != END:
         raise Stop("error", f"{path}: the model does not end with '{END}', so it is cut short or not the generator's", 2)
+    names, accept = header(path, text)
 
-    # declared constants and the ones that tell solutions apart
-    declared = {}
-    for match in DECLARED.finditer(text):
-        name, sort = (match[1], match[2]) if match[1] else (match[3], match[4])
-        if sort not in ("Int", "Bool"):
-            raise Stop("error", f"{path}: {name} has the sort {sort}; only Int and Bool are read back", 2)
-        declared[name] = z3.Int(name) if sort == "Int" else z3.Bool(name)
-    marked = ENUMERATE.search(text)
-    distinct = marked[1].split() if marked else []
-    unknown = [name for name in distinct if name not in declared]
-    if unknown:
-        raise Stop("error", f"{path}: enumerated but not declared: {' '.join(unknown)}", 2)
-    if not declared:
-        raise Stop("error", f"{path}: declares nothing", 2)
-
-    # optimum
-    z3.set_param("smt.random_seed", seed)
-    z3.set_param("sat.random_seed", seed)
-    # a model without an objective only asks for a solution, which a plain solver finds far sooner
-    optimizer = z3.Optimize() if OBJECTIVE.search(text) else z3.Solver()
-    optimizer.set("rlimit", rlimit)
-    try:
-        optimizer.from_string(COMMANDS.sub("", text))
-    except z3.Z3Exception as problem:
-        lines = str(problem).replace("\\n", "\n").splitlines()
+    # parse, catching the parser's complaint on file descriptor 2, where CP-SAT writes it
+    model = cp_model.CpModel()
+    parsed, said = captured(lambda: model.proto.parse_text_format(text))
+    if not parsed:
+        lines = [line.split("CpModelProto: ", 1)[-1] for line in said.splitlines() if line.strip() and not line.startswith("WARNING: All log messages")]
+        lines = lines or ["the text format parser gave no reason"]
         shown = "; ".join(lines[:3]) + (f"; and {len(lines) - 3} more" if len(lines) > 3 else "")
         raise Stop("error", f"{path}: cannot parse: {shown}", 2)
-    verdict = optimizer.check()
-    if verdict == z3.unsat:
-        raise Stop("unsat", f"{path} has no solution")
-    if verdict != z3.sat:
-        raise Stop("undecided", f"{path}: {optimizer.reason_unknown()} (rlimit {rlimit})")
-    best = optimizer.model()
-    objectives = [(objective, best.eval(objective, model_completion=True)) for objective in optimizer.objectives()] if isinstance(optimizer, z3.Optimize) else []
 
-    # every solution at the optimum
-    solver = z3.Solver()
-    solver.set("rlimit", rlimit)
-    solver.add(*optimizer.assertions())
-    solver.add(*[objective == level for objective, level in objectives])
-    solutions = []
-    while True:
-        verdict = solver.check()
-        if verdict == z3.unsat:
-            break
-        if verdict != z3.sat:
-            raise Stop("undecided", f"{path}: {solver.reason_unknown()} after {len(solutions)} solutions (rlimit {rlimit})")
-        model = solver.model()
-        solutions.append({name: value(model, constant, str(constant.sort())) for name, constant in declared.items()})
-        if not distinct:
-            break
-        if len(solutions) > most:
-            raise Stop("undecided", f"{path} has more than {most} optimal solutions")
-        solver.add(z3.Or([declared[name] != model.eval(declared[name], model_completion=True) for name in distinct]))
-    if not solutions:
-        raise Stop("undecided", f"{path}: the optimum could not be found again")
+    # check the names, then run the solver's own validation
+    variables = {}
+    for index, variable in enumerate(model.proto.variables):
+        if not variable.name:
+            raise Stop("error", f"{path}: variable {index} has no name", 2)
+        if variable.name in variables:
+            raise Stop("error", f"{path}: the variable {variable.name} is declared twice", 2)
+        variables[variable.name] = index
+    if not variables:
+        raise Stop("error", f"{path}: declares no variable", 2)
+    unknown = [name for name in names if name not in variables]
+    if unknown:
+        raise Stop("error", f"{path}: enumerated but not declared: {' '.join(unknown)}", 2)
+    invalid = model.validate()
+    if invalid:
+        raise Stop("error", f"{path}: invalid model: {invalid}", 2)
+    if model.proto.has_floating_point_objective() or (model.has_objective() and (model.proto.objective.scaling_factor not in (0, 1) or model.proto.objective.offset % 1)):
+        raise Stop("error", f"{path}: only an integer objective to minimise is read", 2)
+    return model, variables, names, accept
+
+
+def solver(seed, limit):
+    """A solver whose answer repeats: one worker, a fixed seed and a deterministic time limit, no clock."""
+    engine = cp_model.CpSolver()
+    engine.parameters.num_workers = 1
+    engine.parameters.random_seed = seed
+    engine.parameters.max_deterministic_time = limit
+    return engine
+
+
+def run(engine, model, path):
+    status = engine.solve(model)
+    if status == cp_model.MODEL_INVALID:
+        raise Stop("error", f"{path}: invalid model: {engine.solution_info()}", 2)
+    return status
+
+
+def solve(path, seed, limit, most):
+    model, variables, names, accept = load(path)
+    engine = solver(seed, limit)
+    values = lambda: {name: int(engine.value(model.get_int_var_from_proto_index(index))) for name, index in variables.items()}
+
+    # copy the objective terms, because the objective is cleared to enumerate
+    objective = None
+    if model.has_objective():
+        objective = [(model.proto.variables[index].name, coefficient) for index, coefficient in zip(model.proto.objective.vars, model.proto.objective.coeffs)]
+        offset = int(model.proto.objective.offset)
+    level = lambda solution: sum(coefficient * solution[name] for name, coefficient in objective)
+
+    # find a first solution, proved optimal unless the model accepts any
+    status = run(engine, model, path)
+    if status == cp_model.INFEASIBLE:
+        raise Stop("unsat", f"{path} has no solution")
+    if status == cp_model.UNKNOWN:
+        raise Stop("undecided", f"{path}: no solution found (limit {limit:g})")
+    if status == cp_model.FEASIBLE and objective is not None and accept != "feasible":
+        raise Stop("undecided", f"{path}: a solution of objective {level(values()) + offset} was found but not proved optimal (limit {limit:g})")
+    if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        raise Stop("error", f"{path}: the solver answered {engine.status_name(status)}", 2)
+    solutions = [values()]
+
+    # list every solution at the optimum: fix the objective, then exclude each assignment found until none is left
+    if names:
+        if objective is not None:
+            terms = [model.get_int_var_from_proto_index(variables[name]) for name, _ in objective]
+            model.add(cp_model.LinearExpr.weighted_sum(terms, [coefficient for _, coefficient in objective]) == level(solutions[0]))
+            model.clear_objective()
+        while True:
+            differs = []
+            for name in names:
+                found = solutions[-1][name]
+                if list(model.proto.variables[variables[name]].domain) == [0, 1]:
+                    variable = model.get_bool_var_from_proto_index(variables[name])
+                    differs.append(variable.Not() if found else variable)
+                else:
+                    change = model.new_bool_var("")
+                    model.add(model.get_int_var_from_proto_index(variables[name]) != found).only_enforce_if(change)
+                    differs.append(change)
+            model.add_bool_or(differs)
+            status = run(engine, model, path)
+            if status == cp_model.INFEASIBLE:
+                break
+            if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+                raise Stop("undecided", f"{path}: no further solution found or excluded after {len(solutions)} solution{'s' if len(solutions) > 1 else ''} (limit {limit:g})")
+            solutions.append(values())
+            if len(solutions) > most:
+                raise Stop("undecided", f"{path} has more than {most} optimal solutions")
+        solutions.sort(key=lambda solution: [solution[name] for name in names])
+
     return {
         "model": str(path),
-        "status": "optimal",
+        "status": "optimal" if objective is not None and accept == "optimal" else "found",
         "seed": seed,
-        "rlimit": rlimit,
-        "objectives": {str(objective): level.as_long() for objective, level in objectives},
+        "limit": limit,
+        "objective": level(solutions[0]) + offset if objective is not None else None,
         "solutions": solutions,
     }
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="Solve an SMT-LIB 2 placement model and write every optimal solution.")
+    parser = Parser(
+        description="Solve a placement model in CP-SAT's text format and write its solutions.",
+        epilog="A model with an objective is solved to a proved optimum (status 'optimal'), unless its header has the line "
+        "'# accept: feasible', which takes the first solution found within the limit (status 'found'). A model without an "
+        "objective takes its first solution (status 'found'). The header line '# enumerate: NAME ...' lists every assignment "
+        "of those variables at the optimum. A model that is unsat or undecided exits with 1, and one that cannot be read with 2.",
+    )
     parser.add_argument("model", type=Path)
     parser.add_argument("--out", type=Path, required=True, help="solution file (JSON)")
     parser.add_argument("--seed", type=int, required=True)
-    parser.add_argument("--rlimit", type=int, required=True, help="z3 resource limit, a count")
+    parser.add_argument("--limit", type=float, required=True, help="CP-SAT deterministic time limit of each solve, a count and not seconds")
     parser.add_argument("--most", type=int, default=64, help="most optimal solutions kept")
     args = parser.parse_args(argv)
+    if not (math.isfinite(args.limit) and args.limit > 0) or args.most < 1 or not 0 <= args.seed < 2**31:
+        parser.error("--limit must be a positive count, --most at least 1 and --seed from 0 to 2**31 - 1")
 
     args.out.unlink(missing_ok=True)
     try:
-        result = solve(args.model, args.seed, args.rlimit, args.most)
+        result = solve(args.model, args.seed, args.limit, args.most)
     except Stop as stop:
         print(stop, file=sys.stderr)
         return stop.status
@@ -133,8 +220,10 @@ def main(argv):
         os.replace(partial, args.out)
     finally:
         partial.unlink(missing_ok=True)
-    levels = ", ".join(f"{name} = {level}" for name, level in result["objectives"].items())
-    print(f"solved {args.model}: {len(result['solutions'])} optimal solutions{', ' + levels if levels else ''}")
+    count = len(result["solutions"])
+    what = f"{count} optimal solution{'s' if count > 1 else ''}" if result["status"] == "optimal" else f"{count} solution{'s' if count > 1 else ''} found"
+    level = "" if result["objective"] is None else f", objective = {result['objective']}"
+    print(f"solved {args.model}: {what}{level}")
     return 0
 
 

@@ -23,7 +23,7 @@ def run(command):
     return done.returncode, (done.stdout + done.stderr).strip()
 
 
-def solve_cell(cell, cells, seed, rlimit):
+def solve_cell(cell, cells, seed, limit):
     """Emit, solve and read back every stage of a cell; returns the printed orders, or None on failure."""
     status, text = run([OPRIL, "model", cell, "--cells", cells, "--build", BUILD])
     if status:
@@ -31,7 +31,7 @@ def solve_cell(cell, cells, seed, rlimit):
         return None
     # stage models, each in a solver process of its own
     models = [model.relative_to(ROOT) for model in sorted((ROOT / BUILD / "model" / cell).glob("*.smt2")) if model.stem not in ("row", "track")]
-    command = lambda model: [sys.executable, ROOT / "solver" / "solve.py", model, "--out", model.with_suffix(".json"), "--seed", seed, "--rlimit", rlimit]
+    command = lambda model: [sys.executable, ROOT / "solver" / "solve.py", model, "--out", model.with_suffix(".json"), "--seed", seed, "--limit", limit]
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         results = list(pool.map(lambda model: run(command(model)), models))
     for model, (status, text) in zip(models, results):
@@ -47,7 +47,7 @@ def solve_cell(cell, cells, seed, rlimit):
     return text
 
 
-def route_cell(cell, cells, seed, rlimit):
+def route_cell(cell, cells, seed, limit):
     """Solve the row and track models of a case; returns the printed row and the track solve's word."""
     printed = []
     status, text = run([OPRIL, "row", cell, "--cells", cells, "--build", BUILD])
@@ -56,7 +56,7 @@ def route_cell(cell, cells, seed, rlimit):
     row = ROOT / BUILD / "model" / cell / "row.smt2"
     if row.exists():
         status, text = run([sys.executable, ROOT / "solver" / "solve.py", row.relative_to(ROOT), "--out", row.with_suffix(".json").relative_to(ROOT),
-                            "--seed", seed, "--rlimit", rlimit])
+                            "--seed", seed, "--limit", limit])
         print(f"      {text}")
         if status:
             return None, f"row solve: {text}"
@@ -67,7 +67,7 @@ def route_cell(cell, cells, seed, rlimit):
     printed.append(text)
     track = ROOT / BUILD / "model" / cell / "track.smt2"
     status, text = run([sys.executable, ROOT / "solver" / "solve.py", track.relative_to(ROOT), "--out", track.with_suffix(".json").relative_to(ROOT),
-                        "--seed", seed, "--rlimit", rlimit])
+                        "--seed", seed, "--limit", limit])
     print(f"      {text}")
     word = text.split(":", 1)[0].split()[0] if text else "nothing"
     return "\n".join(printed), word
@@ -115,7 +115,7 @@ def expected(cell, text):
 def main(argv):
     parser = argparse.ArgumentParser(description="Solve the placement models of the library's cells and of the model cases.")
     parser.add_argument("--seed", required=True)
-    parser.add_argument("--rlimit", required=True)
+    parser.add_argument("--limit", required=True)
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
 
@@ -124,7 +124,7 @@ def main(argv):
     listed = tomllib.loads(MISSES.read_text()) if MISSES.exists() else {}
     for cell in args.cells:
         print(f"model test: {cell}")
-        text = solve_cell(cell, "cells", args.seed, args.rlimit)
+        text = solve_cell(cell, "cells", args.seed, args.limit)
         if text is None:
             failed += 1
             continue
@@ -133,7 +133,7 @@ def main(argv):
         recipe = tomllib.loads((ROOT / "cells" / cell / "recipe.toml").read_text())
         if len(recipe.get("stage", [])) < 2:
             continue
-        placed, word = route_cell(cell, "cells", args.seed, args.rlimit)
+        placed, word = route_cell(cell, "cells", args.seed, args.limit)
         faults = routed(cell, {"track": {"says": "solved"}}, placed, word)
         if faults and cell in listed:
             misses += 1
@@ -146,12 +146,12 @@ def main(argv):
             failed += bool(faults)
     for case in sorted(path.name for path in CASES.iterdir() if path.is_dir()):
         print(f"model test: case {case}")
-        text = solve_cell(case, CASES.relative_to(ROOT), args.seed, args.rlimit)
+        text = solve_cell(case, CASES.relative_to(ROOT), args.seed, args.limit)
         faults = ["it was not solved"] if text is None else expected(case, text)
         path = CASES / case / "expect.toml"
         wanted = tomllib.loads(path.read_text()) if path.exists() else {}
         if text is not None and ("row" in wanted or "track" in wanted):
-            placed, word = route_cell(case, CASES.relative_to(ROOT), args.seed, args.rlimit)
+            placed, word = route_cell(case, CASES.relative_to(ROOT), args.seed, args.limit)
             faults += routed(case, wanted, placed, word)
 
         # a listed miss is reported and counted apart, and must still miss

@@ -1,7 +1,0 @@
-; two_optima.smt2 cut in the middle of a line
-(set-info :opril-enumerate "a b")
-(declare-const a Int)
-(declare-const b Int)
-(declare-const cost Int)
-(assert (and (<= 0 a) (< a 3) (<= 0 b) (< b 3) (distinct a b)))
-(assert (= cost (+ a

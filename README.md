@@ -30,7 +30,7 @@ Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. Until t
 |---|---|---|
 | gds21 | 0.2.0 | GDS writing; the newest release on crates.io |
 | lef21 | 0.2.0 | LEF writing; the newest release on crates.io |
-| z3-solver | 5.5.0.0 | the solver step, pinned so that rlimit counts and enumeration orders repeat |
+| ortools | 9.15.6755 | the solver step (CP-SAT), pinned because its deterministic search repeats only within one release |
 | klayout | 0.30.12 | the template rule checks; the same release as the machine's KLayout module |
 
 lef21 0.2.0 ends the MACRO and SITE lines and their END lines with a semicolon, which LEF 5.8 does not allow, and keeps the fields of an antenna figure private. The generator mends the first in its LEF writer and builds the antenna figure through serde.
