@@ -423,7 +423,8 @@ pub fn model(tech: &Tech, source: &Source, choices: &[StageChoices], rules: &[Ap
 
     // A row read backwards, with every stage mirrored, is as good, so one of the two is enough when every shape
     // has its mirror image among its stage's shapes.
-    if count > 1 && choices.iter().all(|one| one.shapes.iter().all(|shape| one.shapes.iter().any(|other| mirrors(shape, other)))) {
+    let symmetric = count > 1 && choices.iter().all(|one| one.shapes.iter().all(|shape| one.shapes.iter().any(|other| mirrors(shape, other))));
+    if symmetric {
         model.at_least(&[], &Expr::var(positions[1]).term(-1, positions[0]), 1);
     }
     if count > 1 {
@@ -476,8 +477,12 @@ pub fn model(tech: &Tech, source: &Source, choices: &[StageChoices], rules: &[Ap
     let weight = weights(&[bound / site, most_cut, most_span]);
     model.minimize(Expr::default().term(weight[0], sites_var).term(weight[1], worst).term(weight[2], span));
 
-    // start from the generator's own best arrangement
-    if let Some(found) = search(tech, choices, rules, sites) {
+    // start from the generator's own best arrangement, read backwards where the symmetry asks for it
+    if let Some(mut found) = search(tech, choices, rules, sites) {
+        let position = |stage: usize| found.order.iter().position(|one| *one == stage);
+        if symmetric && position(1) < position(0) {
+            found = Table::new(tech, choices, rules).mirrored(&found, choices).unwrap_or(found);
+        }
         hint(&mut model, &found, choices, sites);
         model.note(&format!("hint: {} sites, worst cut {}, span {}, found by local search", found.sites, found.cut, found.span));
     }
@@ -692,6 +697,20 @@ impl Table {
             width = width.max(origin + self.margins[*stage][shape].1);
         }
         Some((origins, width))
+    }
+
+    /// The same row read backwards, with every stage in the mirror image of its shape.
+    fn mirrored(&self, found: &Arrangement, choices: &[StageChoices]) -> Option<Arrangement> {
+        let order: Vec<usize> = found.order.iter().rev().copied().collect();
+        let shapes = (0..choices.len())
+            .map(|stage| {
+                let shape = &choices[stage].shapes[found.shapes[stage]];
+                choices[stage].shapes.iter().position(|other| mirrors(shape, other))
+            })
+            .collect::<Option<Vec<usize>>>()?;
+        let (origins, width) = self.pack(&order, &shapes)?;
+        let (cut, span) = cut_and_span(&order, &self.nets);
+        Some(Arrangement { order, shapes, origins, width, sites: (width + self.site - 1) / self.site, cut, span })
     }
 
     /// The order with the shapes that pack it narrowest, ignoring the separations, then packed with them.

@@ -37,7 +37,7 @@ fn unknown_device_model_names_the_schematic() {
     assert!(!passed);
     assert!(text.contains("bad_model/bad_model.spice: line 3:"), "{text}");
     assert!(text.contains("unknown device model sg13_lv_nfet"), "{text}");
-    assert!(!build.join("model").join("bad_model").join("inv.smt2").exists());
+    assert!(!build.join("model").join("bad_model").join("inv.pbtxt").exists());
     nothing_written(&build, "bad_model");
 }
 
@@ -57,6 +57,40 @@ fn recipe_with_a_missing_device_names_the_recipe() {
     assert!(!passed);
     assert!(text.contains("missing_device/recipe.toml: stage inv names the device XMN9"), "{text}");
     nothing_written(&build, "missing_device");
+}
+
+#[test]
+fn recipe_with_an_order_is_refused() {
+    let build = scratch("with_order");
+    let (passed, text) = opril(&["model", "with_order"], &build);
+    assert!(!passed);
+    assert!(text.contains("with_order/recipe.toml: the key order is no longer read, because the row model searches every order"), "{text}");
+    assert!(!build.join("model").join("with_order").join("first.pbtxt").exists());
+    nothing_written(&build, "with_order");
+}
+
+#[test]
+fn recipe_with_negative_sites_is_refused() {
+    let build = scratch("negative_sites");
+    let folder = build.join("cells").join("case_buf");
+    std::fs::create_dir_all(&folder).unwrap();
+    for name in ["case_buf.spice", "recipe.toml"] {
+        std::fs::copy(Path::new(CASES).join("case_buf").join(name), folder.join(name)).unwrap();
+    }
+    let recipe = folder.join("recipe.toml");
+    let text = std::fs::read_to_string(&recipe).unwrap() + "\n[routing]\nsites = -1\n";
+    std::fs::write(&recipe, text).unwrap();
+    let done = Command::new(env!("CARGO_BIN_EXE_opril"))
+        .args(["model", "case_buf", "--tech", "tech", "--cells"])
+        .arg(build.join("cells"))
+        .arg("--build")
+        .arg(&build)
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .output()
+        .unwrap();
+    let said = String::from_utf8_lossy(&done.stderr);
+    assert!(!done.status.success());
+    assert!(said.contains("[routing] sites = -1; the sites added to the least width are 0 or more"), "{said}");
 }
 
 #[test]
