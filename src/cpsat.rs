@@ -111,6 +111,8 @@ pub struct Model {
     constraints: Vec<String>,
     objective: Option<Expr>,
     enumerated: Vec<Var>,
+    hints: BTreeMap<Var, i64>,
+    feasible: bool,
 }
 
 fn literals(list: &[Lit]) -> String {
@@ -119,7 +121,7 @@ fn literals(list: &[Lit]) -> String {
 
 impl Model {
     pub fn new(title: &str) -> Model {
-        Model { title: title.to_string(), variables: Vec::new(), names: BTreeMap::new(), constraints: Vec::new(), objective: None, enumerated: Vec::new() }
+        Model { title: title.to_string(), variables: Vec::new(), names: BTreeMap::new(), constraints: Vec::new(), objective: None, enumerated: Vec::new(), hints: BTreeMap::new(), feasible: false }
     }
 
     /// A new integer variable; a name is given once.
@@ -223,13 +225,37 @@ impl Model {
         self.push(&[], format!("lin_max {{ target {{ {} }} {} }}", target.text(), exprs.join(" ")));
     }
 
+    /// The true arcs (tail, head, literal) form one circuit through every node.
+    pub fn circuit(&mut self, arcs: &[(usize, usize, Lit)]) {
+        let tails: Vec<String> = arcs.iter().map(|arc| arc.0.to_string()).collect();
+        let heads: Vec<String> = arcs.iter().map(|arc| arc.1.to_string()).collect();
+        let list: Vec<Lit> = arcs.iter().map(|arc| arc.2).collect();
+        self.push(&[], format!("circuit {{ tails: [{}] heads: [{}] literals: [{}] }}", tails.join(", "), heads.join(", "), literals(&list)));
+    }
+
     pub fn minimize(&mut self, expr: Expr) {
         self.objective = Some(expr);
+    }
+
+    /// A line added to the title comment.
+    pub fn note(&mut self, line: &str) {
+        self.title.push('\n');
+        self.title.push_str(line);
+    }
+
+    /// A value to try first; the solver step may take it or not, and it changes no answer.
+    pub fn hint(&mut self, var: Var, value: i64) {
+        self.hints.insert(var, value);
     }
 
     /// Variables whose values tell one solution from another; the solver step lists every solution at the optimum.
     pub fn enumerate(&mut self, vars: &[Var]) {
         self.enumerated = vars.to_vec();
+    }
+
+    /// The solver step takes the first solution found within its limit instead of a proved optimum.
+    pub fn accept_feasible(&mut self) {
+        self.feasible = true;
     }
 
     /// The model as text; the end marker is added when it is written.
@@ -241,6 +267,9 @@ impl Model {
         if !self.enumerated.is_empty() {
             let names: Vec<&str> = self.enumerated.iter().map(|var| self.name(*var)).collect();
             writeln!(out, "# enumerate: {}", names.join(" ")).unwrap();
+        }
+        if self.feasible {
+            writeln!(out, "# accept: feasible").unwrap();
         }
         let first = self.title.lines().next().unwrap_or("").replace(['"', '\\'], "");
         writeln!(out, "name: \"{first}\"").unwrap();
@@ -259,6 +288,11 @@ impl Model {
                 write!(out, " offset: {}", merged.offset).unwrap();
             }
             writeln!(out, " }}").unwrap();
+        }
+        if !self.hints.is_empty() {
+            let vars: Vec<String> = self.hints.keys().map(|var| var.0.to_string()).collect();
+            let values: Vec<String> = self.hints.values().map(|value| value.to_string()).collect();
+            writeln!(out, "solution_hint {{ vars: [{}] values: [{}] }}", vars.join(", "), values.join(", ")).unwrap();
         }
         out
     }
@@ -302,6 +336,39 @@ mod tests {
         assert!(text.contains("variables { name: \"b\" domain: [0, 2] }"));
         assert!(text.contains("all_diff { exprs { vars: [0] coeffs: [1] } exprs { vars: [1] coeffs: [1] } }"));
         assert!(text.contains("objective { vars: [0, 1] coeffs: [1, 1] offset: 1 }"));
+    }
+
+    #[test]
+    fn circuit_lists_each_arc_with_its_literal() {
+        let mut model = Model::new("circuit");
+        let forward = model.boolean("forward");
+        let back = model.boolean("back");
+        model.circuit(&[(0, 1, forward.lit()), (1, 0, back.not())]);
+        let text = model.text();
+        assert!(text.contains("constraints { circuit { tails: [0, 1] heads: [1, 0] literals: [0, -2] } }"), "{text}");
+    }
+
+    #[test]
+    fn hints_follow_the_objective() {
+        let mut model = Model::new("hint");
+        let a = model.int("a", 0, 5);
+        let b = model.boolean("b");
+        model.minimize(Expr::var(a));
+        model.hint(b, 1);
+        model.hint(a, 3);
+        let text = model.text();
+        assert!(text.ends_with("objective { vars: [0] coeffs: [1] }\nsolution_hint { vars: [0, 1] values: [3, 1] }\n"), "{text}");
+    }
+
+    #[test]
+    fn header_says_when_a_feasible_solution_is_accepted() {
+        let mut model = Model::new("track");
+        let a = model.int("a", 0, 3);
+        model.minimize(Expr::var(a));
+        assert!(!model.text().contains("# accept:"));
+        model.accept_feasible();
+        let text = model.text();
+        assert!(text.starts_with("# track\n# accept: feasible\nname: \"track\"\n"), "{text}");
     }
 
     #[test]

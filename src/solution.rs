@@ -73,6 +73,23 @@ mod tests {
     }
 
     #[test]
+    fn found_solution_with_integer_booleans() {
+        let found = read(&written(r#"{"status": "found", "solutions": [{"x": 3, "on": 1, "off": 0}]}"#)).unwrap();
+        assert_eq!(found.len(), 1);
+        assert!(found[0].boolean("on").unwrap());
+        assert!(!found[0].boolean("off").unwrap());
+        assert_eq!(found[0].int("on").unwrap(), 1);
+    }
+
+    #[test]
+    fn boolean_other_than_zero_or_one_fails() {
+        let found = read(&written(r#"{"status": "optimal", "solutions": [{"two": 2, "minus": -1, "half": 0.5, "word": "1"}]}"#)).unwrap();
+        for name in ["two", "minus", "half", "word"] {
+            assert!(found[0].boolean(name).unwrap_err().to_string().contains(&format!("solution 0 has no boolean value for {name}")), "{name}");
+        }
+    }
+
+    #[test]
     fn missing_or_mistyped_value_fails() {
         let found = read(&written(r#"{"status": "optimal", "solutions": [{"x": true}]}"#)).unwrap();
         assert!(found[0].int("x").unwrap_err().to_string().contains("solution 0 has no integer value for x"));
@@ -81,7 +98,7 @@ mod tests {
 
     #[test]
     fn unsolved_empty_or_garbled_file_fails() {
-        for text in [r#"{"status": "unsat", "solutions": [{"x": 1}]}"#, r#"{"status": "optimal", "solutions": []}"#, r#"{"status": "optimal", "solutions": [3]}"#, "{"] {
+        for text in [r#"{"status": "unsat", "solutions": [{"x": 1}]}"#, r#"{"status": "feasible", "solutions": [{"x": 1}]}"#, r#"{"status": "optimal", "solutions": []}"#, r#"{"status": "optimal", "solutions": [3]}"#, "{"] {
             assert!(read(&written(text)).is_err(), "{text}");
         }
         assert!(read(Path::new("/nonexistent/solution.json")).is_err());
