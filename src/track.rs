@@ -166,10 +166,6 @@ impl Level {
             Level::Metal3 => Layer::Metal3,
         }
     }
-
-    fn index(self) -> usize {
-        self as usize
-    }
 }
 
 #[derive(Clone, Debug)]
@@ -741,11 +737,12 @@ impl<'a> TrackModel<'a> {
     pub fn model(&self) -> Model {
         let tech = self.tech;
         let mut model = Model::new(&format!(
-            "track model of {}: Metal1, Metal2{} on a grid of {} columns; lengths in nm\naccept: feasible",
+            "track model of {}: Metal1, Metal2{} on a grid of {} columns; lengths in nm",
             self.cell,
             if self.metal3 { " and Metal3" } else { "" },
             self.columns.len()
         ));
+        model.accept_feasible();
         let nets = &self.nets;
 
         // usage of each item by each net, and by any
@@ -1402,9 +1399,7 @@ impl<'a> TrackModel<'a> {
             })
             .collect();
         let lu = self.tech.rules.lu_d;
-        let width = self.plan.width;
-        let spaced = bands.windows(2).all(|pair| pair[1] - pair[0] <= 2 * lu);
-        if bands.is_empty() || bands[0] > lu || width - bands[bands.len() - 1] > lu || !spaced {
+        if !band_reached(&bands, self.plan.width, lu) {
             return Err(Error::at(path, format!("the tie band contacts at {bands:?} leave the band more than {lu} nm from a contact (LU.d)")));
         }
 
@@ -1546,10 +1541,97 @@ impl<'a> TrackModel<'a> {
     }
 }
 
+/// Whether contacts at these x (sorted) leave no point of a band of this width, or of a neighbour's band across
+/// either side, further than the reach from a contact: at most twice the reach apart and the reach from each side.
+pub fn band_reached(contacts: &[i64], width: i64, reach: i64) -> bool {
+    match (contacts.first(), contacts.last()) {
+        (Some(first), Some(last)) => *first <= reach && width - last <= reach && contacts.windows(2).all(|pair| pair[1] - pair[0] <= 2 * reach),
+        _ => false,
+    }
+}
+
 /// Bonus for each strap from a tie band contact to VDD, in nm of wire.
 pub const STRAP_BONUS: i64 = 3000;
 
 /// A literal as a 0/1 expression: the variable, or one less it for a negation.
 fn literal(lit: Lit) -> Expr {
     lit.expr()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn tech() -> Tech {
+        Tech::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tech")).unwrap()
+    }
+
+    #[test]
+    fn sizes_follow_the_rules() {
+        // Via1 0.19 with V1.c 0.01 and V1.c1 0.05: 0.21 by 0.29; with M2.c 0.005 and M2.c1 0.05: 0.29 by 0.20.
+        // Band contact Metal1: the pad rows on tracks 4 and 6 are 0.84 apart, less a pad height 0.16 and M1.b
+        // 0.18 twice, 0.32 high, so 0.09 um2 / 0.32 um = 0.281, 0.29 wide on the 10 nm step.
+        // Metal2 run: 0.144 um2 / 0.20 um = 0.72, less half a landing 0.145 and half a node 0.10: 0.475;
+        // with a turn across the tracks 0.42 less: 0.055. A lone landing of 0.21 x 0.29 = 0.0609 um2 lacks 0.0291.
+        let sizes = Sizes::new(&tech());
+        assert_eq!(sizes.landing1, (210, 290));
+        assert_eq!(sizes.landing2, (290, 200));
+        assert_eq!(sizes.landing3, (290, 200));
+        assert_eq!(sizes.metal2, 200);
+        assert_eq!(sizes.band_bar, (290, 320));
+        assert_eq!(sizes.pad, (260, 160));
+        assert_eq!(sizes.run2, 475);
+        assert_eq!(sizes.corner2, 55);
+        assert_eq!(sizes.landing_deficit, 29_100);
+        assert_eq!(sizes.sides, [90, 105, 105]);
+    }
+
+    #[test]
+    fn spacing_is_euclidean_at_corners() {
+        // 0.10 and 0.15 apart in x and y: 0.1803 um, just clear of M1.b; 0.149 in y: 0.1796, too close
+        let a = Rect::new(0, 0, 160, 160);
+        let clear = Rect::new(260, 310, 420, 470);
+        let close = Rect::new(260, 309, 420, 469);
+        for (one, other) in [(&a, &clear), (&clear, &a)] {
+            assert!(!closer(one, other, 180));
+        }
+        for (one, other) in [(&a, &close), (&close, &a)] {
+            assert!(closer(one, other, 180));
+        }
+    }
+
+    #[test]
+    fn wide_metal_spacing_needs_a_long_parallel_run() {
+        let tech = tech();
+        let rail = Rect::new(0, -220, 5000, 220);
+        let long = Rect::new(0, 400, 1005, 560);
+        let short = Rect::new(0, 400, 1000, 560);
+        assert_eq!(spacing(&tech, Layer::Metal1, &rail, &long), 220);
+        assert_eq!(spacing(&tech, Layer::Metal1, &long, &rail), 220);
+        assert_eq!(spacing(&tech, Layer::Metal1, &rail, &short), 180);
+        assert_eq!(spacing(&tech, Layer::Metal2, &rail, &long), 240);
+        assert_eq!(spacing(&tech, Layer::Metal2, &rail, &short), 210);
+        assert_eq!(spacing(&tech, Layer::Metal2, &long, &Rect::new(0, 800, 1005, 1000)), 210);
+    }
+
+    #[test]
+    fn touching_needs_more_than_a_corner() {
+        let a = Rect::new(0, 0, 100, 100);
+        assert!(touching(&a, &Rect::new(100, 50, 200, 150)));
+        assert!(touching(&a, &Rect::new(50, 50, 200, 150)));
+        assert!(!touching(&a, &Rect::new(100, 100, 200, 200)));
+        assert!(!touching(&a, &Rect::new(105, 0, 200, 100)));
+    }
+
+    #[test]
+    fn band_contacts_within_lu_d() {
+        // 12.0 um apart and 6.0 um from each side pass; 12.01 apart, or 6.01 from a side, fail
+        assert!(band_reached(&[6000, 18000], 24000, 6000));
+        assert!(!band_reached(&[6000, 18010], 24010, 6000));
+        assert!(!band_reached(&[5990, 18000], 24000, 6000));
+        assert!(!band_reached(&[6010, 18000], 24000, 6000));
+        assert!(!band_reached(&[6000, 18000], 24010, 6000));
+        assert!(band_reached(&[960], 1920, 6000));
+        assert!(!band_reached(&[], 1920, 6000));
+    }
 }

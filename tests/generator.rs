@@ -145,16 +145,10 @@ fn inverter_from_a_worked_solution() {
         "x_0": 585, "x_1": 1095, "width": 1680, "sites": 4}]}"#;
     std::fs::write(folder.join("inv.json"), stage).unwrap();
 
-    // Centred in 1.92 um, the gates stand at 0.705 and 1.215 um and Y at 0.96 um. Y's riser runs from its
-    // NMOS contacts at 0.5 um to its PMOS contacts at 4.54 um and carries the centred pin bar. A's pad stands
-    // at its last place, 1.47 um, past the right gate, with its post over both pad rows, 1.6 to 2.6 um.
-    // The tie band is strapped on the left VDD column.
-    let routing = r#"{"status": "optimal", "solutions": [{
-        "lo_0": 500, "hi_0": 4540, "x_0": 960, "bar_0_0": true, "bar_0_1": false, "bar_0_2": false,
-        "lo_1": 1600, "hi_1": 2600, "x_1": 1470,
-        "at_1_0": false, "at_1_1": false, "at_1_2": false, "at_1_3": false, "at_1_4": true,
-        "strap_0": true, "strap_1": false}]}"#;
-    std::fs::write(folder.join("track.json"), routing).unwrap();
+    // Centred in 1.92 um, the gates stand at 0.705 and 1.215 um and Y's riser at 0.96 um. The routing is the one
+    // that solver/solve.py wrote for the track model of this placement (seed 1, limit 60): A's pads stand at
+    // 0.45 um on tracks 4 and 6, joined by Metal1 at 0.24 um, and the band contact at 1.44 um is strapped to VDD.
+    std::fs::copy(Path::new(CASES).join("inv_track.json"), folder.join("track.json")).unwrap();
 
     let done = Command::new(env!("CARGO_BIN_EXE_opril"))
         .args(["draw", "opril_inv_2", "--cells", "cells", "--tech", "tech", "--build"])
@@ -194,21 +188,51 @@ fn buffer_from_its_solutions() {
 }
 
 #[test]
-fn unassigned_net_is_rejected() {
+fn net_cut_apart_is_rejected() {
     let (passed, text, build) = buffer_with("unassigned", |solution| {
-        solution["used_y_0"] = serde_json::Value::Bool(false);
+        solution["v1_870_3__y"] = serde_json::json!(0);
     });
     assert!(!passed);
-    assert!(text.contains("case_buf/track.json: the net y has no trunk"), "{text}");
+    assert!(text.contains("case_buf/track.json: the net y does not reach one of its terminals"), "{text}");
     nothing_written(&build, "case_buf");
 }
 
 #[test]
-fn terminal_off_its_trunks_is_rejected() {
-    let (passed, text, build) = buffer_with("unjoined", |solution| {
-        solution["join_1_0"] = serde_json::Value::Bool(false);
+fn node_of_two_nets_is_rejected() {
+    let (passed, text, build) = buffer_with("shared", |solution| {
+        solution["n1_870_4__A"] = serde_json::json!(1);
     });
     assert!(!passed);
-    assert!(text.contains("terminal 1 of y joins no trunk"), "{text}");
+    assert!(text.contains("case_buf/track.json: n1_870_4 is owned by both"), "{text}");
+    nothing_written(&build, "case_buf");
+}
+
+#[test]
+fn two_pads_of_one_group_are_rejected() {
+    let (passed, text, build) = buffer_with("two_pads", |solution| {
+        solution["pad_0_870_4"] = serde_json::json!(1);
+    });
+    assert!(!passed);
+    assert!(text.contains("case_buf/track.json: a terminal of A has 2 places chosen, not one"), "{text}");
+    nothing_written(&build, "case_buf");
+}
+
+#[test]
+fn band_without_contact_is_rejected() {
+    let (passed, text, build) = buffer_with("no_band", |solution| {
+        solution["band_960"] = serde_json::json!(0);
+    });
+    assert!(!passed);
+    assert!(text.contains("case_buf/track.json: the tie band contacts at [] leave the band more than 6000 nm from a contact (LU.d)"), "{text}");
+    nothing_written(&build, "case_buf");
+}
+
+#[test]
+fn flag_other_than_zero_or_one_is_rejected() {
+    let (passed, text, build) = buffer_with("two", |solution| {
+        solution["bar_X_2"] = serde_json::json!(2);
+    });
+    assert!(!passed);
+    assert!(text.contains("case_buf/track.json: bar_X_2 is 2, neither 0 nor 1"), "{text}");
     nothing_written(&build, "case_buf");
 }
