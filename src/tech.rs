@@ -384,10 +384,6 @@ impl Tech {
         }
     }
 
-    pub fn strap_reach(&self) -> i64 {
-        self.template.strap_reach
-    }
-
     /// Half the width of a gate pad's Metal1, which has its end caps on the left and right.
     pub fn pad_metal_half(&self) -> i64 {
         self.rules.cnt_a / 2 + self.rules.m1_c1

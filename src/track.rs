@@ -505,7 +505,7 @@ impl<'a> TrackModel<'a> {
                         kind: Kind::Node { level: *level, column, track },
                         name: format!("n{}_{x}_{track}", name(*level)),
                         shapes: vec![(level.layer(), Rect::centred(*x, y, w, w))],
-                        cost: 0,
+                        cost: NODE_COST,
                     });
                     self.nodes.insert((*level, column, track), index);
                 }
@@ -1447,19 +1447,30 @@ impl<'a> TrackModel<'a> {
                     }
                 }
             }
-            let start = if net == 1 { root } else { count + self.root[net].expect("a routed net has a root") };
-            let mut reached = BTreeSet::from([start]);
-            let mut grown = true;
-            while grown {
-                grown = false;
-                for (a, b) in &links {
-                    if reached.contains(a) != reached.contains(b) {
-                        reached.insert(*a);
-                        reached.insert(*b);
-                        grown = true;
+            let spread = |start: Vec<usize>| {
+                let mut reached: BTreeSet<usize> = start.into_iter().collect();
+                let mut grown = true;
+                while grown {
+                    grown = false;
+                    for (a, b) in &links {
+                        if reached.contains(a) != reached.contains(b) {
+                            reached.insert(*a);
+                            reached.insert(*b);
+                            grown = true;
+                        }
                     }
                 }
+                reached
+            };
+            let start = if net == 1 { root } else { count + self.root[net].expect("a routed net has a root") };
+            let reached = spread(vec![start]);
+
+            // a band contact holds its own Metal1 at VDD through the band, strapped or not
+            let bands: Vec<usize> = (0..self.terminals.len()).filter(|number| self.terminals[*number].band.is_some_and(|choice| picked[choice])).collect();
+            if net == 1 {
+                routing.straps = bands.iter().filter(|number| reached.contains(&(count + **number))).count();
             }
+            let anchored = if net == 1 { spread(std::iter::once(start).chain(bands.iter().map(|number| count + number)).collect()) } else { reached.clone() };
             for (number, terminal) in self.terminals.iter().enumerate() {
                 if terminal.net != net || terminal.band.is_some() {
                     continue;
@@ -1474,17 +1485,9 @@ impl<'a> TrackModel<'a> {
                     Kind::Edge { from, .. } => from,
                     Kind::Via { lower, .. } => lower,
                 };
-                if *owner == Some(net) && !reached.contains(&node) {
+                if *owner == Some(net) && !anchored.contains(&node) {
                     return Err(Error::at(path, format!("{} of {} is not connected to the rest of the net", self.items[index].name, nets[net])));
                 }
-            }
-            if net == 1 {
-                routing.straps = self
-                    .terminals
-                    .iter()
-                    .enumerate()
-                    .filter(|(number, terminal)| terminal.band.is_some_and(|choice| picked[choice]) && reached.contains(&(count + number)))
-                    .count();
             }
         }
 
@@ -1549,6 +1552,9 @@ pub fn band_reached(contacts: &[i64], width: i64, reach: i64) -> bool {
         _ => false,
     }
 }
+
+/// Cost of a node, so that no node is drawn for nothing, in nm of wire.
+pub const NODE_COST: i64 = 10;
 
 /// Bonus for each strap from a tie band contact to VDD, in nm of wire.
 pub const STRAP_BONUS: i64 = 3000;

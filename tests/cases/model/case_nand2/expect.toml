@@ -1,3 +1,9 @@
+# The kit's sg13g2_nand2_1 is 4 sites wide, the target of this case. The stage
+# takes 5 sites, because the pull-up needs 1.59 um between its outer Activ
+# edges (below) and 0.18 um of PMOS Activ to each cell side (pSD.c, since a tap
+# beside it has no pSD): 1.95 um against the 1.92 um of 4 sites.
+miss = { word = "wrong", reason = "5 sites against the kit's 4: the PMOS Activ keeps 0.18 um from each cell side for pSD.c and the signal contact between two gates of two nets needs a 0.78 um pitch" }
+
 # A NAND2 pull-up drawn either way takes the same width, and only the order
 # with VDD at both ends can share diffusion with a neighbour's VDD.
 #
@@ -12,3 +18,9 @@
 sites = 5
 p_ends = [["Y", "Y"], ["VDD", "VDD"]]
 n_ends = [["VSS", "Y"], ["Y", "VSS"]]
+
+[row]
+drawn = 4
+
+[track]
+says = "found"

@@ -62,4 +62,24 @@ The build then solves only what the recipe states. When the stated sites are too
 
 ## Track model
 
-The track model wires every net that has more than one terminal, as described under Pins and wiring in `doc/template.md`. Each terminal chooses its place where it has several (a gate pad along its poly bar), each net chooses up to three trunks with their tracks and ends, and each output chooses where its pin bar reaches. Every Metal1 piece keeps M1.b from every piece of another net, by the true distance between corners, and every Metal2 trunk keeps M2.b from the trunks of other nets on its track. The drawing reads the solution back and refuses one that leaves a net without a trunk, a terminal off its trunks, or two trunks of a net unjoined.
+The track model wires the placed row on the routing grid of `doc/template.md` (Pins and wiring), whose sizes and rules it takes from `tech/sg13g2.toml`. Its variables say, for each net, which nodes, wires and vias the net uses, where each group of gates has its pad, where each output's pin bar reaches, which band contacts are drawn and which of them are strapped. A net may use only what lies within half a site of its terminals' span, VDD only what lies from the band upwards, and nothing that a fixed shape of another net (a rail, a stub, a riser) comes too close to, so the model stays small.
+
+| Part | Constraint |
+|---|---|
+| ownership | a node belongs to one net at most; a wire or via belongs to the net of both its ends |
+| connection | each net has a flow from its root terminal to every other terminal, one unit each, over the wires and vias that it uses and the arcs from a terminal to the nodes that its Metal1 touches; VDD flows from its rail and stubs to the band contacts that are strapped |
+| no loose metal | a node that a net uses has a wire, a via or a terminal of the net; every via and every wire across the tracks carries flow, one way only; a Metal1 wire carries flow unless it adds Metal1 to a pad or a via landing at its end, and a Metal2 or Metal3 wire along a track is tied to its net by the via that every end holds |
+| spacing | two shapes of different nets on one layer keep the layer's spacing (M1.b, M1.e, M2.b, M2.e, M3.b, M3.e) by the Euclidean distance; two shapes of one net closer than that touch, or a third shape of the net covers the gap between them; two cuts (Via1, Via2, Cont) keep V1.b, V2.b or Cnt.b whatever their nets |
+| least area | M1.d, M2.d and M3.d as described in `doc/template.md` |
+| pads | one place and track for each group; pads of two groups keep Gat.b between their poly; an input has a pad on its recipe track |
+| pin bars | one of the three bars of each output |
+| band contacts | LU.d: one within 6.0 um of each side, and after each contact another within 12.0 um unless it is within 6.0 um of the right side |
+
+The objective is the length of the wires in nm, 0.5 um for each via, twice the length for Metal3, 0.2 um for each band contact, less 3 um for each strap. The model header carries `# accept: feasible`, so the solver step takes the best routing that it finds within its limit, and says "unsat" when it proves that none exists and "undecided" when it finds none. The drawing reads the solution back and refuses, with the name of the solution file, a node that two nets own, a wire or via whose ends its net does not own, a terminal or a group with other than one place chosen, band contacts that break LU.d, a net that does not reach one of its terminals, and any metal of a net that is not connected to the rest of it.
+
+The grid leaves out the columns of the half-site grid that lie closer than 0.20 um to a terminal's column. Those near pairs of nodes overlap, and with them the solver step found the first routing of the buffered NAND2 only after far more than the limit; without them it found one within 2 units of deterministic time.
+
+| Cell | Sites | Kit cell of the same function | Kit sites | Track model | Solve |
+|---|---|---|---|---|---|
+| opril_inv_2 | 4 | sg13g2_inv_2 | 4 | 1,788 variables | optimal, under 1 s |
+

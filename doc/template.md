@@ -58,42 +58,57 @@ nSD is not drawn. N+ Activ is Activ outside pSD, as in the kit's own cells.
 
 Every row cell draws the substrate tie under VSS, the well tie under VDD and the tie band, all three across its whole width, so that they run on across abutment. Tie contacts sit at the centre of every site on both rails.
 
-Every row cell also contacts its tie band and joins it to VDD with a Metal1 strap, so that the wells are tied in every cell. The strap runs from the band contact up to a PMOS source column that is already at VDD, or straight to the rail in the tap and the filler. No point of the band may lie more than 5.76 um from a strapped band contact of the same cell, which stays inside LU.d (6.0 um). Rail tie, band and straps form a ladder, so the PMOS devices between two straps sit inside a closed ring of ties.
+Every logic cell also contacts its tie band. The track model places the band contacts on the half-site grid (x = 0.24 k), at most 12.0 um apart and the outermost at most 6.0 um from each side of the cell, so that no point of the band lies more than 6.0 um (LU.d) from a contact, in the cell or across any abutment. A band contact is a Cont on track 5 with Metal1 of 0.29 by 0.32 um. That Metal1 fills the height between the pad rows less M1.b on either side, so it stands beside a pad at any x, and it meets M1.d (0.09 um2) by itself. Where a wire fits, the track model joins a band contact to VDD with a strap, in Metal1 or Metal2, to the VDD rail or to a PMOS contact column on VDD. Straps are optional and wanted: each one takes 3 um of wire off the track model's objective. Without a strap the band is held at VDD through the NWell and the well tie under the rail. Two contacts keep Cnt.b (0.18 um) apart.
 
 | Cell | Width | Ties |
 |---|---|---|
 | opril_tap | 0.96 um (2 sites) | an N+ bar from the tie band to the well tie, 0.30 wide at x = 0.33 to 0.63, contacted every 0.34 um and strapped to VDD; no pSD in the PMOS band |
-| opril_fill | 0.48 um (1 site) | one band contact and its strap at the site's centre |
+| opril_fill | 0.48 um (1 site) | one band contact and its Metal1 strap to the rail at the site's centre |
 
 The tap is two sites wide because two bars of 0.30 um in one site each would lie 0.18 um apart when two taps abut, under Act.b. The bar keeps 0.33 um from each side, which clears a neighbour's pSD (pSD.d1) and a neighbour's PMOS Activ (Act.b). opril_tap is placed only at both ends of a row, since every row cell ties its own wells.
 
 ## Pins and wiring
 
-Signal pins are Metal1 on tracks 2 to 10. An input is reached at its gate pads on track 4 or 6, which are joined by the jumper. An output is a Metal1 bar on its recipe's track, one site wide, across the riser that joins its NMOS and PMOS drains at one x; the bar is centred on the riser or reaches to either side, whichever keeps clear of the pads beside it.
+Signal pins are Metal1. An input's pin is the Metal1 of its net, its gate pads and the wires between them, and at least one of its pads lies on the input's recipe track (4 or 6), where the label goes. An output is a Metal1 bar on its recipe's track, one site wide, across the riser that joins its NMOS and PMOS drains at one x; the bar is centred on the riser or reaches to either side, whichever keeps clear of the wiring beside it. Metal2 and Metal3 are declared as OBS in the LEF.
 
-Every net with more than one terminal is wired by the track model. A terminal is a drain's contact column, a riser, or a gate pad. Each terminal has one vertical Metal1 post, at least 0.565 um long (M1.d over the 0.16 um width), from its own Metal1 to the trunks that it joins. A trunk is a horizontal wire on one signal track, in Metal2 with a via on the post, or in Metal1 where the track is free. A net has at most three trunks, joined at terminals that reach two of them. The via landing is 0.21 by 0.29 um, with V1.c (0.01) at the sides and V1.c1 (0.05) at the ends, and a Metal2 trunk ends 0.05 um beyond its last via and is at least 0.72 um long (M2.d). Metal2 is declared as OBS in the LEF.
+The track model wires every net on a grid of nodes, wires and vias. A terminal is a drain's contact column with its Metal1 stub, an output's riser, or the pad of a group of gates of one net in one row. The NMOS and PMOS gates of an input are two terminals, and the jumper across the band that joins them is an ordinary wire, as is a strap.
 
-The plan of the architecture runs horizontal nets in Metal1 over the device bands and uses Metal2 for vertical stubs. The generator turns this round, because the posts of the contact columns and the gate pads break every Metal1 track over the bands and in the gap, while Metal2 over them is free.
+| Layer | Nodes | Wires along the tracks | Wires across the tracks | Width |
+|---|---|---|---|---|
+| Metal1 | every column, every track | tracks 2 to 10 | every column | 0.16 um (M1.a) |
+| Metal2 | every column, tracks 1 to 11 | tracks 1 to 11 | the half-site grid, x = 0.24 k | 0.20 um (M2.a, and V1.a with M2.c on each side) |
+| Metal3 | every column, tracks 1 to 11, where the recipe allows Metal3 | tracks 1 to 11 | none | 0.20 um (M3.a) |
+
+The columns are the x places of the terminals (contact columns, risers and pad places) and the half-site grid, less any grid column closer than a Metal2 width (0.20 um) to a terminal's column. A node is a square of its layer's width, and a wire a rectangle of that width from node to node. A Via1 stands at a node of Metal1 and Metal2, with a Metal1 landing of 0.21 by 0.29 um across the tracks (V1.c, 0.01 um, at the sides and V1.c1, 0.05 um, at the ends) and a Metal2 landing of 0.29 by 0.20 um along the track (M2.c1 at the ends, M2.c at the sides). A Via2 has the same Metal2 landing and a Metal3 landing of 0.29 by 0.20 um (M3.c1, M3.c). Metal1 along tracks 1 and 11 would lie 0.12 um from a rail, under M1.b, so the signal tracks 2 to 10 hold it, and they clear the rails by M1.e (0.22 um). Nodes on tracks 0 and 11 to 12 serve only a strap to the VDD rail. Inner Metal1 keeps 0.09 um from the cell side and Metal2 and Metal3 0.105 um (half of M2.b and M3.b), so that two neighbours keep their spacing.
+
+These rules of "SG13G2 Layout Rules" are constraints of the track model or sizes of its grid. Every spacing is measured as the deck measures it, by the Euclidean distance between the rectangles, and the wide-metal rules take over where a shape wider than their limit runs alongside another for more than 1.0 um (in a cell only the rails are that wide). The kit has no end-of-line rule for Metal1, Metal2 or Metal3.
+
+| Rule | Value | Section | In the track model |
+|---|---|---|---|
+| M1.a | 0.16 um | 5.16 | width of Metal1 nodes and wires |
+| M1.b | 0.18 um | 5.16 | conflict between shapes of two nets closer than this; between close shapes of one net that do not touch, unless a third shape covers the gap (a notch) |
+| M1.c1 | 0.05 um | 5.16 | Metal1 of pads and band contacts beyond their Cont |
+| M1.d | 0.09 um2 | 5.16 | least area, below |
+| M1.e | 0.22 um | 5.16 | spacing beside the rails |
+| M2.a | 0.20 um | 5.17 | width of Metal2 nodes and wires |
+| M2.b | 0.21 um | 5.17 | as M1.b, for Metal2 |
+| M2.c, M2.c1 | 0.005, 0.05 um | 5.17 | Metal2 landing of a Via1 |
+| M2.d | 0.144 um2 | 5.17 | least area, below |
+| M2.e | 0.24 um | 5.17 | spacing beside Metal2 wider than 0.39 um, which a cell does not draw |
+| M3.a, M3.b, M3.c, M3.c1, M3.d, M3.e | as for Metal2 | 5.17 | the same for Metal3 |
+| V1.a | 0.19 um | 5.19 | the Via1 cut |
+| V1.b | 0.22 um | 5.19 | conflict between two vias closer than this, whatever their nets |
+| V1.c, V1.c1 | 0.01, 0.05 um | 5.19 | Metal1 landing of a Via1 |
+| V2.a, V2.b, V2.c, V2.c1 | 0.19, 0.22, 0.005, 0.05 um | 5.20 | the same for Via2 |
+| Gat.b | 0.18 um | 5.8 | conflict between the poly of pads of two groups |
+| Gat.d, Cnt.e | 0.07, 0.14 um | 5.8, 5.14 | the tracks where a pad may stand |
+| Cnt.b | 0.18 um | 5.14 | conflict between two band contacts or pad contacts |
+| LU.d | 6.0 um | 7.2 | band contacts, above |
+
+Least area is kept without adding areas up piece by piece. For Metal1, a pad's Metal1 (0.26 by 0.16 um, 0.0416 um2) and any contact stub under 0.09 um2 must be joined to wires whose area beyond it makes up the rest, counted over the wires that leave it; a Via1 whose node is on no fixed Metal1 or pad of its net must be joined to wires that add 0.0291 um2 beyond its landing. Every other piece of Metal1 holds a terminal or two landings. For Metal2 and Metal3, a node at which a wire ends holds a via, and an end along a track either runs on for 0.475 um (0.144 um2 over the width of 0.20 um, less half a landing and half a node) or turns across the tracks at least 0.055 um from its end, because the turn adds 0.42 by 0.20 um. A lone node is thereby impossible, and a piece across the tracks between two via landings covers at least 0.16 um2.
+
+Gate pads may stand on any track of the gap where the pad and its poly bar keep Gat.d (0.07 um) from every Activ and the pad's contact keeps Cnt.e (0.14 um), on the gap side of its gates. With the bands of this template, an NMOS pad stands on track 4, or on track 3 over devices no wider than 0.56 um; a PMOS pad stands on track 6, on track 7 over devices up to 1.40 um wide, on track 8 up to 0.98 um and on track 9 up to 0.56 um. No other track is legal. The pad places along a row are those of the plan: at each gate of the group, at the contact columns between them, and beside the group at the nearest column whose pad clears the next gate by Gat.b. Pads of two groups in one row may not bring their bars or gate poly within Gat.b of each other.
 
 ## Track budget
 
-The height stays 5.04 um. The plan moves every cell to 5.46 um if opril_dfrh_1 cannot be routed in 5.04 um. The track model of opril_dfrh_1 finds no routing in 5.04 um, and none in 5.46 um either. With two trunks per net it is proved unsat at both heights, and with three the solver stops undecided at its limit at both. The taller row would add 8 % to the area of every cell and still leave the flip-flop without a layout, so the height is decided again with the routing of the flip-flop.
-
-The table was printed by `python3 benches/track_budget.py opril_dfrh_1 --rlimit 2000000000` at commit 83e8c35. The study copies the template with the added track in the PMOS band, which raises the VDD rail, the top of the PMOS band and the well tie by 0.42 um and keeps the gap and the NMOS band, and solves the flip-flop's models on it with two and with three trunks per net.
-
-| Height | Trunks per net | Track solve | Time |
-|---|---|---|---|
-| 5.04 um | 2 | unsat | 11 s |
-| 5.04 um | 3 | undecided | 931 s |
-| 5.46 um | 2 | unsat | 13 s |
-| 5.46 um | 3 | undecided | 978 s |
-
-Two limits of the floorplan explain the result. At the middle of the row at least ten nets cross: the four nodes of each latch, each of which drives gates in both halves, and D and RESET_B, which reach the inverters and write stacks of both halves. The 5.04 um row has nine signal tracks, and the 5.46 um row ten. And most terminals of the flip-flop are gate pads. The post of an NMOS gate pad reaches only the tracks between the NMOS contacts below it and the PMOS pads above it, tracks 3 to 5 at most, however tall the PMOS band is, so every net that has NMOS gates at several places competes for those three tracks.
-
-A routed flip-flop needs one of these changes, each a change to the plan:
-
-| Change | Cost |
-|---|---|
-| A flip-flop of two rows, one half of the nodes in each | a double-height cell, which the block flow must be shown to place |
-| A taller template, with tracks added to the NMOS band as well | more area in every cell |
-| Stubs in Metal2 that cross the pad rows, as the plan's wiring names them, with trunks in Metal1 | a router for Metal2 stubs in the track model, and Metal1 tracks that the contact columns break |
+The height stays 5.04 um. opril_dfrh_1, the first cell that the issue of the routing grid did not draw, needs 11 to 12 nets across its worst cut, where the track model of trunks and posts had 9 signal tracks. On the grid every horizontal track of two layers can carry a net across a cut: Metal1 on tracks 2 to 10 and Metal2 on tracks 1 to 11, 20 in all, and Metal3 adds 11 more where the recipe allows it. The pad rows (tracks 4 and 6) and the band (track 5) hold pads, jumpers and band contacts at many x, so fewer Metal1 tracks are free over a cut than the nine, while no fixed shape of a cell stands in Metal2. Whether the flip-flop routes in 5.04 um is decided by `opril widen` on its recipe, which is outside the issue of the grid.
