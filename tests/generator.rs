@@ -221,6 +221,7 @@ fn two_pads_of_one_group_are_rejected() {
 fn band_without_contact_is_rejected() {
     let (passed, text, build) = buffer_with("no_band", |solution| {
         solution["band_960"] = serde_json::json!(0);
+        solution["band_1440"] = serde_json::json!(0);
     });
     assert!(!passed);
     assert!(text.contains("case_buf/track.json: the tie band contacts at [] leave the band more than 6000 nm from a contact (LU.d)"), "{text}");
