@@ -81,52 +81,52 @@ library (opril_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0226659, 0.072743, 0.106589, 0.162362, 0.255606, 0.410918, 0.66971", \
-            "0.0479016, 0.10748, 0.141499, 0.197484, 0.290924, 0.446385, 0.705282", \
-            "0.0616393, 0.142625, 0.17668, 0.23265, 0.326139, 0.481668, 0.740628", \
-            "0.0792223, 0.19928, 0.245248, 0.303761, 0.397186, 0.552717, 0.811715", \
-            "0.100136, 0.277552, 0.347257, 0.433311, 0.540147, 0.695609, 0.954504", \
-            "0.122822, 0.378804, 0.484219, 0.615555, 0.778331, 0.977744, 1.24062", \
-            "0.14327, 0.502644, 0.657717, 0.855382, 1.10407, 1.40967, 1.78236" \
+            "0.0223452, 0.072377, 0.106216, 0.161986, 0.255227, 0.410537, 0.669328", \
+            "0.0473401, 0.107148, 0.141153, 0.197128, 0.290558, 0.446013, 0.704905", \
+            "0.0608704, 0.142283, 0.17635, 0.232306, 0.325784, 0.481303, 0.740256", \
+            "0.0782228, 0.198841, 0.244882, 0.303431, 0.396845, 0.552363, 0.811353", \
+            "0.0987984, 0.276953, 0.346771, 0.432914, 0.539819, 0.695272, 0.954154", \
+            "0.121045, 0.37799, 0.483558, 0.615025, 0.777902, 0.977393, 1.24029", \
+            "0.140937, 0.501547, 0.656817, 0.854656, 1.10349, 1.40921, 1.78199" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0130136, 0.0821845, 0.130362, 0.210039, 0.343453, 0.56581, 0.936404", \
-            "0.029874, 0.0835633, 0.130378, 0.210046, 0.343458, 0.565813, 0.936406", \
-            "0.0443729, 0.0956011, 0.135382, 0.210228, 0.343468, 0.565812, 0.936408", \
-            "0.067239, 0.134425, 0.164541, 0.225797, 0.345933, 0.565818, 0.936406", \
-            "0.103004, 0.205236, 0.243749, 0.293868, 0.38815, 0.578275, 0.936409", \
-            "0.160306, 0.316547, 0.375445, 0.447645, 0.539275, 0.683379, 0.981471", \
-            "0.256708, 0.487299, 0.579698, 0.692264, 0.82947, 0.998886, 1.22967" \
+            "0.0127747, 0.0819428, 0.130119, 0.209797, 0.343211, 0.565567, 0.936161", \
+            "0.029694, 0.0833595, 0.130133, 0.209806, 0.343214, 0.565571, 0.936163", \
+            "0.0441569, 0.0954645, 0.135206, 0.210007, 0.343227, 0.565573, 0.936167", \
+            "0.0668236, 0.13432, 0.164454, 0.225637, 0.345726, 0.565574, 0.936163", \
+            "0.102312, 0.205072, 0.243642, 0.293791, 0.388017, 0.578086, 0.936167", \
+            "0.159281, 0.316248, 0.375255, 0.447521, 0.539193, 0.683267, 0.981299", \
+            "0.255319, 0.486794, 0.579341, 0.692025, 0.829319, 0.998793, 1.22958" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0213057, 0.0638514, 0.0925848, 0.139956, 0.219172, 0.35113, 0.571018", \
-            "0.0467883, 0.0997107, 0.128593, 0.176129, 0.255487, 0.387549, 0.607508", \
-            "0.0615327, 0.13535, 0.164827, 0.212307, 0.291679, 0.423776, 0.643768", \
-            "0.081712, 0.191641, 0.23353, 0.285577, 0.364735, 0.496742, 0.71671", \
-            "0.108135, 0.27198, 0.335682, 0.414164, 0.511391, 0.643691, 0.863315", \
-            "0.141809, 0.381263, 0.478194, 0.598426, 0.747021, 0.928675, 1.15777", \
-            "0.184081, 0.525011, 0.669298, 0.851709, 1.07983, 1.35912, 1.69889" \
+            "0.0210239, 0.0635336, 0.0922628, 0.139631, 0.218845, 0.350802, 0.570689", \
+            "0.0462669, 0.0994203, 0.128291, 0.175818, 0.25517, 0.387228, 0.607183", \
+            "0.0608345, 0.135042, 0.164539, 0.212009, 0.29137, 0.42346, 0.643447", \
+            "0.0807715, 0.19124, 0.233202, 0.285293, 0.364439, 0.496435, 0.716395", \
+            "0.106858, 0.271437, 0.335244, 0.413806, 0.511095, 0.643399, 0.863012", \
+            "0.140123, 0.380522, 0.477593, 0.597943, 0.746632, 0.928357, 1.15748", \
+            "0.181833, 0.523993, 0.668472, 0.851046, 1.07931, 1.3587, 1.69855" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0103381, 0.0654719, 0.103871, 0.167378, 0.273715, 0.450944, 0.746326", \
-            "0.026413, 0.0675169, 0.103881, 0.16739, 0.273718, 0.450948, 0.746328", \
-            "0.0402707, 0.0805076, 0.110372, 0.168169, 0.273734, 0.450953, 0.746332", \
-            "0.0626743, 0.11887, 0.141429, 0.186368, 0.278255, 0.450951, 0.74633", \
-            "0.0983875, 0.185948, 0.217752, 0.257915, 0.325185, 0.468781, 0.746634", \
-            "0.155908, 0.29367, 0.343283, 0.403238, 0.478013, 0.582433, 0.803761", \
-            "0.25241, 0.462946, 0.542656, 0.638013, 0.752587, 0.89185, 1.06796" \
+            "0.0101488, 0.0652784, 0.103678, 0.167185, 0.273522, 0.450751, 0.746133", \
+            "0.0262868, 0.0673745, 0.103694, 0.167195, 0.273528, 0.450755, 0.746136", \
+            "0.0399975, 0.080452, 0.110256, 0.167991, 0.273541, 0.450757, 0.746137", \
+            "0.062315, 0.118817, 0.141378, 0.186271, 0.278097, 0.45076, 0.746138", \
+            "0.097771, 0.185827, 0.217687, 0.257879, 0.325109, 0.468643, 0.746447", \
+            "0.154955, 0.293446, 0.343139, 0.403158, 0.477972, 0.582379, 0.803647", \
+            "0.251051, 0.462524, 0.542373, 0.637834, 0.752484, 0.891797, 1.06793" \
           );
         }
       }
@@ -137,26 +137,26 @@ library (opril_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00583205, 0.00633535, 0.00639196, 0.0064302, 0.00645508, 0.00647063, 0.0064798", \
-            "0.00566496, 0.00600051, 0.00612187, 0.00623199, 0.00631986, 0.00638273, 0.00642446", \
-            "0.0057732, 0.0059035, 0.00600352, 0.00611791, 0.00622685, 0.00631508, 0.00637876", \
-            "0.00611702, 0.00594398, 0.00597123, 0.00603662, 0.00612976, 0.00622785, 0.00631201", \
-            "0.00698463, 0.00634213, 0.00623591, 0.00617189, 0.00616111, 0.00619904, 0.00626303", \
-            "0.00898074, 0.00757218, 0.00723483, 0.00692656, 0.00667338, 0.00650077, 0.00641348", \
-            "0.0133276, 0.0107112, 0.00996324, 0.00920877, 0.00848371, 0.00784241, 0.00732976" \
+            "0.00570717, 0.006199, 0.00625407, 0.00629126, 0.00631544, 0.00633055, 0.00633944", \
+            "0.00555029, 0.00587421, 0.00599201, 0.00609892, 0.00618422, 0.00624525, 0.00628574", \
+            "0.0056613, 0.00578172, 0.00587819, 0.00598883, 0.00609434, 0.00617982, 0.00624153", \
+            "0.0060084, 0.00582638, 0.00585069, 0.00591253, 0.00600178, 0.00609622, 0.00617739", \
+            "0.00688057, 0.00622801, 0.00611947, 0.00605262, 0.00603835, 0.00607235, 0.00613249", \
+            "0.00888298, 0.00746125, 0.00712175, 0.00681118, 0.00655527, 0.00637933, 0.00628816", \
+            "0.0132375, 0.010604, 0.00985345, 0.00909668, 0.0083693, 0.0077254, 0.00720961" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.00115075, -0.000660848, -0.000613597, -0.000582405, -0.000562406, -0.000550029, -0.000542518", \
-            "-0.00137, -0.000971126, -0.000849794, -0.000748173, -0.000671789, -0.00061932, -0.000585207", \
-            "-0.00126108, -0.0010794, -0.000966338, -0.000850438, -0.000749778, -0.000673601, -0.000620877", \
-            "-0.000899829, -0.00105105, -0.0010074, -0.000928061, -0.000831848, -0.000741816, -0.000670563", \
-            "4.93651e-6, -0.000631969, -0.000734937, -0.000789292, -0.000788933, -0.000748493, -0.00069349", \
-            "0.0020537, 0.000685407, 0.000336865, 1.80515e-5, -0.000239718, -0.000411803, -0.000502855", \
-            "0.00645871, 0.00401331, 0.0032579, 0.00247732, 0.00171745, 0.00104397, 0.000506894" \
+            "-0.0011501, -0.000670815, -0.000624824, -0.000594482, -0.000575037, -0.000563006, -0.000555709", \
+            "-0.00135757, -0.000971748, -0.000853921, -0.000755253, -0.000681103, -0.000630178, -0.000597073", \
+            "-0.00124548, -0.00107515, -0.000965951, -0.000853814, -0.000756359, -0.000682588, -0.000631526", \
+            "-0.000880835, -0.00104187, -0.00100169, -0.00092634, -0.000834155, -0.0007476, -0.000678997", \
+            "2.8179e-5, -0.000618683, -0.000724354, -0.000782078, -0.000785747, -0.000749505, -0.000698253", \
+            "0.0020824, 0.000702206, 0.000351347, 2.99093e-5, -0.000231096, -0.000407106, -0.000502435", \
+            "0.00649394, 0.00403382, 0.00327589, 0.0024929, 0.00173045, 0.0010539, 0.000513087" \
           );
         }
       }
@@ -165,9 +165,9 @@ library (opril_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00623985;
-      rise_capacitance : 0.00624079;
-      fall_capacitance : 0.00623891;
+      capacitance : 0.00611565;
+      rise_capacitance : 0.00611657;
+      fall_capacitance : 0.00611472;
       max_transition : 2.5074;
     }
   }

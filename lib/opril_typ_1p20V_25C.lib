@@ -81,52 +81,52 @@ library (opril_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.017014, 0.0490031, 0.0706653, 0.106308, 0.165849, 0.264985, 0.430148", \
-            "0.0341116, 0.0823736, 0.104061, 0.1398, 0.199475, 0.298734, 0.463992", \
-            "0.042487, 0.110419, 0.137301, 0.173444, 0.233091, 0.332362, 0.497653", \
-            "0.0529134, 0.149557, 0.188765, 0.237875, 0.300933, 0.40017, 0.565427", \
-            "0.0647467, 0.200619, 0.258139, 0.330868, 0.422393, 0.536355, 0.701649", \
-            "0.0761577, 0.263855, 0.346264, 0.452831, 0.589025, 0.759002, 0.969688", \
-            "0.0830189, 0.33835, 0.453576, 0.605288, 0.803706, 1.05644, 1.37217" \
+            "0.0168199, 0.0487755, 0.0704323, 0.106072, 0.165609, 0.264744, 0.429905", \
+            "0.0336795, 0.0821687, 0.103851, 0.139582, 0.199248, 0.298501, 0.463756", \
+            "0.0419109, 0.110159, 0.13708, 0.173232, 0.232872, 0.332137, 0.497421", \
+            "0.05218, 0.149222, 0.188487, 0.23764, 0.300724, 0.399954, 0.565203", \
+            "0.0638256, 0.200177, 0.257771, 0.330567, 0.422143, 0.536146, 0.701435", \
+            "0.074955, 0.263272, 0.345782, 0.452432, 0.588699, 0.758735, 0.969466", \
+            "0.0814532, 0.337589, 0.452943, 0.604763, 0.803275, 1.05609, 1.37189" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00916277, 0.0530947, 0.0842644, 0.135816, 0.222135, 0.366, 0.605776", \
-            "0.0256519, 0.0597326, 0.0864202, 0.135821, 0.222139, 0.366005, 0.605779", \
-            "0.0368153, 0.0784646, 0.0997128, 0.141983, 0.222533, 0.366009, 0.605784", \
-            "0.0542509, 0.114762, 0.138758, 0.172537, 0.239404, 0.368993, 0.605779", \
-            "0.0823894, 0.17103, 0.20631, 0.250571, 0.308434, 0.412676, 0.619144", \
-            "0.129356, 0.256436, 0.309367, 0.375656, 0.458564, 0.563469, 0.725762", \
-            "0.211782, 0.388859, 0.466008, 0.56496, 0.690251, 0.845063, 1.03793" \
+            "0.00907396, 0.0529368, 0.0841078, 0.135659, 0.221978, 0.365844, 0.60562", \
+            "0.0254893, 0.0596439, 0.0863041, 0.135665, 0.221985, 0.365847, 0.605621", \
+            "0.0365206, 0.0783951, 0.099634, 0.141868, 0.222384, 0.365854, 0.605627", \
+            "0.0538853, 0.114646, 0.138684, 0.172459, 0.239292, 0.368854, 0.605623", \
+            "0.08183, 0.170839, 0.206185, 0.250482, 0.308361, 0.412583, 0.619014", \
+            "0.128573, 0.256144, 0.309154, 0.375501, 0.458456, 0.563397, 0.725679", \
+            "0.210768, 0.388422, 0.465677, 0.564713, 0.690074, 0.844941, 1.03784" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0159984, 0.0415157, 0.0587339, 0.0870836, 0.134461, 0.213361, 0.344822", \
-            "0.0339109, 0.0764542, 0.0939627, 0.122382, 0.169845, 0.24882, 0.380336", \
-            "0.0436153, 0.104241, 0.127805, 0.157758, 0.20517, 0.284128, 0.415648", \
-            "0.056837, 0.144514, 0.17925, 0.222434, 0.276518, 0.355314, 0.486732", \
-            "0.0741723, 0.199863, 0.251578, 0.316302, 0.397045, 0.496832, 0.629739", \
-            "0.0963108, 0.273324, 0.348935, 0.445369, 0.567112, 0.717577, 0.902577", \
-            "0.124356, 0.3691, 0.477039, 0.61723, 0.797907, 1.02492, 1.30541" \
+            "0.0158351, 0.041329, 0.0585436, 0.0868909, 0.134267, 0.213166, 0.344626", \
+            "0.033515, 0.0762742, 0.0937895, 0.122202, 0.169659, 0.24863, 0.380143", \
+            "0.0431237, 0.104015, 0.127617, 0.157584, 0.204991, 0.283943, 0.415459", \
+            "0.0561595, 0.144218, 0.179006, 0.222228, 0.276347, 0.355136, 0.486549", \
+            "0.0732936, 0.199466, 0.25125, 0.316035, 0.396826, 0.49665, 0.629563", \
+            "0.0951507, 0.272787, 0.348494, 0.445014, 0.566824, 0.717342, 0.902384", \
+            "0.122836, 0.368385, 0.476448, 0.616749, 0.797517, 1.02461, 1.30515" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00714935, 0.0394342, 0.0625846, 0.100872, 0.164981, 0.271831, 0.449913", \
-            "0.0222691, 0.0472368, 0.065807, 0.10117, 0.164992, 0.271835, 0.449916", \
-            "0.0331796, 0.0660294, 0.080314, 0.109193, 0.166478, 0.271836, 0.449923", \
-            "0.0503971, 0.0994427, 0.118068, 0.14212, 0.186762, 0.277893, 0.44992", \
-            "0.0786124, 0.152877, 0.180896, 0.21544, 0.259414, 0.32773, 0.470841", \
-            "0.125882, 0.236388, 0.279711, 0.332785, 0.39797, 0.478895, 0.588471", \
-            "0.208706, 0.368465, 0.434129, 0.516046, 0.617202, 0.739767, 0.889648" \
+            "0.00709401, 0.0393179, 0.0624675, 0.100756, 0.164865, 0.271715, 0.449797", \
+            "0.0221427, 0.0471877, 0.0657279, 0.101063, 0.164874, 0.27172, 0.4498", \
+            "0.0329629, 0.0659857, 0.0802621, 0.109113, 0.166377, 0.271721, 0.449807", \
+            "0.0501106, 0.0993813, 0.118025, 0.142093, 0.186704, 0.277802, 0.449802", \
+            "0.0781554, 0.152739, 0.180815, 0.215392, 0.259379, 0.327679, 0.47076", \
+            "0.125189, 0.236155, 0.279547, 0.332683, 0.397907, 0.478859, 0.588434", \
+            "0.207755, 0.368103, 0.433864, 0.51586, 0.617076, 0.739691, 0.889602" \
           );
         }
       }
@@ -137,26 +137,26 @@ library (opril_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00722312, 0.00790352, 0.00801245, 0.00809046, 0.0081432, 0.00817706, 0.0081982", \
-            "0.00733954, 0.00748271, 0.007611, 0.00775753, 0.00789596, 0.00800716, 0.00808732", \
-            "0.00778233, 0.00754528, 0.0075814, 0.00766821, 0.00778842, 0.00791127, 0.00801449", \
-            "0.00886294, 0.00804761, 0.00791243, 0.00783464, 0.0078278, 0.00788093, 0.00796209", \
-            "0.0113136, 0.00959153, 0.00916479, 0.00877447, 0.00845778, 0.00824823, 0.00814704", \
-            "0.0165788, 0.0134946, 0.0125711, 0.0116273, 0.0107136, 0.00990721, 0.00927021", \
-            "0.0275392, 0.0226152, 0.0208644, 0.0189553, 0.0169612, 0.0149968, 0.0131858" \
+            "0.00707442, 0.0077386, 0.00784465, 0.00792055, 0.00797184, 0.00800476, 0.00802531", \
+            "0.00720219, 0.00733272, 0.00745647, 0.00759826, 0.00773236, 0.00784015, 0.00791786", \
+            "0.00764876, 0.00740027, 0.00743255, 0.00751475, 0.00763001, 0.00774834, 0.00784795", \
+            "0.00873459, 0.00790689, 0.00776871, 0.00768719, 0.00767577, 0.00772386, 0.00780027", \
+            "0.0111921, 0.00945476, 0.00902531, 0.00863204, 0.00831176, 0.0080978, 0.00799159", \
+            "0.0164653, 0.0133623, 0.0124357, 0.011489, 0.0105724, 0.00976258, 0.0091214", \
+            "0.0274346, 0.0224887, 0.0207339, 0.0188212, 0.0168241, 0.0148567, 0.0130425" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.00177477, -0.00107529, -0.000986176, -0.000925081, -0.000884922, -0.00085959, -0.000843932", \
-            "-0.0017575, -0.00149709, -0.00134829, -0.00120177, -0.00107839, -0.000986946, -0.000924431", \
-            "-0.00134159, -0.00148833, -0.00141277, -0.00129822, -0.00117233, -0.00106169, -0.000977485", \
-            "-0.000286619, -0.00105515, -0.00115364, -0.00118568, -0.00115381, -0.00108484, -0.00100985", \
-            "0.00214112, 0.000407687, 2.85034e-6, -0.000347899, -0.00060968, -0.00076508, -0.000833952", \
-            "0.00738742, 0.00421963, 0.00328697, 0.00235747, 0.00148722, 0.000750134, 0.000191291", \
-            "0.0183358, 0.0132533, 0.0114455, 0.00949021, 0.00748783, 0.00556756, 0.0038494" \
+            "-0.00176911, -0.00108517, -0.000998374, -0.000938906, -0.000899832, -0.000875189, -0.00085996", \
+            "-0.00173812, -0.00149254, -0.00134859, -0.00120666, -0.00108708, -0.000998453, -0.000937854", \
+            "-0.00131791, -0.00147787, -0.00140689, -0.00129739, -0.00117639, -0.00106981, -0.000988602", \
+            "-0.000257249, -0.00103936, -0.00114153, -0.00117812, -0.00115145, -0.00108763, -0.00101701", \
+            "0.00217773, 0.000428122, 2.0166e-5, -0.000334157, -0.000600358, -0.000760948, -0.00083515", \
+            "0.00743249, 0.00424505, 0.00330896, 0.00237622, 0.00150246, 0.000761177, 0.00019729", \
+            "0.0183901, 0.013285, 0.0114729, 0.00951375, 0.00750792, 0.0055842, 0.00386208" \
           );
         }
       }
@@ -165,9 +165,9 @@ library (opril_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00647679;
-      rise_capacitance : 0.00647773;
-      fall_capacitance : 0.00647584;
+      capacitance : 0.00635258;
+      rise_capacitance : 0.00635351;
+      fall_capacitance : 0.00635165;
       max_transition : 2.5074;
     }
   }

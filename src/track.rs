@@ -190,7 +190,7 @@ struct Item {
 enum ChoiceKind {
     Pad { group: usize, x: i64, track: i64 },
     Bar { terminal: usize, place: usize },
-    Band { x: i64, upright: bool },
+    Band { x: i64 },
 }
 
 #[derive(Clone, Debug)]
@@ -367,22 +367,18 @@ impl<'a> TrackModel<'a> {
             model.terminals.push(Terminal { net: at, fixed: Vec::new(), choices, band: None });
         }
 
-        // tie band contacts on the half-site grid, upright or along the band
+        // tie band contacts on the half-site grid
         let half = t.site_width / 2;
         let band_y = tech.track_y(t.tie_band_track);
         let mut x = half;
         while x < width {
-            for upright in [true] {
-                let (w, h) = sizes.band_bar;
-                let metal = Rect::centred(x, band_y, w, h);
-                if metal.x0 < sizes.sides[0] || metal.x1 > width - sizes.sides[0] {
-                    continue;
-                }
+            let metal = Rect::centred(x, band_y, sizes.band_bar.0, sizes.band_bar.1);
+            if metal.x0 >= sizes.sides[0] && metal.x1 <= width - sizes.sides[0] {
                 let index = model.choices.len();
                 model.choices.push(Choice {
                     name: format!("band_{x}"),
                     net: 1,
-                    kind: ChoiceKind::Band { x, upright },
+                    kind: ChoiceKind::Band { x },
                     shapes: vec![(Layer::Metal1, metal), (Layer::Cont, Rect::centred(x, band_y, r.cnt_a, r.cnt_a))],
                 });
                 model.terminals.push(Terminal { net: 1, fixed: Vec::new(), choices: vec![index], band: Some(index) });
