@@ -122,14 +122,6 @@ impl StageChoices {
             }
         }
 
-        // keep the mirror image of every shape, so that a row read backwards can be built from the same shapes
-        for index in 0..shapes.len() {
-            if !shapes.iter().any(|other| mirrors(&shapes[index], other)) {
-                if let Some(shape) = shape_of(shapes[index].variant, !shapes[index].mirrored) {
-                    shapes.push(shape);
-                }
-            }
-        }
         StageChoices { model, variants, shapes }
     }
 }
@@ -267,6 +259,24 @@ pub fn cut_and_span(order: &[usize], nets: &BTreeMap<String, BTreeSet<usize>>) -
         span += (high - low) as i64;
     }
     (cuts.into_iter().max().unwrap_or(0), span)
+}
+
+/// For each boundary between neighbours, the fewest nets that any set of that many stages at the left can cut,
+/// found over every set; none beyond 20 stages.
+pub fn least_cuts(count: usize, nets: &BTreeMap<String, BTreeSet<usize>>) -> Vec<i64> {
+    let boundaries = count.saturating_sub(1);
+    if count > 20 {
+        return vec![0; boundaries];
+    }
+    let masks: Vec<u32> = nets.values().map(|stages| stages.iter().fold(0, |mask, stage| mask | 1 << stage)).collect();
+    let all: u32 = (1 << count) - 1;
+    let mut least = vec![i64::MAX; count + 1];
+    for left in 0..=all {
+        let cut = masks.iter().filter(|mask| *mask & left != 0 && *mask & !left & all != 0).count() as i64;
+        let size = left.count_ones() as usize;
+        least[size] = least[size].min(cut);
+    }
+    least[1..count].to_vec()
 }
 
 /// Weights that make a sum of levels compare as the levels do, first level first; each level runs from 0 to its
@@ -463,13 +473,17 @@ pub fn model(tech: &Tech, source: &Source, choices: &[StageChoices], rules: &[Ap
             crossings[boundary].push(cross);
         }
     }
+    // Each boundary splits the stages into a left set of its size, so no order cuts fewer nets there than the
+    // best such set; these counts bound the worst cut and the span from below.
+    let least = least_cuts(count, &nets);
     let most_cut = nets.len() as i64;
-    let worst = model.int("worst", 0, most_cut);
-    for crossing in &crossings {
+    let worst = model.int("worst", least.iter().copied().max().unwrap_or(0), most_cut);
+    for (crossing, floor) in crossings.iter().zip(&least) {
         model.at_least(&[], &Expr::var(worst).add(&Expr::sum(crossing), -1), 0);
+        model.at_least(&[], &Expr::sum(crossing), *floor);
     }
     let most_span = most_cut * boundaries as i64;
-    let span = model.int("span", 0, most_span);
+    let span = model.int("span", least.iter().sum(), most_span);
     let all: Vec<Var> = crossings.iter().flatten().copied().collect();
     model.equal(&[], &Expr::var(span).add(&Expr::sum(&all), -1), 0);
 
@@ -841,6 +855,23 @@ mod tests {
         assert_eq!(cut_and_span(&[2, 0, 1], &found), (1, 1));
         assert_eq!(cut_and_span(&[0, 2, 1], &found), (1, 2));
         assert_eq!(cut_and_span(&[0], &BTreeMap::new()), (0, 0));
+    }
+
+    #[test]
+    fn least_cuts_take_the_best_set_of_each_size() {
+        // a on 0 and 1, b on 1 and 2, c on 2 and 3: a chain, so one net crosses at best after 1, 2 or 3 stages
+        let chain = nets(&[("a", &[0, 1]), ("b", &[1, 2]), ("c", &[2, 3])]);
+        assert_eq!(least_cuts(4, &chain), vec![1, 1, 1]);
+        // a star of three nets on stage 0: one stage at the left cuts one net, at best a leaf, and two stages
+        // cut two, and three stages cut one, leaving a leaf at the right
+        let star = nets(&[("a", &[0, 1]), ("b", &[0, 2]), ("c", &[0, 3])]);
+        assert_eq!(least_cuts(4, &star), vec![1, 2, 1]);
+        // every order does at least as well as the bound, and one order of the chain meets it
+        for order in [[0, 1, 2, 3], [3, 1, 0, 2], [2, 0, 3, 1]] {
+            assert!(cut_and_span(&order, &star).0 >= 2);
+        }
+        assert_eq!(cut_and_span(&[0, 1, 2, 3], &chain), (1, 3));
+        assert_eq!(least_cuts(21, &chain), vec![0; 20]);
     }
 
     #[test]

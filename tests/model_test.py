@@ -97,7 +97,12 @@ def route_cell(cell, cells, seed, limit):
     track = folder / "track.pbtxt"
     if not (ROOT / track).exists():
         raise Failed("error", f"opril track wrote no {track}")
-    return "\n".join(printed), solve(track, seed, limit)
+    word = solve(track, seed, limit)
+
+    # draw what routed, for DRC and LVS of the cases
+    if word in ROUTED:
+        print(f"      {opril('draw', cell, '--cells', cells)}")
+    return "\n".join(printed), word
 
 
 def placed_faults(wanted, orders, placed):

@@ -32,7 +32,7 @@ The stage model places the fingers of one stage in columns, each drawn as is or 
 
 ## Row model
 
-The row model chooses an order of the stages and one shape for each stage: one of its least-width orders from the stage model, drawn as is or mirrored. Shapes whose shareable end nets and end contacts are the same are counted once, and the narrowest is kept, together with its mirror image. Two neighbours share their end diffusion when they end on the same net.
+The row model chooses an order of the stages and one shape for each stage: one of its least-width orders from the stage model, drawn as is or mirrored. Shapes whose shareable end nets and end contacts are the same are counted once, and the narrowest is kept. Two neighbours share their end diffusion when they end on the same net.
 
 The order is a circuit through one shape of each stage, closed by the cell's two sides, with an arc for each pair of shapes that can stand side by side. Each arc carries the least distance between the two shapes, so the width is the sum of the arcs taken. Each stage also has a position and an origin, and the separations (SEP.pair and SEP.bit) are least distances between the origins of the stages concerned, on whichever side the second stage stands.
 
@@ -42,7 +42,7 @@ The model minimises, in this order of priority:
 2. the worst cut: the greatest number of nets, other than the supplies, that cross one boundary between neighbouring stages (a net crosses the boundary after position k when its leftmost stage is at k or before and its rightmost stage after k),
 3. the span: the sum over those nets of the positions between their leftmost and rightmost stages.
 
-The three are one weighted sum, in which each weight exceeds the greatest value of everything after it, so the sum orders solutions exactly as the list does. A row read backwards with every stage mirrored is as good, so the model keeps the first stage left of the second. The generator also searches the orders itself (a greedy row from each stage, then single moves and reversals while they improve it) and writes the best row that it finds into the model as a hint. The hint speeds up the solver and does not change the optimum that the solver must prove.
+The three are one weighted sum, in which each weight exceeds the greatest value of everything after it, so the sum orders solutions exactly as the list does. When every shape of every stage has its mirror image among the shapes, a row read backwards with every stage mirrored is as good, and the model keeps the first stage left of the second. Each boundary splits the stages into a left set of its size, so no order cuts fewer nets there than the best set of that size, which the generator finds over every set (for up to 20 stages); these counts bound the worst cut and the span from below. The generator also searches the orders itself (a greedy row from each stage, then single moves and reversals while they improve it) and writes the best row that it finds into the model as a hint. The hint speeds up the solver and does not change the optimum that the solver must prove.
 
 When the recipe adds sites, the row model is solved a second time with the width held at the least width plus those sites, and minimises the worst cut and the span at that width. The drawing packs the stages of the chosen row to the left and shares the sites left over evenly between the neighbours, on the grid, and centres the rest.
 
