@@ -29,15 +29,15 @@ class Failed(Exception):
     """A step that stopped the cell, with the word that the step said."""
 
     def __init__(self, word, message, model=None):
-        super().__init__(f"{word}: {message}")
+        super().__init__(message)
         self.word = word
         self.model = model
 
 
 def word_of(text):
-    """The solver step's word: the part before the first colon of what it printed."""
-    found = re.match(r"\s*(\w+):", text)
-    return found[1] if found else "error"
+    """The solver step's word, the part before the first colon of what it printed, and the rest."""
+    found = re.match(r"\s*(\w+):\s*(.*)", text, re.S)
+    return (found[1], found[2]) if found else ("error", text)
 
 
 def solve(model, seed, limit):
@@ -47,7 +47,7 @@ def solve(model, seed, limit):
     status, text = run([sys.executable, ROOT / "solver" / "solve.py", model, "--out", out, "--seed", seed, "--limit", limit])
     print(f"      {text} [{time.monotonic() - started:.1f} s]")
     if status:
-        raise Failed(word_of(text), text, model.stem)
+        raise Failed(*word_of(text), model.stem)
     return json.loads((ROOT / out).read_text())["status"]
 
 
