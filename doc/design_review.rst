@@ -1,7 +1,7 @@
 Design review
 =============
 
-Every finding of the design reviews stands in the table below with its severity, its fix or the reason for none, and the test or run that shows the fix. DR1 to DR8 come from the first review of the architecture, PR1 to PR5 from the second review of the plan, which read the plan and the specification without simulation, and B1 to B4 were found while the first cells were built. Where the test or run does not exist yet, the part that will carry it is a row of ``signoff/pending``, named in the last column.
+Every finding of the design reviews stands in the table below with its severity, its fix or the reason for none, and the test or run that shows the fix. DR1 to DR8 come from the first review of the architecture, DR9 and DR10 from a later review of it, PR1 to PR5 from the second review of the plan, which read the plan and the specification without simulation, and B1 to B4 were found while the first cells were built. Where the test or run does not exist yet, the part that will carry it is a row of ``signoff/pending``, named in the last column.
 
 Severity is high where the fault breaks a binding row or the hardening itself, medium where it costs area, time or a figure, and low where a check would catch it later anyway.
 
@@ -33,7 +33,7 @@ Severity is high where the fault breaks a binding row or the hardening itself, m
      - A NAND2 pull-up has two least-width orders with different end nets, and only one shares diffusion with a neighbour.
      - medium
      - The stage model returns every least-width order with its end nets, and the row model chooses.
-     - ``make test-model``: case_nand2 returns both orders, and case_buffered_nand2 must place its NAND2 in an order other than its first.
+     - ``make test-model``: case_nand2 returns both orders, and case_buffered_nand2 must place its NAND2 with VDD at both ends of its pull-up.
    * - DR5
      - A holding DICE latch restores a single struck node at any charge, so ``hardened_over_kit`` has no value.
      - high
@@ -54,6 +54,16 @@ Severity is high where the fault breaks a binding row or the hardening itself, m
      - medium
      - Budgets on 8 and on 2 cores, shared transients, at most 8 bisection steps, brackets measured once.
      - ``doc/budget.md``, with both columns for each stage built so far.
+   * - DR9
+     - Widening hides an unsat model: when the placement of least width does not route, a build that widens and carries on no longer fails, though another placement at that width might have routed.
+     - high
+     - The recipe states the sites added to the least width and whether Metal3 is allowed, found off line by ``opril widen``, whose log is committed. The build solves only the stated models, and an unsat or undecided model fails it.
+     - ``make test-model``: case_nand4_narrow, a four-input NAND at its least width of 7 sites, must be unsat, and case_nand4, the same cell with one site added, must route.
+   * - DR10
+     - A solver step that writes one value per variable returns one pull-up order of the NAND2 in the buffered NAND2 and can hide the one that shares VDD with the inverters.
+     - medium
+     - The stage model is solved for its least width, then again with that width fixed, listing every solution that differs in its end nets or width, within a count.
+     - ``make test-model``: the stage of case_buffered_nand2 lists both pull-up orders, and the row places the NAND2 with VDD at both ends of its pull-up.
    * - PR1
      - One inverter makes the reset of both low-going nodes of a DICE latch, so a strike on it flips the latch. The bench struck only storage nodes.
      - high
