@@ -237,3 +237,30 @@ fn flag_other_than_zero_or_one_is_rejected() {
     assert!(text.contains("case_buf/track.json: bar_X_2 is 2, neither 0 nor 1"), "{text}");
     nothing_written(&build, "case_buf");
 }
+
+/// The track model of the two-stage case, written with and without Metal3.
+fn buffer_track(name: &str, words: &[&str]) -> String {
+    let build = scratch(name);
+    let folder = build.join("model").join("case_buf");
+    std::fs::create_dir_all(&folder).unwrap();
+    for stem in ["first", "last", "row"] {
+        std::fs::copy(Path::new(CASES).join("case_buf").join(format!("{stem}.json")), folder.join(format!("{stem}.json"))).unwrap();
+    }
+    let mut all = vec!["track", "case_buf"];
+    all.extend_from_slice(words);
+    let (passed, text) = opril(&all, &build);
+    assert!(passed, "{text}");
+    std::fs::read_to_string(folder.join("track.pbtxt")).unwrap()
+}
+
+#[test]
+fn metal3_runs_along_the_tracks_only() {
+    let plain = buffer_track("two_layers", &[]);
+    assert!(plain.contains("name: \"h2_") && plain.contains("name: \"v2_") && plain.contains("name: \"via1_"));
+    assert!(!plain.contains("name: \"n3_") && !plain.contains("name: \"via2_"));
+    let three = buffer_track("three_layers", &["--metal3"]);
+    assert!(three.contains("name: \"h3_") && three.contains("name: \"via2_"), "no Metal3 wires or Via2");
+    assert!(!three.contains("name: \"v3_"), "Metal3 crosses the tracks");
+    assert!(three.starts_with("# track model of case_buf: Metal1, Metal2 and Metal3"));
+    assert!(three.contains("# accept: feasible"));
+}
