@@ -82,24 +82,24 @@ The units, thresholds and table indexes are those of the kit's own Liberty files
 
 ## opril_inv_2 beside sg13g2_inv_2
 
-The table gives each figure at the middle grid point of the tables (input slew 0.3294 ns, load 0.0648 pF), beside the kit's sg13g2_inv_2 at the same point and corner. The kit's tables use other loads, so its figures are interpolated in its tables, as a timing tool reads them. The table was printed by `python3 benches/kit_table.py` from the Liberty files of `opril char` at commit df5e26c and from the kit's Liberty files sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib.
+The table gives each figure at the middle grid point of the tables (input slew 0.3294 ns, load 0.0648 pF), beside the kit's sg13g2_inv_2 at the same point and corner. The kit's tables use other loads, so its figures are interpolated in its tables, as a timing tool reads them. The table was printed by `python3 benches/kit_table.py` from the Liberty files of `opril char` at commit 4f881c4, where the inverter was drawn again on the routing grid, and from the kit's Liberty files sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib.
 
 | Corner | Figure | opril_inv_2 | sg13g2_inv_2 | Ratio |
 |---|---|---|---|---|
-| typ_1p20V_25C | rise delay | 237.4 ps | 248.7 ps | 0.95 |
-| typ_1p20V_25C | fall delay | 222 ps | 234.8 ps | 0.95 |
-| typ_1p20V_25C | rise slew | 172.2 ps | 197.8 ps | 0.87 |
-| typ_1p20V_25C | fall slew | 142 ps | 170.2 ps | 0.83 |
-| typ_1p20V_25C | input capacitance | 6.252 fF | 5.675 fF | 1.10 |
+| typ_1p20V_25C | rise delay | 237.6 ps | 248.7 ps | 0.96 |
+| typ_1p20V_25C | fall delay | 222.2 ps | 234.8 ps | 0.95 |
+| typ_1p20V_25C | rise slew | 172.5 ps | 197.8 ps | 0.87 |
+| typ_1p20V_25C | fall slew | 142.1 ps | 170.2 ps | 0.84 |
+| typ_1p20V_25C | input capacitance | 6.353 fF | 5.675 fF | 1.12 |
 | typ_1p20V_25C | leakage | 91.51 pW | 126 pW | 0.73 |
-| slow_1p08V_125C | rise delay | 303.1 ps | 332.2 ps | 0.91 |
-| slow_1p08V_125C | fall delay | 285 ps | 318.1 ps | 0.90 |
-| slow_1p08V_125C | rise slew | 225.2 ps | 258.1 ps | 0.87 |
-| slow_1p08V_125C | fall slew | 186 ps | 227.4 ps | 0.82 |
-| slow_1p08V_125C | input capacitance | 6.015 fF | 5.343 fF | 1.13 |
+| slow_1p08V_125C | rise delay | 303.4 ps | 332.2 ps | 0.91 |
+| slow_1p08V_125C | fall delay | 285.3 ps | 318.1 ps | 0.90 |
+| slow_1p08V_125C | rise slew | 225.6 ps | 258.1 ps | 0.87 |
+| slow_1p08V_125C | fall slew | 186.3 ps | 227.4 ps | 0.82 |
+| slow_1p08V_125C | input capacitance | 6.116 fF | 5.343 fF | 1.14 |
 | slow_1p08V_125C | leakage | 602.5 pW | 612.9 pW | 0.98 |
 
-opril_inv_2 has the kit's transistor sizes. At this point it is 5 to 10 % faster, with slews 13 to 18 % sharper, and its input capacitance is 10 to 13 % higher. That capacitance includes the two gate pads and the jumper that the split gates add. The kit's figures come from the kit's own characterisation, whose netlists and set-up are not this project's, so each ratio compares two characterisations as well as two layouts.
+opril_inv_2 has the kit's transistor sizes. At this point it is 4 to 10 % faster, with slews 13 to 18 % sharper, and its input capacitance is 12 to 14 % higher. That capacitance includes the two gate pads and the jumper that the split gates add. The kit's figures come from the kit's own characterisation, whose netlists and set-up are not this project's, so each ratio compares two characterisations as well as two layouts.
 
 ## Rules for cells not built yet
 

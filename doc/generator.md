@@ -75,7 +75,7 @@ The track model wires the placed row on the routing grid of `doc/template.md` (P
 | pin bars | one of the three bars of each output |
 | band contacts | LU.d: one within 6.0 um of each side, and after each contact another within 12.0 um unless it is within 6.0 um of the right side |
 
-The objective is the length of the wires in nm, 0.5 um for each via, twice the length for Metal3, 0.2 um for each band contact, less 3 um for each strap. The model header carries `# accept: feasible`, so the solver step takes the best routing that it finds within its limit, and says "unsat" when it proves that none exists and "undecided" when it finds none. The drawing reads the solution back and refuses, with the name of the solution file, a node that two nets own, a wire or via whose ends its net does not own, a terminal or a group with other than one place chosen, band contacts that break LU.d, a net that does not reach one of its terminals, and any metal of a net that is not connected to the rest of it.
+The objective is the length of the wires in nm, twice the length for Metal3, 0.5 um for each via, 10 nm for each node, 0.2 um for each band contact, less 3 um for each strap. The model header carries `# accept: feasible`, so the solver step takes the best routing that it finds within its limit, and says "unsat" when it proves that none exists and "undecided" when it finds none. The drawing reads the solution back and refuses, with the name of the solution file, a node that two nets own, a wire or via whose ends its net does not own, a terminal or a group with other than one place chosen, band contacts that break LU.d, a net that does not reach one of its terminals, and any metal of a net that is not connected to the rest of it.
 
 The grid leaves out the columns of the half-site grid that lie closer than 0.20 um to a terminal's column. Those near pairs of nodes overlap, and with them the solver step found the first routing of the buffered NAND2 only after far more than the limit; without them it found one within 2 units of deterministic time.
 

@@ -2,7 +2,7 @@
 
 Every OPRIL row cell is drawn on the project's own template, 5.04 um high, on the site `opril_core` of 0.48 um by 5.04 um (lef/opril_site.lef). The kit's 3.78 um row is not used. A cell is a whole number of sites wide, and alternate rows are flipped, so that two rows share each rail, its tie and the NWell between them.
 
-From VSS upwards a cell holds the substrate tie under the VSS rail, the NMOS band, a row of NMOS gate contacts, the lower NWell edge, the N+ tie band, a row of PMOS gate contacts, the PMOS band and the well tie under the VDD rail. Gate poly never crosses the tie band, because poly over N+ Activ forms a transistor. Every input therefore has a PMOS gate and an NMOS gate of its own, joined across the band by a Metal1 jumper between two poly contacts.
+From VSS upwards a cell holds the substrate tie under the VSS rail, the NMOS band, a row of NMOS gate contacts, the lower NWell edge, the N+ tie band, a row of PMOS gate contacts, the PMOS band and the well tie under the VDD rail. Gate poly never crosses the tie band, because poly over N+ Activ forms a transistor. Every input therefore has a PMOS gate and an NMOS gate of its own, joined across the band by a jumper of the track model between two poly contacts.
 
 The values live in `tech/template.toml`, and the kit rules in `tech/sg13g2.toml`, with the rule names of "SG13G2 Layout Rules", the kit's layout rules document. The generator checks every relation below before it draws, and stops with the name of the broken rule.
 
@@ -41,8 +41,8 @@ nSD is not drawn. N+ Activ is Activ outside pSD, as in the kit's own cells.
 |---|---|---|
 | Site | 0.48 | template |
 | Gate pitch, supply contact between | 0.51 | Gat.a (0.13), Cnt.f (0.11) on both sides of Cnt.a |
-| Gate pitch, signal contact between two gates of one net | 0.51 | as above; the gates share one pad, so the post beside it is of the same net |
-| Gate pitch, signal contact between gates of two nets | 0.78 | the contact's post keeps M1.b (0.18) from the pad Metal1 on each side: 0.13 + 0.18 + 0.08 = 0.39 |
+| Gate pitch, signal contact between two gates of one net | 0.51 | as above; the gates share one pad, so the contact's Metal1 beside it is of the same net |
+| Gate pitch, signal contact between gates of two nets | 0.78 | the contact's Metal1 keeps M1.b (0.18) from the pad Metal1 on each side: 0.13 + 0.18 + 0.08 = 0.39 |
 | Gate pitch, shared diffusion without contact, one net | 0.31 | Gat.a, Gat.b (0.18) |
 | Gate pitch, shared diffusion without contact, two nets | 0.48 | each gate has a pad of its own: poly pad 0.30 and Gat.b |
 | Activ beyond an outer gate's centre | 0.405 to a supply, 0.54 to a signal | the end contact's offset (0.255 or 0.39), half of Cnt.a and Cnt.c (0.07); at least Act.c (0.23) |
@@ -79,7 +79,7 @@ The track model wires every net on a grid of nodes, wires and vias. A terminal i
 | Metal2 | every column, tracks 1 to 11 | tracks 1 to 11 | the half-site grid, x = 0.24 k | 0.20 um (M2.a, and V1.a with M2.c on each side) |
 | Metal3 | every column, tracks 1 to 11, where the recipe allows Metal3 | tracks 1 to 11 | none | 0.20 um (M3.a) |
 
-The columns are the x places of the terminals (contact columns, risers and pad places) and the half-site grid, less any grid column closer than a Metal2 width (0.20 um) to a terminal's column. A node is a square of its layer's width, and a wire a rectangle of that width from node to node. A Via1 stands at a node of Metal1 and Metal2, with a Metal1 landing of 0.21 by 0.29 um across the tracks (V1.c, 0.01 um, at the sides and V1.c1, 0.05 um, at the ends) and a Metal2 landing of 0.29 by 0.20 um along the track (M2.c1 at the ends, M2.c at the sides). A Via2 has the same Metal2 landing and a Metal3 landing of 0.29 by 0.20 um (M3.c1, M3.c). Metal1 along tracks 1 and 11 would lie 0.12 um from a rail, under M1.b, so the signal tracks 2 to 10 hold it, and they clear the rails by M1.e (0.22 um). Nodes on tracks 0 and 11 to 12 serve only a strap to the VDD rail. Inner Metal1 keeps 0.09 um from the cell side and Metal2 and Metal3 0.105 um (half of M2.b and M3.b), so that two neighbours keep their spacing.
+The columns are the x places of the terminals (contact columns, risers and pad places) and the half-site grid, less any grid column closer than a Metal2 width (0.20 um) to a terminal's column. A node is a square of its layer's width, and a wire a rectangle of that width from node to node. A Via1 stands at a node of Metal1 and Metal2, with a Metal1 landing of 0.21 by 0.29 um across the tracks (V1.c, 0.01 um, at the sides and V1.c1, 0.05 um, at the ends) and a Metal2 landing of 0.29 by 0.20 um along the track (M2.c1 at the ends, M2.c at the sides). A Via2 has the same Metal2 landing and a Metal3 landing of 0.29 by 0.20 um (M3.c1, M3.c). Metal1 along tracks 1 and 11 would lie 0.12 um from a rail, under M1.b, so the signal tracks 2 to 10 hold it, and they clear the rails by M1.e (0.22 um). Nodes on tracks 11 and 12 serve only a strap to the VDD rail. Inner Metal1 keeps 0.09 um from the cell side and Metal2 and Metal3 0.105 um (half of M2.b and M3.b), so that two neighbours keep their spacing.
 
 These rules of "SG13G2 Layout Rules" are constraints of the track model or sizes of its grid. Every spacing is measured as the deck measures it, by the Euclidean distance between the rectangles, and the wide-metal rules take over where a shape wider than their limit runs alongside another for more than 1.0 um (in a cell only the rails are that wide). The kit has no end-of-line rule for Metal1, Metal2 or Metal3.
 
