@@ -68,7 +68,7 @@ The track model wires the placed row on the routing grid of `doc/template.md` (P
 |---|---|
 | ownership | a node belongs to one net at most; a wire or via belongs to the net of both its ends |
 | connection | each net has a flow from its root terminal to every other terminal, one unit each, over the wires and vias that it uses and the arcs from a terminal to the nodes that its Metal1 touches; VDD flows from its rail and stubs to the band contacts that are strapped |
-| no loose metal | a node that a net uses has a wire, a via or a terminal of the net; every via and every wire across the tracks carries flow, one way only; a Metal1 wire carries flow unless it adds Metal1 to a pad or a via landing at its end, and a Metal2 or Metal3 wire along a track is tied to its net by the via that every end holds |
+| no loose metal | a node that a net uses has a wire, a via or a terminal of the net; a wire or via carries flow one way only; every via and every Metal2 wire across the tracks carries flow; a Metal1 wire carries flow unless one of its ends lies on a fixed shape of its net or holds a via or pad of its net, to which it adds Metal1; a Metal2 or Metal3 wire along a track is tied to its net by the via that every end of its piece holds |
 | spacing | two shapes of different nets on one layer keep the layer's spacing (M1.b, M1.e, M2.b, M2.e, M3.b, M3.e) by the Euclidean distance; two shapes of one net closer than that touch, or a third shape of the net covers the gap between them; two cuts (Via1, Via2, Cont) keep V1.b, V2.b or Cnt.b whatever their nets |
 | least area | M1.d, M2.d and M3.d as described in `doc/template.md` |
 | pads | one place and track for each group; pads of two groups keep Gat.b between their poly; an input has a pad on its recipe track |
