@@ -98,14 +98,14 @@ Severity is high where the fault breaks a binding row or the hardening itself, m
      - The track model of opril_dfrh_1 has no solution at 5.04 um or at 5.46 um, because 11 to 12 nets cross its worst cut against 9 signal tracks.
      - high
      - The row stays 5.04 um tall, and the routing grid adds Metal2 in both directions and Metal3 inside a cell.
-     - Not built yet (``plan:part:routing_grid``). opril_dfrh_1 is a listed miss of ``make test-model``.
+     - The track model routes on the grid. opril_dfrh_1 is a listed miss of ``make test-model``: its track model finds no routing within the limit.
    * - B3
      - A signal contact between gates of two nets needs a 0.78 um gate pitch to clear the pads, so a NAND2 takes 5 sites against the kit's 4.
      - medium
-     - Gate pads on any track of the gap that the rules allow, with the routing grid.
-     - case_nand2 in ``make test-model`` holds the present width. Not built yet (``plan:part:routing_grid``).
+     - Gate pads stand on any track of the gap that the rules allow. The stage model still prices that contact at 0.78 um, so the NAND2 keeps its 5 sites.
+     - case_nand2 in ``make test-model``, a listed miss against the kit's 4 sites.
    * - B4
      - case_buffered_nand2 does not route, because the required tie-band strap takes the only shared VDD column.
      - medium
-     - The tie policy of the architecture, where no strap is required.
-     - A listed miss of ``make test-model``. Not built yet (``plan:part:tie_policy``).
+     - The tie policy of the architecture, where no strap is required: the track model places band contacts within LU.d and straps them where they fit.
+     - case_buffered_nand2 routes in ``make test-model`` and is clean in ``signoff run tests/cases/model_cells.toml --only drc,lvs``. The template rules test of the policy is ``plan:part:tie_policy``.
