@@ -282,7 +282,7 @@ fn row_model(options: &Options, tech: &Tech, name: &str) -> Result<()> {
     let folder = model_folder(options, name);
     remove(&folder.join(format!("{DRAWN}.pbtxt")))?;
     remove(&folder.join(format!("{DRAWN}.json")))?;
-    write_model(&folder.join("row.pbtxt"), &row::model(tech, &source, &choices, &rules, None).text())
+    write_model(&folder.join("row.pbtxt"), &row::model(tech, &source, &choices, &rules, None, None).text())
 }
 
 /// The widths of a cell, and the row model at the drawn width when the recipe adds sites.
@@ -304,7 +304,9 @@ fn drawn_model(options: &Options, tech: &Tech, name: &str) -> Result<()> {
         return Ok(());
     }
     let rules = row::apart(&source, &choices)?;
-    write_model(&path, &row::model(tech, &source, &choices, &rules, Some(least + added)).text())
+    let least_row = row::read_solution(tech, &folder.join("row.json"), &choices, &rules)?;
+    let order: Vec<usize> = least_row.stages.iter().map(|stage| stage.stage).collect();
+    write_model(&path, &row::model(tech, &source, &choices, &rules, Some(least + added), Some(&order)).text())
 }
 
 fn track_model(options: &Options, tech: &Tech, name: &str) -> Result<()> {

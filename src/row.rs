@@ -290,8 +290,9 @@ pub fn weights(most: &[i64]) -> Vec<i64> {
 }
 
 /// The row model in CP-SAT's text format. It minimises the width in sites, then the worst cut, then the span, or
-/// with `sites` given, it holds the width at that many sites and minimises the rest.
-pub fn model(tech: &Tech, source: &Source, choices: &[StageChoices], rules: &[Apart], sites: Option<i64>) -> Model {
+/// with `sites` given, it holds the width at that many sites and minimises the rest. A known order of the stages,
+/// such as the least row's, is one start of the search for the hint.
+pub fn model(tech: &Tech, source: &Source, choices: &[StageChoices], rules: &[Apart], sites: Option<i64>, known: Option<&[usize]>) -> Model {
     let kinds = &choices[0].model.kinds;
     let count = choices.len();
     let site = tech.template.site_width;
@@ -357,12 +358,10 @@ pub fn model(tech: &Tech, source: &Source, choices: &[StageChoices], rules: &[Ap
         }
     };
 
-    // sides of the cell
+    // right side of the cell
     for (index, one) in choices.iter().enumerate() {
         for (number, shape) in one.shapes.iter().enumerate() {
-            let (left, right) = margins(tech, shape);
-            model.at_least(&[at[index][0].lit(), uses[index][number].lit()], &Expr::var(origins[index]), left);
-            model.at_least(&[uses[index][number].lit()], &Expr::var(width).term(-1, origins[index]), right);
+            model.at_least(&[uses[index][number].lit()], &Expr::var(width).term(-1, origins[index]), margins(tech, shape).1);
         }
     }
 
@@ -492,7 +491,7 @@ pub fn model(tech: &Tech, source: &Source, choices: &[StageChoices], rules: &[Ap
     model.minimize(Expr::default().term(weight[0], sites_var).term(weight[1], worst).term(weight[2], span));
 
     // start from the generator's own best arrangement, read backwards where the symmetry asks for it
-    if let Some(mut found) = search(tech, choices, rules, sites) {
+    if let Some(mut found) = search(tech, choices, rules, sites, known) {
         let position = |stage: usize| found.order.iter().position(|one| *one == stage);
         if symmetric && position(1) < position(0) {
             found = Table::new(tech, choices, rules).mirrored(&found, choices).unwrap_or(found);
@@ -767,14 +766,15 @@ impl Table {
     }
 }
 
-/// A good arrangement to start the solver from, by local search: from a greedy row beginning with each stage in
-/// turn, the best single move of one stage or reversal of a run of stages is taken while it improves the row.
-/// Width in sites counts only above `held`, then the worst cut, the span and the width in nm.
-pub fn search(tech: &Tech, choices: &[StageChoices], rules: &[Apart], held: Option<i64>) -> Option<Arrangement> {
+/// A good arrangement to start the solver from, by local search: from a known order, if one is given, and from a
+/// greedy row beginning with each stage in turn, the best single move of one stage or reversal of a run of stages
+/// is taken while it improves the row. Width in sites counts only above `held`, then the worst cut, the span and
+/// the width in nm.
+pub fn search(tech: &Tech, choices: &[StageChoices], rules: &[Apart], held: Option<i64>, known: Option<&[usize]>) -> Option<Arrangement> {
     let table = Table::new(tech, choices, rules);
     let count = choices.len();
     let key = |one: &Arrangement| ((one.sites - held.unwrap_or(0)).max(0), one.cut, one.span, one.width);
-    let mut best: Option<Arrangement> = None;
+    let mut starts: Vec<Vec<usize>> = known.map(|order| vec![order.to_vec()]).unwrap_or_default();
     for start in 0..count {
         // grow the row from the start stage, each time with the stage that keeps it narrowest
         let mut order = vec![start];
@@ -790,6 +790,10 @@ pub fn search(tech: &Tech, choices: &[StageChoices], rules: &[Apart], held: Opti
             let Some((_, stage)) = found else { break };
             order.push(stage);
         }
+        starts.push(order);
+    }
+    let mut best: Option<Arrangement> = None;
+    for order in starts {
         let Some(mut current) = (if order.len() == count { table.arrange(&order) } else { None }) else { continue };
 
         // take the best move while one improves the row

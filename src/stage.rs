@@ -484,3 +484,57 @@ impl StageModel {
         count
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// A NAND2 pull-up of two fingers between Y and VDD, without a pull-down.
+    fn pull_up() -> StageModel {
+        let tech = Tech::load(Path::new("tech")).unwrap();
+        let finger = |id: &str, gate: &str| Finger {
+            id: id.to_string(),
+            device: id.to_string(),
+            polarity: Polarity::P,
+            drain: "Y".to_string(),
+            gate: gate.to_string(),
+            source: "VDD".to_string(),
+            width: 1120,
+        };
+        let kinds = [("VDD".to_string(), NetKind::Supply), ("Y".to_string(), NetKind::Signal)].into_iter().collect();
+        StageModel {
+            cell: "case".to_string(),
+            stage: "nand".to_string(),
+            fingers: vec![finger("a", "A"), finger("b", "B")],
+            nets: vec!["VDD".to_string(), "Y".to_string()],
+            kinds,
+            tech,
+        }
+    }
+
+    #[test]
+    fn model_lists_the_orders_by_their_end_nets_and_width() {
+        let model = pull_up();
+        let text = model.model().text();
+        assert!(text.contains("\n# enumerate: end_p_left end_p_right width\n"), "{text}");
+        let sites = text.lines().position(|line| line.contains("name: \"sites\"")).unwrap();
+        assert!(text.contains(&format!("objective {{ vars: [{}] coeffs: [1] }}", sites - text.lines().position(|line| line.starts_with("variables")).unwrap())), "{text}");
+    }
+
+    #[test]
+    fn pitch_of_each_neighbour_pair_is_a_constraint() {
+        let model = pull_up();
+        let (a, b) = (&model.fingers[0], &model.fingers[1]);
+        // VDD (A) Y (B) VDD shares Y between gates of two nets, Y (A) VDD (B) Y shares VDD, and VDD (A) Y, VDD (B) Y
+        // breaks the diffusion
+        let shared_signal = model.pitch(a, false, b, true);
+        let shared_supply = model.pitch(a, true, b, false);
+        let broken = model.pitch(a, false, b, false);
+        assert_eq!((shared_supply, shared_signal, broken), (510, 780, 1155));
+        assert!(shared_supply < shared_signal && shared_signal < broken, "{shared_supply} {shared_signal} {broken}");
+        let text = model.model().text();
+        for pitch in [shared_supply, shared_signal, broken] {
+            assert!(text.contains(&format!("coeffs: [1] domain: [{pitch}, {pitch}]")), "no column pair costs {pitch} nm");
+        }
+    }
+}
