@@ -608,7 +608,7 @@ impl<'a> TrackModel<'a> {
         found
     }
 
-    /// Region of a net: its terminals' x span and half a site either side.
+    /// Region of a net: its terminals' x span and a site either side.
     fn region(&self, net: usize) -> (i64, i64) {
         if net == 1 {
             return (i64::MIN, i64::MAX);
@@ -622,7 +622,7 @@ impl<'a> TrackModel<'a> {
                 high = high.max(rect.x1);
             }
         }
-        let margin = self.tech.template.site_width / 2;
+        let margin = self.tech.template.site_width;
         (low - margin, high + margin)
     }
 

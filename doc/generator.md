@@ -62,7 +62,7 @@ The build then solves only what the recipe states. When the stated sites are too
 
 ## Track model
 
-The track model wires the placed row on the routing grid of `doc/template.md` (Pins and wiring), whose sizes and rules it takes from `tech/sg13g2.toml`. Its variables say, for each net, which nodes, wires and vias the net uses, where each group of gates has its pad, where each output's pin bar reaches, which band contacts are drawn and which of them are strapped. A net may use only what lies within half a site of its terminals' span, VDD only what lies from the band upwards, and nothing that a fixed shape of another net (a rail, a stub, a riser) comes too close to, so the model stays small.
+The track model wires the placed row on the routing grid of `doc/template.md` (Pins and wiring), whose sizes and rules it takes from `tech/sg13g2.toml`. Its variables say, for each net, which nodes, wires and vias the net uses, where each group of gates has its pad, where each output's pin bar reaches, which band contacts are drawn and which of them are strapped. A net may use only what lies within a site of its terminals' span, VDD only what lies from the band upwards, and nothing that a fixed shape of another net (a rail, a stub, a riser) comes too close to, so the model stays small. These bounds are part of the model: an unsat track model means that no routing exists within them, and with a margin of half a site the four-input NAND of the model test was unsat at its stated 8 sites, where with one site it routes.
 
 | Part | Constraint |
 |---|---|
