@@ -4,7 +4,7 @@ include = "signoff/opril.limits.toml"
 name = "model-cells"
 
 [library]
-cells = ["case_nand2", "case_nor2", "case_aoi21", "case_buffered_nand2", "case_tg_latch", "opril_tap"]
+cells = ["case_nand2", "case_nor2", "case_aoi21", "case_nand4", "case_buffered_nand2", "case_tg_latch", "opril_tap"]
 layout = "build/test-model/gds/{cell}.gds"
 schematic = "tests/cases/model/{cell}/{cell}.spice"
 lef = ["build/test-model/lef/{cell}.lef", "build/lef/opril_site.lef"]
