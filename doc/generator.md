@@ -62,24 +62,33 @@ The build then solves only what the recipe states. When the stated sites are too
 
 ## Track model
 
-The track model wires the placed row on the routing grid of `doc/template.md` (Pins and wiring), whose sizes and rules it takes from `tech/sg13g2.toml`. Its variables say, for each net, which nodes, wires and vias the net uses, where each group of gates has its pad, where each output's pin bar reaches, which band contacts are drawn and which of them are strapped. A net may use only what lies within half a site of its terminals' span, VDD only what lies from the band upwards, and nothing that a fixed shape of another net (a rail, a stub, a riser) comes too close to, so the model stays small.
+The track model wires the placed row on the routing grid of `doc/template.md` (Pins and wiring), whose sizes and rules it takes from `tech/sg13g2.toml`. Its variables say, for each net, which nodes, wires and vias the net uses, where each group of gates has its pad, where each output's pin bar reaches, which band contacts are drawn and which of them are strapped. A net may use only what lies within a site of its terminals' span, VDD only what lies from the band upwards, and nothing that a fixed shape of another net (a rail, a stub, a riser) comes too close to, so the model stays small. These bounds are part of the model: an unsat track model means that no routing exists within them, and with a margin of half a site the four-input NAND of the model test was unsat at its stated 8 sites, where with one site it routes.
 
 | Part | Constraint |
 |---|---|
 | ownership | a node belongs to one net at most; a wire or via belongs to the net of both its ends |
 | connection | each net has a flow from its root terminal to every other terminal, one unit each, over the wires and vias that it uses and the arcs from a terminal to the nodes that its Metal1 touches; VDD flows from its rail and stubs to the band contacts that are strapped |
-| no loose metal | a node that a net uses has a wire, a via or a terminal of the net; every via and every wire across the tracks carries flow, one way only; a Metal1 wire carries flow unless it adds Metal1 to a pad or a via landing at its end, and a Metal2 or Metal3 wire along a track is tied to its net by the via that every end holds |
+| no loose metal | a node that a net uses has a wire, a via or a terminal of the net; a wire or via carries flow one way only; every via and every Metal2 wire across the tracks carries flow; a Metal1 wire carries flow unless one of its ends lies on a fixed shape of its net or holds a via or pad of its net, to which it adds Metal1; a Metal2 or Metal3 wire along a track is tied to its net by the via that every end of its piece holds |
 | spacing | two shapes of different nets on one layer keep the layer's spacing (M1.b, M1.e, M2.b, M2.e, M3.b, M3.e) by the Euclidean distance; two shapes of one net closer than that touch, or a third shape of the net covers the gap between them; two cuts (Via1, Via2, Cont) keep V1.b, V2.b or Cnt.b whatever their nets |
 | least area | M1.d, M2.d and M3.d as described in `doc/template.md` |
 | pads | one place and track for each group; pads of two groups keep Gat.b between their poly; an input has a pad on its recipe track |
 | pin bars | one of the three bars of each output |
 | band contacts | LU.d: one within 6.0 um of each side, and after each contact another within 12.0 um unless it is within 6.0 um of the right side |
 
-The objective is the length of the wires in nm, 0.5 um for each via, twice the length for Metal3, 0.2 um for each band contact, less 3 um for each strap. The model header carries `# accept: feasible`, so the solver step takes the best routing that it finds within its limit, and says "unsat" when it proves that none exists and "undecided" when it finds none. The drawing reads the solution back and refuses, with the name of the solution file, a node that two nets own, a wire or via whose ends its net does not own, a terminal or a group with other than one place chosen, band contacts that break LU.d, a net that does not reach one of its terminals, and any metal of a net that is not connected to the rest of it.
+The objective is the length of the wires in nm, twice the length for Metal3, 0.5 um for each via, 10 nm for each node, 0.2 um for each band contact, less 3 um for each strap. The model header carries `# accept: feasible`, so the solver step takes the best routing that it finds within its limit, and says "unsat" when it proves that none exists and "undecided" when it finds none. The drawing reads the solution back and refuses, with the name of the solution file, a node that two nets own, a wire or via whose ends its net does not own, a terminal or a group with other than one place chosen, band contacts that break LU.d, a net that does not reach one of its terminals, and any metal of a net that is not connected to the rest of it.
 
 The grid leaves out the columns of the half-site grid that lie closer than 0.20 um to a terminal's column. Those near pairs of nodes overlap, and with them the solver step found the first routing of the buffered NAND2 only after far more than the limit; without them it found one within 2 units of deterministic time.
 
-| Cell | Sites | Kit cell of the same function | Kit sites | Track model | Solve |
-|---|---|---|---|---|---|
-| opril_inv_2 | 4 | sg13g2_inv_2 | 4 | 1,788 variables | optimal, under 1 s |
+The table gives the cells and the model cases that the track model routes, with the kit cell of the same function. The solves ran with seed 1 and the Makefile's limit of 60 units of deterministic time, one after another in `python tests/model_test.py --seed 1 --limit 60 --jobs 3` (the library's inverter in `make cells`), on the 8-core machine of the development session while other builds shared it; a solve that ends before the limit has proved its routing the best. Each drawn case passes DRC and LVS in `signoff run tests/cases/model_cells.toml --only drc,lvs`.
 
+| Cell | Sites | Kit cell | Kit sites | Track model variables | Track solve |
+|---|---|---|---|---|---|
+| opril_inv_2 | 4 | sg13g2_inv_2 | 4 | 1,788 | found, best, under 1 s |
+| case_nand2 | 5 | sg13g2_nand2_1 | 4 | 3,041 | found, 5.7 s |
+| case_nor2 | 4 | sg13g2_nor2_1 | 4 | 2,257 | found, best, 1.2 s |
+| case_aoi21 | 6 | sg13g2_a21oi_1 | 5 | 2,676 | found, best, 1.7 s |
+| case_buffered_nand2 | 8 | sg13g2_nor2b_1 | 5 | 5,245 | found at the limit, 190 s |
+| case_tg_latch | 14 | sg13g2_dlhq_1 | 17 | 7,911 | found at the limit, 224 s |
+| case_pin_off_pads | 5 | none | | 2,159 | unsat, 1.1 s |
+
+The NAND2 misses the kit's 4 sites and is listed as a miss: its stage needs 1.95 um, because the PMOS Activ keeps 0.18 um from each side of the cell (pSD.c, since a tap beside it has no pSD) and the signal contact between two gates of two nets needs a pitch of 0.78 um.
