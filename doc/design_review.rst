@@ -58,7 +58,7 @@ Severity is high where the fault breaks a binding row or the hardening itself, m
      - Widening hides an unsat model: when the placement of least width does not route, a build that widens and carries on no longer fails, though another placement at that width might have routed.
      - high
      - The recipe states the sites added to the least width and whether Metal3 is allowed, found off line by ``opril widen``, whose log is committed. The build solves only the stated models, and an unsat or undecided model fails it.
-     - The build's ``cell`` target and ``make test-model``, where an unsat track model (case_pin_off_pads) or an undecided one (opril_dfrh_1) stops the cell. The case of a stated width one site too narrow is not built yet (``plan:part:dr9_case``): no cell tried so far needs a site more than its least width to route.
+     - ``make test-model``: case_nand4_narrow, a four-input NAND at its least width of 7 sites, must be unsat, and case_nand4, the same cell with one site added, must route.
    * - DR10
      - A solver step that writes one value per variable returns one pull-up order of the NAND2 in the buffered NAND2 and can hide the one that shares VDD with the inverters.
      - medium

@@ -1,4 +1,4 @@
-* case_nand4 schematic, a four-input NAND with its inputs on alternate pad tracks
+* case_nand4 schematic, a four-input NAND whose routing needs a site more than its least width
 .subckt case_nand4 A B C D Y VDD VSS
 XMN0 Y A n1 VSS sg13_lv_nmos w=0.74u l=0.13u
 XMN1 n1 B n2 VSS sg13_lv_nmos w=0.74u l=0.13u

@@ -25,3 +25,7 @@ track = 6
 direction = "output"
 track = 5
 function = "!(A&B&C&D)"
+
+# opril widen (seed 1, limit 60) found no routing at the least width of 7 sites and one at 8
+[routing]
+sites = 1
