@@ -92,6 +92,6 @@ The table gives the cells and the model cases that the track model routes, with 
 | case_tg_latch | 14 | sg13g2_dlhq_1 | 17 | 8,187 | found at the limit, 218 s |
 | case_nand4_narrow | 7 | sg13g2_nand4_1 | 6 | 4,944 | unsat, 3 s |
 | case_pin_off_pads | 5 | none | | 2,775 | unsat, 1 s |
-| opril_dfrh_1 | 67 | sg13g2_dfrbp_1 | 29 | 150,275 | undecided at the limit |
+| opril_dfrh_1 | 67 | sg13g2_dfrbp_1 | 29 | 150,275 | undecided at the limit, 694 s |
 
 The NAND2 misses the kit's 4 sites and is listed as a miss: its stage needs 1.95 um, because the PMOS Activ keeps 0.18 um from each side of the cell (pSD.c, since a tap beside it has no pSD) and the signal contact between two gates of two nets needs a pitch of 0.78 um.
