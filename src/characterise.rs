@@ -9,7 +9,7 @@ use std::sync::Mutex;
 
 use serde::Deserialize;
 
-use crate::error::{read_text, write_text, Error, Result};
+use crate::error::{read_text, read_toml, write_text, Error, Result};
 use crate::liberty::{self, Table};
 use crate::logic::{self, Expr, Sense};
 use crate::measure::{self, Edge, Wave};
@@ -107,7 +107,7 @@ struct Times {
 const DONE: &str = "opril: deck done";
 
 pub fn load_corners(path: &Path) -> Result<Vec<Corner>> {
-    let limits: Limits = toml::from_str(&read_text(path)?).map_err(|error| Error::at(path, format!("cannot read the corners: {}", error.message())))?;
+    let limits: Limits = read_toml(path)?;
     if limits.corner.is_empty() {
         return Err(Error::at(path, "no [[corner]]"));
     }
@@ -426,8 +426,7 @@ pub fn max_capacitance(loads: &[f64], rise: &[f64], fall: &[f64], limit: f64) ->
 pub fn run(options: &Options) -> Result<()> {
     let tech = Tech::load(&options.tech)?;
     let settings_path = options.tech.join("liberty.toml");
-    let settings: Settings =
-        toml::from_str(&read_text(&settings_path)?).map_err(|error| Error::at(&settings_path, format!("cannot parse: {}", error.message())))?;
+    let settings: Settings = read_toml(&settings_path)?;
     let mut corners = load_corners(&options.limits)?;
     if !options.corners.is_empty() {
         corners.retain(|corner| options.corners.contains(&corner.name));

@@ -36,9 +36,68 @@ pub fn read_text(path: &Path) -> Result<String> {
     std::fs::read_to_string(path).map_err(|error| Error::at(path, format!("cannot read: {error}")))
 }
 
+/// A TOML file read into its type; a fault names the line and column where the parser stopped.
+pub fn read_toml<T: serde::de::DeserializeOwned>(path: &Path) -> Result<T> {
+    let text = read_text(path)?;
+    toml::from_str(&text).map_err(|error| {
+        let message = error.message().trim().replace('\n', ", ");
+        match error.span() {
+            Some(span) => {
+                let (line, column) = line_column(&text, span.start);
+                Error::at(path, format!("line {line}, column {column}: cannot parse: {message}"))
+            }
+            None => Error::at(path, format!("cannot parse: {message}")),
+        }
+    })
+}
+
+/// Line and column, both from 1, of a byte offset into a text; the column counts characters.
+pub fn line_column(text: &str, offset: usize) -> (usize, usize) {
+    let before = text.get(..offset).unwrap_or(text);
+    let start = before.rfind('\n').map_or(0, |at| at + 1);
+    (before.matches('\n').count() + 1, before[start..].chars().count() + 1)
+}
+
 pub fn write_text(path: &Path, text: &str) -> Result<()> {
     if let Some(folder) = path.parent() {
         std::fs::create_dir_all(folder).map_err(|error| Error::at(folder, format!("cannot create: {error}")))?;
     }
     std::fs::write(path, text).map_err(|error| Error::at(path, format!("cannot write: {error}")))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// The line and column that the toml crate prints in its own report of the fault.
+    fn reported(text: &str) -> (usize, usize, usize) {
+        let error = toml::from_str::<toml::Table>(text).unwrap_err();
+        let shown = error.to_string();
+        let place = shown.lines().next().unwrap().trim_start_matches("TOML parse error at line ");
+        let (line, column) = place.split_once(", column ").unwrap();
+        (error.span().unwrap().start, line.parse().unwrap(), column.parse().unwrap())
+    }
+
+    #[test]
+    fn line_and_column_agree_with_the_parser() {
+        for text in ["a = 1\nb = 2 c\n", "oops oops\n", "a = \"\u{e9}\u{e9}\" x\n", "a = 1\r\n\r\n[t]\r\nb = = 2\r\n", "a = \n"] {
+            let (offset, line, column) = reported(text);
+            println!("{text:?}: offset {offset}, line {line}, column {column}");
+            assert_eq!(line_column(text, offset), (line, column), "{text:?}");
+        }
+    }
+
+    #[test]
+    fn syntax_error_names_line_and_column() {
+        let folder = std::env::temp_dir().join(format!("opril-error-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("broken.toml");
+        std::fs::write(&path, "a = 1\n\n[t]\nb = \"x\" c = 2\n").unwrap();
+        let error = read_toml::<toml::Table>(&path).unwrap_err();
+        println!("{error}");
+        assert_eq!(error.message, "line 4, column 9: cannot parse: expected newline, `#`");
+        std::fs::write(&path, "a = 1\n").unwrap();
+        assert!(read_toml::<toml::Table>(&path).is_ok());
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
 }

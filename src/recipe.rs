@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 
 use serde::Deserialize;
 
-use crate::error::{read_text, Error, Result};
+use crate::error::{read_toml, Error, Result};
 use crate::spice::{self, Schematic};
 use crate::tech::Tech;
 
@@ -134,7 +134,7 @@ impl Source {
 }
 
 pub fn read(path: &Path) -> Result<Recipe> {
-    toml::from_str(&read_text(path)?).map_err(|error| Error::at(path, format!("cannot parse: {}", error.message())))
+    read_toml(path)
 }
 
 pub fn check(recipe: &Recipe, path: &Path, schematic: &Schematic, tech: &Tech) -> Result<()> {
@@ -204,8 +204,12 @@ pub fn check(recipe: &Recipe, path: &Path, schematic: &Schematic, tech: &Tech) -
                 return fail(format!("[fold] {name} = {count}, and the schematic writes ng={written}"));
             }
         }
-        if device.width % (*count * tech.grid) != 0 {
-            return fail(format!("{name} of {} nm does not split into {count} fingers on the grid", device.width));
+    }
+    for device in devices.values() {
+        let fingers = recipe.fold.get(&device.name).copied().or(device.fingers).unwrap_or(1);
+        check_sizes(device, fingers, schematic, tech)?;
+        if recipe.fold.contains_key(&device.name) && device.width % (fingers * tech.grid) != 0 {
+            return fail(format!("{} of {} nm does not split into {fingers} fingers on the grid", device.name, device.width));
         }
     }
     for device in devices.values() {
@@ -244,6 +248,7 @@ pub fn check(recipe: &Recipe, path: &Path, schematic: &Schematic, tech: &Tech) -
                 pin.track, template.first_signal_track, template.last_signal_track
             ));
         }
+        check_reach(name, pin, schematic, tech).map_err(|message| Error::at(path, message))?;
     }
 
     let nets: BTreeSet<&str> = schematic
@@ -276,6 +281,81 @@ pub fn check(recipe: &Recipe, path: &Path, schematic: &Schematic, tech: &Tech) -
     Ok(())
 }
 
+/// The device's length and finger width within the kit's ranges. The kit bounds one finger (w/ng), not the
+/// whole device, and the template draws each finger as its own gate.
+fn check_sizes(device: &spice::Device, fingers: i64, schematic: &Schematic, tech: &Tech) -> Result<()> {
+    let um = |nm: f64| nm / 1000.0;
+    let hint = |text: &str| if text.contains(|c: char| c.is_ascii_alphabetic()) { "" } else { " (a size without a unit is in metres)" };
+    let here = |message: String| Err(Error::at(&schematic.path, format!("line {}: {}: {message}", device.line, device.name)));
+    let (least, most) = tech.devices.length;
+    if device.length < least || device.length > most {
+        return here(format!(
+            "l={} is {} um; the kit's sg13_lv devices take {} to {} um{}",
+            device.length_text,
+            um(device.length as f64),
+            um(least as f64),
+            um(most as f64),
+            hint(&device.length_text)
+        ));
+    }
+    let (least, most) = tech.devices.finger_width;
+    if device.width < least * fingers || device.width > most * fingers {
+        return here(format!(
+            "w={} in {fingers} {} is {} um a finger; the kit's sg13_lv devices take {} to {} um a finger{}",
+            device.width_text,
+            if fingers == 1 { "finger" } else { "fingers" },
+            um(device.width as f64 / fingers as f64),
+            um(least as f64),
+            um(most as f64),
+            hint(&device.width_text)
+        ));
+    }
+    Ok(())
+}
+
+/// Whether the pin reaches what its drawing needs: an input its gate pads in the row of its track, which carry
+/// its pin bar, and an output a riser from its NMOS to its PMOS diffusion, which carries its pin bar.
+fn check_reach(name: &str, pin: &Pin, schematic: &Schematic, tech: &Tech) -> std::result::Result<(), String> {
+    let template = &tech.template;
+    let gated = |polarity: spice::Polarity| schematic.devices.iter().any(|one| one.polarity == polarity && one.gate == name);
+    let diffused = |polarity: spice::Polarity| {
+        schematic.devices.iter().any(|one| one.polarity == polarity && (one.drain == name || one.source == name))
+    };
+    match pin.direction {
+        Direction::Input => {
+            let row = if pin.track == template.nmos_gate_track {
+                spice::Polarity::N
+            } else if pin.track == template.pmos_gate_track {
+                spice::Polarity::P
+            } else {
+                return Err(format!(
+                    "input {name} is on track {}; an input's pin bar is its gate pad, on track {} or {}",
+                    pin.track, template.nmos_gate_track, template.pmos_gate_track
+                ));
+            };
+            if !gated(spice::Polarity::N) && !gated(spice::Polarity::P) {
+                return Err(format!("input {name} reaches no gate; an input's pin bar is its gate pad, so it must drive at least one gate"));
+            }
+            if !gated(row) {
+                return Err(format!(
+                    "input {name} is on track {}, where it has no gate pad; it drives no {row:?}MOS gate",
+                    pin.track
+                ));
+            }
+        }
+        Direction::Output => {
+            for polarity in [spice::Polarity::N, spice::Polarity::P] {
+                if !diffused(polarity) {
+                    return Err(format!(
+                        "output {name} reaches no {polarity:?}MOS drain or source; an output's pin bar lies on a riser from its NMOS to its PMOS diffusion"
+                    ));
+                }
+            }
+        }
+    }
+    Ok(())
+}
+
 /// Whether the devices form one group through shared source and drain nets other than the supplies.
 fn channel_connected(names: &[String], devices: &BTreeMap<&str, &spice::Device>) -> bool {
     let mut reached = vec![false; names.len()];
@@ -301,4 +381,107 @@ fn channel_connected(names: &[String], devices: &BTreeMap<&str, &spice::Device>)
         }
     }
     reached.iter().all(|one| *one)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn tech() -> Tech {
+        Tech::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tech")).unwrap()
+    }
+
+    /// The recipe check of a schematic and recipe given as text, with the message of its refusal.
+    fn checked(schematic: &str, recipe: &str) -> std::result::Result<(), String> {
+        let schematic = spice::parse(schematic, Path::new("c.spice")).unwrap();
+        let recipe: Recipe = toml::from_str(recipe).unwrap();
+        let result = check(&recipe, Path::new("recipe.toml"), &schematic, &tech()).map_err(|error| error.to_string());
+        println!("{result:?}");
+        result
+    }
+
+    const INVERTER: &str = "cell = \"c\"\nkind = \"logic\"\n[[stage]]\nname = \"inv\"\ndevices = [\"XN\", \"XP\"]\n\
+        [pins.A]\ndirection = \"input\"\ntrack = 4\n[pins.Y]\ndirection = \"output\"\ntrack = 5\nfunction = \"!A\"\n";
+
+    /// An inverter whose NMOS has the given sizes, on line 3 of its schematic.
+    fn nmos_sized(sizes: &str, fold: &str) -> std::result::Result<(), String> {
+        let schematic = format!(
+            ".subckt c A Y VDD VSS\n* NMOS under test\nXN Y A VSS VSS sg13_lv_nmos {sizes}\nXP Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n.ends\n"
+        );
+        checked(&schematic, &format!("{INVERTER}{fold}"))
+    }
+
+    #[test]
+    fn width_without_unit_names_line_and_value() {
+        let message = nmos_sized("w=2.24 l=0.13u", "").unwrap_err();
+        assert!(message.starts_with("c.spice: line 3: XN: w=2.24 in 1 finger is 2240000 um a finger"), "{message}");
+        assert!(message.ends_with("(a size without a unit is in metres)"), "{message}");
+    }
+
+    #[test]
+    fn finger_width_at_the_least() {
+        assert!(nmos_sized("w=0.15u l=0.13u", "").is_ok());
+        let message = nmos_sized("w=0.145u l=0.13u", "").unwrap_err();
+        assert!(message.starts_with("c.spice: line 3: XN: w=0.145u in 1 finger is 0.145 um a finger"), "{message}");
+        assert!(nmos_sized("w=0.3u l=0.13u ng=2", "").is_ok());
+        let message = nmos_sized("w=0.29u l=0.13u ng=2", "").unwrap_err();
+        assert!(message.contains("line 3: XN: w=0.29u in 2 fingers is 0.145 um a finger"), "{message}");
+    }
+
+    #[test]
+    fn finger_width_at_the_most() {
+        assert!(nmos_sized("w=10u l=0.13u", "").is_ok());
+        let message = nmos_sized("w=10.005u l=0.13u", "").unwrap_err();
+        assert!(message.contains("line 3: XN: w=10.005u in 1 finger is 10.005 um a finger"), "{message}");
+        assert!(nmos_sized("w=20u l=0.13u ng=2", "").is_ok());
+        assert!(nmos_sized("w=20.01u l=0.13u ng=2", "").unwrap_err().contains("line 3: XN: w=20.01u in 2 fingers"));
+    }
+
+    #[test]
+    fn fold_sets_the_finger_width() {
+        assert!(nmos_sized("w=20u l=0.13u", "[fold]\nXN = 2\n").is_ok());
+        assert!(nmos_sized("w=20u l=0.13u", "").unwrap_err().contains("line 3: XN: w=20u in 1 finger is 20 um a finger"));
+    }
+
+    #[test]
+    fn length_outside_the_kit_names_its_line() {
+        let message = nmos_sized("w=0.74u l=0.125u", "").unwrap_err();
+        assert!(message.starts_with("c.spice: line 3: XN: l=0.125u is 0.125 um; the kit's sg13_lv devices take 0.13 to 10 um"), "{message}");
+        assert!(nmos_sized("w=0.74u l=10.005u", "").unwrap_err().starts_with("c.spice: line 3: XN: l=10.005u is 10.005 um"));
+        let message = nmos_sized("w=0.74u l=0.13", "").unwrap_err();
+        assert!(message.starts_with("c.spice: line 3: XN: l=0.13 is 130000 um") && message.ends_with("in metres)"), "{message}");
+    }
+
+    #[test]
+    fn input_on_diffusion_only_is_refused() {
+        let schematic = ".subckt c A Y VDD VSS\nXN Y VDD A VSS sg13_lv_nmos w=0.42u l=0.13u\nXP Y VSS A VDD sg13_lv_pmos w=0.64u l=0.13u\n.ends\n";
+        let message = checked(schematic, &INVERTER.replace("!A", "A")).unwrap_err();
+        assert_eq!(message, "recipe.toml: input A reaches no gate; an input's pin bar is its gate pad, so it must drive at least one gate");
+    }
+
+    #[test]
+    fn input_needs_a_gate_in_the_row_of_its_track() {
+        let schematic = ".subckt c A B Y VDD VSS\nXN Y B VSS VSS sg13_lv_nmos w=0.42u l=0.13u\nXP Y A VDD VDD sg13_lv_pmos w=0.64u l=0.13u\n.ends\n";
+        let recipe = |track_a: i64, track_b: i64| {
+            format!("{}[pins.B]\ndirection = \"input\"\ntrack = {track_b}\n", INVERTER.replace("track = 4", &format!("track = {track_a}")))
+        };
+        assert!(checked(schematic, &recipe(6, 4)).is_ok());
+        assert!(checked(schematic, &recipe(4, 4)).unwrap_err().ends_with("input A is on track 4, where it has no gate pad; it drives no NMOS gate"));
+        assert!(checked(schematic, &recipe(6, 6)).unwrap_err().ends_with("input B is on track 6, where it has no gate pad; it drives no PMOS gate"));
+        assert!(checked(schematic, &recipe(5, 4)).unwrap_err().ends_with("input A is on track 5; an input's pin bar is its gate pad, on track 4 or 6"));
+    }
+
+    #[test]
+    fn output_needs_both_diffusions() {
+        let schematic = ".subckt c A Y VDD VSS\nXN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\nXP Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n.ends\n";
+        assert!(checked(schematic, INVERTER).is_ok());
+        let gates_only = INVERTER.replace("[pins.A]\ndirection = \"input\"\ntrack = 4", "[pins.A]\ndirection = \"output\"\ntrack = 5\nfunction = \"!Y\"");
+        assert!(checked(schematic, &gates_only).unwrap_err().ends_with("output A reaches no NMOS drain or source; an output's pin bar lies on a riser from its NMOS to its PMOS diffusion"));
+        let apart = "cell = \"c\"\nkind = \"logic\"\n[[stage]]\nname = \"n\"\ndevices = [\"XN\"]\n[[stage]]\nname = \"p\"\ndevices = [\"XP\"]\n\
+            [pins.A]\ndirection = \"input\"\ntrack = 4\n[pins.Y]\ndirection = \"output\"\ntrack = 5\nfunction = \"!A\"\n";
+        let nmos_only = ".subckt c A Y VDD VSS\nXN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\nXP VDD A VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n.ends\n";
+        assert!(checked(nmos_only, apart).unwrap_err().ends_with("output Y reaches no PMOS drain or source; an output's pin bar lies on a riser from its NMOS to its PMOS diffusion"));
+        let pmos_only = ".subckt c A Y VDD VSS\nXN VSS A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\nXP Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n.ends\n";
+        assert!(checked(pmos_only, apart).unwrap_err().ends_with("output Y reaches no NMOS drain or source; an output's pin bar lies on a riser from its NMOS to its PMOS diffusion"));
+    }
 }

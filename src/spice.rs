@@ -1,6 +1,6 @@
 // Schematic reader
 
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use crate::error::{read_text, Error, Result};
 
@@ -23,10 +23,15 @@ pub struct Device {
     pub length: i64,
     /// Finger count written in the schematic (ng), if any.
     pub fingers: Option<i64>,
+    /// Line of the device in the schematic, and its w and l as written there.
+    pub line: usize,
+    pub width_text: String,
+    pub length_text: String,
 }
 
 #[derive(Clone, Debug)]
 pub struct Schematic {
+    pub path: PathBuf,
     pub name: String,
     pub ports: Vec<String>,
     pub devices: Vec<Device>,
@@ -107,7 +112,7 @@ pub fn parse(text: &str, path: &Path) -> Result<Schematic> {
                 return Err(here(".subckt without a name".into()));
             }
             let ports = words[2..].iter().take_while(|word| !word.contains('=')).map(|word| word.to_string()).collect();
-            found = Some(Schematic { name: words[1].to_string(), ports, devices: Vec::new() });
+            found = Some(Schematic { path: path.to_path_buf(), name: words[1].to_string(), ports, devices: Vec::new() });
             open = true;
         } else if first == ".ends" {
             if !open {
@@ -121,7 +126,7 @@ pub fn parse(text: &str, path: &Path) -> Result<Schematic> {
                 (Some(cell), true) => cell,
                 _ => return Err(here(format!("{} lies outside .subckt", words[0]))),
             };
-            cell.devices.push(device(&words, &here)?);
+            cell.devices.push(device(&words, number, &here)?);
         } else {
             return Err(here(format!("{} is no transistor; only {NMOS} and {PMOS} are drawn", words[0])));
         }
@@ -138,7 +143,7 @@ pub fn parse(text: &str, path: &Path) -> Result<Schematic> {
     Ok(cell)
 }
 
-fn device(words: &[&str], here: &dyn Fn(String) -> Error) -> Result<Device> {
+fn device(words: &[&str], line: usize, here: &dyn Fn(String) -> Error) -> Result<Device> {
     let name = words[0];
     let nets: Vec<&str> = words[1..].iter().copied().take_while(|word| !word.contains('=')).collect();
     if nets.len() != 5 {
@@ -153,13 +158,21 @@ fn device(words: &[&str], here: &dyn Fn(String) -> Error) -> Result<Device> {
     let mut width = None;
     let mut length = None;
     let mut fingers = None;
+    let mut width_text = String::new();
+    let mut length_text = String::new();
     for word in &words[1 + nets.len()..] {
         let (key, value) = word
             .split_once('=')
             .ok_or_else(|| here(format!("{name}: '{word}' is not key=value")))?;
         match key.to_ascii_lowercase().as_str() {
-            "w" => width = Some(length_nm(value).ok_or_else(|| here(format!("{name}: cannot read w={value}")))?),
-            "l" => length = Some(length_nm(value).ok_or_else(|| here(format!("{name}: cannot read l={value}")))?),
+            "w" => {
+                width = Some(length_nm(value).ok_or_else(|| here(format!("{name}: cannot read w={value}")))?);
+                width_text = value.to_string();
+            }
+            "l" => {
+                length = Some(length_nm(value).ok_or_else(|| here(format!("{name}: cannot read l={value}")))?);
+                length_text = value.to_string();
+            }
             "ng" => {
                 let count = number(value).filter(|count| *count >= 1.0 && count.fract() == 0.0);
                 fingers = Some(count.ok_or_else(|| here(format!("{name}: cannot read ng={value}")))? as i64);
@@ -183,6 +196,9 @@ fn device(words: &[&str], here: &dyn Fn(String) -> Error) -> Result<Device> {
         width: width.ok_or_else(|| here(format!("{name} has no w")))?,
         length: length.ok_or_else(|| here(format!("{name} has no l")))?,
         fingers,
+        line,
+        width_text,
+        length_text,
     })
 }
 
@@ -205,6 +221,8 @@ mod tests {
         assert_eq!(cell.devices[0].length, 130);
         assert_eq!(cell.devices[1].fingers, Some(2));
         assert_eq!(cell.devices[1].polarity, Polarity::P);
+        assert_eq!((cell.devices[0].line, cell.devices[1].line), (3, 5));
+        assert_eq!((cell.devices[0].width_text.as_str(), cell.devices[1].length_text.as_str()), ("1.48u", "130n"));
     }
 
     #[test]

@@ -5,7 +5,7 @@ use std::path::Path;
 
 use serde::Deserialize;
 
-use crate::error::{read_text, Error, Result};
+use crate::error::{read_toml, Error, Result};
 
 #[derive(Deserialize)]
 struct RuleEntry {
@@ -17,10 +17,21 @@ struct RuleEntry {
 }
 
 #[derive(Deserialize)]
+struct RangeEntry {
+    least: f64,
+    most: f64,
+    #[allow(dead_code)]
+    source: String,
+    #[allow(dead_code)]
+    text: String,
+}
+
+#[derive(Deserialize)]
 struct TechFile {
     grid: f64,
     layers: BTreeMap<String, [i16; 2]>,
     rules: BTreeMap<String, RuleEntry>,
+    devices: BTreeMap<String, RangeEntry>,
 }
 
 #[derive(Deserialize)]
@@ -119,6 +130,13 @@ pub struct Rules {
     pub lu_d: i64,
 }
 
+/// The kit's size ranges of one sg13_lv device, least and most, in nm.
+#[derive(Clone, Debug)]
+pub struct Devices {
+    pub finger_width: (i64, i64),
+    pub length: (i64, i64),
+}
+
 /// The project's row template, in nm.
 #[derive(Clone, Debug)]
 pub struct Template {
@@ -166,6 +184,7 @@ pub struct Tech {
     pub grid: i64,
     pub layers: BTreeMap<String, (i16, i16)>,
     pub rules: Rules,
+    pub devices: Devices,
     pub template: Template,
 }
 
@@ -180,8 +199,7 @@ fn nm(value: f64, grid: i64, what: &str, path: &Path) -> Result<i64> {
 impl Tech {
     pub fn load(folder: &Path) -> Result<Tech> {
         let rules_path = folder.join("sg13g2.toml");
-        let file: TechFile = toml::from_str(&read_text(&rules_path)?)
-            .map_err(|error| Error::at(&rules_path, format!("cannot parse: {error}")))?;
+        let file: TechFile = read_toml(&rules_path)?;
         let grid = (file.grid * 1000.0).round() as i64;
         if grid <= 0 {
             return Err(Error::at(&rules_path, "grid must be positive"));
@@ -223,6 +241,19 @@ impl Tech {
             m1_e: rule("M1.e")?,
             lu_d: rule("LU.d")?,
         };
+        let range = |name: &str| -> Result<(i64, i64)> {
+            let entry = file
+                .devices
+                .get(name)
+                .ok_or_else(|| Error::at(&rules_path, format!("devices.{name} is missing")))?;
+            let least = nm(entry.least, grid, &format!("devices.{name}.least"), &rules_path)?;
+            let most = nm(entry.most, grid, &format!("devices.{name}.most"), &rules_path)?;
+            if least <= 0 || least > most {
+                return Err(Error::at(&rules_path, format!("devices.{name} runs from {} to {} um", entry.least, entry.most)));
+            }
+            Ok((least, most))
+        };
+        let devices = Devices { finger_width: range("finger_width")?, length: range("length")? };
         for name in ["Activ", "GatPoly", "Cont", "Metal1", "Metal1_pin", "Metal1_label", "pSD", "NWell", "prBoundary"] {
             if !file.layers.contains_key(name) {
                 return Err(Error::at(&rules_path, format!("layer {name} is missing")));
@@ -231,8 +262,7 @@ impl Tech {
         let layers = file.layers.iter().map(|(name, pair)| (name.clone(), (pair[0], pair[1]))).collect();
 
         let template_path = folder.join("template.toml");
-        let t: TemplateFile = toml::from_str(&read_text(&template_path)?)
-            .map_err(|error| Error::at(&template_path, format!("cannot parse: {error}")))?;
+        let t: TemplateFile = read_toml(&template_path)?;
         let at = |value: f64, what: &str| nm(value, grid, what, &template_path);
         let pair = |value: [f64; 2], what: &str| -> Result<(i64, i64)> { Ok((at(value[0], what)?, at(value[1], what)?)) };
         let template = Template {
@@ -266,7 +296,7 @@ impl Tech {
             tap_bar: pair(t.edges.tap_bar, "edges.tap_bar")?,
             strap_reach: at(t.straps.reach, "straps.reach")?,
         };
-        let tech = Tech { grid, layers, rules, template };
+        let tech = Tech { grid, layers, rules, devices, template };
         let broken = tech.broken_relations();
         if !broken.is_empty() {
             return Err(Error::at(&template_path, format!("the template breaks: {}", broken.join("; "))));
@@ -425,6 +455,42 @@ mod tests {
 
     fn tech() -> Tech {
         Tech::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tech")).unwrap()
+    }
+
+    /// The tech folder with its rules file changed, loaded from a scratch copy.
+    fn load_changed(name: &str, change: impl Fn(String) -> String) -> Result<Tech> {
+        let source = Path::new(env!("CARGO_MANIFEST_DIR")).join("tech");
+        let folder = std::env::temp_dir().join(format!("opril-tech-{}-{name}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        std::fs::copy(source.join("template.toml"), folder.join("template.toml")).unwrap();
+        let text = std::fs::read_to_string(source.join("sg13g2.toml")).unwrap();
+        std::fs::write(folder.join("sg13g2.toml"), change(text)).unwrap();
+        let loaded = Tech::load(&folder);
+        std::fs::remove_dir_all(&folder).unwrap();
+        if let Err(error) = &loaded {
+            println!("{error}");
+        }
+        loaded
+    }
+
+    #[test]
+    fn device_ranges_in_nm() {
+        let tech = tech();
+        assert_eq!(tech.devices.finger_width, (150, 10000));
+        assert_eq!(tech.devices.length, (130, 10000));
+    }
+
+    #[test]
+    fn device_ranges_must_be_whole_and_ordered() {
+        let error = load_changed("missing", |text| text.replace("[devices.length]", "[devices.size]")).unwrap_err();
+        assert!(error.message.contains("devices.length is missing"), "{error}");
+        let error = load_changed("reversed", |text| text.replace("least = 0.13\nmost = 10.0", "least = 10.0\nmost = 0.13")).unwrap_err();
+        assert!(error.message.contains("devices.length runs from 10 to 0.13 um"), "{error}");
+        let error = load_changed("off_grid", |text| text.replace("least = 0.15", "least = 0.151")).unwrap_err();
+        assert!(error.message.contains("devices.finger_width.least = 0.151 um is off the 5 nm grid"), "{error}");
+        let error = load_changed("garbled", |text| text.replace("least = 0.15", "least = \"0.15 um\"")).unwrap_err();
+        assert!(error.message.contains("cannot parse: invalid type: string"), "{error}");
+        assert!(load_changed("equal", |text| text.replace("least = 0.13\nmost = 10.0", "least = 0.13\nmost = 0.13")).is_ok());
     }
 
     #[test]

@@ -13,9 +13,15 @@ fn scratch(name: &str) -> PathBuf {
 }
 
 fn opril(words: &[&str], build: &Path) -> (bool, String) {
+    opril_with(words, Path::new("tech"), build)
+}
+
+fn opril_with(words: &[&str], tech: &Path, build: &Path) -> (bool, String) {
     let done = Command::new(env!("CARGO_BIN_EXE_opril"))
         .args(words)
-        .args(["--cells", CASES, "--tech", "tech", "--build"])
+        .args(["--cells", CASES, "--tech"])
+        .arg(tech)
+        .arg("--build")
         .arg(build)
         .current_dir(env!("CARGO_MANIFEST_DIR"))
         .output()
@@ -57,6 +63,59 @@ fn recipe_with_a_missing_device_names_the_recipe() {
     assert!(!passed);
     assert!(text.contains("missing_device/recipe.toml: stage inv names the device XMN9"), "{text}");
     nothing_written(&build, "missing_device");
+}
+
+#[test]
+fn recipe_syntax_error_names_line_and_column() {
+    let build = scratch("bad_toml");
+    let (passed, text) = opril(&["model", "bad_toml"], &build);
+    assert!(!passed);
+    assert!(text.contains("bad_toml/recipe.toml: line 9, column 21: cannot parse: expected newline"), "{text}");
+    nothing_written(&build, "bad_toml");
+}
+
+#[test]
+fn kit_and_limits_syntax_errors_name_line_and_column() {
+    let build = scratch("bad_tech");
+    for (file, command) in [("sg13g2.toml", "model"), ("template.toml", "model"), ("liberty.toml", "char")] {
+        let tech = build.join(format!("tech-{file}"));
+        std::fs::create_dir_all(&tech).unwrap();
+        for name in ["sg13g2.toml", "template.toml", "liberty.toml"] {
+            std::fs::copy(Path::new("tech").join(name), tech.join(name)).unwrap();
+        }
+        let text = std::fs::read_to_string(tech.join(file)).unwrap();
+        let line = text.trim_end().lines().count() + 1;
+        std::fs::write(tech.join(file), format!("{}\noops oops\n", text.trim_end())).unwrap();
+        let (passed, shown) = opril_with(&[command, "case_buf"], &tech, &build);
+        assert!(!passed);
+        assert!(shown.contains(&format!("{file}: line {line}, column 6: cannot parse: expected `.`, `=`")), "{shown}");
+    }
+
+    let limits = build.join("limits.toml");
+    std::fs::write(&limits, "[[corner]]\nname = \"typ\"\nprocess = typ\n").unwrap();
+    let (passed, shown) = opril(&["char", "case_buf", "--limits", limits.to_str().unwrap()], &build);
+    assert!(!passed);
+    assert!(shown.contains("limits.toml: line 3, column 11: cannot parse: invalid string"), "{shown}");
+}
+
+#[test]
+fn width_without_unit_names_the_schematic_line() {
+    let build = scratch("no_unit");
+    let (passed, text) = opril(&["model", "no_unit"], &build);
+    assert!(!passed);
+    assert!(text.contains("no_unit/no_unit.spice: line 4: XMP0: w=2.24 in 1 finger is 2240000 um a finger"), "{text}");
+    assert!(text.contains("(a size without a unit is in metres)"), "{text}");
+    nothing_written(&build, "no_unit");
+}
+
+#[test]
+fn input_on_diffusion_only_is_refused_before_the_models() {
+    let build = scratch("tg_latch");
+    let (passed, text) = opril(&["model", "tg_latch"], &build);
+    assert!(!passed);
+    assert!(text.contains("tg_latch/recipe.toml: input D reaches no gate; an input's pin bar is its gate pad"), "{text}");
+    assert!(!build.join("model").join("tg_latch").exists(), "a model was written");
+    nothing_written(&build, "tg_latch");
 }
 
 #[test]

@@ -1,0 +1,5 @@
+* bad_toml schematic, an inverter whose recipe has a syntax error
+.subckt bad_toml A Y VDD VSS
+XMN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XMP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ends bad_toml

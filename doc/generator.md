@@ -26,6 +26,8 @@ The generator `opril` draws a row cell from two sources in `cells/NAME/`: the sc
 
 The storage nets let the row model and the later upset and separation studies find the sensitive diffusions. The stages that hold the two nets of a like pair are kept at least 5.0 um apart, edge to edge of their Activ (SEP.pair), and the storage stages of two bits likewise (SEP.bit).
 
+Before any model is written, the recipe check compares the recipe with the schematic. An input's pin bar is drawn on its gate pad, so an input pin must drive at least one gate whose pad row is the pin's track (NMOS or PMOS). The D input of a transmission-gate latch, which reaches only the pass gate's diffusion, is refused there, because the drawing would find no bar for it after every model had been solved. An output's pin bar lies on the riser between its NMOS and PMOS diffusion, so an output pin must reach both. Each device's length and finger width (w/ng, or w over the `[fold]` count) must lie within the kit's ranges under `[devices]` in `tech/sg13g2.toml`. Note that a size written without a unit is read in metres and is refused with its line.
+
 ## Row model
 
 The row model chooses one shape for each stage: one of its least-width orders from the stage model, drawn as is or mirrored. Shapes whose end nets are the same are counted once, and the narrowest is kept. Two neighbours share their end diffusion when they end on the same net. The model minimises the width in sites and then the number of stages that the nets between stages span. It also places the tie-band straps, each on a column where two neighbours share VDD and the gate pitch leaves room beside the pads, so that every point of the band is within 5.76 um of a strap.
