@@ -384,9 +384,12 @@ impl Group {
     /// The numbers of a complex attribute such as values ("1, 2", "3, 4").
     pub fn numbers(&self, key: &str) -> std::result::Result<Vec<f64>, String> {
         let text = self.get(key).ok_or_else(|| format!("{} {:?} has no {key}", self.kind, self.names))?;
-        text.split([',', '"', ' ', '\t', '\n'])
-            .filter(|word| !word.is_empty())
-            .map(|word| word.parse::<f64>().map_err(|_| format!("cannot read '{word}' in {key}")))
+        text.split(',')
+            .map(str::trim)
+            .map(|word| match word {
+                "" => Err(format!("{key} of {} {:?} has a missing value", self.kind, self.names)),
+                _ => word.parse::<f64>().map_err(|_| format!("cannot read '{word}' in {key}")),
+            })
             .collect()
     }
 }
@@ -444,21 +447,41 @@ fn tokens(text: &str) -> std::result::Result<Vec<String>, String> {
     Ok(found)
 }
 
+fn punctuation(token: &str) -> bool {
+    token.len() == 1 && "(){};:,".contains(token)
+}
+
+/// The entries of the list that opens at `open`, and the place after its ')'.
+fn entries(tokens: &[String], open: usize, owner: &str) -> std::result::Result<(Vec<String>, usize), String> {
+    let mut found = Vec::new();
+    let mut wanted = true;
+    let mut at = open + 1;
+    loop {
+        let token = tokens.get(at).map(String::as_str).unwrap_or("");
+        match token {
+            ")" if wanted && !found.is_empty() => return Err(format!("{owner} has a missing value before ')'")),
+            ")" => return Ok((found, at + 1)),
+            "," if wanted => return Err(format!("{owner} has a missing value before ','")),
+            "," => wanted = true,
+            _ if token.is_empty() || punctuation(token) => return Err(format!("the '(' after {owner} is not closed")),
+            _ if !wanted => return Err(format!("{owner} has no ',' or ')' before {token}")),
+            _ => {
+                found.push(token.trim_matches('"').to_string());
+                wanted = false;
+            }
+        }
+        at += 1;
+    }
+}
+
 fn group(tokens: &[String], at: &mut usize) -> std::result::Result<Group, String> {
     let token = |k: usize| tokens.get(k).map(String::as_str).ok_or_else(|| "the file ends inside a group".to_string());
     let kind = token(*at)?.to_string();
     if token(*at + 1)? != "(" {
         return Err(format!("'(' expected after {kind}"));
     }
-    *at += 2;
-    let mut names = Vec::new();
-    while token(*at)? != ")" {
-        if token(*at)? != "," {
-            names.push(token(*at)?.trim_matches('"').to_string());
-        }
-        *at += 1;
-    }
-    *at += 1;
+    let (names, next) = entries(tokens, *at + 1, &kind)?;
+    *at = next;
     if token(*at)? != "{" {
         return Err(format!("'{{' expected after {kind} ({})", names.join(", ")));
     }
@@ -471,27 +494,30 @@ fn group(tokens: &[String], at: &mut usize) -> std::result::Result<Group, String
             return Ok(found);
         }
         match token(*at + 1)? {
-            ":" => {
-                let mut value = Vec::new();
-                *at += 2;
-                while token(*at)? != ";" {
-                    value.push(token(*at)?.trim_matches('"').to_string());
+            // simple attribute, one value with an optional ';'
+            ":" if !punctuation(&name) => {
+                let value = token(*at + 2)?;
+                if punctuation(value) {
+                    return Err(format!("{name} has no value"));
+                }
+                found.attributes.push((name, value.trim_matches('"').to_string()));
+                *at += 3;
+                if token(*at)? == ";" {
                     *at += 1;
                 }
-                *at += 1;
-                found.attributes.push((name, value.join(" ")));
             }
-            "(" => {
-                let mut close = *at + 2;
-                while token(close)? != ")" {
-                    close += 1;
-                }
-                if token(close + 1)? == "{" {
+
+            // group or complex attribute, the latter with an optional ';'
+            "(" if !punctuation(&name) => {
+                let (values, next) = entries(tokens, *at + 1, &name)?;
+                if token(next)? == "{" {
                     found.groups.push(group(tokens, at)?);
                 } else {
-                    let value: Vec<String> = tokens[*at + 2..close].iter().filter(|word| *word != ",").map(|word| word.trim_matches('"').to_string()).collect();
-                    found.attributes.push((name, value.join(", ")));
-                    *at = close + 1;
+                    if values.is_empty() {
+                        return Err(format!("{name} has no value"));
+                    }
+                    found.attributes.push((name, values.join(", ")));
+                    *at = next;
                     if token(*at)? == ";" {
                         *at += 1;
                     }
@@ -547,5 +573,111 @@ mod reading {
         assert_eq!(timing.get("related_pin"), Some("A"));
         assert_eq!(timing.children("cell_rise").next().unwrap().numbers("values").unwrap(), vec![1.0, 2.0, 3.0, 4.0]);
         assert!(read("library (x) { a : 1; ").is_err());
+    }
+
+    const LOOSE: &str = r#"library (loose) {
+  capacitive_load_unit (1,pf)
+  time_unit : "1ns";
+  voltage_map (VSS, 0);
+  lu_table_template (T) {
+    variable_1 : input_net_transition;
+    index_1 ("0.1, 0.2")
+    index_2 ("0.01, 0.02");
+    index_3 ("7")
+  }
+  voltage_map (VDD, 1.2)
+  cell (inv) {
+    area : 9.6768
+    pin (Y) {
+      timing () {
+        related_pin : "A";
+        cell_rise (T) {
+          index_1 ("0.1, 0.2")
+          index_2 ("0.01, 0.02")
+          values ("1, 2", \
+                  "3, 4")
+        }
+        cell_fall (T) {
+          index_1 ("0.3, 0.4");
+          index_2 ("0.03, 0.04");
+          values ("5, 6", "7, 8");
+        }
+        timing_sense : negative_unate
+      }
+      function : "!A";
+    }
+  }
+  nom_voltage : 1.2;
+}
+"#;
+
+    fn attributes(group: &Group) -> Vec<(&str, &str)> {
+        group.attributes.iter().map(|(name, value)| (name.as_str(), value.as_str())).collect()
+    }
+
+    #[test]
+    fn attributes_with_and_without_semicolons() {
+        let top = read(LOOSE).unwrap();
+        assert_eq!(top.names, ["loose"]);
+        assert_eq!(
+            attributes(&top),
+            [("capacitive_load_unit", "1, pf"), ("time_unit", "1ns"), ("voltage_map", "VSS, 0"), ("voltage_map", "VDD, 1.2"), ("nom_voltage", "1.2")]
+        );
+        let kinds: Vec<&str> = top.groups.iter().map(|group| group.kind.as_str()).collect();
+        assert_eq!(kinds, ["lu_table_template", "cell"]);
+
+        let template = top.child("lu_table_template", "T").unwrap();
+        assert_eq!(attributes(template), [("variable_1", "input_net_transition"), ("index_1", "0.1, 0.2"), ("index_2", "0.01, 0.02"), ("index_3", "7")]);
+        assert!(template.groups.is_empty());
+
+        let cell = top.child("cell", "inv").unwrap();
+        assert_eq!(attributes(cell), [("area", "9.6768")]);
+        let pin = cell.child("pin", "Y").unwrap();
+        assert_eq!(attributes(pin), [("function", "!A")]);
+        let timings: Vec<&Group> = pin.children("timing").collect();
+        assert_eq!(timings.len(), 1);
+        assert!(timings[0].names.is_empty());
+        assert_eq!(attributes(timings[0]), [("related_pin", "A"), ("timing_sense", "negative_unate")]);
+
+        let rise = timings[0].child("cell_rise", "T").unwrap();
+        assert_eq!(rise.numbers("index_1").unwrap(), [0.1, 0.2]);
+        assert_eq!(rise.numbers("index_2").unwrap(), [0.01, 0.02]);
+        assert_eq!(rise.numbers("values").unwrap(), [1.0, 2.0, 3.0, 4.0]);
+        let fall = timings[0].child("cell_fall", "T").unwrap();
+        assert_eq!(fall.numbers("index_1").unwrap(), [0.3, 0.4]);
+        assert_eq!(fall.numbers("index_2").unwrap(), [0.03, 0.04]);
+        assert_eq!(fall.numbers("values").unwrap(), [5.0, 6.0, 7.0, 8.0]);
+    }
+
+    #[test]
+    fn garbled_complex_attributes_fail() {
+        for (wrong, right, expected) in [
+            ("index_1 (\"0.1, 0.2\")\n", "index_1 (\"0.1, 0.2\"\n", "index_1 has no ',' or ')' before index_2"),
+            ("index_2 (\"0.01, 0.02\");", "index_2 (\"0.01, 0.02\";", "'(' after index_2 is not closed"),
+            ("voltage_map (VDD, 1.2)", "voltage_map (VDD, 1.2", "voltage_map has no ',' or ')' before cell"),
+            ("index_3 (\"7\")", "index_3 ()", "index_3 has no value"),
+            ("index_3 (\"7\")", "index_3 (;", "'(' after index_3 is not closed"),
+            ("voltage_map (VSS, 0);", "voltage_map (VSS, );", "voltage_map has a missing value before ')'"),
+            ("voltage_map (VSS, 0);", "voltage_map (, 0);", "voltage_map has a missing value before ','"),
+            ("voltage_map (VSS, 0);", "voltage_map (VSS 0);", "voltage_map has no ',' or ')' before 0"),
+            ("time_unit : \"1ns\";", "time_unit : ;", "time_unit has no value"),
+            ("area : 9.6768\n", "area : 9.6768 9.7\n", "cannot read '9.7 pin'"),
+            ("cell (inv) {", "cell (inv {", "'(' after cell is not closed"),
+        ] {
+            assert!(LOOSE.contains(wrong), "{wrong}");
+            let error = read(&LOOSE.replacen(wrong, right, 1)).unwrap_err();
+            assert!(error.contains(expected), "{right}: {error}");
+        }
+        assert!(read("library (x) { index_1 (\"0.1").unwrap_err().contains("not closed"));
+        assert!(read("library (x) { index_1 (0.1, 0.2").unwrap_err().contains("not closed"));
+    }
+
+    #[test]
+    fn a_missing_number_fails() {
+        for (wrong, right) in [("\"5, 6\"", "\"5, , 6\""), ("\"5, 6\"", "\"5 6\""), ("\"7, 8\"", "\"7, 8,\""), ("\"7, 8\"", "\"\"")] {
+            let top = read(&LOOSE.replacen(wrong, right, 1)).unwrap();
+            let fall = top.child("cell", "inv").unwrap().child("pin", "Y").unwrap().children("timing").next().unwrap().child("cell_fall", "T").unwrap();
+            assert!(fall.numbers("values").is_err(), "{right}");
+        }
     }
 }
