@@ -493,7 +493,7 @@ pub fn run(options: &Options) -> Result<()> {
     let logs = run_all(&jobs, workers)?;
 
     // leakage first, since the energies are taken beyond it
-    let mut leakage: BTreeMap<(usize, usize), Vec<(String, f64)>> = BTreeMap::new();
+    let mut leakage: Leakage = BTreeMap::new();
     for (job, text) in jobs.iter().zip(&logs) {
         if let JobKind::Leakage { vectors } = &job.kind {
             let names: Vec<String> = (0..vectors.len()).map(|index| format!("leak{index}")).collect();
@@ -505,7 +505,7 @@ pub fn run(options: &Options) -> Result<()> {
     }
 
     // tables
-    let mut arcs: BTreeMap<(usize, usize, String, String), ArcTables> = BTreeMap::new();
+    let mut arcs: Arcs = BTreeMap::new();
     for job in &jobs {
         let JobKind::Arc { input, output, .. } = &job.kind else { continue };
         let states = &leakage[&(job.corner, job.cell)];
@@ -524,6 +524,21 @@ pub fn run(options: &Options) -> Result<()> {
     }
 
     // libraries
+    for (header, entries) in libraries(&settings, &corners, &cells, &arcs, &leakage)? {
+        let path = options.build.join("lib").join(format!("{}.lib", header.name));
+        let text = liberty::write(&header, &entries).map_err(|error| Error::at(&path, format!("not written: {error}")))?;
+        write_text(&path, &text)?;
+        println!("opril char: wrote {}", path.display());
+    }
+    Ok(())
+}
+
+type Arcs = BTreeMap<(usize, usize, String, String), ArcTables>;
+type Leakage = BTreeMap<(usize, usize), Vec<(String, f64)>>;
+
+/// Each corner's header and cells, from the tables and leakage of that corner's own runs.
+fn libraries(settings: &Settings, corners: &[Corner], cells: &[CellInfo], arcs: &Arcs, leakage: &Leakage) -> Result<Vec<(liberty::Header, Vec<liberty::Cell>)>> {
+    let mut found = Vec::new();
     for (corner_index, corner) in corners.iter().enumerate() {
         let header = liberty::Header {
             name: format!("{}_{}", settings.library, corner.name),
@@ -611,12 +626,9 @@ pub fn run(options: &Options) -> Result<()> {
                 pins,
             });
         }
-        let path = options.build.join("lib").join(format!("{}.lib", header.name));
-        let text = liberty::write(&header, &entries).map_err(|error| Error::at(&path, format!("not written: {error}")))?;
-        write_text(&path, &text)?;
-        println!("opril char: wrote {}", path.display());
+        found.push((header, entries));
     }
-    Ok(())
+    Ok(found)
 }
 
 #[cfg(test)]
@@ -649,5 +661,103 @@ mod tests {
     fn beyond_the_limit_at_the_lightest_load_fails() {
         assert!(max_capacitance(&LOADS, &[3.0, 3.5, 4.0], &[0.1, 0.5, 1.0], 2.5).is_err());
         assert!(max_capacitance(&LOADS, &[0.1, 0.5], &[0.1, 0.5, 1.0], 2.5).is_err());
+    }
+
+    // assembly of the corners' libraries
+    fn settings() -> Settings {
+        toml::from_str(include_str!("../tech/liberty.toml")).unwrap()
+    }
+
+    fn corners() -> [Corner; 2] {
+        let corner = |name: &str, process: &str, vdd: f64, temp: f64| Corner {
+            name: name.into(),
+            process: process.into(),
+            vdd,
+            temp,
+            res: typical(),
+            cap: typical(),
+            hbt: typical(),
+        };
+        [corner("typ_1p20V_25C", "tt", 1.2, 25.0), corner("slow_1p08V_125C", "ss", 1.08, 125.0)]
+    }
+
+    fn inverter() -> CellInfo {
+        CellInfo {
+            name: "inv".into(),
+            area: 1.0,
+            ports: ["A", "Y", "VDD", "VSS"].map(String::from).to_vec(),
+            inputs: vec!["A".into()],
+            outputs: vec![("Y".into(), "!A".into(), logic::parse("!A").unwrap())],
+            netlist: None,
+        }
+    }
+
+    /// Tables whose every entry is a multiple of `value`, so that each figure shows the run it came from.
+    fn tables(value: f64) -> ArcTables {
+        let settings = settings();
+        let filled = |scale: f64| {
+            let mut table = Table::new(&settings.index_1, &settings.index_2);
+            table.values.iter_mut().flatten().for_each(|entry| *entry = Some(scale * value));
+            table
+        };
+        ArcTables {
+            cell_rise: filled(1.0),
+            rise_transition: filled(2.0),
+            cell_fall: filled(3.0),
+            fall_transition: filled(4.0),
+            rise_power: filled(5.0),
+            fall_power: filled(6.0),
+            capacitance: Some((value, 1.5 * value)),
+        }
+    }
+
+    fn leakage_of(value: f64) -> Vec<(String, f64)> {
+        vec![("!A".into(), 1e4 * value), ("A".into(), 2e4 * value)]
+    }
+
+    #[test]
+    fn each_corner_takes_its_own_runs_in_both_orders() {
+        let corners = corners();
+        for values in [[0.00648, 0.00624], [0.00624, 0.00648]] {
+            let mut arcs = Arcs::new();
+            let mut leakage = Leakage::new();
+            for (corner, value) in values.iter().enumerate() {
+                arcs.insert((corner, 0, "A".into(), "Y".into()), tables(*value));
+                leakage.insert((corner, 0), leakage_of(*value));
+            }
+            let built = libraries(&settings(), &corners, &[inverter()], &arcs, &leakage).unwrap();
+            assert_eq!(built.len(), 2);
+            for ((header, cells), (corner, value)) in built.iter().zip(corners.iter().zip(values)) {
+                assert_eq!(header.name, format!("opril_{}", corner.name));
+                assert!(header.comment.contains(&corner.name), "{}", header.comment);
+                assert_eq!((header.vdd, header.temperature), (corner.vdd, corner.temp));
+                assert_eq!(cells.len(), 1);
+                assert_eq!(cells[0].leakage, leakage_of(value), "{}", corner.name);
+                let pin = |name: &str| cells[0].pins.iter().find(|pin| pin.name == name).unwrap();
+                assert_eq!((pin("A").rise_capacitance, pin("A").fall_capacitance), (Some(value), Some(1.5 * value)), "{}", corner.name);
+                let (timing, power) = (&pin("Y").timings[0], &pin("Y").powers[0]);
+                let figures = [&timing.cell_rise, &timing.rise_transition, &timing.cell_fall, &timing.fall_transition, &power.rise, &power.fall];
+                for (scale, table) in [1.0, 2.0, 3.0, 4.0, 5.0, 6.0].iter().zip(figures) {
+                    assert_eq!(table.get(3, 3), Some(scale * value), "{}", corner.name);
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn a_corner_without_runs_borrows_nothing() {
+        let corners = corners();
+        for (ran, missing) in [(0, 1), (1, 0)] {
+            let arcs = Arcs::from([((ran, 0, "A".to_string(), "Y".to_string()), tables(0.0065))]);
+            let leakage = Leakage::from([((ran, 0), leakage_of(0.0065))]);
+            let built = libraries(&settings(), &corners, &[inverter()], &arcs, &leakage).unwrap();
+            let (header, cells) = &built[missing];
+            assert!(cells[0].leakage.is_empty());
+            let input = cells[0].pins.iter().find(|pin| pin.name == "A").unwrap();
+            assert_eq!((input.rise_capacitance, input.fall_capacitance), (None, None));
+            assert!(cells[0].pins.iter().all(|pin| pin.timings.is_empty() && pin.powers.is_empty()));
+            let error = liberty::write(header, cells).unwrap_err();
+            assert!(error.contains("inv pin A has no rise capacitance"), "{error}");
+        }
     }
 }
