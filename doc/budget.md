@@ -14,4 +14,6 @@ The stage figures are from fresh clones of commit 54e69b6, each stage timed on i
 | signoff run | 20 min | `make signoff` | 97 s | 118 s |
 | whole CI | 60 min | `.ci/run` | 292 s | 394 s |
 
+`.ci/run` on clean clones of commit b9200fc, which added the LEF read test, the corner tests of the characteriser and a second fault to `signoff run`, took 316 s on eight cores and 492 s held to two cores, with an empty HOME and RUSTUP_HOME unset. Its build step (`make`) took 58 s and 128 s, and its test step (`make test`) 258 s and 363 s. Other jobs shared the eight-core machine during both runs, so these figures are high.
+
 The model test takes the largest share of its stage, because the flip-flop's track model runs to the solver's resource limit of 100000000 and stops undecided, and the fault of `signoff run` runs the model test again. On two cores the whole run stays well inside every budget.
