@@ -139,6 +139,11 @@ Severity is high where the fault breaks a binding row or the hardening itself, m
      - low
      - This one table, with the user guide moved from ``docs/`` to ``doc/``.
      - This table.
+   * - RV9
+     - Joining terminals to the wrong trunk slots still drew every cell, because no case of the model test routed a solvable cell and checked what it drew.
+     - medium
+     - A routed case whose nets each need exactly one trunk.
+     - ``make test-model``, case case_inv_chain: the track solve, the count of trunks in the solution, and the Metal2 of the drawn GDS and LEF against it.
    * - RV10
      - A Liberty reader that skips the wrong number of tokens after a complex attribute was not caught, and a garbled list was read silently.
      - medium
@@ -154,3 +159,8 @@ Severity is high where the fault breaks a binding row or the hardening itself, m
      - medium
      - The assembly of each corner's Liberty is a function of its own, tested with unequal values in both orders.
      - ``src/characterise.rs``: each corner takes its own runs in both orders. ``tests/test_corner_libraries.py``: headers, each corner's decks, slower delays at the slow corner, leakage from each corner's log, and the capacitance of A against a second simulation at each corner.
+   * - RV13
+     - A listed miss of the model test counted any failure as the expected one, so a solver error passed as the listed "unsat" or "undecided".
+     - medium
+     - A listed case names its word and is a miss only when the track solve says exactly that word. Any other failure fails the test.
+     - ``tests/test_model_test.py`` (the judging function, with a planted copy that counts any failure as a miss), and ``make test-model``.
