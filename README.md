@@ -9,7 +9,7 @@ OPRIL (Orbit-Proof Retiming and Interface Latches) is a cell library for IHP SG1
 
 `make` creates a Python virtual environment in `.venv` with the packages of `requirements.txt`, builds the generator with cargo, and for each cell emits its stage models, row model and track model, solves each with the solver step and draws the cell. It then extracts and characterises the cells and writes their Verilog models. `make update` copies the built LEF, Liberty and Verilog views over the committed ones, which `signoff` compares with each rebuild.
 
-`make test` also runs the flip-flop's schematic testbench (`benches/dfrh_function.py`) and the check of its Verilog model, which is a source file rather than one generated from Liberty (`tests/dfrh_model.py`). The model test solves the stage and row models of the flip-flop, whose layout is not drawn yet, and reports its track model as a listed miss.
+`make test` also runs the flip-flop's schematic testbench (`benches/dfrh_function.py`) and the check of its Verilog model, which is a source file rather than one generated from Liberty (`tests/dfrh_model.py`). It reads the site and every built and committed LEF with OpenROAD's `read_lef` (`tests/lef_read.py`), which must print no message, so OpenROAD is required too. The model test solves the stage and row models of the flip-flop, whose layout is not drawn yet, and reports its track model as a listed miss, which counts only when the solve says its listed word (`tests/cases/model/misses.toml`).
 
 ## Required tools
 
@@ -20,6 +20,7 @@ OPRIL (Orbit-Proof Retiming and Interface Latches) is a cell library for IHP SG1
 | Python 3.11 with venv | the solver step, the benches and the tests |
 | Icarus Verilog | the check of the flip-flop's Verilog model |
 | KLayout, Magic, netgen, ngspice | used by `signoff` for DRC, extraction, LVS and simulation |
+| OpenROAD | the read test of the LEF views |
 | IHP SG13G2 under `$PDK_ROOT` | the process kit |
 
 Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. Until then the run ends `SIGNOFF OPEN`, and `signoff/pending` lists every item that is not met, with its reason.
