@@ -16,7 +16,7 @@ PYTHON := $(VENV)/bin/python
 OPRIL := target/release/opril
 CARGO := cargo
 
-.PHONY: all views cells cell widen site extract char verilog test unit test-model signoff update clean
+.PHONY: all views cells cell widen site extract char verilog test unit test-model cases signoff update clean
 
 TYPICAL := typ_1p20V_25C
 
@@ -80,7 +80,7 @@ update: views
 	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
 
 # tests
-test: unit test-model signoff
+test: unit test-model cases signoff
 
 unit: $(OPRIL) $(PYTHON) views
 	$(CARGO) test --release --locked --quiet
@@ -92,6 +92,10 @@ unit: $(OPRIL) $(PYTHON) views
 
 test-model: $(OPRIL) $(PYTHON)
 	$(PYTHON) tests/model_test.py --seed $(SOLVER_SEED) --limit $(SOLVER_LIMIT) $(CELLS) $(DRAFTS)
+
+# DRC and LVS of the model cases that the model test routed and drew
+cases: views test-model
+	signoff run tests/cases/model_cells.toml --only drc,lvs
 
 signoff: views
 	@echo "open items (signoff/pending):"

@@ -19,6 +19,9 @@ CASES = ROOT / "tests" / "cases" / "model"
 MISSES = CASES / "misses.toml"
 ROUTED = ("found", "optimal")
 
+# A listed miss names the track solve's word, or "wrong" for a figure off its mark where every step passes.
+MISS_WORDS = ("unsat", "undecided", "wrong")
+
 
 def run(command):
     done = subprocess.run([str(word) for word in command], capture_output=True, text=True, cwd=ROOT)
@@ -34,10 +37,14 @@ class Failed(Exception):
         self.model = model
 
 
-def word_of(text):
-    """The solver step's word, the part before the first colon of what it printed, and the rest."""
-    found = re.match(r"\s*(\w+):\s*(.*)", text, re.S)
-    return (found[1], found[2]) if found else ("error", text)
+def first_word(status, text):
+    """The word that the solver step prints first, and any fault of its exit status against that word."""
+    word = text.split()[0].rstrip(":") if text else "nothing"
+    if status == 0 and word != "solved":
+        return word, [f"the solve exits 0 but says {word}"]
+    if status != 0 and word == "solved":
+        return "error", [f"the solve says solved but exits {status}"]
+    return word, []
 
 
 def solve(model, seed, limit):
@@ -46,8 +53,11 @@ def solve(model, seed, limit):
     started = time.monotonic()
     status, text = run([sys.executable, ROOT / "solver" / "solve.py", model, "--out", out, "--seed", seed, "--limit", limit])
     print(f"      {text} [{time.monotonic() - started:.1f} s]")
+    word, faults = first_word(status, text)
+    if faults:
+        raise Failed("error", f"{model.name}: {faults[0]}", model.stem)
     if status:
-        raise Failed(*word_of(text), model.stem)
+        raise Failed(word, text, model.stem)
     return json.loads((ROOT / out).read_text())["status"]
 
 
@@ -67,9 +77,11 @@ def solve_cell(cell, cells, seed, limit, jobs):
     # stage models, each in a solver process of its own
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(lambda model: catch(lambda: solve(model, seed, limit)), models))
-    for result in results:
-        if isinstance(result, Failed):
-            raise result
+    failures = [result for result in results if isinstance(result, Failed)]
+    for failed in failures:
+        print(f"FAIL  {cell} {failed.model}: {failed}")
+    if failures:
+        raise failures[0]
     text = opril("orders", cell, "--cells", cells)
     print("\n".join(f"      {line}" for line in text.splitlines()) or "      no stage to solve")
     return text
@@ -149,40 +161,73 @@ def stage_faults(cell, wanted, text):
 
 
 def check(cell, cells, wanted, args):
-    """Faults of one cell or case, each with its word: a solve's word, or 'wrong' for a result off its mark."""
+    """Figures off their mark, faults of every step but the track solve, and the track solve's word: "found" for a
+    routing, None when it did not run."""
     try:
         orders = solve_cell(cell, cells, args.seed, args.limit, args.jobs)
-        faults = [("wrong", fault) for fault in stage_faults(cell, wanted, orders)]
-        if "track" not in wanted:
-            return faults
+    except Failed as failed:
+        return [], [f"{failed.word}: {failed}"], None
+    wrong = stage_faults(cell, wanted, orders)
+    if "track" not in wanted:
+        return wrong, [], None
+    try:
         placed, word = route_cell(cell, cells, args.seed, args.limit)
     except Failed as failed:
-        # a case that must not route passes only on the track model's own word
-        says = wanted.get("track", {}).get("says")
-        if failed.model == "track" and failed.word == says:
-            return []
-        return [(failed.word, str(failed))]
-    says = wanted["track"].get("says", "found")
-    if says in ROUTED:
-        faults += [("wrong", fault) for fault in placed_faults(wanted, orders, placed)]
-    if (word in ROUTED) != (says in ROUTED):
-        faults.append((word, f"the track solve says {word}, not {says}"))
-    return faults
+        if failed.model == "track":
+            return wrong, [], failed.word
+        return wrong, [f"{failed.word}: {failed}"], None
+    wrong += placed_faults(wanted, orders, placed)
+    return wrong, [], ("found" if word in ROUTED else word)
 
 
-def report(name, faults, miss):
-    """Print a cell's result; returns 'pass', 'miss' or 'fail'. A listed miss must fail with its listed word."""
-    if miss and faults and all(word == miss["word"] for word, _ in faults):
-        for _, fault in faults:
-            print(f"MISS  {name}: {fault} (listed: {miss['reason']})")
-        return "miss"
-    if miss and not faults:
-        print(f"FAIL  {name}: listed as a miss ({miss['reason']}) but it passes; take it off the list")
-        return "fail"
-    for word, fault in faults:
-        listed = f" (listed with the word {miss['word']})" if miss else ""
-        print(f"FAIL  {name}: {word}: {fault}{listed}")
-    return "fail" if faults else "pass"
+def load_misses(path):
+    """The entries of a misses file, and a fault when the file is missing or not TOML."""
+    try:
+        return tomllib.loads(Path(path).read_text()), []
+    except OSError as problem:
+        return {}, [f"cannot read {path}: {problem.strerror}"]
+    except tomllib.TOMLDecodeError as problem:
+        return {}, [f"{path} is not TOML: {problem}"]
+
+
+def listing(entry):
+    """The word and reason of a listed miss; raises ValueError when the entry is garbled."""
+    if not isinstance(entry, dict):
+        raise ValueError(f"the entry {entry!r} is not a table of says and reason")
+    if set(entry) != {"says", "reason"}:
+        raise ValueError(f"the entry has the keys {sorted(entry)}, not says and reason")
+    if entry["says"] not in MISS_WORDS:
+        raise ValueError(f"the entry says {entry['says']!r}, which is none of {', '.join(MISS_WORDS)}")
+    if not isinstance(entry["reason"], str) or not entry["reason"].strip():
+        raise ValueError("the entry gives no reason")
+    return entry["says"], entry["reason"]
+
+
+def judge(entry, faults, word, wanted, wrong=()):
+    """Sort a cell or case into "pass", "miss" or "fail", with the lines to print.
+
+    faults are those of every step but the track solve's word, which is None when the solve did not run, wanted
+    is the word that the solve must say, or None, and wrong lists the figures off their mark. A listed case misses
+    only when its track solve says exactly the listed word and nothing else fails, or, listed as "wrong", when
+    every step does what it must and only figures are off their mark."""
+    wrong = list(wrong)
+    said = []
+    if wanted is not None and word != wanted:
+        said = [f"the track solve says {word}, not {wanted}" if word is not None else "the track solve did not run"]
+    if entry is None:
+        found = wrong + faults + said
+        return ("fail" if found else "pass"), found
+    try:
+        says, reason = listing(entry)
+    except ValueError as problem:
+        return "fail", [f"garbled miss entry: {problem}"] + wrong + faults + said
+    if says == "wrong" and wrong and not faults and not said:
+        return "miss", [f"{line} (listed: {reason})" for line in wrong]
+    if says != "wrong" and not wrong and not faults and said and word == says:
+        return "miss", [f"the track solve says {word} (listed: {reason})"]
+    if not wrong and not faults and not said:
+        return "fail", [f"listed to miss with {says} ({reason}) but it passes; take it off the list"]
+    return "fail", [f"listed to miss only with {says}"] + wrong + faults + said
 
 
 def main(argv):
@@ -193,25 +238,43 @@ def main(argv):
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
 
-    listed = tomllib.loads(MISSES.read_text()) if MISSES.exists() else {}
-    results = []
+    counts = {"pass": 0, "miss": 0, "fail": 0}
+
+    def report(name, outcome, lines):
+        counts[outcome] += 1
+        label = {"pass": "PASS", "miss": "MISS", "fail": "FAIL"}[outcome]
+        print("\n".join(f"{label}  {name}: {line}" for line in lines) or f"{label}  {name}")
+
+    listed, faults = load_misses(MISSES)
+    for fault in faults:
+        print(f"FAIL  {fault}")
+    stale = sorted(set(listed) - set(args.cells))
+    for cell in stale:
+        print(f"FAIL  {MISSES.relative_to(ROOT)} lists {cell}, which this run does not test")
+    broken = bool(faults or stale)
+
     for cell in args.cells:
         print(f"model test: {cell}")
         recipe = tomllib.loads((ROOT / "cells" / cell / "recipe.toml").read_text())
         wanted = {"track": {"says": "found"}} if recipe.get("kind") == "logic" else {}
-        results.append(report(cell, check(cell, "cells", wanted, args), listed.get(cell)))
-    for case in sorted(path.name for path in CASES.iterdir() if path.is_dir()):
+        wrong, faults, word = check(cell, "cells", wanted, args)
+        report(cell, *judge(listed.get(cell), faults, word, wanted.get("track", {}).get("says"), wrong))
+
+    cases = sorted(path.name for path in CASES.iterdir() if path.is_dir())
+    for case in cases:
         print(f"model test: case {case}")
         path = CASES / case / "expect.toml"
         if not path.exists():
-            print(f"FAIL  {case}: {path.relative_to(ROOT)} is missing")
-            results.append("fail")
+            report(case, "fail", [f"{path.relative_to(ROOT)} is missing"])
             continue
         wanted = tomllib.loads(path.read_text())
-        results.append(report(case, check(case, CASES.relative_to(ROOT), wanted, args), wanted.get("miss")))
-    passed, misses, failed = (results.count(word) for word in ("pass", "miss", "fail"))
-    print(f"model test: {passed} of {len(results)} cells and cases passed, {misses} listed misses, {failed} failed")
-    return 1 if failed else 0
+        wrong, faults, word = check(case, CASES.relative_to(ROOT), wanted, args)
+        says = wanted.get("track", {}).get("says")
+        report(case, *judge(wanted.get("miss"), faults, word, "found" if says in ROUTED else says, wrong))
+
+    total = len(args.cells) + len(cases)
+    print(f"model test: {counts['pass']} of {total} cells and cases passed, {counts['miss']} listed misses, {counts['fail']} failed")
+    return 1 if counts["fail"] or broken else 0
 
 
 if __name__ == "__main__":

@@ -30,6 +30,8 @@ The recipe gives no order of the stages, because the row model searches every or
 
 The stage model places the fingers of one stage in columns, each drawn as is or flipped, and prices each pair of neighbouring columns with the gate pitch that the rules need between them: a shared diffusion where two fingers end on one net and have one width, else a diffusion break. It minimises the width in sites. Its header names the nets at the two ends of each row and the width in nm (`# enumerate:`), so the solver step lists one order for every distinct set of these at the least width, and the row model sees each way in which a stage can meet its neighbours.
 
+Before any model is written, the recipe check compares the recipe with the schematic. An input's pin bar is drawn on its gate pad, so an input pin must drive at least one gate whose pad row is the pin's track (NMOS or PMOS). The D input of a transmission-gate latch, which reaches only the pass gate's diffusion, is refused there, because the drawing would find no bar for it after every model had been solved. An output's pin bar lies on the riser between its NMOS and PMOS diffusion, so an output pin must reach both. Each device's length and finger width (w/ng, or w over the `[fold]` count) must lie within the kit's ranges under `[devices]` in `tech/sg13g2.toml`. Note that a size written without a unit is read in metres and is refused with its line.
+
 ## Row model
 
 The row model chooses an order of the stages and one shape for each stage: one of its least-width orders from the stage model, drawn as is or mirrored. Shapes whose shareable end nets and end contacts are the same are counted once, and the narrowest is kept. Two neighbours share their end diffusion when they end on the same net.
