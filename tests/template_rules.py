@@ -6,16 +6,15 @@ import re
 import sys
 import tomllib
 from dataclasses import dataclass, field
-from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as db
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 TRACK_TOLERANCE = 0.001
-LAYER_NAMES = ("GatPoly", "Cont", "Metal1", "prBoundary")
+LAYER_NAMES = ("Activ", "pSD", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "prBoundary")
 SUPPLY_USES = ("POWER", "GROUND")
-CHECKS = ("outline", "DR1", "DR2", "reach", "pins")
+CHECKS = ("outline", "DR1", "DR2", "straps", "pins")
 
 
 class CheckError(Exception):
@@ -30,7 +29,7 @@ class Template:
     pitch: float
     first_signal: int
     last_signal: int
-    reach: float
+    tie_reach: float
     layers: dict
 
 
@@ -53,9 +52,13 @@ class Geometry:
     layout: db.Layout
     dbu: float
     boundary: db.Region
+    activ: db.Region
+    implant: db.Region
     poly: db.Region
     contacts: db.Region
     metal: db.Region
+    vias: db.Region
+    metal2: db.Region
 
 
 # template and layer tables
@@ -119,6 +122,10 @@ def load_template(tech_dir):
             raise CheckError(f"{layer_path}: layers.{name} is {pair!r}, not [layer, datatype]")
         layers[name] = tuple(pair)
 
+    tie_reach = numeric(lookup(kit, layer_path, "rules", "LU.d", "value"), layer_path, "rules.LU.d.value")
+    if tie_reach <= 0:
+        raise CheckError(f"{layer_path}: rules.LU.d.value is {tie_reach}, must be positive")
+
     return Template(
         height=positive("site", "height"),
         rail_width=positive("rails", "width"),
@@ -126,7 +133,7 @@ def load_template(tech_dir):
         pitch=positive("tracks", "pitch"),
         first_signal=first,
         last_signal=last,
-        reach=positive("straps", "reach"),
+        tie_reach=tie_reach,
         layers=layers,
     )
 
@@ -268,18 +275,24 @@ def read_gds(path, cell, template):
         index = layout.find_layer(*template.layers[name])
         regions[name] = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
 
-    # Contacts are judged one shape at a time, so merging must not fuse neighbours.
+    # Contacts and vias are judged one shape at a time, so merging must not fuse neighbours.
     contacts = regions["Cont"]
     contacts.merged_semantics = False
+    vias = regions["Via1"]
+    vias.merged_semantics = False
 
     # Regions read from a layout refer back to it, so the layout is kept with them.
     return Geometry(
         layout=layout,
         dbu=layout.dbu,
         boundary=regions["prBoundary"],
+        activ=regions["Activ"].merged(),
+        implant=regions["pSD"].merged(),
         poly=regions["GatPoly"],
         contacts=contacts,
         metal=regions["Metal1"].merged(),
+        vias=vias,
+        metal2=regions["Metal2"].merged(),
     )
 
 
@@ -340,61 +353,146 @@ def check_band_poly(template, geometry):
         yield False, f"GatPoly overlaps the tie band at {box_text(polygon.bbox(), dbu)}"
 
 
-def strapped_contacts(template, geometry):
+def band_contacts(template, geometry):
+    band = db.Region(band_box(template, geometry))
+    activ = ((geometry.activ & band) - geometry.implant).merged()
+    contacts = geometry.contacts.inside(activ)
+    return activ, sorted(contacts.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
+
+
+def contact_spans(contacts):
+    spans = []
+    for polygon in contacts:
+        box = polygon.bbox()
+        if spans and box.left <= spans[-1][1]:
+            spans[-1][1] = max(spans[-1][1], box.right)
+        else:
+            spans.append([box.left, box.right])
+    return spans
+
+
+def greatest_gap(spans):
+    gaps = [(right[0] - left[1], left[1], right[0]) for left, right in zip(spans, spans[1:])]
+    return max(gaps, key=lambda gap: gap[0], default=None)
+
+
+# The kit's deck finds LU.d by growing each Cont as a rectangle within its Activ, so
+# distances run in x from contact edges. Sides at LU.d and gaps at twice LU.d keep
+# every point of the band within LU.d in any abutment of such cells.
+def check_band_contacts(template, geometry):
+    dbu = geometry.dbu
+    band = band_box(template, geometry)
+    boundary = geometry.boundary.bbox()
+    side = to_dbu(template.tie_reach, dbu)
+
+    # find the N+ Activ of the band and its contacts
+    activ, contacts = band_contacts(template, geometry)
+    for polygon in (db.Region(band) - activ).each():
+        yield False, f"the tie band has no N+ Activ at {box_text(polygon.bbox(), dbu)}"
+    if not contacts:
+        yield False, (f"no Cont lies on the N+ Activ of the tie band "
+                      f"(y {um(band.bottom, dbu)} to {um(band.top, dbu)})")
+        return
+
+    # judge both sides
+    spans = contact_spans(contacts)
+    left = spans[0][0] - boundary.left
+    yield left <= side, (f"left side: first band contact starts {um(left, dbu)} um from the cell side, "
+                         f"at x = {um(spans[0][0], dbu)} (limit {um(side, dbu)})")
+    right = boundary.right - spans[-1][1]
+    yield right <= side, (f"right side: last band contact ends {um(right, dbu)} um from the cell side, "
+                          f"at x = {um(spans[-1][1], dbu)} (limit {um(side, dbu)})")
+
+    # judge the greatest gap
+    gap = greatest_gap(spans)
+    if gap is None:
+        yield True, f"gaps: one band contact, at x = {um(spans[0][0], dbu)} to {um(spans[0][1], dbu)}"
+        return
+    distance, start, stop = gap
+    yield distance <= 2 * side, (f"gaps: greatest gap {um(distance, dbu)} um between band contacts, "
+                                 f"from x = {um(start, dbu)} to {um(stop, dbu)} "
+                                 f"(limit {um(2 * side, dbu)}, {len(contacts)} contacts)")
+
+
+def conductor_roots(geometry):
+    lower = list(geometry.metal.each())
+    upper = list(geometry.metal2.each())
+    parent = list(range(len(lower) + len(upper)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    # join the Metal1 and Metal2 pieces under each Via1
+    landed = []
+    for via in geometry.vias.each():
+        shape = db.Region(via)
+        joined = [index for index, piece in enumerate(lower + upper)
+                  if not shape.overlapping(db.Region(piece)).is_empty()]
+        for index in joined[1:]:
+            parent[root(index)] = root(joined[0])
+        landed += joined[:1]
+
+    roots = [root(index) for index in range(len(parent))]
+    vias = {}
+    for index in landed:
+        vias[roots[index]] = vias.get(roots[index], 0) + 1
+    upper_count = {}
+    for index in range(len(lower), len(parent)):
+        upper_count[roots[index]] = upper_count.get(roots[index], 0) + 1
+    return lower, roots[:len(lower)], vias, upper_count
+
+
+# A band contact needs no strap. Metal1 on it that leaves the band, or that carries
+# a Via1, is a strap, and a strap must reach the VDD rail.
+def check_straps(template, geometry):
     dbu = geometry.dbu
     width = cell_width(geometry)
     half_rail = to_dbu(template.rail_width / 2, dbu)
     height = to_dbu(template.height, dbu)
     rail = db.Region(db.Box(0, height - half_rail, width, height + half_rail))
-    band = db.Region(band_box(template, geometry))
+    band = band_box(template, geometry)
 
-    contacts = geometry.contacts.inside(band)
-    rail_piece = geometry.metal.covering(rail)
-    strapped = contacts.inside(rail_piece)
-    loose = contacts.not_inside(rail_piece)
-    return contacts, rail_piece, strapped, loose, rail.bbox()
-
-
-def check_band_contacts(template, geometry):
-    dbu = geometry.dbu
-    contacts, rail_piece, strapped, loose, rail = strapped_contacts(template, geometry)
-    if contacts.is_empty():
-        yield False, "no Cont lies inside the tie band"
+    # find the VDD rail
+    lower, roots, vias, upper_count = conductor_roots(geometry)
+    supply = {roots[index] for index, piece in enumerate(lower)
+              if not db.Region(piece).covering(rail).is_empty()}
+    if not supply:
+        yield False, f"Metal1 does not cover the VDD rail {box_text(rail.bbox(), dbu)}"
         return
-    if rail_piece.is_empty():
-        yield False, f"Metal1 does not cover the VDD rail {box_text(rail, dbu)}"
+    _, contacts = band_contacts(template, geometry)
+    if not contacts:
+        yield True, "no band contact, so no strap to judge"
         return
-    for polygon in sorted(loose.each(), key=lambda item: item.bbox().left):
-        yield False, (f"band contact at {box_text(polygon.bbox(), dbu)} has no Metal1 path "
-                      f"to the VDD rail")
-    if loose.is_empty():
-        centres = ", ".join(um(Fraction(polygon.bbox().left + polygon.bbox().right, 2), dbu)
-                            for polygon in sorted(strapped.each(), key=lambda item: item.bbox().left))
-        yield True, f"every band contact is strapped to the VDD rail, {strapped.count()} at x = {centres}"
 
-
-def worst_reach(centres, width):
-    points = sorted(set(centres))
-    gaps = [(points[0], Fraction(0))]
-    gaps += [((right - left) / 2, (left + right) / 2) for left, right in zip(points, points[1:])]
-    gaps.append((width - points[-1], Fraction(width)))
-    return max(gaps, key=lambda gap: gap[0])
-
-
-def check_reach(template, geometry):
-    dbu = geometry.dbu
-    width = cell_width(geometry)
-    reach = to_dbu(template.reach, dbu)
-    _, _, strapped, _, _ = strapped_contacts(template, geometry)
-    if strapped.is_empty():
-        yield False, (f"no strapped band contact, so no point of the band from 0 to {um(width, dbu)} "
-                      f"is within {template.reach} um of one")
+    # judge the conductor on each band contact
+    strapped = []
+    broken = 0
+    for contact in contacts:
+        shape = db.Region(contact)
+        pieces = [index for index, piece in enumerate(lower) if not shape.overlapping(db.Region(piece)).is_empty()]
+        groups = {roots[index] for index in pieces}
+        if groups & supply:
+            strapped.append(contact)
+            continue
+        extent = db.Box()
+        for index in pieces:
+            extent += lower[index].bbox()
+        via_count = sum(vias.get(group, 0) for group in groups)
+        if via_count == 0 and (extent.empty() or (extent.bottom >= band.bottom and extent.top <= band.top)):
+            continue
+        broken += 1
+        upper = sum(upper_count.get(group, 0) for group in groups)
+        yield False, (f"band contact at {box_text(contact.bbox(), dbu)} has a strap that does not reach "
+                      f"the VDD rail (Metal1 {box_text(extent, dbu)}, {via_count} Via1, {upper} Metal2 pieces)")
+    if broken:
         return
-    centres = [Fraction(polygon.bbox().left + polygon.bbox().right, 2) for polygon in strapped.each()]
-    distance, where = worst_reach(centres, width)
-    text = (f"worst distance {um(distance, dbu, 4)} um at x = {um(where, dbu, 4)} "
-            f"(limit {template.reach:.4f}, straps at {len(set(centres))} x positions)")
-    yield distance <= reach, text
+
+    centres = ", ".join(um((contact.bbox().left + contact.bbox().right) / 2, dbu) for contact in strapped)
+    summary = f"{len(strapped)} of {len(contacts)} band contacts strapped to the VDD rail"
+    yield True, summary + (f", at x = {centres}" if strapped else ", none required")
 
 
 def track_of(centre, template):
@@ -491,11 +589,11 @@ def check_cell(cell, template, gds_dir, lef_dir, report):
         report.run(cell, "outline", check_outline(template, geometry, abstract))
 
     if geometry is None:
-        report.skip(cell, ["DR1", "DR2", "reach"], gds_problem)
+        report.skip(cell, ["DR1", "DR2", "straps"], gds_problem)
     else:
         report.run(cell, "DR1", check_band_poly(template, geometry))
         report.run(cell, "DR2", check_band_contacts(template, geometry))
-        report.run(cell, "reach", check_reach(template, geometry))
+        report.run(cell, "straps", check_straps(template, geometry))
 
     if abstract is None:
         report.skip(cell, ["pins"], lef_problem)

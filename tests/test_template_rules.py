@@ -18,19 +18,22 @@ TECH = ROOT / "tech"
 BUILD_GDS = ROOT / "build" / "gds"
 BUILD_LEF = ROOT / "build" / "lef"
 CELLS = ("opril_inv_2", "opril_tap", "opril_fill")
-CHECKS = ("outline", "DR1", "DR2", "reach", "pins")
+CHECKS = ("outline", "DR1", "DR2", "straps", "pins")
 FINDING = re.compile(r"^(\S+): (PASS|FAIL|ERROR) (\w+): (.*)$")
-WORST = re.compile(r"worst distance (\S+) um at x = (\S+)")
+SIDE = re.compile(r"^(left|right) side: \w+ band contact \w+ (\S+) um from the cell side, at x = (\S+)")
+GAP = re.compile(r"^gaps: greatest gap (\S+) um between band contacts, from x = (\S+) to (\S+) ")
 
 with open(TECH / "template.toml", "rb") as stream:
     TEMPLATE = tomllib.load(stream)
 with open(TECH / "sg13g2.toml", "rb") as stream:
-    LAYERS = tomllib.load(stream)["layers"]
+    KIT = tomllib.load(stream)
+LAYERS = KIT["layers"]
 
 BAND_LOW, BAND_HIGH = TEMPLATE["bands"]["tie_band"]
 HEIGHT = TEMPLATE["site"]["height"]
 RAIL = TEMPLATE["rails"]["width"]
-REACH = TEMPLATE["straps"]["reach"]
+LU_D = KIT["rules"]["LU.d"]["value"]
+CONTACT = KIT["rules"]["Cnt.a"]["value"]
 
 
 class Result:
@@ -49,11 +52,19 @@ class Result:
     def texts(self, cell, check):
         return [text for name, _, label, text in self.findings if name == cell and label == check]
 
-    def worst(self, cell):
-        for text in self.texts(cell, "reach"):
-            match = WORST.search(text)
+    def sides(self, cell):
+        found = {}
+        for text in self.texts(cell, "DR2"):
+            match = SIDE.match(text)
             if match:
-                return float(match.group(1)), float(match.group(2))
+                found[match.group(1)] = (float(match.group(2)), float(match.group(3)))
+        return found
+
+    def gap(self, cell):
+        for text in self.texts(cell, "DR2"):
+            match = GAP.match(text)
+            if match:
+                return tuple(float(value) for value in match.groups())
         return None
 
 
@@ -108,8 +119,8 @@ def pin_rect_lines(text):
             yield index, pin, [float(value) for value in words[1:5]]
 
 
-def draw_cell(folder, name, width, straps, loose=()):
-    """Draw a row cell with a tie band, strapped contacts at the given x centres, and its LEF."""
+def draw_cell(folder, name, width, contacts, straps=(), band=None, extra=None):
+    """Draw a row cell with rails, a tie band, band contacts at the given left edges, and its LEF."""
     dbu = 0.001
     layout = db.Layout()
     layout.dbu = dbu
@@ -125,20 +136,19 @@ def draw_cell(folder, name, width, straps, loose=()):
     box("prBoundary", 0, 0, width, HEIGHT)
     box("Metal1", 0, -half_rail, width, half_rail)
     box("Metal1", 0, HEIGHT - half_rail, width, HEIGHT + half_rail)
-    box("Activ", 0, BAND_LOW, width, BAND_HIGH)
+    for x0, x1 in band or [(0, width)]:
+        box("Activ", x0, BAND_LOW, x1, BAND_HIGH)
 
-    # draw strapped and loose contacts
-    for centre in straps:
-        box("Cont", centre - 0.08, middle - 0.08, centre + 0.08, middle + 0.08)
-        box("Metal1", centre - 0.08, middle - 0.13, centre + 0.08, HEIGHT)
-    for centre in loose:
-        box("Cont", centre - 0.08, middle - 0.08, centre + 0.08, middle + 0.08)
-        box("Metal1", centre - 0.08, middle - 0.13, centre + 0.08, middle + 0.13)
+    # draw contacts, their landings and straps
+    for left in contacts:
+        box("Cont", left, middle - CONTACT / 2, left + CONTACT, middle + CONTACT / 2)
+        box("Metal1", left, middle - CONTACT / 2 - 0.05, left + CONTACT, middle + CONTACT / 2 + 0.05)
+    for left in straps:
+        box("Metal1", left, middle, left + CONTACT, HEIGHT)
+    if extra:
+        extra(box)
     layout.write(str(folder / f"{name}.gds"))
 
-    straps_text = "".join(
-        f"                RECT {centre - 0.08:.3f} {middle - 0.13:.3f} {centre + 0.08:.3f} {HEIGHT} ;\n"
-        for centre in straps)
     (folder / f"{name}.lef").write_text(
         "VERSION 5.8 ;\n"
         f"MACRO {name}\n"
@@ -151,7 +161,6 @@ def draw_cell(folder, name, width, straps, loose=()):
         "        PORT\n"
         "            LAYER Metal1 ;\n"
         f"                RECT 0 {HEIGHT - half_rail:.3f} {width} {HEIGHT + half_rail:.3f} ;\n"
-        f"{straps_text}"
         "        END\n"
         "    END VDD\n"
         "    PIN VSS\n"
@@ -230,13 +239,30 @@ class BandPolyTest(CheckCase):
 
 
 class BandContactTest(CheckCase):
+    def edit_generated(self, cell, edit):
+        folder = self.folder / cell
+        folder.mkdir()
+        copy_views(cell, folder)
+        edit_layout(folder, cell, edit)
+        return run_check([cell], folder, folder)
+
+    def cut_straps(self, bottom, top_edge):
+        def edit(layout, top, layers):
+            contacts = band_contacts(layout, top, layers)
+            self.assertTrue(contacts, "no band contact under a strap")
+            metal = db.Region(top.shapes(layers["Metal1"]))
+            for shape in contacts:
+                contact = shape.bbox()
+                metal -= db.Region(db.Box(contact.left - to_dbu(0.1), to_dbu(bottom),
+                                          contact.right + to_dbu(0.1), to_dbu(top_edge)))
+            top.shapes(layers["Metal1"]).clear()
+            top.shapes(layers["Metal1"]).insert(metal)
+        return edit
+
     def test_band_contact_removed_fails(self):
         for cell in CELLS:
             with self.subTest(cell=cell):
-                self.announce(f"{cell} without its band contact fails DR2 and reach")
-                folder = self.folder / cell
-                folder.mkdir()
-                copy_views(cell, folder)
+                self.announce(f"{cell} without its band contact fails DR2")
 
                 def edit(layout, top, layers):
                     contacts = band_contacts(layout, top, layers)
@@ -244,96 +270,176 @@ class BandContactTest(CheckCase):
                     for shape in contacts:
                         top.shapes(layers["Cont"]).erase(shape)
 
-                edit_layout(folder, cell, edit)
-                result = run_check([cell], folder, folder)
+                result = self.edit_generated(cell, edit)
                 self.assertFailed(result, cell, "DR2")
-                self.assertIn("FAIL", result.statuses(cell, "reach"))
+                self.assertTrue(any("no Cont lies on the N+ Activ" in text for text in result.texts(cell, "DR2")),
+                                result.output)
 
-    def test_strap_cut_fails(self):
+    def test_strap_cut_at_band_passes(self):
         for cell in CELLS:
             with self.subTest(cell=cell):
-                self.announce(f"{cell} with a gap in the Metal1 strap above the band contact fails DR2")
-                folder = self.folder / cell
-                folder.mkdir()
-                copy_views(cell, folder)
+                self.announce(f"{cell} with its strap cut just above the band keeps an unstrapped contact and passes")
+                result = self.edit_generated(cell, self.cut_straps(BAND_HIGH, BAND_HIGH + 0.15))
+                self.assertPassed(result, cell)
+                self.assertTrue(any(text.startswith("0 of 1 band contacts strapped")
+                                    for text in result.texts(cell, "straps")), result.output)
 
-                # open a 0.15 um gap across the strap 0.05 um above each band contact
-                def edit(layout, top, layers):
-                    metal = db.Region(top.shapes(layers["Metal1"]))
-                    for shape in band_contacts(layout, top, layers):
-                        contact = shape.bbox()
-                        metal -= db.Region(db.Box(contact.left - to_dbu(0.1), contact.top + to_dbu(0.05),
-                                                  contact.right + to_dbu(0.1), contact.top + to_dbu(0.2)))
-                    top.shapes(layers["Metal1"]).clear()
-                    top.shapes(layers["Metal1"]).insert(metal)
-
-                edit_layout(folder, cell, edit)
-                result = run_check([cell], folder, folder)
-                self.assertFailed(result, cell, "DR2")
-                self.assertIn("FAIL", result.statuses(cell, "reach"))
+    def test_strap_cut_above_band_fails(self):
+        for cell in CELLS:
+            with self.subTest(cell=cell):
+                self.announce(f"{cell} with its strap cut 0.35 um above the band leaves a stub off VDD and fails")
+                result = self.edit_generated(cell, self.cut_straps(BAND_HIGH + 0.35, BAND_HIGH + 0.5))
+                self.assertFailed(result, cell, "straps")
+                self.assertEqual(result.statuses(cell, "DR2"), {"PASS"}, result.output)
 
 
-class ReachTest(CheckCase):
-    def reach(self, name, width, straps, loose=()):
-        draw_cell(self.folder, name, width, straps, loose)
+class SpacingTest(CheckCase):
+    def spacing(self, name, width, contacts, **options):
+        draw_cell(self.folder, name, width, contacts, **options)
         return run_check([name], self.folder, self.folder)
 
-    def assertWorst(self, result, name, distance, where):
-        worst = result.worst(name)
-        self.assertIsNotNone(worst, result.output)
-        self.assertAlmostEqual(worst[0], distance, places=4)
-        self.assertAlmostEqual(worst[1], where, places=4)
+    def assertSide(self, result, name, side, distance, where):
+        found = result.sides(name).get(side)
+        self.assertIsNotNone(found, result.output)
+        self.assertAlmostEqual(found[0], distance, places=3)
+        self.assertAlmostEqual(found[1], where, places=3)
 
-    def test_far_edge_at_reach_passes(self):
-        self.announce(f"one strap, far edge exactly {REACH} um from it, passes")
-        result = self.reach("reach_edge", 0.24 + REACH, [0.24])
-        self.assertPassed(result, "reach_edge")
-        self.assertWorst(result, "reach_edge", REACH, 0.24 + REACH)
+    def assertGap(self, result, name, distance, start, stop):
+        found = result.gap(name)
+        self.assertIsNotNone(found, result.output)
+        for value, expected in zip(found, (distance, start, stop)):
+            self.assertAlmostEqual(value, expected, places=3)
 
-    def test_far_edge_beyond_reach_fails(self):
-        self.announce("one strap, far edge 5 nm beyond reach, fails")
-        result = self.reach("reach_over", 0.24 + REACH + 0.005, [0.24])
-        self.assertFailed(result, "reach_over", "reach")
-        self.assertWorst(result, "reach_over", REACH + 0.005, 0.24 + REACH + 0.005)
+    def test_gap_at_limit_passes(self):
+        self.announce(f"two band contacts {2 * LU_D:.2f} um apart pass")
+        second = 1.0 + CONTACT + 2 * LU_D
+        result = self.spacing("gap_at", second + CONTACT + 1.0, [1.0, second])
+        self.assertPassed(result, "gap_at")
+        self.assertGap(result, "gap_at", 2 * LU_D, 1.0 + CONTACT, second)
 
-    def test_worse_gap_on_left(self):
-        self.announce("two straps, the wider gap at the left edge, at reach then 5 nm beyond")
-        result = self.reach("reach_left", REACH + 1.24, [REACH, REACH + 1.0])
-        self.assertPassed(result, "reach_left")
-        self.assertWorst(result, "reach_left", REACH, 0.0)
-        result = self.reach("reach_left_over", REACH + 1.245, [REACH + 0.005, REACH + 1.005])
-        self.assertFailed(result, "reach_left_over", "reach")
-        self.assertWorst(result, "reach_left_over", REACH + 0.005, 0.0)
+    def test_gap_over_limit_fails(self):
+        self.announce(f"two band contacts {2 * LU_D + 0.01:.2f} um apart fail")
+        second = 1.0 + CONTACT + 2 * LU_D + 0.01
+        result = self.spacing("gap_over", second + CONTACT + 1.0, [1.0, second])
+        self.assertFailed(result, "gap_over", "DR2")
+        self.assertGap(result, "gap_over", 2 * LU_D + 0.01, 1.0 + CONTACT, second)
 
-    def test_worse_gap_on_right(self):
-        self.announce("two straps, the wider gap at the right edge, at reach then 5 nm beyond")
-        result = self.reach("reach_right", 1.24 + REACH, [0.24, 1.24])
-        self.assertPassed(result, "reach_right")
-        self.assertWorst(result, "reach_right", REACH, 1.24 + REACH)
-        result = self.reach("reach_right_over", 1.245 + REACH, [0.24, 1.24])
-        self.assertFailed(result, "reach_right_over", "reach")
-        self.assertWorst(result, "reach_right_over", REACH + 0.005, 1.245 + REACH)
+    def test_left_side(self):
+        self.announce(f"first band contact {LU_D:.2f} um from the left side passes, 10 nm more fails")
+        result = self.spacing("left_at", LU_D + CONTACT + 1.0, [LU_D])
+        self.assertPassed(result, "left_at")
+        self.assertSide(result, "left_at", "left", LU_D, LU_D)
+        result = self.spacing("left_over", LU_D + 0.01 + CONTACT + 1.0, [LU_D + 0.01])
+        self.assertFailed(result, "left_over", "DR2")
+        self.assertSide(result, "left_over", "left", LU_D + 0.01, LU_D + 0.01)
 
-    def test_worse_gap_between_straps(self):
-        self.announce("three straps with unequal gaps between them, the wider gap first then last")
-        wide = 2 * (REACH + 0.005)
-        result = self.reach("reach_gap_first", 0.24 + wide + 2.0 + 0.24, [0.24, 0.24 + wide, 2.24 + wide])
-        self.assertFailed(result, "reach_gap_first", "reach")
-        self.assertWorst(result, "reach_gap_first", REACH + 0.005, 0.24 + wide / 2)
-        result = self.reach("reach_gap_last", 0.24 + 2.0 + wide + 0.24, [0.24, 2.24, 2.24 + wide])
-        self.assertFailed(result, "reach_gap_last", "reach")
-        self.assertWorst(result, "reach_gap_last", REACH + 0.005, 2.24 + wide / 2)
-        result = self.reach("reach_gap_at", 0.24 + 2 * REACH + 0.24, [0.24, 0.24 + 2 * REACH])
-        self.assertPassed(result, "reach_gap_at")
-        self.assertWorst(result, "reach_gap_at", REACH, 0.24 + REACH)
+    def test_right_side(self):
+        self.announce(f"last band contact {LU_D:.2f} um from the right side passes, 10 nm more fails")
+        result = self.spacing("right_at", 1.0 + CONTACT + LU_D, [1.0])
+        self.assertPassed(result, "right_at")
+        self.assertSide(result, "right_at", "right", LU_D, 1.0 + CONTACT)
+        result = self.spacing("right_over", 1.0 + CONTACT + LU_D + 0.01, [1.0])
+        self.assertFailed(result, "right_over", "DR2")
+        self.assertSide(result, "right_over", "right", LU_D + 0.01, 1.0 + CONTACT)
 
-    def test_loose_contact_does_not_count(self):
-        self.announce("a band contact without a strap near the far edge gives no reach")
-        width = 0.24 + REACH + 0.005
-        result = self.reach("reach_loose", width, [0.24], loose=[width - 0.24])
-        self.assertFailed(result, "reach_loose", "DR2")
-        self.assertFailed(result, "reach_loose", "reach")
-        self.assertWorst(result, "reach_loose", REACH + 0.005, width)
+    def test_greatest_gap_is_judged(self):
+        for wide, narrow, passes in ((2 * LU_D + 0.01, 3.0, False), (2 * LU_D, 2 * LU_D - 0.01, True)):
+            for order in ("first", "last"):
+                with self.subTest(wide=wide, narrow=narrow, order=order):
+                    self.announce(f"gaps of {wide:.2f} and {narrow:.2f} um, the wider {order}")
+                    gaps = (wide, narrow) if order == "first" else (narrow, wide)
+                    contacts = [1.0]
+                    for gap in gaps:
+                        contacts.append(contacts[-1] + CONTACT + gap)
+                    name = f"gaps_{'pass' if passes else 'fail'}_{order}"
+                    result = self.spacing(name, contacts[-1] + CONTACT + 1.0, contacts)
+                    if passes:
+                        self.assertPassed(result, name)
+                    else:
+                        self.assertFailed(result, name, "DR2")
+                    start = contacts[0] + CONTACT if order == "first" else contacts[1] + CONTACT
+                    self.assertGap(result, name, wide, start, start + wide)
+
+    def test_no_band_contact_fails(self):
+        self.announce("a cell without any band contact fails DR2")
+        result = self.spacing("no_contact", 4.8, [])
+        self.assertFailed(result, "no_contact", "DR2")
+
+    def test_contacts_without_straps_pass(self):
+        self.announce("band contacts without any strap pass")
+        result = self.spacing("unstrapped", 14.4, [1.0, 7.0, 13.0])
+        self.assertPassed(result, "unstrapped")
+        self.assertIn("0 of 3 band contacts strapped to the VDD rail, none required",
+                      result.texts("unstrapped", "straps"))
+
+    def test_band_gap_fails(self):
+        self.announce("a tie band whose N+ Activ is broken fails, though its contacts are spaced well")
+        result = self.spacing("band_gap", 4.8, [1.0, 3.0], band=[(0, 2.0), (2.3, 4.8)])
+        self.assertFailed(result, "band_gap", "DR2")
+        self.assertTrue(any(text.startswith("the tie band has no N+ Activ at (2.000")
+                            for text in result.texts("band_gap", "DR2")), result.output)
+
+    def test_contact_under_psd_does_not_count(self):
+        self.announce("a band contact under pSD is not on N+ Activ and gives no reach")
+        far = 1.0 + CONTACT + 2 * LU_D
+
+        def implant(box):
+            box("pSD", far - 0.2, BAND_LOW - 0.1, far + CONTACT + 0.2, BAND_HIGH + 0.1)
+
+        result = self.spacing("implanted", far + CONTACT + 1.0, [1.0, far], extra=implant)
+        self.assertFailed(result, "implanted", "DR2")
+        self.assertSide(result, "implanted", "right", far, 1.0 + CONTACT)
+
+
+class StrapTest(CheckCase):
+    def strap(self, name, extra=None, straps=()):
+        draw_cell(self.folder, name, 4.8, [1.0], straps=straps, extra=extra)
+        return run_check([name], self.folder, self.folder)
+
+    def test_metal1_strap_passes(self):
+        self.announce("a Metal1 strap from the band contact to the VDD rail passes")
+        result = self.strap("strap_metal1", straps=[1.0])
+        self.assertPassed(result, "strap_metal1")
+        self.assertIn("1 of 1 band contacts strapped to the VDD rail, at x = 1.080",
+                      result.texts("strap_metal1", "straps"))
+
+    def test_metal1_strap_short_of_rail_fails(self):
+        self.announce("a Metal1 strap that stops 0.4 um below the VDD rail fails")
+
+        def dangle(box):
+            box("Metal1", 1.0, 2.1, 1.0 + CONTACT, HEIGHT - RAIL / 2 - 0.4)
+
+        self.assertFailed(self.strap("strap_short", dangle), "strap_short", "straps")
+
+    def test_strap_to_vss_fails(self):
+        self.announce("a Metal1 strap from the band contact down to the VSS rail fails")
+
+        def down(box):
+            box("Metal1", 1.0, 0.0, 1.0 + CONTACT, 2.1)
+
+        self.assertFailed(self.strap("strap_vss", down), "strap_vss", "straps")
+
+    def metal2_strap(self, upper_via):
+        def draw(box):
+            box("Via1", 1.0, 2.02, 1.0 + CONTACT, 2.18)
+            box("Metal2", 1.0, 1.97, 1.0 + CONTACT, HEIGHT)
+            if upper_via:
+                box("Via1", 1.0, HEIGHT - 0.15, 1.0 + CONTACT, HEIGHT + 0.01)
+        return draw
+
+    def test_metal2_strap_passes(self):
+        self.announce("a Metal2 strap with a Via1 at each end passes")
+        result = self.strap("strap_metal2", self.metal2_strap(True))
+        self.assertPassed(result, "strap_metal2")
+        self.assertIn("1 of 1 band contacts strapped to the VDD rail, at x = 1.080",
+                      result.texts("strap_metal2", "straps"))
+
+    def test_metal2_strap_without_rail_via_fails(self):
+        self.announce("a Metal2 strap without its Via1 on the VDD rail fails")
+        result = self.strap("strap_open", self.metal2_strap(False))
+        self.assertFailed(result, "strap_open", "straps")
+        self.assertTrue(any("1 Via1, 1 Metal2 pieces" in text for text in result.texts("strap_open", "straps")),
+                        result.output)
 
 
 class PinTest(CheckCase):
@@ -376,7 +482,7 @@ class InputTest(CheckCase):
         self.announce("a missing GDS cannot be checked")
         shutil.copy(BUILD_LEF / f"{self.cell}.lef", self.folder)
         result = run_check([self.cell], self.folder, self.folder)
-        for check in ("outline", "DR1", "DR2", "reach"):
+        for check in ("outline", "DR1", "DR2", "straps"):
             self.assertCannotRun(result, self.cell, check, "not found")
 
     def test_garbled_gds(self):
@@ -385,7 +491,7 @@ class InputTest(CheckCase):
         noise = random.Random(7)
         (self.folder / f"{self.cell}.gds").write_bytes(bytes(noise.randrange(256) for _ in range(4096)))
         result = run_check([self.cell], self.folder, self.folder)
-        for check in ("outline", "DR1", "DR2", "reach"):
+        for check in ("outline", "DR1", "DR2", "straps"):
             self.assertCannotRun(result, self.cell, check, "cannot read GDS")
 
     def test_gds_without_cell(self):
@@ -438,14 +544,26 @@ class InputTest(CheckCase):
         self.assertCannotRun(result, self.cell, "pins", "cannot parse line")
 
     def test_missing_template_key(self):
-        self.announce("a template without straps.reach cannot be checked")
+        self.announce("a template without bands.tie_band cannot be checked")
         tech = self.folder / "tech"
         shutil.copytree(TECH, tech)
         template = tech / "template.toml"
-        template.write_text(re.sub(r"(?m)^reach\s*=.*$", "", template.read_text()))
+        template.write_text(re.sub(r"(?m)^tie_band\s*=\s*\[.*$", "", template.read_text()))
         result = run_check([self.cell], tech=tech)
-        self.assertCannotRun(result, self.cell, "reach", "template not loaded")
-        self.assertIn("missing key straps.reach", result.output)
+        self.assertCannotRun(result, self.cell, "DR2", "template not loaded")
+        self.assertIn("missing key bands.tie_band", result.output)
+
+    def test_missing_tie_rule(self):
+        self.announce("a rule table without the value of LU.d cannot be checked")
+        tech = self.folder / "tech"
+        shutil.copytree(TECH, tech)
+        layers = tech / "sg13g2.toml"
+        text = layers.read_text()
+        self.assertIn('[rules."LU.d"]\nvalue = ', text)
+        layers.write_text(re.sub(r'(\[rules\."LU\.d"\]\n)value = .*\n', r"\1", text))
+        result = run_check([self.cell], tech=tech)
+        self.assertCannotRun(result, self.cell, "DR2", "template not loaded")
+        self.assertIn("missing key rules.LU.d.value", result.output)
 
     def test_missing_layer_key(self):
         self.announce("a layer table without Cont cannot be checked")

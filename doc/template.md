@@ -58,7 +58,9 @@ nSD is not drawn. N+ Activ is Activ outside pSD, as in the kit's own cells.
 
 Every row cell draws the substrate tie under VSS, the well tie under VDD and the tie band, all three across its whole width, so that they run on across abutment. Tie contacts sit at the centre of every site on both rails.
 
-Every row cell also contacts its tie band and joins it to VDD with a Metal1 strap, so that the wells are tied in every cell. The strap runs from the band contact up to a PMOS source column that is already at VDD, or straight to the rail in the tap and the filler. No point of the band may lie more than 5.76 um from a strapped band contact of the same cell, which stays inside LU.d (6.0 um). Rail tie, band and straps form a ladder, so the PMOS devices between two straps sit inside a closed ring of ties.
+Every row cell also contacts its own tie band, so that no point of the band lies more than 6.0 um from a contact (LU.d), in the cell alone and in any row of abutted cells. The band contacts of a cell lie at most 12 um apart, and the outermost at most 6 um from each side of the cell. The distances are taken in x between contact edges and cell sides, not between contact centres, because LU.d limits how far the tie Activ extends beyond a contact.
+
+The band is held at VDD through the NWell and the well tie under the rail. A strap from a band contact to VDD, in Metal1 or Metal2, is drawn wherever one fits, and none is required. Metal1 on a band contact that leaves the band, or that carries a Via1, counts as a strap and must reach the VDD rail. `tests/template_rules.py` checks both rules in the GDS of every generated cell.
 
 | Cell | Width | Ties |
 |---|---|---|
