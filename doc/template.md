@@ -58,7 +58,7 @@ nSD is not drawn. N+ Activ is Activ outside pSD, as in the kit's own cells.
 
 Every row cell draws the substrate tie under VSS, the well tie under VDD and the tie band, all three across its whole width, so that they run on across abutment. Tie contacts sit at the centre of every site on both rails.
 
-Every logic cell also contacts its tie band. The track model places the band contacts on the half-site grid (x = 0.24 k), at most 12.0 um apart and the outermost at most 6.0 um from each side of the cell, so that no point of the band lies more than 6.0 um (LU.d) from a contact, in the cell or across any abutment. A band contact is a Cont on track 5 with Metal1 of 0.29 by 0.32 um. That Metal1 fills the height between the pad rows less M1.b on either side, so it stands beside a pad at any x, and it meets M1.d (0.09 um2) by itself. Where a wire fits, the track model joins a band contact to VDD with a strap, in Metal1 or Metal2, to the VDD rail or to a PMOS contact column on VDD. Straps are optional and wanted: each one takes 3 um of wire off the track model's objective. Without a strap the band is held at VDD through the NWell and the well tie under the rail. Two contacts keep Cnt.b (0.18 um) apart.
+Every logic cell also contacts its tie band. The track model places the band contacts on the half-site grid (x = 0.24 k), at most 12.0 um apart and the outermost at most 6.0 um from each side of the cell, so that no point of the band lies more than 6.0 um (LU.d) from a contact, in the cell or across any abutment. A band contact is a Cont on track 5 with Metal1 of 0.29 by 0.32 um. That Metal1 fills the height between the pad rows less M1.b on either side, so it stands beside a pad at any x, and it meets M1.d (0.09 um2) by itself. Where a wire fits, the track model joins a band contact to VDD with a strap, in Metal1 or Metal2, to the VDD rail or to a PMOS contact column on VDD. Straps are optional and wanted: each one takes 3 um of wire off the track model's objective. Without a strap the band is held at VDD through the NWell and the well tie under the rail. Two contacts keep Cnt.b (0.18 um) apart. The distances are taken in x between contact edges and cell sides, not between contact centres, because LU.d limits how far the tie Activ extends beyond a contact. Metal1 on a band contact that leaves the band, or that carries a Via1, counts as a strap and must reach the VDD rail. `tests/template_rules.py` checks both rules in the GDS of every generated cell.
 
 | Cell | Width | Ties |
 |---|---|---|
