@@ -12,10 +12,6 @@ pub struct Var(usize);
 pub struct Lit(i64);
 
 impl Var {
-    pub fn index(self) -> usize {
-        self.0
-    }
-
     pub fn lit(self) -> Lit {
         Lit(self.0 as i64)
     }
@@ -150,10 +146,6 @@ impl Model {
         self.variables.len()
     }
 
-    pub fn is_empty(&self) -> bool {
-        self.variables.is_empty()
-    }
-
     fn push(&mut self, enforced: &[Lit], body: String) {
         let mut text = String::from("constraints {");
         if !enforced.is_empty() {
@@ -184,18 +176,6 @@ impl Model {
         self.linear(enforced, expr, value, value);
     }
 
-    /// expr takes none of the values from low to high.
-    pub fn outside(&mut self, enforced: &[Lit], expr: &Expr, low: i64, high: i64) {
-        let merged = expr.merged();
-        let (low, high) = (low - merged.offset, high - merged.offset);
-        let vars: Vec<String> = merged.terms.iter().map(|(var, _)| var.0.to_string()).collect();
-        let coefficients: Vec<String> = merged.terms.iter().map(|(_, coefficient)| coefficient.to_string()).collect();
-        self.push(
-            enforced,
-            format!("linear {{ vars: [{}] coeffs: [{}] domain: [{}, {}, {}, {}] }}", vars.join(", "), coefficients.join(", "), i64::MIN, low - 1, high + 1, i64::MAX),
-        );
-    }
-
     /// At least one literal is true.
     pub fn any(&mut self, enforced: &[Lit], list: &[Lit]) {
         self.push(enforced, format!("bool_or {{ literals: [{}] }}", literals(list)));
@@ -204,10 +184,6 @@ impl Model {
     /// Every literal is true.
     pub fn all(&mut self, enforced: &[Lit], list: &[Lit]) {
         self.push(enforced, format!("bool_and {{ literals: [{}] }}", literals(list)));
-    }
-
-    pub fn at_most_one(&mut self, list: &[Lit]) {
-        self.push(&[], format!("at_most_one {{ literals: [{}] }}", literals(list)));
     }
 
     pub fn exactly_one(&mut self, list: &[Lit]) {

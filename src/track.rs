@@ -189,7 +189,7 @@ struct Item {
 #[derive(Clone, Debug)]
 enum ChoiceKind {
     Pad { group: usize, x: i64, track: i64 },
-    Bar { terminal: usize, place: usize },
+    Bar,
     Band { x: i64 },
 }
 
@@ -334,12 +334,11 @@ impl<'a> TrackModel<'a> {
             model.fixed.push((Layer::Metal1, riser, at));
             let mut choices = Vec::new();
             for (place, bar) in terminal.bars.iter().enumerate() {
-                let index = model.terminals.len();
                 choices.push(model.choices.len());
                 model.choices.push(Choice {
                     name: format!("bar_{}_{place}", symbol(&terminal.net)),
                     net: at,
-                    kind: ChoiceKind::Bar { terminal: index, place },
+                    kind: ChoiceKind::Bar,
                     shapes: vec![(Layer::Metal1, bar.moved(x, 0))],
                 });
             }
@@ -1510,7 +1509,7 @@ impl<'a> TrackModel<'a> {
                 ChoiceKind::Pad { group, x, track } => {
                     routing.pads.insert(group, (x, self.tech.track_y(track)));
                 }
-                ChoiceKind::Bar { .. } => routing.metal.push((metal, nets[choice.net].clone())),
+                ChoiceKind::Bar => routing.metal.push((metal, nets[choice.net].clone())),
                 ChoiceKind::Band { .. } => {
                     let contact = choice.shapes.iter().find(|(layer, _)| *layer == Layer::Cont).map(|(_, rect)| *rect).unwrap();
                     routing.band.push((contact, metal));
