@@ -29,6 +29,7 @@ class Template:
     pitch: float
     first_signal: int
     last_signal: int
+    pad_rows: tuple
     tie_reach: float
     layers: dict
 
@@ -113,6 +114,10 @@ def load_template(tech_dir):
                   template_path, "tracks.last_signal", int)
     if first > last:
         raise CheckError(f"{template_path}: tracks.first_signal {first} is above tracks.last_signal {last}")
+    pad_rows = tuple(numeric(lookup(template, template_path, "tracks", key), template_path, f"tracks.{key}", int)
+                     for key in ("nmos_gate", "pmos_gate"))
+    if pad_rows[0] >= pad_rows[1]:
+        raise CheckError(f"{template_path}: tracks.nmos_gate {pad_rows[0]} is not below tracks.pmos_gate {pad_rows[1]}")
 
     layers = {}
     for name in LAYER_NAMES:
@@ -133,6 +138,7 @@ def load_template(tech_dir):
         pitch=positive("tracks", "pitch"),
         first_signal=first,
         last_signal=last,
+        pad_rows=pad_rows,
         tie_reach=tie_reach,
         layers=layers,
     )
@@ -445,15 +451,16 @@ def conductor_roots(geometry):
     return lower, roots[:len(lower)], vias, upper_count
 
 
-# A band contact needs no strap. Metal1 on it that leaves the band, or that carries
-# a Via1, is a strap, and a strap must reach the VDD rail.
+# A band contact needs no strap. Metal1 on it that reaches the centre line of a gate pad
+# row, or that carries a Via1, is a strap, and a strap must reach the VDD rail. The
+# contact's own Metal1 may overhang the band to meet M1.d, but stays between the pad rows.
 def check_straps(template, geometry):
     dbu = geometry.dbu
     width = cell_width(geometry)
     half_rail = to_dbu(template.rail_width / 2, dbu)
     height = to_dbu(template.height, dbu)
     rail = db.Region(db.Box(0, height - half_rail, width, height + half_rail))
-    band = band_box(template, geometry)
+    landing = (to_dbu(template.pad_rows[0] * template.pitch, dbu), to_dbu(template.pad_rows[1] * template.pitch, dbu))
 
     # find the VDD rail
     lower, roots, vias, upper_count = conductor_roots(geometry)
@@ -481,7 +488,7 @@ def check_straps(template, geometry):
         for index in pieces:
             extent += lower[index].bbox()
         via_count = sum(vias.get(group, 0) for group in groups)
-        if via_count == 0 and (extent.empty() or (extent.bottom >= band.bottom and extent.top <= band.top)):
+        if via_count == 0 and (extent.empty() or (extent.bottom > landing[0] and extent.top < landing[1])):
             continue
         broken += 1
         upper = sum(upper_count.get(group, 0) for group in groups)

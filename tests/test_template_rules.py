@@ -284,6 +284,17 @@ class BandContactTest(CheckCase):
                 self.assertTrue(any(text.startswith("0 of 1 band contacts strapped")
                                     for text in result.texts(cell, "straps")), result.output)
 
+    def test_stub_to_the_pad_row_fails_and_short_of_it_passes(self):
+        pad_row = TEMPLATE["tracks"]["pmos_gate"] * TEMPLATE["tracks"]["pitch"]
+        for cell in CELLS:
+            with self.subTest(cell=cell):
+                self.announce(f"{cell} with a stub to the PMOS pad row's centre line fails, and 0.01 um short of it passes")
+                result = self.edit_generated(cell, self.cut_straps(pad_row, pad_row + 0.15))
+                self.assertFailed(result, cell, "straps")
+                shutil.rmtree(self.folder / cell)
+                result = self.edit_generated(cell, self.cut_straps(pad_row - 0.01, pad_row + 0.14))
+                self.assertPassed(result, cell)
+
     def test_strap_cut_above_band_fails(self):
         for cell in CELLS:
             with self.subTest(cell=cell):
