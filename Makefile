@@ -10,6 +10,9 @@ DRAFTS := opril_dfrh_1
 
 SOLVER_SEED := 1
 SOLVER_LIMIT := 60
+# The track model takes the best routing found within its own, smaller limit, which keeps the model test
+# inside the CI budget; every routed case of the model test routes within it (doc/generator.md).
+TRACK_LIMIT := 20
 
 VENV := .venv
 PYTHON := $(VENV)/bin/python
@@ -54,12 +57,12 @@ cell: $(OPRIL) $(PYTHON)
 	$(OPRIL) drawn $(CELL)
 	if [ -f $(MODEL)/row_drawn.pbtxt ]; then $(SOLVE) $(MODEL)/row_drawn.pbtxt --out $(MODEL)/row_drawn.json; fi
 	$(OPRIL) track $(CELL)
-	if [ -f $(MODEL)/track.pbtxt ]; then $(SOLVE) $(MODEL)/track.pbtxt --out $(MODEL)/track.json; fi
+	if [ -f $(MODEL)/track.pbtxt ]; then $(PYTHON) solver/solve.py --seed $(SOLVER_SEED) --limit $(TRACK_LIMIT) $(MODEL)/track.pbtxt --out $(MODEL)/track.json; fi
 	$(OPRIL) draw $(CELL)
 
 # the sites and layers that a cell needs, logged in cells/CELL/widen.log
 widen: $(OPRIL) $(PYTHON)
-	$(OPRIL) widen $(CELL) --seed $(SOLVER_SEED) --limit $(SOLVER_LIMIT) --python $(PYTHON)
+	$(OPRIL) widen $(CELL) --seed $(SOLVER_SEED) --limit $(SOLVER_LIMIT) --track-limit $(TRACK_LIMIT) --python $(PYTHON)
 
 # extraction and characterisation
 extract: cells
@@ -91,7 +94,7 @@ unit: $(OPRIL) $(PYTHON) views
 	$(PYTHON) tests/lef_read.py build/lef lef
 
 test-model: $(OPRIL) $(PYTHON)
-	$(PYTHON) tests/model_test.py --seed $(SOLVER_SEED) --limit $(SOLVER_LIMIT) $(CELLS) $(DRAFTS)
+	$(PYTHON) tests/model_test.py --seed $(SOLVER_SEED) --limit $(SOLVER_LIMIT) --track-limit $(TRACK_LIMIT) $(CELLS) $(DRAFTS)
 
 # DRC and LVS of the model cases that the model test routed and drew
 cases: views test-model

@@ -30,7 +30,7 @@ use stage::StageModel;
 use tech::Tech;
 
 const USAGE: &str = "usage: opril model|row|drawn|track|orders|draw CELL | opril site
-       opril widen CELL --seed N --limit T [--most N] [--python FILE]
+       opril widen CELL --seed N --limit T [--track-limit T] [--most N] [--python FILE]
        opril char [--corner NAME]... [--jobs N] CELL... | opril verilog --lib FILE CELL...
 options: --cells DIR (cells)  --tech DIR (tech)  --build DIR (build)  --limits FILE (signoff/opril.limits.toml)
          --sites N and --metal3 stand in for the recipe's [routing]";
@@ -45,6 +45,7 @@ struct Options {
     metal3: bool,
     seed: Option<String>,
     limit: Option<String>,
+    track_limit: Option<String>,
     most: i64,
     python: PathBuf,
     cells: PathBuf,
@@ -64,6 +65,7 @@ fn options(arguments: &[String]) -> Result<Options> {
         metal3: false,
         seed: None,
         limit: None,
+        track_limit: None,
         most: 8,
         python: PathBuf::from(".venv/bin/python"),
         cells: PathBuf::from("cells"),
@@ -85,6 +87,7 @@ fn options(arguments: &[String]) -> Result<Options> {
             "--metal3" => found.metal3 = true,
             "--seed" => found.seed = Some(value("--seed")?),
             "--limit" => found.limit = Some(value("--limit")?),
+            "--track-limit" => found.track_limit = Some(value("--track-limit")?),
             "--python" => found.python = PathBuf::from(value("--python")?),
             "--sites" | "--most" => {
                 let text = value(word)?;
@@ -436,6 +439,7 @@ fn run(arguments: &[String]) -> Result<()> {
                 python: options.python.clone(),
                 seed: options.seed.clone().expect("checked with the options"),
                 limit: options.limit.clone().expect("checked with the options"),
+                track_limit: options.track_limit.clone().or_else(|| options.limit.clone()).expect("checked with the options"),
                 most: options.most,
             },
             cell,

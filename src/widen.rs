@@ -17,6 +17,8 @@ pub struct Settings {
     pub python: PathBuf,
     pub seed: String,
     pub limit: String,
+    /// Limit of the track model's solve, which accepts the best routing found within it.
+    pub track_limit: String,
     pub most: i64,
 }
 
@@ -43,7 +45,12 @@ pub fn needs_metal3(tried: &[Trial]) -> bool {
 
 pub fn log(cell: &str, settings: &Settings, least: i64, tried: &[Trial]) -> String {
     let mut out = String::new();
-    writeln!(out, "# opril widen {cell}: least width {least} sites, solver seed {}, limit {}", settings.seed, settings.limit).unwrap();
+    writeln!(
+        out,
+        "# opril widen {cell}: least width {least} sites, solver seed {}, limit {}, track limit {}",
+        settings.seed, settings.limit, settings.track_limit
+    )
+    .unwrap();
     writeln!(out, "# sites  metal3  row        track      seconds").unwrap();
     for trial in tried {
         writeln!(
@@ -100,7 +107,7 @@ impl Search<'_> {
             .arg(&model)
             .arg("--out")
             .arg(&out)
-            .args(["--seed", &self.settings.seed, "--limit", &self.settings.limit])
+            .args(["--seed", &self.settings.seed, "--limit", if stem == "track" { &self.settings.track_limit } else { &self.settings.limit }])
             .output()
             .map_err(|problem| Error::new(format!("cannot run the solver step: {problem}")))?;
         let said = format!("{}{}", String::from_utf8_lossy(&done.stdout), String::from_utf8_lossy(&done.stderr));
@@ -242,12 +249,13 @@ mod tests {
             python: "python".into(),
             seed: "1".into(),
             limit: "60".into(),
+            track_limit: "20".into(),
             most: 8,
         };
         let text = log("opril_demo", &settings, 5, &[trial(0, false, "unsat"), trial(1, false, "found")]);
         assert_eq!(
             text,
-            "# opril widen opril_demo: least width 5 sites, solver seed 1, limit 60\n\
+            "# opril widen opril_demo: least width 5 sites, solver seed 1, limit 60, track limit 20\n\
              # sites  metal3  row        track      seconds\n\
              \x20     0  no      optimal    unsat      1.3\n\
              \x20     1  no      optimal    found      1.3\n"

@@ -94,7 +94,7 @@ def catch(step):
         return failed
 
 
-def route_cell(cell, cells, seed, limit):
+def route_cell(cell, cells, seed, limit, track_limit):
     """Solve the row models and the track model of a cell; returns what the steps printed and the track's word."""
     folder = BUILD / "model" / cell
     printed = [opril("row", cell, "--cells", cells)]
@@ -109,7 +109,7 @@ def route_cell(cell, cells, seed, limit):
     track = folder / "track.pbtxt"
     if not (ROOT / track).exists():
         raise Failed("error", f"opril track wrote no {track}")
-    word = solve(track, seed, limit)
+    word = solve(track, seed, track_limit)
 
     # draw what routed, for DRC and LVS of the cases
     if word in ROUTED:
@@ -171,7 +171,7 @@ def check(cell, cells, wanted, args):
     if "track" not in wanted:
         return wrong, [], None
     try:
-        placed, word = route_cell(cell, cells, args.seed, args.limit)
+        placed, word = route_cell(cell, cells, args.seed, args.limit, args.track_limit)
     except Failed as failed:
         if failed.model == "track":
             return wrong, [], failed.word
@@ -234,6 +234,7 @@ def main(argv):
     parser = argparse.ArgumentParser(description="Solve the placement models of the library's cells and of the model cases.")
     parser.add_argument("--seed", required=True)
     parser.add_argument("--limit", required=True, help="deterministic time limit of each solve")
+    parser.add_argument("--track-limit", required=True, help="deterministic time limit of each track solve")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="stage models solved at once")
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
