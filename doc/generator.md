@@ -81,19 +81,21 @@ The objective is the length of the wires in nm, twice the length for Metal3, 0.5
 
 The grid leaves out the columns of the half-site grid that lie closer than 0.20 um to a terminal's column. Those near pairs of nodes overlap, and with them the solver step found the first routing of the buffered NAND2 only after far more than the limit; without them it found one within 2 units of deterministic time.
 
-The table gives the cells and the model cases that the track model routes, with the kit cell of the same function. Each track model was solved by `python solver/solve.py MODEL --seed 1 --limit 60` (the library's inverter in `make cells`), one after another on the 8-core machine of the development session while other builds and a sign-off run shared it, so the times are those of a loaded machine; a solve that ends well before the limit has proved its routing the best. Each routed case passes DRC and LVS in `signoff run tests/cases/model_cells.toml --only drc,lvs`.
+The track model takes a limit of its own, `TRACK_LIMIT` (20) in the Makefile, below the stage and row models' 60, because it accepts the best routing found within the limit and the model test solves every case one after another. The table gives the cells and the model cases that the track model routes, with the kit cell of the same function. The times are those of the model test in `make test` at commit d1fc502, on the 8-core machine of the development session while other jobs shared it. A solve that ends well before the limit has proved its routing the best. Each routed case passes DRC and LVS in `signoff run tests/cases/model_cells.toml --only drc,lvs`, which `make test` runs.
 
 | Cell | Sites | Kit cell | Kit sites | Track model variables | Track solve |
 |---|---|---|---|---|---|
-| opril_inv_2 | 4 | sg13g2_inv_2 | 4 | 2,106 | found, best, 2 s |
-| case_nand2 | 5 | sg13g2_nand2_1 | 4 | 3,732 | found at the limit, 175 s |
-| case_nor2 | 4 | sg13g2_nor2_1 | 4 | 2,594 | found, best, 2 s |
-| case_aoi21 | 6 | sg13g2_a21oi_1 | 5 | 3,150 | found, best, 2 s |
-| case_nand4 | 8 | sg13g2_nand4_1 | 6 | 6,167 | found at the limit, 410 s |
-| case_buffered_nand2 | 8 | sg13g2_nor2b_1 | 5 | 5,995 | found at the limit, 178 s |
-| case_tg_latch | 14 | sg13g2_dlhq_1 | 17 | 8,187 | found at the limit, 218 s |
-| case_nand4_narrow | 7 | sg13g2_nand4_1 | 6 | 4,944 | unsat, 3 s |
-| case_pin_off_pads | 5 | none | | 2,775 | unsat, 1 s |
-| opril_dfrh_1 | 67 | sg13g2_dfrbp_1 | 29 | 150,275 | undecided at the limit, 694 s |
+| opril_inv_2 | 4 | sg13g2_inv_2 | 4 | 2,106 | found, best, 1.6 s |
+| case_inv_chain | 7 | none | | 2,161 | found, best, 1.7 s |
+| case_nand2 | 5 | sg13g2_nand2_1 | 4 | 3,732 | found at the limit, 58 s |
+| case_nor2 | 4 | sg13g2_nor2_1 | 4 | 2,594 | found, best, 1.8 s |
+| case_aoi21 | 6 | sg13g2_a21oi_1 | 5 | 3,150 | found, best, 2.7 s |
+| case_nand4 | 8 | sg13g2_nand4_1 | 6 | 6,167 | found at the limit, 114 s |
+| case_buffered_nand2 | 8 | sg13g2_nor2b_1 | 5 | 5,995 | found at the limit, 57 s |
+| case_tg_latch | 14 | sg13g2_dlhq_1 | 17 | 8,187 | found at the limit, 69 s |
+| case_nand4_narrow | 7 | sg13g2_nand4_1 | 6 | 4,944 | unsat, 2.5 s |
+| opril_dfrh_1 | 67 | sg13g2_dfrbp_1 | 29 | 150,275 | undecided at the limit, 147 s |
+
+Before the track limit was set apart, the same cases were solved at a limit of 60 in 143 to 410 s, and opril_dfrh_1 stopped undecided after 694 s. The recipe of case_pin_off_pads, whose input pin stands on a track where the pin's net has no pad, is now refused by the recipe check before any model (`tests/generator.rs`).
 
 The NAND2 misses the kit's 4 sites and is listed as a miss: its stage needs 1.95 um, because the PMOS Activ keeps 0.18 um from each side of the cell (pSD.c, since a tap beside it has no pSD) and the signal contact between two gates of two nets needs a pitch of 0.78 um.
