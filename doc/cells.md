@@ -48,14 +48,14 @@ The Verilog model (`cells/opril_dfrh_1/opril_dfrh_1.v`) is a source file, not ge
 
 ### Area beside sg13g2_dfrbp_1
 
-The row model places the 17 stages of opril_dfrh_1 in 77 sites. The figure is from the line "opril_dfrh_1 row of 77 sites" of `make test-model` at commit 83e8c35. It is the placement's width before routing, since the cell is not drawn. The kit's figure is the area of sg13g2_dfrbp_1 in sg13g2_stdcell_typ_1p20V_25C.lib.
+The row model, which searches every order of the stages, places the 17 stages of opril_dfrh_1 in 67 sites with a worst cut of 12 nets. The figure is from the line "opril_dfrh_1 row of 67 sites, worst cut 12, span 119" of the model test in `make test` at commit d1fc502. It is the placement's width before routing, since the cell is not drawn. The kit's figure is the area of sg13g2_dfrbp_1 in sg13g2_stdcell_typ_1p20V_25C.lib.
 
 | Cell | Size | Area | Ratio |
 |---|---|---|---|
-| opril_dfrh_1, as placed | 36.96 by 5.04 um | 186.28 um2 | 3.54 |
+| opril_dfrh_1, as placed | 32.16 by 5.04 um | 162.09 um2 | 3.08 |
 | sg13g2_dfrbp_1 | 13.92 by 3.78 um | 52.6176 um2 | 1 |
 
-The placement is 2.7 times the kit's cell in width. The DICE latches take four nodes where the kit's latches take two, the clock, reset and data inverters are doubled, and the like pairs of each latch are held 5.0 um apart by the row model.
+The placement is 2.3 times the kit's cell in width. The DICE latches take four nodes where the kit's latches take two, the clock, reset and data inverters are doubled, and the like pairs of each latch are held 5.0 um apart by the row model.
 
 ## Liberty and Verilog views
 
