@@ -498,6 +498,8 @@ def main():
                     print(f"FAIL {line}, fewer than {LEAST_POINTS}", flush=True)
                 else:
                     print(line, flush=True)
+                if not candidates:
+                    print("    no grid point on its Metal1", flush=True)
                 for candidate in candidates:
                     for problem in candidate.problems:
                         print(f"    lost x {microns(candidate.x)} y {microns(candidate.y)}: {problem}", flush=True)

@@ -170,6 +170,13 @@ class PinAccess(unittest.TestCase):
         self.assertEqual(points(path), {"A": {(480, 1680)}})
         self.assertFailed(*run_check(path), "FAIL case_side_lines A: 1 point on 1 track (x 0.48; y 1.68), fewer than 2")
 
+    def test_pin_off_the_grid(self):
+        self.announce("a pin between two grid lines")
+        # The bar at x 0.56 to 0.88 lies between the grid lines x 0.48 and 0.96.
+        path = self.variant("metal2_x_pass.lef", "off_grid.lef", ("RECT 0.4 1.6 0.56 2.18 ;", "RECT 0.56 1.6 0.88 2.18 ;"))
+        self.assertEqual(points(path), {"A": set()})
+        self.assertFailed(*run_check(path), "FAIL case_metal2_x A: 0 points on 0 tracks, fewer than 2\n    no grid point on its Metal1\n")
+
     def test_inverter_hand_calculation(self):
         """Points of the committed opril_inv_2 LEF, worked out from its RECTs.
 
