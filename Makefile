@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 
-CELLS := opril_inv_2 opril_tap opril_fill
+CELLS := opril_inv_2 opril_buf_4 opril_tiehi opril_tielo opril_tap opril_fill
 
 # cells with a schematic, recipe and Verilog model whose layout is not drawn yet
 DRAFTS := opril_dfrh_1
@@ -69,7 +69,7 @@ extract: cells
 	signoff extract signoff/opril.toml $(CELLS)
 
 char: extract $(OPRIL)
-	$(OPRIL) char $(CELLS)
+	$(OPRIL) char --jobs $(JOBS) $(CELLS)
 
 # models of the combinational cells come from Liberty; those of sequential cells are sources in cells/
 verilog: char $(OPRIL)
@@ -92,13 +92,16 @@ unit: $(OPRIL) $(PYTHON) views
 	$(PYTHON) benches/dfrh_function.py
 	$(PYTHON) tests/dfrh_model.py
 	$(PYTHON) tests/lef_read.py build/lef lef
+	$(PYTHON) tests/pin_access.py build/lef/*.lef lef/*.lef
 
 test-model: $(OPRIL) $(PYTHON)
+	rm -rf build/test-model
 	$(PYTHON) tests/model_test.py --seed $(SOLVER_SEED) --limit $(SOLVER_LIMIT) --track-limit $(TRACK_LIMIT) $(CELLS) $(DRAFTS)
 
-# DRC and LVS of the model cases that the model test routed and drew
+# DRC, LVS and pin access of the model cases that the model test routed and drew
 cases: views test-model
 	signoff run tests/cases/model_cells.toml --only drc,lvs
+	$(PYTHON) tests/pin_access.py build/test-model/lef/*.lef
 
 signoff: views
 	@echo "open items (signoff/pending):"

@@ -50,6 +50,14 @@ def at(table, slew, load):
     return (1 - u) * ((1 - v) * grid(r0, c0) + v * grid(r0, c1)) + u * ((1 - v) * grid(r1, c0) + v * grid(r1, c1))
 
 
+def area(path, cell):
+    return value(body(path.read_text(), "cell", cell), "area")
+
+
+def leakage(path, cell):
+    return value(body(path.read_text(), "cell", cell), "cell_leakage_power")
+
+
 def figures(path, cell, pin_in, pin_out, slew, load):
     text = path.read_text()
     whole = body(text, "cell", cell)
@@ -71,16 +79,28 @@ def main(argv):
     parser = argparse.ArgumentParser(description="Print a cell's figures beside a kit cell's, at one grid point of each corner.")
     parser.add_argument("--cell", default="opril_inv_2")
     parser.add_argument("--kit-cell", default="sg13g2_inv_2")
+    parser.add_argument("--input", default="A")
+    parser.add_argument("--output", default="Y")
     parser.add_argument("--slew", type=float, default=0.3294, help="input slew, ns")
     parser.add_argument("--load", type=float, default=0.0648, help="output load, pF")
+    parser.add_argument("--lib", default="lib", help="folder of the OPRIL Liberty files")
+    parser.add_argument("--no-arcs", action="store_true", help="area and leakage only, for a cell without arcs")
     args = parser.parse_args(argv)
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
-    units = {"input capacitance": "fF", "leakage": "pW"}
+    mine_lib = lambda corner: Path(args.lib) / f"opril_{corner}.lib"
+    kit_lib = lambda corner: kit / f"sg13g2_stdcell_{corner}.lib"
+    units = {"input capacitance": "fF", "leakage": "pW", "area": "um2"}
     print(f"| Corner | Figure | {args.cell} | {args.kit_cell} | Ratio |")
     print("|---|---|---|---|---|")
     for corner in CORNERS:
-        mine = figures(Path("lib") / f"opril_{corner}.lib", args.cell, "A", "Y", args.slew, args.load)
-        theirs = figures(kit / f"sg13g2_stdcell_{corner}.lib", args.kit_cell, "A", "Y", args.slew, args.load)
+        mine = {"area": area(mine_lib(corner), args.cell)}
+        theirs = {"area": area(kit_lib(corner), args.kit_cell)}
+        if args.no_arcs:
+            mine["leakage"] = leakage(mine_lib(corner), args.cell)
+            theirs["leakage"] = leakage(kit_lib(corner), args.kit_cell)
+        else:
+            mine.update(figures(mine_lib(corner), args.cell, args.input, args.output, args.slew, args.load))
+            theirs.update(figures(kit_lib(corner), args.kit_cell, args.input, args.output, args.slew, args.load))
         for name in mine:
             unit = units.get(name, "ps")
             print(f"| {corner} | {name} | {mine[name]:.4g} {unit} | {theirs[name]:.4g} {unit} | {mine[name] / theirs[name]:.2f} |")

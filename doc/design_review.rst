@@ -1,7 +1,7 @@
 Design review
 =============
 
-Every finding of the design reviews stands in the table below with its severity, its fix or the reason for none, and the test or run that shows the fix. DR1 to DR8 come from the first review of the architecture, DR9 and DR10 from its review of the routing change, PR1 to PR5 from the second review of the plan, which read the plan and the specification without simulation, B1 to B4 were found while the first cells were built, and RV1 to RV13 come from the review of the template, characteriser and flip-flop work, which tried each case on a clean clone of commit 0721f47. Where the test or run does not exist yet, the part that will carry it is a row of ``signoff/pending``, named in the last column.
+Every finding of the design reviews stands in the table below with its severity, its fix or the reason for none, and the test or run that shows the fix. DR1 to DR8 come from the first review of the architecture, DR9, DR10 and DR14 from its review of the routing change, PR1 to PR5 from the second review of the plan, which read the plan and the specification without simulation, B1 to B4 were found while the first cells were built, and RV1 to RV13 come from the review of the template, characteriser and flip-flop work, which tried each case on a clean clone of commit 0721f47. Where the test or run does not exist yet, the part that will carry it is a row of ``signoff/pending``, named in the last column.
 
 Severity is high where the fault breaks a binding row or the hardening itself, medium where it costs area, time or a figure, and low where a check would catch it later anyway.
 
@@ -58,12 +58,17 @@ Severity is high where the fault breaks a binding row or the hardening itself, m
      - Widening hides an unsat model: when the placement of least width does not route, a build that widens and carries on no longer fails, though another placement at that width might have routed.
      - high
      - The recipe states the sites added to the least width and whether Metal3 is allowed, found off line by ``opril widen``, whose log is committed. The build solves only the stated models, and an unsat or undecided model fails it.
-     - ``make test-model``: case_nand4_narrow, a four-input NAND at its least width of 7 sites, must be unsat, and case_nand4, the same cell with one site added, must route.
+     - ``make test-model``: case_nor2, a NOR2 at its least width of 4 sites, must be unsat with pin access (a listed miss that counts only when the solve says unsat). case_nand4_narrow, a four-input NAND at its least width of 7 sites, held this role on the first grid and routes since the grid keeps the site boundaries near the pins.
    * - DR10
      - A solver step that writes one value per variable returns one pull-up order of the NAND2 in the buffered NAND2 and can hide the one that shares VDD with the inverters.
      - medium
      - The stage model is solved for its least width, then again with that width fixed, listing every solution that differs in its end nets or width, within a count.
      - ``make test-model``: the stage of case_buffered_nand2 lists both pull-up orders, and the row places the NAND2 with VDD at both ends of its pull-up.
+   * - DR14
+     - In-cell Metal2 blocks pin access. A Via1 landing on a Metal1 pin for vertical Metal2 sits 0.175 um from an in-cell Metal2 wire on the next track, under M2.b (0.21 um), and the first opril_buf_4 drawn on the grid had no access point on its input A at all.
+     - medium
+     - The track model keeps, for every signal pin, at least two points on the block's 0.48 um Metal2 grid (site boundaries inside the cell, on Metal1 tracks) where the pin has Metal1, a Via1 landing clears other nets' Metal1 by M1.b, and the Metal2 landing for vertical Metal2 clears all in-cell Metal2 by M2.b.
+     - ``tests/pin_access.py`` on every built and committed LEF in ``make test``, with its cases in ``tests/test_pin_access.py`` (a wire 0.20 um from a landing loses the point, 0.21 um keeps it). The routed block's DRC is not built yet (``opril:routed``).
    * - PR1
      - One inverter makes the reset of both low-going nodes of a DICE latch, so a strike on it flips the latch. The bench struck only storage nodes.
      - high

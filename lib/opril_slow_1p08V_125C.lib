@@ -81,52 +81,52 @@ library (opril_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0223452, 0.072377, 0.106216, 0.161986, 0.255227, 0.410537, 0.669328", \
-            "0.0473401, 0.107148, 0.141153, 0.197128, 0.290558, 0.446013, 0.704905", \
-            "0.0608704, 0.142283, 0.17635, 0.232306, 0.325784, 0.481303, 0.740256", \
-            "0.0782228, 0.198841, 0.244882, 0.303431, 0.396845, 0.552363, 0.811353", \
-            "0.0987984, 0.276953, 0.346771, 0.432914, 0.539819, 0.695272, 0.954154", \
-            "0.121045, 0.37799, 0.483558, 0.615025, 0.777902, 0.977393, 1.24029", \
-            "0.140937, 0.501547, 0.656817, 0.854656, 1.10349, 1.40921, 1.78199" \
+            "0.0220978, 0.0721059, 0.105942, 0.161708, 0.254948, 0.410257, 0.669047", \
+            "0.0468975, 0.106898, 0.140894, 0.196863, 0.290288, 0.445738, 0.704628", \
+            "0.0602573, 0.142025, 0.176101, 0.23205, 0.32552, 0.481033, 0.739982", \
+            "0.0773872, 0.198503, 0.244605, 0.303183, 0.396591, 0.5521, 0.811084", \
+            "0.0976789, 0.276483, 0.346395, 0.432611, 0.539573, 0.69502, 0.953894", \
+            "0.119567, 0.377339, 0.483035, 0.61461, 0.777573, 0.977129, 1.24004", \
+            "0.138989, 0.500657, 0.656095, 0.85408, 1.10304, 1.40885, 1.7817" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0127747, 0.0819428, 0.130119, 0.209797, 0.343211, 0.565567, 0.936161", \
-            "0.029694, 0.0833595, 0.130133, 0.209806, 0.343214, 0.565571, 0.936163", \
-            "0.0441569, 0.0954645, 0.135206, 0.210007, 0.343227, 0.565573, 0.936167", \
-            "0.0668236, 0.13432, 0.164454, 0.225637, 0.345726, 0.565574, 0.936163", \
-            "0.102312, 0.205072, 0.243642, 0.293791, 0.388017, 0.578086, 0.936167", \
-            "0.159281, 0.316248, 0.375255, 0.447521, 0.539193, 0.683267, 0.981299", \
-            "0.255319, 0.486794, 0.579341, 0.692025, 0.829319, 0.998793, 1.22958" \
+            "0.0125684, 0.0817371, 0.129914, 0.209591, 0.343005, 0.565361, 0.935955", \
+            "0.0295039, 0.083178, 0.129923, 0.209601, 0.343006, 0.565365, 0.935957", \
+            "0.0439338, 0.0953344, 0.135047, 0.209815, 0.343021, 0.565368, 0.935961", \
+            "0.0664467, 0.134215, 0.164364, 0.22549, 0.345544, 0.565366, 0.935959", \
+            "0.101713, 0.204916, 0.243542, 0.293709, 0.387892, 0.577919, 0.935961", \
+            "0.158431, 0.31598, 0.375079, 0.4474, 0.539108, 0.683158, 0.981145", \
+            "0.254109, 0.486358, 0.579031, 0.69181, 0.829176, 0.9987, 1.22949" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0210239, 0.0635336, 0.0922628, 0.139631, 0.218845, 0.350802, 0.570689", \
-            "0.0462669, 0.0994203, 0.128291, 0.175818, 0.25517, 0.387228, 0.607183", \
-            "0.0608345, 0.135042, 0.164539, 0.212009, 0.29137, 0.42346, 0.643447", \
-            "0.0807715, 0.19124, 0.233202, 0.285293, 0.364439, 0.496435, 0.716395", \
-            "0.106858, 0.271437, 0.335244, 0.413806, 0.511095, 0.643399, 0.863012", \
-            "0.140123, 0.380522, 0.477593, 0.597943, 0.746632, 0.928357, 1.15748", \
-            "0.181833, 0.523993, 0.668472, 0.851046, 1.07931, 1.3587, 1.69855" \
+            "0.0208073, 0.0632992, 0.0920255, 0.139392, 0.218604, 0.350561, 0.570447", \
+            "0.0458511, 0.0992029, 0.128067, 0.175588, 0.254936, 0.386991, 0.606944", \
+            "0.0602771, 0.13481, 0.164323, 0.211787, 0.291142, 0.423226, 0.64321", \
+            "0.0800099, 0.19093, 0.232952, 0.28508, 0.364219, 0.496208, 0.716163", \
+            "0.105811, 0.27101, 0.334904, 0.413534, 0.510873, 0.64318, 0.862786", \
+            "0.138702, 0.379927, 0.477117, 0.597566, 0.746334, 0.928116, 1.15727", \
+            "0.179947, 0.523167, 0.667807, 0.850518, 1.07889, 1.35837, 1.69829" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0101488, 0.0652784, 0.103678, 0.167185, 0.273522, 0.450751, 0.746133", \
-            "0.0262868, 0.0673745, 0.103694, 0.167195, 0.273528, 0.450755, 0.746136", \
-            "0.0399975, 0.080452, 0.110256, 0.167991, 0.273541, 0.450757, 0.746137", \
-            "0.062315, 0.118817, 0.141378, 0.186271, 0.278097, 0.45076, 0.746138", \
-            "0.097771, 0.185827, 0.217687, 0.257879, 0.325109, 0.468643, 0.746447", \
-            "0.154955, 0.293446, 0.343139, 0.403158, 0.477972, 0.582379, 0.803647", \
-            "0.251051, 0.462524, 0.542373, 0.637834, 0.752484, 0.891797, 1.06793" \
+            "0.0099832, 0.0651149, 0.103514, 0.167021, 0.273358, 0.450587, 0.745969", \
+            "0.0261488, 0.0672447, 0.103534, 0.167029, 0.273365, 0.450592, 0.745972", \
+            "0.0397665, 0.0803886, 0.110148, 0.167841, 0.273376, 0.450591, 0.745972", \
+            "0.0619893, 0.118769, 0.141328, 0.186176, 0.277958, 0.450597, 0.745974", \
+            "0.097237, 0.185717, 0.217616, 0.257834, 0.325031, 0.468519, 0.746287", \
+            "0.154145, 0.293239, 0.342999, 0.403074, 0.47792, 0.582317, 0.80354", \
+            "0.249907, 0.462153, 0.542118, 0.637666, 0.752383, 0.891735, 1.06788" \
           );
         }
       }
@@ -137,26 +137,26 @@ library (opril_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00570717, 0.006199, 0.00625407, 0.00629126, 0.00631544, 0.00633055, 0.00633944", \
-            "0.00555029, 0.00587421, 0.00599201, 0.00609892, 0.00618422, 0.00624525, 0.00628574", \
-            "0.0056613, 0.00578172, 0.00587819, 0.00598883, 0.00609434, 0.00617982, 0.00624153", \
-            "0.0060084, 0.00582638, 0.00585069, 0.00591253, 0.00600178, 0.00609622, 0.00617739", \
-            "0.00688057, 0.00622801, 0.00611947, 0.00605262, 0.00603835, 0.00607235, 0.00613249", \
-            "0.00888298, 0.00746125, 0.00712175, 0.00681118, 0.00655527, 0.00637933, 0.00628816", \
-            "0.0132375, 0.010604, 0.00985345, 0.00909668, 0.0083693, 0.0077254, 0.00720961" \
+            "0.00563015, 0.00611571, 0.00616985, 0.00620637, 0.00623011, 0.00624493, 0.00625364", \
+            "0.00548085, 0.00579734, 0.00591291, 0.00601779, 0.00610146, 0.0061613, 0.006201", \
+            "0.00559404, 0.0057078, 0.005802, 0.00591027, 0.00601358, 0.0060973, 0.00615775", \
+            "0.00594379, 0.00575527, 0.00577766, 0.00583719, 0.00592394, 0.00601603, 0.00609529", \
+            "0.00681975, 0.00615931, 0.00604918, 0.00598045, 0.0059639, 0.00599536, 0.00605303", \
+            "0.00882744, 0.00739491, 0.00705382, 0.00674164, 0.0064839, 0.00630577, 0.00621208", \
+            "0.0131885, 0.0105406, 0.009788, 0.00902948, 0.00830045, 0.00765477, 0.00713689" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.0011501, -0.000670815, -0.000624824, -0.000594482, -0.000575037, -0.000563006, -0.000555709", \
-            "-0.00135757, -0.000971748, -0.000853921, -0.000755253, -0.000681103, -0.000630178, -0.000597073", \
-            "-0.00124548, -0.00107515, -0.000965951, -0.000853814, -0.000756359, -0.000682588, -0.000631526", \
-            "-0.000880835, -0.00104187, -0.00100169, -0.00092634, -0.000834155, -0.0007476, -0.000678997", \
-            "2.8179e-5, -0.000618683, -0.000724354, -0.000782078, -0.000785747, -0.000749505, -0.000698253", \
-            "0.0020824, 0.000702206, 0.000351347, 2.99093e-5, -0.000231096, -0.000407106, -0.000502435", \
-            "0.00649394, 0.00403382, 0.00327589, 0.0024929, 0.00173045, 0.0010539, 0.000513087" \
+            "-0.00117449, -0.000700788, -0.000655568, -0.000625759, -0.000606663, -0.000594853, -0.000587695", \
+            "-0.00137331, -0.000995781, -0.000880146, -0.00078334, -0.000710609, -0.000660669, -0.000628211", \
+            "-0.00125875, -0.00109601, -0.000989266, -0.000879521, -0.000784108, -0.000711875, -0.000661879", \
+            "-0.000891373, -0.00105945, -0.00102153, -0.000948749, -0.000859149, -0.000774824, -0.000707923", \
+            "2.11497e-5, -0.000633418, -0.000740934, -0.000800887, -0.000807176, -0.000773645, -0.000724811", \
+            "0.00207993, 0.000690045, 0.00033749, 1.42249e-5, -0.000248948, -0.000427533, -0.000525637", \
+            "0.00649697, 0.00402456, 0.00326465, 0.00247985, 0.00171556, 0.00103694, 0.00049365" \
           );
         }
       }
@@ -165,10 +165,179 @@ library (opril_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00611565;
-      rise_capacitance : 0.00611657;
-      fall_capacitance : 0.00611472;
+      capacitance : 0.00604906;
+      rise_capacitance : 0.00604997;
+      fall_capacitance : 0.00604815;
       max_transition : 2.5074;
+    }
+  }
+  cell (opril_buf_4) {
+    area : 16.9344;
+    cell_leakage_power : 1514.88;
+    leakage_power () {
+      value : 2031.91;
+      when : "!A";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 997.856;
+      when : "A";
+      related_pg_pin : VDD;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "A";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0976158, 0.131626, 0.150202, 0.179236, 0.226589, 0.304709, 0.4344", \
+            "0.133367, 0.167212, 0.185731, 0.214751, 0.262138, 0.340319, 0.470064", \
+            "0.169398, 0.203075, 0.22155, 0.250543, 0.297932, 0.376158, 0.505961", \
+            "0.232316, 0.26894, 0.287549, 0.316325, 0.363456, 0.441518, 0.571268", \
+            "0.32244, 0.367458, 0.387966, 0.417686, 0.464705, 0.54219, 0.671131", \
+            "0.445576, 0.503154, 0.528208, 0.561467, 0.609735, 0.686642, 0.814795", \
+            "0.609976, 0.682381, 0.715096, 0.756743, 0.81143, 0.88994, 1.01668" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0295065, 0.0598722, 0.0821098, 0.120294, 0.185866, 0.296497, 0.481595", \
+            "0.029633, 0.0600001, 0.0821857, 0.120327, 0.185882, 0.296501, 0.481596", \
+            "0.0303837, 0.0603545, 0.0823931, 0.1204, 0.185899, 0.296512, 0.481601", \
+            "0.0397294, 0.0651025, 0.0853341, 0.121845, 0.186331, 0.296579, 0.481608", \
+            "0.0576199, 0.0813269, 0.0984848, 0.130917, 0.19138, 0.298658, 0.482276", \
+            "0.0861176, 0.111442, 0.126194, 0.152989, 0.206112, 0.307063, 0.486666", \
+            "0.130118, 0.159693, 0.175145, 0.198585, 0.241734, 0.329563, 0.498675" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.1103, 0.145887, 0.163964, 0.19073, 0.232482, 0.299718, 0.41038", \
+            "0.144919, 0.180346, 0.198406, 0.225191, 0.266981, 0.334256, 0.444948", \
+            "0.179909, 0.215172, 0.233223, 0.260027, 0.301855, 0.369183, 0.479924", \
+            "0.242671, 0.279928, 0.298188, 0.32504, 0.366837, 0.434121, 0.544844", \
+            "0.331527, 0.375835, 0.396163, 0.424675, 0.467355, 0.534713, 0.644791", \
+            "0.448494, 0.503412, 0.527719, 0.55994, 0.605196, 0.673433, 0.783416", \
+            "0.595936, 0.663797, 0.694599, 0.734064, 0.785875, 0.857908, 0.968318" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0338426, 0.0608411, 0.0786792, 0.108437, 0.159348, 0.246108, 0.392754", \
+            "0.0339042, 0.0609399, 0.0787762, 0.108486, 0.159374, 0.246118, 0.392759", \
+            "0.0341718, 0.0612671, 0.0789873, 0.10861, 0.159428, 0.246139, 0.392761", \
+            "0.0423346, 0.0655874, 0.0820092, 0.110371, 0.160222, 0.246405, 0.392814", \
+            "0.0605944, 0.082249, 0.0967064, 0.122106, 0.168272, 0.250604, 0.394432", \
+            "0.0900559, 0.112109, 0.124858, 0.146713, 0.187369, 0.2638, 0.402423", \
+            "0.135003, 0.159706, 0.172642, 0.1922, 0.226382, 0.292481, 0.420477" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0113964, 0.0121183, 0.012381, 0.0126196, 0.0128049, 0.0129314, 0.0130117", \
+            "0.0112152, 0.0118212, 0.01205, 0.0122861, 0.0125003, 0.0126667, 0.0127807", \
+            "0.0111482, 0.0116127, 0.011816, 0.0120443, 0.0122745, 0.0124757, 0.0126293", \
+            "0.0112696, 0.0115153, 0.0116744, 0.0118735, 0.0120981, 0.0123201, 0.0125122", \
+            "0.0118566, 0.0117365, 0.011824, 0.0119641, 0.0121503, 0.0123626, 0.0125729", \
+            "0.0134561, 0.0126434, 0.0126134, 0.0126509, 0.0127554, 0.0129152, 0.0131067", \
+            "0.0170393, 0.0150007, 0.0147553, 0.0146161, 0.0145739, 0.0146208, 0.0147386" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0156331, 0.0163617, 0.0166245, 0.0168545, 0.0170304, 0.017151, 0.0172289", \
+            "0.0154451, 0.0160677, 0.0163135, 0.0165534, 0.0167563, 0.0169053, 0.0170049", \
+            "0.0153858, 0.0158652, 0.0160905, 0.0163341, 0.0165638, 0.0167501, 0.0168844", \
+            "0.0155532, 0.0157646, 0.0159422, 0.016163, 0.0164015, 0.0166214, 0.0167979", \
+            "0.0162389, 0.0159912, 0.0160813, 0.0162365, 0.0164422, 0.0166658, 0.0168717", \
+            "0.0179514, 0.0169193, 0.0168602, 0.0168913, 0.0170061, 0.0171812, 0.0173799", \
+            "0.0215766, 0.0193318, 0.019003, 0.0188137, 0.0187537, 0.0188045, 0.0189324" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00342843;
+      rise_capacitance : 0.00342905;
+      fall_capacitance : 0.00342781;
+      max_transition : 2.5074;
+    }
+  }
+  cell (opril_tiehi) {
+    area : 7.2576;
+    cell_leakage_power : 5.11857;
+    leakage_power () {
+      value : 5.11857;
+      related_pg_pin : VDD;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (L_HI) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "1";
+    }
+  }
+  cell (opril_tielo) {
+    area : 7.2576;
+    cell_leakage_power : 3.96948;
+    leakage_power () {
+      value : 3.96948;
+      related_pg_pin : VDD;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (L_LO) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "0";
     }
   }
   cell (opril_tap) {

@@ -194,7 +194,10 @@ pub fn write(header: &Header, cells: &[Cell]) -> Result<String, String> {
             for (when, value) in &cell.leakage {
                 writeln!(o, "    leakage_power () {{").unwrap();
                 writeln!(o, "      value : {};", number(*value)).unwrap();
-                writeln!(o, "      when : \"{when}\";").unwrap();
+                // a cell without inputs, such as a tie cell, has one state and no condition
+                if !when.is_empty() {
+                    writeln!(o, "      when : \"{when}\";").unwrap();
+                }
                 writeln!(o, "      related_pg_pin : VDD;").unwrap();
                 writeln!(o, "    }}").unwrap();
             }
@@ -329,6 +332,27 @@ mod tests {
             powers: vec![],
         };
         Cell { name: "inv".into(), area: 9.6768, leakage: vec![("A".into(), 100.0), ("!A".into(), 50.0)], pins: vec![output, input] }
+    }
+
+    #[test]
+    fn tie_cell_leakage_has_no_condition() {
+        let pin = Pin {
+            name: "L_HI".into(),
+            output: true,
+            function: Some("1".into()),
+            rise_capacitance: None,
+            fall_capacitance: None,
+            max_transition: None,
+            max_capacitance: None,
+            timings: vec![],
+            powers: vec![],
+        };
+        let tie = Cell { name: "tie".into(), area: 7.2576, leakage: vec![(String::new(), 14.0)], pins: vec![pin] };
+        let text = write(&header(), &[tie]).unwrap();
+        assert!(text.contains("cell_leakage_power : 14;"), "{text}");
+        assert!(text.contains("leakage_power () {\n      value : 14;\n      related_pg_pin : VDD;"), "{text}");
+        assert!(!text.contains("when"), "{text}");
+        assert!(text.contains("function : \"1\";"), "{text}");
     }
 
     #[test]

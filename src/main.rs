@@ -351,6 +351,9 @@ fn draw(options: &Options, tech: &Tech, name: &str) -> Result<()> {
             let layout = plan::Plan::new(tech, &source, &choices, &placed)?;
             let model = track::TrackModel::new(tech, &layout, &source)?;
             let routing = model.read_solution(&model_folder(options, name).join("track.json"))?;
+            if !routing.loose.is_empty() {
+                println!("opril: {name}: left out {} items that reach no terminal: {}", routing.loose.len(), routing.loose.join(", "));
+            }
             draw::logic(tech, &source, &layout, &routing)?
         }
     };

@@ -339,22 +339,42 @@ impl Plan {
                 }
                 Direction::Output => {
                     let y = tech.track_y(pin.track);
-                    let Some(terminal) = self.terminals.iter_mut().find(|one| {
-                        one.net == *name && matches!(one.access, Access::Fixed { .. }) && one.fixed.0 < t.nmos.1 && one.fixed.1 > t.pmos.0
-                    }) else {
-                        return fail(format!("output {name} has no riser from its NMOS to its PMOS drain at one x"));
-                    };
-                    if y <= terminal.fixed.0 || y >= terminal.fixed.1 {
+                    let fixed = |one: &Terminal| one.net == *name && matches!(one.access, Access::Fixed { .. });
+                    let riser = |one: &Terminal| fixed(one) && one.fixed.0 < t.nmos.1 && one.fixed.1 > t.pmos.0;
+                    // an output with diffusion in one row only, such as a tie cell's, carries its bar on a contact column
+                    let one_row = !self.terminals.iter().any(riser);
+                    if !one_row && !self.terminals.iter().any(|one| riser(one) && one.fixed.0 < y && y < one.fixed.1) {
                         return fail(format!("output {name} is on track {}, off its riser", pin.track));
                     }
-                    // a site wide, so that it crosses a vertical routing track, centred or to either side
+                    let Some(terminal) = self.terminals.iter_mut().find(|one| {
+                        (if one_row { fixed(one) } else { riser(one) }) && one.fixed.0 < y && y < one.fixed.1
+                    }) else {
+                        return fail(format!("output {name} is on track {}, off every contact column of its net", pin.track));
+                    };
                     let (low, high) = (y - r.m1_a / 2, y + r.m1_a / 2);
                     let (half, post) = (t.site_width / 2, r.m1_a / 2);
-                    terminal.bars = vec![
-                        Rect::new(-half, low, half, high),
-                        Rect::new(post - t.site_width, low, post, high),
-                        Rect::new(-post, low, t.site_width - post, high),
-                    ];
+                    let Access::Fixed { x } = terminal.access else { unreachable!("a pin's terminal is a contact column") };
+                    // from the column to a Via1 landing on a site boundary within a site, where the block's
+                    // vertical Metal2 tracks run
+                    let landing = r.v1_a / 2 + r.v1_c1;
+                    let mut bars: Vec<Rect> = (1..self.width / t.site_width)
+                        .map(|k| k * t.site_width - x)
+                        .filter(|offset| offset.abs() <= t.site_width)
+                        .map(|offset| Rect::new((-post).min(offset - landing), low, post.max(offset + landing), high))
+                        .collect();
+                    if !one_row {
+                        // a site wide, so that it crosses a vertical routing track, centred or to either side
+                        bars.extend([
+                            Rect::new(-half, low, half, high),
+                            Rect::new(post - t.site_width, low, post, high),
+                            Rect::new(-post, low, t.site_width - post, high),
+                        ]);
+                    }
+                    // the riser or column alone, where the access points lie on wires of the track model
+                    bars.push(Rect::new(-post, low, post, high));
+                    bars.sort_by_key(|bar| (bar.x0, bar.x1));
+                    bars.dedup();
+                    terminal.bars = bars;
                 }
             }
         }

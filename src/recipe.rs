@@ -169,7 +169,7 @@ pub fn check(recipe: &Recipe, path: &Path, schematic: &Schematic, tech: &Tech) -
             }
         }
         if !channel_connected(&stage.devices, &devices) {
-            return fail(format!("stage {} is not channel-connected", stage.name));
+            return fail(format!("stage {} is neither channel-connected nor a complementary pair on one gate", stage.name));
         }
     }
     if let Some(name) = devices.keys().find(|name| !placed.contains_key(*name)) {
@@ -321,19 +321,18 @@ fn check_reach(name: &str, pin: &Pin, schematic: &Schematic, tech: &Tech) -> std
             }
         }
         Direction::Output => {
-            for polarity in [spice::Polarity::N, spice::Polarity::P] {
-                if !diffused(polarity) {
-                    return Err(format!(
-                        "output {name} reaches no {polarity:?}MOS drain or source; an output's pin bar lies on a riser from its NMOS to its PMOS diffusion"
-                    ));
-                }
+            if !diffused(spice::Polarity::N) && !diffused(spice::Polarity::P) {
+                return Err(format!(
+                    "output {name} reaches no drain or source; an output's pin bar lies on its contact column or on its riser between the rows"
+                ));
             }
         }
     }
     Ok(())
 }
 
-/// Whether the devices form one group through shared source and drain nets other than the supplies.
+/// Whether the devices form one group through shared source and drain nets other than the supplies, or through
+/// an NMOS and a PMOS gate on one net, as in a tie cell, whose two devices share no diffusion.
 fn channel_connected(names: &[String], devices: &BTreeMap<&str, &spice::Device>) -> bool {
     let mut reached = vec![false; names.len()];
     reached[0] = true;
@@ -347,9 +346,11 @@ fn channel_connected(names: &[String], devices: &BTreeMap<&str, &spice::Device>)
             let one = devices[names[i].as_str()];
             let touches = (0..names.len()).filter(|j| reached[*j]).any(|j| {
                 let other = devices[names[j].as_str()];
-                [&one.drain, &one.source].iter().any(|net| {
-                    !SUPPLIES.contains(&net.as_str()) && (**net == other.drain || **net == other.source)
-                })
+                let complementary = one.polarity != other.polarity && one.gate == other.gate;
+                complementary
+                    || [&one.drain, &one.source].iter().any(|net| {
+                        !SUPPLIES.contains(&net.as_str()) && (**net == other.drain || **net == other.source)
+                    })
             });
             if touches {
                 reached[i] = true;
@@ -451,16 +452,30 @@ mod tests {
     }
 
     #[test]
-    fn output_needs_both_diffusions() {
+    fn stage_joined_by_diffusion_or_a_complementary_gate() {
+        let tie = "cell = \"c\"\nkind = \"logic\"\n[[stage]]\nname = \"tie\"\ndevices = [\"XN\", \"XP\"]\n\
+            [pins.Y]\ndirection = \"output\"\ntrack = 9\nfunction = \"1\"\n";
+        let tiehi = ".subckt c Y VDD VSS\nXN h h VSS VSS sg13_lv_nmos w=0.42u l=0.13u\nXP Y h VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n.ends\n";
+        assert!(checked(tiehi, tie).is_ok());
+        let two_gates = ".subckt c Y VDD VSS\nXN h h VSS VSS sg13_lv_nmos w=0.42u l=0.13u\nXP Y g VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n.ends\n";
+        assert!(checked(two_gates, tie).unwrap_err().ends_with("stage tie is neither channel-connected nor a complementary pair on one gate"));
+        let like = ".subckt c Y VDD VSS\nXN h h VSS VSS sg13_lv_nmos w=0.42u l=0.13u\nXP Y h VSS VSS sg13_lv_nmos w=1.12u l=0.13u\n.ends\n";
+        assert!(checked(like, tie).unwrap_err().ends_with("stage tie is neither channel-connected nor a complementary pair on one gate"));
+    }
+
+    #[test]
+    fn output_needs_a_diffusion() {
         let schematic = ".subckt c A Y VDD VSS\nXN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\nXP Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n.ends\n";
         assert!(checked(schematic, INVERTER).is_ok());
         let gates_only = INVERTER.replace("[pins.A]\ndirection = \"input\"\ntrack = 4", "[pins.A]\ndirection = \"output\"\ntrack = 5\nfunction = \"!Y\"");
-        assert!(checked(schematic, &gates_only).unwrap_err().ends_with("output A reaches no NMOS drain or source; an output's pin bar lies on a riser from its NMOS to its PMOS diffusion"));
+        assert!(checked(schematic, &gates_only).unwrap_err().ends_with("output A reaches no drain or source; an output's pin bar lies on its contact column or on its riser between the rows"));
+
+        // a tie cell's output has diffusion in one row only
         let apart = "cell = \"c\"\nkind = \"logic\"\n[[stage]]\nname = \"n\"\ndevices = [\"XN\"]\n[[stage]]\nname = \"p\"\ndevices = [\"XP\"]\n\
-            [pins.A]\ndirection = \"input\"\ntrack = 4\n[pins.Y]\ndirection = \"output\"\ntrack = 5\nfunction = \"!A\"\n";
-        let nmos_only = ".subckt c A Y VDD VSS\nXN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\nXP VDD A VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n.ends\n";
-        assert!(checked(nmos_only, apart).unwrap_err().ends_with("output Y reaches no PMOS drain or source; an output's pin bar lies on a riser from its NMOS to its PMOS diffusion"));
-        let pmos_only = ".subckt c A Y VDD VSS\nXN VSS A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\nXP Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n.ends\n";
-        assert!(checked(pmos_only, apart).unwrap_err().ends_with("output Y reaches no NMOS drain or source; an output's pin bar lies on a riser from its NMOS to its PMOS diffusion"));
+            [pins.Y]\ndirection = \"output\"\ntrack = 9\nfunction = \"1\"\n";
+        let tiehi = ".subckt c Y VDD VSS\nXN h h VSS VSS sg13_lv_nmos w=0.42u l=0.13u\nXP Y h VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n.ends\n";
+        assert!(checked(tiehi, apart).is_ok());
+        let tielo = ".subckt c Y VDD VSS\nXN Y h VSS VSS sg13_lv_nmos w=0.74u l=0.13u\nXP h h VDD VDD sg13_lv_pmos w=0.64u l=0.13u\n.ends\n";
+        assert!(checked(tielo, &apart.replace("track = 9", "track = 2").replace("\"1\"", "\"0\"")).is_ok());
     }
 }

@@ -111,10 +111,12 @@ fn gaps(a: &Rect, b: &Rect) -> (i64, i64) {
     ((b.x0 - a.x1).max(a.x0 - b.x1), (b.y0 - a.y1).max(a.y0 - b.y1))
 }
 
-/// Two rectangles that share more than a corner point.
+/// Two rectangles joined along a stretch at least as wide as the narrower of them. A shorter joint leaves a
+/// neck under the layer's least width, as where a node meets the end of a stub off its centre.
 fn touching(a: &Rect, b: &Rect) -> bool {
     let (dx, dy) = gaps(a, b);
-    dx <= 0 && dy <= 0 && (dx < 0 || dy < 0)
+    let narrow = |rect: &Rect| rect.width().min(rect.height());
+    dx <= 0 && dy <= 0 && (-dx).max(-dy) >= narrow(a).min(narrow(b))
 }
 
 /// Closer than the spacing, as the deck measures it (Euclidean).
@@ -240,6 +242,8 @@ pub struct Routing {
     pub straps: usize,
     /// Net of every routed item, for the checks.
     pub owners: BTreeMap<String, String>,
+    /// Items of the solution that no terminal of their net reaches, left out.
+    pub loose: Vec<String>,
 }
 
 pub struct TrackModel<'a> {
@@ -264,6 +268,8 @@ pub struct TrackModel<'a> {
     metal3: bool,
     /// Input pins: net and track.
     inputs: Vec<(usize, i64)>,
+    /// Nets of the signal pins, which keep access points for the block's router.
+    pins: Vec<usize>,
     /// Each net's items that join a fixed shape of it only through a further item.
     notches: Vec<(usize, usize, Vec<Owner>)>,
 }
@@ -296,6 +302,7 @@ impl<'a> TrackModel<'a> {
             root: Vec::new(),
             metal3: source.recipe.routing.metal3,
             inputs: Vec::new(),
+            pins: Vec::new(),
             notches: Vec::new(),
         };
         let mut symbols: BTreeMap<String, String> = BTreeMap::new();
@@ -387,19 +394,28 @@ impl<'a> TrackModel<'a> {
 
         // pins that the recipe puts on a pad track
         for (name, pin) in &source.recipe.pins {
+            let at = net(&mut model, name)?;
             if pin.direction == Direction::Input {
-                let at = net(&mut model, name)?;
                 model.inputs.push((at, pin.track));
             }
+            model.pins.push(at);
         }
 
         // columns: the terminals' places and the half-site grid
         // a grid column closer than a Metal2 width to a terminal's column is left out: its nodes would overlap
-        // the terminal's, and such pairs of near places make the search far slower
+        // the terminal's, and such pairs of near places make the search far slower. Site boundaries within a site
+        // of a pin's terminal stay, since the block's vertical Metal2 tracks run there and the pin reaches them in
+        // Metal1 for its access points.
         let places: Vec<i64> = columns.iter().copied().collect();
+        let mut pin_places: Vec<i64> = Vec::new();
+        for terminal in model.terminals.iter().filter(|one| model.pins.contains(&one.net)) {
+            pin_places.extend(terminal.fixed.iter().map(|rect| (rect.x0 + rect.x1) / 2));
+            pin_places.extend(terminal.choices.iter().flat_map(|choice| model.choices[*choice].shapes.iter().map(|(_, rect)| (rect.x0 + rect.x1) / 2)));
+        }
         let mut x = half;
         while x < width {
-            if !places.iter().any(|place| *place != x && (place - x).abs() < sizes.metal2) {
+            let boundary = x % t.site_width == 0 && pin_places.iter().any(|place| (place - x).abs() <= t.site_width);
+            if boundary || !places.iter().any(|place| *place != x && (place - x).abs() < sizes.metal2) {
                 columns.insert(x);
             }
             x += half;
@@ -669,6 +685,13 @@ impl<'a> TrackModel<'a> {
             .collect();
         self.banned = vec![false; self.choices.len()];
 
+        // keep choices such as pin bars half a space from the sides, as items are
+        for (index, choice) in self.choices.iter().enumerate() {
+            if !choice.shapes.iter().all(|(layer, rect)| rect.x0 >= side(*layer) && rect.x1 <= width - side(*layer)) {
+                self.banned[index] = true;
+            }
+        }
+
         // fixed shapes shut out the items and choices of other nets; one of the same net close by must be joined
         let entries = self.entries();
         let tech = self.tech;
@@ -898,6 +921,12 @@ impl<'a> TrackModel<'a> {
             model.any(&[], &clause);
         }
 
+        // pin access: two points on the block's vertical Metal2 grid whose Via1 landings clear (DR14)
+        for net in &self.pins {
+            let points = self.access_points(&mut model, *net, &entries, &lit_of, &usage);
+            model.at_least(&[], &Expr::sum(&points), ACCESS_POINTS);
+        }
+
         // poly of pads in one row
         self.poly_rules(&mut model, &chosen);
 
@@ -947,6 +976,146 @@ impl<'a> TrackModel<'a> {
         }
         model.minimize(objective);
         model
+    }
+
+    /// A variable for each point where the block's router can drop a Via1 on the pin's Metal1 from a vertical
+    /// Metal2 track: a site boundary inside the cell on a Metal1 track. A point needs Metal1 of the net on it, and
+    /// a Metal1 landing, upright or lying, clear of other nets' Metal1; its Metal2 landing clears all Metal2 of the
+    /// cell by M2.b, and its cut other Via1 by V1.b.
+    ///
+    /// A node or wire counts only where it lies on the net's fixed Metal1 or on a chosen pad or bar, because
+    /// flow can run round a ring of wires that stands apart from the net, which the objective alone discouraged.
+    fn access_points(
+        &self,
+        model: &mut Model,
+        net: usize,
+        entries: &[Entry],
+        lit_of: &dyn Fn(Owner) -> Option<Lit>,
+        usage: &[BTreeMap<usize, Var>],
+    ) -> Vec<Var> {
+        let tech = self.tech;
+        let r = &tech.rules;
+        let t = &tech.template;
+        let upright = Rect::centred(0, 0, self.sizes.landing1.0, self.sizes.landing1.1);
+        let lying = Rect::centred(0, 0, self.sizes.landing1.1, self.sizes.landing1.0);
+        let metal2 = Rect::centred(0, 0, r.v1_a + 2 * r.m2_c, r.v1_a + 2 * r.m2_c1);
+        let symbol = symbol(&self.nets[net]);
+        let mut points = Vec::new();
+        for k in 1..self.plan.width / t.site_width {
+            let x = k * t.site_width;
+            for track in 1..t.height / t.track_pitch {
+                let y = track * t.track_pitch;
+                let on = |rect: &Rect| rect.x0 <= x && x <= rect.x1 && rect.y0 <= y && y <= rect.y1;
+
+                // Metal1 of the net on the point: fixed, a chosen pad or bar, or a node or wire on either of them
+                let fixed = self.fixed.iter().any(|(layer, rect, owner)| *layer == Layer::Metal1 && *owner == net && on(rect));
+                let mut covers: Vec<Lit> = Vec::new();
+                let mut reached: Vec<(Lit, usize)> = Vec::new();
+                for one in entries.iter().filter(|one| one.layer == Layer::Metal1 && on(&one.rect)) {
+                    match one.owner {
+                        Owner::Choice(index) if self.choices[index].net == net => covers.extend(lit_of(one.owner)),
+                        Owner::Item(index) => {
+                            if let Some(var) = usage[index].get(&net) {
+                                reached.push((var.lit(), index));
+                            }
+                        }
+                        _ => {}
+                    }
+                }
+                if !fixed && covers.is_empty() && reached.is_empty() {
+                    continue;
+                }
+
+                // Metal2 and Via1 of any net near the landing
+                let cut = Rect::centred(x, y, self.sizes.via1, self.sizes.via1);
+                let landing2 = metal2.moved(x, y);
+                let mut blocked = false;
+                let mut clear: Vec<Lit> = Vec::new();
+                for one in entries {
+                    let near = match one.layer {
+                        Layer::Metal2 => closer(&landing2, &one.rect, spacing(tech, Layer::Metal2, &landing2, &one.rect)),
+                        Layer::Via1 => closer(&cut, &one.rect, r.v1_b),
+                        _ => false,
+                    };
+                    if !near {
+                        continue;
+                    }
+                    match one.owner {
+                        Owner::Fixed(_) => blocked = true,
+                        owner => clear.extend(lit_of(owner).map(|lit| lit.not())),
+                    }
+                }
+                if blocked {
+                    continue;
+                }
+
+                // Metal1 of other nets near either landing
+                let mut ways: Vec<(Vec<Lit>, bool)> = Vec::new();
+                for shape in [upright, lying] {
+                    let landing = shape.moved(x, y);
+                    let mut blocked = false;
+                    let mut free: Vec<Lit> = Vec::new();
+                    for one in entries.iter().filter(|one| one.layer == Layer::Metal1) {
+                        if !closer(&landing, &one.rect, spacing(tech, Layer::Metal1, &landing, &one.rect)) {
+                            continue;
+                        }
+                        match one.owner {
+                            Owner::Fixed(owner) if owner != net => blocked = true,
+                            Owner::Fixed(_) => {}
+                            Owner::Item(index) => free.extend(usage[index].iter().filter(|(other, _)| **other != net).map(|(_, var)| var.lit().not())),
+                            Owner::Choice(index) => {
+                                if self.choices[index].net != net {
+                                    free.extend(lit_of(one.owner).map(|lit| lit.not()));
+                                }
+                            }
+                        }
+                    }
+                    ways.push((free, blocked));
+                }
+                if ways.iter().all(|(_, blocked)| *blocked) {
+                    continue;
+                }
+
+                let point = model.boolean(&format!("access_{symbol}_{x}_{track}"));
+                if !fixed {
+                    for (number, (lit, item)) in reached.iter().enumerate() {
+                        let shapes: Vec<Rect> = self.items[*item].shapes.iter().filter(|(layer, _)| *layer == Layer::Metal1).map(|(_, rect)| *rect).collect();
+                        let touches = |rect: &Rect| shapes.iter().any(|one| touching(one, rect));
+                        let on_fixed = self.fixed.iter().any(|(layer, rect, owner)| *layer == Layer::Metal1 && *owner == net && touches(rect));
+                        let by_choice: Vec<Lit> = self
+                            .choices
+                            .iter()
+                            .enumerate()
+                            .filter(|(_, choice)| choice.net == net && choice.shapes.iter().any(|(layer, rect)| *layer == Layer::Metal1 && touches(rect)))
+                            .filter_map(|(index, _)| lit_of(Owner::Choice(index)))
+                            .collect();
+                        if !on_fixed && by_choice.is_empty() {
+                            continue;
+                        }
+                        let cover = model.boolean(&format!("access_{symbol}_{x}_{track}_on_{number}"));
+                        model.all(&[cover.lit()], &[*lit]);
+                        if !on_fixed {
+                            model.any(&[cover.lit()], &by_choice);
+                        }
+                        covers.push(cover.lit());
+                    }
+                    model.any(&[point.lit()], &covers);
+                }
+                model.all(&[point.lit()], &clear);
+                let mut either = Vec::new();
+                for (way, (free, blocked)) in ways.iter().enumerate() {
+                    if *blocked {
+                        continue;
+                    }
+                    let landing = model.boolean(&format!("access_{symbol}_{x}_{track}_{way}"));
+                    model.all(&[landing.lit()], free);
+                    either.push(landing.lit());
+                }
+                model.any(&[point.lit()], &either);
+                points.push(point);
+            }
+        }
+        points
     }
 
     fn strap_names(&self) -> Vec<String> {
@@ -1474,14 +1643,17 @@ impl<'a> TrackModel<'a> {
                     return Err(Error::at(path, format!("the net {} does not reach one of its terminals", nets[net])));
                 }
             }
-            for (index, owner) in taken.iter().enumerate() {
+            // A ring of wires can carry flow round itself apart from the net, so a solution taken at the limit
+            // may hold one. It joins nothing, and it is left out of the drawing.
+            for index in 0..count {
                 let node = match self.items[index].kind {
                     Kind::Node { .. } => index,
                     Kind::Edge { from, .. } => from,
                     Kind::Via { lower, .. } => lower,
                 };
-                if *owner == Some(net) && !anchored.contains(&node) {
-                    return Err(Error::at(path, format!("{} of {} is not connected to the rest of the net", self.items[index].name, nets[net])));
+                if taken[index] == Some(net) && !anchored.contains(&node) {
+                    taken[index] = None;
+                    routing.loose.push(format!("{} of {}", self.items[index].name, nets[net]));
                 }
             }
         }
@@ -1547,6 +1719,9 @@ pub fn band_reached(contacts: &[i64], width: i64, reach: i64) -> bool {
         _ => false,
     }
 }
+
+/// Access points that every signal pin keeps on the block's Metal2 grid.
+pub const ACCESS_POINTS: i64 = 2;
 
 /// Cost of a node, so that no node is drawn for nothing, in nm of wire.
 pub const NODE_COST: i64 = 10;
@@ -1616,12 +1791,20 @@ mod tests {
     }
 
     #[test]
-    fn touching_needs_more_than_a_corner() {
+    fn touching_needs_a_joint_as_wide_as_the_narrower_shape() {
         let a = Rect::new(0, 0, 100, 100);
-        assert!(touching(&a, &Rect::new(100, 50, 200, 150)));
-        assert!(touching(&a, &Rect::new(50, 50, 200, 150)));
+        assert!(touching(&a, &Rect::new(100, 0, 200, 100)));
+        assert!(touching(&a, &Rect::new(0, 50, 200, 150)));
         assert!(!touching(&a, &Rect::new(100, 100, 200, 200)));
         assert!(!touching(&a, &Rect::new(105, 0, 200, 100)));
+
+        // a node of 0.16 um meeting the end of a 0.16 um stub 0.025 um off its side, and 0.01 um short of a full joint
+        let stub = Rect::new(1065, 500, 1225, 760);
+        assert!(!touching(&stub, &Rect::new(930, 760, 1090, 920)));
+        assert!(!touching(&Rect::new(930, 760, 1090, 920), &stub));
+        assert!(!touching(&stub, &Rect::new(1075, 760, 1235, 920)));
+        assert!(touching(&stub, &Rect::new(1065, 760, 1225, 920)));
+        assert!(!touching(&a, &Rect::new(50, 50, 200, 150)));
     }
 
     #[test]

@@ -24,6 +24,10 @@ PRINTED = 1e-5
 # The corners' input capacitances differ by about 4 %, so the second simulation must agree within 1 %.
 AGREEMENT = 0.01
 SETTLE_NS = 4.0
+
+# The tie cells, and how closely an operating point of their own must give their Liberty leakage.
+TIES = (("opril_tiehi", "L_HI", True), ("opril_tielo", "L_LO", False))
+TIE_AGREEMENT = 0.02
 END = "corner libraries: end of run"
 
 
@@ -120,6 +124,10 @@ def attribute(group, key, where):
     if len(found) != 1:
         raise Failure(f"{where} has {len(found)} {key}, not 1")
     return found[0]
+
+
+def has(group, key):
+    return any(name == key for name, _ in group["attributes"])
 
 
 def number(group, key, where):
@@ -244,6 +252,48 @@ def input_capacitance(corner, library, folder):
     return -charge["rising"] / vdd / 1e-12, charge["falling"] / vdd / 1e-12
 
 
+# second simulation of the tie cells' leakage and level
+
+def tie_operating_point(corner, cell, output, folder):
+    """Supply power in pW and output voltage of a tie cell at its corner, from an operating point."""
+    netlist = BUILD / "extracted" / f"{cell}.spice"
+    if not netlist.is_file():
+        raise Failure(f"{netlist} is missing; make extracts it")
+    header = next((line for line in netlist.read_text().splitlines() if line.lower().startswith(".subckt")), "")
+    ports = header.split()[2:]
+    if sorted(ports) != sorted([output, "VDD", "VSS"]):
+        raise Failure(f"{netlist} has the ports {ports}, not {output}, VDD and VSS")
+    kit = bench.kit_folder()
+    vdd = corner["vdd"]
+    lines = [
+        f"* {cell} operating point, corner {corner['name']}",
+        *bench.model_lines(corner, kit),
+        f'.include "{netlist}"',
+        f".temp {corner['temp']}",
+        f"vvdd VDD 0 {vdd}",
+        "vvss VSS 0 0",
+        f"xdut {' '.join(ports)} {cell}",
+        ".control",
+        "op",
+        f"print {-vdd}*i(vvdd) v({output})",
+        f'echo "{END}"',
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    (folder / "tie.sp").write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text(bench.spiceinit(kit) + "set ngbehavior=hs\n")
+    done = subprocess.run(["ngspice", "-b", "tie.sp"], cwd=folder, capture_output=True, text=True)
+    bench.check_run(done.returncode, done.stdout + done.stderr)
+    if END not in done.stdout:
+        raise Failure("ngspice stopped before the end of the run")
+    power = re.findall(rf"(?m)^{re.escape(str(-vdd))}\*i\(vvdd\)\s*=\s*({NUMBER})", done.stdout)
+    level = re.findall(rf"(?m)^v\({output.lower()}\)\s*=\s*({NUMBER})", done.stdout)
+    if len(power) != 1 or len(level) != 1:
+        raise Failure(f"ngspice printed the power {len(power)} and the level {len(level)} times, not once each")
+    return float(power[0]) / 1e-12, float(level[0])
+
+
 def corners_by_process():
     corners = bench.load_corners(ROOT / bench.LIMITS)
     typical = [corner for corner in corners if corner["process"] == "tt"]
@@ -333,7 +383,8 @@ class Libraries(unittest.TestCase):
                     continue
                 where = f"{name} at {corner['name']}"
                 run = leakage_run(BUILD / "char" / corner["name"] / name / "leakage", corner)
-                found = {attribute(group, "when", where): number(group, "value", where) for group in groups}
+                # a cell without inputs has one state and no condition
+                found = {(attribute(group, "when", where) if has(group, "when") else ""): number(group, "value", where) for group in groups}
                 self.assertEqual(sorted(found), sorted(run), where)
                 for when, value in found.items():
                     print(f"  {where} when {when}: {value:g} pW, run {run[when]:g} pW")
@@ -368,6 +419,30 @@ class Libraries(unittest.TestCase):
         # A window of 1 % tells the corners apart only if they differ by more than twice as much.
         for typical, slow in zip(simulated[self.typical["name"]], simulated[self.slow["name"]]):
             self.assertGreater(abs(typical / slow - 1), 2 * AGREEMENT)
+
+
+    def test_tie_cells_by_a_second_simulation(self):
+        print(f"  each tie cell's leakage agrees with an operating point of its own within {TIE_AGREEMENT:.0%}, and its output sits at its rail")
+        found = {}
+        for corner in self.corners:
+            top = load_library(corner)
+            for cell, output, high in TIES:
+                where = f"{cell} at {corner['name']}"
+                library = number(child(top, "cell", cell, where), "cell_leakage_power", where)
+                with tempfile.TemporaryDirectory() as folder:
+                    power, level = tie_operating_point(corner, cell, output, Path(folder))
+                print(f"  {where}: leakage {library:.6g} pW, run {power:.6g} pW; {output} at {level:.6g} V")
+                self.assertLess(abs(library / power - 1), TIE_AGREEMENT, where)
+                rail = corner["vdd"] if high else 0.0
+                self.assertLess(abs(level - rail), 0.01 * corner["vdd"], where)
+                found[(cell, corner["name"])] = power
+
+        # The window tells the two cells and the two corners apart.
+        (hi, lo) = (TIES[0][0], TIES[1][0])
+        for corner in self.corners:
+            self.assertGreater(abs(found[(hi, corner["name"])] / found[(lo, corner["name"])] - 1), 2 * TIE_AGREEMENT)
+        for cell, _, _ in TIES:
+            self.assertGreater(abs(found[(cell, self.typical["name"])] / found[(cell, self.slow["name"])] - 1), 2 * TIE_AGREEMENT)
 
 
 class Reading(unittest.TestCase):

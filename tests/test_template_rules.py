@@ -251,10 +251,11 @@ class BandContactTest(CheckCase):
             contacts = band_contacts(layout, top, layers)
             self.assertTrue(contacts, "no band contact under a strap")
             metal = db.Region(top.shapes(layers["Metal1"]))
+            # take in a strap that leaves the contact's Metal1 beside it, as the track model may draw one
             for shape in contacts:
                 contact = shape.bbox()
-                metal -= db.Region(db.Box(contact.left - to_dbu(0.1), to_dbu(bottom),
-                                          contact.right + to_dbu(0.1), to_dbu(top_edge)))
+                metal -= db.Region(db.Box(contact.left - to_dbu(0.25), to_dbu(bottom),
+                                          contact.right + to_dbu(0.25), to_dbu(top_edge)))
             top.shapes(layers["Metal1"]).clear()
             top.shapes(layers["Metal1"]).insert(metal)
         return edit

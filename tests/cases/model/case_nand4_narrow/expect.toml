@@ -1,8 +1,10 @@
 # The four-input NAND of case_nand4 with no site added to its least width of
-# 7 sites, one site too narrow for its routing: the track model must be proved
-# unsat, and the build stops there rather than drawing a wider cell (DR9).
+# 7 sites. On the first routing grid it was one site too narrow and its track
+# model was proved unsat (DR9). Since the grid keeps the site boundaries near
+# the pins for their access points, the same row routes at 7 sites, and the
+# unsat case of DR9 is case_nor2.
 [stage.nand]
 sites = 7
 
 [track]
-says = "unsat"
+says = "found"

@@ -1,6 +1,13 @@
 # A NOR2 of the kit's device sizes, routed and drawn. The kit's
 # sg13g2_nor2_1 is 4 sites wide, and so is this one, with the pull-down
 # Y (A) VSS (B) Y and the pull-up VDD (A) n1 (B) Y.
+#
+# With two access points kept for every pin (review finding DR14), the track
+# model of this row is unsat. Its three site boundaries at x = 0.48, 0.96 and
+# 1.44 um serve A, B and Y, the only pad place of B (x = 1.175) reaches one of
+# them, and the riser of Y at x = 1.725 is too close to 1.44 for a landing.
+miss = { says = "unsat", reason = "at 4 sites the track model finds no routing that keeps two access points on the site boundaries for each of A, B and Y" }
+
 [stage.nor]
 sites = 4
 

@@ -5,10 +5,13 @@ The first release holds the row cells below. Each one is drawn by the generator 
 | Cell | Function | Width | Sites | Pins |
 |---|---|---|---|---|
 | opril_inv_2 | inverter, Y = !A | 1.92 um | 4 | A, Y, VDD, VSS |
+| opril_buf_4 | buffer, X = A | 3.36 um | 7 | A, X, VDD, VSS |
+| opril_tiehi | constant 1 | 1.44 um | 3 | L_HI, VDD, VSS |
+| opril_tielo | constant 0 | 1.44 um | 3 | L_LO, VDD, VSS |
 | opril_tap | well and substrate tie, closes the tie ring at each row end | 0.96 um | 2 | VDD, VSS |
 | opril_fill | filler of one site, with its own band contact and strap | 0.48 um | 1 | VDD, VSS |
 
-opril_dfrh_1, the hardened flip-flop, has its schematic, recipe and Verilog model, and no layout yet.
+opril_dfrh_1, the hardened flip-flop, has its schematic, recipe and Verilog model, and no layout yet. The buffer is drawn from its kit counterpart's devices with one change (below), and the tie cells from a circuit of their own.
 
 ## opril_inv_2
 
@@ -82,24 +85,77 @@ The units, thresholds and table indexes are those of the kit's own Liberty files
 
 ## opril_inv_2 beside sg13g2_inv_2
 
-The table gives each figure at the middle grid point of the tables (input slew 0.3294 ns, load 0.0648 pF), beside the kit's sg13g2_inv_2 at the same point and corner. The kit's tables use other loads, so its figures are interpolated in its tables, as a timing tool reads them. The table was printed by `python3 benches/kit_table.py` from the Liberty files of `opril char` at commit 4f881c4, where the inverter was drawn again on the routing grid, and from the kit's Liberty files sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib.
+The table gives each figure at the middle grid point of the tables (input slew 0.3294 ns, load 0.0648 pF), beside the kit's sg13g2_inv_2 at the same point and corner. The kit's tables use other loads, so its figures are interpolated in its tables, as a timing tool reads them. The table was printed by `python3 benches/kit_table.py` from the Liberty files of `opril char` in the `make` run of the commit that added opril_buf_4, where the track model moved the inverter's jumper and pin bar to keep its access points, and from the kit's Liberty files sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib.
 
 | Corner | Figure | opril_inv_2 | sg13g2_inv_2 | Ratio |
 |---|---|---|---|---|
-| typ_1p20V_25C | rise delay | 237.6 ps | 248.7 ps | 0.96 |
-| typ_1p20V_25C | fall delay | 222.2 ps | 234.8 ps | 0.95 |
-| typ_1p20V_25C | rise slew | 172.5 ps | 197.8 ps | 0.87 |
-| typ_1p20V_25C | fall slew | 142.1 ps | 170.2 ps | 0.84 |
-| typ_1p20V_25C | input capacitance | 6.353 fF | 5.675 fF | 1.12 |
+| typ_1p20V_25C | area | 9.677 um2 | 7.258 um2 | 1.33 |
+| typ_1p20V_25C | rise delay | 237.5 ps | 248.7 ps | 0.95 |
+| typ_1p20V_25C | fall delay | 222.1 ps | 234.8 ps | 0.95 |
+| typ_1p20V_25C | rise slew | 172.4 ps | 197.8 ps | 0.87 |
+| typ_1p20V_25C | fall slew | 142.1 ps | 170.2 ps | 0.83 |
+| typ_1p20V_25C | input capacitance | 6.286 fF | 5.675 fF | 1.11 |
 | typ_1p20V_25C | leakage | 91.51 pW | 126 pW | 0.73 |
-| slow_1p08V_125C | rise delay | 303.4 ps | 332.2 ps | 0.91 |
-| slow_1p08V_125C | fall delay | 285.3 ps | 318.1 ps | 0.90 |
-| slow_1p08V_125C | rise slew | 225.6 ps | 258.1 ps | 0.87 |
-| slow_1p08V_125C | fall slew | 186.3 ps | 227.4 ps | 0.82 |
-| slow_1p08V_125C | input capacitance | 6.116 fF | 5.343 fF | 1.14 |
+| slow_1p08V_125C | area | 9.677 um2 | 7.258 um2 | 1.33 |
+| slow_1p08V_125C | rise delay | 303.2 ps | 332.2 ps | 0.91 |
+| slow_1p08V_125C | fall delay | 285.1 ps | 318.1 ps | 0.90 |
+| slow_1p08V_125C | rise slew | 225.5 ps | 258.1 ps | 0.87 |
+| slow_1p08V_125C | fall slew | 186.2 ps | 227.4 ps | 0.82 |
+| slow_1p08V_125C | input capacitance | 6.049 fF | 5.343 fF | 1.13 |
 | slow_1p08V_125C | leakage | 602.5 pW | 612.9 pW | 0.98 |
 
-opril_inv_2 has the kit's transistor sizes. At this point it is 4 to 10 % faster, with slews 13 to 18 % sharper, and its input capacitance is 12 to 14 % higher. That capacitance includes the two gate pads and the jumper that the split gates add. The kit's figures come from the kit's own characterisation, whose netlists and set-up are not this project's, so each ratio compares two characterisations as well as two layouts.
+opril_inv_2 has the kit's transistor sizes. At this point it is 5 to 10 % faster, with slews 13 to 18 % sharper, and its input capacitance is 11 to 13 % higher. That capacitance includes the two gate pads and the jumper that the split gates add. The kit's figures come from the kit's own characterisation, whose netlists and set-up are not this project's, so each ratio compares two characterisations as well as two layouts.
+
+## opril_buf_4
+
+The buffer is sized from the kit's sg13g2_buf_4. Its output inverter has the kit's NMOS of 2.96 um and PMOS of 4.48 um, each in four fingers of 0.74 um and 1.12 um. Its input inverter has the kit's NMOS of 0.74 um and a PMOS of 1.12 um in one finger, where the kit's is 1.68 um in two. At 1.12 um the input PMOS has the width of the output fingers, so the two stages share their VDD diffusion, and the row model places the cell in 7 sites. With the kit's 1.68 um the diffusions cannot be shared, because the generator draws no step in an Activ run, and the cell took 9 sites (1.50 times the kit's area). The narrower input PMOS makes the rise of the inner net slower, which shows as the longer fall delay in the table below.
+
+The table gives each figure at the middle grid point of the tables (input slew 0.3294 ns, load 0.0648 pF), beside the kit's sg13g2_buf_4 at the same point and corner, interpolated in the kit's tables. It was printed by `python3 benches/kit_table.py --cell opril_buf_4 --kit-cell sg13g2_buf_4 --output X` from the Liberty files of `opril char` in the `make` run of the commit that added the cell, and from the kit's Liberty files sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib.
+
+| Corner | Figure | opril_buf_4 | sg13g2_buf_4 | Ratio |
+|---|---|---|---|---|
+| typ_1p20V_25C | area | 16.93 um2 | 14.52 um2 | 1.17 |
+| typ_1p20V_25C | rise delay | 231.8 ps | 244.3 ps | 0.95 |
+| typ_1p20V_25C | fall delay | 237.2 ps | 209.3 ps | 1.13 |
+| typ_1p20V_25C | rise slew | 81.91 ps | 88.53 ps | 0.93 |
+| typ_1p20V_25C | fall slew | 73.26 ps | 71.75 ps | 1.02 |
+| typ_1p20V_25C | input capacitance | 3.547 fF | 3.702 fF | 0.96 |
+| typ_1p20V_25C | leakage | 277.7 pW | 337.4 pW | 0.82 |
+| slow_1p08V_125C | area | 16.93 um2 | 14.52 um2 | 1.17 |
+| slow_1p08V_125C | rise delay | 316.3 ps | 339.8 ps | 0.93 |
+| slow_1p08V_125C | fall delay | 325 ps | 296.9 ps | 1.09 |
+| slow_1p08V_125C | rise slew | 121.8 ps | 131.1 ps | 0.93 |
+| slow_1p08V_125C | fall slew | 110.4 ps | 109.2 ps | 1.01 |
+| slow_1p08V_125C | input capacitance | 3.428 fF | 3.464 fF | 0.99 |
+| slow_1p08V_125C | leakage | 1515 pW | 1653 pW | 0.92 |
+
+The figure to reach was an area at most 1.4 times the kit's. opril_buf_4 reaches 1.17 (3.36 by 5.04 um against 3.84 by 3.78 um). It is 5 to 7 % faster on the rising output and 9 to 13 % slower on the falling output, and its input capacitance is 1 to 4 % lower.
+
+## opril_tiehi and opril_tielo
+
+A tie cell drives its output through one device whose gate is held by a second device, so that no gate connects straight to a rail. In opril_tiehi a diode-connected NMOS of 0.42 um holds the net `hold` near VSS, and a PMOS of 1.12 um on that net drives L_HI from VDD. opril_tielo is the mirror image, with a diode-connected PMOS of 0.64 um and an NMOS of 0.74 um that drives L_LO to VSS. The kit's tie cells use four devices each. The two devices share their gate net, so each cell is one stage, an NMOS and a PMOS on one gate as in an inverter, 3 sites wide. The output has diffusion in one row only, so its pin bar runs from its contact column to a Via1 landing on the nearest site boundary.
+
+A tie cell has no arc. signoff's logic check sets the supplies and finds each output within 10 % of its rail, as the Liberty function ("1" or "0") and the Verilog model say. The leakage in Liberty is the VDD power at the operating point, and `tests/test_corner_libraries.py` finds it again within 2 % with an operating point of its own at each corner, together with the output level. The table was printed by `python3 benches/kit_table.py --no-arcs` for each cell, in the same run as the buffer's.
+
+| Corner | Figure | opril_tiehi | sg13g2_tiehi | Ratio |
+|---|---|---|---|---|
+| typ_1p20V_25C | area | 7.258 um2 | 7.258 um2 | 1.00 |
+| typ_1p20V_25C | leakage | 14.78 pW | 58.07 pW | 0.25 |
+| slow_1p08V_125C | area | 7.258 um2 | 7.258 um2 | 1.00 |
+| slow_1p08V_125C | leakage | 5.119 pW | 14.34 pW | 0.36 |
+
+| Corner | Figure | opril_tielo | sg13g2_tielo | Ratio |
+|---|---|---|---|---|
+| typ_1p20V_25C | area | 7.258 um2 | 7.258 um2 | 1.00 |
+| typ_1p20V_25C | leakage | 19.48 pW | 57.85 pW | 0.34 |
+| slow_1p08V_125C | area | 7.258 um2 | 7.258 um2 | 1.00 |
+| slow_1p08V_125C | leakage | 3.969 pW | 12.6 pW | 0.32 |
+
+The tie cells have the kit's area. Their leakage is a quarter to a third of the kit's.
+
+## Pin access
+
+Every signal pin keeps at least two access points for the block's router: points on the block's vertical Metal2 grid (the site boundaries inside the cell, x = 0.48 k) on a Metal1 track, where the pin has Metal1, a Via1 landing clears the Metal1 of other nets by M1.b, and the Metal2 landing for vertical Metal2 clears every in-cell Metal2 shape by M2.b (0.21 um). The track model keeps them (`doc/generator.md`), and `tests/pin_access.py` finds them in every built and committed LEF in `make test`. In the `make` run of the commit that added opril_buf_4, the test found 2 points on opril_inv_2 A, 9 on Y, 2 on opril_buf_4 A, 2 on X, and 2 on each tie cell's output. Every pin but X has its points on one Metal2 track. Two points on one track give the router no other track if a neighbour's wire takes that one. The test prints the number of tracks and does not refuse a pin for it.
 
 ## Rules for cells not built yet
 

@@ -18,7 +18,7 @@ The generator `opril` draws a row cell from two sources in `cells/NAME/`: the sc
 |---|---|
 | `cell` | the cell's name, which is also the `.subckt` name |
 | `kind` | `logic`, `tap` or `fill` |
-| `[[stage]]` | `name` and `devices`: the devices of one stage, which must form one group through shared diffusion |
+| `[[stage]]` | `name` and `devices`: the devices of one stage, which must form one group through shared diffusion, or through an NMOS and a PMOS gate on one net as in a tie cell |
 | `[fold]` | fingers of a device, by device name |
 | `[pins.NAME]` | `direction` (input or output), `track`, and `function` for an output |
 | `[[storage]]` | `bit`, `latch`, `nodes`: the storage nets of one latch, and `pairs`: its like pairs |
@@ -30,7 +30,7 @@ The recipe gives no order of the stages, because the row model searches every or
 
 The stage model places the fingers of one stage in columns, each drawn as is or flipped, and prices each pair of neighbouring columns with the gate pitch that the rules need between them: a shared diffusion where two fingers end on one net and have one width, else a diffusion break. It minimises the width in sites. Its header names the nets at the two ends of each row and the width in nm (`# enumerate:`), so the solver step lists one order for every distinct set of these at the least width, and the row model sees each way in which a stage can meet its neighbours.
 
-Before any model is written, the recipe check compares the recipe with the schematic. An input's pin bar is drawn on its gate pad, so an input pin must drive at least one gate whose pad row is the pin's track (NMOS or PMOS). The D input of a transmission-gate latch, which reaches only the pass gate's diffusion, is refused there, because the drawing would find no bar for it after every model had been solved. An output's pin bar lies on the riser between its NMOS and PMOS diffusion, so an output pin must reach both. Each device's length and finger width (w/ng, or w over the `[fold]` count) must lie within the kit's ranges under `[devices]` in `tech/sg13g2.toml`. Note that a size written without a unit is read in metres and is refused with its line.
+Before any model is written, the recipe check compares the recipe with the schematic. An input's pin bar is drawn on its gate pad, so an input pin must drive at least one gate whose pad row is the pin's track (NMOS or PMOS). The D input of a transmission-gate latch, which reaches only the pass gate's diffusion, is refused there, because the drawing would find no bar for it after every model had been solved. An output's pin lies on the riser between its NMOS and PMOS diffusion, or on its contact column where it has diffusion in one row only (the output of a tie cell), so an output pin must reach at least one drain or source. Each device's length and finger width (w/ng, or w over the `[fold]` count) must lie within the kit's ranges under `[devices]` in `tech/sg13g2.toml`. Note that a size written without a unit is read in metres and is refused with its line.
 
 ## Row model
 
@@ -74,27 +74,37 @@ The track model wires the placed row on the routing grid of `doc/template.md` (P
 | spacing | two shapes of different nets on one layer keep the layer's spacing (M1.b, M1.e, M2.b, M2.e, M3.b, M3.e) by the Euclidean distance; two shapes of one net closer than that touch, or a third shape of the net covers the gap between them; two cuts (Via1, Via2, Cont) keep V1.b, V2.b or Cnt.b whatever their nets |
 | least area | M1.d, M2.d and M3.d as described in `doc/template.md` |
 | pads | one place and track for each group; pads of two groups keep Gat.b between their poly; an input has a pad on its recipe track |
-| pin bars | one of the three bars of each output |
+| pin bars | one of the bars of each output: none beyond its riser or column, a bar from it to a Via1 landing on a site boundary within a site, or, on a riser, a bar a site wide centred on it or reaching to either side; no choice comes nearer a cell side than half the layer's spacing |
+| pin access | every signal pin keeps two access points (below) |
 | band contacts | LU.d: one within 6.0 um of each side, and after each contact another within 12.0 um unless it is within 6.0 um of the right side |
 
-The objective is the length of the wires in nm, twice the length for Metal3, 0.5 um for each via, 10 nm for each node, 0.2 um for each band contact, less 3 um for each strap. The model header carries `# accept: feasible`, so the solver step takes the best routing that it finds within its limit, and says "unsat" when it proves that none exists and "undecided" when it finds none. The drawing reads the solution back and refuses, with the name of the solution file, a node that two nets own, a wire or via whose ends its net does not own, a terminal or a group with other than one place chosen, band contacts that break LU.d, a net that does not reach one of its terminals, and any metal of a net that is not connected to the rest of it.
+The objective is the length of the wires in nm, twice the length for Metal3, 0.5 um for each via, 10 nm for each node, 0.2 um for each band contact, less 3 um for each strap. The model header carries `# accept: feasible`, so the solver step takes the best routing that it finds within its limit, and says "unsat" when it proves that none exists and "undecided" when it finds none. The drawing reads the solution back and refuses, with the name of the solution file, a node that two nets own, a wire or via whose ends its net does not own, a terminal or a group with other than one place chosen, band contacts that break LU.d, and a net that does not reach one of its terminals. Flow can run round a ring of wires that stands apart from its net, and a solution taken at the limit may hold such a ring. The drawing leaves out any metal of a net that no terminal reaches, and `opril draw` prints each item that it left out.
 
-The grid leaves out the columns of the half-site grid that lie closer than 0.20 um to a terminal's column. Those near pairs of nodes overlap, and with them the solver step found the first routing of the buffered NAND2 only after far more than the limit; without them it found one within 2 units of deterministic time.
+An access point is where the block's router can drop a Via1 on a pin from a vertical Metal2 track (review finding DR14). The block's Metal2 tracks lie on the site boundaries, so a point stands at x = 0.48 k inside the cell, on a Metal1 track. The pin's net must have Metal1 on the point, a Via1 landing there (0.21 by 0.29 um, upright or lying) must keep M1.b from the Metal1 of every other net, the Metal2 landing for vertical Metal2 (0.20 by 0.29 um) must keep M2.b from every Metal2 shape of the cell, and the cut must keep V1.b from every Via1. `tests/pin_access.py` finds the points again in each LEF.
 
-The track model takes a limit of its own, `TRACK_LIMIT` (20) in the Makefile, below the stage and row models' 60, because it accepts the best routing found within the limit and the model test solves every case one after another. The table gives the cells and the model cases that the track model routes, with the kit cell of the same function. The times are those of the model test in `make test` at commit d1fc502, on the 8-core machine of the development session while other jobs shared it. A solve that ends well before the limit has proved its routing the best. Each routed case passes DRC and LVS in `signoff run tests/cases/model_cells.toml --only drc,lvs`, which `make test` runs.
+Two shapes of one net count as joined only where they meet along a stretch as wide as the narrower of them. A node that met the end of a 0.16 um stub 0.025 um off its side left a neck of 0.025 um in the first opril_tiehi, which the kit's deck refused under M1.a. Metal1 of the track model counts towards an access point only where it lies on the pin's fixed Metal1 or on its chosen pad or bar, because a ring apart from the net could otherwise stand in for a point.
+
+The grid leaves out the columns of the half-site grid that lie closer than 0.20 um to a terminal's column. Those near pairs of nodes overlap, and with them the solver step found the first routing of the buffered NAND2 only after far more than the limit; without them it found one within 2 units of deterministic time. The site boundaries within a site of a pin's terminal stay, because the access points need them. Every site boundary of the cell made the transmission-gate latch's grid 29 columns wide instead of 17.
+
+The track model takes a limit of its own, `TRACK_LIMIT` (20) in the Makefile, below the stage and row models' 60, because it accepts the best routing found within the limit and the model test solves every case one after another. The table gives the cells and the model cases that the track model routes, with the kit cell of the same function. The times are those of the model test run before the commit that added opril_buf_4 and the access points, on the 8-core machine of the development session while other jobs shared it. Each routed case passes DRC and LVS in `signoff run tests/cases/model_cells.toml --only drc,lvs`, and keeps two access points on every pin in `tests/pin_access.py`, both of which `make test` runs.
 
 | Cell | Sites | Kit cell | Kit sites | Track model variables | Track solve |
 |---|---|---|---|---|---|
-| opril_inv_2 | 4 | sg13g2_inv_2 | 4 | 2,106 | found, best, 1.6 s |
-| case_inv_chain | 7 | none | | 2,161 | found, best, 1.7 s |
-| case_nand2 | 5 | sg13g2_nand2_1 | 4 | 3,732 | found at the limit, 58 s |
-| case_nor2 | 4 | sg13g2_nor2_1 | 4 | 2,594 | found, best, 1.8 s |
-| case_aoi21 | 6 | sg13g2_a21oi_1 | 5 | 3,150 | found, best, 2.7 s |
-| case_nand4 | 8 | sg13g2_nand4_1 | 6 | 6,167 | found at the limit, 114 s |
-| case_buffered_nand2 | 8 | sg13g2_nor2b_1 | 5 | 5,995 | found at the limit, 57 s |
-| case_tg_latch | 14 | sg13g2_dlhq_1 | 17 | 8,187 | found at the limit, 69 s |
-| case_nand4_narrow | 7 | sg13g2_nand4_1 | 6 | 4,944 | unsat, 2.5 s |
-| opril_dfrh_1 | 67 | sg13g2_dfrbp_1 | 29 | 150,275 | undecided at the limit, 147 s |
+| opril_inv_2 | 4 | sg13g2_inv_2 | 4 | 3,257 | found at the limit, 4.5 s |
+| opril_buf_4 | 7 | sg13g2_buf_4 | 8 | 6,187 | found at the limit, 62 s |
+| opril_tiehi | 3 | sg13g2_tiehi | 4 | 2,233 | found at the limit, 2.2 s |
+| opril_tielo | 3 | sg13g2_tielo | 4 | 2,300 | found at the limit, 12.7 s |
+| case_inv_chain | 7 | none | | 4,181 | found at the limit, 70 s |
+| case_nand2 | 5 | sg13g2_nand2_1 | 4 | 6,418 | found at the limit, 42 s |
+| case_nor2 | 4 | sg13g2_nor2_1 | 4 | 3,759 | unsat, 0.6 s (listed miss) |
+| case_aoi21 | 6 | sg13g2_a21oi_1 | 5 | 6,888 | found at the limit, 50 s |
+| case_nand4 | 8 | sg13g2_nand4_1 | 6 | 11,025 | found at the limit, 54 s |
+| case_nand4_narrow | 7 | sg13g2_nand4_1 | 6 | 10,871 | found at the limit, 38 s |
+| case_buffered_nand2 | 8 | sg13g2_nor2b_1 | 5 | 9,943 | found at the limit, 88 s |
+| case_tg_latch | 14 | sg13g2_dlhq_1 | 17 | 15,553 | undecided at the limit, 50 s (listed miss) |
+| opril_dfrh_1 | 67 | sg13g2_dfrbp_1 | 29 | 200,429 | undecided at the limit, 117 s (listed miss) |
+
+Every routed solve stopped at the limit with the best routing found, none proved the best (the solver step says `optimal` for that). The access points made every routed case slower to solve. case_tg_latch found its routing at the limit before them and finds none within it now, and case_nor2, which routed in 1.8 s, is unsat at 4 sites with them. case_nand4_narrow, which was unsat at 7 sites on the first grid, routes now, because the site boundaries near the pins add columns to the grid.
 
 Before the track limit was set apart, the same cases were solved at a limit of 60 in 143 to 410 s, and opril_dfrh_1 stopped undecided after 694 s. The recipe of case_pin_off_pads, whose input pin stands on a track where the pin's net has no pad, is now refused by the recipe check before any model (`tests/generator.rs`).
 
