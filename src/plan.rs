@@ -370,8 +370,6 @@ impl Plan {
                             Rect::new(-post, low, t.site_width - post, high),
                         ]);
                     }
-                    // the riser or column alone, where the access points lie on wires of the track model
-                    bars.push(Rect::new(-post, low, post, high));
                     bars.sort_by_key(|bar| (bar.x0, bar.x1));
                     bars.dedup();
                     terminal.bars = bars;
