@@ -1,7 +1,7 @@
 Design review
 =============
 
-Every finding of the design reviews stands in the table below with its severity, its fix or the reason for none, and the test or run that shows the fix. DR1 to DR8 come from the first review of the architecture, DR9, DR10 and DR14 from its review of the routing change, PR1 to PR5 from the second review of the plan, which read the plan and the specification without simulation, B1 to B4 were found while the first cells were built, and RV1 to RV13 come from the review of the template, characteriser and flip-flop work, which tried each case on a clean clone of commit 0721f47. Where the test or run does not exist yet, the part that will carry it is a row of ``signoff/pending``, named in the last column.
+Every finding of the design reviews stands in the table below with its severity, its fix or the reason for none, and the test or run that shows the fix. DR1 to DR8 come from the first review of the architecture, DR9, DR10, DR12 and DR14 from its review of the routing change, PR1 to PR5 from the second review of the plan, which read the plan and the specification without simulation, B1 to B4 were found while the first cells were built, and RV1 to RV13 come from the review of the template, characteriser and flip-flop work, which tried each case on a clean clone of commit 0721f47. Where the test or run does not exist yet, the part that will carry it is a row of ``signoff/pending``, named in the last column.
 
 Severity is high where the fault breaks a binding row or the hardening itself, medium where it costs area, time or a figure, and low where a check would catch it later anyway.
 
@@ -64,6 +64,11 @@ Severity is high where the fault breaks a binding row or the hardening itself, m
      - medium
      - The stage model is solved for its least width, then again with that width fixed, listing every solution that differs in its end nets or width, within a count.
      - ``make test-model``: the stage of case_buffered_nand2 lists both pull-up orders, and the row places the NAND2 with VDD at both ends of its pull-up.
+   * - DR12
+     - The slave write is a fight of hold devices. At 1.08 V and 125 C, pass gates from the master's nodes set the master's hold PMOS against the slave's hold NMOS, which can be two to three times stronger, and the slave can pull two like master nodes together.
+     - medium
+     - The slave is written by two clocked inverters whose inputs are two like master nodes (m0 and m2), into two like slave nodes (s1 and s3), so master nodes drive only gates. Every latch node has the plain DICE pair only, and the writes are sized against the hold devices that they overturn.
+     - ``benches/dfrh_function.py`` in ``make test``: its structure check refuses a slave written from unlike master nodes or through a pass gate, and it writes both values into both latches at both corners with the slowest input slew of the kit's tables (2.5074 ns), every node within 10 % of its rail. ``tests/test_dfrh_function.py`` plants a master write PMOS of 0.30 um, which fails at the slow corner. The upset bench's strikes across the clock edges are not built yet (``plan:case:strike_timing``).
    * - DR14
      - In-cell Metal2 blocks pin access. A Via1 landing on a Metal1 pin for vertical Metal2 sits 0.175 um from an in-cell Metal2 wire on the next track, under M2.b (0.21 um), and the first opril_buf_4 drawn on the grid had no access point on its input A at all.
      - medium

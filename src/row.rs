@@ -308,6 +308,9 @@ pub fn model(tech: &Tech, source: &Source, choices: &[StageChoices], rules: &[Ap
         write!(title, "\nnet {number} = {net} on {} stages", stages.len()).unwrap();
     }
     let mut model = Model::new(&title);
+    // A row of many stages is seldom proved the least within the limit, so the best placement found stands, and
+    // the solver step says "found" rather than "optimal" for it.
+    model.accept_feasible();
     let bound: i64 = choices
         .iter()
         .map(|one| one.shapes.iter().map(|shape| shape.width.max(shape.activ.1 - shape.activ.0)).max().unwrap_or(0) + SEPARATION + 2 * site)
@@ -568,8 +571,10 @@ pub fn read_solution(tech: &Tech, path: &Path, choices: &[StageChoices], rules: 
     let order: Vec<usize> = stages.iter().map(|one| one.stage).collect();
     let (cut, span) = cut_and_span(&order, &shared_nets(choices));
     let (said_cut, said_span) = (int("worst")?, int("span")?);
-    if (said_cut, said_span) != (cut, span) {
-        return Err(Error::at(path, format!("the solution gives a worst cut of {said_cut} and a span of {said_span}; its order has {cut} and {span}")));
+    // The model's figures bound the order's from above, and meet them at the optimum; a solution taken at the
+    // limit may still hold a looser bound, and the order's own figures stand.
+    if said_cut < cut || said_span < span {
+        return Err(Error::at(path, format!("the solution gives a worst cut of {said_cut} and a span of {said_span}, under its order's {cut} and {span}")));
     }
 
     let stages = spread(tech, choices, rules, &stages, sites).map_err(|message| Error::at(path, message))?;

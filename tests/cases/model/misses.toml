@@ -4,4 +4,4 @@
 
 [opril_dfrh_1]
 says = "undecided"
-reason = "the row model places the 17 stages in 67 sites with a worst cut of 12 nets, and the track model finds no routing of that row within the track limit; opril widen at a limit of 60 (its log beside the recipe) found no routing of that row and the row model undecided at every width from 68 to 75 sites; a new circuit replaces this recipe"
+reason = "the row model places the 15 stages of the DICE circuit in 52 sites with a worst cut of 12 nets, not proved the least, and the track model of that row, with two access points kept on every pin, finds no routing within the track limit"

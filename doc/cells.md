@@ -28,7 +28,7 @@ The width is the same as the kit's. The area is larger by the height of the temp
 
 ## opril_dfrh_1
 
-opril_dfrh_1 is the library's hardened D flip-flop: a rising-edge master-slave flip-flop with an active-low asynchronous reset and one output Q. Its schematic (`cells/opril_dfrh_1/opril_dfrh_1.spice`) and recipe are built, and its layout is not drawn yet, because the track model finds no routing for it (see the track budget in `doc/template.md`).
+opril_dfrh_1 is the library's hardened D flip-flop: a rising-edge master-slave flip-flop with an active-low asynchronous reset and one output Q. Its schematic (`cells/opril_dfrh_1/opril_dfrh_1.spice`), recipe and Verilog model are built. Its layout is not drawn yet, because the track model finds no routing of its row within the track limit (a listed miss of the model test).
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -37,28 +37,38 @@ opril_dfrh_1 is the library's hardened D flip-flop: a rising-edge master-slave f
 | RESET_B | input | asynchronous reset, active low; Q is 0 while it is low |
 | Q | output | stored bit |
 
-Master and slave are DICE latches of four nodes each, m0 to m3 and s0 to s3. The nodes 0 and 2 hold D and the nodes 1 and 3 its inverse, and the like pairs are (0, 2) and (1, 3). Each node has a clocked write stack and a clocked hold pair, whose pull-up is gated by the node before it and whose pull-down by the node after it, so a single disturbed node is restored by its neighbours. The master is written while CLK is low, and the slave while CLK is high. The slave is written along two separate paths, s0 from m1 and s2 from m3, with s1 and s3 from m0 and m2, and Q is driven from s1 by an inverter.
+Master and slave are DICE latches of four nodes each, m0 to m3 and s0 to s3. The nodes 0 and 2 hold D and the nodes 1 and 3 its inverse, and the like pairs are (0, 2) and (1, 3). Each node has the plain DICE pair and nothing clocked: a PMOS from VDD gated by the node before it and an NMOS to VSS gated by the node after it, so a single disturbed node is restored by its neighbours. Each latch is written by two clocked inverters into two like nodes. The master is written while CLK is low, into m1 and m3, by inverters whose input is D. The slave is written while CLK is high, into s1 from m0 and into s3 from m2, so a master node drives only gates and no single master node decides the slave (review finding DR12). Q is driven from s1 by an inverter.
 
-The clock, reset and data inverters are duplicated. ckb_a, ck_a, rst_a and db_a serve the nodes 0 and 1 of both latches, and the _b nets the nodes 2 and 3, so that each internal clock, reset and data net reaches one node of each like pair only. Reset pulls the nodes 0 and 2 low through rst_a and rst_b and the nodes 1 and 3 high from RESET_B, and it cuts the master's write stacks that would pull against it, so no node is fought while RESET_B is low.
+The clock and reset inverters are duplicated. ckb_a, ck_a and rst_a serve the nodes 0 and 1 of both latches, and the _b nets the nodes 2 and 3, so each internal clock and reset net reaches one node of each like pair only. D is a pin and drives the gates of both master writes. Reset pulls the nodes 0 and 2 of both latches low through rst_a and rst_b, the DICE pairs then set the nodes 1 and 3 high, and RESET_B cuts the pull-downs of the master's writes, so reset never fights a write.
 
-The sizes follow the kit's sg13g2_dfrbp_1. Its latch devices are 0.42 um wide, and its clock and output inverters 0.74 um (NMOS) and 1.12 um (PMOS). In opril_dfrh_1 every latch NMOS is 0.42 um and every latch PMOS 0.64 um, the clock inverters and the output inverter are 0.74 and 1.12 um, and the reset and data inverters 0.42 and 0.64 um. The reset pull-ups of the nodes 1 and 3 are 1.28 um wide, in two fingers. The cell has 94 transistors against the kit's 34.
+| Devices | NMOS | PMOS |
+|---|---|---|
+| clock inverters and the Q inverter (from sg13g2_dfrbp_1) | 0.74 um | 1.12 um |
+| reset inverters | 0.42 um | 0.64 um |
+| hold pairs of the nodes 1 and 3, and of s0 and s2 | 0.30 um | 0.30 um |
+| hold pairs of m0 and m2, which drive the slave's write gates | 0.42 um | 0.64 um |
+| master writes, each device of the series stacks | 0.74 um | 1.60 um |
+| slave writes, each device of the series stacks | 0.52 um | 1.60 um |
+| reset pull-downs of m0 and m2, and of s0 and s2 | 0.64 um, 0.42 um | |
+
+Every device has one finger and 0.13 um gates. The writes are ratioed against the hold devices that they overturn, so the write PMOS are wide. At the slow corner with the slowest input slew, the least widths at which every write still passed were 0.95 um for the master's write PMOS and 0.92 um for the slave's, so the chosen 1.60 um leaves a factor of 1.7. The cell has 52 transistors, against 94 in the first circuit, whose nodes each had a clocked write stack and a clocked hold pair, and against the kit's 34.
 
 ### Function at schematic level
 
-`benches/dfrh_function.py` simulates the schematic at both corners of the specification with a 5 fF load. It drives a sequence of 36 ns with a clock period of 4 ns and checks Q at 26 times: capture of both values on the rising edge, hold while D moves with CLK low and high, reset from both stored values, reset held over rising edges, and release of reset with CLK high and low. It prints each check as it runs and fails on a wrong Q, a missing measurement or a failed run. It also prints each node of both latches at each check, and marks a node that is more than 10 % of the supply from its rail; those marks are not counted as failures. In the `make test` run of commit 83e8c35 all 52 checks passed. Two node samples were marked, both of the master at the slow corner at 25.2 ns, 0.4 ns after D rose with CLK low, while the master was still being written.
+`benches/dfrh_function.py` simulates the schematic at both corners of the specification with a 5 fF load. It first checks the schematic's structure against the rules below: every body on its rail, every storage node on a diffusion, no two storage nodes in one channel-connected group, each internal clock and reset net on at most one node of each like pair, and each latch written into two like nodes, the slave from two like master nodes. It then drives a sequence of 36 ns with a clock period of 4 ns and 0.05 ns edges and checks Q at 26 times: capture of both values on the rising edge, hold while D moves with CLK low and high, reset from both stored values, reset held over rising edges, and release of reset with CLK high and low. A second sequence writes both values into the master by D and by the falling clock and into the slave by the rising clock, with the slowest input slew of the kit's tables (2.5074 ns from 20 % to 80 %) on D and CLK, and resets from a stored 1 with CLK high. Each check prints Q and every node of both latches, and in the slow sequence a node more than 10 % of the supply from its rail fails the check. The command `python3 benches/dfrh_function.py` at the commit that added this circuit passed every check: 2 corners, 0 broken rules, 76 checks of Q, 0 wrong, and no node off its rail.
 
-The Verilog model (`cells/opril_dfrh_1/opril_dfrh_1.v`) is a source file, not generated from Liberty, and has no timing. `tests/dfrh_model.py` drives it with the bench's own input sequence in Icarus Verilog and compares Q with the bench's expected value at each of the 26 checks.
+The Verilog model (`cells/opril_dfrh_1/opril_dfrh_1.v`) is a source file, not generated from Liberty, and has no timing. `tests/dfrh_model.py` drives it with the bench's input sequence in Icarus Verilog and compares Q with the bench's expected value at each of the 26 checks.
 
 ### Area beside sg13g2_dfrbp_1
 
-The row model, which searches every order of the stages, places the 17 stages of opril_dfrh_1 in 67 sites with a worst cut of 12 nets. The figure is from the line "opril_dfrh_1 row of 67 sites, worst cut 12, span 119" of the model test in `make test` at commit d1fc502. It is the placement's width before routing, since the cell is not drawn. The kit's figure is the area of sg13g2_dfrbp_1 in sg13g2_stdcell_typ_1p20V_25C.lib.
+The row model places the 15 stages in 52 sites with a worst cut of 12 nets, the best placement that it found within its limit of 60, not proved the least. The figure is from `opril drawn opril_dfrh_1` after the row model's solve at seed 1 and limit 60, at the commit that added this circuit. It is the placement's width before routing, since the cell is not drawn. The kit's figure is the area of sg13g2_dfrbp_1 in sg13g2_stdcell_typ_1p20V_25C.lib.
 
 | Cell | Size | Area | Ratio |
 |---|---|---|---|
-| opril_dfrh_1, as placed | 32.16 by 5.04 um | 162.09 um2 | 3.08 |
+| opril_dfrh_1, as placed | 24.96 by 5.04 um | 125.80 um2 | 2.39 |
 | sg13g2_dfrbp_1 | 13.92 by 3.78 um | 52.6176 um2 | 1 |
 
-The placement is 2.3 times the kit's cell in width. The DICE latches take four nodes where the kit's latches take two, the clock, reset and data inverters are doubled, and the like pairs of each latch are held 5.0 um apart by the row model.
+The goal of 2.0 times the kit's area is not reached by this placement. The first circuit's placement was 3.08 times the kit's.
 
 ## Liberty and Verilog views
 
@@ -159,12 +169,10 @@ Every signal pin keeps at least two access points for the block's router: points
 
 ## Rules for cells not built yet
 
-These rules come from the second review of the plan (`doc/design_review.rst`). Each one binds the part when it is built, and each is a row of `signoff/pending` until then.
+These rules come from the second review of the plan (`doc/design_review.rst`). Each one binds the part when it is built, and each is a row of `signoff/pending` until then. The rules of opril_dfrh_1's circuit (duplicated clock and reset inverters, each net on one node of each like pair, and a slave written from two like master nodes) are checked by its schematic testbench.
 
 | Part | Rule |
 |---|---|
-| opril_dfrh_1 | Every internal clock and reset net reaches at most one node of each DICE like pair, so the clock and reset drivers are duplicated. |
-| opril_dfrh_1 | The slave is written through two separate paths, from two like master nodes to two like slave nodes. |
 | opril_dfrh_1, row model and separation deck | The two diffusions of each DICE sensitive pair lie at least 5.0 um apart, held by a binding row of the project's own configuration, before the cell is drawn. |
 | opril_dfrh2_1, opril_dfrh4_1 | Each bit has its own clock and reset buffers, and their diffusions count as that bit's sensitive areas under SEP.bit and SEP.word. |
 | upset bench | Every internal net of opril_dfrh_1 is struck and counted in `hardened_over_kit`, strikes are swept in time across both clock edges, a wrong Q after an edge counts as an upset, and the buffers of each bit of the multi-bit cells are struck. |

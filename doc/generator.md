@@ -44,7 +44,7 @@ The model minimises, in this order of priority:
 2. the worst cut: the greatest number of nets, other than the supplies, that cross one boundary between neighbouring stages (a net crosses the boundary after position k when its leftmost stage is at k or before and its rightmost stage after k),
 3. the span: the sum over those nets of the positions between their leftmost and rightmost stages.
 
-The three are one weighted sum, in which each weight exceeds the greatest value of everything after it, so the sum orders solutions exactly as the list does. When every shape of every stage has its mirror image among the shapes, a row read backwards with every stage mirrored is as good, and the model keeps the first stage left of the second. Each boundary splits the stages into a left set of its size, so no order cuts fewer nets there than the best set of that size, which the generator finds over every set (for up to 20 stages); these counts bound the worst cut and the span from below. The generator also searches the orders itself (a greedy row from each stage, then single moves and reversals while they improve it) and writes the best row that it finds into the model as a hint. The hint speeds up the solver and does not change the optimum that the solver must prove.
+The three are one weighted sum, in which each weight exceeds the greatest value of everything after it, so the sum orders solutions exactly as the list does. When every shape of every stage has its mirror image among the shapes, a row read backwards with every stage mirrored is as good, and the model keeps the first stage left of the second. Each boundary splits the stages into a left set of its size, so no order cuts fewer nets there than the best set of that size, which the generator finds over every set (for up to 20 stages); these counts bound the worst cut and the span from below. The generator also searches the orders itself (a greedy row from each stage, then single moves and reversals while they improve it) and writes the best row that it finds into the model as a hint. The hint speeds up the solver. The model header carries `# accept: feasible`, so the solver step takes the best row found within the limit and says `found` where it has not proved that row the least. The small cells are proved (`optimal`), and the 15 stages of opril_dfrh_1 are not, at the limit of 60 or of 300. The model's worst cut and span bound the order's from above and meet them at the optimum, so the generator reads the order's own figures back and refuses a solution that claims less than its order has.
 
 When the recipe adds sites, the row model is solved a second time with the width held at the least width plus those sites, and minimises the worst cut and the span at that width. The drawing packs the stages of the chosen row to the left and shares the sites left over evenly between the neighbours, on the grid, and centres the rest.
 

@@ -111,6 +111,6 @@ Gate pads may stand on any track of the gap where the pad and its poly bar keep 
 
 ## Track budget
 
-The height stays 5.04 um. The row model of opril_dfrh_1 (`opril row opril_dfrh_1`, solved to its optimum with seed 1 and the limit of 60 units of deterministic time in the development session of the routing grid) places the flip-flop's 17 stages in 67 sites, and 12 nets cross its worst boundary between two stages, against the 9 signal tracks that the former track model of Metal2 trunks and Metal1 posts could use.
+The height stays 5.04 um. The row model of the first circuit of opril_dfrh_1 (solved to its optimum with seed 1 and the limit of 60 units of deterministic time in the development session of the routing grid) placed its 17 stages in 67 sites, and 12 nets crossed its worst boundary between two stages, against the 9 signal tracks that the former track model of Metal2 trunks and Metal1 posts could use. The DICE circuit that replaced it has 15 stages, which the row model places in 52 sites, again with 12 nets over the worst boundary, within the same limit and not proved the least.
 
-On the grid every horizontal track of two layers can carry a net across a boundary: Metal1 on tracks 2 to 10 and Metal2 on tracks 1 to 11, 20 in all, and Metal3 adds 11 more where the recipe allows it. The pad rows (tracks 4 and 6) and the band (track 5) hold pads, jumpers and band contacts at many x, so fewer Metal1 tracks are free over a boundary than the nine, while no fixed shape of a cell stands in Metal2. The flip-flop's track model on that row has 145,978 variables, and the solver step finds no routing within the limit, so whether the flip-flop routes in 5.04 um is for `opril widen` to find on its recipe, or on the circuit that replaces it.
+On the grid every horizontal track of two layers can carry a net across a boundary: Metal1 on tracks 2 to 10 and Metal2 on tracks 1 to 11, 20 in all, and Metal3 adds 11 more where the recipe allows it. The pad rows (tracks 4 and 6) and the band (track 5) hold pads, jumpers and band contacts at many x, so fewer Metal1 tracks are free over a boundary than the nine, while no fixed shape of a cell stands in Metal2. The track model of the DICE circuit's row, with two access points on every pin, has 128,260 variables, and the solver step finds no routing within the track limit, so whether the flip-flop routes in 5.04 um is for `opril widen` to find on its recipe.
