@@ -81,52 +81,52 @@ library (opril_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0222429, 0.0722426, 0.106079, 0.161845, 0.255085, 0.410394, 0.669184", \
-            "0.0471836, 0.107032, 0.14103, 0.196998, 0.290424, 0.445875, 0.704765", \
-            "0.0606735, 0.142167, 0.176234, 0.232184, 0.325655, 0.481169, 0.740118", \
-            "0.0779871, 0.198704, 0.244761, 0.303316, 0.396724, 0.552235, 0.81122", \
-            "0.0985083, 0.276785, 0.346625, 0.432785, 0.539706, 0.695153, 0.954028", \
-            "0.120686, 0.377783, 0.483377, 0.614869, 0.777767, 0.977275, 1.24017", \
-            "0.14049, 0.501294, 0.656596, 0.854465, 1.10333, 1.40907, 1.78186" \
+            "0.0220978, 0.0721059, 0.105942, 0.161708, 0.254948, 0.410257, 0.669047", \
+            "0.0468975, 0.106898, 0.140894, 0.196863, 0.290288, 0.445738, 0.704628", \
+            "0.0602573, 0.142025, 0.176101, 0.23205, 0.32552, 0.481033, 0.739982", \
+            "0.0773872, 0.198503, 0.244605, 0.303183, 0.396591, 0.5521, 0.811084", \
+            "0.0976789, 0.276483, 0.346395, 0.432611, 0.539573, 0.69502, 0.953894", \
+            "0.119567, 0.377339, 0.483035, 0.61461, 0.777573, 0.977129, 1.24004", \
+            "0.138989, 0.500657, 0.656095, 0.85408, 1.10304, 1.40885, 1.7817" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.012734, 0.0819043, 0.130082, 0.209759, 0.343173, 0.565529, 0.936123", \
-            "0.0296773, 0.0833357, 0.130093, 0.209768, 0.343175, 0.565533, 0.936125", \
-            "0.044142, 0.0954623, 0.135192, 0.209976, 0.343189, 0.565535, 0.936129", \
-            "0.0667727, 0.134325, 0.164467, 0.225629, 0.3457, 0.565535, 0.936126", \
-            "0.102215, 0.20507, 0.243653, 0.293806, 0.388018, 0.578068, 0.936129", \
-            "0.159137, 0.31622, 0.37525, 0.447527, 0.539206, 0.683274, 0.981287", \
-            "0.255105, 0.486729, 0.579304, 0.69201, 0.82932, 0.998806, 1.22959" \
+            "0.0125684, 0.0817371, 0.129914, 0.209591, 0.343005, 0.565361, 0.935955", \
+            "0.0295039, 0.083178, 0.129923, 0.209601, 0.343006, 0.565365, 0.935957", \
+            "0.0439338, 0.0953344, 0.135047, 0.209815, 0.343021, 0.565368, 0.935961", \
+            "0.0664467, 0.134215, 0.164364, 0.22549, 0.345544, 0.565366, 0.935959", \
+            "0.101713, 0.204916, 0.243542, 0.293709, 0.387892, 0.577919, 0.935961", \
+            "0.158431, 0.31598, 0.375079, 0.4474, 0.539108, 0.683158, 0.981145", \
+            "0.254109, 0.486358, 0.579031, 0.69181, 0.829176, 0.9987, 1.22949" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0209329, 0.0634159, 0.0921423, 0.139509, 0.218721, 0.350678, 0.570565", \
-            "0.0461217, 0.0993177, 0.128183, 0.175704, 0.255052, 0.387107, 0.607061", \
-            "0.0606574, 0.134938, 0.164437, 0.211901, 0.291257, 0.423342, 0.643327", \
-            "0.0805518, 0.191115, 0.233093, 0.285193, 0.364333, 0.496323, 0.716279", \
-            "0.106582, 0.271286, 0.335112, 0.413691, 0.510992, 0.643294, 0.862901", \
-            "0.139778, 0.380334, 0.47743, 0.597802, 0.74651, 0.928249, 1.15738", \
-            "0.181401, 0.523759, 0.66827, 0.850872, 1.07916, 1.35857, 1.69844" \
+            "0.0208073, 0.0632992, 0.0920255, 0.139392, 0.218604, 0.350561, 0.570447", \
+            "0.0458511, 0.0992029, 0.128067, 0.175588, 0.254936, 0.386991, 0.606944", \
+            "0.0602771, 0.13481, 0.164323, 0.211787, 0.291142, 0.423226, 0.64321", \
+            "0.0800099, 0.19093, 0.232952, 0.28508, 0.364219, 0.496208, 0.716163", \
+            "0.105811, 0.27101, 0.334904, 0.413534, 0.510873, 0.64318, 0.862786", \
+            "0.138702, 0.379927, 0.477117, 0.597566, 0.746334, 0.928116, 1.15727", \
+            "0.179947, 0.523167, 0.667807, 0.850518, 1.07889, 1.35837, 1.69829" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0101159, 0.0652482, 0.103648, 0.167155, 0.273492, 0.450721, 0.746103", \
-            "0.0262842, 0.0673632, 0.103666, 0.167164, 0.273498, 0.450725, 0.746106", \
-            "0.0399635, 0.0804697, 0.110255, 0.167967, 0.27351, 0.450726, 0.746107", \
-            "0.062277, 0.118844, 0.1414, 0.186275, 0.278081, 0.45073, 0.746108", \
-            "0.0976902, 0.18584, 0.217707, 0.257902, 0.325121, 0.468634, 0.746419", \
-            "0.154812, 0.293437, 0.343144, 0.403176, 0.477996, 0.582397, 0.803646", \
-            "0.250851, 0.462477, 0.542352, 0.637832, 0.752499, 0.89182, 1.06795" \
+            "0.0099832, 0.0651149, 0.103514, 0.167021, 0.273358, 0.450587, 0.745969", \
+            "0.0261488, 0.0672447, 0.103534, 0.167029, 0.273365, 0.450592, 0.745972", \
+            "0.0397665, 0.0803886, 0.110148, 0.167841, 0.273376, 0.450591, 0.745972", \
+            "0.0619893, 0.118769, 0.141328, 0.186176, 0.277958, 0.450597, 0.745974", \
+            "0.097237, 0.185717, 0.217616, 0.257834, 0.325031, 0.468519, 0.746287", \
+            "0.154145, 0.293239, 0.342999, 0.403074, 0.47792, 0.582317, 0.80354", \
+            "0.249907, 0.462153, 0.542118, 0.637666, 0.752383, 0.891735, 1.06788" \
           );
         }
       }
@@ -137,26 +137,26 @@ library (opril_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0056475, 0.00613069, 0.00618483, 0.00622138, 0.00624516, 0.00626002, 0.00626876", \
-            "0.00549427, 0.00581156, 0.00592729, 0.00603234, 0.00611618, 0.00617617, 0.00621597", \
-            "0.00560607, 0.00572146, 0.00581593, 0.00592446, 0.00602802, 0.00611197, 0.00617257", \
-            "0.00595396, 0.00576823, 0.00579098, 0.00585086, 0.00593795, 0.00603036, 0.00610988", \
-            "0.00682711, 0.00617144, 0.0060618, 0.00599349, 0.00597735, 0.00600919, 0.00606722", \
-            "0.00883073, 0.00740587, 0.00706556, 0.00675396, 0.00649671, 0.00631901, 0.00622574", \
-            "0.0131867, 0.0105497, 0.0097984, 0.00904084, 0.0083125, 0.00766736, 0.00714995" \
+            "0.00563015, 0.00611571, 0.00616985, 0.00620637, 0.00623011, 0.00624493, 0.00625364", \
+            "0.00548085, 0.00579734, 0.00591291, 0.00601779, 0.00610146, 0.0061613, 0.006201", \
+            "0.00559404, 0.0057078, 0.005802, 0.00591027, 0.00601358, 0.0060973, 0.00615775", \
+            "0.00594379, 0.00575527, 0.00577766, 0.00583719, 0.00592394, 0.00601603, 0.00609529", \
+            "0.00681975, 0.00615931, 0.00604918, 0.00598045, 0.0059639, 0.00599536, 0.00605303", \
+            "0.00882744, 0.00739491, 0.00705382, 0.00674164, 0.0064839, 0.00630577, 0.00621208", \
+            "0.0131885, 0.0105406, 0.009788, 0.00902948, 0.00830045, 0.00765477, 0.00713689" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.00111755, -0.000646713, -0.000601498, -0.00057166, -0.000552533, -0.000540698, -0.000533518", \
-            "-0.00132061, -0.000942335, -0.000826581, -0.000729628, -0.000656753, -0.000606697, -0.000574156", \
-            "-0.00120761, -0.00104311, -0.000936121, -0.000826133, -0.000730492, -0.000658071, -0.000607936", \
-            "-0.000842114, -0.00100733, -0.000969018, -0.000895874, -0.000805935, -0.000721316, -0.000654186", \
-            "6.78145e-5, -0.000582253, -0.000689226, -0.000748701, -0.000754546, -0.000720608, -0.000671424", \
-            "0.00212308, 0.000739975, 0.00038822, 6.55911e-5, -0.000197039, -0.000375131, -0.000472779", \
-            "0.00653579, 0.00407267, 0.00331401, 0.00253017, 0.00176662, 0.0010886, 0.000545837" \
+            "-0.00117449, -0.000700788, -0.000655568, -0.000625759, -0.000606663, -0.000594853, -0.000587695", \
+            "-0.00137331, -0.000995781, -0.000880146, -0.00078334, -0.000710609, -0.000660669, -0.000628211", \
+            "-0.00125875, -0.00109601, -0.000989266, -0.000879521, -0.000784108, -0.000711875, -0.000661879", \
+            "-0.000891373, -0.00105945, -0.00102153, -0.000948749, -0.000859149, -0.000774824, -0.000707923", \
+            "2.11497e-5, -0.000633418, -0.000740934, -0.000800887, -0.000807176, -0.000773645, -0.000724811", \
+            "0.00207993, 0.000690045, 0.00033749, 1.42249e-5, -0.000248948, -0.000427533, -0.000525637", \
+            "0.00649697, 0.00402456, 0.00326465, 0.00247985, 0.00171556, 0.00103694, 0.00049365" \
           );
         }
       }
@@ -165,9 +165,9 @@ library (opril_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00605917;
-      rise_capacitance : 0.00606009;
-      fall_capacitance : 0.00605826;
+      capacitance : 0.00604906;
+      rise_capacitance : 0.00604997;
+      fall_capacitance : 0.00604815;
       max_transition : 2.5074;
     }
   }
@@ -206,52 +206,52 @@ library (opril_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.100596, 0.135069, 0.153774, 0.182902, 0.23031, 0.308462, 0.438174", \
-            "0.136399, 0.170719, 0.189367, 0.218481, 0.26592, 0.344131, 0.473894", \
-            "0.172501, 0.206642, 0.225251, 0.254333, 0.301778, 0.380035, 0.509858", \
-            "0.236461, 0.273336, 0.292033, 0.320923, 0.368131, 0.446245, 0.576028", \
-            "0.328554, 0.373862, 0.394517, 0.424383, 0.471491, 0.548997, 0.677974", \
-            "0.454582, 0.512538, 0.537808, 0.571323, 0.619812, 0.696818, 0.824984", \
-            "0.623017, 0.695905, 0.728918, 0.770939, 0.826052, 0.904873, 1.03169" \
+            "0.0976158, 0.131626, 0.150202, 0.179236, 0.226589, 0.304709, 0.4344", \
+            "0.133367, 0.167212, 0.185731, 0.214751, 0.262138, 0.340319, 0.470064", \
+            "0.169398, 0.203075, 0.22155, 0.250543, 0.297932, 0.376158, 0.505961", \
+            "0.232316, 0.26894, 0.287549, 0.316325, 0.363456, 0.441518, 0.571268", \
+            "0.32244, 0.367458, 0.387966, 0.417686, 0.464705, 0.54219, 0.671131", \
+            "0.445576, 0.503154, 0.528208, 0.561467, 0.609735, 0.686642, 0.814795", \
+            "0.609976, 0.682381, 0.715096, 0.756743, 0.81143, 0.88994, 1.01668" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0304674, 0.0608024, 0.0829424, 0.120998, 0.186451, 0.297005, 0.482075", \
-            "0.0305691, 0.060934, 0.0830325, 0.12104, 0.186468, 0.297012, 0.482078", \
-            "0.0310927, 0.0612129, 0.0832204, 0.121133, 0.186497, 0.297011, 0.482078", \
-            "0.0402531, 0.0657442, 0.0859772, 0.122451, 0.186891, 0.297088, 0.482088", \
-            "0.05829, 0.0821046, 0.099281, 0.131602, 0.191935, 0.299101, 0.4827", \
-            "0.0870491, 0.11255, 0.12736, 0.154152, 0.20708, 0.307759, 0.487108", \
-            "0.131487, 0.161318, 0.176894, 0.200402, 0.243482, 0.330901, 0.499519" \
+            "0.0295065, 0.0598722, 0.0821098, 0.120294, 0.185866, 0.296497, 0.481595", \
+            "0.029633, 0.0600001, 0.0821857, 0.120327, 0.185882, 0.296501, 0.481596", \
+            "0.0303837, 0.0603545, 0.0823931, 0.1204, 0.185899, 0.296512, 0.481601", \
+            "0.0397294, 0.0651025, 0.0853341, 0.121845, 0.186331, 0.296579, 0.481608", \
+            "0.0576199, 0.0813269, 0.0984848, 0.130917, 0.19138, 0.298658, 0.482276", \
+            "0.0861176, 0.111442, 0.126194, 0.152989, 0.206112, 0.307063, 0.486666", \
+            "0.130118, 0.159693, 0.175145, 0.198585, 0.241734, 0.329563, 0.498675" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.11374, 0.14989, 0.168185, 0.195174, 0.237111, 0.304462, 0.415184", \
-            "0.148417, 0.184415, 0.202693, 0.229698, 0.271671, 0.339061, 0.449812", \
-            "0.18346, 0.219288, 0.237553, 0.264577, 0.306589, 0.374031, 0.48483", \
-            "0.247199, 0.284761, 0.303189, 0.330255, 0.372252, 0.43967, 0.550466", \
-            "0.338173, 0.382828, 0.403344, 0.432067, 0.474948, 0.542429, 0.652565", \
-            "0.458243, 0.513581, 0.538128, 0.570649, 0.616234, 0.684726, 0.794823", \
-            "0.609923, 0.6783, 0.709406, 0.749275, 0.801574, 0.874075, 0.984767" \
+            "0.1103, 0.145887, 0.163964, 0.19073, 0.232482, 0.299718, 0.41038", \
+            "0.144919, 0.180346, 0.198406, 0.225191, 0.266981, 0.334256, 0.444948", \
+            "0.179909, 0.215172, 0.233223, 0.260027, 0.301855, 0.369183, 0.479924", \
+            "0.242671, 0.279928, 0.298188, 0.32504, 0.366837, 0.434121, 0.544844", \
+            "0.331527, 0.375835, 0.396163, 0.424675, 0.467355, 0.534713, 0.644791", \
+            "0.448494, 0.503412, 0.527719, 0.55994, 0.605196, 0.673433, 0.783416", \
+            "0.595936, 0.663797, 0.694599, 0.734064, 0.785875, 0.857908, 0.968318" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0349649, 0.0620794, 0.0799107, 0.109608, 0.160393, 0.246992, 0.393507", \
-            "0.0349961, 0.0621977, 0.079997, 0.109672, 0.160421, 0.246997, 0.393512", \
-            "0.0353368, 0.0624626, 0.0801894, 0.109783, 0.160475, 0.247021, 0.393513", \
-            "0.0429179, 0.0664052, 0.0829475, 0.11134, 0.1612, 0.247275, 0.393574", \
-            "0.0613481, 0.083186, 0.0976951, 0.123104, 0.16914, 0.251378, 0.395115", \
-            "0.091083, 0.113341, 0.126208, 0.148112, 0.188733, 0.26496, 0.403245", \
-            "0.136538, 0.161484, 0.174562, 0.194266, 0.228473, 0.294381, 0.421908" \
+            "0.0338426, 0.0608411, 0.0786792, 0.108437, 0.159348, 0.246108, 0.392754", \
+            "0.0339042, 0.0609399, 0.0787762, 0.108486, 0.159374, 0.246118, 0.392759", \
+            "0.0341718, 0.0612671, 0.0789873, 0.10861, 0.159428, 0.246139, 0.392761", \
+            "0.0423346, 0.0655874, 0.0820092, 0.110371, 0.160222, 0.246405, 0.392814", \
+            "0.0605944, 0.082249, 0.0967064, 0.122106, 0.168272, 0.250604, 0.394432", \
+            "0.0900559, 0.112109, 0.124858, 0.146713, 0.187369, 0.2638, 0.402423", \
+            "0.135003, 0.159706, 0.172642, 0.1922, 0.226382, 0.292481, 0.420477" \
           );
         }
       }
@@ -262,26 +262,26 @@ library (opril_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.012287, 0.0130095, 0.0132781, 0.0135248, 0.0137182, 0.0138514, 0.0139364", \
-            "0.0121176, 0.0127314, 0.0129659, 0.0132086, 0.0134292, 0.013601, 0.0137187", \
-            "0.0120515, 0.0125247, 0.0127326, 0.0129667, 0.0132031, 0.0134102, 0.0135681", \
-            "0.012169, 0.0124217, 0.0125845, 0.0127886, 0.0130193, 0.0132479, 0.0134458", \
-            "0.0127509, 0.0126362, 0.012726, 0.0128696, 0.0130608, 0.0132792, 0.0134961", \
-            "0.0143455, 0.0135365, 0.0135066, 0.0135454, 0.0136527, 0.0138169, 0.0140143", \
-            "0.0179296, 0.0158897, 0.0156408, 0.0154992, 0.0154563, 0.0155045, 0.0156258" \
+            "0.0113964, 0.0121183, 0.012381, 0.0126196, 0.0128049, 0.0129314, 0.0130117", \
+            "0.0112152, 0.0118212, 0.01205, 0.0122861, 0.0125003, 0.0126667, 0.0127807", \
+            "0.0111482, 0.0116127, 0.011816, 0.0120443, 0.0122745, 0.0124757, 0.0126293", \
+            "0.0112696, 0.0115153, 0.0116744, 0.0118735, 0.0120981, 0.0123201, 0.0125122", \
+            "0.0118566, 0.0117365, 0.011824, 0.0119641, 0.0121503, 0.0123626, 0.0125729", \
+            "0.0134561, 0.0126434, 0.0126134, 0.0126509, 0.0127554, 0.0129152, 0.0131067", \
+            "0.0170393, 0.0150007, 0.0147553, 0.0146161, 0.0145739, 0.0146208, 0.0147386" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0156471, 0.0163719, 0.0166412, 0.0168798, 0.0170639, 0.017191, 0.0172735", \
-            "0.0154701, 0.0160955, 0.0163473, 0.0165945, 0.0168041, 0.0169585, 0.0170617", \
-            "0.0154105, 0.0158957, 0.0161261, 0.0163758, 0.0166119, 0.0168037, 0.0169419", \
-            "0.0155716, 0.0157894, 0.0159709, 0.0161972, 0.0164423, 0.0166688, 0.0168506", \
-            "0.0162537, 0.0160102, 0.0161023, 0.0162611, 0.0164723, 0.0167025, 0.0169149", \
-            "0.0179649, 0.0169338, 0.0168739, 0.0169057, 0.0170233, 0.0172034, 0.0174083", \
-            "0.0215955, 0.0193453, 0.0190113, 0.0188181, 0.0187564, 0.0188083, 0.01894" \
+            "0.0156331, 0.0163617, 0.0166245, 0.0168545, 0.0170304, 0.017151, 0.0172289", \
+            "0.0154451, 0.0160677, 0.0163135, 0.0165534, 0.0167563, 0.0169053, 0.0170049", \
+            "0.0153858, 0.0158652, 0.0160905, 0.0163341, 0.0165638, 0.0167501, 0.0168844", \
+            "0.0155532, 0.0157646, 0.0159422, 0.016163, 0.0164015, 0.0166214, 0.0167979", \
+            "0.0162389, 0.0159912, 0.0160813, 0.0162365, 0.0164422, 0.0166658, 0.0168717", \
+            "0.0179514, 0.0169193, 0.0168602, 0.0168913, 0.0170061, 0.0171812, 0.0173799", \
+            "0.0215766, 0.0193318, 0.019003, 0.0188137, 0.0187537, 0.0188045, 0.0189324" \
           );
         }
       }
@@ -290,9 +290,9 @@ library (opril_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00325291;
-      rise_capacitance : 0.00325349;
-      fall_capacitance : 0.00325233;
+      capacitance : 0.00342843;
+      rise_capacitance : 0.00342905;
+      fall_capacitance : 0.00342781;
       max_transition : 2.5074;
     }
   }

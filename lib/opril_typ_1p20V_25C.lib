@@ -81,52 +81,52 @@ library (opril_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0167581, 0.0486932, 0.0703468, 0.105984, 0.16552, 0.264653, 0.429814", \
-            "0.0335641, 0.0820987, 0.103778, 0.139504, 0.199166, 0.298416, 0.463668", \
-            "0.0417756, 0.110077, 0.137005, 0.173158, 0.232794, 0.332056, 0.497337", \
-            "0.0520208, 0.149127, 0.188403, 0.237563, 0.300652, 0.399877, 0.565122", \
-            "0.0636389, 0.200063, 0.257669, 0.330477, 0.422063, 0.536075, 0.70136", \
-            "0.07472, 0.263137, 0.345662, 0.452326, 0.588604, 0.758652, 0.969392", \
-            "0.0811659, 0.337425, 0.452799, 0.604636, 0.803164, 1.05599, 1.3718" \
+            "0.0166695, 0.0486063, 0.0702599, 0.105897, 0.165433, 0.264566, 0.429727", \
+            "0.0333187, 0.0820138, 0.103693, 0.139419, 0.19908, 0.298329, 0.463581", \
+            "0.0414454, 0.109959, 0.136913, 0.173073, 0.232709, 0.33197, 0.49725", \
+            "0.0515799, 0.14896, 0.188273, 0.237462, 0.300568, 0.399792, 0.565036", \
+            "0.0630483, 0.199824, 0.25748, 0.330333, 0.421953, 0.53599, 0.701275", \
+            "0.073932, 0.2628, 0.345396, 0.452116, 0.588444, 0.75853, 0.969299", \
+            "0.0801397, 0.336962, 0.452426, 0.60434, 0.802932, 1.05582, 1.37166" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00906933, 0.0529125, 0.0840834, 0.135635, 0.221953, 0.365819, 0.605595", \
-            "0.0254687, 0.0596421, 0.086294, 0.135642, 0.221961, 0.365822, 0.605596", \
-            "0.0364732, 0.0783975, 0.0996347, 0.141857, 0.222365, 0.36583, 0.605602", \
-            "0.0538304, 0.114637, 0.138684, 0.172459, 0.239283, 0.368836, 0.605599", \
-            "0.0817412, 0.170816, 0.206175, 0.250479, 0.308361, 0.41258, 0.619", \
-            "0.128448, 0.256103, 0.309128, 0.375485, 0.45845, 0.563397, 0.725678", \
-            "0.210611, 0.388356, 0.465629, 0.56468, 0.690054, 0.844932, 1.03784" \
+            "0.00898872, 0.0528046, 0.0839747, 0.135526, 0.221845, 0.36571, 0.605486", \
+            "0.0253289, 0.0595596, 0.0861996, 0.135535, 0.221853, 0.365713, 0.605487", \
+            "0.0362772, 0.0783383, 0.0995588, 0.141765, 0.22226, 0.365722, 0.605493", \
+            "0.0535536, 0.11454, 0.138614, 0.172385, 0.239192, 0.368734, 0.605491", \
+            "0.0813529, 0.170673, 0.206072, 0.2504, 0.308292, 0.412498, 0.618901", \
+            "0.127911, 0.255891, 0.30897, 0.375366, 0.458362, 0.563329, 0.725602", \
+            "0.209928, 0.388052, 0.465391, 0.564499, 0.689919, 0.844832, 1.03777" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0157831, 0.0412604, 0.058473, 0.0868187, 0.134193, 0.213092, 0.344552", \
-            "0.0334124, 0.0762126, 0.0937281, 0.122137, 0.16959, 0.248559, 0.380071", \
-            "0.0430085, 0.103945, 0.127553, 0.157523, 0.204926, 0.283875, 0.415389", \
-            "0.0560125, 0.144135, 0.178932, 0.222161, 0.276287, 0.355073, 0.486481", \
-            "0.0731097, 0.199364, 0.251161, 0.315956, 0.396756, 0.496587, 0.6295", \
-            "0.0949264, 0.272663, 0.348385, 0.444919, 0.566741, 0.717269, 0.902318", \
-            "0.122553, 0.368232, 0.476314, 0.616633, 0.797416, 1.02452, 1.30508" \
+            "0.0157099, 0.0411907, 0.0584033, 0.0867489, 0.134123, 0.213022, 0.344482", \
+            "0.0331918, 0.0761386, 0.09366, 0.122068, 0.169521, 0.24849, 0.380002", \
+            "0.0427255, 0.103842, 0.127473, 0.157455, 0.204857, 0.283806, 0.415319", \
+            "0.055605, 0.143986, 0.178818, 0.222072, 0.276219, 0.355004, 0.486413", \
+            "0.0725441, 0.199149, 0.250992, 0.315828, 0.396659, 0.496513, 0.629432", \
+            "0.0941636, 0.272352, 0.348141, 0.444729, 0.566599, 0.717162, 0.902237", \
+            "0.121546, 0.367796, 0.475967, 0.61636, 0.797206, 1.02436, 1.30496" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00709355, 0.0393, 0.0624497, 0.100737, 0.164847, 0.271696, 0.449779", \
-            "0.0221461, 0.0471945, 0.0657239, 0.101048, 0.164855, 0.271702, 0.449782", \
-            "0.0329405, 0.0659931, 0.0802661, 0.109108, 0.166364, 0.271703, 0.449789", \
-            "0.0500758, 0.0993873, 0.118034, 0.142105, 0.186707, 0.277793, 0.449783", \
-            "0.0780908, 0.152732, 0.180817, 0.215401, 0.259389, 0.327683, 0.470756", \
-            "0.125085, 0.236131, 0.279532, 0.33268, 0.397913, 0.47887, 0.588444", \
-            "0.207609, 0.368056, 0.433833, 0.515842, 0.617069, 0.739694, 0.889611" \
+            "0.00703331, 0.0392196, 0.0623694, 0.100656, 0.164766, 0.271616, 0.449698", \
+            "0.0220605, 0.0471432, 0.0656549, 0.10097, 0.164773, 0.271622, 0.449702", \
+            "0.0327838, 0.0659501, 0.0802104, 0.109044, 0.166289, 0.271624, 0.449709", \
+            "0.0498532, 0.0993193, 0.117979, 0.142061, 0.186649, 0.27772, 0.449702", \
+            "0.0777475, 0.152622, 0.180737, 0.215342, 0.259344, 0.327627, 0.470688", \
+            "0.124581, 0.235958, 0.279402, 0.332587, 0.397846, 0.47882, 0.588395", \
+            "0.206938, 0.367797, 0.433636, 0.515695, 0.616962, 0.739618, 0.889556" \
           );
         }
       }
@@ -137,26 +137,26 @@ library (opril_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00700308, 0.00765625, 0.00776055, 0.0078352, 0.00788566, 0.00791805, 0.00793827", \
-            "0.0071343, 0.00725854, 0.00737974, 0.00751883, 0.00765049, 0.00775637, 0.00783272", \
-            "0.00758174, 0.00732857, 0.00735882, 0.00743849, 0.007551, 0.00766681, 0.00776442", \
-            "0.00866865, 0.00783713, 0.00769752, 0.00761409, 0.00760021, 0.00764554, 0.00771932", \
-            "0.0111275, 0.00938646, 0.008956, 0.0085614, 0.00823934, 0.00802305, 0.00791412", \
-            "0.0164021, 0.0132952, 0.0123678, 0.0114201, 0.0105023, 0.00969083, 0.00904749", \
-            "0.0273728, 0.022423, 0.0206673, 0.0187537, 0.0167556, 0.0147871, 0.0129714" \
+            "0.00698322, 0.00763792, 0.00774221, 0.00781678, 0.00786716, 0.00789948, 0.00791965", \
+            "0.00711976, 0.00724169, 0.00736255, 0.00750131, 0.00763265, 0.00773826, 0.00781441", \
+            "0.00756941, 0.00731258, 0.00734236, 0.00742158, 0.00753366, 0.00764908, 0.00774637", \
+            "0.00865957, 0.0078222, 0.00768195, 0.00759796, 0.00758355, 0.00762839, 0.00770173", \
+            "0.0111228, 0.00937298, 0.00894155, 0.0085462, 0.00822351, 0.00800665, 0.00789717", \
+            "0.0164028, 0.013284, 0.012355, 0.0114061, 0.0104874, 0.00967527, 0.00903133", \
+            "0.0273796, 0.0224152, 0.020657, 0.0187415, 0.0167421, 0.0147726, 0.0129561" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.00172667, -0.001054, -0.000968623, -0.000910116, -0.000871666, -0.000847413, -0.000832422", \
-            "-0.00169128, -0.00145335, -0.00131218, -0.00117288, -0.00105547, -0.000968414, -0.000908883", \
-            "-0.00127001, -0.00143565, -0.00136716, -0.00126048, -0.00114222, -0.0010379, -0.00095836", \
-            "-0.000208133, -0.000994665, -0.00109864, -0.00113761, -0.00111378, -0.00105279, -0.000984583", \
-            "0.00222824, 0.000474626, 6.5431e-5, -0.000290552, -0.000559008, -0.00072237, -0.000799473", \
-            "0.0074845, 0.00429303, 0.00335593, 0.00242202, 0.00154673, 0.000803372, 0.000236836", \
-            "0.0184437, 0.0133344, 0.0115213, 0.00956116, 0.0075542, 0.00562908, 0.00390507" \
+            "-0.00179585, -0.00112066, -0.00103528, -0.000976826, -0.000938438, -0.000914235, -0.000899282", \
+            "-0.00175442, -0.00151876, -0.00137788, -0.00123886, -0.00112171, -0.00103488, -0.000975505", \
+            "-0.00133073, -0.00150016, -0.00143214, -0.0013259, -0.00120803, -0.00110405, -0.00102477", \
+            "-0.000265378, -0.00105798, -0.00116264, -0.00120221, -0.00117893, -0.00111842, -0.00105061", \
+            "0.00217565, 0.000412891, 2.66816e-6, -0.000354124, -0.000623269, -0.000787249, -0.000864905", \
+            "0.00743752, 0.00423371, 0.00329493, 0.00235977, 0.00148354, 0.000739427, 0.000172221", \
+            "0.0184029, 0.0132787, 0.0114631, 0.00950092, 0.00749247, 0.00556627, 0.00384143" \
           );
         }
       }
@@ -165,9 +165,9 @@ library (opril_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00629611;
-      rise_capacitance : 0.00629703;
-      fall_capacitance : 0.00629519;
+      capacitance : 0.00628599;
+      rise_capacitance : 0.00628691;
+      fall_capacitance : 0.00628508;
       max_transition : 2.5074;
     }
   }
@@ -206,52 +206,52 @@ library (opril_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0640241, 0.0860401, 0.0980197, 0.116655, 0.146946, 0.196844, 0.279635", \
-            "0.099091, 0.120895, 0.132814, 0.151421, 0.181729, 0.231689, 0.314544", \
-            "0.130623, 0.153461, 0.165364, 0.183867, 0.214082, 0.263995, 0.346849", \
-            "0.177042, 0.203858, 0.216599, 0.235441, 0.265527, 0.315082, 0.397627", \
-            "0.241418, 0.27427, 0.289111, 0.30941, 0.339853, 0.389095, 0.47121", \
-            "0.328286, 0.368276, 0.386848, 0.410962, 0.443794, 0.493179, 0.574435", \
-            "0.44478, 0.492013, 0.515598, 0.546286, 0.585953, 0.639245, 0.720467" \
+            "0.06227, 0.0840037, 0.0959025, 0.114476, 0.144731, 0.194608, 0.277385", \
+            "0.0972756, 0.118802, 0.13063, 0.149176, 0.179454, 0.229391, 0.312234", \
+            "0.128342, 0.151002, 0.162824, 0.181265, 0.211433, 0.261319, 0.344159", \
+            "0.173773, 0.20039, 0.213045, 0.231802, 0.261842, 0.311382, 0.393905", \
+            "0.236695, 0.269317, 0.284028, 0.30418, 0.334511, 0.38371, 0.465823", \
+            "0.321566, 0.361283, 0.379692, 0.403575, 0.43618, 0.485429, 0.56667", \
+            "0.435387, 0.482321, 0.50571, 0.536121, 0.575442, 0.628415, 0.709536" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0189997, 0.0388058, 0.0531559, 0.0777822, 0.120118, 0.191632, 0.311366", \
-            "0.019355, 0.0390601, 0.0533079, 0.0778441, 0.120139, 0.191643, 0.311371", \
-            "0.0235823, 0.0410292, 0.0545153, 0.0783417, 0.120298, 0.191671, 0.311384", \
-            "0.0324455, 0.0486929, 0.0605259, 0.0823687, 0.122313, 0.192403, 0.311543", \
-            "0.046594, 0.0633642, 0.0736626, 0.0924313, 0.128784, 0.195883, 0.313197", \
-            "0.0684204, 0.0870916, 0.0972908, 0.113447, 0.144202, 0.204979, 0.317936", \
-            "0.102052, 0.122575, 0.134616, 0.151348, 0.177786, 0.228907, 0.331575" \
+            "0.0184176, 0.0382334, 0.0526419, 0.0773469, 0.11976, 0.191323, 0.311076", \
+            "0.0188345, 0.0384788, 0.0527843, 0.077426, 0.119788, 0.191335, 0.311083", \
+            "0.0234275, 0.0405595, 0.0540032, 0.0779881, 0.119969, 0.191374, 0.311087", \
+            "0.0320637, 0.0482637, 0.0600398, 0.0819147, 0.121957, 0.192113, 0.311268", \
+            "0.0460527, 0.0626989, 0.0729496, 0.0917724, 0.128234, 0.1955, 0.312935", \
+            "0.067656, 0.0861388, 0.0962991, 0.112426, 0.14324, 0.204332, 0.317511", \
+            "0.10095, 0.121328, 0.133251, 0.14988, 0.176279, 0.227677, 0.330807" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0746704, 0.0973853, 0.108746, 0.125331, 0.150804, 0.191338, 0.257669", \
-            "0.107957, 0.130495, 0.141837, 0.158438, 0.183952, 0.224531, 0.2909", \
-            "0.139195, 0.162165, 0.173544, 0.190172, 0.215703, 0.256296, 0.322679", \
-            "0.185136, 0.211531, 0.2239, 0.241296, 0.267261, 0.307848, 0.373969", \
-            "0.246538, 0.278009, 0.292341, 0.311583, 0.338892, 0.380128, 0.44631", \
-            "0.325055, 0.362648, 0.380215, 0.402994, 0.433425, 0.476463, 0.542885", \
-            "0.422779, 0.466977, 0.488887, 0.517402, 0.554194, 0.60258, 0.671586" \
+            "0.0725296, 0.0948946, 0.106113, 0.122546, 0.147885, 0.188328, 0.254611", \
+            "0.105771, 0.127957, 0.139158, 0.15561, 0.18099, 0.221479, 0.287801", \
+            "0.136604, 0.159354, 0.170606, 0.187083, 0.212474, 0.252973, 0.31931", \
+            "0.181475, 0.207663, 0.219901, 0.237166, 0.263001, 0.303516, 0.369566", \
+            "0.241313, 0.272531, 0.28672, 0.305784, 0.332896, 0.373975, 0.440086", \
+            "0.317724, 0.355058, 0.372424, 0.394988, 0.425131, 0.467897, 0.534155", \
+            "0.412713, 0.456607, 0.478328, 0.506558, 0.542999, 0.590983, 0.659691" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0221675, 0.0389259, 0.0497455, 0.0676268, 0.0980721, 0.149988, 0.238036", \
-            "0.0223447, 0.0391047, 0.0499124, 0.0677425, 0.098125, 0.150011, 0.23804", \
-            "0.0255143, 0.0406406, 0.0509355, 0.0683672, 0.0984312, 0.150126, 0.238078", \
-            "0.0347375, 0.0489097, 0.0580604, 0.0738655, 0.102017, 0.15195, 0.238701", \
-            "0.0496682, 0.063796, 0.0721463, 0.0862313, 0.111775, 0.1587, 0.242674", \
-            "0.0723848, 0.087419, 0.0958008, 0.108531, 0.130666, 0.172553, 0.251477", \
-            "0.106773, 0.12294, 0.132524, 0.145849, 0.166073, 0.201893, 0.271979" \
+            "0.0214738, 0.0381437, 0.0489559, 0.0668624, 0.0973775, 0.149398, 0.237544", \
+            "0.0216291, 0.038356, 0.0491338, 0.0669734, 0.0974316, 0.14942, 0.237548", \
+            "0.0250331, 0.0400984, 0.0502754, 0.0676561, 0.0977871, 0.149556, 0.237589", \
+            "0.0341979, 0.0483287, 0.0574562, 0.0732647, 0.101452, 0.151426, 0.238252", \
+            "0.0490715, 0.0630674, 0.0713344, 0.0854013, 0.110946, 0.158016, 0.242197", \
+            "0.0715156, 0.0864287, 0.0946504, 0.107343, 0.129496, 0.171471, 0.250659", \
+            "0.105548, 0.121598, 0.131088, 0.144287, 0.164392, 0.200302, 0.270702" \
           );
         }
       }
@@ -262,26 +262,26 @@ library (opril_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0152987, 0.016161, 0.0165094, 0.0168405, 0.0171075, 0.0172943, 0.0174144", \
-            "0.0150895, 0.0156608, 0.0159336, 0.0162435, 0.0165554, 0.0168246, 0.0170268", \
-            "0.0152622, 0.0155424, 0.0157539, 0.0160239, 0.0163287, 0.0166258, 0.0168767", \
-            "0.0159813, 0.0157794, 0.0158942, 0.0160839, 0.0163384, 0.0166264, 0.0169055", \
-            "0.0179252, 0.0168218, 0.0167804, 0.0168319, 0.0169776, 0.0171991, 0.017459", \
-            "0.0222276, 0.0195797, 0.0192679, 0.0190907, 0.0190422, 0.0191152, 0.0192828", \
-            "0.0308951, 0.0260481, 0.0251744, 0.0245762, 0.0241895, 0.0239892, 0.0239527" \
+            "0.0141932, 0.0150584, 0.0153999, 0.015721, 0.0159776, 0.0161558, 0.0162697", \
+            "0.0139733, 0.0145363, 0.0148035, 0.0151062, 0.01541, 0.0156718, 0.0158684", \
+            "0.0141509, 0.0144235, 0.0146306, 0.0148943, 0.0151914, 0.0154802, 0.0157239", \
+            "0.0148751, 0.0146676, 0.0147798, 0.0149653, 0.0152135, 0.0154935, 0.0157644", \
+            "0.0168238, 0.0157175, 0.0156763, 0.0157265, 0.0158687, 0.0160844, 0.0163367", \
+            "0.0211252, 0.0184811, 0.0181742, 0.0180002, 0.0179528, 0.018024, 0.0181869", \
+            "0.0297846, 0.0249489, 0.024088, 0.0235005, 0.0231215, 0.0229257, 0.0228899" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0196254, 0.0204483, 0.0207958, 0.0211121, 0.0213609, 0.0215349, 0.0216486", \
-            "0.0194098, 0.019978, 0.0202792, 0.0206044, 0.0209069, 0.0211485, 0.0213204", \
-            "0.0196379, 0.0198736, 0.0201151, 0.0204142, 0.0207309, 0.0210145, 0.0212355", \
-            "0.0205412, 0.0201474, 0.0202788, 0.0204989, 0.0207821, 0.0210785, 0.0213402", \
-            "0.0227463, 0.0212678, 0.021211, 0.0212788, 0.0214562, 0.0217042, 0.0219686", \
-            "0.0272992, 0.0241833, 0.0237808, 0.0235793, 0.0235486, 0.0236556, 0.0238491", \
-            "0.0361309, 0.0309441, 0.0298513, 0.0291293, 0.0287127, 0.0285353, 0.0285381" \
+            "0.0195968, 0.0204311, 0.0207712, 0.0210772, 0.0213156, 0.0214813, 0.0215891", \
+            "0.0193743, 0.0199407, 0.020236, 0.0205534, 0.0208479, 0.0210826, 0.0212498", \
+            "0.019613, 0.0198429, 0.0200796, 0.0203718, 0.0206802, 0.0209557, 0.0211703", \
+            "0.0205205, 0.0201236, 0.0202526, 0.020468, 0.0207442, 0.0210321, 0.021286", \
+            "0.0227252, 0.021249, 0.0211935, 0.0212605, 0.021434, 0.0216753, 0.0219317", \
+            "0.0272686, 0.0241642, 0.0237696, 0.0235732, 0.0235441, 0.0236488, 0.0238369", \
+            "0.0360836, 0.0309157, 0.0298403, 0.0291333, 0.0287267, 0.0285544, 0.0285574" \
           );
         }
       }
@@ -290,9 +290,9 @@ library (opril_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00337137;
-      rise_capacitance : 0.00337195;
-      fall_capacitance : 0.00337079;
+      capacitance : 0.0035469;
+      rise_capacitance : 0.00354753;
+      fall_capacitance : 0.00354627;
       max_transition : 2.5074;
     }
   }

@@ -165,8 +165,8 @@ pub fn logic(tech: &Tech, source: &Source, plan: &Plan, routing: &Routing) -> Re
         let on_track = cell
             .net_shapes(Layer::Metal1, name)
             .into_iter()
-            .find(|rect| rect.width() > rect.height() && (rect.y0 + rect.y1) / 2 == y)
-            .ok_or_else(|| Error::at(&source.recipe_path, format!("pin {name} has no Metal1 bar on track {}", pin.track)))?;
+            .find(|rect| (rect.width() > rect.height() && (rect.y0 + rect.y1) / 2 == y) || (rect.y0 < y && y < rect.y1))
+            .ok_or_else(|| Error::at(&source.recipe_path, format!("pin {name} has no Metal1 on track {}", pin.track)))?;
         cell.labels.push(Label { layer: Layer::Metal1, x: (on_track.x0 + on_track.x1) / 2, y, text: name.clone() });
         let gate_area = source
             .schematic

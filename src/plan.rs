@@ -363,11 +363,13 @@ impl Plan {
                         .map(|offset| Rect::new((-post).min(offset - landing), low, post.max(offset + landing), high))
                         .collect();
                     if !one_row {
-                        // a site wide, so that it crosses a vertical routing track, centred or to either side
+                        // a site wide, so that it crosses a vertical routing track, centred or to either side, or
+                        // the riser alone, where the access points lie on wires of the track model
                         bars.extend([
                             Rect::new(-half, low, half, high),
                             Rect::new(post - t.site_width, low, post, high),
                             Rect::new(-post, low, t.site_width - post, high),
+                            Rect::new(-post, low, post, high),
                         ]);
                     }
                     bars.sort_by_key(|bar| (bar.x0, bar.x1));

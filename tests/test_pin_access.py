@@ -181,24 +181,22 @@ class PinAccess(unittest.TestCase):
         """Points of the committed opril_inv_2 LEF, worked out from its RECTs.
 
         The cell is 1.92 um wide, so the inner grid lines are x 0.48, 0.96 and 1.44, and the tracks are y = 0.42 j.
-        Pin A is a bar at x 1.60 to 1.76, y 1.60 to 2.60, with stubs from x 1.34 at y 1.60 to 1.76 and 2.44 to 2.60.
-        Only x 1.44 meets it, in the stubs, at y 1.68 and 2.52. At (1.44, 1.68) the 0.21 by 0.29 um Metal1 landing
-        is x 1.335 to 1.545, y 1.535 to 1.825, 0.435 um above the VSS stub that ends at y 1.10, and 0.23 um in x and
-        0.195 um in y from the corner of Y's bar (x up to 1.105, y from 2.02), 0.30 um apart. At (1.44, 2.52) it is
-        y 2.375 to 2.665, 0.935 um below the VDD column from y 3.60, and 0.30 um from the same corner of Y's bar.
-        Both clear M1.b (0.18), and the cell has no Metal2 or Via1.
-        Pin Y is a column at x 0.88 to 1.04, y 0.50 to 4.54, with a bar at y 2.02 to 2.18 from x 0.815 to 1.105.
-        Only x 0.96 meets it, on tracks 2 to 10 (y 0.84 to 4.20). The 0.29 by 0.21 um landing there is x 0.815 to
-        1.105, 0.19 um from the VDD band contact's Metal1 (x up to 0.625), 0.255 um from the VDD strap (x up to 0.56)
-        and 0.235 um from A's stubs (x from 1.34). The landing on track 2 starts at y 0.735 and the one on track 10
-        ends at y 4.305, both more than 0.5 um from a rail.
+        Pin A is a bar at x 0.16 to 0.32, y 1.60 to 2.60, with stubs to x 0.58 at y 1.60 to 1.76 and 2.44 to 2.60.
+        Only x 0.48 meets it, in the stubs, at y 1.68 and 2.52. At (0.48, 1.68) the 0.21 by 0.29 um Metal1 landing
+        is x 0.375 to 0.585, y 1.535 to 1.825, 0.195 um below Y's bar at y 2.02 and 0.435 um above the VSS stub that
+        ends at y 1.10. At (0.48, 2.52) it is y 2.375 to 2.665, 0.195 um above Y's bar (top 2.18) and 0.935 um
+        below the VDD column from y 3.60. Both clear M1.b (0.18), and the cell has no Metal2 or Via1.
+        Pin Y is a column at x 0.88 to 1.04, y 0.50 to 4.54, with a bar at y 2.02 to 2.18 from x 0.56. Only x 0.96
+        meets it, on tracks 2 to 10 (y 0.84 to 4.20). The 0.29 by 0.21 um landing there is x 0.815 to 1.105, 0.19
+        um from the VDD block at x 1.295 and 0.235 um from A's stubs (x 0.58). The landing on track 2 starts at y
+        0.695 and the one on track 10 ends at y 4.345, both 0.475 um from a rail.
         A has 2 points and Y has 9.
         """
         self.announce("pins A and Y of opril_inv_2")
-        self.assertEqual(points(INVERTER), {"A": {(1440, 1680), (1440, 2520)}, "Y": {(960, 420 * j) for j in range(2, 11)}})
+        self.assertEqual(points(INVERTER), {"A": {(480, 1680), (480, 2520)}, "Y": {(960, 420 * j) for j in range(2, 11)}})
         code, output = run_check(INVERTER)
         self.assertPassed(code, output)
-        self.assertIn("opril_inv_2 A: 2 points on 1 track (x 1.44; y 1.68 2.52)\n", output)
+        self.assertIn("opril_inv_2 A: 2 points on 1 track (x 0.48; y 1.68 2.52)\n", output)
         self.assertIn("opril_inv_2 Y: 9 points on 1 track (x 0.96; y 0.84 1.26 1.68 2.1 2.52 2.94 3.36 3.78 4.2)\n", output)
         self.assertIn("pin_access: least 2 access points, on opril_inv_2 A\n", output)
 

@@ -10,7 +10,7 @@ module opril_buf_4 (A, X, VDD, VSS);
   assign X = A;
 
   specify
-    (A => X) = (0.2354, 0.2413);
+    (A => X) = (0.2318, 0.2372);
   endspecify
 endmodule
 `endcelldefine

@@ -100,21 +100,21 @@ The table gives each figure at the middle grid point of the tables (input slew 0
 | Corner | Figure | opril_inv_2 | sg13g2_inv_2 | Ratio |
 |---|---|---|---|---|
 | typ_1p20V_25C | area | 9.677 um2 | 7.258 um2 | 1.33 |
-| typ_1p20V_25C | rise delay | 237.6 ps | 248.7 ps | 0.96 |
-| typ_1p20V_25C | fall delay | 222.2 ps | 234.8 ps | 0.95 |
-| typ_1p20V_25C | rise slew | 172.5 ps | 197.8 ps | 0.87 |
-| typ_1p20V_25C | fall slew | 142.1 ps | 170.2 ps | 0.84 |
-| typ_1p20V_25C | input capacitance | 6.296 fF | 5.675 fF | 1.11 |
+| typ_1p20V_25C | rise delay | 237.5 ps | 248.7 ps | 0.95 |
+| typ_1p20V_25C | fall delay | 222.1 ps | 234.8 ps | 0.95 |
+| typ_1p20V_25C | rise slew | 172.4 ps | 197.8 ps | 0.87 |
+| typ_1p20V_25C | fall slew | 142.1 ps | 170.2 ps | 0.83 |
+| typ_1p20V_25C | input capacitance | 6.286 fF | 5.675 fF | 1.11 |
 | typ_1p20V_25C | leakage | 91.51 pW | 126 pW | 0.73 |
 | slow_1p08V_125C | area | 9.677 um2 | 7.258 um2 | 1.33 |
-| slow_1p08V_125C | rise delay | 303.3 ps | 332.2 ps | 0.91 |
-| slow_1p08V_125C | fall delay | 285.2 ps | 318.1 ps | 0.90 |
-| slow_1p08V_125C | rise slew | 225.6 ps | 258.1 ps | 0.87 |
-| slow_1p08V_125C | fall slew | 186.3 ps | 227.4 ps | 0.82 |
-| slow_1p08V_125C | input capacitance | 6.059 fF | 5.343 fF | 1.13 |
+| slow_1p08V_125C | rise delay | 303.2 ps | 332.2 ps | 0.91 |
+| slow_1p08V_125C | fall delay | 285.1 ps | 318.1 ps | 0.90 |
+| slow_1p08V_125C | rise slew | 225.5 ps | 258.1 ps | 0.87 |
+| slow_1p08V_125C | fall slew | 186.2 ps | 227.4 ps | 0.82 |
+| slow_1p08V_125C | input capacitance | 6.049 fF | 5.343 fF | 1.13 |
 | slow_1p08V_125C | leakage | 602.5 pW | 612.9 pW | 0.98 |
 
-opril_inv_2 has the kit's transistor sizes. At this point it is 4 to 10 % faster, with slews 13 to 18 % sharper, and its input capacitance is 11 to 13 % higher. That capacitance includes the two gate pads and the jumper that the split gates add. The kit's figures come from the kit's own characterisation, whose netlists and set-up are not this project's, so each ratio compares two characterisations as well as two layouts.
+opril_inv_2 has the kit's transistor sizes. At this point it is 5 to 10 % faster, with slews 13 to 18 % sharper, and its input capacitance is 11 to 13 % higher. That capacitance includes the two gate pads and the jumper that the split gates add. The kit's figures come from the kit's own characterisation, whose netlists and set-up are not this project's, so each ratio compares two characterisations as well as two layouts.
 
 ## opril_buf_4
 
@@ -125,21 +125,21 @@ The table gives each figure at the middle grid point of the tables (input slew 0
 | Corner | Figure | opril_buf_4 | sg13g2_buf_4 | Ratio |
 |---|---|---|---|---|
 | typ_1p20V_25C | area | 16.93 um2 | 14.52 um2 | 1.17 |
-| typ_1p20V_25C | rise delay | 235.4 ps | 244.3 ps | 0.96 |
-| typ_1p20V_25C | fall delay | 241.3 ps | 209.3 ps | 1.15 |
-| typ_1p20V_25C | rise slew | 82.37 ps | 88.53 ps | 0.93 |
-| typ_1p20V_25C | fall slew | 73.87 ps | 71.75 ps | 1.03 |
-| typ_1p20V_25C | input capacitance | 3.371 fF | 3.702 fF | 0.91 |
+| typ_1p20V_25C | rise delay | 231.8 ps | 244.3 ps | 0.95 |
+| typ_1p20V_25C | fall delay | 237.2 ps | 209.3 ps | 1.13 |
+| typ_1p20V_25C | rise slew | 81.91 ps | 88.53 ps | 0.93 |
+| typ_1p20V_25C | fall slew | 73.26 ps | 71.75 ps | 1.02 |
+| typ_1p20V_25C | input capacitance | 3.547 fF | 3.702 fF | 0.96 |
 | typ_1p20V_25C | leakage | 277.7 pW | 337.4 pW | 0.82 |
 | slow_1p08V_125C | area | 16.93 um2 | 14.52 um2 | 1.17 |
-| slow_1p08V_125C | rise delay | 320.9 ps | 339.8 ps | 0.94 |
-| slow_1p08V_125C | fall delay | 330.3 ps | 296.9 ps | 1.11 |
-| slow_1p08V_125C | rise slew | 122.5 ps | 131.1 ps | 0.93 |
-| slow_1p08V_125C | fall slew | 111.3 ps | 109.2 ps | 1.02 |
-| slow_1p08V_125C | input capacitance | 3.253 fF | 3.464 fF | 0.94 |
+| slow_1p08V_125C | rise delay | 316.3 ps | 339.8 ps | 0.93 |
+| slow_1p08V_125C | fall delay | 325 ps | 296.9 ps | 1.09 |
+| slow_1p08V_125C | rise slew | 121.8 ps | 131.1 ps | 0.93 |
+| slow_1p08V_125C | fall slew | 110.4 ps | 109.2 ps | 1.01 |
+| slow_1p08V_125C | input capacitance | 3.428 fF | 3.464 fF | 0.99 |
 | slow_1p08V_125C | leakage | 1515 pW | 1653 pW | 0.92 |
 
-The figure to reach was an area at most 1.4 times the kit's. opril_buf_4 reaches 1.17 (3.36 by 5.04 um against 3.84 by 3.78 um). It is 4 to 6 % faster on the rising output and 11 to 15 % slower on the falling output, and its input capacitance is 6 to 9 % lower.
+The figure to reach was an area at most 1.4 times the kit's. opril_buf_4 reaches 1.17 (3.36 by 5.04 um against 3.84 by 3.78 um). It is 5 to 7 % faster on the rising output and 9 to 13 % slower on the falling output, and its input capacitance is 1 to 4 % lower.
 
 ## opril_tiehi and opril_tielo
 

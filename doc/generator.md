@@ -74,7 +74,7 @@ The track model wires the placed row on the routing grid of `doc/template.md` (P
 | spacing | two shapes of different nets on one layer keep the layer's spacing (M1.b, M1.e, M2.b, M2.e, M3.b, M3.e) by the Euclidean distance; two shapes of one net closer than that touch, or a third shape of the net covers the gap between them; two cuts (Via1, Via2, Cont) keep V1.b, V2.b or Cnt.b whatever their nets |
 | least area | M1.d, M2.d and M3.d as described in `doc/template.md` |
 | pads | one place and track for each group; pads of two groups keep Gat.b between their poly; an input has a pad on its recipe track |
-| pin bars | one of the bars of each output: none beyond its riser or column, a bar from it to a Via1 landing on a site boundary within a site, or, on a riser, a bar a site wide centred on it or reaching to either side; no choice comes nearer a cell side than half the layer's spacing |
+| pin bars | one of the bars of each output: a bar from its riser or column to a Via1 landing on a site boundary within a site, or, on a riser, a bar a site wide centred on it or reaching to either side, or none beyond the riser; no choice comes nearer a cell side than half the layer's spacing |
 | pin access | every signal pin keeps two access points (below) |
 | band contacts | LU.d: one within 6.0 um of each side, and after each contact another within 12.0 um unless it is within 6.0 um of the right side |
 

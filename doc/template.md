@@ -69,7 +69,7 @@ The tap is two sites wide because two bars of 0.30 um in one site each would lie
 
 ## Pins and wiring
 
-Signal pins are Metal1, and a pin holds all Metal1 of its net. An input's pin holds its gate pads and the wires between them, and at least one of its pads lies on the input's recipe track, where the label goes. An output's pin holds the riser that joins its NMOS and PMOS drains at one x, or the contact column of a tie cell's output, with the bar on its recipe track that the track model chooses. Every signal pin keeps at least two access points on the block's vertical Metal2 grid at x = 0.48 k, where a Via1 landing clears the Metal1 of other nets by M1.b and every in-cell Metal2 shape by M2.b (`doc/generator.md`, Track model). Metal2 and Metal3 are declared as OBS in the LEF.
+Signal pins are Metal1, and a pin holds all Metal1 of its net. An input's pin holds its gate pads and the wires between them, and at least one of its pads lies on the input's recipe track, where the label goes. An output's pin holds the riser that joins its NMOS and PMOS drains at one x, or the contact column of a tie cell's output, with a bar on its recipe track that the track model chooses. A tie cell's output always has a bar; a riser may carry none where its access points lie on the track model's wires, and the label then stands on the riser. Every signal pin keeps at least two access points on the block's vertical Metal2 grid at x = 0.48 k, where a Via1 landing clears the Metal1 of other nets by M1.b and every in-cell Metal2 shape by M2.b (`doc/generator.md`, Track model). Metal2 and Metal3 are declared as OBS in the LEF.
 
 The track model wires every net on a grid of nodes, wires and vias. A terminal is a drain's contact column with its Metal1 stub, an output's riser, or the pad of a group of gates of one net in one row. The NMOS and PMOS gates of an input are two terminals, and the jumper across the band that joins them is an ordinary wire, as is a strap.
 
