@@ -5,6 +5,7 @@ mod cpsat;
 mod draw;
 mod error;
 mod gds;
+mod guide;
 mod geom;
 mod lef;
 mod liberty;

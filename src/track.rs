@@ -6,6 +6,7 @@ use std::path::Path;
 use crate::cpsat::{Expr, Lit, Model, Var};
 use crate::error::{Error, Result};
 use crate::geom::{Layer, Rect};
+use crate::guide;
 use crate::plan::{Access, Plan};
 use crate::recipe::{Direction, Source};
 use crate::solution;
@@ -272,6 +273,12 @@ pub struct TrackModel<'a> {
     pins: Vec<usize>,
     /// Each net's items that join a fixed shape of it only through a further item.
     notches: Vec<(usize, usize, Vec<Owner>)>,
+    /// The guide routing's items by net, the model's hint, where the recipe sets a corridor.
+    guide: BTreeSet<(usize, usize)>,
+    /// The choices that the guide took: pads and bars.
+    guide_choices: BTreeSet<usize>,
+    /// Items of the guide that clash with another net's, terminals that it leaves unreached, and its rounds.
+    pub guided: Option<(usize, usize, usize)>,
 }
 
 pub fn symbol(name: &str) -> String {
@@ -304,6 +311,9 @@ impl<'a> TrackModel<'a> {
             inputs: Vec::new(),
             pins: Vec::new(),
             notches: Vec::new(),
+            guide: BTreeSet::new(),
+            guide_choices: BTreeSet::new(),
+            guided: None,
         };
         let mut symbols: BTreeMap<String, String> = BTreeMap::new();
         let mut net = |model: &mut TrackModel, name: &str| -> Result<usize> {
@@ -424,6 +434,9 @@ impl<'a> TrackModel<'a> {
         model.build_grid();
         model.choose_nets();
         model.prune();
+        if source.recipe.routing.guide {
+            model.narrow();
+        }
         Ok(model)
     }
 
@@ -735,7 +748,11 @@ impl<'a> TrackModel<'a> {
             }
         }
 
-        // a wire or via belongs to the net of both its ends
+        self.owners_of_both_ends();
+    }
+
+    /// A wire or via belongs only to a net that owns both its ends.
+    fn owners_of_both_ends(&mut self) {
         for index in 0..self.items.len() {
             let ends = match self.items[index].kind {
                 Kind::Node { .. } => continue,
@@ -744,6 +761,299 @@ impl<'a> TrackModel<'a> {
             };
             let common: Vec<usize> = self.owners[index].iter().copied().filter(|net| ends.iter().all(|end| self.owners[*end].contains(net))).collect();
             self.owners[index] = common;
+        }
+    }
+
+    /// Route every signal net by negotiated congestion (the guide), then keep for each net only the nodes at the
+    /// places of its guide's and its terminals' nodes, on either layer, and the wires and vias between them. VDD, whose straps are optional, keeps its
+    /// owners. The guide is also the model's hint; the solver chooses the pads, bars, band contacts, straps and
+    /// access points within what is kept, and every rule of the model holds.
+    fn narrow(&mut self) {
+        let count = self.items.len();
+        let metal1_nodes: Vec<usize> = (0..count).filter(|index| self.stands(Level::Metal1, *index)).collect();
+        let reach = |rects: &[Rect]| -> Vec<usize> {
+            metal1_nodes.iter().copied().filter(|node| rects.iter().any(|rect| touching(rect, &self.items[*node].shapes[0].1))).collect()
+        };
+        let metal1_of = |choice: usize| -> Vec<Rect> {
+            self.choices[choice].shapes.iter().filter(|(layer, _)| *layer == Layer::Metal1).map(|(_, rect)| *rect).collect()
+        };
+        // a choice is the guide's resource count + its number
+        let mut nets: Vec<guide::Net> = Vec::new();
+        for net in 2..self.nets.len() {
+            if !self.routed[net] {
+                continue;
+            }
+            let mut terminals: Vec<Vec<guide::Place>> = Vec::new();
+            let mut lacking: BTreeMap<usize, BTreeSet<usize>> = BTreeMap::new();
+            for (number, terminal) in self.terminals.iter().enumerate() {
+                if terminal.net != net || terminal.band.is_some() {
+                    continue;
+                }
+                // the fixed metal joins its nodes; each choice joins its own and the fixed metal's
+                let fixed = reach(&terminal.fixed);
+                for piece in &terminal.fixed {
+                    self.lacking_links(net, piece, &mut lacking);
+                }
+                let mut places: Vec<guide::Place> = Vec::new();
+                if !fixed.is_empty() {
+                    places.push(guide::Place { nodes: fixed.clone(), resource: None, points: 0 });
+                }
+                for choice in terminal.choices.iter().filter(|choice| !self.banned[**choice]) {
+                    let own = reach(&metal1_of(*choice));
+                    if matches!(self.choices[*choice].kind, ChoiceKind::Pad { .. }) {
+                        for piece in metal1_of(*choice) {
+                            self.lacking_links(net, &piece, &mut lacking);
+                        }
+                    }
+                    let mut nodes = own;
+                    nodes.extend(fixed.iter().copied());
+                    places.push(guide::Place { nodes, resource: Some(count + choice), points: 0 });
+                }
+                if Some(number) == self.root[net] {
+                    terminals.insert(0, places);
+                } else {
+                    terminals.push(places);
+                }
+            }
+            // a pin keeps access points on the site boundaries (DR14): its fixed metal gives some, and each place
+            // those of the boundary nodes on its Metal1
+            let access = if self.pins.contains(&net) {
+                let fixed: usize = self.terminals.iter().filter(|one| one.net == net).map(|one| self.boundary_points(&one.fixed)).sum();
+                for places in &mut terminals {
+                    for place in places.iter_mut() {
+                        if let Some(resource) = place.resource {
+                            // the choice's Metal1, and Metal1 wires of one step from it along a track
+                            let mut rects = metal1_of(resource - count);
+                            for node in reach(&rects.clone()) {
+                                for (index, item) in self.items.iter().enumerate() {
+                                    if let Kind::Edge { from, to, vertical: false } = item.kind {
+                                        if (from == node || to == node) && item.shapes[0].0 == Layer::Metal1 && self.owners[index].contains(&net) {
+                                            rects.push(item.shapes[0].1);
+                                        }
+                                    }
+                                }
+                            }
+                            place.points = self.boundary_points(&rects);
+                        }
+                    }
+                }
+                (ACCESS_POINTS as usize).saturating_sub(fixed)
+            } else {
+                0
+            };
+            // Via1 landings off the net's fixed metal, with the Metal1 wires that give them their area
+            let mut landings: BTreeMap<usize, BTreeSet<usize>> = BTreeMap::new();
+            for (index, item) in self.items.iter().enumerate() {
+                let Kind::Via { lower, .. } = item.kind else { continue };
+                if !self.stands(Level::Metal1, lower) || !self.owners[index].contains(&net) {
+                    continue;
+                }
+                let node_rect = self.items[lower].shapes[0].1;
+                if self.fixed.iter().any(|(layer, rect, owner)| *layer == Layer::Metal1 && *owner == net && touching(rect, &node_rect)) {
+                    continue;
+                }
+                let landing = item.shapes[1].1;
+                let wires: BTreeSet<usize> = (0..count)
+                    .filter(|edge| matches!(self.items[*edge].kind, Kind::Edge { from, to, .. } if (from == lower || to == lower) && self.items[*edge].shapes[0].0 == Layer::Metal1))
+                    .filter(|edge| self.owners[*edge].contains(&net))
+                    .filter(|edge| {
+                        let rect = self.items[*edge].shapes[0].1;
+                        area(&rect) - overlap_area(&rect, &landing) >= self.sizes.landing_deficit
+                    })
+                    .collect();
+                landings.insert(index, wires);
+            }
+            nets.push(guide::Net { net, terminals, lacking, access, landings });
+        }
+
+        // resources that two nets may not share: the model's spacing between items and choices, less items that
+        // meet at a node
+        let total = count + self.choices.len();
+        let mut conflicts: Vec<Vec<usize>> = vec![Vec::new(); total];
+        let mut notches: Vec<Vec<(usize, Vec<usize>)>> = vec![Vec::new(); total];
+        let mut by_layer: BTreeMap<Layer, Vec<(Rect, usize)>> = BTreeMap::new();
+        for (index, item) in self.items.iter().enumerate() {
+            for (layer, rect) in &item.shapes {
+                by_layer.entry(*layer).or_default().push((*rect, index));
+            }
+        }
+        for (index, choice) in self.choices.iter().enumerate() {
+            if self.banned[index] || matches!(choice.kind, ChoiceKind::Band { .. }) {
+                continue;
+            }
+            for (layer, rect) in &choice.shapes {
+                by_layer.entry(*layer).or_default().push((*rect, count + index));
+            }
+        }
+
+        for (layer, list) in &mut by_layer {
+            list.sort_by_key(|(rect, _)| rect.x0);
+            let widest = list.iter().map(|(rect, _)| rect.width()).max().unwrap_or(0);
+            for (i, (a, x)) in list.iter().enumerate() {
+                for (b, y) in &list[i + 1..] {
+                    if b.x0 - a.x1 > 300 && b.x0 - a.x0 > widest + 300 {
+                        break;
+                    }
+                    if x == y || (*x < count && *y < count && self.incident(*x, *y)) || !closer(a, b, spacing(self.tech, *layer, a, b)) {
+                        continue;
+                    }
+                    conflicts[*x].push(*y);
+                    conflicts[*y].push(*x);
+                    if !touching(a, b) && !self.shapes_touch(*x, *y, count) {
+                        let gap = between(a, b);
+                        let fillers: Vec<usize> = list.iter().filter(|(one, z)| z != x && z != y && covers(one, &gap)).map(|(_, z)| *z).collect();
+                        notches[*x].push((*y, fillers.clone()));
+                        notches[*y].push((*x, fillers));
+                    }
+                }
+            }
+        }
+        for list in &mut conflicts {
+            list.sort_unstable();
+            list.dedup();
+        }
+        let links: Vec<(usize, usize, usize)> = (0..count)
+            .filter_map(|index| match self.items[index].kind {
+                Kind::Edge { from, to, .. } => Some((from, to, index)),
+                Kind::Via { lower, upper } => Some((lower, upper, index)),
+                Kind::Node { .. } => None,
+            })
+            .collect();
+        let mut cost: Vec<i64> = self.items.iter().map(|item| item.cost).collect();
+        cost.extend(self.choices.iter().map(|_| GUIDE_CHOICE_COST));
+        let mut owners = self.owners.clone();
+        owners.extend(self.choices.iter().enumerate().map(|(index, choice)| if self.banned[index] { Vec::new() } else { vec![choice.net] }));
+        // an item near a fixed shape of its net that no filler of that net can join is of no use to the net
+        for (at, net, fillers) in &self.notches {
+            let fillable = fillers.iter().any(|owner| match owner {
+                Owner::Item(index) => self.owners[*index].contains(net),
+                Owner::Choice(index) => !self.banned[*index] && self.choices[*index].net == *net,
+                Owner::Fixed(one) => one == net,
+            });
+            if !fillable {
+                let resource = if *at >= count { count + (usize::MAX - at) } else { *at };
+                owners[resource].retain(|one| one != net);
+            }
+        }
+        // an input's pads stand on its pin's track where they can
+        for (net, track) in &self.inputs {
+            for (index, choice) in self.choices.iter().enumerate() {
+                if let ChoiceKind::Pad { group, track: at, .. } = choice.kind {
+                    let on_track = self.choices.iter().enumerate().any(|(other, one)| !self.banned[other] && matches!(one.kind, ChoiceKind::Pad { group: g, track: t, .. } if g == group && t == *track));
+                    if choice.net == *net && at != *track && on_track {
+                        owners[count + index].clear();
+                    }
+                }
+            }
+        }
+        let moves: Vec<guide::Move> = self
+            .items
+            .iter()
+            .map(|item| match item.kind {
+                Kind::Edge { from, to, vertical } if !self.stands(Level::Metal1, from) => {
+                    if vertical {
+                        guide::Move::Across
+                    } else {
+                        let x = |node: usize| match self.items[node].kind {
+                            Kind::Node { column, .. } => self.columns[column],
+                            _ => unreachable!(),
+                        };
+                        guide::Move::Along((x(to) - x(from)).abs())
+                    }
+                }
+                Kind::Via { lower, upper } if self.stands(Level::Metal1, lower) => guide::Move::Via { upper },
+                Kind::Via { .. } => guide::Move::Across,
+                _ => guide::Move::Lower,
+            })
+            .chain(self.choices.iter().map(|_| guide::Move::Lower))
+            .collect();
+        let graph = guide::Graph { cost, links, owners, conflicts, notches, moves, run: self.sizes.run2 };
+        let found = guide::route(&graph, &nets, guide::SETTINGS);
+        self.guided = Some((found.clashes, found.unreached, found.rounds));
+
+        // each net keeps the places (column and track, on any layer) of the nodes of its guide and its terminals
+        let spot = |index: usize| match self.items[index].kind {
+            Kind::Node { column, track, .. } => Some((column, track)),
+            _ => None,
+        };
+        for (net, used) in &found.used {
+            let mut keep: BTreeSet<(usize, i64)> = used.iter().copied().filter(|index| *index < count).filter_map(spot).collect();
+            for one in nets.iter().filter(|one| one.net == *net) {
+                keep.extend(one.terminals.iter().flatten().flat_map(|place| place.nodes.iter().copied()).filter_map(spot));
+                // a pin keeps the Metal1 step along a track from each of its places, where its access points lie
+                if one.access > 0 {
+                    let nodes: BTreeSet<usize> = one.terminals.iter().flatten().flat_map(|place| place.nodes.iter().copied()).collect();
+                    for item in &self.items {
+                        if let Kind::Edge { from, to, vertical: false } = item.kind {
+                            if item.shapes[0].0 == Layer::Metal1 && (nodes.contains(&from) || nodes.contains(&to)) {
+                                keep.extend(spot(from));
+                                keep.extend(spot(to));
+                            }
+                        }
+                    }
+                }
+            }
+            for index in 0..count {
+                if spot(index).is_some_and(|at| !keep.contains(&at)) {
+                    self.owners[index].retain(|one| one != net);
+                }
+            }
+            for index in used {
+                if *index < count {
+                    self.guide.insert((*index, *net));
+                } else {
+                    self.guide_choices.insert(*index - count);
+                }
+            }
+        }
+        self.owners_of_both_ends();
+    }
+
+    /// For the guide: site-boundary points on a signal track that Metal1 shapes cover.
+    fn boundary_points(&self, rects: &[Rect]) -> usize {
+        let t = &self.tech.template;
+        let mut found = BTreeSet::new();
+        for rect in rects {
+            for k in 1..self.plan.width / t.site_width {
+                let x = k * t.site_width;
+                for track in 1..t.height / t.track_pitch {
+                    let y = track * t.track_pitch;
+                    if rect.x0 <= x && x <= rect.x1 && rect.y0 <= y && y <= rect.y1 {
+                        found.insert((x, track));
+                    }
+                }
+            }
+        }
+        found.len()
+    }
+
+    /// Whether any shape of one resource of the guide touches a shape of the other on one layer.
+    fn shapes_touch(&self, x: usize, y: usize, count: usize) -> bool {
+        let shapes = |one: usize| if one < count { &self.items[one].shapes } else { &self.choices[one - count].shapes };
+        shapes(x).iter().any(|(la, a)| shapes(y).iter().any(|(lb, b)| la == lb && touching(a, b)))
+    }
+
+    /// For the guide: where a piece of a net's Metal1 lacks area for M1.d, each node on it may be left only by a
+    /// Metal1 wire of the net that adds what the piece lacks, as the model's area constraint counts it.
+    fn lacking_links(&self, net: usize, piece: &Rect, lacking: &mut BTreeMap<usize, BTreeSet<usize>>) {
+        let short = self.tech.rules.m1_d - area(piece);
+        if short <= 0 {
+            return;
+        }
+        for (node, item) in self.items.iter().enumerate() {
+            if !self.stands(Level::Metal1, node) || !touching(piece, &item.shapes[0].1) {
+                continue;
+            }
+            let links = lacking.entry(node).or_default();
+            for (index, edge) in self.items.iter().enumerate() {
+                let Kind::Edge { from, to, .. } = edge.kind else { continue };
+                if (from == node || to == node) && edge.shapes[0].0 == Layer::Metal1 && self.owners[index].contains(&net) {
+                    let rect = edge.shapes[0].1;
+                    if area(&rect) - overlap_area(&rect, piece) >= short {
+                        links.insert(index);
+                    }
+                }
+            }
         }
     }
 
@@ -766,23 +1076,41 @@ impl<'a> TrackModel<'a> {
         // usage of each item by each net, and by any
         let mut usage: Vec<BTreeMap<usize, Var>> = vec![BTreeMap::new(); self.items.len()];
         let mut used: Vec<Option<Lit>> = vec![None; self.items.len()];
+        let guided = self.guided.is_some();
         for (index, item) in self.items.iter().enumerate() {
             for net in &self.owners[index] {
-                usage[index].insert(*net, model.boolean(&format!("{}__{}", item.name, symbol(&nets[*net]))));
+                let var = model.boolean(&format!("{}__{}", item.name, symbol(&nets[*net])));
+                if guided && *net != 1 {
+                    model.hint(var, self.guide.contains(&(index, *net)) as i64);
+                }
+                usage[index].insert(*net, var);
             }
             used[index] = match usage[index].len() {
                 0 => None,
                 1 => Some(usage[index].values().next().unwrap().lit()),
                 _ => {
                     let any = model.boolean(&format!("used_{}", item.name));
+                    if guided {
+                        model.hint(any, self.owners[index].iter().any(|net| self.guide.contains(&(index, *net))) as i64);
+                    }
                     let all: Vec<Var> = usage[index].values().copied().collect();
                     model.equal(&[], &Expr::sum(&all).term(-1, any), 0);
                     Some(any.lit())
                 }
             };
         }
-        let chosen: Vec<Option<Lit>> =
-            self.choices.iter().enumerate().map(|(index, choice)| (!self.banned[index]).then(|| model.boolean(&choice.name).lit())).collect();
+        let mut chosen: Vec<Option<Lit>> = Vec::new();
+        for (index, choice) in self.choices.iter().enumerate() {
+            if self.banned[index] {
+                chosen.push(None);
+                continue;
+            }
+            let var = model.boolean(&choice.name);
+            if guided && !matches!(choice.kind, ChoiceKind::Band { .. }) {
+                model.hint(var, self.guide_choices.contains(&index) as i64);
+            }
+            chosen.push(Some(var.lit()));
+        }
         let lit_of = |owner: Owner| -> Option<Lit> {
             match owner {
                 Owner::Item(index) => used[index],
@@ -1701,8 +2029,12 @@ impl<'a> TrackModel<'a> {
         let nodes = self.items.iter().filter(|item| matches!(item.kind, Kind::Node { .. })).count();
         let open = self.owners.iter().filter(|list| !list.is_empty()).count();
         let routed: Vec<&str> = (0..self.nets.len()).filter(|net| self.routed[*net]).map(|net| self.nets[net].as_str()).collect();
+        let guide = match self.guided {
+            Some((clashes, unreached, rounds)) => format!(", guide of {rounds} rounds with {clashes} clashing items and {unreached} terminals unreached"),
+            None => String::new(),
+        };
         format!(
-            "{} columns, {nodes} nodes and {} wires and vias, {open} usable, {} choices, nets {}",
+            "{} columns, {nodes} nodes and {} wires and vias, {open} usable, {} choices, nets {}{guide}",
             self.columns.len(),
             self.items.len() - nodes,
             self.choices.iter().enumerate().filter(|(index, _)| !self.banned[*index]).count(),
@@ -1722,6 +2054,10 @@ pub fn band_reached(contacts: &[i64], width: i64, reach: i64) -> bool {
 
 /// Access points that every signal pin keeps on the block's Metal2 grid.
 pub const ACCESS_POINTS: i64 = 2;
+
+/// What the guide counts for taking a choice, such as a pad.
+pub const GUIDE_CHOICE_COST: i64 = 100;
+
 
 /// Cost of a node, so that no node is drawn for nothing, in nm of wire.
 pub const NODE_COST: i64 = 10;

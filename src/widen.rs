@@ -120,7 +120,7 @@ impl Search<'_> {
         Ok(value.get("status").and_then(serde_json::Value::as_str).unwrap_or("error").to_string())
     }
 
-    fn trial(&self, sites: i64, metal3: bool, rows: bool) -> Result<Trial> {
+    fn trial(&self, sites: i64, metal3: bool, rows: bool, least_row: &str) -> Result<Trial> {
         let started = Instant::now();
         let mut flags = vec!["--sites".to_string(), sites.to_string()];
         if metal3 {
@@ -130,11 +130,11 @@ impl Search<'_> {
         let row = if !rows {
             "none".to_string()
         } else if sites == 0 {
-            "optimal".to_string()
+            least_row.to_string()
         } else {
             self.solve("row_drawn")?
         };
-        let track = if row == "optimal" || row == "none" {
+        let track = if row == "optimal" || row == "found" || row == "none" {
             match self.opril("track", &flags) {
                 Ok(()) => self.solve("track")?,
                 Err(problem) => {
@@ -164,12 +164,15 @@ pub fn run(tech: &Tech, settings: &Settings, cell: &str) -> Result<()> {
             return Err(Error::new(format!("the stage model {} of {cell} is {word}", stage.name)));
         }
     }
+    let mut least_row = "none".to_string();
     if rows {
         search.opril("row", &[])?;
+        // the row model takes the best row found within its limit, as the build does
         let word = search.solve("row")?;
-        if word != "optimal" {
+        if word != "optimal" && word != "found" {
             return Err(Error::new(format!("the row model of {cell} at its least width is {word}")));
         }
+        least_row = word;
     }
     let least = least_sites(&search)?;
 
@@ -179,7 +182,7 @@ pub fn run(tech: &Tech, settings: &Settings, cell: &str) -> Result<()> {
             break;
         }
         for sites in 0..=settings.most {
-            let trial = search.trial(sites, metal3, rows)?;
+            let trial = search.trial(sites, metal3, rows, &least_row)?;
             println!("opril: {cell} at {} sites{}: row {}, track {}", least + sites, if metal3 { " with Metal3" } else { "" }, trial.row, trial.track);
             tried.push(trial);
             if tried.last().is_some_and(Trial::routed) {

@@ -1,0 +1,496 @@
+// Guide router: a first routing of every net on the track model's grid, found by negotiated congestion
+// (PathFinder). It is not a routing that the build draws. The track model keeps each net's items near its guide
+// (a corridor) and takes the guide as its solution hint; CP-SAT then solves that model.
+
+use std::cmp::Reverse;
+use std::collections::{BTreeMap, BTreeSet, BinaryHeap};
+
+/// The grid as the router sees it: resources (nodes, wires, vias, and the choices such as pads) with their costs,
+/// the wires and vias as links between two nodes, which resources each net may use, and which no two nets may
+/// share.
+pub struct Graph {
+    /// Cost of each resource.
+    pub cost: Vec<i64>,
+    /// Links: (node, node, resource of the wire or via).
+    pub links: Vec<(usize, usize, usize)>,
+    /// Nets that may use each resource.
+    pub owners: Vec<Vec<usize>>,
+    /// Resources that no other net may use beside each resource, itself left out.
+    pub conflicts: Vec<Vec<usize>>,
+    /// Resources close to each resource without touching it, each with the resources that fill the gap: one net
+    /// uses such a pair together only with a filler (a notch), and the guide counts a pair without one as a clash.
+    pub notches: Vec<Vec<(usize, Vec<usize>)>>,
+    /// How each link moves a path on the upper layer: along its track by a length, across the tracks, or up or
+    /// down a via; a horizontal piece between its two ends must be `run` long at least (M2.d), unless it turns.
+    pub moves: Vec<Move>,
+    pub run: i64,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Move {
+    /// Metal1, or a resource that is not a link.
+    Lower,
+    Along(i64),
+    Across,
+    /// A via from the lower layer to this upper node.
+    Via { upper: usize },
+}
+
+/// A place where a terminal may be reached: the nodes that it joins (on a fixed shape, or on one choice such as a
+/// pad), and the choice's resource.
+#[derive(Clone, Debug)]
+pub struct Place {
+    pub nodes: Vec<usize>,
+    pub resource: Option<usize>,
+    /// Access points that the place gives a pin.
+    pub points: usize,
+}
+
+/// A net to route: its terminals, each a list of places; the first terminal is the root. A node on Metal1 that
+/// lacks area (a pad's, or a small fixed shape's) is left only by the links listed for it, the Metal1 wires that
+/// add what it lacks.
+pub struct Net {
+    pub net: usize,
+    pub terminals: Vec<Vec<Place>>,
+    pub lacking: BTreeMap<usize, BTreeSet<usize>>,
+    /// For a pin: the access points that its places must give beyond those of its fixed metal.
+    pub access: usize,
+    /// Vias whose Metal1 landing lacks area (off the net's fixed metal), each with the Metal1 wires at its landing
+    /// that add enough: a path through such a via takes one of them next to it.
+    pub landings: BTreeMap<usize, BTreeSet<usize>>,
+}
+
+/// The guide: each net's resources, the place taken at each terminal, and the count of resources that still
+/// clash with another net's, and of terminals unreached, in the best round.
+pub struct Guide {
+    pub used: Vec<(usize, BTreeSet<usize>)>,
+    /// The place taken at each terminal of each net, in the order of the nets given; the track model reads the
+    /// choices from the resources, and the tests read the places.
+    #[cfg_attr(not(test), allow(dead_code))]
+    pub places: Vec<Vec<Option<usize>>>,
+    pub clashes: usize,
+    pub unreached: usize,
+    pub rounds: usize,
+}
+
+/// Settings of the negotiation: rounds (a count), the first weight of present congestion, its growth each round
+/// and its cap, and the history added to a clashing resource each round.
+#[derive(Clone, Copy, Debug)]
+pub struct Settings {
+    pub rounds: usize,
+    pub first: f64,
+    pub growth: f64,
+    pub cap: f64,
+    pub history: f64,
+}
+
+/// What a pin pays for each access point that a place lacks, scaled with the present congestion's weight.
+pub const ACCESS_COST: f64 = 2000.0;
+
+pub const SETTINGS: Settings = Settings { rounds: 1500, first: 0.5, growth: 1.6, cap: 1000.0, history: 1.0 };
+
+struct Pressure {
+    /// For each resource, each net that sits on or beside it and how many of its resources do.
+    by: Vec<Vec<(usize, u32)>>,
+}
+
+impl Pressure {
+    fn press(&mut self, graph: &Graph, resource: usize, net: usize, step: i32) {
+        for one in std::iter::once(resource).chain(graph.conflicts[resource].iter().copied()) {
+            let list = &mut self.by[one];
+            match list.iter().position(|(n, _)| *n == net) {
+                Some(at) => {
+                    let value = list[at].1 as i32 + step;
+                    if value == 0 {
+                        list.remove(at);
+                    } else {
+                        list[at].1 = value as u32;
+                    }
+                }
+                None => {
+                    assert!(step > 0, "pressure taken off a resource that has none");
+                    list.push((net, step as u32));
+                }
+            }
+        }
+    }
+
+    fn others(&self, resource: usize, net: usize) -> usize {
+        self.by[resource].iter().filter(|(n, _)| *n != net).count()
+    }
+}
+
+pub fn route(graph: &Graph, nets: &[Net], settings: Settings) -> Guide {
+    let count = graph.cost.len();
+    let mut adjacent: Vec<Vec<(usize, usize)>> = vec![Vec::new(); count];
+    for (a, b, link) in &graph.links {
+        adjacent[*a].push((*b, *link));
+        adjacent[*b].push((*a, *link));
+    }
+    let mut pressure = Pressure { by: vec![Vec::new(); count] };
+    let mut history: Vec<f64> = vec![0.0; count];
+    let mut used: Vec<BTreeSet<usize>> = vec![BTreeSet::new(); nets.len()];
+    let mut places: Vec<Vec<Option<usize>>> = vec![Vec::new(); nets.len()];
+    let mut factor = settings.first;
+    let mut best_round: Option<(usize, usize, Vec<BTreeSet<usize>>, Vec<Vec<Option<usize>>>)> = None;
+    let mut rounds = 0;
+    let mut seed: u64 = 1;
+    for round in 0..settings.rounds {
+        rounds = round + 1;
+        let mut unreached = 0;
+        // nets in a new order each round, drawn from a fixed seed so that the guide repeats
+        let mut order: Vec<usize> = (0..nets.len()).collect();
+        if round > 0 {
+            for at in (1..order.len()).rev() {
+                seed = seed.wrapping_mul(6364136223846793005).wrapping_add(1442695040888963407);
+                order.swap(at, ((seed >> 33) % (at as u64 + 1)) as usize);
+            }
+        }
+        for index in order {
+            let net = &nets[index];
+            for resource in std::mem::take(&mut used[index]) {
+                pressure.press(graph, resource, net.net, -1);
+            }
+            // for each resource, the net's resources so far with which it makes a notch that nothing can fill
+            let own: std::cell::RefCell<Vec<u32>> = std::cell::RefCell::new(vec![0; count]);
+            let cost = |resource: usize| -> f64 {
+                let others = (pressure.others(resource, net.net) + own.borrow()[resource] as usize) as f64;
+                (graph.cost[resource] as f64 + 1.0) * (1.0 + history[resource]) * (1.0 + factor * others)
+            };
+            let allowed = |resource: usize| graph.owners[resource].contains(&net.net);
+            // what reaching a node at one place of a terminal costs beyond the node, or None where it may not
+            let entry = |terminal: usize, place: usize, node: usize| -> Option<f64> {
+                let one = &net.terminals[terminal][place];
+                if !one.nodes.contains(&node) || !allowed(node) || one.resource.is_some_and(|resource| !allowed(resource)) {
+                    return None;
+                }
+                // a pin that lacks access points pays for a place that gives none
+                let lacking_points = net.access.saturating_sub(one.points) as f64;
+                Some(one.resource.map_or(0.0, &cost) + lacking_points * ACCESS_COST * (1.0 + factor))
+            };
+            let cheapest = |terminal: usize, node: usize| -> Option<(f64, usize)> {
+                (0..net.terminals[terminal].len()).filter_map(|place| entry(terminal, place, node).map(|extra| (extra, place))).min_by(|a, b| a.0.total_cmp(&b.0))
+            };
+            let mut chosen: Vec<Option<usize>> = vec![None; net.terminals.len()];
+            let mut resources: BTreeSet<usize> = BTreeSet::new();
+            let mut tree: BTreeSet<usize> = BTreeSet::new();
+            let mut rooted = false;
+            let hold = |resources: &mut BTreeSet<usize>, resource: usize| {
+                if resources.insert(resource) {
+                    for (one, fillers) in &graph.notches[resource] {
+                        if fillers.is_empty() {
+                            own.borrow_mut()[*one] += 1;
+                        }
+                    }
+                }
+            };
+            let take = |terminal: usize, place: usize, tree: &mut BTreeSet<usize>, resources: &mut BTreeSet<usize>, chosen: &mut Vec<Option<usize>>| {
+                let one = &net.terminals[terminal][place];
+                tree.extend(one.nodes.iter().copied().filter(|node| allowed(*node)));
+                if let Some(resource) = one.resource {
+                    hold(resources, resource);
+                }
+                chosen[terminal] = Some(place);
+            };
+            let root: BTreeSet<usize> = net.terminals[0].iter().flat_map(|place| place.nodes.iter().copied()).filter(|node| allowed(*node)).collect();
+            if net.terminals[0].len() == 1 {
+                take(0, 0, &mut tree, &mut resources, &mut chosen);
+                rooted = true;
+            } else {
+                tree.extend(root.iter().copied());
+            }
+            let mut open: Vec<usize> = (1..net.terminals.len()).collect();
+            // each open terminal is joined to the tree by the cheapest path
+            loop {
+                if open.is_empty() || tree.is_empty() {
+                    break;
+                }
+                // search states: a node, and the length that a horizontal piece on the upper layer still lacks
+                // search states: a node, the length that a horizontal piece on the upper layer still lacks, and a
+                // via just come down whose landing needs the next wire (usize::MAX for none)
+                type State = (usize, i64, usize);
+                let none = usize::MAX;
+                let mut best: BTreeMap<State, f64> = BTreeMap::new();
+                let mut came: BTreeMap<State, (State, usize)> = BTreeMap::new();
+                let mut heap: BinaryHeap<Reverse<(u64, State)>> = BinaryHeap::new();
+                // before the root's place is fixed, each of its places costs what its node and its choice cost
+                for node in &tree {
+                    let start = if rooted { 0.0 } else { cost(*node) + cheapest(0, *node).map_or(f64::INFINITY, |(extra, _)| extra) };
+                    if start.is_finite() {
+                        best.insert((*node, 0, none), start);
+                        heap.push(Reverse(((start * 16.0) as u64, (*node, 0, none))));
+                    }
+                }
+                let mut finish: Option<(f64, State, usize, usize)> = None;
+                while let Some(Reverse((_, state))) = heap.pop() {
+                    let (node, short, pending) = state;
+                    let here = best[&state];
+                    if finish.is_some_and(|(total, ..)| here >= total) {
+                        break;
+                    }
+                    if short == 0 && pending == none {
+                        for terminal in &open {
+                            if let Some((extra, place)) = cheapest(*terminal, node) {
+                                let total = here + extra;
+                                if finish.is_none_or(|(least, ..)| total < least) {
+                                    finish = Some((total, state, *terminal, place));
+                                }
+                            }
+                        }
+                    }
+                    for (next, link) in &adjacent[node] {
+                        let short_end = |end: usize| net.lacking.get(&end).is_some_and(|links| !links.contains(link));
+                        if !allowed(*next) || !allowed(*link) || short_end(node) || short_end(*next) {
+                            continue;
+                        }
+                        // a via down must be followed by a wire that its landing takes
+                        if pending != none && !net.landings[&pending].contains(link) {
+                            continue;
+                        }
+                        let mut then = none;
+                        let after = match graph.moves[*link] {
+                            Move::Lower => short,
+                            Move::Along(length) => (short - length).max(0),
+                            Move::Across => 0,
+                            Move::Via { upper } if upper == *next => {
+                                // a via up needs the wire that came to its landing, unless the tree holds the landing
+                                if let Some(wires) = net.landings.get(link) {
+                                    match came.get(&state) {
+                                        Some((_, arrived)) if wires.contains(arrived) => {}
+                                        None if tree.contains(&node) => {}
+                                        _ => continue,
+                                    }
+                                }
+                                graph.run
+                            }
+                            Move::Via { .. } if short > 0 => continue,
+                            Move::Via { .. } => {
+                                if net.landings.contains_key(link) {
+                                    then = *link;
+                                }
+                                0
+                            }
+                        };
+                        let key = (*next, after, then);
+                        let reach = here + cost(*link) + cost(*next);
+                        if best.get(&key).is_none_or(|old| reach < *old) {
+                            best.insert(key, reach);
+                            came.insert(key, (state, *link));
+                            heap.push(Reverse(((reach * 16.0) as u64, key)));
+                        }
+                    }
+                }
+                let Some((_, end, terminal, place)) = finish else { break };
+                let mut path = vec![end.0];
+                let mut at = end;
+                while let Some((back, link)) = came.get(&at) {
+                    path.push(*link);
+                    path.push(back.0);
+                    at = *back;
+                }
+                if !rooted {
+                    // the first path fixes the root's place: the tree keeps that place and the path
+                    tree.clear();
+                    let (_, place) = cheapest(0, at.0).expect("the path starts at a place of the root");
+                    take(0, place, &mut tree, &mut resources, &mut chosen);
+                    rooted = true;
+                }
+                for resource in &path {
+                    hold(&mut resources, *resource);
+                }
+                tree.extend(path.iter().step_by(2).copied());
+                take(terminal, place, &mut tree, &mut resources, &mut chosen);
+                open.retain(|one| *one != terminal);
+            }
+            let given: usize = chosen.iter().enumerate().filter_map(|(terminal, place)| place.map(|place| net.terminals[terminal][place].points)).sum();
+            unreached += if tree.is_empty() { net.terminals.len() } else { open.len() } + net.access.saturating_sub(given);
+            for resource in &resources {
+                pressure.press(graph, *resource, net.net, 1);
+            }
+            used[index] = resources;
+            places[index] = chosen;
+        }
+        // resources that clash: another net presses on them
+        let mut clashing = 0;
+        for (index, net) in nets.iter().enumerate() {
+            // a notch against a terminal's node is charged to the other side, which the net can move
+            let fixed: BTreeSet<usize> = net.terminals.iter().flatten().flat_map(|place| place.nodes.iter().copied()).collect();
+            for resource in &used[index] {
+                let mine = &used[index];
+                let notch = graph.notches[*resource].iter().any(|(one, fillers)| mine.contains(one) && !fillers.iter().any(|filler| mine.contains(filler)));
+                if pressure.others(*resource, net.net) > 0 || notch {
+                    clashing += 1;
+                    if pressure.others(*resource, net.net) > 0 || !fixed.contains(resource) {
+                        history[*resource] += settings.history;
+                    }
+                }
+            }
+        }
+        if best_round.as_ref().is_none_or(|(c, u, _, _)| (unreached, clashing) < (*u, *c)) {
+            best_round = Some((clashing, unreached, used.clone(), places.clone()));
+        }
+        if clashing == 0 && unreached == 0 {
+            break;
+        }
+        factor = (factor * settings.growth).min(settings.cap);
+    }
+    let (clashes, unreached, used, places) = best_round.expect("at least one round");
+    Guide { used: nets.iter().map(|net| net.net).zip(used).collect(), places, clashes, unreached, rounds }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// A net with no area, access or landing needs.
+    fn plain(net: usize, terminals: Vec<Vec<Place>>) -> Net {
+        Net { net, terminals, lacking: BTreeMap::new(), access: 0, landings: BTreeMap::new() }
+    }
+
+    fn place(nodes: &[usize]) -> Place {
+        Place { nodes: nodes.to_vec(), resource: None, points: 0 }
+    }
+
+    /// A grid of rows by n nodes, node r * n + c, with links along the rows and between neighbouring rows.
+    fn grid(rows: usize, n: usize) -> Graph {
+        let mut cost = vec![1; rows * n];
+        let mut links = Vec::new();
+        for row in 0..rows {
+            for i in 0..n - 1 {
+                links.push((row * n + i, row * n + i + 1, cost.len()));
+                cost.push(10);
+            }
+        }
+        for row in 0..rows - 1 {
+            for i in 0..n {
+                links.push((row * n + i, (row + 1) * n + i, cost.len()));
+                cost.push(10);
+            }
+        }
+        let total = cost.len();
+        Graph { cost, links, owners: vec![vec![0, 1]; total], conflicts: vec![Vec::new(); total], notches: vec![Vec::new(); total], moves: vec![Move::Lower; total], run: 0 }
+    }
+
+    #[test]
+    fn two_nets_share_no_item() {
+        // net 0 from the lower left to the lower right, net 1 from the lower middle up: net 0 must go round
+        let graph = grid(3, 5);
+        let nets = [plain(0, vec![vec![place(&[0])], vec![place(&[4])]]), plain(1, vec![vec![place(&[2])], vec![place(&[7])]])];
+        let guide = route(&graph, &nets, SETTINGS);
+        assert_eq!(guide.clashes, 0);
+        let a = &guide.used[0].1;
+        let b = &guide.used[1].1;
+        assert!(a.is_disjoint(b));
+        assert!(a.contains(&0) && a.contains(&4) && b.contains(&2) && b.contains(&7));
+    }
+
+    #[test]
+    fn a_crowded_grid_keeps_its_clash_count() {
+        // both nets need node 1 of a three-node line, so the clash stays to the last round
+        let graph = Graph { cost: vec![1, 1, 1, 5, 5], links: vec![(0, 1, 3), (1, 2, 4)], owners: vec![vec![0, 1]; 5], conflicts: vec![Vec::new(); 5], notches: vec![Vec::new(); 5], moves: vec![Move::Lower; 5], run: 0 };
+        let nets = [plain(0, vec![vec![place(&[0])], vec![place(&[2])]]), plain(1, vec![vec![place(&[1])], vec![place(&[2])]])];
+        let guide = route(&graph, &nets, SETTINGS);
+        assert!(guide.clashes > 0);
+        assert_eq!(guide.rounds, SETTINGS.rounds);
+    }
+
+    #[test]
+    fn conflicts_count_as_shared() {
+        // node 2 of the first row conflicts with node 7 of the second, where net 1 runs: net 0 goes by the third row
+        let mut graph = grid(3, 5);
+        graph.conflicts[2].push(7);
+        graph.conflicts[7].push(2);
+        let nets = [plain(0, vec![vec![place(&[0])], vec![place(&[4])]]), plain(1, vec![vec![place(&[7])], vec![place(&[8])]])];
+        let guide = route(&graph, &nets, SETTINGS);
+        assert_eq!(guide.clashes, 0);
+        let a = &guide.used[0].1;
+        assert!(!a.contains(&2) && a.contains(&12), "net 0 did not go round node 2: {a:?}");
+    }
+
+    #[test]
+    fn owners_bound_each_net() {
+        // net 0 may not use the first row between its ends, so it takes the second
+        let mut graph = grid(2, 3);
+        graph.owners[1] = vec![1];
+        let nets = [plain(0, vec![vec![place(&[0])], vec![place(&[2])]])];
+        let guide = route(&graph, &nets, SETTINGS);
+        assert!(!guide.used[0].1.contains(&1) && guide.used[0].1.contains(&4));
+    }
+
+    #[test]
+    fn one_place_of_the_root() {
+        // the root may be reached at node 0 or node 4, not both: the tree keeps one and joins 1 and 3 through 2
+        let graph = grid(1, 5);
+        let nets = [plain(0, vec![vec![place(&[0]), place(&[4])], vec![place(&[1])], vec![place(&[3])]])];
+        let guide = route(&graph, &nets, SETTINGS);
+        let used = &guide.used[0].1;
+        assert!(used.contains(&2) && !(used.contains(&0) && used.contains(&4)), "{used:?}");
+    }
+
+    #[test]
+    fn a_node_that_lacks_area_is_left_by_its_wires() {
+        // node 1 of the second row lacks area and only the rung below it adds enough: the path from 0 to 2 along
+        // the first row may not turn up there, and a path to node 6 from node 0 must climb at node 1
+        let mut graph = grid(2, 3);
+        let rung = graph.links.iter().find(|link| (link.0, link.1) == (1, 4)).unwrap().2;
+        let nets = [Net { net: 0, terminals: vec![vec![place(&[0])], vec![place(&[4])]], lacking: BTreeMap::from([(4, BTreeSet::from([rung]))]), access: 0, landings: BTreeMap::new() }];
+        graph.cost[rung] = 1000;
+        let guide = route(&graph, &nets, SETTINGS);
+        assert!(guide.used[0].1.contains(&rung), "{:?}", guide.used[0].1);
+    }
+
+    #[test]
+    fn a_choice_clashes_like_any_resource() {
+        // net 1 reaches its second terminal at node 2 or node 0 through the choices 9 and 10; choice 9 conflicts
+        // with node 1, which net 0 must use, so net 1 takes choice 10
+        let mut graph = grid(1, 3);
+        graph.cost.extend([1, 1]);
+        graph.owners.extend([vec![1], vec![1]]);
+        graph.conflicts.extend([vec![1], vec![]]);
+        graph.notches.extend([vec![], vec![]]);
+        graph.moves.extend([Move::Lower, Move::Lower]);
+        graph.conflicts[1].push(5);
+        let choice = |node: usize, resource: usize| Place { nodes: vec![node], resource: Some(resource), points: 0 };
+        let nets = [
+            plain(0, vec![vec![place(&[0])], vec![place(&[2])]]),
+            plain(1, vec![vec![place(&[0, 2])], vec![choice(2, 5), choice(0, 6)]]),
+        ];
+        let guide = route(&graph, &nets, SETTINGS);
+        assert_eq!(guide.places[1], vec![Some(0), Some(1)]);
+        assert!(guide.used[1].1.contains(&6) && !guide.used[1].1.contains(&5));
+    }
+
+    #[test]
+    fn a_notch_of_one_net_is_avoided() {
+        // node 1 makes a notch with node 4 above it, a terminal: a net from 0 to 2 and 4 goes round by 3 and 5
+        let mut graph = grid(2, 3);
+        graph.notches[1].push((4, vec![]));
+        graph.notches[4].push((1, vec![]));
+        let nets = [plain(0, vec![vec![place(&[0])], vec![place(&[2])], vec![place(&[4])]])];
+        let guide = route(&graph, &nets, SETTINGS);
+        let used = &guide.used[0].1;
+        assert_eq!(guide.clashes, 0);
+        assert!(!used.contains(&1) && used.contains(&3) && used.contains(&5), "{used:?}");
+    }
+
+    #[test]
+    fn a_notch_with_its_filler_is_no_clash() {
+        // the same notch, filled by node 2's rung: the net keeps the short way
+        let mut graph = grid(2, 3);
+        graph.notches[1].push((4, vec![0]));
+        graph.notches[4].push((1, vec![0]));
+        let nets = [plain(0, vec![vec![place(&[0])], vec![place(&[2])], vec![place(&[4])]])];
+        let guide = route(&graph, &nets, SETTINGS);
+        assert_eq!((guide.clashes, guide.rounds), (0, 1));
+    }
+
+    #[test]
+    fn a_terminal_out_of_reach_is_counted() {
+        // net 0 may not use node 2 at all, so its second terminal is never reached
+        let mut graph = grid(1, 3);
+        graph.owners[2] = vec![1];
+        let nets = [plain(0, vec![vec![place(&[0])], vec![place(&[2])]])];
+        let guide = route(&graph, &nets, SETTINGS);
+        assert_eq!((guide.clashes, guide.unreached, guide.rounds), (0, 1, SETTINGS.rounds));
+    }
+}

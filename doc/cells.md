@@ -28,7 +28,7 @@ The width is the same as the kit's. The area is larger by the height of the temp
 
 ## opril_dfrh_1
 
-opril_dfrh_1 is the library's hardened D flip-flop: a rising-edge master-slave flip-flop with an active-low asynchronous reset and one output Q. Its schematic (`cells/opril_dfrh_1/opril_dfrh_1.spice`), recipe and Verilog model are built. Its layout is not drawn yet, because the track model finds no routing of its row within the track limit (a listed miss of the model test).
+opril_dfrh_1 is the library's hardened D flip-flop: a rising-edge master-slave flip-flop with an active-low asynchronous reset and one output Q. Its schematic (`cells/opril_dfrh_1/opril_dfrh_1.spice`), recipe and Verilog model are built. Its layout is not drawn yet, because the track model finds no routing of its row within the track limit (a listed miss of the model test). The guide routing of the generator did not route it either: with the guide, the kept track model was unsat at each width tried from 52 to 72 sites (`doc/generator.md`, Guide).
 
 | Pin | Direction | Function |
 |---|---|---|

@@ -22,7 +22,7 @@ The generator `opril` draws a row cell from two sources in `cells/NAME/`: the sc
 | `[fold]` | fingers of a device, by device name |
 | `[pins.NAME]` | `direction` (input or output), `track`, and `function` for an output |
 | `[[storage]]` | `bit`, `latch`, `nodes`: the storage nets of one latch, and `pairs`: its like pairs |
-| `[routing]` | `sites`: the sites that the drawn cell adds to the row model's least width (0 or more, 0 by default); `metal3`: whether the routing may use Metal3 (false by default) |
+| `[routing]` | `sites`: the sites that the drawn cell adds to the row model's least width (0 or more, 0 by default); `metal3`: whether the routing may use Metal3 (false by default); `guide`: whether the track model keeps each net to a guide routing (false by default; below, Guide) |
 
 The recipe gives no order of the stages, because the row model searches every order. A recipe with the key `order` is refused. The storage nets let the row model and the later upset and separation studies find the sensitive diffusions. The stages that hold the two nets of a like pair are kept at least 5.0 um apart, edge to edge of their Activ (SEP.pair), and the storage stages of two bits likewise (SEP.bit).
 
@@ -50,7 +50,7 @@ When the recipe adds sites, the row model is solved a second time with the width
 
 ## Finding the sites
 
-A placement of least width does not always route. `opril widen CELL --seed N --limit T` (or `make widen CELL=NAME`, with the Makefile's seed and limit) solves the stage models and the row model at its least width, then for 0, 1, 2 and more added sites up to `--most` (8 by default) solves the row model at that width and the track model of its placement, and stops at the first width that routes. Only when every width was unsat with two routing layers does it try again with Metal3. It writes one line for each width that it tried to `cells/NAME/widen.log`, which is committed, and prints the `[routing]` lines for the recipe.
+A placement of least width does not always route. `opril widen CELL --seed N --limit T` (or `make widen CELL=NAME`, with the Makefile's seed and limit) solves the stage models and the row model at its least width, then for 0, 1, 2 and more added sites up to `--most` (8 by default) solves the row model at that width and the track model of its placement, and stops at the first width that routes. Only when every width was unsat with two routing layers does it try again with Metal3. It writes one line for each width that it tried to `cells/NAME/widen.log`, which is committed, and prints the `[routing]` lines for the recipe. Where the row model stops at its limit with the best row found (`found`), widen takes that row, as the build does, and its log says `found`; the recipe's `guide` applies at every width.
 
 | Column of widen.log | Meaning |
 |---|---|
@@ -86,7 +86,7 @@ Two shapes of one net count as joined only where they meet along a stretch as wi
 
 The grid leaves out the columns of the half-site grid that lie closer than 0.20 um to a terminal's column. Those near pairs of nodes overlap, and with them the solver step found the first routing of the buffered NAND2 only after far more than the limit; without them it found one within 2 units of deterministic time. The site boundaries within a site of a pin's terminal stay, because the access points need them. Every site boundary of the cell made the transmission-gate latch's grid 29 columns wide instead of 17.
 
-The track model takes a limit of its own, `TRACK_LIMIT` (20) in the Makefile, below the stage and row models' 60, because it accepts the best routing found within the limit and the model test solves every case one after another. The table gives the cells and the model cases that the track model routes, with the kit cell of the same function. The times are those of the model test run before the commit that added opril_buf_4 and the access points, on the 8-core machine of the development session while other jobs shared it. Each routed case passes DRC and LVS in `signoff run tests/cases/model_cells.toml --only drc,lvs`, and keeps two access points on every pin in `tests/pin_access.py`, both of which `make test` runs.
+The track model takes a limit of its own, `TRACK_LIMIT` (20) in the Makefile, below the stage and row models' 60, because it accepts the best routing found within the limit and the model test solves every case one after another. The table gives the cells and the model cases that the track model routes, with the kit cell of the same function. The times are those of the model test run before the commit that added opril_buf_4 and the access points, on the 8-core machine of the development session while other jobs shared it; those of case_tg_latch and opril_dfrh_1 are from the model test run before the commit that added the guide, with no other job running. Each routed case passes DRC and LVS in `signoff run tests/cases/model_cells.toml --only drc,lvs`, and keeps two access points on every pin in `tests/pin_access.py`, both of which `make test` runs.
 
 | Cell | Sites | Kit cell | Kit sites | Track model variables | Track solve |
 |---|---|---|---|---|---|
@@ -101,11 +101,36 @@ The track model takes a limit of its own, `TRACK_LIMIT` (20) in the Makefile, be
 | case_nand4 | 8 | sg13g2_nand4_1 | 6 | 11,025 | found at the limit, 54 s |
 | case_nand4_narrow | 7 | sg13g2_nand4_1 | 6 | 10,871 | found at the limit, 38 s |
 | case_buffered_nand2 | 8 | sg13g2_nor2b_1 | 5 | 9,943 | found at the limit, 88 s |
-| case_tg_latch | 14 | sg13g2_dlhq_1 | 17 | 15,553 | undecided at the limit, 50 s (listed miss) |
-| opril_dfrh_1 | 67 | sg13g2_dfrbp_1 | 29 | 200,429 | undecided at the limit, 117 s (listed miss) |
+| case_tg_latch | 14 | sg13g2_dlhq_1 | 17 | 7,079 (with the guide) | found at the limit, 92 s |
+| opril_dfrh_1 | 52 | sg13g2_dfrbp_1 | 29 | 128,262 | undecided at the limit, 141 s (listed miss) |
 
-Every routed solve stopped at the limit with the best routing found, none proved the best (the solver step says `optimal` for that). The access points made every routed case slower to solve. case_tg_latch found its routing at the limit before them and finds none within it now, and case_nor2, which routed in 1.8 s, is unsat at 4 sites with them. case_nand4_narrow, which was unsat at 7 sites on the first grid, routes now, because the site boundaries near the pins add columns to the grid.
+Every routed solve stopped at the limit with the best routing found, none proved the best (the solver step says `optimal` for that). The access points made every routed case slower to solve. case_tg_latch found its routing at the limit before them and found none within it on the whole grid after them; it routes with the guide (below). case_nor2, which routed in 1.8 s, is unsat at 4 sites with them. case_nand4_narrow, which was unsat at 7 sites on the first grid, routes now, because the site boundaries near the pins add columns to the grid.
 
 Before the track limit was set apart, the same cases were solved at a limit of 60 in 143 to 410 s, and opril_dfrh_1 stopped undecided after 694 s. The recipe of case_pin_off_pads, whose input pin stands on a track where the pin's net has no pad, is now refused by the recipe check before any model (`tests/generator.rs`).
+
+## Guide
+
+A recipe may ask for a guide (`[routing] guide = true`) where the solver step finds no routing of the whole grid within the track limit. `opril track` then routes every signal net first by negotiated congestion (`src/guide.rs`, after the negotiated congestion of "PathFinder: A Negotiation-Based Performance-Driven Router for FPGAs"): each net in turn takes the cheapest tree over its terminals, and a resource that another net uses, or stands too close to, costs more in each round and more again each round that it stays contested. The guide works on the track model's own grid, with the model's pruning of each net's items, and keeps these rules of the model as it routes: the spacing between nets on every layer, with the choices (pads and pin bars) as resources of their own; notches of one net, counted at the end of each round unless a resource of the net fills the gap; M1.d of a pad or a small fixed shape, left only by a Metal1 wire that adds what it lacks; the Metal1 that a Via1 landing off the net's fixed metal lacks, from the wire next to it; M2.d, as a horizontal Metal2 piece at least as long as the model's run between its two vias unless it turns; an input's pads on its pin's track; and items that only a filler of the net could join to a fixed shape of the net, which it does not use. A pin's place pays for each access point that its Metal1, or one Metal1 step from it along a track, does not give.
+
+The track model then keeps for each net only the nodes at the places (column and track, on either layer) of its guide's nodes, of its terminals' nodes and, for a pin, of the Metal1 step from each of its places; VDD keeps all of its own. The guide's usage is the model's hint. The solver step solves this smaller model as any other, and every rule of the track model holds in what it finds: the guide chooses nothing that the drawing reads. An unsat guided model says that no routing exists within the kept places, not that the cell cannot be routed. The settings are fixed in the source (1500 rounds at most, a first weight of 0.5 for present congestion that grows by 1.6 each round to at most 1000, and 1.0 of history for each round that a resource stays contested); the order of the nets in each round comes from a fixed seed, so the guide repeats.
+
+| Cell | Sites | Guide (rounds, contested resources) | Kept model variables | Track solve |
+|---|---|---|---|---|
+| case_tg_latch | 14 | 10 rounds, none | 7,079 | found at the limit, 92 s in the model test |
+
+case_tg_latch, undecided at the limit on the whole grid, routes with the guide; its figures are from `opril track` and the solver step at seed 1 and track limit 20, on a copy of its recipe, at the commit that added the guide. The guide is a heuristic, and its outcome turns on small things: with a growth of 1.3 and 0.5 of history, the guide of the same latch had no contested resource, and its kept model was unsat.
+
+opril_dfrh_1 does not route with the guide. On a copy of its recipe with `guide = true`, at the commit that added the guide, the guide ends its 1500 rounds with contested resources at every width tried, and every kept model was unsat at the track limit of 20:
+
+| Sites | Worst cut | Contested resources after the guide | Kept model variables | Track solve |
+|---|---|---|---|---|
+| 52 (least) | 12 | 124 | 28,148 | unsat |
+| 56 | 11 | 59 | 29,752 | unsat |
+| 60 | 11 | 102 | 33,714 | unsat |
+| 64 | 9 | 35 | 32,481 | unsat |
+| 68 | 11 | 12 | 35,663 | unsat |
+| 72 | 10 | 4 | 39,578 | unsat |
+
+The rows at 56 to 72 sites are the row model's best rows found within its limit of 60 at each width (`opril drawn --sites`). Earlier versions of the guide in the same session, which kept fewer of the rules, reached no contested resource at 64 sites, and their kept models were unsat too. The whole grid of the 52-site row (128,260 variables) found no routing with 8 workers in more than 350 s of wall time, in a run apart from the build. opril widen was not run, and its recipe does not ask for the guide, so its listed miss in the model test is unchanged.
 
 The NAND2 misses the kit's 4 sites and is listed as a miss: its stage needs 1.95 um, because the PMOS Activ keeps 0.18 um from each side of the cell (pSD.c, since a tap beside it has no pSD) and the signal contact between two gates of two nets needs a pitch of 0.78 um.
