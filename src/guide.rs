@@ -1,6 +1,7 @@
-// Guide router: a first routing of every net on the track model's grid, found by negotiated congestion
-// (PathFinder). It is not a routing that the build draws. The track model keeps each net's items near its guide
-// (a corridor) and takes the guide as its solution hint; CP-SAT then solves that model.
+// Guide router: a first routing of every net on the track model's grid, found by negotiated congestion, as in
+// "PathFinder: A Negotiation-Based Performance-Driven Router for FPGAs". It is not a routing that the build draws:
+// the track model keeps each net to the places of its guide, takes the guide as its hint, and the solver step
+// solves that model.
 
 use std::cmp::Reverse;
 use std::collections::{BTreeMap, BTreeSet, BinaryHeap};

@@ -273,11 +273,11 @@ pub struct TrackModel<'a> {
     pins: Vec<usize>,
     /// Each net's items that join a fixed shape of it only through a further item.
     notches: Vec<(usize, usize, Vec<Owner>)>,
-    /// The guide routing's items by net, the model's hint, where the recipe sets a corridor.
+    /// The guide routing's items by net, the model's hint, where the recipe asks for a guide.
     guide: BTreeSet<(usize, usize)>,
     /// The choices that the guide took: pads and bars.
     guide_choices: BTreeSet<usize>,
-    /// Items of the guide that clash with another net's, terminals that it leaves unreached, and its rounds.
+    /// Resources of the guide still contested, terminals that it leaves unreached, and its rounds.
     pub guided: Option<(usize, usize, usize)>,
 }
 
@@ -765,8 +765,8 @@ impl<'a> TrackModel<'a> {
     }
 
     /// Route every signal net by negotiated congestion (the guide), then keep for each net only the nodes at the
-    /// places of its guide's and its terminals' nodes, on either layer, and the wires and vias between them. VDD, whose straps are optional, keeps its
-    /// owners. The guide is also the model's hint; the solver chooses the pads, bars, band contacts, straps and
+    /// places of its guide's and its terminals' nodes, on either layer, and the wires and vias between them. VDD,
+    /// whose straps are optional, keeps its owners. The guide is also the model's hint; the solver chooses the pads, bars, band contacts, straps and
     /// access points within what is kept, and every rule of the model holds.
     fn narrow(&mut self) {
         let count = self.items.len();
@@ -2030,7 +2030,7 @@ impl<'a> TrackModel<'a> {
         let open = self.owners.iter().filter(|list| !list.is_empty()).count();
         let routed: Vec<&str> = (0..self.nets.len()).filter(|net| self.routed[*net]).map(|net| self.nets[net].as_str()).collect();
         let guide = match self.guided {
-            Some((clashes, unreached, rounds)) => format!(", guide of {rounds} rounds with {clashes} clashing items and {unreached} terminals unreached"),
+            Some((clashes, unreached, rounds)) => format!(", guide of {rounds} rounds with {clashes} contested resources and {unreached} terminals unreached"),
             None => String::new(),
         };
         format!(

@@ -28,7 +28,7 @@ The width is the same as the kit's. The area is larger by the height of the temp
 
 ## opril_dfrh_1
 
-opril_dfrh_1 is the library's hardened D flip-flop: a rising-edge master-slave flip-flop with an active-low asynchronous reset and one output Q. Its schematic (`cells/opril_dfrh_1/opril_dfrh_1.spice`), recipe and Verilog model are built. Its layout is not drawn yet, because the track model finds no routing of its row within the track limit (a listed miss of the model test). The guide routing of the generator did not route it either: with the guide, the kept track model was unsat at each width tried from 52 to 72 sites (`doc/generator.md`, Guide).
+opril_dfrh_1 is the library's hardened D flip-flop: a rising-edge master-slave flip-flop with an active-low asynchronous reset and one output Q. Its schematic (`cells/opril_dfrh_1/opril_dfrh_1.spice`), recipe and Verilog model are built. Its layout is not drawn yet, because the track model finds no routing of its row within the track limit (a listed miss of the model test). The guide routing of the generator did not route it either: with the guide, the kept track model was unsat at each width tried from 52 to 72 sites (`doc/generator.md`, Guide). `opril widen` found the two-layer track model undecided, not unsat, at each width from 52 to 60 sites (`cells/opril_dfrh_1/widen.log`), so Metal3 is not allowed (DR9) and the recipe states no sites.
 
 | Pin | Direction | Function |
 |---|---|---|

@@ -131,6 +131,6 @@ opril_dfrh_1 does not route with the guide. On a copy of its recipe with `guide 
 | 68 | 11 | 12 | 35,663 | unsat |
 | 72 | 10 | 4 | 39,578 | unsat |
 
-The rows at 56 to 72 sites are the row model's best rows found within its limit of 60 at each width (`opril drawn --sites`). Earlier versions of the guide in the same session, which kept fewer of the rules, reached no contested resource at 64 sites, and their kept models were unsat too. The whole grid of the 52-site row (128,260 variables) found no routing with 8 workers in more than 350 s of wall time, in a run apart from the build. opril widen was not run, and its recipe does not ask for the guide, so its listed miss in the model test is unchanged.
+The rows at 56 to 72 sites are the row model's best rows found within its limit of 60 at each width (`opril drawn --sites`). Earlier versions of the guide in the same session, which kept fewer of the rules, reached no contested resource at 64 sites, and their kept models were unsat too. The whole grid of the 52-site row (128,260 variables) found no routing with 8 workers in more than 350 s of wall time, in a run apart from the build. Its recipe does not ask for the guide, so its listed miss in the model test is unchanged. `opril widen opril_dfrh_1 --seed 1 --limit 60 --track-limit 20`, run on the whole grid with the generator of commit 6ba5139 (whose summary line was reworded after it), tried 52 to 60 sites with two layers: the row model found a row at each width within its limit, and the track model was undecided at each, in 149 to 287 s a width (`cells/opril_dfrh_1/widen.log`). No width was unsat, so by DR9 Metal3 is not allowed, and widen stopped at its default of 8 added sites.
 
 The NAND2 misses the kit's 4 sites and is listed as a miss: its stage needs 1.95 um, because the PMOS Activ keeps 0.18 um from each side of the cell (pSD.c, since a tap beside it has no pSD) and the signal contact between two gates of two nets needs a pitch of 0.78 um.
