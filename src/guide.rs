@@ -165,7 +165,7 @@ pub fn route(graph: &Graph, nets: &[Net], settings: Settings) -> Guide {
                 if !one.nodes.contains(&node) || !allowed(node) || one.resource.is_some_and(|resource| !allowed(resource)) {
                     return None;
                 }
-                // a pin that lacks access points pays for a place that gives none
+                // a pin pays for each access point that the place does not give
                 let lacking_points = net.access.saturating_sub(one.points) as f64;
                 Some(one.resource.map_or(0.0, &cost) + lacking_points * ACCESS_COST * (1.0 + factor))
             };
@@ -206,7 +206,6 @@ pub fn route(graph: &Graph, nets: &[Net], settings: Settings) -> Guide {
                 if open.is_empty() || tree.is_empty() {
                     break;
                 }
-                // search states: a node, and the length that a horizontal piece on the upper layer still lacks
                 // search states: a node, the length that a horizontal piece on the upper layer still lacks, and a
                 // via just come down whose landing needs the next wire (usize::MAX for none)
                 type State = (usize, i64, usize);
@@ -304,7 +303,8 @@ pub fn route(graph: &Graph, nets: &[Net], settings: Settings) -> Guide {
                 open.retain(|one| *one != terminal);
             }
             let given: usize = chosen.iter().enumerate().filter_map(|(terminal, place)| place.map(|place| net.terminals[terminal][place].points)).sum();
-            unreached += if tree.is_empty() { net.terminals.len() } else { open.len() } + net.access.saturating_sub(given);
+            let missed = if tree.is_empty() { net.terminals.len() } else { open.len() };
+            unreached += missed + net.access.saturating_sub(given);
             for resource in &resources {
                 pressure.press(graph, *resource, net.net, 1);
             }
