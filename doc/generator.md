@@ -110,7 +110,7 @@ Before the track limit was set apart, the same cases were solved at a limit of 6
 
 ## Guide
 
-A recipe may ask for a guide (`[routing] guide = true`) where the solver step finds no routing of the whole grid within the track limit. `opril track` then routes every signal net first by negotiated congestion (`src/guide.rs`, after the negotiated congestion of "PathFinder: A Negotiation-Based Performance-Driven Router for FPGAs"): each net in turn takes the cheapest tree over its terminals, and a resource that another net uses, or stands too close to, costs more in each round and more again each round that it stays contested. The guide works on the track model's own grid, with the model's pruning of each net's items, and keeps these rules of the model as it routes: the spacing between nets on every layer, with the choices (pads and pin bars) as resources of their own; notches of one net, counted at the end of each round unless a resource of the net fills the gap; M1.d of a pad or a small fixed shape, left only by a Metal1 wire that adds what it lacks; the Metal1 that a Via1 landing off the net's fixed metal lacks, from the wire next to it; M2.d, as a horizontal Metal2 piece at least as long as the model's run between its two vias unless it turns; an input's pads on its pin's track; and items that only a filler of the net could join to a fixed shape of the net, which it does not use. A pin's place pays for each access point that its Metal1, or one Metal1 step from it along a track, does not give.
+A recipe may ask for a guide (`[routing] guide = true`) where the solver step finds no routing of the whole grid within the track limit. `opril track` then routes every signal net first by negotiated congestion (`src/guide.rs`, the negotiation of "PathFinder: A Negotiation-Based Performance-Driven Router for FPGAs"): each net in turn takes the cheapest tree over its terminals, and a resource that another net uses, or stands too close to, costs more in each round and more again each round that it stays contested. The guide works on the track model's own grid, with the model's pruning of each net's items, and keeps these rules of the model as it routes: the spacing between nets on every layer, with the choices (pads and pin bars) as resources of their own; notches of one net, counted at the end of each round unless a resource of the net fills the gap; M1.d of a pad or a small fixed shape, left only by a Metal1 wire that adds what it lacks; the Metal1 that a Via1 landing off the net's fixed metal lacks, from the wire next to it; M2.d, as a horizontal Metal2 piece at least as long as the model's run between its two vias unless it turns; an input's pads on its pin's track; and it leaves out an item that stands too close to a fixed shape of its net where no shape of the net can fill the gap. A pin's place pays for each access point that its Metal1, or one Metal1 step from it along a track, does not give.
 
 The track model then keeps for each net only the nodes at the places (column and track, on either layer) of its guide's nodes, of its terminals' nodes and, for a pin, of the Metal1 step from each of its places; VDD keeps all of its own. The guide's usage is the model's hint. The solver step solves this smaller model as any other, and every rule of the track model holds in what it finds: the guide chooses nothing that the drawing reads. An unsat guided model says that no routing exists within the kept places, not that the cell cannot be routed. The settings are fixed in the source (1500 rounds at most, a first weight of 0.5 for present congestion that grows by 1.6 each round to at most 1000, and 1.0 of history for each round that a resource stays contested); the order of the nets in each round comes from a fixed seed, so the guide repeats.
 
@@ -118,9 +118,9 @@ The track model then keeps for each net only the nodes at the places (column and
 |---|---|---|---|---|
 | case_tg_latch | 14 | 10 rounds, none | 7,079 | found at the limit, 92 s in the model test |
 
-case_tg_latch, undecided at the limit on the whole grid, routes with the guide; its figures are from `opril track` and the solver step at seed 1 and track limit 20, on a copy of its recipe, at the commit that added the guide. The guide is a heuristic, and its outcome turns on small things: with a growth of 1.3 and 0.5 of history, the guide of the same latch had no contested resource, and its kept model was unsat.
+case_tg_latch, undecided at the limit on the whole grid, routes with the guide; its figures are from the model test run, at seed 1 and track limit 20, before the commit that added the guide (6ba5139), with that commit's code. The guide is a heuristic, and its outcome turns on small things: with a growth of 1.3 and 0.5 of history, the guide of the same latch had no contested resource, and its kept model was unsat.
 
-opril_dfrh_1 does not route with the guide. On a copy of its recipe with `guide = true`, at the commit that added the guide, the guide ends its 1500 rounds with contested resources at every width tried, and every kept model was unsat at the track limit of 20:
+opril_dfrh_1 does not route with the guide. On a copy of its recipe with `guide = true`, with the guide of commit 6ba5139, the guide ends its 1500 rounds with contested resources at every width tried, and every kept model was unsat at the track limit of 20:
 
 | Sites | Worst cut | Contested resources after the guide | Kept model variables | Track solve |
 |---|---|---|---|---|
