@@ -4,8 +4,9 @@ include = "signoff/opril.limits.toml"
 name = "model-cells"
 
 [library]
-# case_nor2 is a listed miss of the model test (unsat with pin access) and is not drawn
-cells = ["case_nand2", "case_aoi21", "case_nand4", "case_nand4_narrow", "case_buffered_nand2", "case_inv_chain", "case_tg_latch", "opril_tap"]
+# case_nor2 and case_tg_latch are listed misses of the model test (unsat and undecided with pin access) and
+# are not drawn; case_tg_latch_guide is the same latch routed with the guide
+cells = ["case_nand2", "case_aoi21", "case_nand4", "case_nand4_narrow", "case_buffered_nand2", "case_inv_chain", "case_tg_latch_guide", "opril_tap"]
 layout = "build/test-model/gds/{cell}.gds"
 schematic = "tests/cases/model/{cell}/{cell}.spice"
 lef = ["build/test-model/lef/{cell}.lef", "build/lef/opril_site.lef"]

@@ -33,7 +33,3 @@ track = 6
 direction = "output"
 track = 5
 function = "D"
-
-# the whole grid is undecided within the track limit with pin access; the guide keeps each net near one routing
-[routing]
-guide = true

@@ -16,6 +16,6 @@ The stage figures of the first three rows are from fresh clones of commit a962b2
 
 `make test` at commit d1fc502 took 1296 s on the eight-core machine while other jobs shared it. Its longest parts were the model test, whose track solves of the cases and of opril_dfrh_1 each run to the track limit of 20 units of deterministic time (doc/generator.md gives each solve), and the faults check of `signoff run` (619 s), which runs the model test again on a clean copy before it plants the solver fault, and rebuilds the characteriser for the corner fault.
 
-`.ci/run` on clean clones of commit b9200fc, before the routing grid, took 316 s on eight cores and 492 s held to two cores, with an empty HOME and RUSTUP_HOME unset. On a clean clone of commit 0fb53a4, with opril_buf_4, the tie cells and the access points, it took 2019 s on eight cores with an empty HOME, and its faults check took 823 s. The access points made each track solve of the model test take 40 to 120 s, and the faults check runs the whole model test again on a clean copy. That run was not repeated held to two cores. On a clean clone of commit 6ba5139, which added the guide and routes case_tg_latch with it, `.ci/run` took 2402 s on eight cores with an empty HOME and RUSTUP_HOME unset, and its faults check took 1037 s, while `opril widen` and runs of the guide shared the machine; it was not run held to two cores.
+`.ci/run` on clean clones of commit b9200fc, before the routing grid, took 316 s on eight cores and 492 s held to two cores, with an empty HOME and RUSTUP_HOME unset. On a clean clone of commit 0fb53a4, with opril_buf_4, the tie cells and the access points, it took 2019 s on eight cores with an empty HOME, and its faults check took 823 s. The access points made each track solve of the model test take 40 to 120 s, and the faults check runs the whole model test again on a clean copy. That run was not repeated held to two cores. On a clean clone of commit 6ba5139, which added the guide, `.ci/run` took 2402 s on eight cores with an empty HOME and RUSTUP_HOME unset, and its faults check took 1037 s, while `opril widen` and runs of the guide shared the machine; it was not run held to two cores.
 
 The solves of the model test run one cell or case at a time, each on one thread, so two cores take about as long as eight for that stage. A stage over budget is made cheaper by a better model or a smaller track limit, never by leaving a case out.

@@ -86,7 +86,7 @@ Two shapes of one net count as joined only where they meet along a stretch as wi
 
 The grid leaves out the columns of the half-site grid that lie closer than 0.20 um to a terminal's column. Those near pairs of nodes overlap, and with them the solver step found the first routing of the buffered NAND2 only after far more than the limit; without them it found one within 2 units of deterministic time. The site boundaries within a site of a pin's terminal stay, because the access points need them. Every site boundary of the cell made the transmission-gate latch's grid 29 columns wide instead of 17.
 
-The track model takes a limit of its own, `TRACK_LIMIT` (20) in the Makefile, below the stage and row models' 60, because it accepts the best routing found within the limit and the model test solves every case one after another. The table gives the cells and the model cases that the track model routes, with the kit cell of the same function. The times are those of the model test run before the commit that added opril_buf_4 and the access points, on the 8-core machine of the development session while other jobs shared it; those of case_tg_latch and opril_dfrh_1 are from the model test run before the commit that added the guide, with no other job running. Each routed case passes DRC and LVS in `signoff run tests/cases/model_cells.toml --only drc,lvs`, and keeps two access points on every pin in `tests/pin_access.py`, both of which `make test` runs.
+The track model takes a limit of its own, `TRACK_LIMIT` (20) in the Makefile, below the stage and row models' 60, because it accepts the best routing found within the limit and the model test solves every case one after another. The table gives the cells and the model cases that the track model routes, with the kit cell of the same function. The times are those of the model test run before the commit that added opril_buf_4 and the access points, on the 8-core machine of the development session while other jobs shared it; those of case_tg_latch, case_tg_latch_guide and opril_dfrh_1 are from the model test run before the commit that split case_tg_latch in two, with no other job running. Each routed case passes DRC and LVS in `signoff run tests/cases/model_cells.toml --only drc,lvs`, and keeps two access points on every pin in `tests/pin_access.py`, both of which `make test` runs.
 
 | Cell | Sites | Kit cell | Kit sites | Track model variables | Track solve |
 |---|---|---|---|---|---|
@@ -101,10 +101,11 @@ The track model takes a limit of its own, `TRACK_LIMIT` (20) in the Makefile, be
 | case_nand4 | 8 | sg13g2_nand4_1 | 6 | 11,025 | found at the limit, 54 s |
 | case_nand4_narrow | 7 | sg13g2_nand4_1 | 6 | 10,871 | found at the limit, 38 s |
 | case_buffered_nand2 | 8 | sg13g2_nor2b_1 | 5 | 9,943 | found at the limit, 88 s |
-| case_tg_latch | 14 | sg13g2_dlhq_1 | 17 | 7,079 (with the guide) | found at the limit, 92 s |
-| opril_dfrh_1 | 52 | sg13g2_dfrbp_1 | 29 | 128,262 | undecided at the limit, 141 s (listed miss) |
+| case_tg_latch | 14 | sg13g2_dlhq_1 | 17 | 15,553 | undecided at the limit, 46 s (listed miss) |
+| case_tg_latch_guide | 14 | sg13g2_dlhq_1 | 17 | 7,079 (with the guide) | found at the limit, 101 s |
+| opril_dfrh_1 | 52 | sg13g2_dfrbp_1 | 29 | 128,262 | undecided at the limit, 112 s (listed miss) |
 
-Every routed solve stopped at the limit with the best routing found, none proved the best (the solver step says `optimal` for that). The access points made every routed case slower to solve. case_tg_latch found its routing at the limit before them and found none within it on the whole grid after them; it routes with the guide (below). case_nor2, which routed in 1.8 s, is unsat at 4 sites with them. case_nand4_narrow, which was unsat at 7 sites on the first grid, routes now, because the site boundaries near the pins add columns to the grid.
+Every routed solve stopped at the limit with the best routing found, none proved the best (the solver step says `optimal` for that). The access points made every routed case slower to solve. case_tg_latch found its routing at the limit before them and finds none within it now; case_tg_latch_guide, the same latch with the guide, routes (below). case_nor2, which routed in 1.8 s, is unsat at 4 sites with them. case_nand4_narrow, which was unsat at 7 sites on the first grid, routes now, because the site boundaries near the pins add columns to the grid.
 
 Before the track limit was set apart, the same cases were solved at a limit of 60 in 143 to 410 s, and opril_dfrh_1 stopped undecided after 694 s. The recipe of case_pin_off_pads, whose input pin stands on a track where the pin's net has no pad, is now refused by the recipe check before any model (`tests/generator.rs`).
 
@@ -116,9 +117,9 @@ The track model then keeps for each net only the nodes at the places (column and
 
 | Cell | Sites | Guide (rounds, contested resources) | Kept model variables | Track solve |
 |---|---|---|---|---|
-| case_tg_latch | 14 | 10 rounds, none | 7,079 | found at the limit, 92 s in the model test |
+| case_tg_latch_guide | 14 | 10 rounds, none | 7,079 | found at the limit, 101 s in the model test |
 
-case_tg_latch, undecided at the limit on the whole grid, routes with the guide; its figures are from the model test run, at seed 1 and track limit 20, before the commit that added the guide (6ba5139), with that commit's code. The guide is a heuristic, and its outcome turns on small things: with a growth of 1.3 and 0.5 of history, the guide of the same latch had no contested resource, and its kept model was unsat.
+case_tg_latch_guide is case_tg_latch with `guide = true` in its recipe: the same latch, undecided at the limit on the whole grid (case_tg_latch, a listed miss), routes with the guide. Its figures are from the model test run, at seed 1 and track limit 20, before the commit that split case_tg_latch in two. Commit 6ba5139, which added the guide, had put the guide into case_tg_latch's own recipe; the case was split after it, so that the whole grid's miss stays listed. The guide is a heuristic, and its outcome turns on small things: with a growth of 1.3 and 0.5 of history, the guide of the same latch had no contested resource, and its kept model was unsat.
 
 opril_dfrh_1 does not route with the guide. On a copy of its recipe with `guide = true`, with the guide of commit 6ba5139, the guide ends its 1500 rounds with contested resources at every width tried, and every kept model was unsat at the track limit of 20:
 
