@@ -1,5 +1,6 @@
 // Schematic reader
 
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use crate::error::{read_text, Error, Result};
@@ -100,6 +101,7 @@ pub fn read(path: &Path) -> Result<Schematic> {
 pub fn parse(text: &str, path: &Path) -> Result<Schematic> {
     let mut found: Option<Schematic> = None;
     let mut open = false;
+    let mut header = 0;
     for (number, line) in logical_lines(text) {
         let words: Vec<&str> = line.split_whitespace().collect();
         let first = words[0].to_ascii_lowercase();
@@ -114,6 +116,7 @@ pub fn parse(text: &str, path: &Path) -> Result<Schematic> {
             let ports = words[2..].iter().take_while(|word| !word.contains('=')).map(|word| word.to_string()).collect();
             found = Some(Schematic { path: path.to_path_buf(), name: words[1].to_string(), ports, devices: Vec::new() });
             open = true;
+            header = number;
         } else if first == ".ends" {
             if !open {
                 return Err(here(".ends without .subckt".into()));
@@ -140,7 +143,40 @@ pub fn parse(text: &str, path: &Path) -> Result<Schematic> {
     if let Some(pair) = names.windows(2).find(|pair| pair[0].eq_ignore_ascii_case(pair[1])) {
         return Err(Error::at(path, format!("the device {} is named twice", pair[0])));
     }
+    check_nets(&cell, header)?;
     Ok(cell)
+}
+
+const SUPPLIES: [&str; 2] = ["VDD", "VSS"];
+
+/// Refuse a signal net that nothing drives or that ends at one terminal. A port counts as a terminal that drives
+/// its net, and a drain or source as one that can; a gate only loads it.
+fn check_nets(cell: &Schematic, header: usize) -> Result<()> {
+    struct Net {
+        terminals: usize,
+        driven: bool,
+        line: usize,
+    }
+    let mut nets: BTreeMap<&str, Net> = BTreeMap::new();
+    let ports = cell.ports.iter().map(|port| (port.as_str(), true, header));
+    let devices = cell.devices.iter().flat_map(|device| {
+        [(device.drain.as_str(), true, device.line), (device.gate.as_str(), false, device.line), (device.source.as_str(), true, device.line)]
+    });
+    for (name, driven, line) in ports.chain(devices).filter(|(name, _, _)| !SUPPLIES.contains(name)) {
+        let net = nets.entry(name).or_insert(Net { terminals: 0, driven: false, line });
+        net.terminals += 1;
+        net.driven |= driven;
+    }
+    let here = |line: usize, message: String| Err(Error::at(&cell.path, format!("line {line}: {message}")));
+    for (name, net) in &nets {
+        if !net.driven {
+            return here(net.line, format!("the net {name} reaches only gates, so nothing drives it"));
+        }
+        if net.terminals == 1 {
+            return here(net.line, format!("the net {name} has a single terminal"));
+        }
+    }
+    Ok(())
 }
 
 fn device(words: &[&str], line: usize, here: &dyn Fn(String) -> Error) -> Result<Device> {
@@ -237,6 +273,28 @@ mod tests {
     fn missing_ends_fails() {
         let error = parsed(".subckt c A Y VDD VSS\nXN Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n").unwrap_err();
         assert!(error.to_string().contains("has no .ends"), "{error}");
+    }
+
+    #[test]
+    fn undriven_gate_net_names_its_line() {
+        let error = parsed(".subckt c A Y VDD VSS\nXN Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\nXP Y hang VDD VDD sg13_lv_pmos w=1u l=0.13u\n.ends\n")
+            .unwrap_err()
+            .to_string();
+        assert_eq!(error, "cell.spice: line 3: the net hang reaches only gates, so nothing drives it");
+    }
+
+    #[test]
+    fn net_of_one_terminal_is_refused() {
+        let dangling = ".subckt c A Y VDD VSS\nXN Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\nXP Y A n1 VDD sg13_lv_pmos w=1u l=0.13u\n.ends\n";
+        assert_eq!(parsed(dangling).unwrap_err().to_string(), "cell.spice: line 3: the net n1 has a single terminal");
+        let unused_port = ".subckt c A B Y VDD VSS\nXN Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\nXP Y A VDD VDD sg13_lv_pmos w=1u l=0.13u\n.ends\n";
+        assert_eq!(parsed(unused_port).unwrap_err().to_string(), "cell.spice: line 1: the net B has a single terminal");
+    }
+
+    #[test]
+    fn nets_of_two_terminals_pass() {
+        let cell = parsed(".subckt c A Y VDD VSS\nXN n1 A VSS VSS sg13_lv_nmos w=1u l=0.13u\nXM Y n1 VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n");
+        assert!(cell.is_ok(), "{:?}", cell.err());
     }
 
     #[test]

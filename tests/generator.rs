@@ -163,6 +163,28 @@ fn input_on_diffusion_only_is_refused_before_the_models() {
 }
 
 #[test]
+fn undriven_nets_are_refused_before_the_models() {
+    for (cell, line, net) in [("undriven_gate", 4, "hang"), ("undriven_buffer", 5, "hang")] {
+        let build = scratch(cell);
+        let (passed, text) = opril(&["model", cell], &build);
+        assert!(!passed);
+        assert!(text.contains(&format!("{cell}/{cell}.spice: line {line}: the net {net} reaches only gates, so nothing drives it")), "{text}");
+        assert!(!build.join("model").join(cell).exists(), "a model was written");
+        nothing_written(&build, cell);
+    }
+}
+
+#[test]
+fn net_of_one_terminal_is_refused_before_the_models() {
+    let build = scratch("single_terminal");
+    let (passed, text) = opril(&["model", "single_terminal"], &build);
+    assert!(!passed);
+    assert!(text.contains("single_terminal/single_terminal.spice: line 4: the net n1 has a single terminal"), "{text}");
+    assert!(!build.join("model").join("single_terminal").exists(), "a model was written");
+    nothing_written(&build, "single_terminal");
+}
+
+#[test]
 fn solution_without_a_variable_names_the_solution() {
     let build = scratch("no_variable");
     let folder = build.join("model").join("no_variable");
