@@ -332,11 +332,8 @@ impl Plan {
                 return fail(format!("pin {name} reaches no device"));
             }
             match pin.direction {
-                Direction::Input => {
-                    if pin.track != t.nmos_gate_track && pin.track != t.pmos_gate_track {
-                        return fail(format!("input {name} is on track {}; inputs are reached at their gate pads on tracks {} and {}", pin.track, t.nmos_gate_track, t.pmos_gate_track));
-                    }
-                }
+                // an input's track is held by the recipe check and by the track model's pad choices
+                Direction::Input => {}
                 Direction::Output => {
                     let y = tech.track_y(pin.track);
                     let fixed = |one: &Terminal| one.net == *name && matches!(one.access, Access::Fixed { .. });

@@ -235,7 +235,8 @@ pub fn check(recipe: &Recipe, path: &Path, schematic: &Schematic, tech: &Tech) -
                 pin.track, template.first_signal_track, template.last_signal_track
             ));
         }
-        check_reach(name, pin, schematic, tech).map_err(|message| Error::at(path, message))?;
+        let fingers = |device: &spice::Device| recipe.fold.get(&device.name).copied().or(device.fingers).unwrap_or(1);
+        check_reach(name, pin, schematic, tech, &fingers).map_err(|message| Error::at(path, message))?;
     }
 
     let nets: BTreeSet<&str> = schematic
@@ -293,9 +294,15 @@ fn check_sizes(device: &spice::Device, fingers: i64, schematic: &Schematic, tech
     Ok(())
 }
 
-/// Whether the pin reaches what its drawing needs: an input a gate pad in the row of its track, which carries
-/// its pin bar, and an output a riser from its NMOS to its PMOS diffusion, which carries its pin bar.
-fn check_reach(name: &str, pin: &Pin, schematic: &Schematic, tech: &Tech) -> std::result::Result<(), String> {
+/// Whether the pin reaches what its drawing needs: an input a gate pad on its track, which carries its pin bar,
+/// and an output a riser from its NMOS to its PMOS diffusion, which carries its pin bar.
+fn check_reach(
+    name: &str,
+    pin: &Pin,
+    schematic: &Schematic,
+    tech: &Tech,
+    fingers: &dyn Fn(&spice::Device) -> i64,
+) -> std::result::Result<(), String> {
     let template = &tech.template;
     let gated = |polarity: spice::Polarity| schematic.devices.iter().any(|one| one.polarity == polarity && one.gate == name);
     let diffused = |polarity: spice::Polarity| {
@@ -321,6 +328,21 @@ fn check_reach(name: &str, pin: &Pin, schematic: &Schematic, tech: &Tech) -> std
                 return Err(format!(
                     "input {name} is on track {}, where it has no gate pad; it drives no {row:?}MOS gate",
                     pin.track
+                ));
+            }
+
+            // a pad on the pin's track must clear the Activ of one of its gates
+            let mut tracks: BTreeSet<i64> = BTreeSet::new();
+            for device in schematic.devices.iter().filter(|one| one.polarity == row && one.gate == name) {
+                tracks.extend(tech.pad_tracks(row, device.width / fingers(device)));
+            }
+            if !tracks.contains(&pin.track) {
+                let list: Vec<String> = tracks.iter().map(|track| track.to_string()).collect();
+                return Err(format!(
+                    "input {name} is on track {}, where no pad of its {row:?}MOS gates keeps Gat.d and Cnt.e from their Activ; \
+                     its pads may stand on tracks {}",
+                    pin.track,
+                    list.join(", ")
                 ));
             }
         }
@@ -390,7 +412,8 @@ mod tests {
         let schematic = format!(
             ".subckt c A Y VDD VSS\n* NMOS under test\nXN Y A VSS VSS sg13_lv_nmos {sizes}\nXP Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n.ends\n"
         );
-        checked(&schematic, &format!("{INVERTER}{fold}"))
+        // the input stands over the PMOS, so that no NMOS width here moves its pad track
+        checked(&schematic, &format!("{}{fold}", INVERTER.replace("track = 4", "track = 6")))
     }
 
     #[test]
@@ -441,6 +464,45 @@ mod tests {
         assert_eq!(message, "recipe.toml: input A reaches no gate; an input's pin bar is its gate pad, so it must drive at least one gate");
     }
 
+    /// An inverter with the input on a track, its PMOS of one finger of this width.
+    fn input_over_pmos(track: i64, pmos: &str) -> std::result::Result<(), String> {
+        let schematic = format!(".subckt c A Y VDD VSS\nXN Y A VSS VSS sg13_lv_nmos w=0.42u l=0.13u\nXP Y A VDD VDD sg13_lv_pmos w={pmos} l=0.13u\n.ends\n");
+        checked(&schematic, &INVERTER.replace("track = 4", &format!("track = {track}")))
+    }
+
+    #[test]
+    fn input_track_keeps_its_pad_clear_of_its_activ() {
+        assert!(input_over_pmos(7, "1.40u").is_ok());
+        let message = input_over_pmos(7, "1.405u").unwrap_err();
+        assert_eq!(
+            message,
+            "recipe.toml: input A is on track 7, where no pad of its PMOS gates keeps Gat.d and Cnt.e from their Activ; its pads may stand on tracks 6"
+        );
+        assert!(input_over_pmos(9, "0.56u").is_ok());
+        assert!(input_over_pmos(9, "0.565u").unwrap_err().contains("track 9, where no pad"));
+        assert!(input_over_pmos(10, "0.15u").unwrap_err().ends_with("its pads may stand on tracks 6, 7, 8, 9"));
+    }
+
+    #[test]
+    fn input_track_takes_the_narrowest_gate_of_its_row() {
+        // two PMOS gates on A, the narrower one admits track 8 (0.98 um at most)
+        let schematic = ".subckt c A Y VDD VSS\nXN Y A VSS VSS sg13_lv_nmos w=0.42u l=0.13u\nXP Y A VDD VDD sg13_lv_pmos w=1.40u l=0.13u\n\
+            XQ Y A VDD VDD sg13_lv_pmos w=0.98u l=0.13u\n.ends\n";
+        let recipe = INVERTER.replace("devices = [\"XN\", \"XP\"]", "devices = [\"XN\", \"XP\", \"XQ\"]").replace("track = 4", "track = 8");
+        assert!(checked(schematic, &recipe).is_ok());
+        let swapped = schematic.replace("w=1.40u", "w=0.99u").replace("w=0.98u", "w=1.40u");
+        assert!(checked(&swapped, &recipe).unwrap_err().contains("input A is on track 8, where no pad"));
+    }
+
+    #[test]
+    fn input_track_below_the_band_over_nmos() {
+        let schematic = |nmos: &str| format!(".subckt c A Y VDD VSS\nXN Y A VSS VSS sg13_lv_nmos w={nmos} l=0.13u\nXP Y A VDD VDD sg13_lv_pmos w=0.64u l=0.13u\n.ends\n");
+        let recipe = INVERTER.replace("track = 4", "track = 3");
+        assert!(checked(&schematic("0.56u"), &recipe).is_ok());
+        let message = checked(&schematic("0.565u"), &recipe).unwrap_err();
+        assert!(message.ends_with("track 3, where no pad of its NMOS gates keeps Gat.d and Cnt.e from their Activ; its pads may stand on tracks 4"), "{message}");
+    }
+
     #[test]
     fn input_needs_a_gate_in_the_row_of_its_track() {
         let schematic = ".subckt c A B Y VDD VSS\nXN Y B VSS VSS sg13_lv_nmos w=0.42u l=0.13u\nXP Y A VDD VDD sg13_lv_pmos w=0.64u l=0.13u\n.ends\n";
@@ -461,7 +523,7 @@ mod tests {
             [pins.Y]\ndirection = \"output\"\ntrack = 9\nfunction = \"1\"\n";
         let tiehi = ".subckt c Y VDD VSS\nXN h h VSS VSS sg13_lv_nmos w=0.42u l=0.13u\nXP Y h VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n.ends\n";
         assert!(checked(tiehi, tie).is_ok());
-        let two_gates = ".subckt c Y VDD VSS\nXN h h VSS VSS sg13_lv_nmos w=0.42u l=0.13u\nXP Y g VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n.ends\n";
+        let two_gates = ".subckt c G Y VDD VSS\nXN h h VSS VSS sg13_lv_nmos w=0.42u l=0.13u\nXP Y G VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n.ends\n";
         assert!(checked(two_gates, tie).unwrap_err().ends_with("stage tie is neither channel-connected nor a complementary pair on one gate"));
         let like = ".subckt c Y VDD VSS\nXN h h VSS VSS sg13_lv_nmos w=0.42u l=0.13u\nXP Y h VSS VSS sg13_lv_nmos w=1.12u l=0.13u\n.ends\n";
         assert!(checked(like, tie).unwrap_err().ends_with("stage tie is neither channel-connected nor a complementary pair on one gate"));

@@ -6,6 +6,7 @@ use std::path::Path;
 use serde::Deserialize;
 
 use crate::error::{read_toml, Error, Result};
+use crate::spice::Polarity;
 
 #[derive(Deserialize)]
 struct RuleEntry {
@@ -422,6 +423,27 @@ impl Tech {
     /// Side of the square poly pad under a gate contact.
     pub fn poly_pad(&self) -> i64 {
         self.rules.cnt_a + 2 * self.rules.cnt_d
+    }
+
+    /// Whether a gate pad on this track keeps Gat.d with its poly and Cnt.e with its contact from the Activ of
+    /// its own device, a finger of this width in the row of that polarity, and from the tie band. The row's Activ
+    /// is bottom-aligned for NMOS and top-aligned for PMOS, so a narrow device leaves tracks free beside its pad
+    /// row. Other devices of a placement can still rule out a track that this allows.
+    pub fn pad_fits(&self, polarity: Polarity, track: i64, finger_width: i64) -> bool {
+        let t = &self.template;
+        let r = &self.rules;
+        let y = self.track_y(track);
+        let reach = (self.poly_pad() / 2 + r.gat_d).max(r.cnt_a / 2 + r.cnt_e);
+        match polarity {
+            Polarity::N => track < t.tie_band_track && y - reach >= t.nmos.0 + finger_width && y + reach <= t.tie_band.0,
+            Polarity::P => track > t.tie_band_track && y + reach <= t.pmos.1 - finger_width && y - reach >= t.tie_band.1,
+        }
+    }
+
+    /// The tracks on which a pad over a finger of this width may stand.
+    pub fn pad_tracks(&self, polarity: Polarity, finger_width: i64) -> Vec<i64> {
+        let top = self.template.height / self.template.track_pitch;
+        (1..top).filter(|track| self.pad_fits(polarity, *track, finger_width)).collect()
     }
 
     /// Each relation of the template with its rule, as a message where it fails.

@@ -434,6 +434,19 @@ impl<'a> TrackModel<'a> {
         model.build_grid();
         model.choose_nets();
         model.prune();
+
+        // refuse an input whose placement leaves no pad place on its track
+        for (at, track) in &model.inputs {
+            let on_track = model.choices.iter().enumerate().any(|(index, choice)| {
+                !model.banned[index] && choice.net == *at && matches!(choice.kind, ChoiceKind::Pad { track: one, .. } if one == *track)
+            });
+            if !on_track {
+                return Err(Error::at(
+                    &source.recipe_path,
+                    format!("input {} is on track {track}, and this placement leaves none of its pads a place on that track", model.nets[*at]),
+                ));
+            }
+        }
         if source.recipe.routing.guide {
             model.narrow();
         }

@@ -153,6 +153,19 @@ fn input_on_a_track_without_its_pads_is_refused_before_the_models() {
 }
 
 #[test]
+fn input_track_without_a_pad_is_refused_before_the_models() {
+    let build = scratch("input_track8");
+    let (passed, text) = opril(&["model", "input_track8"], &build);
+    assert!(!passed);
+    assert!(
+        text.contains("input_track8/recipe.toml: input A is on track 8, where no pad of its PMOS gates keeps Gat.d and Cnt.e from their Activ; its pads may stand on tracks 6, 7"),
+        "{text}"
+    );
+    assert!(!build.join("model").join("input_track8").exists(), "a model was written");
+    nothing_written(&build, "input_track8");
+}
+
+#[test]
 fn input_on_diffusion_only_is_refused_before_the_models() {
     let build = scratch("tg_latch");
     let (passed, text) = opril(&["model", "tg_latch"], &build);

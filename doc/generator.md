@@ -30,7 +30,7 @@ The recipe gives no order of the stages, because the row model searches every or
 
 The stage model places the fingers of one stage in columns, each drawn as is or flipped, and prices each pair of neighbouring columns with the gate pitch that the rules need between them: a shared diffusion where two fingers end on one net and have one width, else a diffusion break. It minimises the width in sites. Its header names the nets at the two ends of each row and the width in nm (`# enumerate:`), so the solver step lists one order for every distinct set of these at the least width, and the row model sees each way in which a stage can meet its neighbours.
 
-Before any model is written, the recipe check compares the recipe with the schematic. An input's pin bar is drawn on its gate pad, so an input pin must drive at least one gate whose pad row is the pin's track (NMOS or PMOS). The D input of a transmission-gate latch, which reaches only the pass gate's diffusion, is refused there, because the drawing would find no bar for it after every model had been solved. An output's pin lies on the riser between its NMOS and PMOS diffusion, or on its contact column where it has diffusion in one row only (the output of a tie cell), so an output pin must reach at least one drain or source. Each device's length and finger width (w/ng, or w over the `[fold]` count) must lie within the kit's ranges under `[devices]` in `tech/sg13g2.toml`. Note that a size written without a unit is read in metres and is refused with its line.
+Before any model is written, the recipe check compares the recipe with the schematic. An input's pin bar is drawn on its gate pad, so an input pin must drive at least one gate in the row of the pin's track (NMOS below the tie band, PMOS above it) whose finger is narrow enough for a pad on that track (`doc/template.md`, Pins and wiring). An input on track 7 over PMOS fingers of 1.12 um is accepted and routes (case_inv_track7), and one on track 8 over the same fingers is refused (`tests/generator.rs`). The D input of a transmission-gate latch, which reaches only the pass gate's diffusion, is refused there, because the drawing would find no bar for it after every model had been solved. An output's pin lies on the riser between its NMOS and PMOS diffusion, or on its contact column where it has diffusion in one row only (the output of a tie cell), so an output pin must reach at least one drain or source. The schematic reader refuses a net that reaches only gates, which nothing drives, and a signal net with a single terminal, naming the net and its line, because both would otherwise be drawn into a cell that LVS passes. Each device's length and finger width (w/ng, or w over the `[fold]` count) must lie within the kit's ranges under `[devices]` in `tech/sg13g2.toml`. Note that a size written without a unit is read in metres and is refused with its line.
 
 ## Row model
 

@@ -107,7 +107,7 @@ These rules of "SG13G2 Layout Rules" are constraints of the track model or sizes
 
 Least area is kept without adding areas up piece by piece. For Metal1, a pad's Metal1 (0.26 by 0.16 um, 0.0416 um2) and any contact stub under 0.09 um2 must be joined to wires whose area beyond it makes up the rest, counted over the wires that leave it; a Via1 whose node is on no fixed Metal1 or pad of its net must be joined to wires that add 0.0291 um2 beyond its landing. Every other piece of Metal1 holds a terminal or two landings. For Metal2 and Metal3, a node at which a wire ends holds a via, and an end along a track either runs on for 0.475 um (0.144 um2 over the width of 0.20 um, less half a landing and half a node) or turns across the tracks at least 0.055 um from its end, because the turn adds 0.42 by 0.20 um. A lone node is thereby impossible, and a piece across the tracks between two via landings covers at least 0.16 um2.
 
-Gate pads may stand on any track of the gap where the pad and its poly bar keep Gat.d (0.07 um) from every Activ and the pad's contact keeps Cnt.e (0.14 um), on the gap side of its gates. With the bands of this template, an NMOS pad stands on track 4, or on track 3 over devices no wider than 0.56 um; a PMOS pad stands on track 6, on track 7 over devices up to 1.40 um wide, on track 8 up to 0.98 um and on track 9 up to 0.56 um. No other track is legal. The pad places along a row are those of the plan: at each gate of the group, at the contact columns between them, and beside the group at the nearest column whose pad clears the next gate by Gat.b. Pads of two groups in one row may not bring their bars or gate poly within Gat.b of each other.
+Gate pads may stand on any track of the gap where the pad and its poly bar keep Gat.d (0.07 um) from every Activ and the pad's contact keeps Cnt.e (0.14 um), on the gap side of its gates. With the bands of this template, an NMOS pad stands on track 4, or on track 3 over devices no wider than 0.56 um; a PMOS pad stands on track 6, on track 7 over devices up to 1.40 um wide, on track 8 up to 0.98 um and on track 9 up to 0.56 um. No other track is legal. An input pin may stand on any of these tracks that a pad over one of its gates in that row can take, by the finger width of that gate (the widths above). The recipe check refuses any other track before a model is written, and the track model refuses a placement in which a neighbour's Activ leaves none of the input's pads a place on its track. The pad places along a row are those of the plan: at each gate of the group, at the contact columns between them, and beside the group at the nearest column whose pad clears the next gate by Gat.b. Pads of two groups in one row may not bring their bars or gate poly within Gat.b of each other.
 
 ## Track budget
 
