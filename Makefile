@@ -19,7 +19,7 @@ PYTHON := $(VENV)/bin/python
 OPRIL := target/release/opril
 CARGO := cargo
 
-.PHONY: all views cells cell widen site extract char verilog test unit test-model cases signoff update clean
+.PHONY: all views cells cell widen site extract char characterise verilog test unit test-model cases signoff update clean
 
 TYPICAL := typ_1p20V_25C
 
@@ -40,10 +40,14 @@ $(OPRIL): Cargo.toml Cargo.lock $(wildcard src/*.rs)
 site: $(OPRIL)
 	$(OPRIL) site
 
-cells: $(OPRIL) $(PYTHON)
-	for cell in $(CELLS); do $(MAKE) --no-print-directory cell CELL=$$cell; done
-
 JOBS := $(shell nproc)
+
+# each cell in a make of its own, several at once, with the output of each kept together
+cells: $(OPRIL) $(PYTHON)
+	$(MAKE) --no-print-directory -j$(JOBS) -Otarget $(addprefix cell-,$(CELLS))
+
+cell-%:
+	$(MAKE) --no-print-directory cell CELL=$*
 SOLVE = $(PYTHON) solver/solve.py --seed $(SOLVER_SEED) --limit $(SOLVER_LIMIT)
 MODEL = build/model/$(CELL)
 
@@ -68,7 +72,11 @@ widen: $(OPRIL) $(PYTHON)
 extract: cells
 	signoff extract signoff/opril.toml $(CELLS)
 
-char: extract $(OPRIL)
+char: extract
+	$(MAKE) --no-print-directory characterise
+
+# the characteriser alone, on the netlists that extract wrote
+characterise: $(OPRIL)
 	$(OPRIL) char --jobs $(JOBS) $(CELLS)
 
 # models of the combinational cells come from Liberty; those of sequential cells are sources in cells/
@@ -94,14 +102,25 @@ unit: $(OPRIL) $(PYTHON) views
 	$(PYTHON) tests/lef_read.py build/lef lef
 	$(PYTHON) tests/pin_access.py build/lef/*.lef lef/*.lef
 
+# The model test solves the drafts and the cases, each in its own run folder with one solver worker, several at
+# once. The library cells are solved by the build, whose unsat or undecided solve fails it; MODEL_ONLY names
+# others, such as one library cell for the solver fault.
+MODEL_CASES := $(notdir $(patsubst %/,%,$(dir $(wildcard tests/cases/model/*/recipe.toml))))
+MODEL_ONLY := $(DRAFTS) $(MODEL_CASES)
+MODEL_TEST = $(PYTHON) tests/model_test.py --seed $(SOLVER_SEED) --limit $(SOLVER_LIMIT) --track-limit $(TRACK_LIMIT)
+
 test-model: $(OPRIL) $(PYTHON)
 	rm -rf build/test-model
-	$(PYTHON) tests/model_test.py --seed $(SOLVER_SEED) --limit $(SOLVER_LIMIT) --track-limit $(TRACK_LIMIT) $(CELLS) $(DRAFTS)
+	status=0; $(MAKE) --no-print-directory -k -j$(JOBS) -Otarget $(addprefix model-,$(MODEL_ONLY)) || status=$$?; \
+	$(MODEL_TEST) --summary $(MODEL_ONLY) && exit $$status
 
-# DRC, LVS and pin access of the model cases that the model test routed and drew
+model-%:
+	$(MODEL_TEST) --one $*
+
+# DRC, abutment, LVS, LEF and pin access of the model cases that the model test routed and drew
 cases: views test-model
-	signoff run tests/cases/model_cells.toml --only drc,lvs
-	$(PYTHON) tests/pin_access.py build/test-model/lef/*.lef
+	signoff run tests/cases/model_cells.toml --only drc,abutment,lvs,lef
+	$(PYTHON) tests/pin_access.py build/test-model/*/lef/*.lef
 
 signoff: views
 	@echo "open items (signoff/pending):"

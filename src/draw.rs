@@ -53,10 +53,51 @@ fn strap(tech: &Tech, cell: &mut Cell, x: i64, top: i64) {
     cell.wire(Layer::Metal1, Rect::new(x - r.m1_a / 2, band_y - r.cnt_a / 2 - r.m1_c1, x + r.m1_a / 2, top), VDD);
 }
 
-fn supply_pins(cell: &mut Cell) {
+/// Whether two shapes share area or an edge of some length.
+fn joined(a: &Rect, b: &Rect) -> bool {
+    let across = a.x1.min(b.x1) - a.x0.max(b.x0);
+    let along = a.y1.min(b.y1) - a.y0.max(b.y0);
+    across >= 0 && along >= 0 && (across > 0 || along > 0)
+}
+
+/// Layers that a shape of this layer touches in the stack of metals and vias.
+fn stacked(one: Layer, other: Layer) -> bool {
+    use Layer::*;
+    one == other || matches!((one, other), (Metal1 | Metal2, Via1) | (Via1, Metal1 | Metal2) | (Metal2 | Metal3, Via2) | (Via2, Metal2 | Metal3))
+}
+
+/// Metal1 of a supply net that metal and vias join to its rail, which is all that its pin may hold. A band
+/// contact that no strap joins reaches VDD only through the well and the tie band, so it stays out.
+fn rail_metal1(cell: &Cell, net: &str, rail: &Rect) -> Vec<Rect> {
+    let layers = [Layer::Metal1, Layer::Via1, Layer::Metal2, Layer::Via2, Layer::Metal3];
+    let shapes: Vec<(Layer, Rect)> = cell
+        .shapes
+        .iter()
+        .filter(|(layer, _, owner)| layers.contains(layer) && owner.as_deref() == Some(net))
+        .map(|(layer, rect, _)| (*layer, *rect))
+        .collect();
+    let mut reached = vec![false; shapes.len()];
+    let mut queue: Vec<usize> = (0..shapes.len()).filter(|at| shapes[*at] == (Layer::Metal1, *rail)).collect();
+    for at in &queue {
+        reached[*at] = true;
+    }
+    while let Some(at) = queue.pop() {
+        for other in 0..shapes.len() {
+            if !reached[other] && stacked(shapes[at].0, shapes[other].0) && joined(&shapes[at].1, &shapes[other].1) {
+                reached[other] = true;
+                queue.push(other);
+            }
+        }
+    }
+    shapes.iter().zip(&reached).filter(|((layer, _), reached)| **reached && *layer == Layer::Metal1).map(|((_, rect), _)| *rect).collect()
+}
+
+fn supply_pins(tech: &Tech, cell: &mut Cell) {
     let (width, height) = (cell.width, cell.height);
+    let half = tech.template.rail_width / 2;
     for (name, usage, y) in [(VDD, PinUse::Power, height), (VSS, PinUse::Ground, 0)] {
-        let rects = cell.net_shapes(Layer::Metal1, name).into_iter().map(|rect| (Layer::Metal1, rect)).collect();
+        let rail = Rect::new(0, y - half, width, y + half);
+        let rects = rail_metal1(cell, name, &rail).into_iter().map(|rect| (Layer::Metal1, rect)).collect();
         cell.pins.insert(name.to_string(), Pin { direction: PinDirection::Inout, usage, rects, gate_area: None });
         cell.labels.push(Label { layer: Layer::Metal1, x: width / 2, y, text: name.to_string() });
     }
@@ -79,7 +120,7 @@ pub fn tap(tech: &Tech, source: &Source) -> Cell {
         y += step;
     }
     strap(tech, &mut cell, x, t.height);
-    supply_pins(&mut cell);
+    supply_pins(tech, &mut cell);
     cell.pin_order = source.schematic.ports.clone();
     cell
 }
@@ -89,9 +130,23 @@ pub fn fill(tech: &Tech, source: &Source) -> Cell {
     let mut cell = Cell::new(&source.recipe.cell, t.site_width, t.height);
     frame(tech, &mut cell, true);
     strap(tech, &mut cell, t.site_width / 2, t.height);
-    supply_pins(&mut cell);
+    supply_pins(tech, &mut cell);
     cell.pin_order = source.schematic.ports.clone();
     cell
+}
+
+/// Metal1 that no pin holds, and all Metal2 and Metal3.
+fn obstructions(cell: &Cell) -> Vec<(Layer, Rect)> {
+    let pinned: std::collections::BTreeSet<(Layer, Rect)> = cell.pins.values().flat_map(|pin| pin.rects.iter().copied()).collect();
+    cell.shapes
+        .iter()
+        .filter(|(layer, rect, _)| match layer {
+            Layer::Metal1 => !pinned.contains(&(*layer, *rect)),
+            Layer::Metal2 | Layer::Metal3 => true,
+            _ => false,
+        })
+        .map(|(layer, rect, _)| (*layer, *rect))
+        .collect()
 }
 
 /// A logic cell from its placed row and its routing.
@@ -153,7 +208,7 @@ pub fn logic(tech: &Tech, source: &Source, plan: &Plan, routing: &Routing) -> Re
     }
 
     // pins, labels and obstructions
-    supply_pins(&mut cell);
+    supply_pins(tech, &mut cell);
     for (name, pin) in &source.recipe.pins {
         let rects: Vec<(Layer, Rect)> = cell
             .shapes
@@ -181,17 +236,55 @@ pub fn logic(tech: &Tech, source: &Source, plan: &Plan, routing: &Routing) -> Re
         };
         cell.pins.insert(name.clone(), Pin { direction, usage: PinUse::Signal, rects, gate_area: (gate_area > 0.0).then_some(gate_area) });
     }
-    let ports: Vec<&str> = source.schematic.ports.iter().map(String::as_str).collect();
-    cell.obstructions = cell
-        .shapes
-        .iter()
-        .filter(|(layer, _, owner)| match layer {
-            Layer::Metal1 => owner.as_deref().is_none_or(|net| !ports.contains(&net)),
-            Layer::Metal2 | Layer::Metal3 => true,
-            _ => false,
-        })
-        .map(|(layer, rect, _)| (*layer, *rect))
-        .collect();
+    cell.obstructions = obstructions(&cell);
     cell.pin_order = source.schematic.ports.clone();
     Ok(cell)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn tech() -> Tech {
+        Tech::load(&std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tech")).unwrap()
+    }
+
+    /// A cell of 4 sites with its VDD rail, a band contact strapped in Metal1, one joined through Via1 and
+    /// Metal2, and one with no strap.
+    fn banded() -> Cell {
+        let mut cell = Cell::new("banded", 1920, 5040);
+        cell.wire(Layer::Metal1, Rect::new(0, 4820, 1920, 5260), VDD);
+        cell.wire(Layer::Metal1, Rect::new(160, 1940, 320, 4820), VDD);
+        cell.wire(Layer::Metal1, Rect::new(815, 1940, 1105, 2260), VDD);
+        cell.wire(Layer::Via1, Rect::new(865, 2005, 1055, 2195), VDD);
+        cell.wire(Layer::Metal2, Rect::new(860, 1990, 1060, 4900), VDD);
+        cell.wire(Layer::Via1, Rect::new(865, 4700, 1055, 4890), VDD);
+        cell.wire(Layer::Metal1, Rect::new(1455, 1940, 1745, 2260), VDD);
+        cell.wire(Layer::Metal1, Rect::new(0, -220, 1920, 220), VSS);
+        cell
+    }
+
+    #[test]
+    fn unstrapped_band_contact_is_an_obstruction() {
+        let mut cell = banded();
+        supply_pins(&tech(), &mut cell);
+        let vdd: Vec<Rect> = cell.pins[VDD].rects.iter().map(|(_, rect)| *rect).collect();
+        assert_eq!(vdd, [Rect::new(0, 4820, 1920, 5260), Rect::new(160, 1940, 320, 4820), Rect::new(815, 1940, 1105, 2260)]);
+        let blocked = obstructions(&cell);
+        assert!(blocked.contains(&(Layer::Metal1, Rect::new(1455, 1940, 1745, 2260))), "{blocked:?}");
+        assert!(!blocked.iter().any(|(layer, rect)| *layer == Layer::Metal1 && vdd.contains(rect)), "{blocked:?}");
+        assert!(blocked.contains(&(Layer::Metal2, Rect::new(860, 1990, 1060, 4900))));
+    }
+
+    #[test]
+    fn shapes_meeting_at_a_corner_are_apart() {
+        let mut cell = banded();
+        cell.wire(Layer::Metal1, Rect::new(1920, 5260, 2000, 5400), VDD);
+        cell.wire(Layer::Metal1, Rect::new(1745, 2260, 1800, 2400), VDD);
+        supply_pins(&tech(), &mut cell);
+        let vdd: Vec<Rect> = cell.pins[VDD].rects.iter().map(|(_, rect)| *rect).collect();
+        assert!(!vdd.contains(&Rect::new(1920, 5260, 2000, 5400)) && !vdd.contains(&Rect::new(1745, 2260, 1800, 2400)), "{vdd:?}");
+        assert!(joined(&Rect::new(0, 0, 10, 10), &Rect::new(10, 5, 20, 15)) && joined(&Rect::new(10, 5, 20, 15), &Rect::new(0, 0, 10, 10)));
+        assert!(!joined(&Rect::new(0, 0, 10, 10), &Rect::new(10, 10, 20, 20)));
+    }
 }

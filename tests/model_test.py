@@ -3,13 +3,12 @@
 
 import argparse
 import json
-import os
 import re
+import shutil
 import subprocess
 import sys
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -61,28 +60,27 @@ def solve(model, seed, limit):
     return json.loads((ROOT / out).read_text())["status"]
 
 
-def opril(*words):
-    status, text = run([OPRIL, *words, "--build", BUILD])
+def opril(build, *words):
+    status, text = run([OPRIL, *words, "--build", build])
     if status:
         raise Failed("error", text)
     return text
 
 
-def solve_cell(cell, cells, seed, limit, jobs):
+def solve_cell(cell, cells, build, seed, limit):
     """Emit, solve and read back every stage of a cell; returns the printed orders."""
-    opril("model", cell, "--cells", cells)
-    folder = ROOT / BUILD / "model" / cell
+    opril(build, "model", cell, "--cells", cells)
+    folder = ROOT / build / "model" / cell
     models = [model.relative_to(ROOT) for model in sorted(folder.glob("*.pbtxt"))]
 
-    # stage models, each in a solver process of its own
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(lambda model: catch(lambda: solve(model, seed, limit)), models))
+    # stage models one after another, since the cells and cases run in parallel
+    results = [catch(lambda: solve(model, seed, limit)) for model in models]
     failures = [result for result in results if isinstance(result, Failed)]
     for failed in failures:
         print(f"FAIL  {cell} {failed.model}: {failed}")
     if failures:
         raise failures[0]
-    text = opril("orders", cell, "--cells", cells)
+    text = opril(build, "orders", cell, "--cells", cells)
     print("\n".join(f"      {line}" for line in text.splitlines()) or "      no stage to solve")
     return text
 
@@ -94,16 +92,16 @@ def catch(step):
         return failed
 
 
-def route_cell(cell, cells, seed, limit, track_limit):
+def route_cell(cell, cells, build, seed, limit, track_limit):
     """Solve the row models and the track model of a cell; returns what the steps printed and the track's word."""
-    folder = BUILD / "model" / cell
-    printed = [opril("row", cell, "--cells", cells)]
+    folder = build / "model" / cell
+    printed = [opril(build, "row", cell, "--cells", cells)]
     if (ROOT / folder / "row.pbtxt").exists():
         solve(folder / "row.pbtxt", seed, limit)
-    printed.append(opril("drawn", cell, "--cells", cells))
+    printed.append(opril(build, "drawn", cell, "--cells", cells))
     if (ROOT / folder / "row_drawn.pbtxt").exists():
         solve(folder / "row_drawn.pbtxt", seed, limit)
-    text = opril("track", cell, "--cells", cells)
+    text = opril(build, "track", cell, "--cells", cells)
     printed.append(text)
     print("\n".join(f"      {line}" for line in "\n".join(printed).splitlines()))
     track = folder / "track.pbtxt"
@@ -113,7 +111,7 @@ def route_cell(cell, cells, seed, limit, track_limit):
 
     # draw what routed, for DRC and LVS of the cases
     if word in ROUTED:
-        print(f"      {opril('draw', cell, '--cells', cells)}")
+        print(f"      {opril(build, 'draw', cell, '--cells', cells)}")
     return "\n".join(printed), word
 
 
@@ -160,18 +158,18 @@ def stage_faults(cell, wanted, text):
     return faults
 
 
-def check(cell, cells, wanted, args):
+def check(cell, cells, build, wanted, args):
     """Figures off their mark, faults of every step but the track solve, and the track solve's word: "found" for a
     routing, None when it did not run."""
     try:
-        orders = solve_cell(cell, cells, args.seed, args.limit, args.jobs)
+        orders = solve_cell(cell, cells, build, args.seed, args.limit)
     except Failed as failed:
         return [], [f"{failed.word}: {failed}"], None
     wrong = stage_faults(cell, wanted, orders)
     if "track" not in wanted:
         return wrong, [], None
     try:
-        placed, word = route_cell(cell, cells, args.seed, args.limit, args.track_limit)
+        placed, word = route_cell(cell, cells, build, args.seed, args.limit, args.track_limit)
     except Failed as failed:
         if failed.model == "track":
             return wrong, [], failed.word
@@ -230,52 +228,86 @@ def judge(entry, faults, word, wanted, wrong=()):
     return "fail", [f"listed to miss only with {says}"] + wrong + faults + said
 
 
-def main(argv):
-    parser = argparse.ArgumentParser(description="Solve the placement models of the library's cells and of the model cases.")
-    parser.add_argument("--seed", required=True)
-    parser.add_argument("--limit", required=True, help="deterministic time limit of each solve")
-    parser.add_argument("--track-limit", required=True, help="deterministic time limit of each track solve")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="stage models solved at once")
-    parser.add_argument("cells", nargs="*")
-    args = parser.parse_args(argv)
+LABELS = {"pass": "PASS", "miss": "MISS", "fail": "FAIL"}
 
+
+def report(name, outcome, lines):
+    print("\n".join(f"{LABELS[outcome]}  {name}: {line}" for line in lines) or f"{LABELS[outcome]}  {name}")
+
+
+def test_one(name, args):
+    """Test one library cell or case in a run folder of its own, and write its outcome there."""
+    build = BUILD / name
+    shutil.rmtree(ROOT / build, ignore_errors=True)
+    (ROOT / build).mkdir(parents=True)
+    print(f"model test: {name}")
+    case = CASES / name
+    if case.is_dir():
+        path = case / "expect.toml"
+        if path.exists():
+            wanted = tomllib.loads(path.read_text())
+            wrong, faults, word = check(name, CASES.relative_to(ROOT), build, wanted, args)
+            says = wanted.get("track", {}).get("says")
+            outcome, lines = judge(wanted.get("miss"), faults, word, "found" if says in ROUTED else says, wrong)
+        else:
+            outcome, lines = "fail", [f"{path.relative_to(ROOT)} is missing"]
+    elif (ROOT / "cells" / name / "recipe.toml").exists():
+        listed, _ = load_misses(MISSES)
+        recipe = tomllib.loads((ROOT / "cells" / name / "recipe.toml").read_text())
+        wanted = {"track": {"says": "found"}} if recipe.get("kind") == "logic" else {}
+        wrong, faults, word = check(name, "cells", build, wanted, args)
+        outcome, lines = judge(listed.get(name), faults, word, wanted.get("track", {}).get("says"), wrong)
+    else:
+        outcome, lines = "fail", ["no library cell or model case has this name"]
+    report(name, outcome, lines)
+    (ROOT / build / "result.json").write_text(json.dumps({"name": name, "outcome": outcome, "lines": lines}) + "\n")
+
+
+def read_result(name):
+    """The outcome and lines that a cell's run wrote, or a failure when its run wrote none."""
+    path = ROOT / BUILD / name / "result.json"
+    try:
+        result = json.loads(path.read_text())
+    except OSError:
+        return "fail", [f"{path.relative_to(ROOT)} is missing, so its run stopped before its outcome"]
+    except json.JSONDecodeError as problem:
+        return "fail", [f"{path.relative_to(ROOT)} is not JSON: {problem}"]
+    if not isinstance(result, dict) or result.get("name") != name or result.get("outcome") not in LABELS or not isinstance(result.get("lines"), list):
+        return "fail", [f"{path.relative_to(ROOT)} is garbled"]
+    return result["outcome"], result["lines"]
+
+
+def summary(names):
+    """Judge the outcomes of every named cell and case and the list of misses; returns the exit status."""
     counts = {"pass": 0, "miss": 0, "fail": 0}
-
-    def report(name, outcome, lines):
-        counts[outcome] += 1
-        label = {"pass": "PASS", "miss": "MISS", "fail": "FAIL"}[outcome]
-        print("\n".join(f"{label}  {name}: {line}" for line in lines) or f"{label}  {name}")
-
     listed, faults = load_misses(MISSES)
     for fault in faults:
         print(f"FAIL  {fault}")
-    stale = sorted(set(listed) - set(args.cells))
+    stale = sorted(cell for cell in listed if not (ROOT / "cells" / cell / "recipe.toml").exists())
     for cell in stale:
-        print(f"FAIL  {MISSES.relative_to(ROOT)} lists {cell}, which this run does not test")
-    broken = bool(faults or stale)
+        print(f"FAIL  {MISSES.relative_to(ROOT)} lists {cell}, which is no cell of the library")
+    for name in names:
+        outcome, lines = read_result(name)
+        counts[outcome] += 1
+        report(name, outcome, lines)
+    print(f"model test: {counts['pass']} of {len(names)} cells and cases passed, {counts['miss']} listed misses, {counts['fail']} failed")
+    return 1 if counts["fail"] or faults or stale or not names else 0
 
-    for cell in args.cells:
-        print(f"model test: {cell}")
-        recipe = tomllib.loads((ROOT / "cells" / cell / "recipe.toml").read_text())
-        wanted = {"track": {"says": "found"}} if recipe.get("kind") == "logic" else {}
-        wrong, faults, word = check(cell, "cells", wanted, args)
-        report(cell, *judge(listed.get(cell), faults, word, wanted.get("track", {}).get("says"), wrong))
 
-    cases = sorted(path.name for path in CASES.iterdir() if path.is_dir())
-    for case in cases:
-        print(f"model test: case {case}")
-        path = CASES / case / "expect.toml"
-        if not path.exists():
-            report(case, "fail", [f"{path.relative_to(ROOT)} is missing"])
-            continue
-        wanted = tomllib.loads(path.read_text())
-        wrong, faults, word = check(case, CASES.relative_to(ROOT), wanted, args)
-        says = wanted.get("track", {}).get("says")
-        report(case, *judge(wanted.get("miss"), faults, word, "found" if says in ROUTED else says, wrong))
-
-    total = len(args.cells) + len(cases)
-    print(f"model test: {counts['pass']} of {total} cells and cases passed, {counts['miss']} listed misses, {counts['fail']} failed")
-    return 1 if counts["fail"] or broken else 0
+def main(argv):
+    parser = argparse.ArgumentParser(description="Solve the placement models of library cells and model cases.")
+    parser.add_argument("--seed", required=True)
+    parser.add_argument("--limit", required=True, help="deterministic time limit of each solve")
+    parser.add_argument("--track-limit", required=True, help="deterministic time limit of each track solve")
+    parser.add_argument("--one", metavar="NAME", help="test one cell or case, in build/test-model/NAME")
+    parser.add_argument("--summary", nargs="+", metavar="NAME", help="judge the outcomes that the runs of these names wrote")
+    args = parser.parse_args(argv)
+    if (args.one is None) == (args.summary is None):
+        parser.error("give --one NAME or --summary NAME...")
+    if args.one is not None:
+        test_one(args.one, args)
+        return 0
+    return summary(args.summary)
 
 
 if __name__ == "__main__":

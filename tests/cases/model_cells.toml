@@ -1,15 +1,16 @@
-# Sign-off configuration of the model cases: DRC and LVS of each case cell
-# as the generator draws it into build/test-model, between the library's taps.
+# Sign-off configuration of the model cases: DRC, abutment, LVS and LEF of
+# each case cell as the generator draws it into its run folder under
+# build/test-model, between the library's taps.
 include = "signoff/opril.limits.toml"
 name = "model-cells"
 
 [library]
 # case_nor2 and case_tg_latch are listed misses of the model test (unsat and undecided with pin access) and
 # are not drawn; case_tg_latch_guide is the same latch routed with the guide
-cells = ["case_nand2", "case_aoi21", "case_nand4", "case_nand4_narrow", "case_buffered_nand2", "case_inv_chain", "case_tg_latch_guide", "opril_tap"]
-layout = "build/test-model/gds/{cell}.gds"
+cells = ["case_nand2", "case_aoi21", "case_nand4", "case_nand4_narrow", "case_buffered_nand2", "case_inv_chain", "case_tg_latch_guide", "case_inv_track7", "opril_tap"]
+layout = "build/test-model/{cell}/gds/{cell}.gds"
 schematic = "tests/cases/model/{cell}/{cell}.spice"
-lef = ["build/test-model/lef/{cell}.lef", "build/lef/opril_site.lef"]
+lef = ["build/test-model/{cell}/lef/{cell}.lef", "build/lef/opril_site.lef"]
 verilog = ""
 tap = "opril_tap"
 
