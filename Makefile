@@ -23,6 +23,9 @@ CARGO := cargo
 
 TYPICAL := typ_1p20V_25C
 
+# a line at the start of each stage, for the budget table
+STAMP = @echo "== stage $@ at $$(date -u +%H:%M:%S)"
+
 all: views
 
 views: cells site extract char verilog
@@ -38,12 +41,14 @@ $(OPRIL): Cargo.toml Cargo.lock $(wildcard src/*.rs)
 
 # views
 site: $(OPRIL)
+	$(STAMP)
 	$(OPRIL) site
 
 JOBS := $(shell nproc)
 
 # each cell in a make of its own, several at once, with the output of each kept together
 cells: $(OPRIL) $(PYTHON)
+	$(STAMP)
 	$(MAKE) --no-print-directory -j$(JOBS) -Otarget $(addprefix cell-,$(CELLS))
 
 cell-%:
@@ -70,9 +75,11 @@ widen: $(OPRIL) $(PYTHON)
 
 # extraction and characterisation
 extract: cells
+	$(STAMP)
 	signoff extract signoff/opril.toml $(CELLS)
 
 char: extract
+	$(STAMP)
 	$(MAKE) --no-print-directory characterise
 
 # the characteriser alone, on the netlists that extract wrote
@@ -81,6 +88,7 @@ characterise: $(OPRIL)
 
 # models of the combinational cells come from Liberty; those of sequential cells are sources in cells/
 verilog: char $(OPRIL)
+	$(STAMP)
 	$(OPRIL) verilog --lib build/lib/opril_$(TYPICAL).lib $(CELLS)
 	for cell in $(DRAFTS); do cp cells/$$cell/$$cell.v build/verilog/; done
 
@@ -94,6 +102,7 @@ update: views
 test: unit test-model cases signoff
 
 unit: $(OPRIL) $(PYTHON) views
+	$(STAMP)
 	$(CARGO) test --release --locked --quiet
 	$(PYTHON) tests/template_rules.py $(CELLS)
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
@@ -110,6 +119,7 @@ MODEL_ONLY := $(DRAFTS) $(MODEL_CASES)
 MODEL_TEST = $(PYTHON) tests/model_test.py --seed $(SOLVER_SEED) --limit $(SOLVER_LIMIT) --track-limit $(TRACK_LIMIT)
 
 test-model: $(OPRIL) $(PYTHON)
+	$(STAMP)
 	rm -rf build/test-model
 	status=0; $(MAKE) --no-print-directory -k -j$(JOBS) -Otarget $(addprefix model-,$(MODEL_ONLY)) || status=$$?; \
 	$(MODEL_TEST) --summary $(MODEL_ONLY) && exit $$status
@@ -119,10 +129,12 @@ model-%:
 
 # DRC, abutment, LVS, LEF and pin access of the model cases that the model test routed and drew
 cases: views test-model
+	$(STAMP)
 	signoff run tests/cases/model_cells.toml --only drc,abutment,lvs,lef
 	$(PYTHON) tests/pin_access.py build/test-model/*/lef/*.lef
 
 signoff: views
+	$(STAMP)
 	@echo "open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' | sed 's/^/  /'
 	signoff run signoff/opril.toml

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Every finding of the design reviews stands in the table below with its severity, its fix or the reason for none, and the test or run that shows the fix. DR1 to DR8 come from the first review of the architecture, DR9, DR10, DR12 and DR14 from its review of the routing change, PR1 to PR5 from the second review of the plan, which read the plan and the specification without simulation, B1 to B4 were found while the first cells were built, and RV1 to RV13 come from the review of the template, characteriser and flip-flop work, which tried each case on a clean clone of commit 0721f47. Where the test or run does not exist yet, the part that will carry it is a row of ``signoff/pending``, named in the last column.
+Every finding of the design reviews stands in the table below with its severity, its fix or the reason for none, and the test or run that shows the fix. DR1 to DR8 come from the first review of the architecture, DR9, DR10, DR12 and DR14 from its review of the routing change, PR1 to PR5 from the second review of the plan, which read the plan and the specification without simulation, B1 to B4 were found while the first cells were built, and RV1 to RV13 come from the review of the template, characteriser and flip-flop work, which tried each case on a clean clone of commit 0721f47, and RV14 to RV21 come from the review of the routing grid and the row cells at commit cfa1ce5, which drew cells from netlists written apart from the project, fed the generator and the characteriser damaged inputs, and ran CI on a clean clone with an empty HOME. Where the test or run does not exist yet, the part that will carry it is a row of ``signoff/pending``, named in the last column.
 
 Severity is high where the fault breaks a binding row or the hardening itself, medium where it costs area, time or a figure, and low where a check would catch it later anyway.
 
@@ -184,3 +184,23 @@ Severity is high where the fault breaks a binding row or the hardening itself, m
      - medium
      - A listed case names its word and is a miss only when the track solve says exactly that word. Any other failure fails the test.
      - ``tests/test_model_test.py`` (the judging function, with a planted copy that counts any failure as a miss), and ``make test-model``.
+   * - RV14
+     - An unstrapped band contact on track 5 was written under ``PIN VDD`` in the LEF, though it reaches VDD only through the well, and signoff's lef check refused four of seven cells drawn from netlists written apart from the project. The model cases' sign-off ran only drc and lvs, so no case showed it.
+     - medium
+     - A supply pin holds only the Metal1 that metal and vias join to its rail, and the rest of that net's Metal1 is written as OBS.
+     - ``src/draw.rs``: a band contact strapped in Metal1, one joined through Via1 and Metal2, one with no strap, and shapes that meet only at a corner. ``make test`` runs ``signoff run tests/cases/model_cells.toml --only drc,abutment,lvs,lef``.
+   * - RV15
+     - The recipe check accepted an input on track 7, a PMOS pad track of ``doc/template.md``, and the track model then refused it after the stage and row models were solved ("inputs are reached at their gate pads on tracks 4 and 6").
+     - low
+     - An input may stand on any pad track of its row that a pad over one of its gates can take by that gate's finger width. The recipe check refuses any other track before a model is written, and the track model refuses a placement that leaves no pad of the input on its track, before it writes the model.
+     - case_inv_track7 (opril_inv_2's inverter with A on track 7) routes in ``make test-model`` and passes drc, abutment, lvs and lef. ``tests/generator.rs``: the same inverter with A on track 8 is refused before any model. ``src/recipe.rs``: tracks 7 and 9 at and just past their widest finger, track 3 below the band, and two gates of unequal widths in both orders.
+   * - RV16
+     - A schematic with a gate on a net that nothing drives went through the whole flow and wrote GDS and LEF: an inverter whose PMOS gate was undriven, and opril_buf_4 with its output stage gated by such a net. LVS passed, because layout and schematic agree.
+     - medium
+     - The schematic reader refuses a net that reaches only gates and a signal net with a single terminal, naming the net and its line.
+     - ``tests/generator.rs``: cases undriven_gate, undriven_buffer and single_terminal, refused before any model. ``src/spice.rs``: an undriven gate, a dangling source, an unused port, and nets of two terminals that pass.
+   * - RV20
+     - A clean clone took 71 min in CI on a shared machine, and signoff's faults check took 29 of them, because the solver fault ran the whole model test twice and the model test solved again every cell that ``make`` had solved, one after another.
+     - high
+     - The solver fault runs the model test of opril_inv_2 alone, and the corner fault rebuilds only the characteriser's step. The model test runs each draft and case in its own run folder with one solver worker, several at once under ``make -j``, and leaves the library cells to the build, whose unsat or undecided solve fails it. The build draws the cells several at once.
+     - ``doc/budget.md``, each stage on 8 cores and held to two, with the run that measured it.

@@ -5,11 +5,11 @@ OPRIL (Orbit-Proof Retiming and Interface Latches) is a cell library for IHP SG1
 ## Building
 
     make          # builds every view into build/
-    make test     # unit tests, the model test, DRC and LVS of its cases, then signoff run
+    make test     # unit tests, the model test, sign-off of its cases, then signoff run
 
 `make` creates a Python virtual environment in `.venv` with the packages of `requirements.txt`, builds the generator with cargo, and for each cell emits its stage models, row model and track model, solves each with the solver step and draws the cell. It then extracts and characterises the cells and writes their Verilog models. `make update` copies the built LEF, Liberty and Verilog views over the committed ones, which `signoff` compares with each rebuild.
 
-`make test` also runs the flip-flop's schematic testbench (`benches/dfrh_function.py`) and the check of its Verilog model, which is a source file rather than one generated from Liberty (`tests/dfrh_model.py`). It reads the site and every built and committed LEF with OpenROAD's `read_lef` (`tests/lef_read.py`), which must print no message, so OpenROAD is required too, and finds at least two access points for every signal pin in those LEF files and in the model cases' (`tests/pin_access.py`). The model test solves the models of the library's cells and of the cases in `tests/cases/model/`, and draws each case that routes. `signoff run tests/cases/model_cells.toml --only drc,lvs` then puts those drawings through DRC and LVS. The flip-flop's layout is not drawn yet, and its track model is a listed miss, which counts only when the solve says its listed word (`tests/cases/model/misses.toml`).
+`make test` also runs the flip-flop's schematic testbench (`benches/dfrh_function.py`) and the check of its Verilog model, which is a source file rather than one generated from Liberty (`tests/dfrh_model.py`). It reads the site and every built and committed LEF with OpenROAD's `read_lef` (`tests/lef_read.py`), which must print no message, so OpenROAD is required too, and finds at least two access points for every signal pin in those LEF files and in the model cases' (`tests/pin_access.py`). The model test solves the models of the draft cells and of the cases in `tests/cases/model/`, each in its own run folder under `build/test-model/` with one solver worker, several at once, and draws each case that routes. The library cells are solved by `make` itself, whose unsat or undecided solve stops the build, and `make test-model MODEL_ONLY=NAME` tests any cell or case alone. `signoff run tests/cases/model_cells.toml --only drc,abutment,lvs,lef` then puts those drawings through DRC, abutment, LVS and the LEF check. The flip-flop's layout is not drawn yet, and its track model is a listed miss, which counts only when the solve says its listed word (`tests/cases/model/misses.toml`).
 
 ## Required tools
 
