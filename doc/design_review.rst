@@ -184,3 +184,13 @@ Severity is high where the fault breaks a binding row or the hardening itself, m
      - medium
      - A listed case names its word and is a miss only when the track solve says exactly that word. Any other failure fails the test.
      - ``tests/test_model_test.py`` (the judging function, with a planted copy that counts any failure as a miss), and ``make test-model``.
+   * - RV17
+     - A failed ``opril char`` left the earlier ``build/lib/*.lib`` in place, so a later ``signoff run`` judged the old file. A failed ``opril track`` or ``opril draw`` left the earlier model, GDS and LEF.
+     - medium
+     - Before anything can fail, each step removes what it writes and every view made from it. ``opril row`` removes the row models, the track model and their solutions, ``opril drawn`` the drawn row and the track model, ``opril track`` the track model, and each of them and ``opril draw`` the cell's GDS and LEF. ``opril char`` removes the Liberty file of each corner that it runs, or every file in ``build/lib/`` when its settings or corners cannot be read, and refuses a ``--corner`` that the limits do not name.
+     - ``tests/generator.rs``: a failed ``opril row``, ``opril drawn`` and ``opril track`` leave none of their own or later files and keep the earlier ones, ``opril draw`` from a cut track.json leaves no GDS or LEF, and ``opril char`` on the cut netlist ``tests/cases/char/case_buf_cut.spice`` or with unreadable settings leaves no Liberty. A char at one corner removes only that corner's file.
+   * - RV19
+     - A cut extracted netlist was reported only as "ngspice exited with exit status: 1", though the cause stood in the run's log. The Liberty reader's errors named no line or cell ("cannot read 'x.2' in values"), and waveform errors said "row N" where the file's line was N+1.
+     - low
+     - A failed ngspice run names the first error line of its log and how many runs failed. The Liberty reader keeps the line of every token, and each of its errors names the line and, inside a cell, the cell and pin ("line 84: cell opril_inv_2, pin Y: cannot read 'x.2' in values"). Waveform and printed-value errors name the file's line, counted from 1.
+     - ``tests/generator.rs``: ``opril char`` on the cut netlist names "Error: Mismatch of .subckt ... .ends statements!". ``src/liberty.rs``: garbled values in a cell, on a continued line, after a comment and outside any cell, and syntax errors, each with its line. ``src/measure.rs``: garbled waveforms and a garbled print at known lines.

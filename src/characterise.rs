@@ -291,10 +291,17 @@ fn run_ngspice(folder: &Path) -> Result<String> {
         .status()
         .map_err(|error| Error::at(folder, format!("cannot start ngspice: {error}")))?;
     let log = folder.join("ngspice.log");
-    let text = read_text(&log)?;
     if !done.success() {
-        return Err(Error::at(&log, format!("ngspice exited with {done}")));
+        let cause = match std::fs::read_to_string(&log) {
+            Ok(text) => match measure::first_fault(&text) {
+                Some(line) => format!("the log's first error line is '{line}'"),
+                None => "the log holds no error line".to_string(),
+            },
+            Err(error) => format!("the log cannot be read: {error}"),
+        };
+        return Err(Error::at(&log, format!("ngspice exited with {done}, and {cause}")));
     }
+    let text = read_text(&log)?;
     let faults = measure::log_faults(&text, DONE);
     if !faults.is_empty() {
         return Err(Error::at(&log, faults.join("; ")));
@@ -316,7 +323,15 @@ fn run_all(jobs: &[Job], workers: usize) -> Result<Vec<String>> {
             });
         }
     });
-    results.into_inner().expect("no worker panicked").into_iter().map(|one| one.expect("every job ran")).collect()
+    let results: Vec<Result<String>> = results.into_inner().expect("no worker panicked").into_iter().map(|one| one.expect("every job ran")).collect();
+    let failed = results.iter().filter(|one| one.is_err()).count();
+    results
+        .into_iter()
+        .collect::<Result<Vec<String>>>()
+        .map_err(|mut error| {
+            error.message = format!("{} ({failed} of {} runs failed)", error.message, jobs.len());
+            error
+        })
 }
 
 /// The tables of one arc at one corner.
@@ -423,14 +438,52 @@ pub fn max_capacitance(loads: &[f64], rise: &[f64], fall: &[f64], limit: f64) ->
     }
 }
 
+fn library_name(settings: &Settings, corner: &Corner) -> String {
+    format!("{}_{}", settings.library, corner.name)
+}
+
+/// Remove the named libraries of a folder, or every library in it when the names are not known.
+fn remove_libraries(folder: &Path, names: Option<Vec<String>>) -> Result<()> {
+    let paths: Vec<PathBuf> = match names {
+        Some(names) => names.iter().map(|name| folder.join(name)).collect(),
+        None => match std::fs::read_dir(folder) {
+            Ok(entries) => entries
+                .filter_map(|entry| entry.ok().map(|entry| entry.path()))
+                .filter(|path| path.extension().is_some_and(|suffix| suffix == "lib"))
+                .collect(),
+            Err(error) if error.kind() == std::io::ErrorKind::NotFound => Vec::new(),
+            Err(error) => return Err(Error::at(folder, format!("cannot list: {error}"))),
+        },
+    };
+    for path in paths {
+        match std::fs::remove_file(&path) {
+            Err(error) if error.kind() != std::io::ErrorKind::NotFound => return Err(Error::at(&path, format!("cannot remove: {error}"))),
+            _ => {}
+        }
+    }
+    Ok(())
+}
+
 pub fn run(options: &Options) -> Result<()> {
-    let tech = Tech::load(&options.tech)?;
-    let settings_path = options.tech.join("liberty.toml");
-    let settings: Settings = read_toml(&settings_path)?;
-    let mut corners = load_corners(&options.limits)?;
+    // Remove the libraries about to be written before anything can fail, so that a failed run leaves none that a
+    // later sign-off would judge. When the settings or corners cannot be read, every library goes.
+    let read = read_toml::<Settings>(&options.tech.join("liberty.toml")).and_then(|settings| Ok((settings, load_corners(&options.limits)?)));
+    let names = read.as_ref().ok().map(|(settings, corners)| {
+        corners
+            .iter()
+            .filter(|corner| options.corners.is_empty() || options.corners.contains(&corner.name))
+            .map(|corner| format!("{}.lib", library_name(settings, corner)))
+            .collect()
+    });
+    remove_libraries(&options.build.join("lib"), names)?;
+    let (settings, mut corners) = read?;
+    if let Some(unknown) = options.corners.iter().find(|name| !corners.iter().any(|corner| &corner.name == *name)) {
+        return Err(Error::at(&options.limits, format!("there is no corner {unknown}")));
+    }
     if !options.corners.is_empty() {
         corners.retain(|corner| options.corners.contains(&corner.name));
     }
+    let tech = Tech::load(&options.tech)?;
     let pdk = PathBuf::from(std::env::var("PDK_ROOT").map_err(|_| Error::new("PDK_ROOT is not set"))?);
     let init = spiceinit(&pdk)?;
     let cells = options.cells.iter().map(|name| CellInfo::load(options, &tech, name)).collect::<Result<Vec<_>>>()?;
@@ -540,7 +593,7 @@ fn libraries(settings: &Settings, corners: &[Corner], cells: &[CellInfo], arcs: 
     let mut found = Vec::new();
     for (corner_index, corner) in corners.iter().enumerate() {
         let header = liberty::Header {
-            name: format!("{}_{}", settings.library, corner.name),
+            name: library_name(settings, corner),
             comment: format!("OPRIL at {}, written by opril char from the netlists of signoff extract", corner.name),
             vdd: corner.vdd,
             temperature: corner.temp,

@@ -383,18 +383,38 @@ mod tests {
     }
 }
 
-/// A Liberty group as read back: kind, names, attributes in order, and the groups inside.
+/// A Liberty group as read back: kind, names, attributes in order, and the groups inside, with the line where the
+/// group opens and the cell and pin that hold it.
 #[derive(Clone, Debug, Default)]
 pub struct Group {
     pub kind: String,
     pub names: Vec<String>,
-    pub attributes: Vec<(String, String)>,
+    pub attributes: Vec<Attribute>,
     pub groups: Vec<Group>,
+    pub line: usize,
+    pub place: String,
+}
+
+/// An attribute's value, and each entry of it with the line where the entry starts.
+#[derive(Clone, Debug, Default)]
+pub struct Attribute {
+    pub name: String,
+    pub value: String,
+    entries: Vec<(String, usize)>,
+}
+
+/// A reader's message with its line and, inside a cell, the cell and pin.
+fn fault(line: usize, place: &str, message: impl std::fmt::Display) -> String {
+    if place.is_empty() {
+        format!("line {line}: {message}")
+    } else {
+        format!("line {line}: {place}: {message}")
+    }
 }
 
 impl Group {
     pub fn get(&self, key: &str) -> Option<&str> {
-        self.attributes.iter().find(|(name, _)| name == key).map(|(_, value)| value.as_str())
+        self.attributes.iter().find(|attribute| attribute.name == key).map(|attribute| attribute.value.as_str())
     }
 
     pub fn children<'a>(&'a self, kind: &'a str) -> impl Iterator<Item = &'a Group> + 'a {
@@ -405,67 +425,139 @@ impl Group {
         self.groups.iter().find(|group| group.kind == kind && group.names.first().map(String::as_str) == Some(name))
     }
 
+    /// A message that names the line where the group opens, and its cell and pin.
+    pub fn fault(&self, message: impl std::fmt::Display) -> String {
+        fault(self.line, &self.place, message)
+    }
+
     /// The numbers of a complex attribute such as values ("1, 2", "3, 4").
     pub fn numbers(&self, key: &str) -> std::result::Result<Vec<f64>, String> {
-        let text = self.get(key).ok_or_else(|| format!("{} {:?} has no {key}", self.kind, self.names))?;
-        text.split(',')
-            .map(str::trim)
-            .map(|word| match word {
-                "" => Err(format!("{key} of {} {:?} has a missing value", self.kind, self.names)),
-                _ => word.parse::<f64>().map_err(|_| format!("cannot read '{word}' in {key}")),
-            })
-            .collect()
+        let attribute = self
+            .attributes
+            .iter()
+            .find(|attribute| attribute.name == key)
+            .ok_or_else(|| self.fault(format!("{} {:?} has no {key}", self.kind, self.names)))?;
+        let mut found = Vec::new();
+        for (text, first) in &attribute.entries {
+            let mut line = *first;
+            for word in text.split(',') {
+                let value = word.trim();
+                let here = line + word[..word.len() - word.trim_start().len()].matches('\n').count();
+                if value.is_empty() {
+                    return Err(fault(here, &self.place, format!("{key} of {} {:?} has a missing value", self.kind, self.names)));
+                }
+                let number = value
+                    .parse::<f64>()
+                    .ok()
+                    .filter(|number| number.is_finite())
+                    .ok_or_else(|| fault(here, &self.place, format!("cannot read '{value}' in {key}")))?;
+                found.push(number);
+                line += word.matches('\n').count();
+            }
+        }
+        Ok(found)
     }
 }
 
 /// Read a Liberty file into its top group.
 pub fn read(text: &str) -> std::result::Result<Group, String> {
-    let mut cleaned = String::with_capacity(text.len());
-    let mut rest = text;
-    while let Some(start) = rest.find("/*") {
-        cleaned.push_str(&rest[..start]);
-        let end = rest[start..].find("*/").ok_or("a comment is not closed")?;
-        rest = &rest[start + end + 2..];
+    let tokens = tokens(text)?;
+    if tokens.is_empty() {
+        return Err("the text holds no library group".into());
     }
-    cleaned.push_str(rest);
-    let cleaned = cleaned.replace("\\\n", " ");
-    let tokens = tokens(&cleaned)?;
     let mut at = 0;
-    let top = group(&tokens, &mut at)?;
-    if at != tokens.len() {
-        return Err("text after the library group".into());
+    let top = group(&tokens, &mut at, "")?;
+    if let Some(extra) = tokens.get(at) {
+        return Err(fault(extra.line, "", "text after the library group"));
     }
     Ok(top)
 }
 
-fn tokens(text: &str) -> std::result::Result<Vec<String>, String> {
+/// A word, a punctuation mark or a quoted string with its quotes, and the line where it starts.
+struct Token {
+    text: String,
+    line: usize,
+}
+
+/// The place after a backslash that ends its line, spaces allowed between them.
+fn continued(chars: &[char], k: usize) -> Option<usize> {
+    if chars.get(k) != Some(&'\\') {
+        return None;
+    }
+    let mut next = k + 1;
+    while chars.get(next).is_some_and(|c| *c == ' ' || *c == '\t' || *c == '\r') {
+        next += 1;
+    }
+    (chars.get(next) == Some(&'\n')).then_some(next + 1)
+}
+
+fn tokens(text: &str) -> std::result::Result<Vec<Token>, String> {
     let mut found = Vec::new();
     let chars: Vec<char> = text.chars().collect();
+    let mut line = 1;
     let mut k = 0;
     while k < chars.len() {
         let c = chars[k];
-        if c.is_whitespace() {
+        let comment = c == '/' && chars.get(k + 1) == Some(&'*');
+        if c == '\n' {
+            line += 1;
             k += 1;
+        } else if c.is_whitespace() {
+            k += 1;
+        } else if comment {
+            let start = line;
+            k += 2;
+            loop {
+                match (chars.get(k), chars.get(k + 1)) {
+                    (Some('*'), Some('/')) => break,
+                    (Some(one), _) => line += usize::from(*one == '\n'),
+                    (None, _) => return Err(fault(start, "", "a comment is not closed")),
+                }
+                k += 1;
+            }
+            k += 2;
+        } else if let Some(next) = continued(&chars, k) {
+            line += 1;
+            k = next;
         } else if "(){};:,".contains(c) {
-            found.push(c.to_string());
+            found.push(Token { text: c.to_string(), line });
             k += 1;
         } else if c == '"' {
-            let start = k;
+            // a line break inside a string, continued or not, stays in the text so that entries keep their lines
+            let start = line;
+            let mut quoted = String::from('"');
             k += 1;
-            while k < chars.len() && chars[k] != '"' {
+            loop {
+                match chars.get(k) {
+                    None => return Err(fault(start, "", "a string is not closed")),
+                    Some('"') => break,
+                    Some(_) if continued(&chars, k).is_some() => {
+                        quoted.push('\n');
+                        line += 1;
+                        k = continued(&chars, k).expect("checked");
+                        continue;
+                    }
+                    Some(one) => {
+                        quoted.push(*one);
+                        line += usize::from(*one == '\n');
+                    }
+                }
                 k += 1;
             }
-            if k == chars.len() {
-                return Err("a string is not closed".into());
-            }
+            quoted.push('"');
             k += 1;
-            found.push(chars[start..k].iter().collect());
+            found.push(Token { text: quoted, line: start });
         } else {
             let start = k;
-            while k < chars.len() && !chars[k].is_whitespace() && !"(){};:,\"".contains(chars[k]) {
+            while k < chars.len()
+                && !chars[k].is_whitespace()
+                && !"(){};:,\"".contains(chars[k])
+                && continued(&chars, k).is_none()
+                && !(chars[k] == '/' && chars.get(k + 1) == Some(&'*'))
+            {
                 k += 1;
             }
-            found.push(chars[start..k].iter().collect());
+            found.push(Token { text: chars[start..k].iter().collect(), line });
         }
     }
     Ok(found)
@@ -475,22 +567,28 @@ fn punctuation(token: &str) -> bool {
     token.len() == 1 && "(){};:,".contains(token)
 }
 
-/// The entries of the list that opens at `open`, and the place after its ')'.
-fn entries(tokens: &[String], open: usize, owner: &str) -> std::result::Result<(Vec<String>, usize), String> {
+/// A string's text without its quotes, line breaks as spaces.
+fn plain(text: &str) -> String {
+    text.trim_matches('"').replace('\n', " ")
+}
+
+/// The entries of the list that opens at `open`, each with its line, and the place after its ')'.
+fn entries(tokens: &[Token], open: usize, owner: &str, place: &str) -> std::result::Result<(Vec<(String, usize)>, usize), String> {
     let mut found = Vec::new();
     let mut wanted = true;
     let mut at = open + 1;
+    let opened = tokens[open].line;
     loop {
-        let token = tokens.get(at).map(String::as_str).unwrap_or("");
+        let (token, line) = tokens.get(at).map_or(("", opened), |token| (token.text.as_str(), token.line));
         match token {
-            ")" if wanted && !found.is_empty() => return Err(format!("{owner} has a missing value before ')'")),
+            ")" if wanted && !found.is_empty() => return Err(fault(line, place, format!("{owner} has a missing value before ')'"))),
             ")" => return Ok((found, at + 1)),
-            "," if wanted => return Err(format!("{owner} has a missing value before ','")),
+            "," if wanted => return Err(fault(line, place, format!("{owner} has a missing value before ','"))),
             "," => wanted = true,
-            _ if token.is_empty() || punctuation(token) => return Err(format!("the '(' after {owner} is not closed")),
-            _ if !wanted => return Err(format!("{owner} has no ',' or ')' before {token}")),
+            _ if token.is_empty() || punctuation(token) => return Err(fault(opened, place, format!("the '(' after {owner} is not closed"))),
+            _ if !wanted => return Err(fault(line, place, format!("{owner} has no ',' or ')' before {token}"))),
             _ => {
-                found.push(token.trim_matches('"').to_string());
+                found.push((token.trim_matches('"').to_string(), line));
                 wanted = false;
             }
         }
@@ -498,56 +596,69 @@ fn entries(tokens: &[String], open: usize, owner: &str) -> std::result::Result<(
     }
 }
 
-fn group(tokens: &[String], at: &mut usize) -> std::result::Result<Group, String> {
-    let token = |k: usize| tokens.get(k).map(String::as_str).ok_or_else(|| "the file ends inside a group".to_string());
-    let kind = token(*at)?.to_string();
-    if token(*at + 1)? != "(" {
-        return Err(format!("'(' expected after {kind}"));
+/// The group that starts at `at`, inside the cell and pin named by `outer`.
+fn group(tokens: &[Token], at: &mut usize, outer: &str) -> std::result::Result<Group, String> {
+    let last = tokens.last().map_or(1, |token| token.line);
+    let token = |k: usize, place: &str| tokens.get(k).ok_or_else(|| fault(last, place, "the file ends inside a group"));
+    let head = token(*at, outer)?;
+    let (kind, line) = (head.text.clone(), head.line);
+    if token(*at + 1, outer)?.text != "(" {
+        return Err(fault(line, outer, format!("'(' expected after {kind}")));
     }
-    let (names, next) = entries(tokens, *at + 1, &kind)?;
+    let (names, next) = entries(tokens, *at + 1, &kind, outer)?;
+    let names: Vec<String> = names.iter().map(|(name, _)| plain(name)).collect();
     *at = next;
-    if token(*at)? != "{" {
-        return Err(format!("'{{' expected after {kind} ({})", names.join(", ")));
+    let brace = token(*at, outer)?;
+    if brace.text != "{" {
+        return Err(fault(brace.line, outer, format!("'{{' expected after {kind} ({})", names.join(", "))));
     }
     *at += 1;
-    let mut found = Group { kind, names, ..Default::default() };
+    let place = match (kind.as_str(), names.first()) {
+        ("cell" | "pin", Some(name)) if outer.is_empty() => format!("{kind} {name}"),
+        ("cell" | "pin", Some(name)) => format!("{outer}, {kind} {name}"),
+        _ => outer.to_string(),
+    };
+    let mut found = Group { kind, names, line, place: place.clone(), ..Default::default() };
     loop {
-        let name = token(*at)?.to_string();
+        let head = token(*at, &place)?;
+        let (name, line) = (head.text.clone(), head.line);
         if name == "}" {
             *at += 1;
             return Ok(found);
         }
-        match token(*at + 1)? {
+        match token(*at + 1, &place)?.text.as_str() {
             // simple attribute, one value with an optional ';'
             ":" if !punctuation(&name) => {
-                let value = token(*at + 2)?;
-                if punctuation(value) {
-                    return Err(format!("{name} has no value"));
+                let value = token(*at + 2, &place)?;
+                if punctuation(&value.text) {
+                    return Err(fault(value.line, &place, format!("{name} has no value")));
                 }
-                found.attributes.push((name, value.trim_matches('"').to_string()));
+                let text = value.text.trim_matches('"').to_string();
+                found.attributes.push(Attribute { name, value: plain(&text), entries: vec![(text, value.line)] });
                 *at += 3;
-                if token(*at)? == ";" {
+                if token(*at, &place)?.text == ";" {
                     *at += 1;
                 }
             }
 
             // group or complex attribute, the latter with an optional ';'
             "(" if !punctuation(&name) => {
-                let (values, next) = entries(tokens, *at + 1, &name)?;
-                if token(next)? == "{" {
-                    found.groups.push(group(tokens, at)?);
+                let (values, next) = entries(tokens, *at + 1, &name, &place)?;
+                if token(next, &place)?.text == "{" {
+                    found.groups.push(group(tokens, at, &place)?);
                 } else {
                     if values.is_empty() {
-                        return Err(format!("{name} has no value"));
+                        return Err(fault(line, &place, format!("{name} has no value")));
                     }
-                    found.attributes.push((name, values.join(", ")));
+                    let value = values.iter().map(|(text, _)| plain(text)).collect::<Vec<_>>().join(", ");
+                    found.attributes.push(Attribute { name, value, entries: values });
                     *at = next;
-                    if token(*at)? == ";" {
+                    if token(*at, &place)?.text == ";" {
                         *at += 1;
                     }
                 }
             }
-            other => return Err(format!("cannot read '{name} {other}'")),
+            other => return Err(fault(line, &place, format!("cannot read '{name} {other}'"))),
         }
     }
 }
@@ -636,7 +747,7 @@ mod reading {
 "#;
 
     fn attributes(group: &Group) -> Vec<(&str, &str)> {
-        group.attributes.iter().map(|(name, value)| (name.as_str(), value.as_str())).collect()
+        group.attributes.iter().map(|attribute| (attribute.name.as_str(), attribute.value.as_str())).collect()
     }
 
     #[test]
@@ -694,6 +805,68 @@ mod reading {
         }
         assert!(read("library (x) { index_1 (\"0.1").unwrap_err().contains("not closed"));
         assert!(read("library (x) { index_1 (0.1, 0.2").unwrap_err().contains("not closed"));
+    }
+
+    /// Line, from 1, where a piece of text first stands.
+    fn line_of(text: &str, piece: &str) -> usize {
+        text[..text.find(piece).expect(piece)].matches('\n').count() + 1
+    }
+
+    fn values_of(top: &Group, kind: &str) -> std::result::Result<Vec<f64>, String> {
+        let timing = top.child("cell", "inv").unwrap().child("pin", "Y").unwrap().children("timing").next().unwrap();
+        timing.child(kind, "T").unwrap().numbers("values")
+    }
+
+    #[test]
+    fn a_garbled_value_in_a_cell_names_its_line_cell_and_pin() {
+        let continued = "\"1, 2\", \\\n                  \"3, 4\"";
+        assert!(LOOSE.contains(continued));
+        for (wrong, right, kind, line, shown) in [
+            ("\"5, 6\"", "\"5, x.6\"", "cell_fall", line_of(LOOSE, "\"5, 6\""), "x.6"),
+            ("\"5, 6\"", "\"5, nan\"", "cell_fall", line_of(LOOSE, "\"5, 6\""), "nan"),
+            ("\"3, 4\"", "\"3, x.4\"", "cell_rise", line_of(LOOSE, "\"3, 4\""), "x.4"),
+            (continued, "\"1, 2, \\\n                  3, x.4\"", "cell_rise", line_of(LOOSE, "\"3, 4\""), "x.4"),
+            (continued, "\"1, x.2\", \\\n                  \"3, 4\"", "cell_rise", line_of(LOOSE, "\"1, 2\""), "x.2"),
+        ] {
+            let top = read(&LOOSE.replacen(wrong, right, 1)).unwrap();
+            let error = values_of(&top, kind).unwrap_err();
+            assert_eq!(error, format!("line {line}: cell inv, pin Y: cannot read '{shown}' in values"), "{right}");
+        }
+        assert_eq!(line_of(LOOSE, "\"3, 4\""), line_of(LOOSE, "\"1, 2\"") + 1);
+    }
+
+    #[test]
+    fn a_garbled_value_outside_a_cell_names_its_line() {
+        let text = LOOSE.replacen("index_1 (\"0.1, 0.2\")", "index_1 (\"0.1, x.2\")", 1);
+        let error = read(&text).unwrap().child("lu_table_template", "T").unwrap().numbers("index_1").unwrap_err();
+        assert_eq!(error, format!("line {}: cannot read 'x.2' in index_1", line_of(LOOSE, "index_1")));
+        let error = read(&text).unwrap().child("lu_table_template", "T").unwrap().numbers("index_4").unwrap_err();
+        assert_eq!(error, format!("line {}: lu_table_template [\"T\"] has no index_4", line_of(LOOSE, "lu_table_template")));
+    }
+
+    #[test]
+    fn comments_and_continued_lines_keep_the_count() {
+        let text = format!("/* two\n   lines */\n{}", LOOSE.replacen("\"5, 6\"", "\"5, x.6\"", 1));
+        let error = values_of(&read(&text).unwrap(), "cell_fall").unwrap_err();
+        assert!(error.starts_with(&format!("line {}: cell inv, pin Y:", line_of(LOOSE, "\"5, 6\"") + 2)), "{error}");
+    }
+
+    #[test]
+    fn syntax_errors_name_the_line_and_cell() {
+        for (wrong, right, expected) in [
+            ("area : 9.6768\n", "area : 9.6768 9.7\n", format!("line {}: cell inv: cannot read '9.7 pin'", line_of(LOOSE, "area"))),
+            ("related_pin : \"A\";", "related_pin : ;", format!("line {}: cell inv, pin Y: related_pin has no value", line_of(LOOSE, "related_pin"))),
+            ("voltage_map (VSS, 0);", "voltage_map (VSS, );", format!("line {}: voltage_map has a missing value before ')'", line_of(LOOSE, "voltage_map"))),
+            ("pin (Y) {", "pin (Y {", format!("line {}: cell inv: the '(' after pin is not closed", line_of(LOOSE, "pin (Y)"))),
+        ] {
+            let error = read(&LOOSE.replacen(wrong, right, 1)).unwrap_err();
+            assert_eq!(error, expected, "{right}");
+        }
+        assert_eq!(read("library (x) {\n  a : \"1;\n}\n").unwrap_err(), "line 2: a string is not closed");
+        assert_eq!(read("library (x) {\n/* a\n}\n").unwrap_err(), "line 2: a comment is not closed");
+        assert_eq!(read("library (x) {\n}\n\nextra\n").unwrap_err(), "line 4: text after the library group");
+        assert_eq!(read("library (x) {\n  cell (a) {\n    area : 1;\n").unwrap_err(), "line 3: cell a: the file ends inside a group");
+        assert!(read("  \n").is_err());
     }
 
     #[test]

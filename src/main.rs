@@ -274,8 +274,22 @@ fn placement(options: &Options, tech: &Tech, source: &Source, choices: &[row::St
 /// Name of the row model at the drawn width.
 const DRAWN: &str = "row_drawn";
 
+/// Remove the named models with their solutions, and the cell's GDS and LEF, before a step that writes them or
+/// whose output they are read from. A step that fails then leaves nothing that a later step would take as its own.
+fn clear(options: &Options, name: &str, models: &[&str]) -> Result<()> {
+    let folder = model_folder(options, name);
+    for stem in models {
+        remove(&folder.join(format!("{stem}.pbtxt")))?;
+        remove(&folder.join(format!("{stem}.json")))?;
+    }
+    let (gds, lef) = outputs(options, name);
+    remove(&gds)?;
+    remove(&lef)
+}
+
 /// The row model at the least width.
 fn row_model(options: &Options, tech: &Tech, name: &str) -> Result<()> {
+    clear(options, name, &["row", DRAWN, "track"])?;
     let source = load(options, tech, name)?;
     if source.recipe.stages.len() < 2 {
         println!("opril: {name} has no row to solve");
@@ -283,14 +297,12 @@ fn row_model(options: &Options, tech: &Tech, name: &str) -> Result<()> {
     }
     let choices = stage_choices(options, tech, &source)?;
     let rules = row::apart(&source, &choices)?;
-    let folder = model_folder(options, name);
-    remove(&folder.join(format!("{DRAWN}.pbtxt")))?;
-    remove(&folder.join(format!("{DRAWN}.json")))?;
-    write_model(&folder.join("row.pbtxt"), &row::model(tech, &source, &choices, &rules, None, None).text())
+    write_model(&model_folder(options, name).join("row.pbtxt"), &row::model(tech, &source, &choices, &rules, None, None).text())
 }
 
 /// The widths of a cell, and the row model at the drawn width when the recipe adds sites.
 fn drawn_model(options: &Options, tech: &Tech, name: &str) -> Result<()> {
+    clear(options, name, &[DRAWN, "track"])?;
     let source = load(options, tech, name)?;
     if source.recipe.stages.is_empty() {
         println!("opril: {name} has no row to solve");
@@ -302,8 +314,6 @@ fn drawn_model(options: &Options, tech: &Tech, name: &str) -> Result<()> {
     println!("opril: {name} least width {least} sites, drawn at {} sites", least + added);
     let folder = model_folder(options, name);
     let path = folder.join(format!("{DRAWN}.pbtxt"));
-    remove(&path)?;
-    remove(&path.with_extension("json"))?;
     if choices.len() < 2 || added == 0 {
         return Ok(());
     }
@@ -314,6 +324,7 @@ fn drawn_model(options: &Options, tech: &Tech, name: &str) -> Result<()> {
 }
 
 fn track_model(options: &Options, tech: &Tech, name: &str) -> Result<()> {
+    clear(options, name, &["track"])?;
     let source = load(options, tech, name)?;
     if source.recipe.stages.is_empty() {
         println!("opril: {name} has no tracks to solve");
@@ -335,13 +346,13 @@ fn track_model(options: &Options, tech: &Tech, name: &str) -> Result<()> {
     let model = track::TrackModel::new(tech, &layout, &source)?;
     let written = model.model();
     let path = model_folder(options, name).join("track.pbtxt");
-    remove(&path.with_extension("json"))?;
     error::write_model(&path, &written.text())?;
     println!("opril: wrote {}: {}, {} variables", path.display(), model.summary(), written.len());
     Ok(())
 }
 
 fn draw(options: &Options, tech: &Tech, name: &str) -> Result<()> {
+    clear(options, name, &[])?;
     let source = load(options, tech, name)?;
     let cell = match source.recipe.kind {
         Kind::Tap => draw::tap(tech, &source),

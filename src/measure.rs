@@ -24,32 +24,32 @@ impl Wave {
     }
 
     pub fn parse(text: &str, path: &Path) -> Result<Wave> {
-        let mut lines = text.lines().filter(|line| !line.trim().is_empty());
-        let header = lines.next().ok_or_else(|| Error::at(path, "the waveform file is empty"))?;
+        let mut lines = text.lines().enumerate().map(|(index, line)| (index + 1, line)).filter(|(_, line)| !line.trim().is_empty());
+        let (first, header) = lines.next().ok_or_else(|| Error::at(path, "the waveform file is empty"))?;
         let names: Vec<String> = header.split_whitespace().map(|name| name.to_ascii_lowercase()).collect();
         if names.first().map(String::as_str) != Some("time") || names.len() < 2 {
-            return Err(Error::at(path, format!("the first line is not a header of time and vectors: '{header}'")));
+            return Err(Error::at(path, format!("line {first} is not a header of time and vectors: '{header}'")));
         }
         let mut columns = vec![Vec::new(); names.len()];
-        for (number, line) in lines.enumerate() {
+        for (number, line) in lines {
             let words: Vec<&str> = line.split_whitespace().collect();
             if words.len() != names.len() {
-                return Err(Error::at(path, format!("row {} has {} values, not {}", number + 1, words.len(), names.len())));
+                return Err(Error::at(path, format!("line {number} has {} values, not {}", words.len(), names.len())));
             }
             for (column, word) in columns.iter_mut().zip(&words) {
                 let value: f64 = word
                     .parse()
                     .ok()
                     .filter(|value: &f64| value.is_finite())
-                    .ok_or_else(|| Error::at(path, format!("row {}: cannot read '{word}'", number + 1)))?;
+                    .ok_or_else(|| Error::at(path, format!("line {number}: cannot read '{word}'")))?;
                 column.push(value);
+            }
+            if matches!(columns[0][..], [.., before, after] if after < before) {
+                return Err(Error::at(path, format!("line {number}: time runs backwards")));
             }
         }
         if columns[0].len() < 2 {
             return Err(Error::at(path, "the waveform holds fewer than two rows"));
-        }
-        if columns[0].windows(2).any(|pair| pair[1] < pair[0]) {
-            return Err(Error::at(path, "time runs backwards"));
         }
         Ok(Wave { names, columns })
     }
@@ -144,7 +144,7 @@ pub fn transition(
 /// Values that ngspice printed as "name = value", for each name asked for; a name that it did not print fails.
 pub fn printed(text: &str, names: &[String], path: &Path) -> Result<BTreeMap<String, f64>> {
     let mut found = BTreeMap::new();
-    for line in text.lines() {
+    for (index, line) in text.lines().enumerate() {
         let Some((name, value)) = line.split_once('=') else { continue };
         let name = name.trim().to_ascii_lowercase();
         if let Some(wanted) = names.iter().find(|one| one.to_ascii_lowercase() == name) {
@@ -153,7 +153,7 @@ pub fn printed(text: &str, names: &[String], path: &Path) -> Result<BTreeMap<Str
                 .next()
                 .and_then(|word| word.parse().ok())
                 .filter(|value: &f64| value.is_finite())
-                .ok_or_else(|| Error::at(path, format!("cannot read the value of {wanted} in '{}'", line.trim())))?;
+                .ok_or_else(|| Error::at(path, format!("line {}: cannot read the value of {wanted} in '{}'", index + 1, line.trim())))?;
             found.insert(wanted.clone(), number);
         }
     }
@@ -163,21 +163,32 @@ pub fn printed(text: &str, names: &[String], path: &Path) -> Result<BTreeMap<Str
     Ok(found)
 }
 
+fn voids(line: &str) -> bool {
+    let lower = line.to_ascii_lowercase();
+    lower.contains("error") && !lower.contains("reltol")
+        || lower.contains("aborted")
+        || lower.contains("timestep too small")
+        || lower.contains("singular matrix")
+        || lower.contains("no such command")
+        || lower.contains("could not find")
+}
+
+fn shown(line: &str) -> String {
+    line.trim().chars().take(160).collect()
+}
+
 /// Lines of an ngspice log that void its results, and whether it reached its end.
 pub fn log_faults(text: &str, marker: &str) -> Vec<String> {
-    let mut faults: Vec<String> = text
-        .lines()
-        .filter(|line| {
-            let lower = line.to_ascii_lowercase();
-            lower.contains("error") && !lower.contains("reltol") || lower.contains("aborted") || lower.contains("timestep too small")
-                || lower.contains("singular matrix") || lower.contains("no such command") || lower.contains("could not find")
-        })
-        .map(|line| line.trim().chars().take(160).collect())
-        .collect();
+    let mut faults: Vec<String> = text.lines().filter(|line| voids(line)).map(shown).collect();
     if !text.contains(marker) {
         faults.push(format!("the log stops before '{marker}'"));
     }
     faults
+}
+
+/// The first line of an ngspice log that voids its results.
+pub fn first_fault(text: &str) -> Option<String> {
+    text.lines().find(|line| voids(line)).map(shown)
 }
 
 #[cfg(test)]
@@ -249,6 +260,34 @@ mod tests {
         assert!(Wave::parse("time v(a)\n0 0\n1e-12 zz\n", path).is_err());
         assert!(Wave::parse("time v(a)\n0 0\n", path).is_err());
         assert!(Wave::parse("v(a) time\n0 0\n1 1\n", path).is_err());
+    }
+
+    #[test]
+    fn wave_faults_name_the_line_of_the_file() {
+        let path = Path::new("wave.txt");
+        for (text, expected) in [
+            ("time v(a)\n0 0\n1e-12 zz\n", "wave.txt: line 3: cannot read 'zz'"),
+            ("time v(a)\n\n0 0\n1e-12 0.5\n2e-12\n", "wave.txt: line 5 has 1 values, not 2"),
+            ("time v(a)\n0 0\n2e-12 0.5\n1e-12 1\n", "wave.txt: line 4: time runs backwards"),
+            ("\nv(a) time\n0 0\n", "wave.txt: line 2 is not a header of time and vectors: 'v(a) time'"),
+        ] {
+            assert_eq!(Wave::parse(text, path).unwrap_err().to_string(), expected, "{text}");
+        }
+    }
+
+    #[test]
+    fn a_garbled_print_names_its_line() {
+        let names = vec!["leak0".to_string()];
+        let error = printed("Doing analysis\n\nleak0 = 1.2e-1x0\n", &names, Path::new("leak.log")).unwrap_err();
+        assert_eq!(error.to_string(), "leak.log: line 3: cannot read the value of leak0 in 'leak0 = 1.2e-1x0'");
+    }
+
+    #[test]
+    fn the_first_fault_of_a_failed_run() {
+        let log = "\nNote: Compatibility modes selected: hs\n\nWarning: m=xx on .subckt line will override multiplier m hierarchy!\n\n\n\
+                   Error: Mismatch of .subckt ... .ends statements!\n    in file deck.sp\n\nERROR: fatal error in ngspice, exit(1)\n";
+        assert_eq!(first_fault(log).as_deref(), Some("Error: Mismatch of .subckt ... .ends statements!"));
+        assert_eq!(first_fault("Note: Compatibility modes selected: hs\n"), None);
     }
 
     #[test]

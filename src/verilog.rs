@@ -12,10 +12,10 @@ pub struct Port {
 
 /// The delay of an arc at one grid point of its table, interpolation-free.
 fn table_value(timing: &Group, kind: &str, row: usize, column: usize) -> Result<f64, String> {
-    let table = timing.children(kind).next().ok_or_else(|| format!("no {kind}"))?;
+    let table = timing.children(kind).next().ok_or_else(|| timing.fault(format!("the timing group has no {kind}")))?;
     let columns = table.numbers("index_2")?.len();
     let values = table.numbers("values")?;
-    values.get(row * columns + column).copied().ok_or_else(|| format!("{kind} has no entry {row}, {column}"))
+    values.get(row * columns + column).copied().ok_or_else(|| table.fault(format!("{kind} has no entry {row}, {column}")))
 }
 
 /// A model with its function and, where the library times it, a specify block at one grid point.
@@ -38,7 +38,7 @@ pub fn model(name: &str, ports: &[Port], functions: &[(String, Expr)], cell: Opt
     for (output, _) in functions {
         let pin = cell.and_then(|cell| cell.child("pin", output)).ok_or_else(|| format!("the library has no pin {output} of {name}"))?;
         for timing in pin.children("timing") {
-            let related = timing.get("related_pin").ok_or("a timing group has no related_pin")?;
+            let related = timing.get("related_pin").ok_or_else(|| timing.fault("the timing group has no related_pin"))?;
             let rise = table_value(timing, "cell_rise", point.0, point.1)?;
             let fall = table_value(timing, "cell_fall", point.0, point.1)?;
             paths.push(format!("    ({related} => {output}) = ({rise:.4}, {fall:.4});"));

@@ -333,3 +333,108 @@ fn metal3_runs_along_the_tracks_only() {
     assert!(three.starts_with("# track model of case_buf: Metal1, Metal2 and Metal3"));
     assert!(three.contains("# accept: feasible"));
 }
+
+/// Files of the steps after the stage models, each written as "stale".
+const LATER: [&str; 6] = ["row.pbtxt", "row.json", "row_drawn.pbtxt", "row_drawn.json", "track.pbtxt", "track.json"];
+
+fn plant_stale(build: &Path, cell: &str) {
+    let folder = build.join("model").join(cell);
+    std::fs::create_dir_all(&folder).unwrap();
+    for name in LATER {
+        std::fs::write(folder.join(name), "stale").unwrap();
+    }
+    for (folder, suffix) in [("gds", "gds"), ("lef", "lef")] {
+        std::fs::create_dir_all(build.join(folder)).unwrap();
+        std::fs::write(build.join(folder).join(format!("{cell}.{suffix}")), "stale").unwrap();
+    }
+}
+
+#[test]
+fn failed_row_drawn_and_track_remove_their_views() {
+    for (step, kept) in [("row", 0), ("drawn", 2), ("track", 4)] {
+        println!("failed {step}: the files of the steps before it stay");
+        let build = scratch(&format!("stale_{step}"));
+        plant_stale(&build, "case_buf");
+        let folder = build.join("model").join("case_buf");
+        std::fs::copy(Path::new(CASES).join("case_buf").join("first.json"), folder.join("first.json")).unwrap();
+        let (passed, text) = opril(&[step, "case_buf"], &build);
+        assert!(!passed, "{text}");
+        assert!(text.contains("case_buf/last.json: cannot read"), "{text}");
+        for (index, name) in LATER.iter().enumerate() {
+            assert_eq!(folder.join(name).exists(), index < kept, "opril {step} and {name}");
+        }
+        nothing_written(&build, "case_buf");
+    }
+}
+
+#[test]
+fn failed_draw_removes_the_last_views() {
+    let build = scratch("stale_draw");
+    plant_stale(&build, "case_buf");
+    let folder = build.join("model").join("case_buf");
+    for stem in ["first", "last", "row"] {
+        std::fs::copy(Path::new(CASES).join("case_buf").join(format!("{stem}.json")), folder.join(format!("{stem}.json"))).unwrap();
+    }
+    let text = std::fs::read_to_string(Path::new(CASES).join("case_buf").join("track.json")).unwrap();
+    std::fs::write(folder.join("track.json"), &text[..text.len() / 2]).unwrap();
+    let (passed, text) = opril(&["draw", "case_buf"], &build);
+    assert!(!passed);
+    assert!(text.contains("case_buf/track.json: "), "{text}");
+    nothing_written(&build, "case_buf");
+}
+
+/// A build folder for `opril char case_buf` with the case's cut netlist, a LEF and a library of each corner.
+fn char_build(name: &str) -> PathBuf {
+    let build = scratch(name);
+    for folder in ["extracted", "lef", "lib"] {
+        std::fs::create_dir_all(build.join(folder)).unwrap();
+    }
+    std::fs::copy("tests/cases/char/case_buf_cut.spice", build.join("extracted").join("case_buf.spice")).unwrap();
+    std::fs::write(build.join("lef").join("case_buf.lef"), "MACRO case_buf\n  SIZE 2.88 BY 5.04 ;\nEND case_buf\n").unwrap();
+    for corner in ["typ_1p20V_25C", "slow_1p08V_125C"] {
+        std::fs::write(build.join("lib").join(format!("opril_{corner}.lib")), "stale").unwrap();
+    }
+    build
+}
+
+fn library(build: &Path, corner: &str) -> bool {
+    build.join("lib").join(format!("opril_{corner}.lib")).exists()
+}
+
+#[test]
+fn failed_char_removes_its_libraries_and_shows_the_log_error() {
+    let build = char_build("stale_char");
+    let (passed, text) = opril(&["char", "case_buf", "--jobs", "1"], &build);
+    assert!(!passed);
+    assert!(
+        text.contains("ngspice exited with exit status: 1, and the log's first error line is 'Error: Mismatch of .subckt ... .ends statements!' (16 of 16 runs failed)"),
+        "{text}"
+    );
+    assert!(!library(&build, "typ_1p20V_25C") && !library(&build, "slow_1p08V_125C"), "a library stayed");
+}
+
+#[test]
+fn char_at_one_corner_removes_only_that_library() {
+    let build = char_build("stale_char_corner");
+    let (passed, text) = opril(&["char", "case_buf", "--jobs", "1", "--corner", "typ_1p20V_25C", "--corner", "nowhere"], &build);
+    assert!(!passed);
+    assert!(text.contains("opril.limits.toml: there is no corner nowhere"), "{text}");
+    assert!(!library(&build, "typ_1p20V_25C"));
+    assert!(library(&build, "slow_1p08V_125C"));
+}
+
+#[test]
+fn char_with_unreadable_settings_removes_every_library() {
+    let build = char_build("stale_char_settings");
+    let tech = build.join("tech");
+    std::fs::create_dir_all(&tech).unwrap();
+    for name in ["sg13g2.toml", "template.toml"] {
+        std::fs::copy(Path::new("tech").join(name), tech.join(name)).unwrap();
+    }
+    std::fs::write(tech.join("liberty.toml"), "library = \"opril\"\n").unwrap();
+    std::fs::write(build.join("lib").join("other.lib"), "stale").unwrap();
+    let (passed, text) = opril_with(&["char", "case_buf"], &tech, &build);
+    assert!(!passed);
+    assert!(text.contains("liberty.toml: "), "{text}");
+    assert!(std::fs::read_dir(build.join("lib")).unwrap().next().is_none(), "a library stayed");
+}

@@ -72,7 +72,7 @@ The goal of 2.0 times the kit's area is not reached by this placement. The first
 
 ## Liberty and Verilog views
 
-`make` characterises every cell at both corners of the specification with `opril char`, from the netlists that `signoff extract` writes, and writes `lib/opril_typ_1p20V_25C.lib` and `lib/opril_slow_1p08V_125C.lib` (committed copies of `build/lib/`). The Verilog model of each cell (`cells/NAME/NAME.v`) is written from the typical Liberty file by `opril verilog`, with its specify delays taken at the middle grid point of each table.
+`make` characterises every cell at both corners of the specification with `opril char`, from the netlists that `signoff extract` writes, and writes `lib/opril_typ_1p20V_25C.lib` and `lib/opril_slow_1p08V_125C.lib` (committed copies of `build/lib/`). Before it runs, `opril char` removes the Liberty file of each corner that it characterises, so a failed run leaves none that sign-off would read. A failed ngspice run is reported with the first error line of its log. The Verilog model of each cell (`cells/NAME/NAME.v`) is written from the typical Liberty file by `opril verilog`, with its specify delays taken at the middle grid point of each table.
 
 | Corner | Process | Supply | Temperature | Models |
 |---|---|---|---|---|

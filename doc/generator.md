@@ -10,7 +10,7 @@ The generator `opril` draws a row cell from two sources in `cells/NAME/`: the sc
 | track model | `opril track CELL` | `track.pbtxt` | the routing on the grid |
 | drawing | `opril draw CELL` | none | GDS and LEF from the solutions |
 
-`make cell CELL=NAME` runs the steps with the solver step between them, and solves only the models that the recipe states. `opril drawn` prints both widths, as `opril: NAME least width N sites, drawn at M sites`. The options `--sites N` and `--metal3` of `opril drawn`, `opril track` and `opril draw` stand in for the recipe's `[routing]`, which `opril widen` uses.
+`make cell CELL=NAME` runs the steps with the solver step between them, and solves only the models that the recipe states. Before it reads anything, each step removes the files that it writes and those of the later steps, with their solutions and the cell's GDS and LEF, so a step that fails leaves no file that a later step or sign-off would take for a current one. `opril drawn` prints both widths, as `opril: NAME least width N sites, drawn at M sites`. The options `--sites N` and `--metal3` of `opril drawn`, `opril track` and `opril draw` stand in for the recipe's `[routing]`, which `opril widen` uses.
 
 ## Recipe
 
