@@ -188,7 +188,7 @@ Severity is high where the fault breaks a binding row or the hardening itself, m
      - An unstrapped band contact on track 5 was written under ``PIN VDD`` in the LEF, though it reaches VDD only through the well, and signoff's lef check refused four of seven cells drawn from netlists written apart from the project. The model cases' sign-off ran only drc and lvs, so no case showed it.
      - medium
      - A supply pin holds only the Metal1 that metal and vias join to its rail, and the rest of that net's Metal1 is written as OBS.
-     - ``src/draw.rs``: a band contact strapped in Metal1, one joined through Via1 and Metal2, one with no strap, and shapes that meet only at a corner. ``make test`` runs ``signoff run tests/cases/model_cells.toml --only drc,abutment,lvs,lef``.
+     - ``src/draw.rs``: a band contact strapped in Metal1, one joined through Via1 and Metal2, one with no strap, and shapes that meet only at a corner. ``make test`` runs ``signoff run tests/cases/model_cells.toml --only drc,abutment,lvs,lef``, whose lef check failed on six cases (case_aoi21 among them) with the LEF written before the change and passes on all of them after it.
    * - RV15
      - The recipe check accepted an input on track 7, a PMOS pad track of ``doc/template.md``, and the track model then refused it after the stage and row models were solved ("inputs are reached at their gate pads on tracks 4 and 6").
      - low
