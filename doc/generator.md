@@ -86,7 +86,7 @@ Two shapes of one net count as joined only where they meet along a stretch as wi
 
 The grid leaves out the columns of the half-site grid that lie closer than 0.20 um to a terminal's column. Those near pairs of nodes overlap, and with them the solver step found the first routing of the buffered NAND2 only after far more than the limit; without them it found one within 2 units of deterministic time. The site boundaries within a site of a pin's terminal stay, because the access points need them. Every site boundary of the cell made the transmission-gate latch's grid 29 columns wide instead of 17.
 
-The track model takes a limit of its own, `TRACK_LIMIT` (20) in the Makefile, below the stage and row models' 60, because it accepts the best routing found within the limit and the model test solves every case one after another. The table gives the cells and the model cases that the track model routes, with the kit cell of the same function. The times are those of the model test run before the commit that added opril_buf_4 and the access points, on the 8-core machine of the development session while other jobs shared it; those of case_tg_latch, case_tg_latch_guide and opril_dfrh_1 are from the model test run before the commit that split case_tg_latch in two, with no other job running. Each routed case passes DRC and LVS in `signoff run tests/cases/model_cells.toml --only drc,lvs`, and keeps two access points on every pin in `tests/pin_access.py`, both of which `make test` runs.
+The track model takes a limit of its own, `TRACK_LIMIT` (20) in the Makefile, below the stage and row models' 60, because it accepts the best routing found within the limit. The model test solves each case in a run folder of its own with one solver worker, several cases at once, so its time is about that of its longest case on 8 cores. The table gives the cells and the model cases that the track model routes, with the kit cell of the same function. The times are those of the model test run before the commit that added opril_buf_4 and the access points, on the 8-core machine of the development session while other jobs shared it; those of case_tg_latch, case_tg_latch_guide and opril_dfrh_1 are from the model test run before the commit that split case_tg_latch in two, with no other job running. The rows of case_inv_track7 and case_inv_1 are from the model test runs of the commits that added them, with other jobs on the machine. Each routed case passes DRC, abutment, LVS and the LEF check in `signoff run tests/cases/model_cells.toml --only drc,abutment,lvs,lef`, and keeps two access points on every pin in `tests/pin_access.py`, both of which `make test` runs.
 
 | Cell | Sites | Kit cell | Kit sites | Track model variables | Track solve |
 |---|---|---|---|---|---|
@@ -97,6 +97,8 @@ The track model takes a limit of its own, `TRACK_LIMIT` (20) in the Makefile, be
 | case_inv_chain | 7 | none | | 4,181 | found at the limit, 70 s |
 | case_nand2 | 5 | sg13g2_nand2_1 | 4 | 6,418 | found at the limit, 42 s |
 | case_nor2 | 4 | sg13g2_nor2_1 | 4 | 3,759 | unsat, 0.6 s (listed miss) |
+| case_inv_track7 | 4 | sg13g2_inv_2 | 4 | 3,257 | found at the limit, 9.6 s |
+| case_inv_1 | 3 | sg13g2_inv_1 | 3 | 1,826 | unsat, 0.6 s (listed miss) |
 | case_aoi21 | 6 | sg13g2_a21oi_1 | 5 | 6,888 | found at the limit, 50 s |
 | case_nand4 | 8 | sg13g2_nand4_1 | 6 | 11,025 | found at the limit, 54 s |
 | case_nand4_narrow | 7 | sg13g2_nand4_1 | 6 | 10,871 | found at the limit, 38 s |
