@@ -24,7 +24,7 @@ CARGO := cargo
 TYPICAL := typ_1p20V_25C
 
 # a line at the start of each stage, for the budget table
-STAMP = @echo "== stage $@ at $$(date -u +%H:%M:%S)"
+STAMP = @echo "== stage $(1) at $$(date -u +%H:%M:%S)"
 
 all: views
 
@@ -39,20 +39,33 @@ $(PYTHON): requirements.txt
 $(OPRIL): Cargo.toml Cargo.lock $(wildcard src/*.rs)
 	$(CARGO) build --release --locked --quiet
 
-# views
-site: $(OPRIL)
-	$(STAMP)
-	$(OPRIL) site
-
+# views, as files, so that `make test` after `make` builds nothing again
 JOBS := $(shell nproc)
+GENERATOR := $(OPRIL) $(PYTHON) solver/solve.py tech/sg13g2.toml tech/template.toml
+CELL_VIEWS := $(CELLS:%=build/gds/%.gds)
+SITE := build/lef/opril_site.lef
+EXTRACTED := build/extracted/stamp
+LIBRARIES := build/lib/opril_$(TYPICAL).lib build/lib/opril_slow_1p08V_125C.lib
+MODELS := $(CELLS:%=build/verilog/%.v) $(DRAFTS:%=build/verilog/%.v)
+
+site: $(SITE)
+extract: $(EXTRACTED)
+char: $(LIBRARIES)
+verilog: $(MODELS)
+
+$(SITE): $(OPRIL) tech/template.toml
+	$(call STAMP,site)
+	$(OPRIL) site
 
 # each cell in a make of its own, several at once, with the output of each kept together
 cells: $(OPRIL) $(PYTHON)
-	$(STAMP)
-	$(MAKE) --no-print-directory -j$(JOBS) -Otarget $(addprefix cell-,$(CELLS))
+	$(call STAMP,cells)
+	$(MAKE) --no-print-directory -j$(JOBS) -Otarget $(CELL_VIEWS)
 
-cell-%:
+.SECONDEXPANSION:
+build/gds/%.gds: cells/%/recipe.toml cells/$$*/$$*.spice $(GENERATOR)
 	$(MAKE) --no-print-directory cell CELL=$*
+
 SOLVE = $(PYTHON) solver/solve.py --seed $(SOLVER_SEED) --limit $(SOLVER_LIMIT)
 MODEL = build/model/$(CELL)
 
@@ -74,21 +87,23 @@ widen: $(OPRIL) $(PYTHON)
 	$(OPRIL) widen $(CELL) --seed $(SOLVER_SEED) --limit $(SOLVER_LIMIT) --track-limit $(TRACK_LIMIT) --python $(PYTHON)
 
 # extraction and characterisation
-extract: cells
-	$(STAMP)
+$(EXTRACTED): $(CELL_VIEWS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice) signoff/opril.toml
+	$(call STAMP,extract)
+	rm -f $@
 	signoff extract signoff/opril.toml $(CELLS)
+	touch $@
 
-char: extract
-	$(STAMP)
-	$(MAKE) --no-print-directory characterise
+$(LIBRARIES) &: $(EXTRACTED) $(OPRIL) tech/liberty.toml signoff/opril.limits.toml
+	$(call STAMP,char)
+	$(OPRIL) char --jobs $(JOBS) $(CELLS)
 
 # the characteriser alone, on the netlists that extract wrote
 characterise: $(OPRIL)
 	$(OPRIL) char --jobs $(JOBS) $(CELLS)
 
 # models of the combinational cells come from Liberty; those of sequential cells are sources in cells/
-verilog: char $(OPRIL)
-	$(STAMP)
+$(MODELS) &: $(LIBRARIES) $(OPRIL) $(foreach cell,$(DRAFTS),cells/$(cell)/$(cell).v)
+	$(call STAMP,verilog)
 	$(OPRIL) verilog --lib build/lib/opril_$(TYPICAL).lib $(CELLS)
 	for cell in $(DRAFTS); do cp cells/$$cell/$$cell.v build/verilog/; done
 
@@ -102,7 +117,7 @@ update: views
 test: unit test-model cases signoff
 
 unit: $(OPRIL) $(PYTHON) views
-	$(STAMP)
+	$(call STAMP,unit)
 	$(CARGO) test --release --locked --quiet
 	$(PYTHON) tests/template_rules.py $(CELLS)
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
@@ -119,7 +134,7 @@ MODEL_ONLY := $(DRAFTS) $(MODEL_CASES)
 MODEL_TEST = $(PYTHON) tests/model_test.py --seed $(SOLVER_SEED) --limit $(SOLVER_LIMIT) --track-limit $(TRACK_LIMIT)
 
 test-model: $(OPRIL) $(PYTHON)
-	$(STAMP)
+	$(call STAMP,test-model)
 	rm -rf build/test-model
 	status=0; $(MAKE) --no-print-directory -k -j$(JOBS) -Otarget $(addprefix model-,$(MODEL_ONLY)) || status=$$?; \
 	$(MODEL_TEST) --summary $(MODEL_ONLY) && exit $$status
@@ -129,12 +144,12 @@ model-%:
 
 # DRC, abutment, LVS, LEF and pin access of the model cases that the model test routed and drew
 cases: views test-model
-	$(STAMP)
+	$(call STAMP,cases)
 	signoff run tests/cases/model_cells.toml --only drc,abutment,lvs,lef
 	$(PYTHON) tests/pin_access.py build/test-model/*/lef/*.lef
 
 signoff: views
-	$(STAMP)
+	$(call STAMP,signoff)
 	@echo "open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' | sed 's/^/  /'
 	signoff run signoff/opril.toml
