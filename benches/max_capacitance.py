@@ -25,14 +25,25 @@ def attribute(text, key, where):
         raise Failure(f"cannot read {key} = {found[1]!r} in {where}")
 
 
-def index(text, template, name, where):
-    found = re.search(rf"lu_table_template\s*\(\s*{template}\s*\)\s*\{{[^}}]*?{name}\s*\(\s*\"([^\"]*)\"", text, re.S)
-    if not found:
-        raise Failure(f"{where} has no {name} in the template {template}")
+def numbers(text, name, where):
+    found = re.findall(rf"\b{name}\s*\(\s*\"([^\"]*)\"", text)
+    if len(found) != 1:
+        raise Failure(f"{where} has {len(found)} {name}, not 1")
     try:
-        return [float(word) for word in found[1].split(",")]
+        return [float(word) for word in found[0].split(",")]
     except ValueError:
-        raise Failure(f"cannot read the {name} of {template} in {where}")
+        raise Failure(f"cannot read the {name} of {where}")
+
+
+def transition_index(pin, where):
+    """Slews and loads of the pin's transition tables, which each table states and all must share."""
+    tables = re.findall(r"\b(rise_transition|fall_transition)\s*\(\s*\w*\s*\)\s*\{([^{}]*)\}", pin)
+    if not tables:
+        raise Failure(f"{where} has no transition table")
+    found = {(tuple(numbers(body, "index_1", f"{kind} of {where}")), tuple(numbers(body, "index_2", f"{kind} of {where}"))) for kind, body in tables}
+    if len(found) != 1:
+        raise Failure(f"the transition tables of {where} have other indexes")
+    return found.pop()
 
 
 def group(text, kind, name, where):
@@ -50,20 +61,21 @@ def group(text, kind, name, where):
 
 
 def read_library(path, cell, output):
-    """(max_capacitance of the output, max_transition, slew thresholds, derate, fastest slew, last load), in ns and pF."""
+    """(max_capacitance of the output, max_transition, slew thresholds, derate, fastest slew, last load of its own tables), in ns and pF."""
     if not path.is_file():
         raise Failure(f"{path} is missing")
     text = path.read_text()
     where = str(path)
     pin = group(group(text, "cell", cell, where), "pin", output, f"{cell} in {where}")
+    slews, loads = transition_index(pin, f"pin {output} of {cell}")
     return {
         "max_capacitance": attribute(pin, "max_capacitance", f"pin {output} of {cell}"),
         "max_transition": attribute(text, "default_max_transition", where),
         "lower": attribute(text, "slew_lower_threshold_pct_rise", where) / 100,
         "upper": attribute(text, "slew_upper_threshold_pct_rise", where) / 100,
         "derate": attribute(text, "slew_derate_from_library", where),
-        "slew": index(text, "TIMING_DELAY_7x7ds1", "index_1", where)[0],
-        "last_load": index(text, "TIMING_DELAY_7x7ds1", "index_2", where)[-1],
+        "slew": slews[0],
+        "last_load": loads[-1],
     }
 
 

@@ -72,61 +72,61 @@ library (opril_slow_1p08V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "!A";
-      max_capacitance : 0.3;
+      max_capacitance : 0.6;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0220978, 0.0721059, 0.105942, 0.161708, 0.254948, 0.410257, 0.669047", \
-            "0.0468975, 0.106898, 0.140894, 0.196863, 0.290288, 0.445738, 0.704628", \
-            "0.0602573, 0.142025, 0.176101, 0.23205, 0.32552, 0.481033, 0.739982", \
-            "0.0773872, 0.198503, 0.244605, 0.303183, 0.396591, 0.5521, 0.811084", \
-            "0.0976789, 0.276483, 0.346395, 0.432611, 0.539573, 0.69502, 0.953894", \
-            "0.119567, 0.377339, 0.483035, 0.61461, 0.777573, 0.977129, 1.24004", \
-            "0.138989, 0.500657, 0.656095, 0.85408, 1.10304, 1.40885, 1.7817" \
+            "0.0220978, 0.122815, 0.190208, 0.301547, 0.487898, 0.798433, 1.31596", \
+            "0.0468975, 0.15784, 0.225434, 0.336942, 0.523419, 0.834041, 1.35163", \
+            "0.0602573, 0.193029, 0.260635, 0.372194, 0.558736, 0.869413, 1.38704", \
+            "0.0773872, 0.263714, 0.331737, 0.443261, 0.629815, 0.940531, 1.4582", \
+            "0.0976789, 0.375289, 0.468862, 0.586244, 0.772688, 1.08332, 1.60095", \
+            "0.119567, 0.527064, 0.669956, 0.844207, 1.05883, 1.36937, 1.88672", \
+            "0.138989, 0.721886, 0.938346, 1.20522, 1.53356, 1.93379, 2.45953" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0125684, 0.0817371, 0.129914, 0.209591, 0.343005, 0.565361, 0.935955", \
-            "0.0295039, 0.083178, 0.129923, 0.209601, 0.343006, 0.565365, 0.935957", \
-            "0.0439338, 0.0953344, 0.135047, 0.209815, 0.343021, 0.565368, 0.935961", \
-            "0.0664467, 0.134215, 0.164364, 0.22549, 0.345544, 0.565366, 0.935959", \
-            "0.101713, 0.204916, 0.243542, 0.293709, 0.387892, 0.577919, 0.935961", \
-            "0.158431, 0.31598, 0.375079, 0.4474, 0.539108, 0.683158, 0.981145", \
-            "0.254109, 0.486358, 0.579031, 0.69181, 0.829176, 0.9987, 1.22949" \
+            "0.0125684, 0.154002, 0.250356, 0.409712, 0.67654, 1.12125, 1.86244", \
+            "0.0295039, 0.154015, 0.250365, 0.409716, 0.676542, 1.12125, 1.86244", \
+            "0.0439338, 0.156775, 0.250362, 0.409724, 0.676543, 1.12126, 1.86244", \
+            "0.0664467, 0.181531, 0.260474, 0.410074, 0.676546, 1.12126, 1.86244", \
+            "0.101713, 0.259869, 0.320063, 0.441704, 0.681519, 1.12126, 1.86244", \
+            "0.158431, 0.399293, 0.478093, 0.578933, 0.766603, 1.14627, 1.86245", \
+            "0.254109, 0.617064, 0.738608, 0.885349, 1.06975, 1.35742, 1.95283" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0208073, 0.0632992, 0.0920255, 0.139392, 0.218604, 0.350561, 0.570447", \
-            "0.0458511, 0.0992029, 0.128067, 0.175588, 0.254936, 0.386991, 0.606944", \
-            "0.0602771, 0.13481, 0.164323, 0.211787, 0.291142, 0.423226, 0.64321", \
-            "0.0800099, 0.19093, 0.232952, 0.28508, 0.364219, 0.496208, 0.716163", \
-            "0.105811, 0.27101, 0.334904, 0.413534, 0.510873, 0.64318, 0.862786", \
-            "0.138702, 0.379927, 0.477117, 0.597566, 0.746334, 0.928116, 1.15727", \
-            "0.179947, 0.523167, 0.667807, 0.850518, 1.07889, 1.35837, 1.69829" \
+            "0.0208073, 0.106356, 0.163603, 0.258196, 0.41653, 0.680385, 1.12012", \
+            "0.0458511, 0.142454, 0.199853, 0.294566, 0.452986, 0.716899, 1.15667", \
+            "0.0602771, 0.178678, 0.236049, 0.330782, 0.489234, 0.753174, 1.19297", \
+            "0.0800099, 0.250321, 0.309246, 0.403814, 0.5622, 0.826124, 1.26592", \
+            "0.105811, 0.361269, 0.446542, 0.551125, 0.709024, 0.972666, 1.41231", \
+            "0.138702, 0.517473, 0.648129, 0.807074, 1.00242, 1.26677, 1.70562", \
+            "0.179947, 0.728675, 0.927946, 1.17238, 1.47214, 1.83676, 2.29507" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0099832, 0.0651149, 0.103514, 0.167021, 0.273358, 0.450587, 0.745969", \
-            "0.0261488, 0.0672447, 0.103534, 0.167029, 0.273365, 0.450592, 0.745972", \
-            "0.0397665, 0.0803886, 0.110148, 0.167841, 0.273376, 0.450591, 0.745972", \
-            "0.0619893, 0.118769, 0.141328, 0.186176, 0.277958, 0.450597, 0.745974", \
-            "0.097237, 0.185717, 0.217616, 0.257834, 0.325031, 0.468519, 0.746287", \
-            "0.154145, 0.293239, 0.342999, 0.403074, 0.47792, 0.582317, 0.80354", \
-            "0.249907, 0.462153, 0.542118, 0.637666, 0.752383, 0.891735, 1.06788" \
+            "0.0099832, 0.122714, 0.199513, 0.326527, 0.539202, 0.89366, 1.48442", \
+            "0.0261488, 0.12273, 0.19952, 0.326529, 0.539203, 0.893662, 1.48443", \
+            "0.0397665, 0.126787, 0.199549, 0.326534, 0.539209, 0.893663, 1.48443", \
+            "0.0619893, 0.153632, 0.212636, 0.328009, 0.539211, 0.893665, 1.48443", \
+            "0.097237, 0.230916, 0.276142, 0.365054, 0.548283, 0.893664, 1.48443", \
+            "0.154145, 0.363209, 0.42829, 0.509268, 0.642958, 0.92944, 1.485", \
+            "0.249907, 0.574507, 0.67693, 0.798834, 0.949374, 1.15788, 1.59961" \
           );
         }
       }
@@ -135,28 +135,28 @@ library (opril_slow_1p08V_125C) {
         related_pg_pin : VDD;
         rise_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00563015, 0.00611571, 0.00616985, 0.00620637, 0.00623011, 0.00624493, 0.00625364", \
-            "0.00548085, 0.00579734, 0.00591291, 0.00601779, 0.00610146, 0.0061613, 0.006201", \
-            "0.00559404, 0.0057078, 0.005802, 0.00591027, 0.00601358, 0.0060973, 0.00615775", \
-            "0.00594379, 0.00575527, 0.00577766, 0.00583719, 0.00592394, 0.00601603, 0.00609529", \
-            "0.00681975, 0.00615931, 0.00604918, 0.00598045, 0.0059639, 0.00599536, 0.00605303", \
-            "0.00882744, 0.00739491, 0.00705382, 0.00674164, 0.0064839, 0.00630577, 0.00621208", \
-            "0.0131885, 0.0105406, 0.009788, 0.00902948, 0.00830045, 0.00765477, 0.00713689" \
+            "0.00562863, 0.0061832, 0.00621473, 0.00623471, 0.00624716, 0.00625464, 0.00625541", \
+            "0.00547933, 0.00595103, 0.00604945, 0.00612389, 0.00617604, 0.0062102, 0.00622819", \
+            "0.00559252, 0.00583874, 0.00594785, 0.00604456, 0.00612, 0.00617303, 0.0062046", \
+            "0.00594227, 0.00579342, 0.00586508, 0.00595581, 0.00604492, 0.0061176, 0.00616714", \
+            "0.00681822, 0.00601748, 0.00596661, 0.00596897, 0.0060128, 0.00607394, 0.00612916", \
+            "0.00882592, 0.00693558, 0.00663859, 0.00640888, 0.00626168, 0.00619454, 0.00617999", \
+            "0.013187, 0.00951311, 0.00875689, 0.00805634, 0.00745192, 0.00698683, 0.00667072" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "-0.00117449, -0.000700788, -0.000655568, -0.000625759, -0.000606663, -0.000594853, -0.000587695", \
-            "-0.00137331, -0.000995781, -0.000880146, -0.00078334, -0.000710609, -0.000660669, -0.000628211", \
-            "-0.00125875, -0.00109601, -0.000989266, -0.000879521, -0.000784108, -0.000711875, -0.000661879", \
-            "-0.000891373, -0.00105945, -0.00102153, -0.000948749, -0.000859149, -0.000774824, -0.000707923", \
-            "2.11497e-5, -0.000633418, -0.000740934, -0.000800887, -0.000807176, -0.000773645, -0.000724811", \
-            "0.00207993, 0.000690045, 0.00033749, 1.42249e-5, -0.000248948, -0.000427533, -0.000525637", \
-            "0.00649697, 0.00402456, 0.00326465, 0.00247985, 0.00171556, 0.00103694, 0.00049365" \
+            "-0.00117296, -0.000641831, -0.000616252, -0.000600244, -0.000590346, -0.000584406, -0.00058103", \
+            "-0.00137179, -0.000841217, -0.000752532, -0.000688893, -0.000645848, -0.000618287, -0.000601255", \
+            "-0.00125723, -0.000947612, -0.000840952, -0.000754049, -0.00069017, -0.000647005, -0.000619324", \
+            "-0.000889848, -0.000997173, -0.000915348, -0.000826033, -0.000747147, -0.000687323, -0.00064606", \
+            "2.26748e-5, -0.000767103, -0.000807584, -0.000796999, -0.000755255, -0.000705999, -0.000663639", \
+            "0.00208145, 0.000217954, -8.85863e-5, -0.000321285, -0.000469211, -0.0005442, -0.000574141", \
+            "0.0064985, 0.00298511, 0.0021979, 0.001462, 0.000827275, 0.000338502, -1.83799e-6" \
           );
         }
       }
@@ -165,9 +165,9 @@ library (opril_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00604906;
-      rise_capacitance : 0.00604997;
-      fall_capacitance : 0.00604815;
+      capacitance : 0.0060491;
+      rise_capacitance : 0.00605001;
+      fall_capacitance : 0.00604819;
       max_transition : 2.5074;
     }
   }
@@ -197,61 +197,61 @@ library (opril_slow_1p08V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "A";
-      max_capacitance : 0.3;
+      max_capacitance : 1.2;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0976158, 0.131626, 0.150202, 0.179236, 0.226589, 0.304709, 0.4344", \
-            "0.133367, 0.167212, 0.185731, 0.214751, 0.262138, 0.340319, 0.470064", \
-            "0.169398, 0.203075, 0.22155, 0.250543, 0.297932, 0.376158, 0.505961", \
-            "0.232316, 0.26894, 0.287549, 0.316325, 0.363456, 0.441518, 0.571268", \
-            "0.32244, 0.367458, 0.387966, 0.417686, 0.464705, 0.54219, 0.671131", \
-            "0.445576, 0.503154, 0.528208, 0.561467, 0.609735, 0.686642, 0.814795", \
-            "0.609976, 0.682381, 0.715096, 0.756743, 0.81143, 0.88994, 1.01668" \
+            "0.0976158, 0.210881, 0.278716, 0.390336, 0.576864, 0.887508, 1.4051", \
+            "0.133367, 0.246416, 0.314309, 0.425986, 0.612555, 0.923225, 1.44084", \
+            "0.169398, 0.282203, 0.350135, 0.461866, 0.648491, 0.959203, 1.47684", \
+            "0.232316, 0.347792, 0.415528, 0.527181, 0.713797, 1.02452, 1.54218", \
+            "0.32244, 0.44915, 0.516376, 0.627251, 0.81327, 1.12366, 1.64114", \
+            "0.445576, 0.594078, 0.661078, 0.771156, 0.956274, 1.26549, 1.78203", \
+            "0.609976, 0.794399, 0.864393, 0.973535, 1.15696, 1.46489, 1.98013" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0295065, 0.0598722, 0.0821098, 0.120294, 0.185866, 0.296497, 0.481595", \
-            "0.029633, 0.0600001, 0.0821857, 0.120327, 0.185882, 0.296501, 0.481596", \
-            "0.0303837, 0.0603545, 0.0823931, 0.1204, 0.185899, 0.296512, 0.481601", \
-            "0.0397294, 0.0651025, 0.0853341, 0.121845, 0.186331, 0.296579, 0.481608", \
-            "0.0576199, 0.0813269, 0.0984848, 0.130917, 0.19138, 0.298658, 0.482276", \
-            "0.0861176, 0.111442, 0.126194, 0.152989, 0.206112, 0.307063, 0.486666", \
-            "0.130118, 0.159693, 0.175145, 0.198585, 0.241734, 0.329563, 0.498675" \
+            "0.0295065, 0.163885, 0.259542, 0.418633, 0.685355, 1.13001, 1.87116", \
+            "0.029633, 0.163908, 0.259551, 0.418637, 0.685356, 1.13001, 1.87116", \
+            "0.0303837, 0.163953, 0.259562, 0.418641, 0.685361, 1.13001, 1.87116", \
+            "0.0397294, 0.164586, 0.259669, 0.418652, 0.685359, 1.13001, 1.87116", \
+            "0.0576199, 0.170707, 0.26242, 0.419604, 0.685549, 1.13001, 1.87116", \
+            "0.0861176, 0.187467, 0.272391, 0.424901, 0.688217, 1.1312, 1.87141", \
+            "0.130118, 0.226468, 0.29853, 0.439394, 0.696127, 1.13616, 1.87415" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.1103, 0.145887, 0.163964, 0.19073, 0.232482, 0.299718, 0.41038", \
-            "0.144919, 0.180346, 0.198406, 0.225191, 0.266981, 0.334256, 0.444948", \
-            "0.179909, 0.215172, 0.233223, 0.260027, 0.301855, 0.369183, 0.479924", \
-            "0.242671, 0.279928, 0.298188, 0.32504, 0.366837, 0.434121, 0.544844", \
-            "0.331527, 0.375835, 0.396163, 0.424675, 0.467355, 0.534713, 0.644791", \
-            "0.448494, 0.503412, 0.527719, 0.55994, 0.605196, 0.673433, 0.783416", \
-            "0.595936, 0.663797, 0.694599, 0.734064, 0.785875, 0.857908, 0.968318" \
+            "0.1103, 0.218783, 0.277445, 0.372831, 0.531641, 0.795786, 1.2357", \
+            "0.144919, 0.25327, 0.311973, 0.407391, 0.566224, 0.830384, 1.27031", \
+            "0.179909, 0.288131, 0.346884, 0.442353, 0.601227, 0.865416, 1.30536", \
+            "0.242671, 0.353128, 0.411831, 0.507275, 0.66615, 0.930351, 1.37031", \
+            "0.331527, 0.453486, 0.512466, 0.607439, 0.765652, 1.02945, 1.46917", \
+            "0.448494, 0.590768, 0.651108, 0.746148, 0.903895, 1.16673, 1.60521", \
+            "0.595936, 0.769807, 0.834882, 0.931199, 1.08796, 1.34959, 1.78716" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0338426, 0.0608411, 0.0786792, 0.108437, 0.159348, 0.246108, 0.392754", \
-            "0.0339042, 0.0609399, 0.0787762, 0.108486, 0.159374, 0.246118, 0.392759", \
-            "0.0341718, 0.0612671, 0.0789873, 0.10861, 0.159428, 0.246139, 0.392761", \
-            "0.0423346, 0.0655874, 0.0820092, 0.110371, 0.160222, 0.246405, 0.392814", \
-            "0.0605944, 0.082249, 0.0967064, 0.122106, 0.168272, 0.250604, 0.394432", \
-            "0.0900559, 0.112109, 0.124858, 0.146713, 0.187369, 0.2638, 0.402423", \
-            "0.135003, 0.159706, 0.172642, 0.1922, 0.226382, 0.292481, 0.420477" \
+            "0.0338426, 0.142245, 0.217016, 0.342754, 0.554896, 0.909179, 1.49986", \
+            "0.0339042, 0.142281, 0.217029, 0.34276, 0.554899, 0.909181, 1.49986", \
+            "0.0341718, 0.142352, 0.217055, 0.342762, 0.554903, 0.909181, 1.49986", \
+            "0.0423346, 0.143383, 0.217439, 0.342857, 0.554911, 0.909182, 1.49986", \
+            "0.0605944, 0.152484, 0.222621, 0.345066, 0.555493, 0.909199, 1.49986", \
+            "0.0900559, 0.173257, 0.237458, 0.354398, 0.560516, 0.911548, 1.50061", \
+            "0.135003, 0.214547, 0.269249, 0.375291, 0.573037, 0.919326, 1.50526" \
           );
         }
       }
@@ -260,28 +260,28 @@ library (opril_slow_1p08V_125C) {
         related_pg_pin : VDD;
         rise_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0113964, 0.0121183, 0.012381, 0.0126196, 0.0128049, 0.0129314, 0.0130117", \
-            "0.0112152, 0.0118212, 0.01205, 0.0122861, 0.0125003, 0.0126667, 0.0127807", \
-            "0.0111482, 0.0116127, 0.011816, 0.0120443, 0.0122745, 0.0124757, 0.0126293", \
-            "0.0112696, 0.0115153, 0.0116744, 0.0118735, 0.0120981, 0.0123201, 0.0125122", \
-            "0.0118566, 0.0117365, 0.011824, 0.0119641, 0.0121503, 0.0123626, 0.0125729", \
-            "0.0134561, 0.0126434, 0.0126134, 0.0126509, 0.0127554, 0.0129152, 0.0131067", \
-            "0.0170393, 0.0150007, 0.0147553, 0.0146161, 0.0145739, 0.0146208, 0.0147386" \
+            "0.0113894, 0.0127522, 0.0128944, 0.0129856, 0.0130421, 0.0130761, 0.013096", \
+            "0.0112082, 0.0124374, 0.0126186, 0.012746, 0.0128282, 0.0128778, 0.0129067", \
+            "0.0111412, 0.0122047, 0.0124167, 0.0125836, 0.0127016, 0.0127775, 0.0128238", \
+            "0.0112626, 0.0120272, 0.0122529, 0.0124545, 0.0126146, 0.0127277, 0.0128013", \
+            "0.0118496, 0.0120875, 0.012295, 0.0125076, 0.0127, 0.0128523, 0.0129606", \
+            "0.0134491, 0.0127129, 0.012859, 0.0130434, 0.0132392, 0.0134174, 0.0135597", \
+            "0.0170323, 0.0145692, 0.0145925, 0.0146922, 0.0148435, 0.0150136, 0.015173" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0156331, 0.0163617, 0.0166245, 0.0168545, 0.0170304, 0.017151, 0.0172289", \
-            "0.0154451, 0.0160677, 0.0163135, 0.0165534, 0.0167563, 0.0169053, 0.0170049", \
-            "0.0153858, 0.0158652, 0.0160905, 0.0163341, 0.0165638, 0.0167501, 0.0168844", \
-            "0.0155532, 0.0157646, 0.0159422, 0.016163, 0.0164015, 0.0166214, 0.0167979", \
-            "0.0162389, 0.0159912, 0.0160813, 0.0162365, 0.0164422, 0.0166658, 0.0168717", \
-            "0.0179514, 0.0169193, 0.0168602, 0.0168913, 0.0170061, 0.0171812, 0.0173799", \
-            "0.0215766, 0.0193318, 0.019003, 0.0188137, 0.0187537, 0.0188045, 0.0189324" \
+            "0.01564, 0.016994, 0.0171291, 0.0172171, 0.0172727, 0.0173067, 0.017327", \
+            "0.0154521, 0.0167116, 0.016876, 0.0169877, 0.0170597, 0.0171039, 0.0171303", \
+            "0.0153928, 0.0165099, 0.0167102, 0.0168581, 0.016959, 0.0170233, 0.0170629", \
+            "0.0155601, 0.0163421, 0.0165704, 0.0167595, 0.0169002, 0.0169956, 0.0170566", \
+            "0.0162459, 0.0163881, 0.0166105, 0.0168233, 0.0170013, 0.0171328, 0.0172221", \
+            "0.0179584, 0.0169735, 0.017135, 0.0173299, 0.0175223, 0.0176833, 0.0178028", \
+            "0.0215835, 0.0187653, 0.0187877, 0.0188973, 0.0190543, 0.0192168, 0.019356" \
           );
         }
       }
@@ -290,9 +290,9 @@ library (opril_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00342843;
-      rise_capacitance : 0.00342905;
-      fall_capacitance : 0.00342781;
+      capacitance : 0.00342848;
+      rise_capacitance : 0.0034291;
+      fall_capacitance : 0.00342787;
       max_transition : 2.5074;
     }
   }

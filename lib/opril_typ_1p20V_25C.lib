@@ -72,61 +72,61 @@ library (opril_typ_1p20V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "!A";
-      max_capacitance : 0.3;
+      max_capacitance : 0.6;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0166695, 0.0486063, 0.0702599, 0.105897, 0.165433, 0.264566, 0.429727", \
-            "0.0333187, 0.0820138, 0.103693, 0.139419, 0.19908, 0.298329, 0.463581", \
-            "0.0414454, 0.109959, 0.136913, 0.173073, 0.232709, 0.33197, 0.49725", \
-            "0.0515799, 0.14896, 0.188273, 0.237462, 0.300568, 0.399792, 0.565036", \
-            "0.0630483, 0.199824, 0.25748, 0.330333, 0.421953, 0.53599, 0.701275", \
-            "0.073932, 0.2628, 0.345396, 0.452116, 0.588444, 0.75853, 0.969299", \
-            "0.0801397, 0.336962, 0.452426, 0.60434, 0.802932, 1.05582, 1.37166" \
+            "0.0166695, 0.0810471, 0.124098, 0.195179, 0.314118, 0.512298, 0.842565", \
+            "0.0333187, 0.114502, 0.157665, 0.22887, 0.347918, 0.546177, 0.876499", \
+            "0.0414454, 0.148169, 0.191309, 0.262499, 0.381568, 0.57986, 0.91021", \
+            "0.0515799, 0.204668, 0.258364, 0.330353, 0.449373, 0.647638, 0.977989", \
+            "0.0630483, 0.281736, 0.361287, 0.459814, 0.585637, 0.783838, 1.11407", \
+            "0.073932, 0.380673, 0.498018, 0.644984, 0.828626, 1.05628, 1.38662", \
+            "0.0801397, 0.502292, 0.670662, 0.886534, 1.16081, 1.50172, 1.92312" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00898872, 0.0528046, 0.0839747, 0.135526, 0.221845, 0.36571, 0.605486", \
-            "0.0253289, 0.0595596, 0.0861996, 0.135535, 0.221853, 0.365713, 0.605487", \
-            "0.0362772, 0.0783383, 0.0995588, 0.141765, 0.22226, 0.365722, 0.605493", \
-            "0.0535536, 0.11454, 0.138614, 0.172385, 0.239192, 0.368734, 0.605491", \
-            "0.0813529, 0.170673, 0.206072, 0.2504, 0.308292, 0.412498, 0.618901", \
-            "0.127911, 0.255891, 0.30897, 0.375366, 0.458362, 0.563329, 0.725602", \
-            "0.209928, 0.388052, 0.465391, 0.564499, 0.689919, 0.844832, 1.03777" \
+            "0.00898872, 0.0995594, 0.161901, 0.265005, 0.437643, 0.725374, 1.20493", \
+            "0.0253289, 0.10062, 0.161912, 0.265012, 0.437647, 0.725375, 1.20493", \
+            "0.0362772, 0.111582, 0.165412, 0.265023, 0.437649, 0.725381, 1.20493", \
+            "0.0535536, 0.148897, 0.191452, 0.276316, 0.438177, 0.725378, 1.20493", \
+            "0.0813529, 0.220776, 0.269492, 0.33727, 0.471192, 0.730839, 1.20493", \
+            "0.127911, 0.331169, 0.403412, 0.492857, 0.608926, 0.817566, 1.2309", \
+            "0.209928, 0.498237, 0.606885, 0.741537, 0.908633, 1.11893, 1.4437" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0157099, 0.0411907, 0.0584033, 0.0867489, 0.134123, 0.213022, 0.344482", \
-            "0.0331918, 0.0761386, 0.09366, 0.122068, 0.169521, 0.24849, 0.380002", \
-            "0.0427255, 0.103842, 0.127473, 0.157455, 0.204857, 0.283806, 0.415319", \
-            "0.055605, 0.143986, 0.178818, 0.222072, 0.276219, 0.355004, 0.486413", \
-            "0.0725441, 0.199149, 0.250992, 0.315828, 0.396659, 0.496513, 0.629432", \
-            "0.0941636, 0.272352, 0.348141, 0.444729, 0.566599, 0.717162, 0.902237", \
-            "0.121546, 0.367796, 0.475967, 0.61636, 0.797206, 1.02436, 1.30496" \
+            "0.0157099, 0.0669819, 0.101231, 0.157797, 0.252463, 0.410206, 0.673093", \
+            "0.0331918, 0.102256, 0.136577, 0.193222, 0.28795, 0.44574, 0.708657", \
+            "0.0427255, 0.137305, 0.171942, 0.228546, 0.323265, 0.48106, 0.743984", \
+            "0.055605, 0.193281, 0.240358, 0.299848, 0.39442, 0.55213, 0.815014", \
+            "0.0725441, 0.272655, 0.343218, 0.429892, 0.537684, 0.695026, 0.957646", \
+            "0.0941636, 0.380219, 0.485916, 0.616797, 0.77887, 0.978245, 1.24366", \
+            "0.121546, 0.522279, 0.677059, 0.872626, 1.11795, 1.4198, 1.78988" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00703331, 0.0392196, 0.0623694, 0.100656, 0.164766, 0.271616, 0.449698", \
-            "0.0220605, 0.0471432, 0.0656549, 0.10097, 0.164773, 0.271622, 0.449702", \
-            "0.0327838, 0.0659501, 0.0802104, 0.109044, 0.166289, 0.271624, 0.449709", \
-            "0.0498532, 0.0993193, 0.117979, 0.142061, 0.186649, 0.27772, 0.449702", \
-            "0.0777475, 0.152622, 0.180737, 0.215342, 0.259344, 0.327627, 0.470688", \
-            "0.124581, 0.235958, 0.279402, 0.332587, 0.397846, 0.47882, 0.588395", \
-            "0.206938, 0.367797, 0.433636, 0.515695, 0.616962, 0.739618, 0.889556" \
+            "0.00703331, 0.0739444, 0.120246, 0.196821, 0.32504, 0.53874, 0.894905", \
+            "0.0220605, 0.0758902, 0.120262, 0.196827, 0.325043, 0.538743, 0.894908", \
+            "0.0327838, 0.0882775, 0.125677, 0.197128, 0.325055, 0.53875, 0.894908", \
+            "0.0498532, 0.125851, 0.154431, 0.212383, 0.327454, 0.538746, 0.894911", \
+            "0.0777475, 0.192295, 0.230073, 0.278254, 0.367581, 0.550159, 0.894908", \
+            "0.124581, 0.297301, 0.354756, 0.424647, 0.512805, 0.649408, 0.935861", \
+            "0.206938, 0.461084, 0.550175, 0.658085, 0.789526, 0.951778, 1.1709" \
           );
         }
       }
@@ -135,28 +135,28 @@ library (opril_typ_1p20V_25C) {
         related_pg_pin : VDD;
         rise_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00698322, 0.00763792, 0.00774221, 0.00781678, 0.00786716, 0.00789948, 0.00791965", \
-            "0.00711976, 0.00724169, 0.00736255, 0.00750131, 0.00763265, 0.00773826, 0.00781441", \
-            "0.00756941, 0.00731258, 0.00734236, 0.00742158, 0.00753366, 0.00764908, 0.00774637", \
-            "0.00865957, 0.0078222, 0.00768195, 0.00759796, 0.00758355, 0.00762839, 0.00770173", \
-            "0.0111228, 0.00937298, 0.00894155, 0.0085462, 0.00822351, 0.00800665, 0.00789717", \
-            "0.0164028, 0.013284, 0.012355, 0.0114061, 0.0104874, 0.00967527, 0.00903133", \
-            "0.0273796, 0.0224152, 0.020657, 0.0187415, 0.0167421, 0.0147726, 0.0129561" \
+            "0.00698315, 0.0077721, 0.0078375, 0.00788035, 0.00790774, 0.00792469, 0.00793503", \
+            "0.00711968, 0.0074116, 0.00755109, 0.00767367, 0.00776862, 0.00783511, 0.00787894", \
+            "0.00756933, 0.00736548, 0.00745993, 0.00757582, 0.00768646, 0.00777492, 0.00783823", \
+            "0.00865949, 0.00764425, 0.00758448, 0.00759407, 0.00765295, 0.0077289, 0.00779803", \
+            "0.0111227, 0.00879347, 0.0084183, 0.00813301, 0.00795623, 0.00787887, 0.00786487", \
+            "0.0164027, 0.0120142, 0.0110648, 0.0101816, 0.0094237, 0.00884861, 0.00846442", \
+            "0.0273795, 0.0199833, 0.0180192, 0.0160296, 0.0140998, 0.0123689, 0.010948" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "-0.00179585, -0.00112066, -0.00103528, -0.000976826, -0.000938438, -0.000914235, -0.000899282", \
-            "-0.00175442, -0.00151876, -0.00137788, -0.00123886, -0.00112171, -0.00103488, -0.000975505", \
-            "-0.00133073, -0.00150016, -0.00143214, -0.0013259, -0.00120803, -0.00110405, -0.00102477", \
-            "-0.000265378, -0.00105798, -0.00116264, -0.00120221, -0.00117893, -0.00111842, -0.00105061", \
-            "0.00217565, 0.000412891, 2.66816e-6, -0.000354124, -0.000623269, -0.000787249, -0.000864905", \
-            "0.00743752, 0.00423371, 0.00329493, 0.00235977, 0.00148354, 0.000739427, 0.000172221", \
-            "0.0184029, 0.0132787, 0.0114631, 0.00950092, 0.00749247, 0.00556627, 0.00384143" \
+            "-0.00179577, -0.00101147, -0.000960802, -0.000928388, -0.000907969, -0.000895406, -0.000887752", \
+            "-0.00175434, -0.00132637, -0.00119294, -0.00108716, -0.00101078, -0.000959642, -0.000926861", \
+            "-0.00133066, -0.00139708, -0.00128276, -0.00116837, -0.0010727, -0.00100249, -0.000954869", \
+            "-0.000265304, -0.00118471, -0.00120001, -0.00115982, -0.00109375, -0.00102837, -0.000976282", \
+            "0.00217572, -0.000133448, -0.000463672, -0.000693464, -0.000823046, -0.000878347, -0.000893945", \
+            "0.0074376, 0.0029561, 0.00203067, 0.00119973, 0.000515753, 1.39011e-5, -0.000322551", \
+            "0.018403, 0.0107701, 0.00876984, 0.00678948, 0.00492156, 0.00329521, 0.00199262" \
           );
         }
       }
@@ -165,9 +165,9 @@ library (opril_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00628599;
-      rise_capacitance : 0.00628691;
-      fall_capacitance : 0.00628508;
+      capacitance : 0.00628613;
+      rise_capacitance : 0.00628707;
+      fall_capacitance : 0.00628519;
       max_transition : 2.5074;
     }
   }
@@ -197,61 +197,61 @@ library (opril_typ_1p20V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "A";
-      max_capacitance : 0.3;
+      max_capacitance : 1.2;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.06227, 0.0840037, 0.0959025, 0.114476, 0.144731, 0.194608, 0.277385", \
-            "0.0972756, 0.118802, 0.13063, 0.149176, 0.179454, 0.229391, 0.312234", \
-            "0.128342, 0.151002, 0.162824, 0.181265, 0.211433, 0.261319, 0.344159", \
-            "0.173773, 0.20039, 0.213045, 0.231802, 0.261842, 0.311382, 0.393905", \
-            "0.236695, 0.269317, 0.284028, 0.30418, 0.334511, 0.38371, 0.465823", \
-            "0.321566, 0.361283, 0.379692, 0.403575, 0.43618, 0.485429, 0.56667", \
-            "0.435387, 0.482321, 0.50571, 0.536121, 0.575442, 0.628415, 0.709536" \
+            "0.06227, 0.134698, 0.178015, 0.249263, 0.368305, 0.566548, 0.896853", \
+            "0.0972756, 0.169408, 0.21278, 0.284093, 0.403193, 0.601475, 0.931805", \
+            "0.128342, 0.201414, 0.244718, 0.316016, 0.435128, 0.633428, 0.963774", \
+            "0.173773, 0.251887, 0.2949, 0.365835, 0.48474, 0.682932, 1.01322", \
+            "0.236695, 0.324579, 0.367328, 0.437874, 0.556329, 0.753956, 1.0839", \
+            "0.321566, 0.425848, 0.469198, 0.538982, 0.656602, 0.853681, 1.18294", \
+            "0.435387, 0.563378, 0.611605, 0.682099, 0.798692, 0.994733, 1.3231" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0184176, 0.0382334, 0.0526419, 0.0773469, 0.11976, 0.191323, 0.311076", \
-            "0.0188345, 0.0384788, 0.0527843, 0.077426, 0.119788, 0.191335, 0.311083", \
-            "0.0234275, 0.0405595, 0.0540032, 0.0779881, 0.119969, 0.191374, 0.311087", \
-            "0.0320637, 0.0482637, 0.0600398, 0.0819147, 0.121957, 0.192113, 0.311268", \
-            "0.0460527, 0.0626989, 0.0729496, 0.0917724, 0.128234, 0.1955, 0.312935", \
-            "0.067656, 0.0861388, 0.0962991, 0.112426, 0.14324, 0.204332, 0.317511", \
-            "0.10095, 0.121328, 0.133251, 0.14988, 0.176279, 0.227677, 0.330807" \
+            "0.0184176, 0.105542, 0.167417, 0.27034, 0.442907, 0.730599, 1.21013", \
+            "0.0188345, 0.105582, 0.167427, 0.270347, 0.442911, 0.730601, 1.21013", \
+            "0.0234275, 0.105839, 0.167494, 0.270361, 0.442911, 0.730605, 1.21013", \
+            "0.0320637, 0.108298, 0.168504, 0.270657, 0.442924, 0.730605, 1.21013", \
+            "0.0460527, 0.115591, 0.172583, 0.272705, 0.443934, 0.730972, 1.21013", \
+            "0.067656, 0.13235, 0.183023, 0.278203, 0.446981, 0.732826, 1.21116", \
+            "0.10095, 0.167293, 0.209367, 0.294136, 0.455238, 0.73769, 1.21435" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0725296, 0.0948946, 0.106113, 0.122546, 0.147885, 0.188328, 0.254611", \
-            "0.105771, 0.127957, 0.139158, 0.15561, 0.18099, 0.221479, 0.287801", \
-            "0.136604, 0.159354, 0.170606, 0.187083, 0.212474, 0.252973, 0.31931", \
-            "0.181475, 0.207663, 0.219901, 0.237166, 0.263001, 0.303516, 0.369566", \
-            "0.241313, 0.272531, 0.28672, 0.305784, 0.332896, 0.373975, 0.440086", \
-            "0.317724, 0.355058, 0.372424, 0.394988, 0.425131, 0.467897, 0.534155", \
-            "0.412713, 0.456607, 0.478328, 0.506558, 0.542999, 0.590983, 0.659691" \
+            "0.0725296, 0.1396, 0.174958, 0.232136, 0.327155, 0.485113, 0.748128", \
+            "0.105771, 0.172692, 0.208095, 0.265315, 0.360368, 0.518348, 0.781377", \
+            "0.136604, 0.20418, 0.239592, 0.296819, 0.391884, 0.549878, 0.812917", \
+            "0.181475, 0.254618, 0.290185, 0.347153, 0.44198, 0.599833, 0.86279", \
+            "0.241313, 0.324228, 0.360536, 0.417704, 0.51235, 0.669604, 0.932045", \
+            "0.317724, 0.415714, 0.454149, 0.511857, 0.605995, 0.762856, 1.0249", \
+            "0.412713, 0.531838, 0.576, 0.637004, 0.731685, 0.887842, 1.1489" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0214738, 0.0381437, 0.0489559, 0.0668624, 0.0973775, 0.149398, 0.237544", \
-            "0.0216291, 0.038356, 0.0491338, 0.0669734, 0.0974316, 0.14942, 0.237548", \
-            "0.0250331, 0.0400984, 0.0502754, 0.0676561, 0.0977871, 0.149556, 0.237589", \
-            "0.0341979, 0.0483287, 0.0574562, 0.0732647, 0.101452, 0.151426, 0.238252", \
-            "0.0490715, 0.0630674, 0.0713344, 0.0854013, 0.110946, 0.158016, 0.242197", \
-            "0.0715156, 0.0864287, 0.0946504, 0.107343, 0.129496, 0.171471, 0.250659", \
-            "0.105548, 0.121598, 0.131088, 0.144287, 0.164392, 0.200302, 0.270702" \
+            "0.0214738, 0.0871308, 0.131942, 0.207465, 0.335183, 0.548715, 0.904809", \
+            "0.0216291, 0.0872035, 0.131967, 0.207474, 0.335186, 0.548718, 0.904812", \
+            "0.0250331, 0.087627, 0.132159, 0.207537, 0.335204, 0.548723, 0.904814", \
+            "0.0341979, 0.0918542, 0.134469, 0.20848, 0.335369, 0.548731, 0.904813", \
+            "0.0490715, 0.102151, 0.141881, 0.213145, 0.337748, 0.549717, 0.904989", \
+            "0.0715156, 0.121855, 0.156828, 0.222883, 0.343696, 0.553422, 0.907154", \
+            "0.105548, 0.157719, 0.187773, 0.245507, 0.357788, 0.561493, 0.912443" \
           );
         }
       }
@@ -260,28 +260,28 @@ library (opril_typ_1p20V_25C) {
         related_pg_pin : VDD;
         rise_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0141932, 0.0150584, 0.0153999, 0.015721, 0.0159776, 0.0161558, 0.0162697", \
-            "0.0139733, 0.0145363, 0.0148035, 0.0151062, 0.01541, 0.0156718, 0.0158684", \
-            "0.0141509, 0.0144235, 0.0146306, 0.0148943, 0.0151914, 0.0154802, 0.0157239", \
-            "0.0148751, 0.0146676, 0.0147798, 0.0149653, 0.0152135, 0.0154935, 0.0157644", \
-            "0.0168238, 0.0157175, 0.0156763, 0.0157265, 0.0158687, 0.0160844, 0.0163367", \
-            "0.0211252, 0.0184811, 0.0181742, 0.0180002, 0.0179528, 0.018024, 0.0181869", \
-            "0.0297846, 0.0249489, 0.024088, 0.0235005, 0.0231215, 0.0229257, 0.0228899" \
+            "0.0141922, 0.0159128, 0.0161123, 0.0162415, 0.016322, 0.0163705, 0.0163995", \
+            "0.0139723, 0.0153266, 0.0156036, 0.0158182, 0.0159679, 0.0160639, 0.0161228", \
+            "0.0141499, 0.0151061, 0.0154015, 0.0156592, 0.0158586, 0.0159965, 0.0160855", \
+            "0.0148742, 0.0151381, 0.0154132, 0.0156891, 0.0159314, 0.0161174, 0.0162469", \
+            "0.0168228, 0.0158193, 0.0160174, 0.0162622, 0.016515, 0.0167374, 0.0169096", \
+            "0.0211242, 0.0179524, 0.0179923, 0.0181322, 0.0183355, 0.0185553, 0.0187537", \
+            "0.0297837, 0.0232074, 0.0229622, 0.0228847, 0.0229407, 0.0230826, 0.0232588" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0195968, 0.0204311, 0.0207712, 0.0210772, 0.0213156, 0.0214813, 0.0215891", \
-            "0.0193743, 0.0199407, 0.020236, 0.0205534, 0.0208479, 0.0210826, 0.0212498", \
-            "0.019613, 0.0198429, 0.0200796, 0.0203718, 0.0206802, 0.0209557, 0.0211703", \
-            "0.0205205, 0.0201236, 0.0202526, 0.020468, 0.0207442, 0.0210321, 0.021286", \
-            "0.0227252, 0.021249, 0.0211935, 0.0212605, 0.021434, 0.0216753, 0.0219317", \
-            "0.0272686, 0.0241642, 0.0237696, 0.0235732, 0.0235441, 0.0236488, 0.0238369", \
-            "0.0360836, 0.0309157, 0.0298403, 0.0291333, 0.0287267, 0.0285544, 0.0285574" \
+            "0.0195978, 0.0212575, 0.0214425, 0.0215641, 0.0216415, 0.0216893, 0.0217184", \
+            "0.0193753, 0.0207714, 0.0210248, 0.0212094, 0.0213345, 0.0214144, 0.0214639", \
+            "0.019614, 0.0205962, 0.0208849, 0.0211167, 0.0212851, 0.0213977, 0.0214695", \
+            "0.0205214, 0.0206644, 0.0209542, 0.0212197, 0.0214332, 0.0215863, 0.0216886", \
+            "0.0227262, 0.0213775, 0.0216048, 0.0218608, 0.0220994, 0.02229, 0.0224268", \
+            "0.0272696, 0.023538, 0.0236096, 0.023779, 0.0239908, 0.0241936, 0.0243579", \
+            "0.0360846, 0.0288154, 0.0285834, 0.0285433, 0.0286318, 0.0287831, 0.0289421" \
           );
         }
       }
@@ -290,9 +290,9 @@ library (opril_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0035469;
-      rise_capacitance : 0.00354753;
-      fall_capacitance : 0.00354627;
+      capacitance : 0.0035471;
+      rise_capacitance : 0.00354775;
+      fall_capacitance : 0.00354645;
       max_transition : 2.5074;
     }
   }

@@ -35,6 +35,30 @@ struct Settings {
     power_template: String,
     index_1: Vec<f64>,
     index_2: Vec<f64>,
+    #[serde(default)]
+    load: BTreeMap<String, Load>,
+}
+
+/// A cell's load index and the kit cell that it comes from.
+#[derive(Debug, Deserialize)]
+struct Load {
+    kit: String,
+    index_2: Vec<f64>,
+}
+
+impl Settings {
+    /// The load index of a cell with arcs, which must have as many loads as the templates, rising from above zero.
+    fn loads(&self, cell: &str) -> std::result::Result<&Load, String> {
+        let found = self.load.get(cell).ok_or_else(|| format!("{cell} has arcs and no [load.{cell}]"))?;
+        let loads = &found.index_2;
+        if loads.len() != self.index_2.len() {
+            return Err(format!("[load.{cell}] has {} loads, the templates {}", loads.len(), self.index_2.len()));
+        }
+        if loads[0] <= 0.0 || loads.windows(2).any(|pair| pair[1] <= pair[0]) {
+            return Err(format!("the loads of [load.{cell}] do not rise from above zero"));
+        }
+        Ok(found)
+    }
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -78,6 +102,8 @@ struct CellInfo {
     inputs: Vec<String>,
     outputs: Vec<(String, String, Expr)>,
     netlist: Option<PathBuf>,
+    /// Output loads of the cell's tables, in pF; empty for a cell without arcs.
+    loads: Vec<f64>,
 }
 
 /// One ngspice run in a folder of its own.
@@ -169,7 +195,7 @@ impl CellInfo {
             }
             Some(path)
         };
-        Ok(CellInfo { name: name.to_string(), area, ports: source.schematic.ports.clone(), inputs, outputs, netlist })
+        Ok(CellInfo { name: name.to_string(), area, ports: source.schematic.ports.clone(), inputs, outputs, netlist, loads: Vec::new() })
     }
 }
 
@@ -247,10 +273,10 @@ fn arc_deck(settings: &Settings, corner: &Corner, cell: &CellInfo, kind: &JobKin
         writeln!(out, "vin_{pin} {pin} 0 {}", volts(*level, vdd)).unwrap();
     }
     for (pin, _, _) in &cell.outputs {
-        writeln!(out, "cload_{pin} {pin} 0 {}p", settings.index_2[0]).unwrap();
+        writeln!(out, "cload_{pin} {pin} 0 {}p", cell.loads[0]).unwrap();
     }
     out += ".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=12\n";
-    for (column, load) in settings.index_2.iter().enumerate() {
+    for (column, load) in cell.loads.iter().enumerate() {
         writeln!(out, "alter cload_{output} = {load}p").unwrap();
         writeln!(out, "tran {:.6}n {:.6}n 0 {:.6}n", t.step, t.stop, t.step).unwrap();
         writeln!(out, "wrdata load{column}.txt v({input}) v({output}) i(vvdd) i(vin_{input})").unwrap();
@@ -332,7 +358,7 @@ struct ArcTables {
 }
 
 #[allow(clippy::too_many_arguments)]
-fn measure_arc(settings: &Settings, corner: &Corner, job: &Job, leakage_watts: f64, tables: &mut ArcTables) -> Result<()> {
+fn measure_arc(settings: &Settings, corner: &Corner, job: &Job, loads: &[f64], leakage_watts: f64, tables: &mut ArcTables) -> Result<()> {
     let JobKind::Arc { input, output, sense, slew, times, .. } = &job.kind else { unreachable!() };
     let vdd = corner.vdd;
     let ns = 1e-9;
@@ -348,7 +374,7 @@ fn measure_arc(settings: &Settings, corner: &Corner, job: &Job, leakage_watts: f
     };
     let to_time = |seconds: f64| seconds / ns;
     let to_energy = |joules: f64| joules / (1e-12 * settings.capacitive_load_unit.0);
-    for (column, load) in settings.index_2.iter().enumerate() {
+    for (column, load) in loads.iter().enumerate() {
         let path = job.folder.join(format!("load{column}.txt"));
         let wave = Wave::read(&path)?;
         let (t1, t2, stop) = (times.first * ns, times.second * ns, wave.end());
@@ -404,8 +430,9 @@ fn measure_arc(settings: &Settings, corner: &Corner, job: &Job, leakage_watts: f
     Ok(())
 }
 
-/// The greatest load of the table at which the slower output transition, at the fastest input slew, stays within the
-/// library's max_transition; between two loads it is interpolated.
+/// The greatest load within the cell's table at which the slower output transition, at the fastest input slew, stays
+/// within the library's max_transition: the table's last load, or else the load at which the slower transition first
+/// passes the limit, interpolated linearly between the two loads around it as a timing tool reads the table.
 pub fn max_capacitance(loads: &[f64], rise: &[f64], fall: &[f64], limit: f64) -> std::result::Result<f64, String> {
     let slower: Vec<f64> = rise.iter().zip(fall).map(|(a, b)| a.max(*b)).collect();
     if loads.is_empty() || slower.len() != loads.len() || rise.len() != fall.len() {
@@ -433,17 +460,24 @@ pub fn run(options: &Options) -> Result<()> {
     }
     let pdk = PathBuf::from(std::env::var("PDK_ROOT").map_err(|_| Error::new("PDK_ROOT is not set"))?);
     let init = spiceinit(&pdk)?;
-    let cells = options.cells.iter().map(|name| CellInfo::load(options, &tech, name)).collect::<Result<Vec<_>>>()?;
+    let mut cells = options.cells.iter().map(|name| CellInfo::load(options, &tech, name)).collect::<Result<Vec<_>>>()?;
+
+    // load index of each cell with arcs
+    for cell in cells.iter_mut().filter(|cell| cell.netlist.is_some() && !cell.inputs.is_empty()) {
+        let found = settings.loads(&cell.name).map_err(|problem| Error::at(&settings_path, problem))?;
+        println!("opril char: {} on the loads of {}, {} to {} pF", cell.name, found.kit, found.index_2[0], found.index_2[found.index_2.len() - 1]);
+        cell.loads = found.index_2.clone();
+    }
 
     // jobs, each in its own folder
     let span = (settings.slew_upper_threshold_pct - settings.slew_lower_threshold_pct) / 100.0;
-    let heaviest = settings.index_2.iter().copied().fold(0.0, f64::max);
     let mut jobs = Vec::new();
     for (corner_index, corner) in corners.iter().enumerate() {
         for (cell_index, cell) in cells.iter().enumerate() {
             if cell.netlist.is_none() {
                 continue;
             }
+            let heaviest = cell.loads.iter().copied().fold(0.0, f64::max);
             let folder = options.build.join("char").join(&corner.name).join(&cell.name);
             if folder.exists() {
                 std::fs::remove_dir_all(&folder).map_err(|error| Error::at(&folder, format!("cannot remove: {error}")))?;
@@ -509,7 +543,8 @@ pub fn run(options: &Options) -> Result<()> {
         let JobKind::Arc { input, output, .. } = &job.kind else { continue };
         let states = &leakage[&(job.corner, job.cell)];
         let mean_watts = states.iter().map(|(_, value)| value).sum::<f64>() / states.len() as f64 * 1e-12;
-        let new = || Table::new(&settings.index_1, &settings.index_2);
+        let loads = &cells[job.cell].loads;
+        let new = || Table::new(&settings.index_1, loads);
         let tables = arcs.entry((job.corner, job.cell, input.clone(), output.clone())).or_insert_with(|| ArcTables {
             cell_rise: new(),
             rise_transition: new(),
@@ -519,7 +554,7 @@ pub fn run(options: &Options) -> Result<()> {
             fall_power: new(),
             capacitance: None,
         });
-        measure_arc(&settings, &corners[job.corner], job, mean_watts, tables)?;
+        measure_arc(&settings, &corners[job.corner], job, loads, mean_watts, tables)?;
     }
 
     // libraries
@@ -580,9 +615,9 @@ fn libraries(settings: &Settings, corners: &[Corner], cells: &[CellInfo], arcs: 
                         fall_transition: tables.fall_transition.clone(),
                     });
                     powers.push(liberty::Power { related: input.clone(), rise: tables.rise_power.clone(), fall: tables.fall_power.clone() });
-                    let row = |found: &Table| (0..settings.index_2.len()).map(|column| found.get(0, column)).collect::<Option<Vec<f64>>>();
+                    let row = |found: &Table| (0..found.index_2.len()).map(|column| found.get(0, column)).collect::<Option<Vec<f64>>>();
                     if let (Some(rise), Some(fall)) = (row(&tables.rise_transition), row(&tables.fall_transition)) {
-                        let found = max_capacitance(&settings.index_2, &rise, &fall, settings.default_max_transition)
+                        let found = max_capacitance(&tables.rise_transition.index_2, &rise, &fall, settings.default_max_transition)
                             .map_err(|error| Error::new(format!("{} {output} at {}: {error}", cell.name, corner.name)))?;
                         limit = limit.min(found);
                     }
@@ -657,6 +692,15 @@ mod tests {
     }
 
     #[test]
+    fn just_past_the_limit_at_the_end_of_a_kit_index() {
+        let loads = settings().loads("opril_inv_2").unwrap().index_2.clone();
+        let slews = |last: f64| [0.01, 0.4, 0.6, 0.9, 1.3, 2.0, last];
+        assert_eq!(max_capacitance(&loads, &slews(2.5074), &slews(1.0), 2.5074).unwrap(), 0.6);
+        let found = max_capacitance(&loads, &slews(2.5075), &slews(1.0), 2.5074).unwrap();
+        assert!(found < 0.6 && found > 0.5999, "{found}");
+    }
+
+    #[test]
     fn beyond_the_limit_at_the_lightest_load_fails() {
         assert!(max_capacitance(&LOADS, &[3.0, 3.5, 4.0], &[0.1, 0.5, 1.0], 2.5).is_err());
         assert!(max_capacitance(&LOADS, &[0.1, 0.5], &[0.1, 0.5, 1.0], 2.5).is_err());
@@ -688,14 +732,19 @@ mod tests {
             inputs: vec!["A".into()],
             outputs: vec![("Y".into(), "!A".into(), logic::parse("!A").unwrap())],
             netlist: None,
+            loads: settings().index_2,
         }
     }
 
     /// Tables whose every entry is a multiple of `value`, so that each figure shows the run it came from.
     fn tables(value: f64) -> ArcTables {
+        tables_on(value, &settings().index_2)
+    }
+
+    fn tables_on(value: f64, loads: &[f64]) -> ArcTables {
         let settings = settings();
         let filled = |scale: f64| {
-            let mut table = Table::new(&settings.index_1, &settings.index_2);
+            let mut table = Table::new(&settings.index_1, loads);
             table.values.iter_mut().flatten().for_each(|entry| *entry = Some(scale * value));
             table
         };
@@ -741,6 +790,89 @@ mod tests {
                 }
             }
         }
+    }
+
+    #[test]
+    fn each_cell_takes_the_load_index_of_its_kit_cell() {
+        let settings = settings();
+        for (cell, kit, last) in [("opril_inv_2", "sg13g2_inv_2", 0.6), ("opril_buf_4", "sg13g2_buf_4", 1.2)] {
+            let found = settings.loads(cell).unwrap();
+            assert_eq!((found.kit.as_str(), found.index_2[0], found.index_2[6]), (kit, 0.001, last), "{cell}");
+        }
+        assert_eq!(settings.index_2[6], 0.3);
+    }
+
+    #[test]
+    fn a_missing_or_garbled_load_index_fails() {
+        let mut settings = settings();
+        assert!(settings.loads("opril_nand2_1").unwrap_err().contains("no [load.opril_nand2_1]"));
+        for (loads, expected) in [
+            (vec![0.001, 0.0468, 0.078, 0.1296, 0.216, 0.6], "has 6 loads, the templates 7"),
+            (vec![0.001, 0.0468, 0.078, 0.1296, 0.36, 0.216, 0.6], "do not rise"),
+            (vec![0.001, 0.0468, 0.078, 0.078, 0.216, 0.36, 0.6], "do not rise"),
+            (vec![0.0, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6], "do not rise from above zero"),
+        ] {
+            settings.load.get_mut("opril_inv_2").unwrap().index_2 = loads;
+            let error = settings.loads("opril_inv_2").unwrap_err();
+            assert!(error.contains(expected), "{error}");
+        }
+    }
+
+    #[test]
+    fn each_cell_keeps_its_own_loads_in_both_orders() {
+        let settings = settings();
+        let (small, large) = (settings.loads("opril_inv_2").unwrap().index_2.clone(), settings.loads("opril_buf_4").unwrap().index_2.clone());
+        for (first, second) in [(&small, &large), (&large, &small)] {
+            let cells = [CellInfo { name: "one".into(), loads: first.clone(), ..inverter() }, CellInfo { name: "two".into(), loads: second.clone(), ..inverter() }];
+            let mut arcs = Arcs::new();
+            let mut leakage = Leakage::new();
+            for (index, loads) in [first, second].iter().enumerate() {
+                // fastest-slew transitions of 4 ns for each pF, which reach the limit at 0.62685 pF
+                let mut found = tables_on(0.005, loads);
+                for (column, load) in loads.iter().enumerate() {
+                    found.rise_transition.values[0][column] = Some(4.0 * load);
+                    found.fall_transition.values[0][column] = Some(3.0 * load);
+                }
+                arcs.insert((0, index, "A".into(), "Y".into()), found);
+                leakage.insert((0, index), leakage_of(0.005));
+            }
+            let built = libraries(&settings, &corners()[..1], &cells, &arcs, &leakage).unwrap();
+            let (header, entries) = &built[0];
+            for (entry, loads) in entries.iter().zip([first, second]) {
+                let pin = entry.pins.iter().find(|pin| pin.name == "Y").unwrap();
+                let tables = [&pin.timings[0].cell_rise, &pin.timings[0].fall_transition, &pin.powers[0].rise];
+                assert!(tables.iter().all(|table| &table.index_2 == loads), "{}", entry.name);
+                let expected = if loads[6] == 0.6 { 0.6 } else { 2.5074 / 4.0 };
+                let limit = pin.max_capacitance.unwrap();
+                assert!((limit - expected).abs() < 1e-9, "{} {limit}", entry.name);
+            }
+
+            // the templates keep the kit's index, and each table carries its own
+            let text = liberty::write(header, entries).unwrap();
+            assert!(text.contains("index_2 (\"0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3\");\n  }"), "{text}");
+            for loads in [first, second] {
+                let line = format!("index_2 (\"{}\");", loads.iter().map(|load| liberty::number(*load)).collect::<Vec<_>>().join(", "));
+                assert_eq!(text.matches(&line).count(), 6, "{line}");
+            }
+        }
+    }
+
+    #[test]
+    fn decks_step_through_the_cells_own_loads() {
+        let netlist = std::env::temp_dir().join(format!("opril-char-test-{}.spice", std::process::id()));
+        std::fs::write(&netlist, "* inv\n").unwrap();
+        let settings = settings();
+        let loads = settings.loads("opril_buf_4").unwrap().index_2.clone();
+        let cell = CellInfo { netlist: Some(netlist.clone()), loads: loads.clone(), ..inverter() };
+        let times = Times { first: 0.1, second: 20.0, stop: 40.0, ramp: 0.03, step: 0.001 };
+        let kind = JobKind::Arc { input: "A".into(), output: "Y".into(), sense: Sense::Negative, slew: 0, side: BTreeMap::new(), times };
+        let deck = arc_deck(&settings, &corners()[0], &cell, &kind, Path::new("kit"));
+        std::fs::remove_file(&netlist).unwrap();
+        assert!(deck.contains("cload_Y Y 0 0.001p\n"), "{deck}");
+        let altered: Vec<&str> = deck.lines().filter(|line| line.starts_with("alter cload_Y = ")).collect();
+        let expected: Vec<String> = loads.iter().map(|load| format!("alter cload_Y = {load}p")).collect();
+        assert_eq!(altered, expected);
+        assert_eq!(altered.last(), Some(&"alter cload_Y = 1.2p"));
     }
 
     #[test]

@@ -1,9 +1,11 @@
 """Corner library tests"""
 
 import re
+import os
 import subprocess
 import sys
 import tempfile
+import tomllib
 import unittest
 from pathlib import Path
 
@@ -29,6 +31,10 @@ SETTLE_NS = 4.0
 TIES = (("opril_tiehi", "L_HI", True), ("opril_tielo", "L_LO", False))
 TIE_AGREEMENT = 0.02
 END = "corner libraries: end of run"
+
+# The kit's cell of the same function and drive as each cell; the kit's tie cells have no tables.
+KIT_CELLS = {"opril_inv_2": "sg13g2_inv_2", "opril_buf_4": "sg13g2_buf_4", "opril_tiehi": "sg13g2_tiehi", "opril_tielo": "sg13g2_tielo"}
+TABLE_GROUPS = {"timing": TABLES, "internal_power": ("rise_power", "fall_power")}
 
 
 Failure = bench.Failure
@@ -151,6 +157,38 @@ def load_library(corner, build=BUILD):
     if not path.is_file():
         raise Failure(f"{path} is missing; make builds it")
     return parse_liberty(path.read_text(), path.name)
+
+
+def kit_library(corner):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise Failure("PDK_ROOT is not set")
+    path = Path(root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib" / f"sg13g2_stdcell_{corner['name']}.lib"
+    if not path.is_file():
+        raise Failure(f"{path} is missing")
+    return parse_liberty(path.read_text(), path.name)
+
+
+def table_loads(cell, where):
+    """The one index_2 of every timing and power table of a cell, or None for a cell without tables."""
+    found = set()
+    for pin in children(cell, "pin"):
+        for kind, tables in TABLE_GROUPS.items():
+            for group in children(pin, kind):
+                for table in tables:
+                    for inner in children(group, table):
+                        found.add(tuple(numbers(inner, "index_2", f"{table} of {where}")))
+    if len(found) > 1:
+        raise Failure(f"the tables of {where} have {len(found)} load indexes")
+    return found.pop() if found else None
+
+
+def crossing(loads, slower, limit):
+    """The last load, or the load at which the slower transition first passes the limit, interpolated between the loads around it."""
+    for k in range(1, len(loads)):
+        if slower[k] > limit:
+            return loads[k - 1] + (limit - slower[k - 1]) * (loads[k] - loads[k - 1]) / (slower[k] - slower[k - 1])
+    return loads[-1]
 
 
 # the characteriser's runs
@@ -328,6 +366,54 @@ class Libraries(unittest.TestCase):
             self.assertEqual(number(top, "nom_process", name), 1)
             self.assertEqual(number(conditions, "process", name), 1)
 
+    def test_each_cell_has_the_load_index_of_its_kit_cell(self):
+        print("  the tables of each cell have the index_2 of the kit's cell of the same function and drive, in the kit's Liberty")
+        for corner in self.corners:
+            top, kit = load_library(corner), kit_library(corner)
+            for name, kit_name in KIT_CELLS.items():
+                where = f"{name} at {corner['name']}"
+                ours = table_loads(child(top, "cell", name, where), where)
+                theirs = table_loads(child(kit, "cell", kit_name, f"the kit at {corner['name']}"), f"{kit_name} at {corner['name']}")
+                print(f"  {where}: loads {ours and ours[-1]} pF at the end, {kit_name} {theirs and theirs[-1]} pF")
+                self.assertEqual(ours, theirs, where)
+                if name in ("opril_inv_2", "opril_buf_4"):
+                    self.assertIsNotNone(ours, where)
+
+        # the characteriser's settings name the same kit cells
+        settings = tomllib.loads((ROOT / "tech" / "liberty.toml").read_text())
+        rows = settings.get("load", {})
+        for name in ("opril_inv_2", "opril_buf_4"):
+            self.assertIn(name, rows, "tech/liberty.toml")
+            self.assertEqual(rows[name].get("kit"), KIT_CELLS[name], name)
+
+    def test_max_capacitance_on_each_cell_own_table(self):
+        print("  each output's max_capacitance is where its own table's slower transition at the fastest slew reaches max_transition")
+        judged = set()
+        for corner in self.corners:
+            top = load_library(corner)
+            where = top["names"][0]
+            limit = number(top, "default_max_transition", where)
+            for cell in children(top, "cell"):
+                for pin in children(cell, "pin"):
+                    if not has(pin, "max_capacitance"):
+                        continue
+                    here = f"{cell['names'][0]} {pin['names'][0]} at {corner['name']}"
+                    value = number(pin, "max_capacitance", here)
+                    expected = []
+                    for timing in children(pin, "timing"):
+                        rows = {}
+                        for kind in ("rise_transition", "fall_transition"):
+                            table = child(timing, kind, children(timing, kind)[0]["names"][0], here)
+                            loads = numbers(table, "index_2", here)
+                            rows[kind] = numbers(table, "values", here)[:len(loads)]
+                        slower = [max(pair) for pair in zip(rows["rise_transition"], rows["fall_transition"])]
+                        expected.append(crossing(loads, slower, limit))
+                    self.assertTrue(expected, here)
+                    print(f"  {here}: max_capacitance {value:g} pF, table {min(expected):.6g} pF, last load {loads[-1]:g} pF")
+                    self.assertLessEqual(abs(value - min(expected)), PRINTED * min(expected), here)
+                    judged.add(cell["names"][0])
+        self.assertEqual(judged, {"opril_inv_2", "opril_buf_4"})
+
     def test_runs_use_each_corner_models_voltage_and_temperature(self):
         print("  every deck of a corner's runs loads that corner's models at its voltage and temperature")
         kit = bench.kit_folder()
@@ -486,6 +572,37 @@ class Reading(unittest.TestCase):
             leakage_run(folder, corner)
         with self.assertRaises(Failure):
             integrals("rising = 1e-15\n", ["rising", "falling"])
+
+    def test_crossing_of_the_limit(self):
+        print("  the limit exactly at and just past the last load, inside the table, and beyond the table")
+        loads = [0.001, 0.36, 0.6]
+        self.assertEqual(crossing(loads, [0.1, 1.0, 2.5074], 2.5074), 0.6)
+        self.assertTrue(0.5999 < crossing(loads, [0.1, 1.0, 2.5075], 2.5074) < 0.6)
+        self.assertAlmostEqual(crossing(loads, [0.1, 2.0, 3.0], 2.5), 0.48)
+        self.assertEqual(crossing(loads, [0.1, 1.0, 2.0], 2.5), 0.6)
+
+    def test_tables_on_other_loads_fail(self):
+        print("  a cell whose tables have two load indexes fails")
+        text = """library (x) {
+  cell (inv) {
+    pin (Y) {
+      timing () {
+        cell_rise (T) { index_2 ("0.001, 0.6"); }
+        cell_fall (T) { index_2 ("0.001, 0.6"); }
+      }
+      internal_power () {
+        rise_power (P) { index_2 ("0.001, 0.3"); }
+      }
+    }
+  }
+}
+"""
+        cell = child(parse_liberty(text, "test"), "cell", "inv", "test")
+        with self.assertRaises(Failure):
+            table_loads(cell, "test")
+        self.assertEqual(table_loads(child(parse_liberty(text.replace("0.3", "0.6"), "test"), "cell", "inv", "test"), "test"), (0.001, 0.6))
+        with self.assertRaises(Failure):
+            table_loads(child(parse_liberty(text.replace('"0.001, 0.3"', '"0.001, 0.3x"'), "test"), "cell", "inv", "test"), "test")
 
 
 if __name__ == "__main__":

@@ -23,10 +23,31 @@ LIBRARY = """library (test) {
     pin (Y) {
       direction : output;
       max_capacitance : MAXCAP;
+      timing () {
+        related_pin : "A";
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.6");
+          values ("0.01, 0.5", "0.02, 0.6");
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.6");
+          values ("0.01, 1.2", "0.02, 1.3");
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.6");
+          values ("0.01, 1.0", "0.02, 1.1");
+        }
+      }
     }
   }
 }
 """
+
+# the fall transition's last load, which the other tables do not share
+OTHER_LOADS = ('index_2 ("0.001, 0.6");\n          values ("0.01, 1.0"', 'index_2 ("0.001, 1.2");\n          values ("0.01, 1.0"')
 
 
 def written(text):
@@ -42,8 +63,14 @@ class ReadLibrary(unittest.TestCase):
         found = bench.read_library(written(LIBRARY.replace("MAXCAP", "0.3")), "inv", "Y")
         self.assertEqual(found["max_capacitance"], 0.3)
         self.assertEqual(found["slew"], 0.0186)
-        self.assertEqual(found["last_load"], 0.3)
         self.assertAlmostEqual(found["upper"] - found["lower"], 0.6)
+
+    def test_last_load_of_the_pin_own_tables(self):
+        print("  the last load is that of the pin's transition tables, 0.6 pF, not the template's 0.3 pF")
+        found = bench.read_library(written(LIBRARY.replace("MAXCAP", "0.6")), "inv", "Y")
+        self.assertEqual(found["last_load"], 0.6)
+        larger = LIBRARY.replace("MAXCAP", "0.6").replace('"0.001, 0.6"', '"0.001, 1.2"')
+        self.assertEqual(bench.read_library(written(larger), "inv", "Y")["last_load"], 1.2)
 
     def test_missing_or_garbled_input_fails(self):
         print("  a missing file, a missing figure, a garbled figure and a missing cell each fail")
@@ -55,6 +82,20 @@ class ReadLibrary(unittest.TestCase):
             bench.read_library(written(LIBRARY.replace("MAXCAP", "0.3x")), "inv", "Y")
         with self.assertRaises(bench.Failure):
             bench.read_library(written(LIBRARY.replace("MAXCAP", "0.3")), "buf", "Y")
+
+    def test_missing_or_disagreeing_table_index_fails(self):
+        print("  a pin without transition tables, a table without index_2 and tables on other loads each fail")
+        text = LIBRARY.replace("MAXCAP", "0.6")
+        start, end = text.index("      timing () {"), text.index("    }\n  }\n}")
+        with self.assertRaises(bench.Failure):
+            bench.read_library(written(text[:start] + text[end:]), "inv", "Y")
+        self.assertIn(OTHER_LOADS[0], text)
+        with self.assertRaises(bench.Failure):
+            bench.read_library(written(text.replace(OTHER_LOADS[0], OTHER_LOADS[1])), "inv", "Y")
+        with self.assertRaises(bench.Failure):
+            bench.read_library(written(text.replace(OTHER_LOADS[0], 'values ("0.01, 1.0"')), "inv", "Y")
+        with self.assertRaises(bench.Failure):
+            bench.read_library(written(text.replace(OTHER_LOADS[0], OTHER_LOADS[0].replace("0.6", "0.6x"))), "inv", "Y")
 
 
 class Limit(unittest.TestCase):

@@ -10,7 +10,7 @@ module opril_buf_4 (A, X, VDD, VSS);
   assign X = A;
 
   specify
-    (A => X) = (0.2318, 0.2372);
+    (A => X) = (0.3658, 0.3472);
   endspecify
 endmodule
 `endcelldefine

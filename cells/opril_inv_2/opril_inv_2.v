@@ -10,7 +10,7 @@ module opril_inv_2 (A, Y, VDD, VSS);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.2375, 0.2221);
+    (A => Y) = (0.3304, 0.2998);
   endspecify
 endmodule
 `endcelldefine
