@@ -184,3 +184,8 @@ Severity is high where the fault breaks a binding row or the hardening itself, m
      - medium
      - A listed case names its word and is a miss only when the track solve says exactly that word. Any other failure fails the test.
      - ``tests/test_model_test.py`` (the judging function, with a planted copy that counts any failure as a miss), and ``make test-model``.
+   * - RV21 (load index)
+     - The tables and max_capacitance of opril_inv_2 and opril_buf_4 ended at 0.3 pF, where the kit's sg13g2_buf_4 runs to 1.2 pF and sg13g2_inv_2 to 0.6 pF, so a timing tool would refuse loads that the kit's cells take. The maxcap bench confirmed 0.3 pF only because the table stopped there, and it did not run on opril_buf_4.
+     - medium
+     - Each cell's tables take the load index of the kit's cell of the same function and drive (``tech/liberty.toml``), written inside each table under the kit's template name, as the kit does. max_capacitance comes from the cell's own table, and the maxcap bench runs on opril_buf_4 as well, up to the last load of each cell's own tables.
+     - ``tests/test_corner_libraries.py``: each cell's index_2 against its kit cell's in the kit's Liberty, and max_capacitance from its own table. ``src/characterise.rs``: each cell keeps its own loads in both orders, decks step through the cell's loads, a missing or garbled load index fails. ``tests/test_max_capacitance.py``: the last load of the pin's own tables. The rows ``inv_2_max_capacitance`` and ``buf_4_max_capacitance`` of ``signoff run``.

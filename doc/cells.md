@@ -79,7 +79,7 @@ The goal of 2.0 times the kit's area is not reached by this placement. The first
 | typ_1p20V_25C | tt | 1.2 V | 25 C | mos_tt, res_typ, cap_typ, hbt_typ |
 | slow_1p08V_125C | ss | 1.08 V | 125 C | mos_ss, res_wcs, cap_wcs, hbt_wcs |
 
-The units, thresholds and table indexes are those of the kit's own Liberty files: times in ns, loads in pF, delays at 50 % of the swing, slews from 20 % to 80 %, and 7 by 7 tables on the index values of TIMING_DELAY_7x7ds1 (input slews of 0.0186 to 2.5074 ns, loads of 0.001 to 0.3 pF). Each ngspice run drives one input with a straight ramp whose 20 to 80 % time is the table's slew, first up and then down, for all seven loads in turn. The figures are defined as follows.
+The units, thresholds and table indexes are those of the kit's own Liberty files: times in ns, loads in pF, delays at 50 % of the swing, slews from 20 % to 80 %, and 7 by 7 tables on the input slews of TIMING_DELAY_7x7ds1 (0.0186 to 2.5074 ns). The loads of each cell's tables are those of the kit's cell of the same function and drive (Load index, below). Each ngspice run drives one input with a straight ramp whose 20 to 80 % time is the table's slew, first up and then down, for all seven loads in turn. The figures are defined as follows.
 
 | Figure | Definition |
 |---|---|
@@ -88,58 +88,69 @@ The units, thresholds and table indexes are those of the kit's own Liberty files
 | rise_power, fall_power | energy from VDD over the edge's half of the run, less leakage; the rising edge also less the load's C V2 |
 | rise_capacitance, fall_capacitance | charge that the input source delivers over its edge, over the swing, at the fastest slew and lightest load |
 | leakage_power | VDD power at the operating point of each input state; cell_leakage_power is their mean |
-| max_capacitance | the greatest load of the table at which the slower output transition, at the fastest input slew, stays within max_transition (2.5074 ns) |
+| max_capacitance | the greatest load of the cell's own table at which the slower output transition, at the fastest input slew, stays within max_transition (2.5074 ns): the last load, or else the load at which that transition first passes the limit, interpolated linearly between the two loads around it |
 | max_transition (inputs) | the last slew index, 2.5074 ns, as in the kit |
 
-`signoff run` simulates the delays, slews, capacitances, energies and leakage again. It does not simulate max_capacitance, so the bench `maxcap` (`benches/max_capacitance.py`) finds the load limit of opril_inv_2 by its own ngspice runs, with ngspice's measures, at both corners, and the row `inv_2_max_capacitance` holds Liberty's figure to within 5 % of it. At 0.3 pF that bench saw the output rise in 0.6053 ns at the typical corner, and the typical Liberty table holds 0.6053 ns at that point.
+`signoff run` simulates the delays, slews, capacitances, energies and leakage again. It does not simulate max_capacitance, so the benches `maxcap` and `maxcap_buf_4` (`benches/max_capacitance.py`) find the load limits of opril_inv_2 and opril_buf_4 by their own ngspice runs, with ngspice's measures, at both corners, up to the last load of each cell's own tables. The rows `inv_2_max_capacitance` and `buf_4_max_capacitance` hold Liberty's figure to within 5 % of them.
+
+### Load index
+
+The kit scales the loads of its tables with the drive and writes them inside each table, under the one template name TIMING_DELAY_7x7ds1, whose own index ends at 0.3 pF. OPRIL does the same. `tech/liberty.toml` states the load index of each cell with arcs and the kit cell that it comes from, copied from the kit's Liberty files, and `opril char` runs and writes each cell's tables on it. The kit's tie cells have no tables, and neither have OPRIL's. The table below gives the last load and max_capacitance of each cell at both corners, against the kit cell's, whose max_capacitance is the same at both corners.
+
+| Cell | Kit cell | Last load | Kit's last load | max_capacitance, typ_1p20V_25C | max_capacitance, slow_1p08V_125C | Kit's max_capacitance | Ratio |
+|---|---|---|---|---|---|---|---|
+| opril_inv_2 | sg13g2_inv_2 | 0.6 pF | 0.6 pF | 0.6 pF | 0.6 pF | 0.6 pF | 1.00 |
+| opril_buf_4 | sg13g2_buf_4 | 1.2 pF | 1.2 pF | 1.2 pF | 1.2 pF | 1.2 pF | 1.00 |
+
+At the last load and the fastest input slew, the slower transition is the rise, of 1.205 ns for opril_inv_2 and 1.210 ns for opril_buf_4 at the typical corner, and of 1.862 ns and 1.871 ns at the slow corner. Neither table reaches max_transition, so max_capacitance is the last load. The maxcap benches found the same transitions at those loads and a ratio of 1 for both cells at both corners. Before this change every table ended at 0.3 pF, and max_capacitance stopped there at half of sg13g2_inv_2's figure and a quarter of sg13g2_buf_4's. The figures are from the Liberty files of `make` at commit b59d14b and from `signoff run signoff/opril.toml --only liberty,arcs,spec,rebuilt` at that commit, in which OpenSTA and Yosys read both files without a warning. The kit's figures are from sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib.
 
 ## opril_inv_2 beside sg13g2_inv_2
 
-The table gives each figure at the middle grid point of the tables (input slew 0.3294 ns, load 0.0648 pF), beside the kit's sg13g2_inv_2 at the same point and corner. The kit's tables use other loads, so its figures are interpolated in its tables, as a timing tool reads them. The table was printed by `python3 benches/kit_table.py` from the Liberty files of `opril char` in the `make` run of the commit that added opril_buf_4, where the track model moved the inverter's jumper and pin bar to keep its access points, and from the kit's Liberty files sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib.
+The table gives each figure at an input slew of 0.3294 ns and a load of 0.0648 pF, the middle point of the kit's template, beside the kit's sg13g2_inv_2 at the same point and corner. Both cells' tables run on the loads of a two-times inverter, so both are interpolated there, as a timing tool reads them. The table was printed by `python3 benches/kit_table.py` from the Liberty files of `opril char` in the `make` run of commit b59d14b, which gave each cell the load index of its kit cell (Load index, below), and from the kit's Liberty files sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib.
 
 | Corner | Figure | opril_inv_2 | sg13g2_inv_2 | Ratio |
 |---|---|---|---|---|
 | typ_1p20V_25C | area | 9.677 um2 | 7.258 um2 | 1.33 |
-| typ_1p20V_25C | rise delay | 237.5 ps | 248.7 ps | 0.95 |
-| typ_1p20V_25C | fall delay | 222.1 ps | 234.8 ps | 0.95 |
-| typ_1p20V_25C | rise slew | 172.4 ps | 197.8 ps | 0.87 |
-| typ_1p20V_25C | fall slew | 142.1 ps | 170.2 ps | 0.83 |
+| typ_1p20V_25C | rise delay | 235.6 ps | 248.7 ps | 0.95 |
+| typ_1p20V_25C | fall delay | 220.4 ps | 234.8 ps | 0.94 |
+| typ_1p20V_25C | rise slew | 173.4 ps | 197.8 ps | 0.88 |
+| typ_1p20V_25C | fall slew | 142.3 ps | 170.2 ps | 0.84 |
 | typ_1p20V_25C | input capacitance | 6.286 fF | 5.675 fF | 1.11 |
 | typ_1p20V_25C | leakage | 91.51 pW | 126 pW | 0.73 |
 | slow_1p08V_125C | area | 9.677 um2 | 7.258 um2 | 1.33 |
-| slow_1p08V_125C | rise delay | 303.2 ps | 332.2 ps | 0.91 |
-| slow_1p08V_125C | fall delay | 285.1 ps | 318.1 ps | 0.90 |
-| slow_1p08V_125C | rise slew | 225.5 ps | 258.1 ps | 0.87 |
-| slow_1p08V_125C | fall slew | 186.2 ps | 227.4 ps | 0.82 |
+| slow_1p08V_125C | rise delay | 303 ps | 332.2 ps | 0.91 |
+| slow_1p08V_125C | fall delay | 284.3 ps | 318.1 ps | 0.89 |
+| slow_1p08V_125C | rise slew | 227.1 ps | 258.1 ps | 0.88 |
+| slow_1p08V_125C | fall slew | 187.7 ps | 227.4 ps | 0.83 |
 | slow_1p08V_125C | input capacitance | 6.049 fF | 5.343 fF | 1.13 |
 | slow_1p08V_125C | leakage | 602.5 pW | 612.9 pW | 0.98 |
 
-opril_inv_2 has the kit's transistor sizes. At this point it is 5 to 10 % faster, with slews 13 to 18 % sharper, and its input capacitance is 11 to 13 % higher. That capacitance includes the two gate pads and the jumper that the split gates add. The kit's figures come from the kit's own characterisation, whose netlists and set-up are not this project's, so each ratio compares two characterisations as well as two layouts.
+opril_inv_2 has the kit's transistor sizes. At this point it is 5 to 11 % faster, with slews 12 to 17 % sharper, and its input capacitance is 11 to 13 % higher. That capacitance includes the two gate pads and the jumper that the split gates add. The kit's figures come from the kit's own characterisation, whose netlists and set-up are not this project's, so each ratio compares two characterisations as well as two layouts.
 
 ## opril_buf_4
 
 The buffer is sized from the kit's sg13g2_buf_4. Its output inverter has the kit's NMOS of 2.96 um and PMOS of 4.48 um, each in four fingers of 0.74 um and 1.12 um. Its input inverter has the kit's NMOS of 0.74 um and a PMOS of 1.12 um in one finger, where the kit's is 1.68 um in two. At 1.12 um the input PMOS has the width of the output fingers, so the two stages share their VDD diffusion, and the row model places the cell in 7 sites. With the kit's 1.68 um the diffusions cannot be shared, because the generator draws no step in an Activ run, and the cell took 9 sites (1.50 times the kit's area). The narrower input PMOS makes the rise of the inner net slower, which shows as the longer fall delay in the table below.
 
-The table gives each figure at the middle grid point of the tables (input slew 0.3294 ns, load 0.0648 pF), beside the kit's sg13g2_buf_4 at the same point and corner, interpolated in the kit's tables. It was printed by `python3 benches/kit_table.py --cell opril_buf_4 --kit-cell sg13g2_buf_4 --output X` from the Liberty files of `opril char` in the `make` run of the commit that added the cell, and from the kit's Liberty files sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib.
+The table gives each figure at the same point (input slew 0.3294 ns, load 0.0648 pF), beside the kit's sg13g2_buf_4 at the same point and corner, interpolated in both cells' tables. It was printed by `python3 benches/kit_table.py --cell opril_buf_4 --kit-cell sg13g2_buf_4 --output X` from the Liberty files of the same run, and from the kit's Liberty files sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib.
 
 | Corner | Figure | opril_buf_4 | sg13g2_buf_4 | Ratio |
 |---|---|---|---|---|
 | typ_1p20V_25C | area | 16.93 um2 | 14.52 um2 | 1.17 |
-| typ_1p20V_25C | rise delay | 231.8 ps | 244.3 ps | 0.95 |
-| typ_1p20V_25C | fall delay | 237.2 ps | 209.3 ps | 1.13 |
-| typ_1p20V_25C | rise slew | 81.91 ps | 88.53 ps | 0.93 |
-| typ_1p20V_25C | fall slew | 73.26 ps | 71.75 ps | 1.02 |
+| typ_1p20V_25C | rise delay | 227.6 ps | 244.3 ps | 0.93 |
+| typ_1p20V_25C | fall delay | 231.9 ps | 209.3 ps | 1.11 |
+| typ_1p20V_25C | rise slew | 84.59 ps | 88.53 ps | 0.96 |
+| typ_1p20V_25C | fall slew | 73.92 ps | 71.75 ps | 1.03 |
 | typ_1p20V_25C | input capacitance | 3.547 fF | 3.702 fF | 0.96 |
 | typ_1p20V_25C | leakage | 277.7 pW | 337.4 pW | 0.82 |
 | slow_1p08V_125C | area | 16.93 um2 | 14.52 um2 | 1.17 |
-| slow_1p08V_125C | rise delay | 316.3 ps | 339.8 ps | 0.93 |
-| slow_1p08V_125C | fall delay | 325 ps | 296.9 ps | 1.09 |
-| slow_1p08V_125C | rise slew | 121.8 ps | 131.1 ps | 0.93 |
-| slow_1p08V_125C | fall slew | 110.4 ps | 109.2 ps | 1.01 |
+| slow_1p08V_125C | rise delay | 311.9 ps | 339.8 ps | 0.92 |
+| slow_1p08V_125C | fall delay | 318.8 ps | 296.9 ps | 1.07 |
+| slow_1p08V_125C | rise slew | 125.8 ps | 131.1 ps | 0.96 |
+| slow_1p08V_125C | fall slew | 112 ps | 109.2 ps | 1.03 |
 | slow_1p08V_125C | input capacitance | 3.428 fF | 3.464 fF | 0.99 |
 | slow_1p08V_125C | leakage | 1515 pW | 1653 pW | 0.92 |
 
-The figure to reach was an area at most 1.4 times the kit's. opril_buf_4 reaches 1.17 (3.36 by 5.04 um against 3.84 by 3.78 um). It is 5 to 7 % faster on the rising output and 9 to 13 % slower on the falling output, and its input capacitance is 1 to 4 % lower.
+The figure to reach was an area at most 1.4 times the kit's. opril_buf_4 reaches 1.17 (3.36 by 5.04 um against 3.84 by 3.78 um). It is 7 to 8 % faster on the rising output and 7 to 11 % slower on the falling output, and its input capacitance is 1 to 4 % lower.
 
 ## opril_tiehi and opril_tielo
 
