@@ -1,7 +1,7 @@
 Design review
 =============
 
-Every finding of the design reviews stands in the table below with its severity, its fix or the reason for none, and the test or run that shows the fix. DR1 to DR8 come from the first review of the architecture, DR9, DR10, DR12 and DR14 from its review of the routing change, PR1 to PR5 from the second review of the plan, which read the plan and the specification without simulation, B1 to B4 were found while the first cells were built, and RV1 to RV13 come from the review of the template, characteriser and flip-flop work, which tried each case on a clean clone of commit 0721f47. Where the test or run does not exist yet, the part that will carry it is a row of ``signoff/pending``, named in the last column.
+Every finding of the design reviews stands in the table below with its severity, its fix or the reason for none, and the test or run that shows the fix. DR1 to DR8 come from the first review of the architecture, DR9, DR10, DR12 and DR14 from its review of the routing change, PR1 to PR5 from the second review of the plan, which read the plan and the specification without simulation, B1 to B4 were found while the first cells were built, RV1 to RV13 come from the review of the template, characteriser and flip-flop work, which tried each case on a clean clone of commit 0721f47, and RV14 to RV21 come from the review of the routing grid and the row cells at commit cfa1ce5, which drew cells from netlists written apart from the project, fed the generator and the characteriser damaged inputs, and ran CI on a clean clone with an empty HOME. Where the test or run does not exist yet, the part that will carry it is a row of ``signoff/pending``, named in the last column.
 
 Severity is high where the fault breaks a binding row or the hardening itself, medium where it costs area, time or a figure, and low where a check would catch it later anyway.
 
@@ -184,7 +184,37 @@ Severity is high where the fault breaks a binding row or the hardening itself, m
      - medium
      - A listed case names its word and is a miss only when the track solve says exactly that word. Any other failure fails the test.
      - ``tests/test_model_test.py`` (the judging function, with a planted copy that counts any failure as a miss), and ``make test-model``.
-   * - RV21 (load index)
+   * - RV14
+     - An unstrapped band contact on track 5 was written under ``PIN VDD`` in the LEF, though it reaches VDD only through the well, and signoff's lef check refused four of seven cells drawn from netlists written apart from the project. The model cases' sign-off ran only drc and lvs, so no case showed it.
+     - medium
+     - A supply pin holds only the Metal1 that metal and vias join to its rail, and the rest of that net's Metal1 is written as OBS.
+     - ``src/draw.rs``: a band contact strapped in Metal1, one joined through Via1 and Metal2, one with no strap, and shapes that meet only at a corner. ``make test`` runs ``signoff run tests/cases/model_cells.toml --only drc,abutment,lvs,lef``, whose lef check failed on six cases (case_aoi21 among them) with the LEF written before the change and passes on all of them after it.
+   * - RV15
+     - The recipe check accepted an input on track 7, a PMOS pad track of ``doc/template.md``, and the track model then refused it after the stage and row models were solved ("inputs are reached at their gate pads on tracks 4 and 6").
+     - low
+     - An input may stand on any pad track of its row that a pad over one of its gates can take by that gate's finger width. The recipe check refuses any other track before a model is written, and the track model refuses a placement that leaves no pad of the input on its track, before it writes the model.
+     - case_inv_track7 (opril_inv_2's inverter with A on track 7) routes in ``make test-model`` and passes drc, abutment, lvs and lef. ``tests/generator.rs``: the same inverter with A on track 8 is refused before any model. ``src/recipe.rs``: tracks 7 and 9 at and just past their widest finger, track 3 below the band, and two gates of unequal widths in both orders.
+   * - RV16
+     - A schematic with a gate on a net that nothing drives went through the whole flow and wrote GDS and LEF: an inverter whose PMOS gate was undriven, and opril_buf_4 with its output stage gated by such a net. LVS passed, because layout and schematic agree.
+     - medium
+     - The schematic reader refuses a net that reaches only gates and a signal net with a single terminal, naming the net and its line.
+     - ``tests/generator.rs``: cases undriven_gate, undriven_buffer and single_terminal, refused before any model. ``src/spice.rs``: an undriven gate, a dangling source, an unused port, and nets of two terminals that pass.
+   * - RV17
+     - A failed ``opril char`` left the earlier ``build/lib/*.lib`` in place, so a later ``signoff run`` judged the old file. A failed ``opril track`` or ``opril draw`` left the earlier model, GDS and LEF.
+     - medium
+     - Before anything can fail, each step removes what it writes and every view made from it. ``opril row`` removes the row models, the track model and their solutions, ``opril drawn`` the drawn row and the track model, ``opril track`` the track model, and each of them and ``opril draw`` the cell's GDS and LEF. ``opril char`` removes the Liberty file of each corner that it runs, or every file in ``build/lib/`` when its settings or corners cannot be read, and refuses a ``--corner`` that the limits do not name.
+     - ``tests/generator.rs``: a failed ``opril row``, ``opril drawn`` and ``opril track`` leave none of their own or later files and keep the earlier ones, ``opril draw`` from a cut track.json leaves no GDS or LEF, and ``opril char`` on the cut netlist ``tests/cases/char/case_buf_cut.spice`` or with unreadable settings leaves no Liberty. A char at one corner removes only that corner's file.
+   * - RV19
+     - A cut extracted netlist was reported only as "ngspice exited with exit status: 1", though the cause stood in the run's log. The Liberty reader's errors named no line or cell ("cannot read 'x.2' in values"), and waveform errors said "row N" where the file's line was N+1.
+     - low
+     - A failed ngspice run names the first error line of its log and how many runs failed. The Liberty reader keeps the line of every token, and each of its errors names the line and, inside a cell, the cell and pin ("line 84: cell opril_inv_2, pin Y: cannot read 'x.2' in values"). Waveform and printed-value errors name the file's line, counted from 1.
+     - ``tests/generator.rs``: ``opril char`` on the cut netlist names "Error: Mismatch of .subckt ... .ends statements!". ``src/liberty.rs``: garbled values in a cell, on a continued line, after a comment and outside any cell, and syntax errors, each with its line. ``src/measure.rs``: garbled waveforms and a garbled print at known lines.
+   * - RV20
+     - A clean clone took 71 min in CI on a shared machine, and signoff's faults check took 29 of them, because the solver fault ran the whole model test twice and the model test solved again every cell that ``make`` had solved, one after another.
+     - high
+     - The solver fault runs the model test of opril_inv_2 alone, and the corner fault rebuilds only the characteriser's step. The model test runs each draft and case in its own run folder with one solver worker, several at once under ``make -j``, and leaves the library cells to the build, whose unsat or undecided solve fails it. The build draws the cells several at once.
+     - ``doc/budget.md``, each stage on 8 cores and held to two, with the run that measured it.
+   * - RV21
      - The tables and max_capacitance of opril_inv_2 and opril_buf_4 ended at 0.3 pF, where the kit's sg13g2_buf_4 runs to 1.2 pF and sg13g2_inv_2 to 0.6 pF, so a timing tool would refuse loads that the kit's cells take. The maxcap bench confirmed 0.3 pF only because the table stopped there, and it did not run on opril_buf_4.
      - medium
      - Each cell's tables take the load index of the kit's cell of the same function and drive (``tech/liberty.toml``), written inside each table under the kit's template name, as the kit does. max_capacitance comes from the cell's own table, and the maxcap bench runs on opril_buf_4 as well, up to the last load of each cell's own tables.

@@ -10,7 +10,7 @@ The generator `opril` draws a row cell from two sources in `cells/NAME/`: the sc
 | track model | `opril track CELL` | `track.pbtxt` | the routing on the grid |
 | drawing | `opril draw CELL` | none | GDS and LEF from the solutions |
 
-`make cell CELL=NAME` runs the steps with the solver step between them, and solves only the models that the recipe states. `opril drawn` prints both widths, as `opril: NAME least width N sites, drawn at M sites`. The options `--sites N` and `--metal3` of `opril drawn`, `opril track` and `opril draw` stand in for the recipe's `[routing]`, which `opril widen` uses.
+`make cell CELL=NAME` runs the steps with the solver step between them, and solves only the models that the recipe states. Before it reads anything, each step removes the files that it writes and those of the later steps, with their solutions and the cell's GDS and LEF, so a step that fails leaves no file that a later step or sign-off would take for a current one. `opril drawn` prints both widths, as `opril: NAME least width N sites, drawn at M sites`. The options `--sites N` and `--metal3` of `opril drawn`, `opril track` and `opril draw` stand in for the recipe's `[routing]`, which `opril widen` uses.
 
 ## Recipe
 
@@ -30,7 +30,7 @@ The recipe gives no order of the stages, because the row model searches every or
 
 The stage model places the fingers of one stage in columns, each drawn as is or flipped, and prices each pair of neighbouring columns with the gate pitch that the rules need between them: a shared diffusion where two fingers end on one net and have one width, else a diffusion break. It minimises the width in sites. Its header names the nets at the two ends of each row and the width in nm (`# enumerate:`), so the solver step lists one order for every distinct set of these at the least width, and the row model sees each way in which a stage can meet its neighbours.
 
-Before any model is written, the recipe check compares the recipe with the schematic. An input's pin bar is drawn on its gate pad, so an input pin must drive at least one gate whose pad row is the pin's track (NMOS or PMOS). The D input of a transmission-gate latch, which reaches only the pass gate's diffusion, is refused there, because the drawing would find no bar for it after every model had been solved. An output's pin lies on the riser between its NMOS and PMOS diffusion, or on its contact column where it has diffusion in one row only (the output of a tie cell), so an output pin must reach at least one drain or source. Each device's length and finger width (w/ng, or w over the `[fold]` count) must lie within the kit's ranges under `[devices]` in `tech/sg13g2.toml`. Note that a size written without a unit is read in metres and is refused with its line.
+Before any model is written, the recipe check compares the recipe with the schematic. An input's pin bar is drawn on its gate pad, so an input pin must drive at least one gate in the row of the pin's track (NMOS below the tie band, PMOS above it) whose finger is narrow enough for a pad on that track (`doc/template.md`, Pins and wiring). An input on track 7 over PMOS fingers of 1.12 um is accepted and routes (case_inv_track7), and one on track 8 over the same fingers is refused (`tests/generator.rs`). The D input of a transmission-gate latch, which reaches only the pass gate's diffusion, is refused there, because the drawing would find no bar for it after every model had been solved. An output's pin lies on the riser between its NMOS and PMOS diffusion, or on its contact column where it has diffusion in one row only (the output of a tie cell), so an output pin must reach at least one drain or source. The schematic reader refuses a net that reaches only gates, which nothing drives, and a signal net with a single terminal, naming the net and its line, because both would otherwise be drawn into a cell that LVS passes. Each device's length and finger width (w/ng, or w over the `[fold]` count) must lie within the kit's ranges under `[devices]` in `tech/sg13g2.toml`. Note that a size written without a unit is read in metres and is refused with its line.
 
 ## Row model
 
@@ -86,7 +86,7 @@ Two shapes of one net count as joined only where they meet along a stretch as wi
 
 The grid leaves out the columns of the half-site grid that lie closer than 0.20 um to a terminal's column. Those near pairs of nodes overlap, and with them the solver step found the first routing of the buffered NAND2 only after far more than the limit; without them it found one within 2 units of deterministic time. The site boundaries within a site of a pin's terminal stay, because the access points need them. Every site boundary of the cell made the transmission-gate latch's grid 29 columns wide instead of 17.
 
-The track model takes a limit of its own, `TRACK_LIMIT` (20) in the Makefile, below the stage and row models' 60, because it accepts the best routing found within the limit and the model test solves every case one after another. The table gives the cells and the model cases that the track model routes, with the kit cell of the same function. The times are those of the model test run before the commit that added opril_buf_4 and the access points, on the 8-core machine of the development session while other jobs shared it; those of case_tg_latch, case_tg_latch_guide and opril_dfrh_1 are from the model test run before the commit that split case_tg_latch in two, with no other job running. Each routed case passes DRC and LVS in `signoff run tests/cases/model_cells.toml --only drc,lvs`, and keeps two access points on every pin in `tests/pin_access.py`, both of which `make test` runs.
+The track model takes a limit of its own, `TRACK_LIMIT` (20) in the Makefile, below the stage and row models' 60, because it accepts the best routing found within the limit. The model test solves each case in a run folder of its own with one solver worker, several cases at once, so its time is about that of its longest case on 8 cores. The table gives the cells and the model cases that the track model routes, with the kit cell of the same function. The times are those of the model test run before the commit that added opril_buf_4 and the access points, on the 8-core machine of the development session while other jobs shared it; those of case_tg_latch, case_tg_latch_guide and opril_dfrh_1 are from the model test run before the commit that split case_tg_latch in two, with no other job running. The rows of case_inv_track7 and case_inv_1 are from the model test runs of the commits that added them, with other jobs on the machine. Each routed case passes DRC, abutment, LVS and the LEF check in `signoff run tests/cases/model_cells.toml --only drc,abutment,lvs,lef`, and keeps two access points on every pin in `tests/pin_access.py`, both of which `make test` runs.
 
 | Cell | Sites | Kit cell | Kit sites | Track model variables | Track solve |
 |---|---|---|---|---|---|
@@ -97,6 +97,8 @@ The track model takes a limit of its own, `TRACK_LIMIT` (20) in the Makefile, be
 | case_inv_chain | 7 | none | | 4,181 | found at the limit, 70 s |
 | case_nand2 | 5 | sg13g2_nand2_1 | 4 | 6,418 | found at the limit, 42 s |
 | case_nor2 | 4 | sg13g2_nor2_1 | 4 | 3,759 | unsat, 0.6 s (listed miss) |
+| case_inv_track7 | 4 | sg13g2_inv_2 | 4 | 3,257 | found at the limit, 9.6 s |
+| case_inv_1 | 3 | sg13g2_inv_1 | 3 | 1,826 | unsat, 0.6 s (listed miss) |
 | case_aoi21 | 6 | sg13g2_a21oi_1 | 5 | 6,888 | found at the limit, 50 s |
 | case_nand4 | 8 | sg13g2_nand4_1 | 6 | 11,025 | found at the limit, 54 s |
 | case_nand4_narrow | 7 | sg13g2_nand4_1 | 6 | 10,871 | found at the limit, 38 s |
