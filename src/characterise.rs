@@ -494,7 +494,8 @@ fn remove_libraries(folder: &Path, names: Option<Vec<String>>) -> Result<()> {
 pub fn run(options: &Options) -> Result<()> {
     // Remove the libraries about to be written before anything can fail, so that a failed run leaves none that a
     // later sign-off would judge. When the settings or corners cannot be read, every library goes.
-    let read = read_toml::<Settings>(&options.tech.join("liberty.toml")).and_then(|settings| Ok((settings, load_corners(&options.limits)?)));
+    let settings_path = options.tech.join("liberty.toml");
+    let read = read_toml::<Settings>(&settings_path).and_then(|settings| Ok((settings, load_corners(&options.limits)?)));
     let names = read.as_ref().ok().map(|(settings, corners)| {
         corners
             .iter()
