@@ -1,7 +1,7 @@
 Design review
 =============
 
-Every finding of the design reviews stands in the table below with its severity, its fix or the reason for none, and the test or run that shows the fix. DR1 to DR8 come from the first review of the architecture, DR9, DR10, DR12 and DR14 from its review of the routing change, PR1 to PR5 from the second review of the plan, which read the plan and the specification without simulation, B1 to B4 were found while the first cells were built, and RV1 to RV13 come from the review of the template, characteriser and flip-flop work, which tried each case on a clean clone of commit 0721f47, and RV14 to RV21 come from the review of the routing grid and the row cells at commit cfa1ce5, which drew cells from netlists written apart from the project, fed the generator and the characteriser damaged inputs, and ran CI on a clean clone with an empty HOME. Where the test or run does not exist yet, the part that will carry it is a row of ``signoff/pending``, named in the last column.
+Every finding of the design reviews stands in the table below with its severity, its fix or the reason for none, and the test or run that shows the fix. DR1 to DR8 come from the first review of the architecture, DR9, DR10, DR12 and DR14 from its review of the routing change, PR1 to PR5 from the second review of the plan, which read the plan and the specification without simulation, B1 to B4 were found while the first cells were built, RV1 to RV13 come from the review of the template, characteriser and flip-flop work, which tried each case on a clean clone of commit 0721f47, and RV14 to RV21 come from the review of the routing grid and the row cells at commit cfa1ce5, which drew cells from netlists written apart from the project, fed the generator and the characteriser damaged inputs, and ran CI on a clean clone with an empty HOME. Where the test or run does not exist yet, the part that will carry it is a row of ``signoff/pending``, named in the last column.
 
 Severity is high where the fault breaks a binding row or the hardening itself, medium where it costs area, time or a figure, and low where a check would catch it later anyway.
 
@@ -214,3 +214,8 @@ Severity is high where the fault breaks a binding row or the hardening itself, m
      - high
      - The solver fault runs the model test of opril_inv_2 alone, and the corner fault rebuilds only the characteriser's step. The model test runs each draft and case in its own run folder with one solver worker, several at once under ``make -j``, and leaves the library cells to the build, whose unsat or undecided solve fails it. The build draws the cells several at once.
      - ``doc/budget.md``, each stage on 8 cores and held to two, with the run that measured it.
+   * - RV21
+     - The tables and max_capacitance of opril_inv_2 and opril_buf_4 ended at 0.3 pF, where the kit's sg13g2_buf_4 runs to 1.2 pF and sg13g2_inv_2 to 0.6 pF, so a timing tool would refuse loads that the kit's cells take. The maxcap bench confirmed 0.3 pF only because the table stopped there, and it did not run on opril_buf_4.
+     - medium
+     - Each cell's tables take the load index of the kit's cell of the same function and drive (``tech/liberty.toml``), written inside each table under the kit's template name, as the kit does. max_capacitance comes from the cell's own table, and the maxcap bench runs on opril_buf_4 as well, up to the last load of each cell's own tables.
+     - ``tests/test_corner_libraries.py``: each cell's index_2 against its kit cell's in the kit's Liberty, and max_capacitance from its own table. ``src/characterise.rs``: each cell keeps its own loads in both orders, decks step through the cell's loads, a missing or garbled load index fails. ``tests/test_max_capacitance.py``: the last load of the pin's own tables. The rows ``inv_2_max_capacitance`` and ``buf_4_max_capacitance`` of ``signoff run``.
