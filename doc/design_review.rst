@@ -58,7 +58,7 @@ Severity is high where the fault breaks a binding row or the hardening itself, m
      - Widening hides an unsat model: when the placement of least width does not route, a build that widens and carries on no longer fails, though another placement at that width might have routed.
      - high
      - The recipe states the sites added to the least width and whether Metal3 is allowed, found off line by ``opril widen``, whose log is committed. The build solves only the stated models, and an unsat or undecided model fails it.
-     - ``make test-model``: case_nor2, a NOR2 at its least width of 4 sites, must be unsat with pin access (a listed miss that counts only when the solve says unsat). case_nand4_narrow, a four-input NAND at its least width of 7 sites, held this role on the first grid and routes since the grid keeps the site boundaries near the pins.
+     - ``make test-model``: case_pass_chain, two pass gates in series at their least width of 5 sites, must be unsat. Its outputs X, Y and Z each have a riser across the tie band, 0.78 um apart, and a band contact, whose Metal1 keeps M1.b from each riser, fits nowhere in the cell, while LU.d needs one; case_pass_chain_wide, the same chain at 6 sites, routes. case_nand4_narrow, a four-input NAND at its least width of 7 sites, was this case on the first grid, where its track model was unsat; it routes since the grid keeps the site boundaries near the pins, and its expectation is now "found". case_nor2 held the role after it, but its unsat rests on the plan's pad places, and it stays a listed miss of the track model (RV18).
    * - DR10
      - A solver step that writes one value per variable returns one pull-up order of the NAND2 in the buffered NAND2 and can hide the one that shares VDD with the inverters.
      - medium
@@ -184,3 +184,8 @@ Severity is high where the fault breaks a binding row or the hardening itself, m
      - medium
      - A listed case names its word and is a miss only when the track solve says exactly that word. Any other failure fails the test.
      - ``tests/test_model_test.py`` (the judging function, with a planted copy that counts any failure as a miss), and ``make test-model``.
+   * - RV18
+     - DR9's unsat case, case_nor2, is a listed miss of a cell that should route at the kit's 4 sites, so mending it would take DR9's test away, and the cause stated for its unsat is the pad places of the plan, not a rule of the template.
+     - medium
+     - A case of its own, case_pass_chain, whose unsat follows from the template's rules alone (risers of outputs, the band contact's Metal1, M1.b and LU.d), with the count written beside it and a copy one site wider that routes. case_nor2 stays a listed miss with its cause.
+     - ``make test-model``: case_pass_chain must say unsat and case_pass_chain_wide found, and ``signoff run tests/cases/model_cells.toml --only drc,lvs`` checks the drawing of case_pass_chain_wide.

@@ -5,8 +5,9 @@ name = "model-cells"
 
 [library]
 # case_nor2 and case_tg_latch are listed misses of the model test (unsat and undecided with pin access) and
-# are not drawn; case_tg_latch_guide is the same latch routed with the guide
-cells = ["case_nand2", "case_aoi21", "case_nand4", "case_nand4_narrow", "case_buffered_nand2", "case_inv_chain", "case_tg_latch_guide", "opril_tap"]
+# are not drawn; case_tg_latch_guide is the same latch routed with the guide. case_pass_chain is unsat by
+# design (DR9) and is not drawn; case_pass_chain_wide is the same chain a site wider
+cells = ["case_nand2", "case_aoi21", "case_nand4", "case_nand4_narrow", "case_buffered_nand2", "case_inv_chain", "case_tg_latch_guide", "case_pass_chain_wide", "opril_tap"]
 layout = "build/test-model/gds/{cell}.gds"
 schematic = "tests/cases/model/{cell}/{cell}.spice"
 lef = ["build/test-model/lef/{cell}.lef", "build/lef/opril_site.lef"]

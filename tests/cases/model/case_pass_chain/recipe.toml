@@ -1,0 +1,23 @@
+cell = "case_pass_chain"
+kind = "logic"
+
+[[stage]]
+name = "pass"
+devices = ["XMN0", "XMN1", "XMP0", "XMP1"]
+
+# No pin drives the gates, so the outputs have no logic function. The recipe
+# needs one for each output; the model test reads none.
+[pins.X]
+direction = "output"
+track = 5
+function = "0"
+
+[pins.Y]
+direction = "output"
+track = 5
+function = "0"
+
+[pins.Z]
+direction = "output"
+track = 5
+function = "0"
