@@ -153,6 +153,19 @@ fn input_on_a_track_without_its_pads_is_refused_before_the_models() {
 }
 
 #[test]
+fn input_track_without_a_pad_is_refused_before_the_models() {
+    let build = scratch("input_track8");
+    let (passed, text) = opril(&["model", "input_track8"], &build);
+    assert!(!passed);
+    assert!(
+        text.contains("input_track8/recipe.toml: input A is on track 8, where no pad of its PMOS gates keeps Gat.d and Cnt.e from their Activ; its pads may stand on tracks 6, 7"),
+        "{text}"
+    );
+    assert!(!build.join("model").join("input_track8").exists(), "a model was written");
+    nothing_written(&build, "input_track8");
+}
+
+#[test]
 fn input_on_diffusion_only_is_refused_before_the_models() {
     let build = scratch("tg_latch");
     let (passed, text) = opril(&["model", "tg_latch"], &build);
@@ -160,6 +173,28 @@ fn input_on_diffusion_only_is_refused_before_the_models() {
     assert!(text.contains("tg_latch/recipe.toml: input D reaches no gate; an input's pin bar is its gate pad"), "{text}");
     assert!(!build.join("model").join("tg_latch").exists(), "a model was written");
     nothing_written(&build, "tg_latch");
+}
+
+#[test]
+fn undriven_nets_are_refused_before_the_models() {
+    for (cell, line, net) in [("undriven_gate", 4, "hang"), ("undriven_buffer", 5, "hang")] {
+        let build = scratch(cell);
+        let (passed, text) = opril(&["model", cell], &build);
+        assert!(!passed);
+        assert!(text.contains(&format!("{cell}/{cell}.spice: line {line}: the net {net} reaches only gates, so nothing drives it")), "{text}");
+        assert!(!build.join("model").join(cell).exists(), "a model was written");
+        nothing_written(&build, cell);
+    }
+}
+
+#[test]
+fn net_of_one_terminal_is_refused_before_the_models() {
+    let build = scratch("single_terminal");
+    let (passed, text) = opril(&["model", "single_terminal"], &build);
+    assert!(!passed);
+    assert!(text.contains("single_terminal/single_terminal.spice: line 4: the net n1 has a single terminal"), "{text}");
+    assert!(!build.join("model").join("single_terminal").exists(), "a model was written");
+    nothing_written(&build, "single_terminal");
 }
 
 #[test]
@@ -332,4 +367,109 @@ fn metal3_runs_along_the_tracks_only() {
     assert!(!three.contains("name: \"v3_"), "Metal3 crosses the tracks");
     assert!(three.starts_with("# track model of case_buf: Metal1, Metal2 and Metal3"));
     assert!(three.contains("# accept: feasible"));
+}
+
+/// Files of the steps after the stage models, each written as "stale".
+const LATER: [&str; 6] = ["row.pbtxt", "row.json", "row_drawn.pbtxt", "row_drawn.json", "track.pbtxt", "track.json"];
+
+fn plant_stale(build: &Path, cell: &str) {
+    let folder = build.join("model").join(cell);
+    std::fs::create_dir_all(&folder).unwrap();
+    for name in LATER {
+        std::fs::write(folder.join(name), "stale").unwrap();
+    }
+    for (folder, suffix) in [("gds", "gds"), ("lef", "lef")] {
+        std::fs::create_dir_all(build.join(folder)).unwrap();
+        std::fs::write(build.join(folder).join(format!("{cell}.{suffix}")), "stale").unwrap();
+    }
+}
+
+#[test]
+fn failed_row_drawn_and_track_remove_their_views() {
+    for (step, kept) in [("row", 0), ("drawn", 2), ("track", 4)] {
+        println!("failed {step}: the files of the steps before it stay");
+        let build = scratch(&format!("stale_{step}"));
+        plant_stale(&build, "case_buf");
+        let folder = build.join("model").join("case_buf");
+        std::fs::copy(Path::new(CASES).join("case_buf").join("first.json"), folder.join("first.json")).unwrap();
+        let (passed, text) = opril(&[step, "case_buf"], &build);
+        assert!(!passed, "{text}");
+        assert!(text.contains("case_buf/last.json: cannot read"), "{text}");
+        for (index, name) in LATER.iter().enumerate() {
+            assert_eq!(folder.join(name).exists(), index < kept, "opril {step} and {name}");
+        }
+        nothing_written(&build, "case_buf");
+    }
+}
+
+#[test]
+fn failed_draw_removes_the_last_views() {
+    let build = scratch("stale_draw");
+    plant_stale(&build, "case_buf");
+    let folder = build.join("model").join("case_buf");
+    for stem in ["first", "last", "row"] {
+        std::fs::copy(Path::new(CASES).join("case_buf").join(format!("{stem}.json")), folder.join(format!("{stem}.json"))).unwrap();
+    }
+    let text = std::fs::read_to_string(Path::new(CASES).join("case_buf").join("track.json")).unwrap();
+    std::fs::write(folder.join("track.json"), &text[..text.len() / 2]).unwrap();
+    let (passed, text) = opril(&["draw", "case_buf"], &build);
+    assert!(!passed);
+    assert!(text.contains("case_buf/track.json: "), "{text}");
+    nothing_written(&build, "case_buf");
+}
+
+/// A build folder for `opril char case_buf` with the case's cut netlist, a LEF and a library of each corner.
+fn char_build(name: &str) -> PathBuf {
+    let build = scratch(name);
+    for folder in ["extracted", "lef", "lib"] {
+        std::fs::create_dir_all(build.join(folder)).unwrap();
+    }
+    std::fs::copy("tests/cases/char/case_buf_cut.spice", build.join("extracted").join("case_buf.spice")).unwrap();
+    std::fs::write(build.join("lef").join("case_buf.lef"), "MACRO case_buf\n  SIZE 2.88 BY 5.04 ;\nEND case_buf\n").unwrap();
+    for corner in ["typ_1p20V_25C", "slow_1p08V_125C"] {
+        std::fs::write(build.join("lib").join(format!("opril_{corner}.lib")), "stale").unwrap();
+    }
+    build
+}
+
+fn library(build: &Path, corner: &str) -> bool {
+    build.join("lib").join(format!("opril_{corner}.lib")).exists()
+}
+
+#[test]
+fn failed_char_removes_its_libraries_and_shows_the_log_error() {
+    let build = char_build("stale_char");
+    let (passed, text) = opril(&["char", "case_buf", "--jobs", "1"], &build);
+    assert!(!passed);
+    assert!(
+        text.contains("ngspice exited with exit status: 1, and the log's first error line is 'Error: Mismatch of .subckt ... .ends statements!' (16 of 16 runs failed)"),
+        "{text}"
+    );
+    assert!(!library(&build, "typ_1p20V_25C") && !library(&build, "slow_1p08V_125C"), "a library stayed");
+}
+
+#[test]
+fn char_at_one_corner_removes_only_that_library() {
+    let build = char_build("stale_char_corner");
+    let (passed, text) = opril(&["char", "case_buf", "--jobs", "1", "--corner", "typ_1p20V_25C", "--corner", "nowhere"], &build);
+    assert!(!passed);
+    assert!(text.contains("opril.limits.toml: there is no corner nowhere"), "{text}");
+    assert!(!library(&build, "typ_1p20V_25C"));
+    assert!(library(&build, "slow_1p08V_125C"));
+}
+
+#[test]
+fn char_with_unreadable_settings_removes_every_library() {
+    let build = char_build("stale_char_settings");
+    let tech = build.join("tech");
+    std::fs::create_dir_all(&tech).unwrap();
+    for name in ["sg13g2.toml", "template.toml"] {
+        std::fs::copy(Path::new("tech").join(name), tech.join(name)).unwrap();
+    }
+    std::fs::write(tech.join("liberty.toml"), "library = \"opril\"\n").unwrap();
+    std::fs::write(build.join("lib").join("other.lib"), "stale").unwrap();
+    let (passed, text) = opril_with(&["char", "case_buf"], &tech, &build);
+    assert!(!passed);
+    assert!(text.contains("liberty.toml: "), "{text}");
+    assert!(std::fs::read_dir(build.join("lib")).unwrap().next().is_none(), "a library stayed");
 }
