@@ -208,7 +208,7 @@ Severity is high where the fault breaks a binding row or the hardening itself, m
      - DR9's unsat case, case_nor2, is a listed miss of a cell that should route at the kit's 4 sites, so mending it would take DR9's test away, and the cause stated for its unsat is the pad places of the plan, not a rule of the template.
      - medium
      - A case of its own, case_pass_chain, whose unsat follows from the template's rules alone (risers of outputs, the band contact's Metal1, M1.b and LU.d), with the count written beside it and a copy one site wider that routes. case_nor2 stays a listed miss with its cause.
-     - ``make test-model``: case_pass_chain must say unsat and case_pass_chain_wide found, and ``signoff run tests/cases/model_cells.toml --only drc,lvs`` checks the drawing of case_pass_chain_wide.
+     - ``make test-model``: case_pass_chain must say unsat and case_pass_chain_wide found, and ``signoff run tests/cases/model_cells.toml --only drc,abutment,lvs,lef`` checks the drawing of case_pass_chain_wide.
    * - RV19
      - A cut extracted netlist was reported only as "ngspice exited with exit status: 1", though the cause stood in the run's log. The Liberty reader's errors named no line or cell ("cannot read 'x.2' in values"), and waveform errors said "row N" where the file's line was N+1.
      - low

@@ -1,4 +1,4 @@
-# Two pass gates in series, X (ga) Y (gb) Z in both rows, at the least width
+# Two pass gates in series, X (Z) Y (X) Z in both rows, at the least width
 # of 5 sites. This is the unsat case of DR9: the stated width must fail the
 # build, whatever the router does.
 #

@@ -8,8 +8,9 @@ sites = 1
 name = "pass"
 devices = ["XMN0", "XMN1", "XMP0", "XMP1"]
 
-# No pin drives the gates, so the outputs have no logic function. The recipe
-# needs one for each output; the model test reads none.
+# The gates are on the outputs X and Z, so that every net has a driver, and
+# the pins have no logic function. The recipe needs one for each output, and
+# the model test reads none.
 [pins.X]
 direction = "output"
 track = 5

@@ -86,7 +86,7 @@ Two shapes of one net count as joined only where they meet along a stretch as wi
 
 The grid leaves out the columns of the half-site grid that lie closer than 0.20 um to a terminal's column. Those near pairs of nodes overlap, and with them the solver step found the first routing of the buffered NAND2 only after far more than the limit; without them it found one within 2 units of deterministic time. The site boundaries within a site of a pin's terminal stay, because the access points need them. Every site boundary of the cell made the transmission-gate latch's grid 29 columns wide instead of 17.
 
-The track model takes a limit of its own, `TRACK_LIMIT` (20) in the Makefile, below the stage and row models' 60, because it accepts the best routing found within the limit. The model test solves each case in a run folder of its own with one solver worker, several cases at once, so its time is about that of its longest case on 8 cores. The table gives the cells and the model cases that the track model routes, with the kit cell of the same function. The times are those of the model test run before the commit that added opril_buf_4 and the access points, on the 8-core machine of the development session while other jobs shared it; those of case_tg_latch, case_tg_latch_guide and opril_dfrh_1 are from the model test run before the commit that split case_tg_latch in two, with no other job running. The rows of case_inv_track7 and case_inv_1 are from the model test runs of the commits that added them, with other jobs on the machine, and those of case_pass_chain and case_pass_chain_wide from the model test run made before the commit that added them, with seed 1 and track limit 20, on two cores while other jobs shared the machine. Each routed case passes DRC, abutment, LVS and the LEF check in `signoff run tests/cases/model_cells.toml --only drc,abutment,lvs,lef`, and keeps two access points on every pin in `tests/pin_access.py`, both of which `make test` runs.
+The track model takes a limit of its own, `TRACK_LIMIT` (20) in the Makefile, below the stage and row models' 60, because it accepts the best routing found within the limit. The model test solves each case in a run folder of its own with one solver worker, several cases at once, so its time is about that of its longest case on 8 cores. The table gives the cells and the model cases that the track model routes, with the kit cell of the same function. The times are those of the model test run before the commit that added opril_buf_4 and the access points, on the 8-core machine of the development session while other jobs shared it; those of case_tg_latch, case_tg_latch_guide and opril_dfrh_1 are from the model test run before the commit that split case_tg_latch in two, with no other job running. The rows of case_inv_track7 and case_inv_1 are from the model test runs of the commits that added them, with other jobs on the machine, and those of case_pass_chain and case_pass_chain_wide from `make test-model` of the two cases (two jobs, seed 1, track limit 20) after their gates were put on X and Z, while other jobs shared the machine. Each routed case passes DRC, abutment, LVS and the LEF check in `signoff run tests/cases/model_cells.toml --only drc,abutment,lvs,lef`, and keeps two access points on every pin in `tests/pin_access.py`, both of which `make test` runs.
 
 | Cell | Sites | Kit cell | Kit sites | Track model variables | Track solve |
 |---|---|---|---|---|---|
@@ -103,8 +103,8 @@ The track model takes a limit of its own, `TRACK_LIMIT` (20) in the Makefile, be
 | case_nand4 | 8 | sg13g2_nand4_1 | 6 | 11,025 | found at the limit, 54 s |
 | case_nand4_narrow | 7 | sg13g2_nand4_1 | 6 | 10,871 | found at the limit, 38 s |
 | case_buffered_nand2 | 8 | sg13g2_nor2b_1 | 5 | 9,943 | found at the limit, 88 s |
-| case_pass_chain | 5 | none | | 5,123 | unsat, 0.7 s (DR9) |
-| case_pass_chain_wide | 6 | none | | 6,244 | found at the limit, 3.5 s |
+| case_pass_chain | 5 | none | | 4,165 | unsat, 0.8 s (DR9) |
+| case_pass_chain_wide | 6 | none | | 5,014 | found at the limit, 40 s |
 | case_tg_latch | 14 | sg13g2_dlhq_1 | 17 | 15,553 | undecided at the limit, 46 s (listed miss) |
 | case_tg_latch_guide | 14 | sg13g2_dlhq_1 | 17 | 7,079 (with the guide) | found at the limit, 101 s |
 | opril_dfrh_1 | 52 | sg13g2_dfrbp_1 | 29 | 128,262 | undecided at the limit, 112 s (listed miss) |
