@@ -40,7 +40,9 @@ $(OPRIL): Cargo.toml Cargo.lock $(wildcard src/*.rs)
 	$(CARGO) build --release --locked --quiet
 
 # views, as files, so that `make test` after `make` builds nothing again
-JOBS := $(shell nproc)
+# nproc follows OMP_NUM_THREADS, which signoff sets to 1 for each command that it runs, such as a fault's build;
+# the job count follows the cores that the run may use, and each job keeps to one thread
+JOBS := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 GENERATOR := $(OPRIL) $(PYTHON) solver/solve.py tech/sg13g2.toml tech/template.toml
 CELL_VIEWS := $(CELLS:%=build/gds/%.gds)
 SITE := build/lef/opril_site.lef
@@ -116,14 +118,26 @@ update: views
 # tests
 test: unit test-model cases signoff
 
+# the unit tests, benches and view checks, several at once
+UNIT_PARTS := cargo template-rules dfrh-bench dfrh-model lef-read pin-access $(patsubst tests/%.py,python-%,$(wildcard tests/test_*.py))
+
 unit: $(OPRIL) $(PYTHON) views
 	$(call STAMP,unit)
+	$(MAKE) --no-print-directory -k -j$(JOBS) -Otarget $(addprefix unit-,$(UNIT_PARTS))
+
+unit-cargo:
 	$(CARGO) test --release --locked --quiet
+unit-template-rules:
 	$(PYTHON) tests/template_rules.py $(CELLS)
-	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+unit-python-%:
+	$(PYTHON) -m unittest -v tests.$*
+unit-dfrh-bench:
 	$(PYTHON) benches/dfrh_function.py
+unit-dfrh-model:
 	$(PYTHON) tests/dfrh_model.py
+unit-lef-read:
 	$(PYTHON) tests/lef_read.py build/lef lef
+unit-pin-access:
 	$(PYTHON) tests/pin_access.py build/lef/*.lef lef/*.lef
 
 # The model test solves the drafts and the cases, each in its own run folder with one solver worker, several at
