@@ -142,59 +142,47 @@ fn width_without_unit_names_the_schematic_line() {
     nothing_written(&build, "no_unit");
 }
 
+/// `opril model` on a case that the checks refuse: its message, and no model, GDS or LEF.
+fn refused_before_the_models(cell: &str, message: &str) {
+    let build = scratch(cell);
+    let (passed, text) = opril(&["model", cell], &build);
+    assert!(!passed);
+    assert!(text.contains(message), "{text}");
+    assert!(!build.join("model").join(cell).exists(), "a model was written");
+    nothing_written(&build, cell);
+}
+
 #[test]
 fn input_on_a_track_without_its_pads_is_refused_before_the_models() {
-    let build = scratch("case_pin_off_pads");
-    let (passed, text) = opril(&["model", "case_pin_off_pads"], &build);
-    assert!(!passed);
-    assert!(text.contains("case_pin_off_pads/recipe.toml: input G is on track 6, where it has no gate pad; it drives no PMOS gate"), "{text}");
-    assert!(!build.join("model").join("case_pin_off_pads").exists(), "a model was written");
-    nothing_written(&build, "case_pin_off_pads");
+    refused_before_the_models(
+        "case_pin_off_pads",
+        "case_pin_off_pads/recipe.toml: input G is on track 6, where it has no gate pad; it drives no PMOS gate",
+    );
 }
 
 #[test]
 fn input_track_without_a_pad_is_refused_before_the_models() {
-    let build = scratch("input_track8");
-    let (passed, text) = opril(&["model", "input_track8"], &build);
-    assert!(!passed);
-    assert!(
-        text.contains("input_track8/recipe.toml: input A is on track 8, where no pad of its PMOS gates keeps Gat.d and Cnt.e from their Activ; its pads may stand on tracks 6, 7"),
-        "{text}"
+    refused_before_the_models(
+        "input_track8",
+        "input_track8/recipe.toml: input A is on track 8, where no pad of its PMOS gates keeps Gat.d and Cnt.e from their Activ; its pads may stand on tracks 6, 7",
     );
-    assert!(!build.join("model").join("input_track8").exists(), "a model was written");
-    nothing_written(&build, "input_track8");
 }
 
 #[test]
 fn input_on_diffusion_only_is_refused_before_the_models() {
-    let build = scratch("tg_latch");
-    let (passed, text) = opril(&["model", "tg_latch"], &build);
-    assert!(!passed);
-    assert!(text.contains("tg_latch/recipe.toml: input D reaches no gate; an input's pin bar is its gate pad"), "{text}");
-    assert!(!build.join("model").join("tg_latch").exists(), "a model was written");
-    nothing_written(&build, "tg_latch");
+    refused_before_the_models("tg_latch", "tg_latch/recipe.toml: input D reaches no gate; an input's pin bar is its gate pad");
 }
 
 #[test]
 fn undriven_nets_are_refused_before_the_models() {
-    for (cell, line, net) in [("undriven_gate", 4, "hang"), ("undriven_buffer", 5, "hang")] {
-        let build = scratch(cell);
-        let (passed, text) = opril(&["model", cell], &build);
-        assert!(!passed);
-        assert!(text.contains(&format!("{cell}/{cell}.spice: line {line}: the net {net} reaches only gates, so nothing drives it")), "{text}");
-        assert!(!build.join("model").join(cell).exists(), "a model was written");
-        nothing_written(&build, cell);
+    for (cell, line) in [("undriven_gate", 4), ("undriven_buffer", 5)] {
+        refused_before_the_models(cell, &format!("{cell}/{cell}.spice: line {line}: the net hang reaches only gates, so nothing drives it"));
     }
 }
 
 #[test]
 fn net_of_one_terminal_is_refused_before_the_models() {
-    let build = scratch("single_terminal");
-    let (passed, text) = opril(&["model", "single_terminal"], &build);
-    assert!(!passed);
-    assert!(text.contains("single_terminal/single_terminal.spice: line 4: the net n1 has a single terminal"), "{text}");
-    assert!(!build.join("model").join("single_terminal").exists(), "a model was written");
-    nothing_written(&build, "single_terminal");
+    refused_before_the_models("single_terminal", "single_terminal/single_terminal.spice: line 4: the net n1 has a single terminal");
 }
 
 #[test]
