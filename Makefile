@@ -95,13 +95,15 @@ $(EXTRACTED): $(CELL_VIEWS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
 	signoff extract signoff/opril.toml $(CELLS)
 	touch $@
 
+CHARACTERISE = $(OPRIL) char --jobs $(JOBS) $(CELLS)
+
 $(LIBRARIES) &: $(EXTRACTED) $(OPRIL) tech/liberty.toml signoff/opril.limits.toml
 	$(call STAMP,char)
-	$(OPRIL) char --jobs $(JOBS) $(CELLS)
+	$(CHARACTERISE)
 
 # the characteriser alone, on the netlists that extract wrote
 characterise: $(OPRIL)
-	$(OPRIL) char --jobs $(JOBS) $(CELLS)
+	$(CHARACTERISE)
 
 # models of the combinational cells come from Liberty; those of sequential cells are sources in cells/
 $(MODELS) &: $(LIBRARIES) $(OPRIL) $(foreach cell,$(DRAFTS),cells/$(cell)/$(cell).v)

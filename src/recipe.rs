@@ -86,6 +86,11 @@ pub struct Recipe {
 }
 
 impl Recipe {
+    /// Fingers of a device: the fold, else the schematic's ng, else one.
+    pub fn fingers(&self, device: &spice::Device) -> i64 {
+        self.fold.get(&device.name).copied().or(device.fingers).unwrap_or(1)
+    }
+
     pub fn storage_nets(&self) -> Vec<&str> {
         self.storage.iter().flat_map(|one| one.nodes.iter().map(String::as_str)).collect()
     }
@@ -119,8 +124,10 @@ impl Source {
 
     /// Fingers of each device: the recipe's fold, else the schematic's ng, else one.
     pub fn fingers(&self, device: &str) -> i64 {
-        let written = self.schematic.devices.iter().find(|one| one.name == device).and_then(|one| one.fingers);
-        self.recipe.fold.get(device).copied().or(written).unwrap_or(1)
+        match self.schematic.devices.iter().find(|one| one.name == device) {
+            Some(found) => self.recipe.fingers(found),
+            None => self.recipe.fold.get(device).copied().unwrap_or(1),
+        }
     }
 }
 
@@ -193,7 +200,7 @@ pub fn check(recipe: &Recipe, path: &Path, schematic: &Schematic, tech: &Tech) -
         }
     }
     for device in devices.values() {
-        let fingers = recipe.fold.get(&device.name).copied().or(device.fingers).unwrap_or(1);
+        let fingers = recipe.fingers(device);
         check_sizes(device, fingers, schematic, tech)?;
         if recipe.fold.contains_key(&device.name) && device.width % (fingers * tech.grid) != 0 {
             return fail(format!("{} of {} nm does not split into {fingers} fingers on the grid", device.name, device.width));
@@ -235,8 +242,7 @@ pub fn check(recipe: &Recipe, path: &Path, schematic: &Schematic, tech: &Tech) -
                 pin.track, template.first_signal_track, template.last_signal_track
             ));
         }
-        let fingers = |device: &spice::Device| recipe.fold.get(&device.name).copied().or(device.fingers).unwrap_or(1);
-        check_reach(name, pin, schematic, tech, &fingers).map_err(|message| Error::at(path, message))?;
+        check_reach(name, pin, schematic, tech, recipe).map_err(|message| Error::at(path, message))?;
     }
 
     let nets: BTreeSet<&str> = schematic
@@ -301,7 +307,7 @@ fn check_reach(
     pin: &Pin,
     schematic: &Schematic,
     tech: &Tech,
-    fingers: &dyn Fn(&spice::Device) -> i64,
+    recipe: &Recipe,
 ) -> std::result::Result<(), String> {
     let template = &tech.template;
     let gated = |polarity: spice::Polarity| schematic.devices.iter().any(|one| one.polarity == polarity && one.gate == name);
@@ -334,7 +340,7 @@ fn check_reach(
             // a pad on the pin's track must clear the Activ of one of its gates
             let mut tracks: BTreeSet<i64> = BTreeSet::new();
             for device in schematic.devices.iter().filter(|one| one.polarity == row && one.gate == name) {
-                tracks.extend(tech.pad_tracks(row, device.width / fingers(device)));
+                tracks.extend(tech.pad_tracks(row, device.width / recipe.fingers(device)));
             }
             if !tracks.contains(&pin.track) {
                 let list: Vec<String> = tracks.iter().map(|track| track.to_string()).collect();

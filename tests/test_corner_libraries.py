@@ -401,15 +401,12 @@ class Libraries(unittest.TestCase):
                     value = number(pin, "max_capacitance", here)
                     expected = []
                     for timing in children(pin, "timing"):
-                        rows = {}
-                        for kind in ("rise_transition", "fall_transition"):
-                            table = child(timing, kind, children(timing, kind)[0]["names"][0], here)
-                            loads = numbers(table, "index_2", here)
-                            rows[kind] = numbers(table, "values", here)[:len(loads)]
-                        slower = [max(pair) for pair in zip(rows["rise_transition"], rows["fall_transition"])]
-                        expected.append(crossing(loads, slower, limit))
+                        rise, fall = (children(timing, kind)[0] for kind in ("rise_transition", "fall_transition"))
+                        loads = numbers(rise, "index_2", here)
+                        fastest = zip(numbers(rise, "values", here)[:len(loads)], numbers(fall, "values", here)[:len(loads)])
+                        expected.append(crossing(loads, [max(pair) for pair in fastest], limit))
                     self.assertTrue(expected, here)
-                    print(f"  {here}: max_capacitance {value:g} pF, table {min(expected):.6g} pF, last load {loads[-1]:g} pF")
+                    print(f"  {here}: max_capacitance {value:g} pF, table {min(expected):.6g} pF")
                     self.assertLessEqual(abs(value - min(expected)), PRINTED * min(expected), here)
                     judged.add(cell["names"][0])
         self.assertEqual(judged, {"opril_inv_2", "opril_buf_4"})
