@@ -4,16 +4,20 @@
 import argparse
 import json
 import math
+import operator
 import os
 import sys
 import tempfile
 from pathlib import Path
 
+from ortools.sat import cp_model_pb2
 from ortools.sat.python import cp_model
 
 END = "# end of opril model"
 ENUMERATE = "# enumerate:"
 ACCEPT = "# accept:"
+SHOWN = 10
+KINDS = ("linear", "bool_or", "bool_and", "at_most_one", "exactly_one", "lin_max", "all_diff", "circuit")
 
 
 class Stop(Exception):
@@ -110,6 +114,160 @@ def load(path):
     return model, variables, names, accept
 
 
+def read_hint(path, variables):
+    """The hint file's values by name, each of them a declared variable."""
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as problem:
+        raise Stop("error", f"{path}: {getattr(problem, 'strerror', None) or problem}", 2)
+
+    # refuse a repeated name, which JSON readers otherwise settle by taking the last
+    def pairs(items):
+        found = {}
+        for name, value in items:
+            if name in found:
+                raise Stop("error", f"{path}: the hint gives {name} twice", 2)
+            found[name] = value
+        return found
+
+    try:
+        hint = json.loads(text, object_pairs_hook=pairs)
+    except ValueError as problem:
+        raise Stop("error", f"{path}: cannot parse the hint: {problem}", 2)
+    if not isinstance(hint, dict):
+        raise Stop("error", f"{path}: the hint is not an object of variable names and values", 2)
+    for name, value in hint.items():
+        if type(value) is not int or not -(2**63) <= value < 2**63:
+            raise Stop("error", f"{path}: the value of {name} is not a 64-bit integer: {json.dumps(value)}", 2)
+    unknown = [name for name in hint if name not in variables]
+    if unknown:
+        raise Stop("error", f"{path}: {len(unknown)} name{'s' if len(unknown) > 1 else ''} that the model does not declare, the first {unknown[0]}", 2)
+    return hint
+
+
+def inside(value, domain):
+    """Whether value lies in a domain written as a flat list of [low, high] pairs."""
+    if len(domain) == 2:
+        return domain[0] <= value <= domain[1]
+    return any(domain[i] <= value <= domain[i + 1] for i in range(0, len(domain), 2))
+
+
+def copied(model, path):
+    """The model as a protobuf message, which reads far faster from Python than the solver's own wrapper."""
+    with tempfile.TemporaryDirectory() as folder:
+        binary = Path(folder) / "model.pb"
+        if not model.export_to_file(str(binary)):
+            raise Stop("error", f"{path}: cannot copy the model to check the hint", 2)
+        proto = cp_model_pb2.CpModelProto.FromString(binary.read_bytes())
+    if len(proto.variables) != len(model.proto.variables) or len(proto.constraints) != len(model.proto.constraints):
+        raise Stop("error", f"{path}: the copy of the model to check the hint differs from the model", 2)
+    return proto
+
+
+def broken(model, path, values):
+    """The names of the domains and constraints that the values break, in model order."""
+    proto = copied(model, path)
+    found = []
+
+    # variable domains
+    for variable, value in zip(proto.variables, values):
+        if not inside(value, variable.domain):
+            found.append(f"domain {variable.name}")
+
+    # literal truth by reference, with a negated reference reaching the second half from the end
+    truth = [value != 0 for value in values] + [value == 0 for value in reversed(values)]
+    true = truth.__getitem__
+    value = values.__getitem__
+    level = lambda expression: sum(map(operator.mul, map(value, expression.vars), expression.coeffs)) + expression.offset
+
+    # every constraint in one pass, refusing a kind that is not read even where it is not enforced
+    for index, constraint in enumerate(proto.constraints):
+        kind = constraint.WhichOneof("constraint")
+        if kind not in KINDS:
+            raise Stop("error", f"{path}: cannot check a constraint of kind {kind or 'none'} ({constraint.name or f'constraint {index}'})", 2)
+        if constraint.enforcement_literal and not all(map(true, constraint.enforcement_literal)):
+            continue
+        if kind == "linear":
+            linear = constraint.linear
+            holds = inside(sum(map(operator.mul, map(value, linear.vars), linear.coeffs)), linear.domain)
+        elif kind == "bool_or":
+            holds = any(map(true, constraint.bool_or.literals))
+        elif kind == "bool_and":
+            holds = all(map(true, constraint.bool_and.literals))
+        elif kind == "at_most_one":
+            holds = sum(map(true, constraint.at_most_one.literals)) <= 1
+        elif kind == "exactly_one":
+            holds = sum(map(true, constraint.exactly_one.literals)) == 1
+        elif kind == "lin_max":
+            levels = list(map(level, constraint.lin_max.exprs))
+            holds = bool(levels) and level(constraint.lin_max.target) == max(levels)
+        elif kind == "all_diff":
+            levels = list(map(level, constraint.all_diff.exprs))
+            holds = len(set(levels)) == len(levels)
+        else:
+            holds = circuit(constraint.circuit, true)
+        if not holds:
+            found.append(constraint.name or f"constraint {index}")
+    return found
+
+
+def circuit(arcs, true):
+    """Whether the true arcs form one circuit through every node that has no true self-loop."""
+    nexts = {}
+    for tail, head, literal in zip(arcs.tails, arcs.heads, arcs.literals):
+        if true(literal):
+            if tail in nexts:
+                return False
+            nexts[tail] = head
+    if len(nexts) != len(set(arcs.tails) | set(arcs.heads)):
+        return False
+    looped = [node for node, head in nexts.items() if node != head]
+    if not looped:
+        return True
+
+    # walk from one node; the walk returns to it after exactly one step per node only on a single circuit
+    start = current = looped[0]
+    for step in range(1, len(looped) + 1):
+        current = nexts[current]
+        if current == start:
+            return step == len(looped)
+    return False
+
+
+def checked(model, path, hint, variables):
+    """The check of a hint: its missing names, whether it is complete, and what it breaks."""
+    missing = [name for name in variables if name not in hint]
+    found = [] if missing else broken(model, path, [hint[name] for name in variables])
+    return {
+        "variables": len(variables),
+        "missing": missing,
+        "complete": not missing,
+        "constraints": len(model.proto.constraints),
+        "broken": found,
+    }
+
+
+def report(check):
+    """The hint line."""
+    if check["missing"]:
+        first = ", ".join(check["missing"][:SHOWN])
+        return f"hint: incomplete, {len(check['missing'])} of {check['variables']} variables have no value (first: {first})"
+    if not check["broken"]:
+        return f"hint: keeps all {check['constraints']} constraints"
+    return f"hint: breaks {len(check['broken'])} of {check['constraints']} constraints: {'; '.join(check['broken'][:SHOWN])}"
+
+
+def write(path, content):
+    """Write a JSON file whole or not at all."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(f".{path.name}.{os.getpid()}.partial")
+    try:
+        partial.write_text(json.dumps(content, indent=1) + "\n")
+        os.replace(partial, path)
+    finally:
+        partial.unlink(missing_ok=True)
+
+
 def solver(seed, limit):
     """A solver whose answer repeats: one worker, a fixed seed and a deterministic time limit, no clock."""
     engine = cp_model.CpSolver()
@@ -126,8 +284,8 @@ def run(engine, model, path):
     return status
 
 
-def solve(path, seed, limit, most):
-    model, variables, names, accept = load(path)
+def solve(path, loaded, seed, limit, most):
+    model, variables, names, accept = loaded
     engine = solver(seed, limit)
     values = lambda: {name: int(engine.value(model.get_int_var_from_proto_index(index))) for name, index in variables.items()}
 
@@ -194,32 +352,53 @@ def main(argv):
         epilog="A model with an objective is solved to a proved optimum (status 'optimal'), unless its header has the line "
         "'# accept: feasible', which takes the first solution found within the limit (status 'found'). A model without an "
         "objective takes its first solution (status 'found'). The header line '# enumerate: NAME ...' lists every assignment "
-        "of those variables at the optimum. A model that is unsat or undecided exits with 1, and one that cannot be read with 2.",
+        "of those variables at the optimum. A model that is unsat or undecided exits with 1, and one that cannot be read with 2. "
+        "A hint is checked against every variable's domain and every constraint before the solve, and its values are the "
+        "solver's hint; --check-only exits with 0 when the hint is complete and breaks nothing, else with 1.",
     )
     parser.add_argument("model", type=Path)
-    parser.add_argument("--out", type=Path, required=True, help="solution file (JSON)")
-    parser.add_argument("--seed", type=int, required=True)
-    parser.add_argument("--limit", type=float, required=True, help="CP-SAT deterministic time limit of each solve, a count and not seconds")
+    parser.add_argument("--out", type=Path, help="solution file (JSON)")
+    parser.add_argument("--seed", type=int)
+    parser.add_argument("--limit", type=float, help="CP-SAT deterministic time limit of each solve, a count and not seconds")
     parser.add_argument("--most", type=int, default=64, help="most optimal solutions kept")
+    parser.add_argument("--hint", type=Path, help="values of the model's variables by name (JSON)")
+    parser.add_argument("--check", type=Path, help="result of the hint check (JSON)")
+    parser.add_argument("--check-only", action="store_true", help="check the hint and stop before the solve")
     args = parser.parse_args(argv)
-    if not (math.isfinite(args.limit) and args.limit > 0) or args.most < 1 or not 0 <= args.seed < 2**31:
+    if (args.check or args.check_only) and not args.hint:
+        parser.error("--check and --check-only need --hint")
+    if not args.check_only and (args.out is None or args.seed is None or args.limit is None):
+        parser.error("the arguments --out, --seed and --limit are required, except with --check-only")
+    if args.limit is not None and not (math.isfinite(args.limit) and args.limit > 0) or args.most < 1 or args.seed is not None and not 0 <= args.seed < 2**31:
         parser.error("--limit must be a positive count, --most at least 1 and --seed from 0 to 2**31 - 1")
 
-    args.out.unlink(missing_ok=True)
+    for stale in (args.out, args.check):
+        if stale is not None:
+            stale.unlink(missing_ok=True)
     try:
-        result = solve(args.model, args.seed, args.limit, args.most)
+        loaded = load(args.model)
+
+        # check the hint, then give its values to the solver in place of any hint in the model
+        if args.hint:
+            model, variables = loaded[0], loaded[1]
+            hint = read_hint(args.hint, variables)
+            check = checked(model, args.model, hint, variables)
+            if args.check:
+                write(args.check, {"model": str(args.model), "hint": str(args.hint), **check})
+            print(report(check), flush=True)
+            if args.check_only:
+                return 0 if check["complete"] and not check["broken"] else 1
+            model.clear_hints()
+            given = [(index, hint[name]) for name, index in variables.items() if name in hint]
+            model.proto.solution_hint.vars.extend([index for index, _ in given])
+            model.proto.solution_hint.values.extend([value for _, value in given])
+
+        result = solve(args.model, loaded, args.seed, args.limit, args.most)
     except Stop as stop:
         print(stop, file=sys.stderr)
         return stop.status
-    args.out.parent.mkdir(parents=True, exist_ok=True)
 
-    # write the solution whole or not at all
-    partial = args.out.with_name(f".{args.out.name}.{os.getpid()}.partial")
-    try:
-        partial.write_text(json.dumps(result, indent=1) + "\n")
-        os.replace(partial, args.out)
-    finally:
-        partial.unlink(missing_ok=True)
+    write(args.out, result)
     count = len(result["solutions"])
     what = f"{count} optimal solution{'s' if count > 1 else ''}" if result["status"] == "optimal" else f"{count} solution{'s' if count > 1 else ''} found"
     level = "" if result["objective"] is None else f", objective = {result['objective']}"

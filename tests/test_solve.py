@@ -1,5 +1,6 @@
 """Solver step tests"""
 
+import importlib
 import json
 import subprocess
 import sys
@@ -11,6 +12,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "solver"
 LIMIT = 10
 SMALL = 0.01
+
+sys.path.insert(0, str(ROOT / "solver"))
+sys.path.insert(0, str(CASES))
+step = importlib.import_module("solve")
 
 
 def solve(model, limit=LIMIT, most=None):
@@ -26,6 +31,23 @@ def solve(model, limit=LIMIT, most=None):
     text = (done.stdout + done.stderr).strip()
     print(f"  {model.name} limit {limit}: exit {done.returncode}: {text}")
     return done.returncode, text, written
+
+
+def hinted(model, hint, only=False):
+    """Run the solver step with a hint and its check file; returns (exit status, printed lines, solution or None, check or None)."""
+    with tempfile.TemporaryDirectory() as folder:
+        out, check = Path(folder) / "solution.json", Path(folder) / "check.json"
+        if not only:
+            out.write_text("{}")
+        check.write_text("{}")
+        command = [sys.executable, str(ROOT / "solver" / "solve.py"), str(CASES / model), "--hint", str(CASES / hint), "--check", str(check)]
+        command += ["--check-only"] if only else ["--out", str(out), "--seed", "1", "--limit", str(LIMIT)]
+        done = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        solution = json.loads(out.read_text()) if out.exists() else None
+        checked = json.loads(check.read_text()) if check.exists() else None
+    lines = done.stdout.strip().splitlines()
+    print(f"  {model} with {hint}{' (check only)' if only else ''}: exit {done.returncode}: {' | '.join(lines)}")
+    return done.returncode, lines, solution, checked
 
 
 class SolverStep(unittest.TestCase):
@@ -163,6 +185,199 @@ class SolverStep(unittest.TestCase):
     def test_invalid_model_fails_with_the_reason(self):
         text = self.fails("invalid.pbtxt", "error", 2)
         self.assertIn("Out of bound integer variable 3", text)
+
+
+class HintCheck(unittest.TestCase):
+    def test_hint_that_keeps_every_constraint_is_solved(self):
+        status, lines, solution, check = hinted("named.pbtxt", "named_keep.json")
+        self.assertEqual(status, 0, lines)
+        self.assertEqual(lines, ["hint: keeps all 5 constraints", f"solved {CASES / 'named.pbtxt'}: 1 optimal solution, objective = 3"])
+        self.assertEqual(check, {"model": str(CASES / "named.pbtxt"), "hint": str(CASES / "named_keep.json"), "variables": 6, "missing": [], "complete": True, "constraints": 5, "broken": []})
+        self.assertIsNotNone(solution)
+
+    def test_hint_that_breaks_one_constraint_names_it_and_solves_on(self):
+        status, lines, solution, check = hinted("named.pbtxt", "named_break.json")
+        self.assertEqual(status, 0, lines)
+        self.assertEqual(lines[0], "hint: breaks 1 of 5 constraints: M2.a f c2 t1")
+        self.assertTrue(lines[1].startswith("solved "), lines)
+        self.assertEqual(check["broken"], ["M2.a f c2 t1"])
+        self.assertEqual(solution["objective"], 3)
+
+    def test_hint_without_a_value_is_incomplete_and_solves_on(self):
+        status, lines, solution, check = hinted("named.pbtxt", "named_missing.json")
+        self.assertEqual(status, 0, lines)
+        self.assertEqual(lines[0], "hint: incomplete, 1 of 6 variables have no value (first: c)")
+        self.assertTrue(lines[1].startswith("solved "), lines)
+        self.assertEqual((check["missing"], check["complete"], check["broken"]), (["c"], False, []))
+        self.assertIsNotNone(solution)
+
+    def test_hint_line_comes_before_the_unsat_line(self):
+        status, lines, solution, check = hinted("unsat.pbtxt", "unsat_hint.json")
+        self.assertEqual(status, 1, lines)
+        self.assertEqual(len(lines), 2, lines)
+        self.assertEqual(lines[0], "hint: breaks 1 of 1 constraints: constraint 0")
+        self.assertTrue(lines[1].startswith("unsat: "), lines)
+        self.assertIsNone(solution)
+        self.assertEqual(check["broken"], ["constraint 0"])
+
+    def test_solver_takes_the_hint(self):
+        for values in ({"a": 2, "b": 0, "c": 1, "a_left_of_b": 0}, {"a": 1, "b": 2, "c": 0, "a_left_of_b": 1}):
+            with tempfile.TemporaryDirectory() as folder:
+                hint = Path(folder) / "hint.json"
+                hint.write_text(json.dumps(values))
+                status, lines, solution, _ = hinted("feasible.pbtxt", hint)
+            self.assertEqual(status, 0, lines)
+            self.assertEqual(solution["solutions"], [values])
+
+    def test_bad_hint_files_fail(self):
+        cases = {
+            "named_unknown.json": "2 names that the model does not declare, the first zz",
+            "named_garbled.json": "cannot parse the hint",
+            "named_list.json": "is not an object",
+            "named_boolean.json": "the value of f1 is not a 64-bit integer: true",
+            "named_fraction.json": "the value of b is not a 64-bit integer: 2.5",
+            "named_twice.json": "gives a twice",
+            "no_such_hint.json": "No such file",
+        }
+        for hint, reason in cases.items():
+            for only in (False, True):
+                status, lines, solution, check = hinted("named.pbtxt", hint, only)
+                self.assertEqual(status, 2, lines)
+                self.assertEqual(len(lines), 1, lines)
+                self.assertTrue(lines[0].startswith(f"error: {CASES / hint}: "), lines)
+                self.assertIn(reason, lines[0])
+                self.assertIsNone(solution)
+                self.assertIsNone(check)
+
+    def test_kind_that_cannot_be_checked_fails_where_it_is_not_enforced(self):
+        status, lines, solution, check = hinted("unchecked.pbtxt", "unchecked_hint.json")
+        self.assertEqual(status, 2, lines)
+        self.assertEqual(lines, [f"error: {CASES / 'unchecked.pbtxt'}: cannot check a constraint of kind bool_xor (M1.b p c1 t2)"])
+        self.assertIsNone(solution)
+        self.assertIsNone(check)
+
+    def test_check_only_exits_by_the_hint(self):
+        for hint, expected in (("named_keep.json", 0), ("named_break.json", 1), ("named_missing.json", 1), ("named_unknown.json", 2)):
+            status, lines, solution, check = hinted("named.pbtxt", hint, only=True)
+            self.assertEqual(status, expected, lines)
+            self.assertEqual(len(lines), 1, lines)
+            self.assertIsNone(solution)
+            self.assertEqual(check is None, expected == 2)
+            if check:
+                self.assertEqual(check["complete"] and not check["broken"], expected == 0)
+
+    def test_options_that_need_a_hint_fail(self):
+        for options in (["--check-only"], ["--check", "check.json", "--out", "out.json", "--seed", "1", "--limit", "1"], ["--hint", str(CASES / "named_keep.json")]):
+            done = subprocess.run([sys.executable, str(ROOT / "solver" / "solve.py"), str(CASES / "named.pbtxt"), *options], capture_output=True, text=True)
+            print(f"  named.pbtxt {' '.join(options)}: exit {done.returncode}: {done.stderr.strip()}")
+            self.assertEqual(done.returncode, 2)
+            self.assertTrue(done.stderr.startswith("error: "), done.stderr)
+
+
+class ConstraintKinds(unittest.TestCase):
+    """Each case changes the hint that keeps every constraint of kinds.pbtxt and names what it then breaks."""
+
+    CASES = {
+        "linear at its upper limit": ({}, []),
+        "linear just past its upper limit": ({"ly": 4}, ["L.lin lx ly"]),
+        "linear at its lower limit": ({"lx": 0, "ly": 2}, []),
+        "linear just past its lower limit": ({"lx": 0, "ly": 1}, ["L.lin lx ly"]),
+        "linear in the hole of its domain": ({"hx": 2}, ["L.holes hx"]),
+        "linear at the start of its second interval": ({"hx": 3}, []),
+        "linear past its second interval": ({"hx": 5}, ["L.holes hx"]),
+        "enforced linear past its limit": ({"lz": 6}, ["E.lin le lz"]),
+        "linear past its limit, not enforced": ({"lz": 6, "le": 0}, []),
+        "linear enforced by a negated literal": ({"nz": 6}, ["E.neg ne nz"]),
+        "linear not enforced by a negated literal": ({"nz": 6, "ne": 1}, []),
+        "bool_or with every literal false": ({"o2": 1}, ["O.or o1 o2"]),
+        "bool_or with every literal false, not enforced": ({"o2": 1, "oe": 0}, []),
+        "bool_or with both literals true": ({"o1": 1}, []),
+        "bool_and with a negated literal false": ({"a2": 1}, ["A.and a1 a2"]),
+        "bool_and with a literal false": ({"a1": 0}, ["A.and a1 a2"]),
+        "bool_and with a literal false, not enforced": ({"a1": 0, "ae": 1}, []),
+        "at_most_one with two true": ({"m2": 1}, ["M.amo m1 m2 m3"]),
+        "at_most_one with a true negated literal": ({"m3": 0}, ["M.amo m1 m2 m3"]),
+        "at_most_one with none true": ({"m1": 0}, []),
+        "at_most_one with two true, not enforced": ({"m2": 1, "me": 0}, []),
+        "exactly_one with two true": ({"x1": 1}, ["X.one x1 x2 x3"]),
+        "exactly_one with none true": ({"x3": 1}, ["X.one x1 x2 x3"]),
+        "exactly_one with another true": ({"x1": 1, "x3": 1}, []),
+        "exactly_one with two true, not enforced": ({"x1": 1, "xe": 0}, []),
+        "lin_max with its target one above": ({"mt": 7}, ["T.max mt ma mb"]),
+        "lin_max with its target one below": ({"mt": 5}, ["T.max mt ma mb"]),
+        "lin_max with one expression above its target": ({"mb": 7}, ["T.max mt ma mb"]),
+        "lin_max with its target at the new greatest": ({"mb": 7, "mt": 7}, []),
+        "lin_max with one expression well below": ({"mb": 0}, []),
+        "lin_max off by one, not enforced": ({"mt": 7, "te": 0}, []),
+        "all_diff with one repeat": ({"d2": 1}, ["D.diff d1 d2 d3"]),
+        "all_diff with a repeat through an offset": ({"d3": 1}, ["D.diff d1 d2 d3"]),
+        "all_diff with a gap": ({"d3": 3}, []),
+        "all_diff with one repeat, not enforced": ({"d2": 1, "de": 0}, []),
+        "circuit of two sub-circuits": ({"c12": 0, "c10": 1, "c30": 0, "c32": 1}, ["C.circuit c"]),
+        "circuit of two sub-circuits, not enforced": ({"c12": 0, "c10": 1, "c30": 0, "c32": 1, "ce": 1}, []),
+        "circuit of two nodes, two dropped by self-loops": ({"c12": 0, "c10": 1, "c23": 1, "c30": 0, "s2": 1, "s3": 1}, []),
+        "circuit with a node of no next": ({"c30": 0}, ["C.circuit c"]),
+        "circuit with a node of two nexts": ({"c10": 1}, ["C.circuit c"]),
+        "circuit with a self-loop on a node of the circuit": ({"s2": 1}, ["C.circuit c"]),
+        "circuit entered by a path": ({"c30": 0, "c32": 1}, ["C.circuit c"]),
+        "value at the end of the first interval of its domain": ({"h": 2}, []),
+        "value in the hole of its domain": ({"h": 3}, ["domain h"]),
+        "value at the start of the second interval of its domain": ({"h": 5}, []),
+        "value above its domain": ({"h": 8}, ["domain h"]),
+        "unnamed constraint": ({"u": 0}, ["constraint 11"]),
+        "domains first, then constraints in model order": ({"u": 0, "ly": 4, "h": 3}, ["domain h", "L.lin lx ly", "constraint 11"]),
+    }
+
+    def test_each_kind_at_and_past_its_limit(self):
+        path = CASES / "kinds.pbtxt"
+        model, variables, _, _ = step.load(path)
+        keep = step.read_hint(CASES / "kinds_keep.json", variables)
+        for case, (changes, expected) in self.CASES.items():
+            with self.subTest(case):
+                self.assertLessEqual(set(changes), set(variables))
+                found = step.checked(model, path, {**keep, **changes}, variables)["broken"]
+                print(f"  {case}: {found or 'keeps all'}")
+                self.assertEqual(found, expected)
+
+    def test_first_ten_broken_in_model_order(self):
+        status, lines, _, check = hinted("twelve.pbtxt", "twelve_hint.json", only=True)
+        self.assertEqual(status, 1, lines)
+        order = ["M3.a n12 c1 t1", "M1.c n3 c2 t9", "M2.b n1 c7 t2", "M1.a n20 c3 t4", "M9.d n2 c1 t1", "M4.b n7 c5 t3", "M0.a n11 c4 t8", "M7.c n5 c9 t7", "M5.d n30 c8 t6", "M1.b n4 c6 t5", "M8.a n9 c2 t2"]
+        self.assertEqual(lines, [f"hint: breaks 11 of 12 constraints: {'; '.join(order[:10])}"])
+        self.assertEqual(check["broken"], order)
+
+    def test_check_agrees_with_cp_sat_on_a_random_model(self):
+        import large
+        from ortools.sat.python import cp_model
+
+        text, hint = large.large(300, 600, seed=2, broken=150, circuits=0.05)
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "random.pbtxt"
+            path.write_text(text)
+            model, variables, _, _ = step.load(path)
+            broken = set(step.checked(model, path, hint, variables)["broken"])
+
+        # solve each constraint alone with every variable fixed at its hint value
+        lines = text.splitlines()
+        fixed = [f'variables {{ name: "{name}" domain: [{value}, {value}] }}' for name, value in hint.items()]
+        engine = cp_model.CpSolver()
+        engine.parameters.num_workers = 1
+        kinds, disagree = {}, []
+        for line in lines:
+            if not line.startswith("constraints {"):
+                continue
+            alone = cp_model.CpModel()
+            self.assertTrue(alone.proto.parse_text_format("\n".join(fixed + [line])))
+            name = line.split('"')[1]
+            holds = engine.solve(alone) == cp_model.OPTIMAL
+            kind = line.split("] ", 1)[-1].split()[0] if "enforcement_literal" in line else line.split('" ', 1)[1].split()[0]
+            kinds.setdefault(kind, [0, 0])[holds] += 1
+            if holds == (name in broken):
+                disagree.append(name)
+        print(f"  constraints by kind, broken and kept by CP-SAT: {kinds}")
+        self.assertEqual(disagree, [])
+        self.assertTrue(all(count[0] and count[1] for count in kinds.values()), kinds)
+        self.assertEqual(len(kinds), 8)
 
 
 if __name__ == "__main__":
