@@ -1,6 +1,6 @@
 # Generator
 
-The generator `opril` draws a row cell from two sources in `cells/NAME/`: the schematic `NAME.spice`, a `.subckt` of the kit's sg13_lv_nmos and sg13_lv_pmos devices, and the recipe `recipe.toml`. It places and wires the cell through three models, each written in the text format of a CP-SAT model (a `CpModelProto` in protobuf text) and solved by the solver step (`solver/solve.py`), which runs OR-Tools CP-SAT with one worker, a fixed seed and a limit of deterministic time. The build passes the seed and the limit from the Makefile's `SOLVER_SEED` and `SOLVER_LIMIT`. A model that is unsat or undecided stops the build with that word. Every model file ends with the line `# end of opril model`, and the solver step refuses a file without it with the word "error" and the file's name, because a model cut at a line boundary still parses and would be solved with constraints missing. The generator and the solver step write each file under a temporary name and rename it when it is complete, so a file is either whole or absent.
+The generator `opril` draws a row cell from two sources in `cells/NAME/`: the schematic `NAME.spice`, a `.subckt` of the kit's sg13_lv_nmos and sg13_lv_pmos devices, and the recipe `recipe.toml`. It places and wires the cell through three models, each written in the text format of a CP-SAT model (a `CpModelProto` in protobuf text) and solved by the solver step (`solver/solve.py`), which runs OR-Tools CP-SAT with one worker, a fixed seed and a limit of deterministic time. The build passes the seed and the limit from the Makefile's `SOLVER_SEED` and `SOLVER_LIMIT`. A model that is unsat or undecided stops the build with that word. Every model file ends with the line `# end of opril model`, and the solver step refuses a file without it with the word "error" and the file's name, because a model cut at a line boundary still parses and would be solved with constraints missing. The generator and the solver step write each file under a temporary name and rename it when it is complete, so a file is either whole or absent. Given a hint file, the solver step checks the hint against the model before it solves (below, Hint check).
 
 | Step | Command | Model file in `build/model/NAME/` | Decides |
 |---|---|---|---|
@@ -11,6 +11,30 @@ The generator `opril` draws a row cell from two sources in `cells/NAME/`: the sc
 | drawing | `opril draw CELL` | none | GDS and LEF from the solutions |
 
 `make cell CELL=NAME` runs the steps with the solver step between them, and solves only the models that the recipe states. Before it reads anything, each step removes the files that it writes and those of the later steps, with their solutions and the cell's GDS and LEF, so a step that fails leaves no file that a later step or sign-off would take for a current one. `opril drawn` prints both widths, as `opril: NAME least width N sites, drawn at M sites`. The options `--sites N` and `--metal3` of `opril drawn`, `opril track` and `opril draw` stand in for the recipe's `[routing]`, which `opril widen` uses.
+
+## Hint check
+
+A hint file gives the value of each variable of a model by name, as a JSON object of integers (`solve.py MODEL --hint FILE`). The solver step reads the hint after the model and refuses, with the word "error" and the file's name, a file that is missing or garbled, that is not such an object, that gives a name twice or a value that is not an integer (true and false included), and one that names a variable that the model does not declare. A hint that leaves some variables without a value is incomplete, and no constraint is checked. A complete hint is checked against the domain of every variable and against every constraint of the model, and a value outside its domain counts as a broken constraint named `domain NAME`. A constraint is reported by its own name (the `name` of its `ConstraintProto`), or as `constraint INDEX` where it has none. The check evaluates linear, bool_or, bool_and, at_most_one, exactly_one, lin_max, all_diff and circuit constraints with their enforcement literals, and a circuit holds when its true arcs form one circuit through every node that has no true self-loop. A model that holds any other kind stops the step with "error", even where that constraint is not enforced, because a constraint that the check cannot read would otherwise pass unchecked.
+
+The step prints one line before its usual last line:
+
+| Line | Meaning |
+|---|---|
+| `hint: keeps all N constraints` | the hint is complete and breaks nothing |
+| `hint: breaks K of N constraints: NAME; ...` | K domains and constraints are broken (N counts the constraints alone), the first ten named in model order |
+| `hint: incomplete, K of N variables have no value (first: NAME, ...)` | the first ten variables without a value, in model order |
+
+The hint's values then replace any hint written in the model as the solver's hint, and the solve goes on as without one, so a hint that breaks constraints changes the search but not what is accepted. With `--check-only` the step stops after the check and needs no solution file, seed or limit. It exits with 0 when the hint is complete and breaks nothing, 1 when it is incomplete or breaks a constraint, and 2 on an error. With `--check FILE` the step writes the result as a JSON object before the solve, whatever the solve then says:
+
+| Field | Meaning |
+|---|---|
+| `model`, `hint` | the two files read |
+| `variables`, `constraints` | the counts in the model |
+| `missing` | every variable without a value, in model order |
+| `complete` | whether every variable has a value |
+| `broken` | every broken domain and constraint, in model order, empty for an incomplete hint |
+
+The check reads a protobuf copy of the model once in Python, because Python reads the copy far faster than the solver's own wrapper. On a random model of 150,000 variables and 1,000,000 constraints written by `tests/cases/solver/large.py` (seed 1), `--check-only` took 14.3 s of wall time at commit 959010b, held to two cores while other jobs shared the 8-core machine. In a second run that timed its parts, reading and validating the model took 7.3 s, as it does before any solve, and copying and checking it took 6.0 s.
 
 ## Recipe
 
