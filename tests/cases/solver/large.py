@@ -34,7 +34,7 @@ def large(variables, constraints, seed, broken, circuits=0.0005):
     def terms(count):
         chosen = {}
         while len(chosen) < count:
-            index, value = integer() if draw.randrange(3) == 0 else (draw.randrange(booleans), None)
+            index = draw.randrange(booleans, variables) if draw.randrange(3) == 0 else draw.randrange(booleans)
             chosen[index] = (draw.choice((-3, -2, -1, 1, 2, 3)), values[index])
         return [(index, coefficient, value) for index, (coefficient, value) in chosen.items()]
 
