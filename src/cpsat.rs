@@ -1,6 +1,6 @@
 // CP-SAT model writer
 
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 
 /// An integer or Boolean variable of a model, by its index.
@@ -24,6 +24,19 @@ impl Var {
 impl Lit {
     pub fn not(self) -> Lit {
         Lit(-self.0 - 1)
+    }
+
+    pub fn var(self) -> Var {
+        Var(if self.0 >= 0 { self.0 as usize } else { (-self.0 - 1) as usize })
+    }
+
+    pub fn positive(self) -> bool {
+        self.0 >= 0
+    }
+
+    /// Whether the literal is true under the values.
+    pub fn truth(&self, value: &dyn Fn(Var) -> i64) -> bool {
+        (value(self.var()) != 0) == self.positive()
     }
 
     /// The literal as a 0/1 expression: its variable, or one less its variable.
@@ -99,25 +112,121 @@ impl Expr {
     }
 }
 
-/// A model in CP-SAT's text format (a CpModelProto in protobuf text), with named variables.
+/// What a constraint requires.
+#[derive(Clone, Debug)]
+enum Body {
+    Linear(Expr, i64, i64),
+    Any(Vec<Lit>),
+    All(Vec<Lit>),
+    ExactlyOne(Vec<Lit>),
+    AllDifferent(Vec<Expr>),
+    Maximum(Expr, Vec<Expr>),
+    Circuit(Vec<(usize, usize, Lit)>),
+}
+
+#[derive(Clone, Debug)]
+struct Constraint {
+    name: String,
+    enforced: Vec<Lit>,
+    body: Body,
+}
+
+/// A model in CP-SAT's text format (a CpModelProto in protobuf text), with named variables and, where the caller
+/// names them, named constraints.
 pub struct Model {
     title: String,
     variables: Vec<(String, i64, i64)>,
     names: BTreeMap<String, Var>,
-    constraints: Vec<String>,
+    constraints: Vec<Constraint>,
     objective: Option<Expr>,
     enumerated: Vec<Var>,
     hints: BTreeMap<Var, i64>,
     feasible: bool,
+    /// Name of the next constraint, and whether every constraint must have one.
+    label: Option<String>,
+    named: bool,
 }
 
 fn literals(list: &[Lit]) -> String {
     list.iter().map(|lit| lit.0.to_string()).collect::<Vec<_>>().join(", ")
 }
 
+fn linear_text(expr: &Expr, low: i64, high: i64) -> String {
+    let merged = expr.merged();
+    let (low, high) = (low.saturating_sub(merged.offset), high.saturating_sub(merged.offset));
+    let vars: Vec<String> = merged.terms.iter().map(|(var, _)| var.0.to_string()).collect();
+    let coefficients: Vec<String> = merged.terms.iter().map(|(_, coefficient)| coefficient.to_string()).collect();
+    format!("linear {{ vars: [{}] coeffs: [{}] domain: [{low}, {high}] }}", vars.join(", "), coefficients.join(", "))
+}
+
+impl Body {
+    fn text(&self) -> String {
+        match self {
+            Body::Linear(expr, low, high) => linear_text(expr, *low, *high),
+            Body::Any(list) => format!("bool_or {{ literals: [{}] }}", literals(list)),
+            Body::All(list) => format!("bool_and {{ literals: [{}] }}", literals(list)),
+            Body::ExactlyOne(list) => format!("exactly_one {{ literals: [{}] }}", literals(list)),
+            Body::AllDifferent(list) => {
+                let exprs: Vec<String> = list.iter().map(|expr| format!("exprs {{ {} }}", expr.text())).collect();
+                format!("all_diff {{ {} }}", exprs.join(" "))
+            }
+            Body::Maximum(target, list) => {
+                let exprs: Vec<String> = list.iter().map(|expr| format!("exprs {{ {} }}", expr.text())).collect();
+                format!("lin_max {{ target {{ {} }} {} }}", target.text(), exprs.join(" "))
+            }
+            Body::Circuit(arcs) => {
+                let tails: Vec<String> = arcs.iter().map(|arc| arc.0.to_string()).collect();
+                let heads: Vec<String> = arcs.iter().map(|arc| arc.1.to_string()).collect();
+                let list: Vec<Lit> = arcs.iter().map(|arc| arc.2).collect();
+                format!("circuit {{ tails: [{}] heads: [{}] literals: [{}] }}", tails.join(", "), heads.join(", "), literals(&list))
+            }
+        }
+    }
+
+    /// Whether the values keep it; a circuit counts as kept, since no model that is checked holds one.
+    fn holds(&self, value: &dyn Fn(Var) -> i64) -> bool {
+        let truth = |lit: &Lit| lit.truth(value);
+        let sum = |expr: &Expr| expr.terms.iter().map(|(var, coefficient)| coefficient * value(*var)).sum::<i64>() + expr.offset;
+        match self {
+            Body::Linear(expr, low, high) => (*low..=*high).contains(&sum(expr)),
+            Body::Any(list) => list.iter().any(truth),
+            Body::All(list) => list.iter().all(truth),
+            Body::ExactlyOne(list) => list.iter().filter(|lit| truth(lit)).count() == 1,
+            Body::AllDifferent(list) => {
+                let values: BTreeSet<i64> = list.iter().map(sum).collect();
+                values.len() == list.len()
+            }
+            Body::Maximum(target, list) => list.iter().map(sum).max() == Some(sum(target)),
+            Body::Circuit(_) => true,
+        }
+    }
+
+    fn vars(&self) -> Vec<Var> {
+        let of_lits = |list: &[Lit]| list.iter().map(|lit| lit.var()).collect::<Vec<_>>();
+        match self {
+            Body::Linear(expr, ..) => expr.terms.iter().map(|(var, _)| *var).collect(),
+            Body::Any(list) | Body::All(list) | Body::ExactlyOne(list) => of_lits(list),
+            Body::AllDifferent(list) => list.iter().flat_map(|expr| expr.terms.iter().map(|(var, _)| *var)).collect(),
+            Body::Maximum(target, list) => std::iter::once(target).chain(list).flat_map(|expr| expr.terms.iter().map(|(var, _)| *var)).collect(),
+            Body::Circuit(arcs) => arcs.iter().map(|arc| arc.2.var()).collect(),
+        }
+    }
+}
+
 impl Model {
     pub fn new(title: &str) -> Model {
-        Model { title: title.to_string(), variables: Vec::new(), names: BTreeMap::new(), constraints: Vec::new(), objective: None, enumerated: Vec::new(), hints: BTreeMap::new(), feasible: false }
+        Model {
+            title: title.to_string(),
+            variables: Vec::new(),
+            names: BTreeMap::new(),
+            constraints: Vec::new(),
+            objective: None,
+            enumerated: Vec::new(),
+            hints: BTreeMap::new(),
+            feasible: false,
+            label: None,
+            named: false,
+        }
     }
 
     /// A new integer variable; a name is given once.
@@ -146,22 +255,39 @@ impl Model {
         self.variables.len()
     }
 
-    fn push(&mut self, enforced: &[Lit], body: String) {
-        let mut text = String::from("constraints {");
-        if !enforced.is_empty() {
-            write!(text, " enforcement_literal: [{}]", literals(enforced)).unwrap();
-        }
-        write!(text, " {body} }}").unwrap();
-        self.constraints.push(text);
+    /// Variables not held to one value.
+    pub fn open(&self) -> usize {
+        self.variables.iter().filter(|(_, low, high)| low < high).count()
+    }
+
+    /// Hold a variable to one value of its range.
+    pub fn fix(&mut self, var: Var, value: i64) {
+        let entry = &mut self.variables[var.0];
+        assert!(entry.1 <= value && value <= entry.2, "{value} is outside the range of {}", entry.0);
+        entry.1 = value;
+        entry.2 = value;
+    }
+
+    /// Every constraint from now on must be named, and a constraint without a name stops the generator.
+    pub fn require_names(&mut self) {
+        self.named = true;
+    }
+
+    /// Name the next constraint, by its rule, nets and place.
+    pub fn at(&mut self, name: String) -> &mut Model {
+        self.label = Some(name);
+        self
+    }
+
+    fn push(&mut self, enforced: &[Lit], body: Body) {
+        let name = self.label.take().unwrap_or_default();
+        assert!(!self.named || !name.is_empty(), "a constraint of {} has no name: {}", self.title.lines().next().unwrap_or(""), body.text());
+        self.constraints.push(Constraint { name, enforced: enforced.to_vec(), body });
     }
 
     /// low <= expr <= high, where every literal of `enforced` is true.
     pub fn linear(&mut self, enforced: &[Lit], expr: &Expr, low: i64, high: i64) {
-        let merged = expr.merged();
-        let (low, high) = (low.saturating_sub(merged.offset), high.saturating_sub(merged.offset));
-        let vars: Vec<String> = merged.terms.iter().map(|(var, _)| var.0.to_string()).collect();
-        let coefficients: Vec<String> = merged.terms.iter().map(|(_, coefficient)| coefficient.to_string()).collect();
-        self.push(enforced, format!("linear {{ vars: [{}] coeffs: [{}] domain: [{low}, {high}] }}", vars.join(", "), coefficients.join(", ")));
+        self.push(enforced, Body::Linear(expr.merged(), low, high));
     }
 
     pub fn at_least(&mut self, enforced: &[Lit], expr: &Expr, low: i64) {
@@ -178,35 +304,30 @@ impl Model {
 
     /// At least one literal is true.
     pub fn any(&mut self, enforced: &[Lit], list: &[Lit]) {
-        self.push(enforced, format!("bool_or {{ literals: [{}] }}", literals(list)));
+        self.push(enforced, Body::Any(list.to_vec()));
     }
 
     /// Every literal is true.
     pub fn all(&mut self, enforced: &[Lit], list: &[Lit]) {
-        self.push(enforced, format!("bool_and {{ literals: [{}] }}", literals(list)));
+        self.push(enforced, Body::All(list.to_vec()));
     }
 
     pub fn exactly_one(&mut self, list: &[Lit]) {
-        self.push(&[], format!("exactly_one {{ literals: [{}] }}", literals(list)));
+        self.push(&[], Body::ExactlyOne(list.to_vec()));
     }
 
     pub fn all_different(&mut self, list: &[Expr]) {
-        let exprs: Vec<String> = list.iter().map(|expr| format!("exprs {{ {} }}", expr.text())).collect();
-        self.push(&[], format!("all_diff {{ {} }}", exprs.join(" ")));
+        self.push(&[], Body::AllDifferent(list.to_vec()));
     }
 
     /// target = the greatest of the expressions.
     pub fn maximum(&mut self, target: &Expr, list: &[Expr]) {
-        let exprs: Vec<String> = list.iter().map(|expr| format!("exprs {{ {} }}", expr.text())).collect();
-        self.push(&[], format!("lin_max {{ target {{ {} }} {} }}", target.text(), exprs.join(" ")));
+        self.push(&[], Body::Maximum(target.clone(), list.to_vec()));
     }
 
     /// The true arcs (tail, head, literal) form one circuit through every node.
     pub fn circuit(&mut self, arcs: &[(usize, usize, Lit)]) {
-        let tails: Vec<String> = arcs.iter().map(|arc| arc.0.to_string()).collect();
-        let heads: Vec<String> = arcs.iter().map(|arc| arc.1.to_string()).collect();
-        let list: Vec<Lit> = arcs.iter().map(|arc| arc.2).collect();
-        self.push(&[], format!("circuit {{ tails: [{}] heads: [{}] literals: [{}] }}", tails.join(", "), heads.join(", "), literals(&list)));
+        self.push(&[], Body::Circuit(arcs.to_vec()));
     }
 
     pub fn minimize(&mut self, expr: Expr) {
@@ -222,6 +343,59 @@ impl Model {
     /// A value to try first; the solver step may take it or not, and it changes no answer.
     pub fn hint(&mut self, var: Var, value: i64) {
         self.hints.insert(var, value);
+    }
+
+    pub fn hinted(&self, var: Var) -> Option<i64> {
+        self.hints.get(&var).copied()
+    }
+
+    /// The hint by name, taken out of the model so that its text holds none, as JSON; and the names of the
+    /// variables that it leaves without a value.
+    pub fn take_hint(&mut self) -> (String, Vec<String>) {
+        let hints = std::mem::take(&mut self.hints);
+        let missing: Vec<String> = (0..self.variables.len()).filter(|index| !hints.contains_key(&Var(*index))).map(|index| self.variables[index].0.clone()).collect();
+        let mut out = String::from("{\n");
+        let lines: Vec<String> = hints.iter().map(|(var, value)| format!(" \"{}\": {value}", self.name(*var))).collect();
+        out.push_str(&lines.join(",\n"));
+        out.push_str("\n}\n");
+        (out, missing)
+    }
+
+    /// The constraints that the hint breaks, by index, where every variable has a value.
+    pub fn broken(&self) -> Option<Vec<usize>> {
+        if self.hints.len() != self.variables.len() {
+            return None;
+        }
+        let value = |var: Var| self.hints[&var];
+        let mut found: Vec<usize> = Vec::new();
+        for (index, (_, low, high)) in self.variables.iter().enumerate() {
+            if !(*low..=*high).contains(&value(Var(index))) {
+                found.push(usize::MAX - index);
+            }
+        }
+        for (index, constraint) in self.constraints.iter().enumerate() {
+            if constraint.enforced.iter().all(|lit| lit.truth(&value)) && !constraint.body.holds(&value) {
+                found.push(index);
+            }
+        }
+        Some(found)
+    }
+
+    /// A broken constraint's name, and the variables that it holds; an index past the constraints is a variable
+    /// outside its range.
+    pub fn constraint(&self, index: usize) -> (String, Vec<Var>) {
+        if index >= self.constraints.len() {
+            let var = Var(usize::MAX - index);
+            return (format!("domain {}", self.name(var)), vec![var]);
+        }
+        let constraint = &self.constraints[index];
+        let mut vars = constraint.body.vars();
+        vars.extend(constraint.enforced.iter().map(|lit| lit.var()));
+        (constraint.name.clone(), vars)
+    }
+
+    pub fn constraints(&self) -> usize {
+        self.constraints.len()
     }
 
     /// Variables whose values tell one solution from another; the solver step lists every solution at the optimum.
@@ -253,7 +427,14 @@ impl Model {
             writeln!(out, "variables {{ name: \"{name}\" domain: [{low}, {high}] }}").unwrap();
         }
         for constraint in &self.constraints {
-            writeln!(out, "{constraint}").unwrap();
+            out.push_str("constraints {");
+            if !constraint.name.is_empty() {
+                write!(out, " name: \"{}\"", constraint.name.replace(['"', '\\'], "")).unwrap();
+            }
+            if !constraint.enforced.is_empty() {
+                write!(out, " enforcement_literal: [{}]", literals(&constraint.enforced)).unwrap();
+            }
+            writeln!(out, " {} }}", constraint.body.text()).unwrap();
         }
         if let Some(objective) = &self.objective {
             let merged = objective.merged();

@@ -59,6 +59,9 @@ pub struct Net {
     /// Vias whose Metal1 landing lacks area (off the net's fixed metal), each with the Metal1 wires at its landing
     /// that add enough: a path through such a via takes one of them next to it.
     pub landings: BTreeMap<usize, BTreeSet<usize>>,
+    /// Resources that stand near the net's fixed metal without touching it, each with the resources that fill
+    /// the gap: the net uses one only with a filler.
+    pub needs: Vec<(usize, Vec<usize>)>,
 }
 
 /// The guide: each net's resources, the place taken at each terminal, and the count of resources that still
@@ -121,7 +124,9 @@ impl Pressure {
     }
 }
 
-pub fn route(graph: &Graph, nets: &[Net], settings: Settings) -> Guide {
+/// Route the nets. A round with no contested resource and every terminal reached is given to `judge`, which
+/// returns the resources that break a rule the guide does not see; they count as contested and gain history.
+pub fn route(graph: &Graph, nets: &[Net], settings: Settings, judge: &mut dyn FnMut(&[BTreeSet<usize>]) -> Vec<usize>) -> Guide {
     let count = graph.cost.len();
     let mut adjacent: Vec<Vec<(usize, usize)>> = vec![Vec::new(); count];
     for (a, b, link) in &graph.links {
@@ -136,7 +141,8 @@ pub fn route(graph: &Graph, nets: &[Net], settings: Settings) -> Guide {
     let mut best_round: Option<(usize, usize, Vec<BTreeSet<usize>>, Vec<Vec<Option<usize>>>)> = None;
     let mut rounds = 0;
     let mut seed: u64 = 1;
-    for round in 0..settings.rounds {
+    let rounds_wanted: usize = std::env::var("OPRIL_GUIDE_ROUNDS").ok().and_then(|text| text.parse().ok()).unwrap_or(settings.rounds);
+    for round in 0..rounds_wanted {
         rounds = round + 1;
         let mut unreached = 0;
         // nets in a new order each round, drawn from a fixed seed so that the guide repeats
@@ -302,6 +308,38 @@ pub fn route(graph: &Graph, nets: &[Net], settings: Settings) -> Guide {
                 take(terminal, place, &mut tree, &mut resources, &mut chosen);
                 open.retain(|one| *one != terminal);
             }
+            // a net of one terminal takes its cheapest place
+            if !rooted {
+                let best = (0..net.terminals[0].len())
+                    .filter_map(|place| net.terminals[0][place].nodes.iter().filter_map(|node| entry(0, place, *node).map(|extra| (extra + cost(*node), place))).min_by(|a, b| a.0.total_cmp(&b.0)))
+                    .min_by(|a, b| a.0.total_cmp(&b.0));
+                if let Some((_, place)) = best {
+                    take(0, place, &mut tree, &mut resources, &mut chosen);
+                    for node in net.terminals[0][place].nodes.iter().filter(|node| allowed(**node)) {
+                        hold(&mut resources, *node);
+                    }
+                }
+            }
+            // a chosen piece of Metal1 that lacks area and that no path left takes the cheapest wire that adds it
+            for (terminal, place) in chosen.iter().enumerate() {
+                let Some(place) = place else { continue };
+                let nodes: Vec<usize> = net.terminals[terminal][*place].nodes.iter().copied().filter(|node| net.lacking.contains_key(node) && allowed(*node)).collect();
+                if nodes.is_empty() || nodes.iter().any(|node| net.lacking[node].iter().any(|wire| resources.contains(wire))) {
+                    continue;
+                }
+                let stub = nodes
+                    .iter()
+                    .flat_map(|node| adjacent[*node].iter().map(move |(next, link)| (*node, *next, *link)))
+                    .filter(|(node, next, link)| net.lacking[node].contains(link) && allowed(*link) && allowed(*next))
+                    .map(|(node, next, link)| (cost(*&link) + cost(next) + cost(node), node, next, link))
+                    .min_by(|a, b| a.0.total_cmp(&b.0));
+                if let Some((_, node, next, link)) = stub {
+                    hold(&mut resources, node);
+                    hold(&mut resources, link);
+                    hold(&mut resources, next);
+                    tree.insert(next);
+                }
+            }
             let given: usize = chosen.iter().enumerate().filter_map(|(terminal, place)| place.map(|place| net.terminals[terminal][place].points)).sum();
             let missed = if tree.is_empty() { net.terminals.len() } else { open.len() };
             unreached += missed + net.access.saturating_sub(given);
@@ -320,12 +358,35 @@ pub fn route(graph: &Graph, nets: &[Net], settings: Settings) -> Guide {
                 let mine = &used[index];
                 let notch = graph.notches[*resource].iter().any(|(one, fillers)| mine.contains(one) && !fillers.iter().any(|filler| mine.contains(filler)));
                 if pressure.others(*resource, net.net) > 0 || notch {
+                    if std::env::var_os("OPRIL_GUIDE_DEBUG").is_some() && round % 100 == 0 && round < 0 {
+                        let why: Vec<_> = graph.notches[*resource].iter().filter(|(one, fillers)| mine.contains(one) && !fillers.iter().any(|filler| mine.contains(filler))).collect();
+                        eprintln!("round {round} net {} resource {resource} others {} notch {why:?}", net.net, pressure.others(*resource, net.net));
+                    }
                     clashing += 1;
                     if pressure.others(*resource, net.net) > 0 || !fixed.contains(resource) {
                         history[*resource] += settings.history;
                     }
                 }
             }
+        }
+        // resources near the net's fixed metal without a filler
+        for (index, net) in nets.iter().enumerate() {
+            for (resource, fillers) in &net.needs {
+                if used[index].contains(resource) && !fillers.iter().any(|filler| used[index].contains(filler)) {
+                    if std::env::var_os("OPRIL_GUIDE_DEBUG").is_some() && round % 100 == 0 && round < 0 {
+                        eprintln!("round {round} net {} need {resource} fillers {fillers:?}", net.net);
+                    }
+                    clashing += 1;
+                    history[*resource] += settings.history;
+                }
+            }
+        }
+        if clashing == 0 && unreached == 0 {
+            let contested = judge(&used);
+            for resource in &contested {
+                history[*resource] += settings.history;
+            }
+            clashing = contested.len();
         }
         if best_round.as_ref().is_none_or(|(c, u, _, _)| (unreached, clashing) < (*u, *c)) {
             best_round = Some((clashing, unreached, used.clone(), places.clone()));
@@ -345,7 +406,7 @@ mod tests {
 
     /// A net with no area, access or landing needs.
     fn plain(net: usize, terminals: Vec<Vec<Place>>) -> Net {
-        Net { net, terminals, lacking: BTreeMap::new(), access: 0, landings: BTreeMap::new() }
+        Net { net, terminals, lacking: BTreeMap::new(), access: 0, landings: BTreeMap::new(), needs: Vec::new() }
     }
 
     fn place(nodes: &[usize]) -> Place {
@@ -377,7 +438,7 @@ mod tests {
         // net 0 from the lower left to the lower right, net 1 from the lower middle up: net 0 must go round
         let graph = grid(3, 5);
         let nets = [plain(0, vec![vec![place(&[0])], vec![place(&[4])]]), plain(1, vec![vec![place(&[2])], vec![place(&[7])]])];
-        let guide = route(&graph, &nets, SETTINGS);
+        let guide = route(&graph, &nets, SETTINGS, &mut |_| Vec::new());
         assert_eq!(guide.clashes, 0);
         let a = &guide.used[0].1;
         let b = &guide.used[1].1;
@@ -390,7 +451,7 @@ mod tests {
         // both nets need node 1 of a three-node line, so the clash stays to the last round
         let graph = Graph { cost: vec![1, 1, 1, 5, 5], links: vec![(0, 1, 3), (1, 2, 4)], owners: vec![vec![0, 1]; 5], conflicts: vec![Vec::new(); 5], notches: vec![Vec::new(); 5], moves: vec![Move::Lower; 5], run: 0 };
         let nets = [plain(0, vec![vec![place(&[0])], vec![place(&[2])]]), plain(1, vec![vec![place(&[1])], vec![place(&[2])]])];
-        let guide = route(&graph, &nets, SETTINGS);
+        let guide = route(&graph, &nets, SETTINGS, &mut |_| Vec::new());
         assert!(guide.clashes > 0);
         assert_eq!(guide.rounds, SETTINGS.rounds);
     }
@@ -402,7 +463,7 @@ mod tests {
         graph.conflicts[2].push(7);
         graph.conflicts[7].push(2);
         let nets = [plain(0, vec![vec![place(&[0])], vec![place(&[4])]]), plain(1, vec![vec![place(&[7])], vec![place(&[8])]])];
-        let guide = route(&graph, &nets, SETTINGS);
+        let guide = route(&graph, &nets, SETTINGS, &mut |_| Vec::new());
         assert_eq!(guide.clashes, 0);
         let a = &guide.used[0].1;
         assert!(!a.contains(&2) && a.contains(&12), "net 0 did not go round node 2: {a:?}");
@@ -414,7 +475,7 @@ mod tests {
         let mut graph = grid(2, 3);
         graph.owners[1] = vec![1];
         let nets = [plain(0, vec![vec![place(&[0])], vec![place(&[2])]])];
-        let guide = route(&graph, &nets, SETTINGS);
+        let guide = route(&graph, &nets, SETTINGS, &mut |_| Vec::new());
         assert!(!guide.used[0].1.contains(&1) && guide.used[0].1.contains(&4));
     }
 
@@ -423,7 +484,7 @@ mod tests {
         // the root may be reached at node 0 or node 4, not both: the tree keeps one and joins 1 and 3 through 2
         let graph = grid(1, 5);
         let nets = [plain(0, vec![vec![place(&[0]), place(&[4])], vec![place(&[1])], vec![place(&[3])]])];
-        let guide = route(&graph, &nets, SETTINGS);
+        let guide = route(&graph, &nets, SETTINGS, &mut |_| Vec::new());
         let used = &guide.used[0].1;
         assert!(used.contains(&2) && !(used.contains(&0) && used.contains(&4)), "{used:?}");
     }
@@ -434,9 +495,9 @@ mod tests {
         // the first row may not turn up there, and a path to node 6 from node 0 must climb at node 1
         let mut graph = grid(2, 3);
         let rung = graph.links.iter().find(|link| (link.0, link.1) == (1, 4)).unwrap().2;
-        let nets = [Net { net: 0, terminals: vec![vec![place(&[0])], vec![place(&[4])]], lacking: BTreeMap::from([(4, BTreeSet::from([rung]))]), access: 0, landings: BTreeMap::new() }];
+        let nets = [Net { net: 0, terminals: vec![vec![place(&[0])], vec![place(&[4])]], lacking: BTreeMap::from([(4, BTreeSet::from([rung]))]), access: 0, landings: BTreeMap::new(), needs: Vec::new() }];
         graph.cost[rung] = 1000;
-        let guide = route(&graph, &nets, SETTINGS);
+        let guide = route(&graph, &nets, SETTINGS, &mut |_| Vec::new());
         assert!(guide.used[0].1.contains(&rung), "{:?}", guide.used[0].1);
     }
 
@@ -456,7 +517,7 @@ mod tests {
             plain(0, vec![vec![place(&[0])], vec![place(&[2])]]),
             plain(1, vec![vec![place(&[0, 2])], vec![choice(2, 5), choice(0, 6)]]),
         ];
-        let guide = route(&graph, &nets, SETTINGS);
+        let guide = route(&graph, &nets, SETTINGS, &mut |_| Vec::new());
         assert_eq!(guide.places[1], vec![Some(0), Some(1)]);
         assert!(guide.used[1].1.contains(&6) && !guide.used[1].1.contains(&5));
     }
@@ -468,7 +529,7 @@ mod tests {
         graph.notches[1].push((4, vec![]));
         graph.notches[4].push((1, vec![]));
         let nets = [plain(0, vec![vec![place(&[0])], vec![place(&[2])], vec![place(&[4])]])];
-        let guide = route(&graph, &nets, SETTINGS);
+        let guide = route(&graph, &nets, SETTINGS, &mut |_| Vec::new());
         let used = &guide.used[0].1;
         assert_eq!(guide.clashes, 0);
         assert!(!used.contains(&1) && used.contains(&3) && used.contains(&5), "{used:?}");
@@ -481,7 +542,7 @@ mod tests {
         graph.notches[1].push((4, vec![0]));
         graph.notches[4].push((1, vec![0]));
         let nets = [plain(0, vec![vec![place(&[0])], vec![place(&[2])], vec![place(&[4])]])];
-        let guide = route(&graph, &nets, SETTINGS);
+        let guide = route(&graph, &nets, SETTINGS, &mut |_| Vec::new());
         assert_eq!((guide.clashes, guide.rounds), (0, 1));
     }
 
@@ -491,7 +552,7 @@ mod tests {
         let mut graph = grid(1, 3);
         graph.owners[2] = vec![1];
         let nets = [plain(0, vec![vec![place(&[0])], vec![place(&[2])]])];
-        let guide = route(&graph, &nets, SETTINGS);
+        let guide = route(&graph, &nets, SETTINGS, &mut |_| Vec::new());
         assert_eq!((guide.clashes, guide.unreached, guide.rounds), (0, 1, SETTINGS.rounds));
     }
 }

@@ -18,6 +18,7 @@ mod solution;
 mod spice;
 mod stage;
 mod tech;
+mod route;
 mod track;
 mod verilog;
 mod widen;
@@ -31,7 +32,8 @@ use stage::StageModel;
 use tech::Tech;
 
 const USAGE: &str = "usage: opril model|row|drawn|track|orders|draw CELL | opril site
-       opril widen CELL --seed N --limit T [--track-limit T] [--most N] [--python FILE]
+       opril route CELL --seed N --limit T --repair N [--python FILE]
+       opril widen CELL --seed N --limit T [--track-limit T] [--repair N] [--most N] [--python FILE]
        opril char [--corner NAME]... [--jobs N] CELL... | opril verilog --lib FILE CELL...
 options: --cells DIR (cells)  --tech DIR (tech)  --build DIR (build)  --limits FILE (signoff/opril.limits.toml)
          --sites N and --metal3 stand in for the recipe's [routing]";
@@ -48,6 +50,7 @@ struct Options {
     limit: Option<String>,
     track_limit: Option<String>,
     most: i64,
+    repair: Option<i64>,
     python: PathBuf,
     cells: PathBuf,
     tech: PathBuf,
@@ -68,6 +71,7 @@ fn options(arguments: &[String]) -> Result<Options> {
         limit: None,
         track_limit: None,
         most: 8,
+        repair: None,
         python: PathBuf::from(".venv/bin/python"),
         cells: PathBuf::from("cells"),
         tech: PathBuf::from("tech"),
@@ -90,13 +94,13 @@ fn options(arguments: &[String]) -> Result<Options> {
             "--limit" => found.limit = Some(value("--limit")?),
             "--track-limit" => found.track_limit = Some(value("--track-limit")?),
             "--python" => found.python = PathBuf::from(value("--python")?),
-            "--sites" | "--most" => {
+            "--sites" | "--most" | "--repair" => {
                 let text = value(word)?;
                 let count = text.parse().ok().filter(|count: &i64| *count >= 0).ok_or_else(|| Error::new(format!("{word} {text} is no count")))?;
-                if word == "--sites" {
-                    found.sites = Some(count);
-                } else {
-                    found.most = count;
+                match word.as_str() {
+                    "--sites" => found.sites = Some(count),
+                    "--most" => found.most = count,
+                    _ => found.repair = Some(count),
                 }
             }
             "--jobs" => {
@@ -112,6 +116,7 @@ fn options(arguments: &[String]) -> Result<Options> {
         "site" => names.is_empty(),
         "model" | "row" | "drawn" | "track" | "orders" | "draw" => names.len() == 1,
         "widen" => names.len() == 1 && found.seed.is_some() && found.limit.is_some(),
+        "route" => names.len() == 1 && found.seed.is_some() && found.limit.is_some() && found.repair.is_some(),
         "char" | "verilog" => !names.is_empty(),
         _ => false,
     };
@@ -281,6 +286,15 @@ fn clear(options: &Options, name: &str, models: &[&str]) -> Result<()> {
     for stem in models {
         remove(&folder.join(format!("{stem}.pbtxt")))?;
         remove(&folder.join(format!("{stem}.json")))?;
+        if *stem == "track" {
+            for extra in ["track.hint.json", "track.check.json", "track.route.json"] {
+                remove(&folder.join(extra))?;
+            }
+            let repairs = std::fs::read_dir(&folder).into_iter().flatten().flatten().map(|entry| entry.path());
+            for path in repairs.filter(|path| path.file_name().is_some_and(|name| name.to_string_lossy().starts_with("track_repair_"))) {
+                remove(&path)?;
+            }
+        }
     }
     let (gds, lef) = outputs(options, name);
     remove(&gds)?;
@@ -323,7 +337,11 @@ fn drawn_model(options: &Options, tech: &Tech, name: &str) -> Result<()> {
     write_model(&path, &row::model(tech, &source, &choices, &rules, Some(least + added), Some(&order)).text())
 }
 
-fn track_model(options: &Options, tech: &Tech, name: &str) -> Result<()> {
+/// Sites that widen's repairs grow to where the Makefile gives none.
+const REPAIR: i64 = 3;
+
+/// Write the track model and its hint, and route it where solver settings are given.
+fn track_model(options: &Options, tech: &Tech, name: &str, solve: Option<&route::Settings>) -> Result<()> {
     clear(options, name, &["track"])?;
     let source = load(options, tech, name)?;
     if source.recipe.stages.is_empty() {
@@ -344,10 +362,28 @@ fn track_model(options: &Options, tech: &Tech, name: &str) -> Result<()> {
 
     let layout = plan::Plan::new(tech, &source, &choices, &placed)?;
     let model = track::TrackModel::new(tech, &layout, &source)?;
-    let written = model.model();
-    let path = model_folder(options, name).join("track.pbtxt");
+    let mut written = model.model();
+    let broken = match written.broken() {
+        None => "leaves variables without a value".to_string(),
+        Some(list) if list.is_empty() => format!("keeps all {} constraints", written.constraints()),
+        Some(list) => {
+            let names: Vec<String> = list.iter().take(10).map(|index| written.constraint(*index).0).collect();
+            format!("breaks {} of {} constraints: {}", list.len(), written.constraints(), names.join("; "))
+        }
+    };
+    let (hint, missing) = written.take_hint();
+    if !missing.is_empty() {
+        return Err(Error::new(format!("the guide's hint of {name} gives no value to {} variables, first {}", missing.len(), missing[0])));
+    }
+    let folder = model_folder(options, name);
+    let path = folder.join("track.pbtxt");
     error::write_model(&path, &written.text())?;
-    println!("opril: wrote {}: {}, {} variables", path.display(), model.summary(), written.len());
+    error::write_text(&folder.join("track.hint.json"), &hint)?;
+    println!("opril: wrote {}: {}, {} variables; the guide's hint {broken}", path.display(), model.summary(), written.len());
+    if let Some(settings) = solve {
+        let word = route::solve(&model, &folder, settings)?;
+        println!("opril: {name} routed ({word})");
+    }
     Ok(())
 }
 
@@ -455,11 +491,21 @@ fn run(arguments: &[String]) -> Result<()> {
                 seed: options.seed.clone().expect("checked with the options"),
                 limit: options.limit.clone().expect("checked with the options"),
                 track_limit: options.track_limit.clone().or_else(|| options.limit.clone()).expect("checked with the options"),
+                repair: options.repair.unwrap_or(REPAIR),
                 most: options.most,
             },
             cell,
         ),
-        ("track", Some(cell)) => track_model(&options, &tech, cell),
+        ("track", Some(cell)) => track_model(&options, &tech, cell, None),
+        ("route", Some(cell)) => {
+            let settings = route::Settings {
+                python: options.python.clone(),
+                seed: options.seed.clone().expect("checked with the options"),
+                limit: options.limit.clone().expect("checked with the options"),
+                repair: options.repair.expect("checked with the options"),
+            };
+            track_model(&options, &tech, cell, Some(&settings))
+        }
         ("orders", Some(cell)) => orders(&options, &tech, cell),
         ("draw", Some(cell)) => draw(&options, &tech, cell),
         _ => Err(Error::new(USAGE)),

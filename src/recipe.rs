@@ -59,10 +59,6 @@ pub struct Routing {
     pub sites: i64,
     #[serde(default)]
     pub metal3: bool,
-    /// Whether the track model keeps each net to a guide routing found by negotiated congestion, for a cell
-    /// whose whole grid the solver does not decide within the track limit.
-    #[serde(default)]
-    pub guide: bool,
 }
 
 #[derive(Clone, Debug, Deserialize)]

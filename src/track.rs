@@ -279,6 +279,11 @@ pub struct TrackModel<'a> {
     guide_choices: BTreeSet<usize>,
     /// Resources of the guide still contested, terminals that it leaves unreached, and its rounds.
     pub guided: Option<(usize, usize, usize)>,
+    /// The links (wires and vias) at each node, and the wire between two nodes.
+    incident: Vec<Vec<usize>>,
+    edge_at: BTreeMap<(usize, usize), usize>,
+    /// Metal1 nodes that each choice's Metal1 touches.
+    choice_nodes: Vec<Vec<usize>>,
 }
 
 pub fn symbol(name: &str) -> String {
@@ -314,6 +319,9 @@ impl<'a> TrackModel<'a> {
             guide: BTreeSet::new(),
             guide_choices: BTreeSet::new(),
             guided: None,
+            incident: Vec::new(),
+            edge_at: BTreeMap::new(),
+            choice_nodes: Vec::new(),
         };
         let mut symbols: BTreeMap<String, String> = BTreeMap::new();
         let mut net = |model: &mut TrackModel, name: &str| -> Result<usize> {
@@ -432,6 +440,7 @@ impl<'a> TrackModel<'a> {
         }
         model.columns = columns.into_iter().collect();
         model.build_grid();
+        model.index();
         model.choose_nets();
         model.prune();
 
@@ -447,9 +456,7 @@ impl<'a> TrackModel<'a> {
                 ));
             }
         }
-        if source.recipe.routing.guide {
-            model.narrow();
-        }
+        model.guide();
         Ok(model)
     }
 
@@ -608,6 +615,123 @@ impl<'a> TrackModel<'a> {
                     });
                 }
             }
+        }
+    }
+
+    /// The links at each node, the wires by their ends, and the Metal1 nodes under each choice.
+    fn index(&mut self) {
+        self.incident = vec![Vec::new(); self.items.len()];
+        for (index, item) in self.items.iter().enumerate() {
+            let (a, b) = match item.kind {
+                Kind::Node { .. } => continue,
+                Kind::Edge { from, to, .. } => (from, to),
+                Kind::Via { lower, upper } => (lower, upper),
+            };
+            self.incident[a].push(index);
+            self.incident[b].push(index);
+            if matches!(item.kind, Kind::Edge { .. }) {
+                self.edge_at.insert((a.min(b), a.max(b)), index);
+            }
+        }
+        let metal1_nodes: Vec<usize> = (0..self.items.len()).filter(|index| self.stands(Level::Metal1, *index)).collect();
+        self.choice_nodes = self
+            .choices
+            .iter()
+            .map(|choice| {
+                let metal: Vec<Rect> = choice.shapes.iter().filter(|(layer, _)| *layer == Layer::Metal1).map(|(_, rect)| *rect).collect();
+                metal1_nodes.iter().copied().filter(|node| metal.iter().any(|rect| touching(rect, &self.items[*node].shapes[0].1))).collect()
+            })
+            .collect();
+    }
+
+    pub fn net_name(&self, net: usize) -> String {
+        self.nets[net].clone()
+    }
+
+    /// The nets that the model wires.
+    pub fn routed_nets(&self) -> BTreeSet<usize> {
+        (0..self.nets.len()).filter(|net| self.routed[*net]).collect()
+    }
+
+    /// For a repair: the nets that the broken constraints name, and every wired net with a terminal or a hinted
+    /// item within `reach` sites of a place that they name.
+    pub fn free_nets(&self, broken: &[String], reach: i64) -> BTreeSet<usize> {
+        let named = crate::route::named_nets(broken);
+        let places = crate::route::named_places(broken);
+        let margin = reach * self.tech.template.site_width;
+        let near = |rect: &Rect| places.iter().any(|x| rect.x0 - margin <= *x && *x <= rect.x1 + margin);
+        let mut free: BTreeSet<usize> = (0..self.nets.len()).filter(|net| named.contains(&symbol(&self.nets[*net]))).collect();
+        for (index, net) in &self.guide {
+            if self.items[*index].shapes.iter().any(|(_, rect)| near(rect)) {
+                free.insert(*net);
+            }
+        }
+        for terminal in &self.terminals {
+            let choices = terminal.choices.iter().flat_map(|choice| self.choices[*choice].shapes.iter().map(|(_, rect)| *rect));
+            if terminal.band.is_none() && terminal.fixed.iter().copied().chain(choices).any(|rect| near(&rect)) {
+                free.insert(terminal.net);
+            }
+        }
+        free.retain(|net| self.routed[*net]);
+        free
+    }
+
+    /// The model with every net outside `free` held to the hint: its items and its choices.
+    pub fn repair(&self, free: &BTreeSet<usize>) -> Model {
+        let mut model = self.build(&self.guide, &self.guide_choices, Some(free));
+        let names: Vec<String> = free.iter().map(|net| self.nets[*net].clone()).collect();
+        model.note(&format!("repair: nets {} free, every other net held to the guide's hint", names.join(" ")));
+        model
+    }
+
+    /// Variables of a repair that are not held to one value.
+    pub fn free_variables(&self, free: &BTreeSet<usize>) -> usize {
+        self.build(&self.guide, &self.guide_choices, Some(free)).open()
+    }
+
+    /// Nets by their symbols, sorted and joined by commas, for a constraint's name.
+    fn net_list(&self, nets: impl Iterator<Item = usize>) -> String {
+        let names: BTreeSet<String> = nets.map(|net| symbol(&self.nets[net])).collect();
+        names.into_iter().collect::<Vec<_>>().join(",")
+    }
+
+    fn track_of(&self, rect: &Rect) -> i64 {
+        let pitch = self.tech.template.track_pitch;
+        ((rect.y0 + rect.y1) / 2 + pitch / 2).div_euclid(pitch)
+    }
+
+    /// An item's place, as x in nm and track: a node's own, or the first end of a wire or via.
+    fn place(&self, item: usize) -> String {
+        let node = match self.items[item].kind {
+            Kind::Node { .. } => item,
+            Kind::Edge { from, .. } => from,
+            Kind::Via { lower, .. } => lower,
+        };
+        let Kind::Node { column, track, .. } = self.items[node].kind else { unreachable!("the end of a link is a node") };
+        format!("x{} t{track}", self.columns[column])
+    }
+
+    /// A choice's place: the centre of its Metal1, or of its first shape.
+    fn choice_place(&self, choice: usize) -> String {
+        let shapes = &self.choices[choice].shapes;
+        let rect = shapes.iter().find(|(layer, _)| *layer == Layer::Metal1).unwrap_or(&shapes[0]).1;
+        format!("x{} t{}", (rect.x0 + rect.x1) / 2, self.track_of(&rect))
+    }
+
+    fn owner_place(&self, owner: Owner) -> String {
+        match owner {
+            Owner::Item(index) => self.place(index),
+            Owner::Choice(index) => self.choice_place(index),
+            Owner::Fixed(_) => String::new(),
+        }
+    }
+
+    /// A terminal's place: its first fixed shape's, or its first choice's.
+    fn terminal_place(&self, number: usize) -> String {
+        let terminal = &self.terminals[number];
+        match terminal.fixed.first() {
+            Some(rect) => format!("x{} t{}", (rect.x0 + rect.x1) / 2, self.track_of(rect)),
+            None => terminal.choices.first().map_or(String::new(), |choice| self.choice_place(*choice)),
         }
     }
 
@@ -777,12 +901,13 @@ impl<'a> TrackModel<'a> {
         }
     }
 
-    /// Route every signal net by negotiated congestion (the guide), then keep for each net only the nodes at the
-    /// places of its guide's and its terminals' nodes, on either layer, and the wires and vias between them. VDD,
-    /// whose straps are optional, keeps its owners. The guide is also the model's hint; the solver chooses the pads, bars, band contacts, straps and
-    /// access points within what is kept, and every rule of the model holds.
-    fn narrow(&mut self) {
+    /// Route every signal net by negotiated congestion (the guide) on the model's own grid, and take its routing,
+    /// with band contacts reserved before it, as the hint of the model. A round that the guide finds clean is
+    /// judged against every constraint of the whole model, and the resources of each constraint that its hint
+    /// breaks count as contested, so a guide that ends uncontested gives a hint that keeps every constraint.
+    fn guide(&mut self) {
         let count = self.items.len();
+        let bands = self.reserve_bands();
         let metal1_nodes: Vec<usize> = (0..count).filter(|index| self.stands(Level::Metal1, *index)).collect();
         let reach = |rects: &[Rect]| -> Vec<usize> {
             metal1_nodes.iter().copied().filter(|node| rects.iter().any(|rect| touching(rect, &self.items[*node].shapes[0].1))).collect()
@@ -807,8 +932,9 @@ impl<'a> TrackModel<'a> {
                 for piece in &terminal.fixed {
                     self.lacking_links(net, piece, &mut lacking);
                 }
+                // a terminal with choices takes exactly one of them, as the model does
                 let mut places: Vec<guide::Place> = Vec::new();
-                if !fixed.is_empty() {
+                if !fixed.is_empty() && terminal.choices.is_empty() {
                     places.push(guide::Place { nodes: fixed.clone(), resource: None, points: 0 });
                 }
                 for choice in terminal.choices.iter().filter(|choice| !self.banned[**choice]) {
@@ -876,7 +1002,25 @@ impl<'a> TrackModel<'a> {
                     .collect();
                 landings.insert(index, wires);
             }
-            nets.push(guide::Net { net, terminals, lacking, access, landings });
+            // items and pads near the net's fixed metal, each with the resources that fill the notch
+            let needs: Vec<(usize, Vec<usize>)> = self
+                .notches
+                .iter()
+                .filter(|(_, one, _)| *one == net)
+                .map(|(at, _, fillers)| {
+                    let resource = if *at >= count { count + (usize::MAX - at) } else { *at };
+                    let fillers = fillers
+                        .iter()
+                        .filter_map(|owner| match owner {
+                            Owner::Item(index) => Some(*index),
+                            Owner::Choice(index) => Some(count + index),
+                            Owner::Fixed(_) => None,
+                        })
+                        .collect();
+                    (resource, fillers)
+                })
+                .collect();
+            nets.push(guide::Net { net, terminals, lacking, access, landings, needs });
         }
 
         // resources that two nets may not share: the model's spacing between items and choices, less items that
@@ -912,9 +1056,16 @@ impl<'a> TrackModel<'a> {
                     }
                     conflicts[*x].push(*y);
                     conflicts[*y].push(*x);
-                    if !touching(a, b) && !self.shapes_touch(*x, *y, count) {
-                        let gap = between(a, b);
-                        let fillers: Vec<usize> = list.iter().filter(|(one, z)| z != x && z != y && covers(one, &gap)).map(|(_, z)| *z).collect();
+                    // two cuts keep their spacing whatever their nets, and the poly of two pads keeps Gat.b unless
+                    // it touches, with no filler
+                    let cut = matches!(layer, Layer::Via1 | Layer::Via2 | Layer::Cont);
+                    if cut || (!touching(a, b) && !self.shapes_touch(*x, *y, count)) {
+                        let fillers: Vec<usize> = if cut || *layer == Layer::GatPoly {
+                            Vec::new()
+                        } else {
+                            let gap = between(a, b);
+                            list.iter().filter(|(one, z)| z != x && z != y && covers(one, &gap)).map(|(_, z)| *z).collect()
+                        };
                         notches[*x].push((*y, fillers.clone()));
                         notches[*y].push((*x, fillers));
                     }
@@ -980,46 +1131,143 @@ impl<'a> TrackModel<'a> {
             })
             .chain(self.choices.iter().map(|_| guide::Move::Lower))
             .collect();
-        let graph = guide::Graph { cost, links, owners, conflicts, notches, moves, run: self.sizes.run2 };
-        let found = guide::route(&graph, &nets, guide::SETTINGS);
-        self.guided = Some((found.clashes, found.unreached, found.rounds));
-
-        // each net keeps the places (column and track, on any layer) of the nodes of its guide and its terminals
-        let spot = |index: usize| match self.items[index].kind {
-            Kind::Node { column, track, .. } => Some((column, track)),
-            _ => None,
-        };
-        for (net, used) in &found.used {
-            let mut keep: BTreeSet<(usize, i64)> = used.iter().copied().filter(|index| *index < count).filter_map(spot).collect();
-            for one in nets.iter().filter(|one| one.net == *net) {
-                keep.extend(one.terminals.iter().flatten().flat_map(|place| place.nodes.iter().copied()).filter_map(spot));
-                // a pin keeps the Metal1 step along a track from each of its places, where its access points lie
-                if one.access > 0 {
-                    let nodes: BTreeSet<usize> = one.terminals.iter().flatten().flat_map(|place| place.nodes.iter().copied()).collect();
-                    for item in &self.items {
-                        if let Kind::Edge { from, to, vertical: false } = item.kind {
-                            if item.shapes[0].0 == Layer::Metal1 && (nodes.contains(&from) || nodes.contains(&to)) {
-                                keep.extend(spot(from));
-                                keep.extend(spot(to));
-                            }
-                        }
+        // nothing of a signal net comes near a reserved band contact
+        for band in &bands {
+            for (layer, rect) in &self.choices[*band].shapes {
+                for (shape, resource) in by_layer.get(layer).into_iter().flatten() {
+                    if closer(rect, shape, spacing(self.tech, *layer, rect, shape)) {
+                        owners[*resource].clear();
                     }
                 }
             }
-            for index in 0..count {
-                if spot(index).is_some_and(|at| !keep.contains(&at)) {
-                    self.owners[index].retain(|one| one != net);
+        }
+        let graph = guide::Graph { cost, links, owners, conflicts, notches, moves, run: self.sizes.run2 };
+
+        // judge each clean round against the whole model: the resources of each broken constraint, or every
+        // resource of the nets that it names where it holds none, are contested
+        let order: Vec<usize> = nets.iter().map(|one| one.net).collect();
+        let mut resources: BTreeMap<String, usize> = BTreeMap::new();
+        for (index, item) in self.items.iter().enumerate() {
+            for net in &self.owners[index] {
+                resources.insert(format!("{}__{}", item.name, symbol(&self.nets[*net])), index);
+            }
+        }
+        for (index, choice) in self.choices.iter().enumerate() {
+            resources.insert(choice.name.clone(), count + index);
+        }
+        let symbols: BTreeMap<String, usize> = (0..self.nets.len()).map(|net| (symbol(&self.nets[net]), net)).collect();
+        let mut judge = |used: &[BTreeSet<usize>]| -> Vec<usize> {
+            let (items, choices) = self.hint_sets(&order, used, &bands);
+            let model = self.build(&items, &choices, None);
+            let broken = model.broken().expect("the guide's hint gives every variable a value");
+            let mut contested: BTreeSet<usize> = BTreeSet::new();
+            if std::env::var_os("OPRIL_GUIDE_DEBUG").is_some() {
+                let names: Vec<String> = broken.iter().take(8).map(|index| model.constraint(*index).0).collect();
+                eprintln!("judge: {} broken: {}", broken.len(), names.join("; "));
+            }
+            for index in broken {
+                let (name, vars) = model.constraint(index);
+                let held: Vec<usize> = vars.iter().filter(|var| model.hinted(**var) == Some(1)).filter_map(|var| resources.get(model.name(*var)).copied()).collect();
+                if held.is_empty() {
+                    let named = name.split_whitespace().nth(1).unwrap_or("");
+                    for net in named.split(',').filter_map(|one| symbols.get(one)) {
+                        if let Some(at) = order.iter().position(|one| one == net) {
+                            contested.extend(used[at].iter().copied());
+                        }
+                    }
+                } else {
+                    contested.extend(held);
                 }
             }
-            for index in used {
+            contested.into_iter().collect()
+        };
+        if std::env::var_os("OPRIL_GUIDE_DEBUG").is_some() {
+        }
+        let found = guide::route(&graph, &nets, guide::SETTINGS, &mut judge);
+        if std::env::var_os("OPRIL_GUIDE_DEBUG").is_some() {
+            for (net, set) in &found.used {
+                let names: Vec<String> = set.iter().map(|index| if *index < count { self.items[*index].name.clone() } else { self.choices[*index - count].name.clone() }).collect();
+                eprintln!("guide {}: {}", self.nets[*net], names.join(" "));
+            }
+        }
+        self.guided = Some((found.clashes, found.unreached, found.rounds));
+        let used: Vec<BTreeSet<usize>> = found.used.iter().map(|(_, set)| set.clone()).collect();
+        let (items, choices) = self.hint_sets(&order, &used, &bands);
+        self.guide = items;
+        self.guide_choices = choices;
+    }
+
+    /// The hint's items by net and its choices: the guide's resources of each net, and the reserved band contacts.
+    fn hint_sets(&self, order: &[usize], used: &[BTreeSet<usize>], bands: &[usize]) -> (BTreeSet<(usize, usize)>, BTreeSet<usize>) {
+        let count = self.items.len();
+        let mut items = BTreeSet::new();
+        let mut choices: BTreeSet<usize> = bands.iter().copied().collect();
+        for (net, set) in order.iter().zip(used) {
+            for index in set {
                 if *index < count {
-                    self.guide.insert((*index, *net));
+                    items.insert((*index, *net));
                 } else {
-                    self.guide_choices.insert(*index - count);
+                    choices.insert(*index - count);
                 }
             }
         }
-        self.owners_of_both_ends();
+        (items, choices)
+    }
+
+    /// Band contacts for LU.d, chosen before the guide among the places that no fixed shape rules out: from the
+    /// left, the place within reach that the fewest pads and items come near, the rightmost of equals, until the
+    /// right side is within reach.
+    fn reserve_bands(&self) -> Vec<usize> {
+        let lu = self.tech.rules.lu_d;
+        let width = self.plan.width;
+        let places: Vec<(i64, usize)> = self
+            .choices
+            .iter()
+            .enumerate()
+            .filter_map(|(index, choice)| match choice.kind {
+                ChoiceKind::Band { x } if !self.banned[index] => Some((x, index)),
+                _ => None,
+            })
+            .collect();
+        let crowding = |band: usize| -> usize {
+            let mut found = 0;
+            for (layer, rect) in &self.choices[band].shapes {
+                for (index, item) in self.items.iter().enumerate() {
+                    if !self.owners[index].is_empty() && item.shapes.iter().any(|(one, shape)| one == layer && closer(rect, shape, spacing(self.tech, *layer, rect, shape))) {
+                        found += 1;
+                    }
+                }
+                for (index, choice) in self.choices.iter().enumerate() {
+                    if index != band && !self.banned[index] && !matches!(choice.kind, ChoiceKind::Band { .. }) && choice.shapes.iter().any(|(one, shape)| one == layer && closer(rect, shape, spacing(self.tech, *layer, rect, shape))) {
+                        found += 10;
+                    }
+                }
+            }
+            found
+        };
+        let mut chosen: Vec<(i64, usize)> = Vec::new();
+        let mut reach = lu;
+        loop {
+            let after = chosen.last().map_or(i64::MIN, |last| last.0);
+            let clear = |band: usize| chosen.last().is_none_or(|last| {
+                let contact = |one: usize| self.choices[one].shapes.iter().find(|(layer, _)| *layer == Layer::Cont).unwrap().1;
+                !closer(&contact(last.1), &contact(band), self.tech.rules.cnt_b)
+            });
+            let window: Vec<&(i64, usize)> = places.iter().filter(|(x, band)| *x > after && *x <= reach && clear(*band)).collect();
+            // prefer a place that also reaches the right side
+            let finishing: Vec<&&(i64, usize)> = window.iter().filter(|(x, _)| width - x <= lu).collect();
+            let pick = if finishing.is_empty() {
+                window.iter().min_by_key(|(x, band)| (crowding(*band), -x)).copied()
+            } else {
+                finishing.iter().min_by_key(|(x, band)| (crowding(*band), -x)).map(|one| **one)
+            };
+            let Some(pick) = pick else { return chosen.iter().map(|(_, band)| *band).collect() };
+            chosen.push(*pick);
+            if width - pick.0 <= lu {
+                return chosen.iter().map(|(_, band)| *band).collect();
+            }
+            reach = pick.0 + 2 * lu;
+        }
     }
 
     /// For the guide: site-boundary points on a signal track that Metal1 shapes cover.
@@ -1076,7 +1324,14 @@ impl<'a> TrackModel<'a> {
 
     /// The model in CP-SAT's text format, with the variables that the drawing reads back.
     pub fn model(&self) -> Model {
+        self.build(&self.guide, &self.guide_choices, None)
+    }
+
+    /// The model with a hint of these items by net and these choices; a net outside `free`, where a repair
+    /// gives it, is held to the hint.
+    fn build(&self, guide: &BTreeSet<(usize, usize)>, guide_choices: &BTreeSet<usize>, free: Option<&BTreeSet<usize>>) -> Model {
         let tech = self.tech;
+        let kept = |net: usize| free.is_some_and(|free| !free.contains(&net));
         let mut model = Model::new(&format!(
             "track model of {}: Metal1, Metal2{} on a grid of {} columns; lengths in nm",
             self.cell,
@@ -1084,17 +1339,19 @@ impl<'a> TrackModel<'a> {
             self.columns.len()
         ));
         model.accept_feasible();
+        model.require_names();
         let nets = &self.nets;
 
-        // usage of each item by each net, and by any
+        // usage of each item by each net, and by any, hinted by the guide; a net that a repair keeps is fixed
         let mut usage: Vec<BTreeMap<usize, Var>> = vec![BTreeMap::new(); self.items.len()];
         let mut used: Vec<Option<Lit>> = vec![None; self.items.len()];
-        let guided = self.guided.is_some();
         for (index, item) in self.items.iter().enumerate() {
             for net in &self.owners[index] {
                 let var = model.boolean(&format!("{}__{}", item.name, symbol(&nets[*net])));
-                if guided && *net != 1 {
-                    model.hint(var, self.guide.contains(&(index, *net)) as i64);
+                let value = guide.contains(&(index, *net)) as i64;
+                model.hint(var, value);
+                if kept(*net) {
+                    model.fix(var, value);
                 }
                 usage[index].insert(*net, var);
             }
@@ -1103,11 +1360,10 @@ impl<'a> TrackModel<'a> {
                 1 => Some(usage[index].values().next().unwrap().lit()),
                 _ => {
                     let any = model.boolean(&format!("used_{}", item.name));
-                    if guided {
-                        model.hint(any, self.owners[index].iter().any(|net| self.guide.contains(&(index, *net))) as i64);
-                    }
+                    model.hint(any, self.owners[index].iter().any(|net| guide.contains(&(index, *net))) as i64);
                     let all: Vec<Var> = usage[index].values().copied().collect();
-                    model.equal(&[], &Expr::sum(&all).term(-1, any), 0);
+                    let owners = self.net_list(self.owners[index].iter().copied());
+                    model.at(format!("used {owners} {}", self.place(index))).equal(&[], &Expr::sum(&all).term(-1, any), 0);
                     Some(any.lit())
                 }
             };
@@ -1119,8 +1375,10 @@ impl<'a> TrackModel<'a> {
                 continue;
             }
             let var = model.boolean(&choice.name);
-            if guided && !matches!(choice.kind, ChoiceKind::Band { .. }) {
-                model.hint(var, self.guide_choices.contains(&index) as i64);
+            let value = guide_choices.contains(&index) as i64;
+            model.hint(var, value);
+            if kept(choice.net) {
+                model.fix(var, value);
             }
             chosen.push(Some(var.lit()));
         }
@@ -1161,7 +1419,7 @@ impl<'a> TrackModel<'a> {
             };
             for (net, var) in &usage[index] {
                 let needed: Vec<Lit> = ends.iter().map(|end| usage[*end][net].lit()).collect();
-                model.all(&[var.lit()], &needed);
+                model.at(format!("ends {} {}", symbol(&nets[*net]), self.place(index))).all(&[var.lit()], &needed);
             }
         }
 
@@ -1171,7 +1429,8 @@ impl<'a> TrackModel<'a> {
                 continue;
             }
             let list: Vec<Lit> = terminal.choices.iter().filter_map(|choice| chosen[*choice]).collect();
-            model.exactly_one(&list);
+            let place = self.choice_place(terminal.choices[0]);
+            model.at(format!("one {} {place}", symbol(&nets[terminal.net]))).exactly_one(&list);
         }
         for (net, track) in &self.inputs {
             let list: Vec<Lit> = self
@@ -1181,7 +1440,7 @@ impl<'a> TrackModel<'a> {
                 .filter(|(_, choice)| choice.net == *net && matches!(choice.kind, ChoiceKind::Pad { track: at, .. } if at == *track))
                 .filter_map(|(index, _)| chosen[index])
                 .collect();
-            model.any(&[], &list);
+            model.at(format!("track {} t{track}", symbol(&nets[*net]))).any(&[], &list);
         }
 
         // shapes that conflict: the spacing of each layer by the true distance, and notches of one net
@@ -1213,8 +1472,10 @@ impl<'a> TrackModel<'a> {
                         continue;
                     }
                     let (Some(la), Some(lb)) = (lit_of(a.owner), lit_of(b.owner)) else { continue };
+                    let both = self.net_list(owners_of(a.owner).into_iter().chain(owners_of(b.owner)));
+                    let name = format!("{} {both} {}", rule(tech, *layer, space), self.owner_place(a.owner));
                     if cut {
-                        model.any(&[], &[la.not(), lb.not()]);
+                        model.at(name).any(&[], &[la.not(), lb.not()]);
                         continue;
                     }
                     if touching(&a.rect, &b.rect) {
@@ -1226,6 +1487,7 @@ impl<'a> TrackModel<'a> {
                                 continue;
                             }
                             let mine = net_lit(first.owner, net).unwrap();
+                            model.at(name.clone());
                             match net_lit(second.owner, net) {
                                 Some(same) => model.at_most(&[], &Expr::constant(0).add(&literal(mine), 1).add(&literal(lit_of(second.owner).unwrap()), 1).add(&literal(same), -1), 1),
                                 None => model.any(&[], &[mine.not(), lit_of(second.owner).unwrap().not()]),
@@ -1247,7 +1509,7 @@ impl<'a> TrackModel<'a> {
                         }
                         let mut clause = vec![la.not(), lb.not()];
                         clause.extend(fillers);
-                        model.any(&[], &clause);
+                        model.at(name).any(&[], &clause);
                     }
                 }
             }
@@ -1259,13 +1521,19 @@ impl<'a> TrackModel<'a> {
             let Some(mine) = mine else { continue };
             let mut clause = vec![mine.not()];
             clause.extend(fillers.iter().filter_map(|owner| net_lit(*owner, *net)));
-            model.any(&[], &clause);
+            let (layer, place) = if *at >= self.items.len() {
+                let choice = usize::MAX - at;
+                (self.choices[choice].shapes.iter().find(|(layer, _)| *layer == Layer::Metal1).map_or(Layer::GatPoly, |(layer, _)| *layer), self.choice_place(choice))
+            } else {
+                (self.items[*at].shapes[0].0, self.place(*at))
+            };
+            model.at(format!("{} {} {place}", rule(tech, layer, 0), symbol(&nets[*net]))).any(&[], &clause);
         }
 
         // pin access: two points on the block's vertical Metal2 grid whose Via1 landings clear (DR14)
         for net in &self.pins {
             let points = self.access_points(&mut model, *net, &entries, &lit_of, &usage);
-            model.at_least(&[], &Expr::sum(&points), ACCESS_POINTS);
+            model.at(format!("access {}", symbol(&nets[*net]))).at_least(&[], &Expr::sum(&points), ACCESS_POINTS);
         }
 
         // poly of pads in one row
@@ -1289,14 +1557,14 @@ impl<'a> TrackModel<'a> {
                 _ => None,
             })
             .collect();
-        model.any(&[], &bands.iter().filter(|(x, _)| *x <= lu).map(|(_, lit)| *lit).collect::<Vec<_>>());
-        model.any(&[], &bands.iter().filter(|(x, _)| width - *x <= lu).map(|(_, lit)| *lit).collect::<Vec<_>>());
+        model.at("LU.d VDD x0".to_string()).any(&[], &bands.iter().filter(|(x, _)| *x <= lu).map(|(_, lit)| *lit).collect::<Vec<_>>());
+        model.at(format!("LU.d VDD x{width}")).any(&[], &bands.iter().filter(|(x, _)| width - *x <= lu).map(|(_, lit)| *lit).collect::<Vec<_>>());
         for (x, lit) in &bands {
             if width - x <= lu {
                 continue;
             }
             let next: Vec<Lit> = bands.iter().filter(|(other, _)| *other > *x && *other - *x <= 2 * lu).map(|(_, one)| *one).collect();
-            model.any(&[*lit], &next);
+            model.at(format!("LU.d VDD x{x}")).any(&[*lit], &next);
         }
 
         // objective: wire and vias, a little for each band contact, less for each strap
@@ -1417,7 +1685,10 @@ impl<'a> TrackModel<'a> {
                     continue;
                 }
 
+                // the point and its parts, hinted true where the hint's routing gives them
+                let name = format!("access {symbol} x{x} t{track}");
                 let point = model.boolean(&format!("access_{symbol}_{x}_{track}"));
+                let mut covered = fixed || covers.iter().any(|lit| truth(model, *lit));
                 if !fixed {
                     for (number, (lit, item)) in reached.iter().enumerate() {
                         let shapes: Vec<Rect> = self.items[*item].shapes.iter().filter(|(layer, _)| *layer == Layer::Metal1).map(|(_, rect)| *rect).collect();
@@ -1433,26 +1704,35 @@ impl<'a> TrackModel<'a> {
                         if !on_fixed && by_choice.is_empty() {
                             continue;
                         }
+                        let on = truth(model, *lit) && (on_fixed || by_choice.iter().any(|one| truth(model, *one)));
                         let cover = model.boolean(&format!("access_{symbol}_{x}_{track}_on_{number}"));
-                        model.all(&[cover.lit()], &[*lit]);
+                        model.hint(cover, on as i64);
+                        covered |= on;
+                        model.at(name.clone()).all(&[cover.lit()], &[*lit]);
                         if !on_fixed {
-                            model.any(&[cover.lit()], &by_choice);
+                            model.at(name.clone()).any(&[cover.lit()], &by_choice);
                         }
                         covers.push(cover.lit());
                     }
-                    model.any(&[point.lit()], &covers);
+                    model.at(name.clone()).any(&[point.lit()], &covers);
                 }
-                model.all(&[point.lit()], &clear);
+                let cleared = clear.iter().all(|lit| truth(model, *lit));
+                model.at(name.clone()).all(&[point.lit()], &clear);
                 let mut either = Vec::new();
+                let mut landed = false;
                 for (way, (free, blocked)) in ways.iter().enumerate() {
                     if *blocked {
                         continue;
                     }
+                    let open = free.iter().all(|lit| truth(model, *lit));
                     let landing = model.boolean(&format!("access_{symbol}_{x}_{track}_{way}"));
-                    model.all(&[landing.lit()], free);
+                    model.hint(landing, open as i64);
+                    landed |= open;
+                    model.at(name.clone()).all(&[landing.lit()], free);
                     either.push(landing.lit());
                 }
-                model.any(&[point.lit()], &either);
+                model.at(name).any(&[point.lit()], &either);
+                model.hint(point, (covered && cleared && landed) as i64);
                 points.push(point);
             }
         }
@@ -1486,7 +1766,8 @@ impl<'a> TrackModel<'a> {
                     polys(*b).iter().any(|q| closer(p, q, gat_b) && (net_a != net_b || !touching(p, q)) && !(net_a == net_b && touching(p, q)))
                 });
                 if clash {
-                    model.any(&[], &[la.not(), lb.not()]);
+                    let nets = self.net_list([*net_a, *net_b].into_iter());
+                    model.at(format!("Gat.b {nets} {}", self.choice_place(*a))).any(&[], &[la.not(), lb.not()]);
                 }
             }
         }
@@ -1563,13 +1844,13 @@ impl<'a> TrackModel<'a> {
             if self.fixed.iter().any(|(layer, fixed, owner)| *layer == Layer::Metal1 && *owner == net && touching(fixed, &rect)) {
                 return None;
             }
-            for (index, one) in self.items.iter().enumerate() {
-                if matches!(one.kind, Kind::Via { lower, .. } if lower == end) {
-                    found.extend(usage[index].get(&net).map(|var| var.lit()));
+            for index in &self.incident[end] {
+                if matches!(self.items[*index].kind, Kind::Via { lower, .. } if lower == end) {
+                    found.extend(usage[*index].get(&net).map(|var| var.lit()));
                 }
             }
             for (index, choice) in self.choices.iter().enumerate() {
-                if choice.net == net && matches!(choice.kind, ChoiceKind::Pad { .. }) && choice.shapes.iter().any(|(layer, shape)| *layer == Layer::Metal1 && touching(shape, &rect)) {
+                if choice.net == net && matches!(choice.kind, ChoiceKind::Pad { .. }) && self.choice_nodes[index].contains(&end) {
                     found.extend(chosen[index]);
                 }
             }
@@ -1588,8 +1869,10 @@ impl<'a> TrackModel<'a> {
             let own: Vec<usize> = (0..self.terminals.len()).filter(|number| self.terminals[*number].net == net).collect();
             let most = (own.len() as i64 - 1).max(1);
             let symbol = symbol(&self.nets[net]);
+            let hinted = self.hinted_flows(model, net, &arcs, usage, &own);
             let mut balance: BTreeMap<usize, Expr> = BTreeMap::new();
             for (number, (from, to, lit, item)) in arcs.iter().enumerate() {
+                let name = format!("flow {symbol} {}", self.place(if *from < count { *from } else { *to }));
                 let (entering, leaving) = match item {
                     // a wire or via carries flow either way, and some unless it only adds metal beside its net
                     Some(item) => {
@@ -1598,27 +1881,31 @@ impl<'a> TrackModel<'a> {
                         let on = usage[*item][&net];
                         // one way only, so that no wire carries flow round in a loop
                         let way = model.boolean(&format!("way_{symbol}_{number}"));
-                        model.at_most(&[], &Expr::var(ahead).term(-most, on), 0);
-                        model.at_most(&[], &Expr::var(back).term(-most, on), 0);
-                        model.at_most(&[], &Expr::var(ahead).term(-most, way), 0);
-                        model.at_most(&[], &Expr::var(back).term(most, way), most);
+                        model.hint(ahead, hinted[number].max(0));
+                        model.hint(back, (-hinted[number]).max(0));
+                        model.hint(way, (hinted[number] >= 0) as i64);
+                        model.at(name.clone()).at_most(&[], &Expr::var(ahead).term(-most, on), 0);
+                        model.at(name.clone()).at_most(&[], &Expr::var(back).term(-most, on), 0);
+                        model.at(name.clone()).at_most(&[], &Expr::var(ahead).term(-most, way), 0);
+                        model.at(name.clone()).at_most(&[], &Expr::var(back).term(most, way), most);
                         if let Some(excuses) = self.excuses(*item, net, usage, chosen) {
                             let mut sum = Expr::var(ahead).term(1, back).term(-1, on);
                             for excuse in excuses {
                                 sum = sum.add(&literal(excuse), 1);
                             }
-                            model.at_least(&[], &sum, 0);
+                            model.at(format!("loose {symbol} {}", self.place(*item))).at_least(&[], &sum, 0);
                         }
                         (Expr::var(ahead).term(-1, back), Expr::var(ahead).term(-1, back))
                     }
                     None => {
                         let flow = model.int(&format!("flow_{symbol}_{number}"), -most, most);
+                        model.hint(flow, hinted[number]);
                         // an arc from a terminal carries flow only into a node that the net uses
                         let mut gates: Vec<Lit> = lit.iter().copied().collect();
                         gates.push(usage[*to][&net].lit());
                         for gate in gates {
-                            model.at_most(&[], &Expr::var(flow).add(&literal(gate), -most), 0);
-                            model.at_least(&[], &Expr::var(flow).add(&literal(gate), most), 0);
+                            model.at(name.clone()).at_most(&[], &Expr::var(flow).add(&literal(gate), -most), 0);
+                            model.at(name.clone()).at_least(&[], &Expr::var(flow).add(&literal(gate), most), 0);
                         }
                         (Expr::var(flow), Expr::var(flow))
                     }
@@ -1632,7 +1919,7 @@ impl<'a> TrackModel<'a> {
             // is strapped
             for index in &nodes {
                 let sum = balance.remove(index).unwrap_or_default();
-                model.equal(&[], &sum, 0);
+                model.at(format!("flow {symbol} {}", self.place(*index))).equal(&[], &sum, 0);
             }
 
             // a node that the net uses has a wire, a via or a terminal of the net
@@ -1660,7 +1947,7 @@ impl<'a> TrackModel<'a> {
                     continue;
                 }
                 let sum = touches.remove(index).unwrap_or_default();
-                model.at_least(&[], &sum.term(-1, usage[*index][&net]), 0);
+                model.at(format!("loose {symbol} {}", self.place(*index))).at_least(&[], &sum.term(-1, usage[*index][&net]), 0);
             }
             for number in &own {
                 let sum = balance.remove(&(count + number)).unwrap_or_default();
@@ -1668,19 +1955,72 @@ impl<'a> TrackModel<'a> {
                     continue;
                 }
                 let terminal = &self.terminals[*number];
+                let name = format!("flow {symbol} {}", self.terminal_place(*number));
                 match terminal.band {
                     Some(choice) => {
                         let strap = model.boolean(&format!("strap_{}", self.choices[choice].name));
+                        model.hint(strap, 0);
                         match chosen[choice] {
-                            Some(lit) => model.at_most(&[], &Expr::var(strap).add(&literal(lit), -1), 0),
-                            None => model.equal(&[], &Expr::var(strap), 0),
+                            Some(lit) => model.at(name.clone()).at_most(&[], &Expr::var(strap).add(&literal(lit), -1), 0),
+                            None => model.at(name.clone()).equal(&[], &Expr::var(strap), 0),
                         }
-                        model.equal(&[], &sum.term(-1, strap), 0);
+                        model.at(name).equal(&[], &sum.term(-1, strap), 0);
                     }
-                    None => model.equal(&[], &sum, 1),
+                    None => model.at(name).equal(&[], &sum, 1),
                 }
             }
         }
+    }
+
+    /// The flow of each arc under the hint: a tree from the root over the arcs that the hint opens, each arc
+    /// carrying one unit for each terminal beyond it, positive from its tail to its head. A band contact takes
+    /// none, since the hint straps none.
+    fn hinted_flows(&self, model: &Model, net: usize, arcs: &[(usize, usize, Option<Lit>, Option<usize>)], usage: &[BTreeMap<usize, Var>], own: &[usize]) -> Vec<i64> {
+        let count = self.items.len();
+        let open = |(_, to, lit, item): &(usize, usize, Option<Lit>, Option<usize>)| match item {
+            Some(item) => truth(model, usage[*item][&net].lit()),
+            None => lit.is_none_or(|lit| truth(model, lit)) && truth(model, usage[*to][&net].lit()),
+        };
+        let mut adjacent: BTreeMap<usize, Vec<(usize, usize)>> = BTreeMap::new();
+        for (number, arc) in arcs.iter().enumerate() {
+            if open(arc) {
+                adjacent.entry(arc.0).or_default().push((arc.1, number));
+                adjacent.entry(arc.1).or_default().push((arc.0, number));
+            }
+        }
+        let root = match self.root[net] {
+            Some(number) if net != 1 => count + number,
+            _ => count + self.terminals.len(),
+        };
+        let mut parent: BTreeMap<usize, usize> = BTreeMap::new();
+        let mut order = vec![root];
+        let mut seen: BTreeSet<usize> = BTreeSet::from([root]);
+        let mut at = 0;
+        while at < order.len() {
+            let node = order[at];
+            at += 1;
+            for (next, number) in adjacent.get(&node).into_iter().flatten() {
+                if seen.insert(*next) {
+                    parent.insert(*next, *number);
+                    order.push(*next);
+                }
+            }
+        }
+        let mut demand: BTreeMap<usize, i64> = own
+            .iter()
+            .filter(|number| Some(**number) != self.root[net] && self.terminals[**number].band.is_none())
+            .map(|number| (count + number, 1))
+            .collect();
+        let mut flows = vec![0; arcs.len()];
+        for node in order.iter().rev() {
+            let Some(number) = parent.get(node) else { continue };
+            let carried = demand.get(node).copied().unwrap_or(0);
+            let (from, to, ..) = arcs[*number];
+            let above = if to == *node { from } else { to };
+            flows[*number] = if to == *node { carried } else { -carried };
+            *demand.entry(above).or_default() += carried;
+        }
+        flows
     }
 
     /// M1.d for small fixed Metal1 and pads, M1.d beside each Via1 landing off the terminals, M2.d and M3.d by
@@ -1689,9 +2029,7 @@ impl<'a> TrackModel<'a> {
         let s = self.sizes;
         let least = self.tech.rules.m1_d;
         let metal1_edges = |node: usize| -> Vec<usize> {
-            (0..self.items.len())
-                .filter(|index| matches!(self.items[*index].kind, Kind::Edge { from, to, .. } if (from == node || to == node) && self.items[*index].shapes[0].0 == Layer::Metal1))
-                .collect()
+            self.incident[node].iter().copied().filter(|index| matches!(self.items[*index].kind, Kind::Edge { .. }) && self.items[*index].shapes[0].0 == Layer::Metal1).collect()
         };
         let metal1_nodes: Vec<usize> = (0..self.items.len()).filter(|index| self.stands(Level::Metal1, *index)).collect();
 
@@ -1722,6 +2060,7 @@ impl<'a> TrackModel<'a> {
                         sum = sum.term(area(&rect) - overlap_area(&rect, &piece), *var);
                     }
                 }
+                model.at(format!("M1.d {} x{} t{}", symbol(&self.nets[net]), (piece.x0 + piece.x1) / 2, self.track_of(&piece)));
                 match lit {
                     Some(lit) => model.at_least(&[], &sum.add(&literal(lit), -lacking), 0),
                     None => model.at_least(&[], &sum, lacking),
@@ -1757,7 +2096,7 @@ impl<'a> TrackModel<'a> {
                         sum = sum.term(area(&rect) - overlap_area(&rect, &landing), *edge_var);
                     }
                 }
-                model.at_least(&enforced, &sum, s.landing_deficit);
+                model.at(format!("M1.d {} {}", symbol(&self.nets[*net]), self.place(index))).at_least(&enforced, &sum, s.landing_deficit);
             }
         }
 
@@ -1770,17 +2109,16 @@ impl<'a> TrackModel<'a> {
                 if at != level {
                     continue;
                 }
-                let edge = |a: usize, b: usize| -> Option<usize> {
-                    self.items.iter().position(|one| matches!(one.kind, Kind::Edge { from, to, .. } if (from == a && to == b) || (from == b && to == a)))
-                };
+                let edge = |a: usize, b: usize| -> Option<usize> { self.edge_at.get(&(a.min(b), a.max(b))).copied() };
+                let owners = self.net_list(self.owners[index].iter().copied());
+                let rule = if level == Level::Metal2 { "M2.d" } else { "M3.d" };
+                let name = format!("{rule} {owners} {}", self.place(index));
                 let neighbour = |column: Option<usize>, track: i64| column.and_then(|c| self.node(level, c, track));
                 let left = neighbour(column.checked_sub(1), track).and_then(|other| edge(other, index));
                 let right = neighbour(Some(column + 1), track).and_then(|other| edge(other, index));
                 let below = neighbour(Some(column), track - 1).and_then(|other| edge(other, index));
                 let above = neighbour(Some(column), track + 1).and_then(|other| edge(other, index));
-                let vias: Vec<usize> = (0..self.items.len())
-                    .filter(|one| matches!(self.items[*one].kind, Kind::Via { lower, upper } if lower == index || upper == index))
-                    .collect();
+                let vias: Vec<usize> = self.incident[index].iter().copied().filter(|one| matches!(self.items[*one].kind, Kind::Via { .. })).collect();
 
                 // a leaf holds a via
                 let mut sum = Expr::constant(0).add(&literal(me), -2);
@@ -1794,7 +2132,7 @@ impl<'a> TrackModel<'a> {
                         sum = sum.add(&literal(lit), 2);
                     }
                 }
-                model.at_least(&[], &sum, 0);
+                model.at(format!("loose {owners} {}", self.place(index))).at_least(&[], &sum, 0);
 
                 // an end along the track runs on to the other side
                 for (back, forward) in [(left, 1i64), (right, -1i64)] {
@@ -1821,10 +2159,10 @@ impl<'a> TrackModel<'a> {
                         let Some((lit, reached)) = step else {
                             let mut clause: Vec<Lit> = clause.clone();
                             clause.extend(releases.iter().copied());
-                            model.any(&[], &clause);
+                            model.at(name.clone()).any(&[], &clause);
                             break;
                         };
-                        model.all(&when, &[lit]);
+                        model.at(name.clone()).all(&when, &[lit]);
                         length += (self.columns[next as usize] - self.columns[at_column as usize]).abs();
                         at_column = next;
                         if length >= corner {
@@ -2077,6 +2415,28 @@ pub const NODE_COST: i64 = 10;
 
 /// Bonus for each strap from a tie band contact to VDD, in nm of wire.
 pub const STRAP_BONUS: i64 = 3000;
+
+/// The kit's name of the spacing rule of a layer at this spacing.
+fn rule(tech: &Tech, layer: Layer, space: i64) -> &'static str {
+    let r = &tech.rules;
+    match layer {
+        Layer::Metal1 if space == r.m1_e && r.m1_e != r.m1_b => "M1.e",
+        Layer::Metal1 => "M1.b",
+        Layer::Metal2 if space == r.m2_e && r.m2_e != r.m2_b => "M2.e",
+        Layer::Metal2 => "M2.b",
+        Layer::Metal3 if space == r.m3_e && r.m3_e != r.m3_b => "M3.e",
+        Layer::Metal3 => "M3.b",
+        Layer::Via1 => "V1.b",
+        Layer::Via2 => "V2.b",
+        Layer::Cont => "Cnt.b",
+        _ => "Gat.b",
+    }
+}
+
+/// Whether a literal is true under the model's hint; a literal without a hint counts as false.
+fn truth(model: &Model, lit: Lit) -> bool {
+    model.hinted(lit.var()).is_some_and(|value| (value != 0) == lit.positive())
+}
 
 /// A literal as a 0/1 expression: the variable, or one less it for a negation.
 fn literal(lit: Lit) -> Expr {

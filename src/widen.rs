@@ -19,6 +19,8 @@ pub struct Settings {
     pub limit: String,
     /// Limit of the track model's solve, which accepts the best routing found within it.
     pub track_limit: String,
+    /// Most sites that a repair's free set grows to.
+    pub repair: i64,
     pub most: i64,
 }
 
@@ -135,12 +137,17 @@ impl Search<'_> {
             self.solve("row_drawn")?
         };
         let track = if row == "optimal" || row == "found" || row == "none" {
-            match self.opril("track", &flags) {
-                Ok(()) => self.solve("track")?,
-                Err(problem) => {
-                    println!("  {problem}");
-                    "error".to_string()
-                }
+            let mut settings = flags.clone();
+            settings.extend(["--seed", &self.settings.seed, "--limit", &self.settings.track_limit].map(String::from));
+            settings.extend(["--repair".to_string(), self.settings.repair.to_string(), "--python".to_string(), self.settings.python.to_string_lossy().to_string()]);
+            if let Err(problem) = self.opril("route", &settings) {
+                println!("  {problem}");
+            }
+            // the route's record gives the word of its last solve: a repair's, or the whole model's
+            let record = self.folder.join("track.route.json");
+            match std::fs::read_to_string(&record).ok().and_then(|text| serde_json::from_str::<serde_json::Value>(&text).ok()) {
+                Some(value) => value.get("outcome").and_then(serde_json::Value::as_str).unwrap_or("error").to_string(),
+                None => "error".to_string(),
             }
         } else {
             "-".to_string()
@@ -253,6 +260,7 @@ mod tests {
             seed: "1".into(),
             limit: "60".into(),
             track_limit: "20".into(),
+            repair: 3,
             most: 8,
         };
         let text = log("opril_demo", &settings, 5, &[trial(0, false, "unsat"), trial(1, false, "found")]);

@@ -1,0 +1,179 @@
+// Track solve: the whole model from the guide's hint, or repairs where the hint breaks constraints
+
+use std::collections::BTreeSet;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::time::Instant;
+
+use serde_json::{json, Value};
+
+use crate::error::{self, Error, Result};
+use crate::track::TrackModel;
+
+pub struct Settings {
+    pub python: PathBuf,
+    pub seed: String,
+    pub limit: String,
+    /// Most sites that a repair's free set grows to around the broken constraints.
+    pub repair: i64,
+}
+
+/// A solve of one model: its file, what it left free, the solver step's word and the time.
+struct Solve {
+    model: String,
+    reach: Option<i64>,
+    free: Vec<String>,
+    variables: usize,
+    word: String,
+    seconds: f64,
+}
+
+impl Solve {
+    fn routed(&self) -> bool {
+        self.word == "found" || self.word == "optimal"
+    }
+}
+
+/// The solver step's word: the solution's status, or the first word that it printed on a failure.
+fn word_of(status: i32, said: &str, out: &Path) -> Result<String> {
+    if status == 0 {
+        let text = error::read_text(out)?;
+        let value: Value = serde_json::from_str(&text).map_err(|problem| Error::at(out, format!("cannot parse: {problem}")))?;
+        return Ok(value.get("status").and_then(Value::as_str).unwrap_or("error").to_string());
+    }
+    let last = said.trim().lines().last().unwrap_or("");
+    Ok(last.split(':').next().unwrap_or("").split_whitespace().next().unwrap_or("error").to_string())
+}
+
+fn solver(settings: &Settings, model: &Path, hint: &Path, extra: &[&str]) -> Result<(i32, String)> {
+    let done = Command::new(&settings.python)
+        .arg(Path::new("solver").join("solve.py"))
+        .arg(model)
+        .arg("--hint")
+        .arg(hint)
+        .args(["--seed", &settings.seed, "--limit", &settings.limit])
+        .args(extra)
+        .output()
+        .map_err(|problem| Error::new(format!("cannot run the solver step: {problem}")))?;
+    let said = format!("{}{}", String::from_utf8_lossy(&done.stdout), String::from_utf8_lossy(&done.stderr));
+    for line in said.trim().lines() {
+        println!("  {line}");
+    }
+    Ok((done.status.code().unwrap_or(2), said))
+}
+
+/// Check the hint, then solve the whole model where it keeps every constraint; else solve repairs whose free
+/// nets grow a site at a time, and the whole model where none routes. The solution that routes is written to
+/// track.json, and track.route.json records each step.
+pub fn solve(model: &TrackModel, folder: &Path, settings: &Settings) -> Result<String> {
+    let started = Instant::now();
+    let whole = folder.join("track.pbtxt");
+    let hint = folder.join("track.hint.json");
+    let check = folder.join("track.check.json");
+    let out = folder.join("track.json");
+    let (status, said) = solver(settings, &whole, &hint, &["--check", &check.to_string_lossy(), "--check-only"])?;
+    if status > 1 {
+        return Err(Error::new(format!("the solver step cannot check the hint of {}: {}", whole.display(), said.trim())));
+    }
+    let report: Value = serde_json::from_str(&error::read_text(&check)?).map_err(|problem| Error::at(&check, format!("cannot parse: {problem}")))?;
+    let broken: Vec<String> = report
+        .get("broken")
+        .and_then(Value::as_array)
+        .ok_or_else(|| Error::at(&check, "no list of broken constraints"))?
+        .iter()
+        .map(|name| name.as_str().unwrap_or("").to_string())
+        .collect();
+    let complete = report.get("complete").and_then(Value::as_bool).ok_or_else(|| Error::at(&check, "does not say whether the hint is complete"))?;
+    if !complete {
+        return Err(Error::at(&hint, "the guide's hint leaves variables without a value"));
+    }
+
+    let mut solves: Vec<Solve> = Vec::new();
+    let mut run = |path: &Path, reach: Option<i64>, free: Vec<String>, variables: usize| -> Result<bool> {
+        let begun = Instant::now();
+        let (status, said) = solver(settings, path, &hint, &["--out", &out.to_string_lossy()])?;
+        let word = word_of(status, &said, &out)?;
+        let model = path.file_name().unwrap_or_default().to_string_lossy().to_string();
+        solves.push(Solve { model, reach, free, variables, word, seconds: begun.elapsed().as_secs_f64() });
+        Ok(solves.last().unwrap().routed())
+    };
+
+    let variables = model.model().len();
+    let mut routed = false;
+    if broken.is_empty() {
+        routed = run(&whole, None, Vec::new(), variables)?;
+    } else {
+        let everything = model.routed_nets();
+        for reach in 1..=settings.repair {
+            let free = model.free_nets(&broken, reach);
+            if free.is_superset(&everything) {
+                break;
+            }
+            let repaired = model.repair(&free);
+            let path = folder.join(format!("track_repair_{reach}.pbtxt"));
+            error::write_model(&path, &repaired.text())?;
+            let names: Vec<String> = free.iter().map(|net| model.net_name(*net)).collect();
+            println!("opril: repair within {reach} site{} of the broken constraints, free nets {}", if reach > 1 { "s" } else { "" }, names.join(" "));
+            if run(&path, Some(reach), names, model.free_variables(&free))? {
+                routed = true;
+                break;
+            }
+        }
+        if !routed {
+            routed = run(&whole, None, Vec::new(), variables)?;
+        }
+    }
+
+    // the record of the route
+    let (clashes, unreached, rounds) = model.guided.unwrap_or((0, 0, 0));
+    let last = solves.last().expect("one solve at least");
+    let word = last.word.clone();
+    let record = json!({
+        "guide": {"rounds": rounds, "contested": clashes, "unreached": unreached},
+        "variables": variables,
+        "check": {"broken": broken.len(), "first": broken.iter().take(10).collect::<Vec<_>>()},
+        "solves": solves.iter().map(|one| json!({
+            "model": one.model, "reach": one.reach, "free": one.free, "variables": one.variables,
+            "word": one.word, "seconds": (one.seconds * 10.0).round() / 10.0,
+        })).collect::<Vec<_>>(),
+        "outcome": word,
+        "seconds": (started.elapsed().as_secs_f64() * 10.0).round() / 10.0,
+    });
+    error::write_text(&folder.join("track.route.json"), &(serde_json::to_string_pretty(&record).expect("a record") + "\n"))?;
+    if !routed {
+        // the last line says the word first, as the solver step does
+        return Err(Error::new(format!("{word}: no routing of {} was found (track.route.json)", whole.display())));
+    }
+    Ok(word)
+}
+
+/// The nets that broken constraints name: the second word of each name, split at commas.
+pub fn named_nets(names: &[String]) -> BTreeSet<String> {
+    names.iter().filter_map(|name| name.split_whitespace().nth(1)).flat_map(|word| word.split(',')).map(str::to_string).collect()
+}
+
+/// The places, as x in nm, that broken constraints name.
+pub fn named_places(names: &[String]) -> Vec<i64> {
+    names.iter().flat_map(|name| name.split_whitespace().filter_map(|word| word.strip_prefix('x').and_then(|x| x.parse().ok()))).collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn names_give_nets_and_places() {
+        let names = vec!["M2.d n1 x1200 t5".to_string(), "M1.b A,Y x480 t4".to_string(), "access Y".to_string(), "LU.d VDD x0".to_string()];
+        assert_eq!(named_nets(&names), BTreeSet::from(["n1".to_string(), "A".to_string(), "Y".to_string(), "VDD".to_string()]));
+        assert_eq!(named_places(&names), vec![1200, 480, 0]);
+        assert!(named_nets(&["one".to_string()]).is_empty());
+    }
+
+    #[test]
+    fn a_failed_solve_says_its_last_line_first_word() {
+        let out = Path::new("nowhere.json");
+        assert_eq!(word_of(1, "hint: breaks 1 of 9 constraints: M1.b A x0 t1\nunsat: model has no solution\n", out).unwrap(), "unsat");
+        assert_eq!(word_of(1, "undecided: no solution found (limit 20)", out).unwrap(), "undecided");
+        assert_eq!(word_of(2, "", out).unwrap(), "error");
+    }
+}
