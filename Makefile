@@ -13,6 +13,15 @@ SOLVER_LIMIT := 60
 # The track model takes the best routing found within its own, smaller limit, which keeps the model test
 # inside the CI budget; every routed case of the model test routes within it (doc/generator.md).
 TRACK_LIMIT := 20
+# A whole model whose hint keeps every constraint starts from the guide's routing, and its solve only improves it,
+# within a limit of its own that keeps a small cell's solve within 10 s.
+HINTED_LIMIT := 2
+# The largest track model that the solver step routes without a hint within the track limit, measured on the
+# model cases (case_mux2, doc/generator.md); a cell whose whole track model is larger is to be routed in windows.
+WINDOW_BOUND := 14542
+# Where the guide's hint breaks constraints, a repair frees the nets within a site of them, then within two and so
+# on up to this count of sites, before the whole model is solved.
+REPAIR_SITES := 3
 
 VENV := .venv
 PYTHON := $(VENV)/bin/python
@@ -80,13 +89,12 @@ cell: $(OPRIL) $(PYTHON)
 	if [ -f $(MODEL)/row.pbtxt ]; then $(SOLVE) $(MODEL)/row.pbtxt --out $(MODEL)/row.json; fi
 	$(OPRIL) drawn $(CELL)
 	if [ -f $(MODEL)/row_drawn.pbtxt ]; then $(SOLVE) $(MODEL)/row_drawn.pbtxt --out $(MODEL)/row_drawn.json; fi
-	$(OPRIL) track $(CELL)
-	if [ -f $(MODEL)/track.pbtxt ]; then $(PYTHON) solver/solve.py --seed $(SOLVER_SEED) --limit $(TRACK_LIMIT) $(MODEL)/track.pbtxt --out $(MODEL)/track.json; fi
+	$(OPRIL) route $(CELL) --seed $(SOLVER_SEED) --limit $(TRACK_LIMIT) --hinted-limit $(HINTED_LIMIT) --repair $(REPAIR_SITES) --python $(PYTHON)
 	$(OPRIL) draw $(CELL)
 
 # the sites and layers that a cell needs, logged in cells/CELL/widen.log
 widen: $(OPRIL) $(PYTHON)
-	$(OPRIL) widen $(CELL) --seed $(SOLVER_SEED) --limit $(SOLVER_LIMIT) --track-limit $(TRACK_LIMIT) --python $(PYTHON)
+	$(OPRIL) widen $(CELL) --seed $(SOLVER_SEED) --limit $(SOLVER_LIMIT) --track-limit $(TRACK_LIMIT) --hinted-limit $(HINTED_LIMIT) --repair $(REPAIR_SITES) --python $(PYTHON)
 
 # extraction and characterisation
 $(EXTRACTED): $(CELL_VIEWS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice) signoff/opril.toml
@@ -121,7 +129,7 @@ update: views
 test: unit test-model cases signoff
 
 # the unit tests, benches and view checks, several at once
-UNIT_PARTS := cargo template-rules dfrh-bench dfrh-model lef-read pin-access $(patsubst tests/%.py,python-%,$(wildcard tests/test_*.py))
+UNIT_PARTS := cargo template-rules dfrh-bench dfrh-model lef-read pin-access route-records $(patsubst tests/%.py,python-%,$(wildcard tests/test_*.py))
 
 unit: $(OPRIL) $(PYTHON) views
 	$(call STAMP,unit)
@@ -141,13 +149,16 @@ unit-lef-read:
 	$(PYTHON) tests/lef_read.py build/lef lef
 unit-pin-access:
 	$(PYTHON) tests/pin_access.py build/lef/*.lef lef/*.lef
+# the library cells' routes, which the build made: each from a hint that keeps every constraint, or listed
+unit-route-records:
+	$(MODEL_TEST) --routes $(filter-out opril_tap opril_fill,$(CELLS))
 
 # The model test solves the drafts and the cases, each in its own run folder with one solver worker, several at
 # once. The library cells are solved by the build, whose unsat or undecided solve fails it; MODEL_ONLY names
 # others, such as one library cell for the solver fault.
 MODEL_CASES := $(notdir $(patsubst %/,%,$(dir $(wildcard tests/cases/model/*/recipe.toml))))
 MODEL_ONLY := $(DRAFTS) $(MODEL_CASES)
-MODEL_TEST = $(PYTHON) tests/model_test.py --seed $(SOLVER_SEED) --limit $(SOLVER_LIMIT) --track-limit $(TRACK_LIMIT)
+MODEL_TEST = $(PYTHON) tests/model_test.py --seed $(SOLVER_SEED) --limit $(SOLVER_LIMIT) --track-limit $(TRACK_LIMIT) --hinted-limit $(HINTED_LIMIT) --repair $(REPAIR_SITES)
 
 test-model: $(OPRIL) $(PYTHON)
 	$(call STAMP,test-model)

@@ -529,6 +529,77 @@ mod tests {
     }
 
     #[test]
+    fn constraints_carry_their_names() {
+        let mut model = Model::new("named");
+        let a = model.boolean("a");
+        let b = model.boolean("b");
+        model.at("M1.b A,Y x480 t4".to_string()).any(&[], &[a.not(), b.not()]);
+        model.any(&[], &[a.lit()]);
+        let text = model.text();
+        assert!(text.contains("constraints { name: \"M1.b A,Y x480 t4\" bool_or { literals: [-1, -2] } }"), "{text}");
+        assert!(text.contains("constraints { bool_or { literals: [0] } }"), "{text}");
+    }
+
+    #[test]
+    #[should_panic(expected = "has no name")]
+    fn a_model_that_requires_names_refuses_an_unnamed_constraint() {
+        let mut model = Model::new("track");
+        let a = model.boolean("a");
+        model.require_names();
+        model.any(&[], &[a.lit()]);
+    }
+
+    #[test]
+    fn a_hint_breaks_what_it_does_not_keep() {
+        // x + y in [2, 4] holds at 4 and breaks at 5, enforced by e; exactly one of a and b
+        let mut model = Model::new("check");
+        let x = model.int("x", 0, 3);
+        let y = model.int("y", 0, 3);
+        let e = model.boolean("e");
+        let a = model.boolean("a");
+        let b = model.boolean("b");
+        model.at("sum".to_string()).linear(&[e.lit()], &Expr::sum(&[x, y]), 2, 4);
+        model.at("one".to_string()).exactly_one(&[a.lit(), b.not()]);
+        for (values, broken) in [([1, 3, 1, 1, 1], vec![]), ([2, 3, 1, 1, 1], vec!["sum"]), ([2, 3, 0, 1, 1], vec![]), ([1, 3, 1, 1, 0], vec!["one"]), ([1, 3, 1, 0, 1], vec!["one"])] {
+            for (var, value) in [x, y, e, a, b].into_iter().zip(values) {
+                model.hint(var, value);
+            }
+            let names: Vec<String> = model.broken().unwrap().into_iter().map(|index| model.constraint(index).0).collect();
+            assert_eq!(names, broken, "{values:?}");
+        }
+
+        // a value outside its range, and a hint that leaves a variable out
+        model.hint(x, 4);
+        let found = model.broken().unwrap();
+        assert_eq!(model.constraint(found[0]).0, "domain x");
+        let mut partial = Model::new("partial");
+        partial.boolean("a");
+        assert!(partial.broken().is_none());
+    }
+
+    #[test]
+    fn the_hint_is_written_apart_by_name() {
+        let mut model = Model::new("hint");
+        let a = model.int("a", 0, 5);
+        model.boolean("b");
+        model.hint(a, 3);
+        let (text, missing) = model.take_hint();
+        assert_eq!(text, "{\n \"a\": 3\n}\n");
+        assert_eq!(missing, vec!["b".to_string()]);
+        assert!(!model.text().contains("solution_hint"));
+    }
+
+    #[test]
+    fn a_fixed_variable_has_one_value() {
+        let mut model = Model::new("fixed");
+        let a = model.boolean("a");
+        model.boolean("b");
+        model.fix(a, 1);
+        assert!(model.text().contains("variables { name: \"a\" domain: [1, 1] }"));
+        assert_eq!(model.open(), 1);
+    }
+
+    #[test]
     #[should_panic(expected = "declared twice")]
     fn a_name_is_declared_once() {
         let mut model = Model::new("twice");

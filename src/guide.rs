@@ -25,6 +25,8 @@ pub struct Graph {
     /// down a via; a horizontal piece between its two ends must be `run` long at least (M2.d), unless it turns.
     pub moves: Vec<Move>,
     pub run: i64,
+    /// The first resource that is an access point of a pin; every later resource is one too.
+    pub first_point: usize,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -43,8 +45,13 @@ pub enum Move {
 pub struct Place {
     pub nodes: Vec<usize>,
     pub resource: Option<usize>,
-    /// Access points that the place gives a pin.
+    /// Access points that the place gives a pin, with its steps.
     pub points: usize,
+    /// The access points, as resources, that the place's own Metal1 gives.
+    pub covers: Vec<usize>,
+    /// Steps that give a pin more access points: the resources of each (a wire and its far node) and the points
+    /// that it adds. A pin's place takes steps until the place gives the points that the pin needs.
+    pub steps: Vec<(Vec<usize>, usize)>,
 }
 
 /// A net to route: its terminals, each a list of places; the first terminal is the root. A node on Metal1 that
@@ -62,6 +69,8 @@ pub struct Net {
     /// Resources that stand near the net's fixed metal without touching it, each with the resources that fill
     /// the gap: the net uses one only with a filler.
     pub needs: Vec<(usize, Vec<usize>)>,
+    /// The access points, as resources, on the net's fixed metal, which the net holds whatever it takes.
+    pub fixed_points: Vec<usize>,
 }
 
 /// The guide: each net's resources, the place taken at each terminal, and the count of resources that still
@@ -94,14 +103,18 @@ pub const ACCESS_COST: f64 = 2000.0;
 pub const SETTINGS: Settings = Settings { rounds: 1500, first: 0.5, growth: 1.6, cap: 1000.0, history: 1.0 };
 
 struct Pressure {
-    /// For each resource, each net that sits on or beside it and how many of its resources do.
+    /// For each resource, each net that sits on or beside it and how many of its resources do; apart, the same
+    /// for the pressure between an access point and its blockers, which costs as much but which the judge, not
+    /// the count of contested resources, settles.
     by: Vec<Vec<(usize, u32)>>,
+    soft: Vec<Vec<(usize, u32)>>,
 }
 
 impl Pressure {
     fn press(&mut self, graph: &Graph, resource: usize, net: usize, step: i32) {
         for one in std::iter::once(resource).chain(graph.conflicts[resource].iter().copied()) {
-            let list = &mut self.by[one];
+            let point = one != resource && (resource >= graph.first_point || one >= graph.first_point);
+            let list = if point { &mut self.soft[one] } else { &mut self.by[one] };
             match list.iter().position(|(n, _)| *n == net) {
                 Some(at) => {
                     let value = list[at].1 as i32 + step;
@@ -122,18 +135,23 @@ impl Pressure {
     fn others(&self, resource: usize, net: usize) -> usize {
         self.by[resource].iter().filter(|(n, _)| *n != net).count()
     }
+
+    fn others_soft(&self, resource: usize, net: usize) -> usize {
+        self.soft[resource].iter().filter(|(n, _)| *n != net).count()
+    }
 }
 
 /// Route the nets. A round with no contested resource and every terminal reached is given to `judge`, which
-/// returns the resources that break a rule the guide does not see; they count as contested and gain history.
-pub fn route(graph: &Graph, nets: &[Net], settings: Settings, judge: &mut dyn FnMut(&[BTreeSet<usize>]) -> Vec<usize>) -> Guide {
+/// returns the count of rules that the round breaks and the resources that hold them; those count as contested
+/// and gain history. Broken rules that no resource holds end the guide, since no round can mend them.
+pub fn route(graph: &Graph, nets: &[Net], settings: Settings, judge: &mut dyn FnMut(&[BTreeSet<usize>]) -> (usize, Vec<usize>)) -> Guide {
     let count = graph.cost.len();
     let mut adjacent: Vec<Vec<(usize, usize)>> = vec![Vec::new(); count];
     for (a, b, link) in &graph.links {
         adjacent[*a].push((*b, *link));
         adjacent[*b].push((*a, *link));
     }
-    let mut pressure = Pressure { by: vec![Vec::new(); count] };
+    let mut pressure = Pressure { by: vec![Vec::new(); count], soft: vec![Vec::new(); count] };
     let mut history: Vec<f64> = vec![0.0; count];
     let mut used: Vec<BTreeSet<usize>> = vec![BTreeSet::new(); nets.len()];
     let mut places: Vec<Vec<Option<usize>>> = vec![Vec::new(); nets.len()];
@@ -141,8 +159,7 @@ pub fn route(graph: &Graph, nets: &[Net], settings: Settings, judge: &mut dyn Fn
     let mut best_round: Option<(usize, usize, Vec<BTreeSet<usize>>, Vec<Vec<Option<usize>>>)> = None;
     let mut rounds = 0;
     let mut seed: u64 = 1;
-    let rounds_wanted: usize = std::env::var("OPRIL_GUIDE_ROUNDS").ok().and_then(|text| text.parse().ok()).unwrap_or(settings.rounds);
-    for round in 0..rounds_wanted {
+    for round in 0..settings.rounds {
         rounds = round + 1;
         let mut unreached = 0;
         // nets in a new order each round, drawn from a fixed seed so that the guide repeats
@@ -161,7 +178,7 @@ pub fn route(graph: &Graph, nets: &[Net], settings: Settings, judge: &mut dyn Fn
             // for each resource, the net's resources so far with which it makes a notch that nothing can fill
             let own: std::cell::RefCell<Vec<u32>> = std::cell::RefCell::new(vec![0; count]);
             let cost = |resource: usize| -> f64 {
-                let others = (pressure.others(resource, net.net) + own.borrow()[resource] as usize) as f64;
+                let others = (pressure.others(resource, net.net) + pressure.others_soft(resource, net.net) + own.borrow()[resource] as usize) as f64;
                 (graph.cost[resource] as f64 + 1.0) * (1.0 + history[resource]) * (1.0 + factor * others)
             };
             let allowed = |resource: usize| graph.owners[resource].contains(&net.net);
@@ -197,8 +214,32 @@ pub fn route(graph: &Graph, nets: &[Net], settings: Settings, judge: &mut dyn Fn
                 if let Some(resource) = one.resource {
                     hold(resources, resource);
                 }
+                // a pin holds the points of the place that it needs, then the cheapest steps for more
+                if net.access > 0 {
+                    let mut have = 0;
+                    for point in &one.covers {
+                        if have < net.access && allowed(*point) {
+                            hold(resources, *point);
+                            have += 1;
+                        }
+                    }
+                    let mut steps: Vec<&(Vec<usize>, usize)> = one.steps.iter().filter(|(step, _)| step.iter().all(|resource| allowed(*resource))).collect();
+                    steps.sort_by(|a, b| a.0.iter().map(|r| cost(*r)).sum::<f64>().total_cmp(&b.0.iter().map(|r| cost(*r)).sum::<f64>()));
+                    for (step, added) in steps {
+                        if have >= net.access {
+                            break;
+                        }
+                        for resource in step {
+                            hold(resources, *resource);
+                        }
+                        have += added;
+                    }
+                }
                 chosen[terminal] = Some(place);
             };
+            for point in &net.fixed_points {
+                hold(&mut resources, *point);
+            }
             let root: BTreeSet<usize> = net.terminals[0].iter().flat_map(|place| place.nodes.iter().copied()).filter(|node| allowed(*node)).collect();
             if net.terminals[0].len() == 1 {
                 take(0, 0, &mut tree, &mut resources, &mut chosen);
@@ -340,7 +381,7 @@ pub fn route(graph: &Graph, nets: &[Net], settings: Settings, judge: &mut dyn Fn
                     tree.insert(next);
                 }
             }
-            let given: usize = chosen.iter().enumerate().filter_map(|(terminal, place)| place.map(|place| net.terminals[terminal][place].points)).sum();
+            let given = resources.iter().filter(|resource| **resource >= graph.first_point).count().saturating_sub(net.fixed_points.len());
             let missed = if tree.is_empty() { net.terminals.len() } else { open.len() };
             unreached += missed + net.access.saturating_sub(given);
             for resource in &resources {
@@ -356,12 +397,8 @@ pub fn route(graph: &Graph, nets: &[Net], settings: Settings, judge: &mut dyn Fn
             let fixed: BTreeSet<usize> = net.terminals.iter().flatten().flat_map(|place| place.nodes.iter().copied()).collect();
             for resource in &used[index] {
                 let mine = &used[index];
-                let notch = graph.notches[*resource].iter().any(|(one, fillers)| mine.contains(one) && !fillers.iter().any(|filler| mine.contains(filler)));
+                let notch = graph.notches[*resource].iter().any(|(one, fillers)| *one < graph.first_point && *resource < graph.first_point && mine.contains(one) && !fillers.iter().any(|filler| mine.contains(filler)));
                 if pressure.others(*resource, net.net) > 0 || notch {
-                    if std::env::var_os("OPRIL_GUIDE_DEBUG").is_some() && round % 100 == 0 && round < 0 {
-                        let why: Vec<_> = graph.notches[*resource].iter().filter(|(one, fillers)| mine.contains(one) && !fillers.iter().any(|filler| mine.contains(filler))).collect();
-                        eprintln!("round {round} net {} resource {resource} others {} notch {why:?}", net.net, pressure.others(*resource, net.net));
-                    }
                     clashing += 1;
                     if pressure.others(*resource, net.net) > 0 || !fixed.contains(resource) {
                         history[*resource] += settings.history;
@@ -373,25 +410,24 @@ pub fn route(graph: &Graph, nets: &[Net], settings: Settings, judge: &mut dyn Fn
         for (index, net) in nets.iter().enumerate() {
             for (resource, fillers) in &net.needs {
                 if used[index].contains(resource) && !fillers.iter().any(|filler| used[index].contains(filler)) {
-                    if std::env::var_os("OPRIL_GUIDE_DEBUG").is_some() && round % 100 == 0 && round < 0 {
-                        eprintln!("round {round} net {} need {resource} fillers {fillers:?}", net.net);
-                    }
                     clashing += 1;
                     history[*resource] += settings.history;
                 }
             }
         }
+        let mut hopeless = false;
         if clashing == 0 && unreached == 0 {
-            let contested = judge(&used);
+            let (broken, contested) = judge(&used);
             for resource in &contested {
                 history[*resource] += settings.history;
             }
-            clashing = contested.len();
+            clashing = broken.max(contested.len());
+            hopeless = broken > 0 && contested.is_empty();
         }
         if best_round.as_ref().is_none_or(|(c, u, _, _)| (unreached, clashing) < (*u, *c)) {
             best_round = Some((clashing, unreached, used.clone(), places.clone()));
         }
-        if clashing == 0 && unreached == 0 {
+        if (clashing == 0 && unreached == 0) || hopeless {
             break;
         }
         factor = (factor * settings.growth).min(settings.cap);
@@ -406,11 +442,11 @@ mod tests {
 
     /// A net with no area, access or landing needs.
     fn plain(net: usize, terminals: Vec<Vec<Place>>) -> Net {
-        Net { net, terminals, lacking: BTreeMap::new(), access: 0, landings: BTreeMap::new(), needs: Vec::new() }
+        Net { net, terminals, lacking: BTreeMap::new(), access: 0, landings: BTreeMap::new(), needs: Vec::new(), fixed_points: Vec::new() }
     }
 
     fn place(nodes: &[usize]) -> Place {
-        Place { nodes: nodes.to_vec(), resource: None, points: 0 }
+        Place { nodes: nodes.to_vec(), resource: None, points: 0, covers: Vec::new(), steps: Vec::new() }
     }
 
     /// A grid of rows by n nodes, node r * n + c, with links along the rows and between neighbouring rows.
@@ -430,7 +466,7 @@ mod tests {
             }
         }
         let total = cost.len();
-        Graph { cost, links, owners: vec![vec![0, 1]; total], conflicts: vec![Vec::new(); total], notches: vec![Vec::new(); total], moves: vec![Move::Lower; total], run: 0 }
+        Graph { cost, links, owners: vec![vec![0, 1]; total], conflicts: vec![Vec::new(); total], notches: vec![Vec::new(); total], moves: vec![Move::Lower; total], run: 0, first_point: total }
     }
 
     #[test]
@@ -438,7 +474,7 @@ mod tests {
         // net 0 from the lower left to the lower right, net 1 from the lower middle up: net 0 must go round
         let graph = grid(3, 5);
         let nets = [plain(0, vec![vec![place(&[0])], vec![place(&[4])]]), plain(1, vec![vec![place(&[2])], vec![place(&[7])]])];
-        let guide = route(&graph, &nets, SETTINGS, &mut |_| Vec::new());
+        let guide = route(&graph, &nets, SETTINGS, &mut |_| (0, Vec::new()));
         assert_eq!(guide.clashes, 0);
         let a = &guide.used[0].1;
         let b = &guide.used[1].1;
@@ -449,9 +485,9 @@ mod tests {
     #[test]
     fn a_crowded_grid_keeps_its_clash_count() {
         // both nets need node 1 of a three-node line, so the clash stays to the last round
-        let graph = Graph { cost: vec![1, 1, 1, 5, 5], links: vec![(0, 1, 3), (1, 2, 4)], owners: vec![vec![0, 1]; 5], conflicts: vec![Vec::new(); 5], notches: vec![Vec::new(); 5], moves: vec![Move::Lower; 5], run: 0 };
+        let graph = Graph { cost: vec![1, 1, 1, 5, 5], links: vec![(0, 1, 3), (1, 2, 4)], owners: vec![vec![0, 1]; 5], conflicts: vec![Vec::new(); 5], notches: vec![Vec::new(); 5], moves: vec![Move::Lower; 5], run: 0, first_point: 5 };
         let nets = [plain(0, vec![vec![place(&[0])], vec![place(&[2])]]), plain(1, vec![vec![place(&[1])], vec![place(&[2])]])];
-        let guide = route(&graph, &nets, SETTINGS, &mut |_| Vec::new());
+        let guide = route(&graph, &nets, SETTINGS, &mut |_| (0, Vec::new()));
         assert!(guide.clashes > 0);
         assert_eq!(guide.rounds, SETTINGS.rounds);
     }
@@ -463,7 +499,7 @@ mod tests {
         graph.conflicts[2].push(7);
         graph.conflicts[7].push(2);
         let nets = [plain(0, vec![vec![place(&[0])], vec![place(&[4])]]), plain(1, vec![vec![place(&[7])], vec![place(&[8])]])];
-        let guide = route(&graph, &nets, SETTINGS, &mut |_| Vec::new());
+        let guide = route(&graph, &nets, SETTINGS, &mut |_| (0, Vec::new()));
         assert_eq!(guide.clashes, 0);
         let a = &guide.used[0].1;
         assert!(!a.contains(&2) && a.contains(&12), "net 0 did not go round node 2: {a:?}");
@@ -475,7 +511,7 @@ mod tests {
         let mut graph = grid(2, 3);
         graph.owners[1] = vec![1];
         let nets = [plain(0, vec![vec![place(&[0])], vec![place(&[2])]])];
-        let guide = route(&graph, &nets, SETTINGS, &mut |_| Vec::new());
+        let guide = route(&graph, &nets, SETTINGS, &mut |_| (0, Vec::new()));
         assert!(!guide.used[0].1.contains(&1) && guide.used[0].1.contains(&4));
     }
 
@@ -484,7 +520,7 @@ mod tests {
         // the root may be reached at node 0 or node 4, not both: the tree keeps one and joins 1 and 3 through 2
         let graph = grid(1, 5);
         let nets = [plain(0, vec![vec![place(&[0]), place(&[4])], vec![place(&[1])], vec![place(&[3])]])];
-        let guide = route(&graph, &nets, SETTINGS, &mut |_| Vec::new());
+        let guide = route(&graph, &nets, SETTINGS, &mut |_| (0, Vec::new()));
         let used = &guide.used[0].1;
         assert!(used.contains(&2) && !(used.contains(&0) && used.contains(&4)), "{used:?}");
     }
@@ -495,9 +531,9 @@ mod tests {
         // the first row may not turn up there, and a path to node 6 from node 0 must climb at node 1
         let mut graph = grid(2, 3);
         let rung = graph.links.iter().find(|link| (link.0, link.1) == (1, 4)).unwrap().2;
-        let nets = [Net { net: 0, terminals: vec![vec![place(&[0])], vec![place(&[4])]], lacking: BTreeMap::from([(4, BTreeSet::from([rung]))]), access: 0, landings: BTreeMap::new(), needs: Vec::new() }];
+        let nets = [Net { net: 0, terminals: vec![vec![place(&[0])], vec![place(&[4])]], lacking: BTreeMap::from([(4, BTreeSet::from([rung]))]), access: 0, landings: BTreeMap::new(), needs: Vec::new(), fixed_points: Vec::new() }];
         graph.cost[rung] = 1000;
-        let guide = route(&graph, &nets, SETTINGS, &mut |_| Vec::new());
+        let guide = route(&graph, &nets, SETTINGS, &mut |_| (0, Vec::new()));
         assert!(guide.used[0].1.contains(&rung), "{:?}", guide.used[0].1);
     }
 
@@ -512,12 +548,12 @@ mod tests {
         graph.notches.extend([vec![], vec![]]);
         graph.moves.extend([Move::Lower, Move::Lower]);
         graph.conflicts[1].push(5);
-        let choice = |node: usize, resource: usize| Place { nodes: vec![node], resource: Some(resource), points: 0 };
+        let choice = |node: usize, resource: usize| Place { nodes: vec![node], resource: Some(resource), points: 0, covers: Vec::new(), steps: Vec::new() };
         let nets = [
             plain(0, vec![vec![place(&[0])], vec![place(&[2])]]),
             plain(1, vec![vec![place(&[0, 2])], vec![choice(2, 5), choice(0, 6)]]),
         ];
-        let guide = route(&graph, &nets, SETTINGS, &mut |_| Vec::new());
+        let guide = route(&graph, &nets, SETTINGS, &mut |_| (0, Vec::new()));
         assert_eq!(guide.places[1], vec![Some(0), Some(1)]);
         assert!(guide.used[1].1.contains(&6) && !guide.used[1].1.contains(&5));
     }
@@ -529,7 +565,7 @@ mod tests {
         graph.notches[1].push((4, vec![]));
         graph.notches[4].push((1, vec![]));
         let nets = [plain(0, vec![vec![place(&[0])], vec![place(&[2])], vec![place(&[4])]])];
-        let guide = route(&graph, &nets, SETTINGS, &mut |_| Vec::new());
+        let guide = route(&graph, &nets, SETTINGS, &mut |_| (0, Vec::new()));
         let used = &guide.used[0].1;
         assert_eq!(guide.clashes, 0);
         assert!(!used.contains(&1) && used.contains(&3) && used.contains(&5), "{used:?}");
@@ -542,7 +578,7 @@ mod tests {
         graph.notches[1].push((4, vec![0]));
         graph.notches[4].push((1, vec![0]));
         let nets = [plain(0, vec![vec![place(&[0])], vec![place(&[2])], vec![place(&[4])]])];
-        let guide = route(&graph, &nets, SETTINGS, &mut |_| Vec::new());
+        let guide = route(&graph, &nets, SETTINGS, &mut |_| (0, Vec::new()));
         assert_eq!((guide.clashes, guide.rounds), (0, 1));
     }
 
@@ -552,7 +588,7 @@ mod tests {
         let mut graph = grid(1, 3);
         graph.owners[2] = vec![1];
         let nets = [plain(0, vec![vec![place(&[0])], vec![place(&[2])]])];
-        let guide = route(&graph, &nets, SETTINGS, &mut |_| Vec::new());
+        let guide = route(&graph, &nets, SETTINGS, &mut |_| (0, Vec::new()));
         assert_eq!((guide.clashes, guide.unreached, guide.rounds), (0, 1, SETTINGS.rounds));
     }
 }

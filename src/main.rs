@@ -32,8 +32,8 @@ use stage::StageModel;
 use tech::Tech;
 
 const USAGE: &str = "usage: opril model|row|drawn|track|orders|draw CELL | opril site
-       opril route CELL --seed N --limit T --repair N [--python FILE]
-       opril widen CELL --seed N --limit T [--track-limit T] [--repair N] [--most N] [--python FILE]
+       opril route CELL --seed N --limit T --hinted-limit T --repair N [--python FILE]
+       opril widen CELL --seed N --limit T [--track-limit T] [--hinted-limit T] [--repair N] [--most N] [--python FILE]
        opril char [--corner NAME]... [--jobs N] CELL... | opril verilog --lib FILE CELL...
 options: --cells DIR (cells)  --tech DIR (tech)  --build DIR (build)  --limits FILE (signoff/opril.limits.toml)
          --sites N and --metal3 stand in for the recipe's [routing]";
@@ -49,6 +49,7 @@ struct Options {
     seed: Option<String>,
     limit: Option<String>,
     track_limit: Option<String>,
+    hinted_limit: Option<String>,
     most: i64,
     repair: Option<i64>,
     python: PathBuf,
@@ -70,6 +71,7 @@ fn options(arguments: &[String]) -> Result<Options> {
         seed: None,
         limit: None,
         track_limit: None,
+        hinted_limit: None,
         most: 8,
         repair: None,
         python: PathBuf::from(".venv/bin/python"),
@@ -93,6 +95,7 @@ fn options(arguments: &[String]) -> Result<Options> {
             "--seed" => found.seed = Some(value("--seed")?),
             "--limit" => found.limit = Some(value("--limit")?),
             "--track-limit" => found.track_limit = Some(value("--track-limit")?),
+            "--hinted-limit" => found.hinted_limit = Some(value("--hinted-limit")?),
             "--python" => found.python = PathBuf::from(value("--python")?),
             "--sites" | "--most" | "--repair" => {
                 let text = value(word)?;
@@ -116,7 +119,7 @@ fn options(arguments: &[String]) -> Result<Options> {
         "site" => names.is_empty(),
         "model" | "row" | "drawn" | "track" | "orders" | "draw" => names.len() == 1,
         "widen" => names.len() == 1 && found.seed.is_some() && found.limit.is_some(),
-        "route" => names.len() == 1 && found.seed.is_some() && found.limit.is_some() && found.repair.is_some(),
+        "route" => names.len() == 1 && found.seed.is_some() && found.limit.is_some() && found.hinted_limit.is_some() && found.repair.is_some(),
         "char" | "verilog" => !names.is_empty(),
         _ => false,
     };
@@ -491,6 +494,7 @@ fn run(arguments: &[String]) -> Result<()> {
                 seed: options.seed.clone().expect("checked with the options"),
                 limit: options.limit.clone().expect("checked with the options"),
                 track_limit: options.track_limit.clone().or_else(|| options.limit.clone()).expect("checked with the options"),
+                hinted_limit: options.hinted_limit.clone().or_else(|| options.track_limit.clone()).or_else(|| options.limit.clone()).expect("checked with the options"),
                 repair: options.repair.unwrap_or(REPAIR),
                 most: options.most,
             },
@@ -502,6 +506,7 @@ fn run(arguments: &[String]) -> Result<()> {
                 python: options.python.clone(),
                 seed: options.seed.clone().expect("checked with the options"),
                 limit: options.limit.clone().expect("checked with the options"),
+                hinted_limit: options.hinted_limit.clone().expect("checked with the options"),
                 repair: options.repair.expect("checked with the options"),
             };
             track_model(&options, &tech, cell, Some(&settings))

@@ -14,6 +14,8 @@ pub struct Settings {
     pub python: PathBuf,
     pub seed: String,
     pub limit: String,
+    /// Limit of the whole model's solve from a hint that keeps every constraint, which starts from a routing.
+    pub hinted_limit: String,
     /// Most sites that a repair's free set grows to around the broken constraints.
     pub repair: i64,
 }
@@ -45,13 +47,13 @@ fn word_of(status: i32, said: &str, out: &Path) -> Result<String> {
     Ok(last.split(':').next().unwrap_or("").split_whitespace().next().unwrap_or("error").to_string())
 }
 
-fn solver(settings: &Settings, model: &Path, hint: &Path, extra: &[&str]) -> Result<(i32, String)> {
+fn solver(settings: &Settings, model: &Path, hint: &Path, limit: &str, extra: &[&str]) -> Result<(i32, String)> {
     let done = Command::new(&settings.python)
         .arg(Path::new("solver").join("solve.py"))
         .arg(model)
         .arg("--hint")
         .arg(hint)
-        .args(["--seed", &settings.seed, "--limit", &settings.limit])
+        .args(["--seed", &settings.seed, "--limit", limit])
         .args(extra)
         .output()
         .map_err(|problem| Error::new(format!("cannot run the solver step: {problem}")))?;
@@ -71,7 +73,7 @@ pub fn solve(model: &TrackModel, folder: &Path, settings: &Settings) -> Result<S
     let hint = folder.join("track.hint.json");
     let check = folder.join("track.check.json");
     let out = folder.join("track.json");
-    let (status, said) = solver(settings, &whole, &hint, &["--check", &check.to_string_lossy(), "--check-only"])?;
+    let (status, said) = solver(settings, &whole, &hint, &settings.limit, &["--check", &check.to_string_lossy(), "--check-only"])?;
     if status > 1 {
         return Err(Error::new(format!("the solver step cannot check the hint of {}: {}", whole.display(), said.trim())));
     }
@@ -89,9 +91,9 @@ pub fn solve(model: &TrackModel, folder: &Path, settings: &Settings) -> Result<S
     }
 
     let mut solves: Vec<Solve> = Vec::new();
-    let mut run = |path: &Path, reach: Option<i64>, free: Vec<String>, variables: usize| -> Result<bool> {
+    let mut run = |path: &Path, reach: Option<i64>, free: Vec<String>, variables: usize, limit: &str| -> Result<bool> {
         let begun = Instant::now();
-        let (status, said) = solver(settings, path, &hint, &["--out", &out.to_string_lossy()])?;
+        let (status, said) = solver(settings, path, &hint, limit, &["--out", &out.to_string_lossy()])?;
         let word = word_of(status, &said, &out)?;
         let model = path.file_name().unwrap_or_default().to_string_lossy().to_string();
         solves.push(Solve { model, reach, free, variables, word, seconds: begun.elapsed().as_secs_f64() });
@@ -101,26 +103,32 @@ pub fn solve(model: &TrackModel, folder: &Path, settings: &Settings) -> Result<S
     let variables = model.model().len();
     let mut routed = false;
     if broken.is_empty() {
-        routed = run(&whole, None, Vec::new(), variables)?;
+        routed = run(&whole, None, Vec::new(), variables, &settings.hinted_limit)?;
     } else {
         let everything = model.routed_nets();
+        let mut tried: BTreeSet<usize> = BTreeSet::new();
         for reach in 1..=settings.repair {
             let free = model.free_nets(&broken, reach);
             if free.is_superset(&everything) {
                 break;
             }
+            // a reach that frees no further net gives the same model
+            if free == tried {
+                continue;
+            }
+            tried = free.clone();
             let repaired = model.repair(&free);
             let path = folder.join(format!("track_repair_{reach}.pbtxt"));
             error::write_model(&path, &repaired.text())?;
             let names: Vec<String> = free.iter().map(|net| model.net_name(*net)).collect();
             println!("opril: repair within {reach} site{} of the broken constraints, free nets {}", if reach > 1 { "s" } else { "" }, names.join(" "));
-            if run(&path, Some(reach), names, model.free_variables(&free))? {
+            if run(&path, Some(reach), names, model.free_variables(&free), &settings.limit)? {
                 routed = true;
                 break;
             }
         }
         if !routed {
-            routed = run(&whole, None, Vec::new(), variables)?;
+            routed = run(&whole, None, Vec::new(), variables, &settings.limit)?;
         }
     }
 

@@ -653,8 +653,8 @@ impl<'a> TrackModel<'a> {
         (0..self.nets.len()).filter(|net| self.routed[*net]).collect()
     }
 
-    /// For a repair: the nets that the broken constraints name, and every wired net with a terminal or a hinted
-    /// item within `reach` sites of a place that they name.
+    /// For a repair: the nets that the broken constraints name, every wired net with a terminal or a hinted item
+    /// within `reach` sites of a place that they name, and VDD.
     pub fn free_nets(&self, broken: &[String], reach: i64) -> BTreeSet<usize> {
         let named = crate::route::named_nets(broken);
         let places = crate::route::named_places(broken);
@@ -672,6 +672,8 @@ impl<'a> TrackModel<'a> {
                 free.insert(terminal.net);
             }
         }
+        // VDD is always free: its band contacts were reserved before the guide, and its straps are optional
+        free.insert(1);
         free.retain(|net| self.routed[*net]);
         free
     }
@@ -915,8 +917,22 @@ impl<'a> TrackModel<'a> {
         let metal1_of = |choice: usize| -> Vec<Rect> {
             self.choices[choice].shapes.iter().filter(|(layer, _)| *layer == Layer::Metal1).map(|(_, rect)| *rect).collect()
         };
-        // a choice is the guide's resource count + its number
+        // a choice is the guide's resource count + its number, and an access point of a pin comes after the
+        // choices: (net, x, track) with the resources that block it, of other nets and of any net
         let mut nets: Vec<guide::Net> = Vec::new();
+        let first_point = count + self.choices.len();
+        let mut points: BTreeMap<(usize, i64, i64), usize> = BTreeMap::new();
+        let mut blockers: Vec<(Vec<usize>, Vec<usize>)> = Vec::new();
+        let mut point = |net: usize, x: i64, track: i64| -> Option<usize> {
+            if let Some(found) = points.get(&(net, x, track)) {
+                return Some(*found);
+            }
+            let found = self.point_blockers(net, x, track)?;
+            let index = first_point + blockers.len();
+            blockers.push(found);
+            points.insert((net, x, track), index);
+            Some(index)
+        };
         for net in 2..self.nets.len() {
             if !self.routed[net] {
                 continue;
@@ -935,7 +951,7 @@ impl<'a> TrackModel<'a> {
                 // a terminal with choices takes exactly one of them, as the model does
                 let mut places: Vec<guide::Place> = Vec::new();
                 if !fixed.is_empty() && terminal.choices.is_empty() {
-                    places.push(guide::Place { nodes: fixed.clone(), resource: None, points: 0 });
+                    places.push(guide::Place { nodes: fixed.clone(), resource: None, points: 0, covers: Vec::new(), steps: Vec::new() });
                 }
                 for choice in terminal.choices.iter().filter(|choice| !self.banned[**choice]) {
                     let own = reach(&metal1_of(*choice));
@@ -946,7 +962,7 @@ impl<'a> TrackModel<'a> {
                     }
                     let mut nodes = own;
                     nodes.extend(fixed.iter().copied());
-                    places.push(guide::Place { nodes, resource: Some(count + choice), points: 0 });
+                    places.push(guide::Place { nodes, resource: Some(count + choice), points: 0, covers: Vec::new(), steps: Vec::new() });
                 }
                 if Some(number) == self.root[net] {
                     terminals.insert(0, places);
@@ -954,29 +970,50 @@ impl<'a> TrackModel<'a> {
                     terminals.push(places);
                 }
             }
-            // a pin keeps access points on the site boundaries (DR14): its fixed metal gives some, and each place
-            // those of the boundary nodes on its Metal1
+            // a pin keeps access points on the site boundaries (DR14): its fixed metal gives some, each place those
+            // of its own Metal1, and a Metal1 step along a track from the place to a boundary node gives more
+            let mut fixed_points: Vec<usize> = Vec::new();
             let access = if self.pins.contains(&net) {
-                let fixed: usize = self.terminals.iter().filter(|one| one.net == net).map(|one| self.boundary_points(&one.fixed)).sum();
+                let fixed_spots: BTreeSet<(i64, i64)> = self.terminals.iter().filter(|one| one.net == net).flat_map(|one| self.boundary_spots(&one.fixed)).collect();
+                fixed_points = fixed_spots.iter().filter_map(|(x, track)| point(net, *x, *track)).collect();
                 for places in &mut terminals {
                     for place in places.iter_mut() {
-                        if let Some(resource) = place.resource {
-                            // the choice's Metal1, and Metal1 wires of one step from it along a track
-                            let mut rects = metal1_of(resource - count);
-                            for node in reach(&rects.clone()) {
-                                for (index, item) in self.items.iter().enumerate() {
-                                    if let Kind::Edge { from, to, vertical: false } = item.kind {
-                                        if (from == node || to == node) && item.shapes[0].0 == Layer::Metal1 && self.owners[index].contains(&net) {
-                                            rects.push(item.shapes[0].1);
-                                        }
-                                    }
+                        let own = match place.resource {
+                            Some(resource) => metal1_of(resource - count),
+                            None => Vec::new(),
+                        };
+                        let base = self.boundary_spots(&own);
+                        place.covers = base.iter().filter(|spot| !fixed_spots.contains(spot)).filter_map(|(x, track)| point(net, *x, *track)).collect();
+                        let mut steps: Vec<(Vec<usize>, usize)> = Vec::new();
+                        for node in place.nodes.clone() {
+                            // the node on the place's metal may reach a boundary point of its own
+                            let spots = self.boundary_spots(&[self.items[node].shapes[0].1]);
+                            let added: Vec<usize> = spots.iter().filter(|spot| !base.contains(spot) && !fixed_spots.contains(spot)).filter_map(|(x, track)| point(net, *x, *track)).collect();
+                            if !added.is_empty() && self.owners[node].contains(&net) {
+                                let mut step = vec![node];
+                                step.extend(added.iter().copied());
+                                steps.push((step, added.len()));
+                            }
+                            for index in &self.incident[node] {
+                                let Kind::Edge { from, to, vertical: false } = self.items[*index].kind else { continue };
+                                if self.items[*index].shapes[0].0 != Layer::Metal1 || !self.owners[*index].contains(&net) {
+                                    continue;
+                                }
+                                let far = if from == node { to } else { from };
+                                let spots = self.boundary_spots(&[self.items[*index].shapes[0].1, self.items[far].shapes[0].1]);
+                                let added: Vec<usize> = spots.iter().filter(|spot| !base.contains(spot) && !fixed_spots.contains(spot)).filter_map(|(x, track)| point(net, *x, *track)).collect();
+                                if !added.is_empty() && self.owners[far].contains(&net) && self.owners[node].contains(&net) {
+                                    let mut step = vec![node, *index, far];
+                                    step.extend(added.iter().copied());
+                                    steps.push((step, added.len()));
                                 }
                             }
-                            place.points = self.boundary_points(&rects);
                         }
+                        place.points = place.covers.len() + steps.iter().map(|(_, added)| added).sum::<usize>();
+                        place.steps = steps;
                     }
                 }
-                (ACCESS_POINTS as usize).saturating_sub(fixed)
+                (ACCESS_POINTS as usize).saturating_sub(fixed_points.len())
             } else {
                 0
             };
@@ -1020,7 +1057,7 @@ impl<'a> TrackModel<'a> {
                     (resource, fillers)
                 })
                 .collect();
-            nets.push(guide::Net { net, terminals, lacking, access, landings, needs });
+            nets.push(guide::Net { net, terminals, lacking, access, landings, needs, fixed_points });
         }
 
         // resources that two nets may not share: the model's spacing between items and choices, less items that
@@ -1099,18 +1136,24 @@ impl<'a> TrackModel<'a> {
                 owners[resource].retain(|one| one != net);
             }
         }
-        // an input's pads stand on its pin's track where they can
+        // one group of each input, the one with the most pad places on its pin's track, keeps its pad there, as
+        // the model needs a pad of the input on that track and no more
         for (net, track) in &self.inputs {
+            let on_track = |group: usize| {
+                self.choices.iter().enumerate().filter(|(index, one)| !self.banned[*index] && matches!(one.kind, ChoiceKind::Pad { group: g, track: t, .. } if g == group && t == *track)).count()
+            };
+            let groups: BTreeSet<usize> = self.choices.iter().filter(|one| one.net == *net).filter_map(|one| match one.kind {
+                ChoiceKind::Pad { group, .. } => Some(group),
+                _ => None,
+            }).collect();
+            let Some(held) = groups.iter().copied().filter(|group| on_track(*group) > 0).max_by_key(|group| (on_track(*group), std::cmp::Reverse(*group))) else { continue };
             for (index, choice) in self.choices.iter().enumerate() {
-                if let ChoiceKind::Pad { group, track: at, .. } = choice.kind {
-                    let on_track = self.choices.iter().enumerate().any(|(other, one)| !self.banned[other] && matches!(one.kind, ChoiceKind::Pad { group: g, track: t, .. } if g == group && t == *track));
-                    if choice.net == *net && at != *track && on_track {
-                        owners[count + index].clear();
-                    }
+                if matches!(choice.kind, ChoiceKind::Pad { group, track: at, .. } if group == held && at != *track) {
+                    owners[count + index].clear();
                 }
             }
         }
-        let moves: Vec<guide::Move> = self
+        let mut moves: Vec<guide::Move> = self
             .items
             .iter()
             .map(|item| match item.kind {
@@ -1141,7 +1184,29 @@ impl<'a> TrackModel<'a> {
                 }
             }
         }
-        let graph = guide::Graph { cost, links, owners, conflicts, notches, moves, run: self.sizes.run2 };
+        // access points: others' blockers conflict, the pin's own Metal2 and Via1 near its landing make a notch
+        let owner_of_point: BTreeMap<usize, usize> = points.iter().map(|((net, _, _), index)| (*index, *net)).collect();
+        for (offset, (others, any)) in blockers.iter().enumerate() {
+            let index = first_point + offset;
+            cost.push(1);
+            owners.push(vec![owner_of_point[&index]]);
+            moves.push(guide::Move::Lower);
+            conflicts.push(Vec::new());
+            notches.push(Vec::new());
+            for blocker in others.iter().chain(any) {
+                conflicts[index].push(*blocker);
+                conflicts[*blocker].push(index);
+            }
+            for blocker in any {
+                notches[index].push((*blocker, Vec::new()));
+                notches[*blocker].push((index, Vec::new()));
+            }
+        }
+        for list in &mut conflicts {
+            list.sort_unstable();
+            list.dedup();
+        }
+        let graph = guide::Graph { cost, links, owners, conflicts, notches, moves, run: self.sizes.run2, first_point };
 
         // judge each clean round against the whole model: the resources of each broken constraint, or every
         // resource of the nets that it names where it holds none, are contested
@@ -1156,15 +1221,12 @@ impl<'a> TrackModel<'a> {
             resources.insert(choice.name.clone(), count + index);
         }
         let symbols: BTreeMap<String, usize> = (0..self.nets.len()).map(|net| (symbol(&self.nets[net]), net)).collect();
-        let mut judge = |used: &[BTreeSet<usize>]| -> Vec<usize> {
+        let mut judge = |used: &[BTreeSet<usize>]| -> (usize, Vec<usize>) {
             let (items, choices) = self.hint_sets(&order, used, &bands);
             let model = self.build(&items, &choices, None);
             let broken = model.broken().expect("the guide's hint gives every variable a value");
             let mut contested: BTreeSet<usize> = BTreeSet::new();
-            if std::env::var_os("OPRIL_GUIDE_DEBUG").is_some() {
-                let names: Vec<String> = broken.iter().take(8).map(|index| model.constraint(*index).0).collect();
-                eprintln!("judge: {} broken: {}", broken.len(), names.join("; "));
-            }
+            let broken_count = broken.len();
             for index in broken {
                 let (name, vars) = model.constraint(index);
                 let held: Vec<usize> = vars.iter().filter(|var| model.hinted(**var) == Some(1)).filter_map(|var| resources.get(model.name(*var)).copied()).collect();
@@ -1179,17 +1241,9 @@ impl<'a> TrackModel<'a> {
                     contested.extend(held);
                 }
             }
-            contested.into_iter().collect()
+            (broken_count, contested.into_iter().collect())
         };
-        if std::env::var_os("OPRIL_GUIDE_DEBUG").is_some() {
-        }
         let found = guide::route(&graph, &nets, guide::SETTINGS, &mut judge);
-        if std::env::var_os("OPRIL_GUIDE_DEBUG").is_some() {
-            for (net, set) in &found.used {
-                let names: Vec<String> = set.iter().map(|index| if *index < count { self.items[*index].name.clone() } else { self.choices[*index - count].name.clone() }).collect();
-                eprintln!("guide {}: {}", self.nets[*net], names.join(" "));
-            }
-        }
         self.guided = Some((found.clashes, found.unreached, found.rounds));
         let used: Vec<BTreeSet<usize>> = found.used.iter().map(|(_, set)| set.clone()).collect();
         let (items, choices) = self.hint_sets(&order, &used, &bands);
@@ -1206,7 +1260,7 @@ impl<'a> TrackModel<'a> {
             for index in set {
                 if *index < count {
                     items.insert((*index, *net));
-                } else {
+                } else if *index < count + self.choices.len() {
                     choices.insert(*index - count);
                 }
             }
@@ -1270,8 +1324,44 @@ impl<'a> TrackModel<'a> {
         }
     }
 
-    /// For the guide: site-boundary points on a signal track that Metal1 shapes cover.
-    fn boundary_points(&self, rects: &[Rect]) -> usize {
+    /// For the guide: the resources that block an access point of a pin at a site boundary on a track, those of
+    /// other nets near its Via1 landing on Metal1 and those of any net near its Metal2 landing or cut; None where
+    /// a fixed shape blocks it. The landing, upright or lying, is the one that fewer resources block.
+    fn point_blockers(&self, net: usize, x: i64, track: i64) -> Option<(Vec<usize>, Vec<usize>)> {
+        let tech = self.tech;
+        let r = &tech.rules;
+        let y = track * tech.template.track_pitch;
+        let cut = Rect::centred(x, y, self.sizes.via1, self.sizes.via1);
+        let metal2 = Rect::centred(x, y, r.v1_a + 2 * r.m2_c, r.v1_a + 2 * r.m2_c1);
+        let near2 = |layer: Layer, rect: &Rect| match layer {
+            Layer::Metal2 => closer(&metal2, rect, spacing(tech, Layer::Metal2, &metal2, rect)),
+            Layer::Via1 => closer(&cut, rect, r.v1_b),
+            _ => false,
+        };
+        if self.fixed.iter().any(|(layer, rect, _)| near2(*layer, rect)) {
+            return None;
+        }
+        let any: Vec<usize> = (0..self.items.len()).filter(|index| !self.owners[*index].is_empty() && self.items[*index].shapes.iter().any(|(layer, rect)| near2(*layer, rect))).collect();
+        let count = self.items.len();
+        let mut best: Option<Vec<usize>> = None;
+        for landing in [Rect::centred(x, y, self.sizes.landing1.0, self.sizes.landing1.1), Rect::centred(x, y, self.sizes.landing1.1, self.sizes.landing1.0)] {
+            let near1 = |rect: &Rect| closer(&landing, rect, spacing(tech, Layer::Metal1, &landing, rect));
+            if self.fixed.iter().any(|(layer, rect, owner)| *layer == Layer::Metal1 && *owner != net && near1(rect)) {
+                continue;
+            }
+            let mut others: Vec<usize> = (0..count)
+                .filter(|index| self.owners[*index].iter().any(|one| *one != net) && self.items[*index].shapes.iter().any(|(layer, rect)| *layer == Layer::Metal1 && near1(rect)))
+                .collect();
+            others.extend((0..self.choices.len()).filter(|index| !self.banned[*index] && self.choices[*index].net != net && self.choices[*index].shapes.iter().any(|(layer, rect)| *layer == Layer::Metal1 && near1(rect))).map(|index| count + index));
+            if best.as_ref().is_none_or(|one| others.len() < one.len()) {
+                best = Some(others);
+            }
+        }
+        best.map(|others| (others, any))
+    }
+
+    /// For the guide: site-boundary points, as x and track, on a signal track that Metal1 shapes cover.
+    fn boundary_spots(&self, rects: &[Rect]) -> BTreeSet<(i64, i64)> {
         let t = &self.tech.template;
         let mut found = BTreeSet::new();
         for rect in rects {
@@ -1285,7 +1375,7 @@ impl<'a> TrackModel<'a> {
                 }
             }
         }
-        found.len()
+        found
     }
 
     /// Whether any shape of one resource of the guide touches a shape of the other on one layer.
@@ -1362,7 +1452,8 @@ impl<'a> TrackModel<'a> {
                     let any = model.boolean(&format!("used_{}", item.name));
                     model.hint(any, self.owners[index].iter().any(|net| guide.contains(&(index, *net))) as i64);
                     let all: Vec<Var> = usage[index].values().copied().collect();
-                    let owners = self.net_list(self.owners[index].iter().copied());
+                    let hinted: Vec<usize> = self.owners[index].iter().copied().filter(|net| guide.contains(&(index, *net))).collect();
+                    let owners = self.net_list(if hinted.is_empty() { self.owners[index].clone() } else { hinted }.into_iter());
                     model.at(format!("used {owners} {}", self.place(index))).equal(&[], &Expr::sum(&all).term(-1, any), 0);
                     Some(any.lit())
                 }
@@ -1394,6 +1485,30 @@ impl<'a> TrackModel<'a> {
                 Owner::Item(index) => usage[index].get(&net).map(|var| var.lit()),
                 Owner::Choice(index) => chosen[index].filter(|_| self.choices[index].net == net),
                 Owner::Fixed(_) => None,
+            }
+        };
+        let owners_of_any = |owner: Owner| -> Vec<usize> {
+            match owner {
+                Owner::Item(index) => self.owners[index].clone(),
+                Owner::Choice(index) => vec![self.choices[index].net],
+                Owner::Fixed(net) => vec![net],
+            }
+        };
+        // the nets that a constraint over these owners names: those that the hint puts on them, else every net
+        // that may own them
+        let hinted_nets = |owner: Owner| -> Vec<usize> {
+            match owner {
+                Owner::Item(index) => self.owners[index].iter().copied().filter(|net| guide.contains(&(index, *net))).collect(),
+                Owner::Choice(index) if guide_choices.contains(&index) => vec![self.choices[index].net],
+                _ => Vec::new(),
+            }
+        };
+        let named = |list: &[Owner]| -> String {
+            let hinted: Vec<usize> = list.iter().flat_map(|owner| hinted_nets(*owner)).collect();
+            if hinted.is_empty() {
+                self.net_list(list.iter().flat_map(|owner| owners_of_any(*owner)))
+            } else {
+                self.net_list(hinted.into_iter())
             }
         };
         let owners_of = |owner: Owner| -> Vec<usize> {
@@ -1472,7 +1587,7 @@ impl<'a> TrackModel<'a> {
                         continue;
                     }
                     let (Some(la), Some(lb)) = (lit_of(a.owner), lit_of(b.owner)) else { continue };
-                    let both = self.net_list(owners_of(a.owner).into_iter().chain(owners_of(b.owner)));
+                    let both = named(&[a.owner, b.owner]);
                     let name = format!("{} {both} {}", rule(tech, *layer, space), self.owner_place(a.owner));
                     if cut {
                         model.at(name).any(&[], &[la.not(), lb.not()]);
@@ -2110,7 +2225,8 @@ impl<'a> TrackModel<'a> {
                     continue;
                 }
                 let edge = |a: usize, b: usize| -> Option<usize> { self.edge_at.get(&(a.min(b), a.max(b))).copied() };
-                let owners = self.net_list(self.owners[index].iter().copied());
+                let hinted: Vec<usize> = usage[index].iter().filter(|(_, var)| truth(model, var.lit())).map(|(net, _)| *net).collect();
+                let owners = self.net_list(if hinted.is_empty() { self.owners[index].clone() } else { hinted }.into_iter());
                 let rule = if level == Level::Metal2 { "M2.d" } else { "M3.d" };
                 let name = format!("{rule} {owners} {}", self.place(index));
                 let neighbour = |column: Option<usize>, track: i64| column.and_then(|c| self.node(level, c, track));

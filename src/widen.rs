@@ -19,6 +19,8 @@ pub struct Settings {
     pub limit: String,
     /// Limit of the track model's solve, which accepts the best routing found within it.
     pub track_limit: String,
+    /// Limit of the track solve from a hint that keeps every constraint.
+    pub hinted_limit: String,
     /// Most sites that a repair's free set grows to.
     pub repair: i64,
     pub most: i64,
@@ -138,7 +140,7 @@ impl Search<'_> {
         };
         let track = if row == "optimal" || row == "found" || row == "none" {
             let mut settings = flags.clone();
-            settings.extend(["--seed", &self.settings.seed, "--limit", &self.settings.track_limit].map(String::from));
+            settings.extend(["--seed", &self.settings.seed, "--limit", &self.settings.track_limit, "--hinted-limit", &self.settings.hinted_limit].map(String::from));
             settings.extend(["--repair".to_string(), self.settings.repair.to_string(), "--python".to_string(), self.settings.python.to_string_lossy().to_string()]);
             if let Err(problem) = self.opril("route", &settings) {
                 println!("  {problem}");
@@ -260,6 +262,7 @@ mod tests {
             seed: "1".into(),
             limit: "60".into(),
             track_limit: "20".into(),
+            hinted_limit: "2".into(),
             repair: 3,
             most: 8,
         };

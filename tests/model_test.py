@@ -18,8 +18,9 @@ CASES = ROOT / "tests" / "cases" / "model"
 MISSES = CASES / "misses.toml"
 ROUTED = ("found", "optimal")
 
-# A listed miss names the track solve's word, or "wrong" for a figure off its mark where every step passes.
-MISS_WORDS = ("unsat", "undecided", "wrong")
+# A listed miss names the track solve's word, "wrong" for a figure off its mark where every step passes, or
+# "hint" for a cell routed from a guide's hint that broke constraints.
+MISS_WORDS = ("unsat", "undecided", "wrong", "hint")
 
 
 def run(command):
@@ -30,10 +31,11 @@ def run(command):
 class Failed(Exception):
     """A step that stopped the cell, with the word that the step said."""
 
-    def __init__(self, word, message, model=None):
+    def __init__(self, word, message, model=None, record=None):
         super().__init__(message)
         self.word = word
         self.model = model
+        self.record = record
 
 
 def first_word(status, text):
@@ -92,8 +94,27 @@ def catch(step):
         return failed
 
 
-def route_cell(cell, cells, build, seed, limit, track_limit):
-    """Solve the row models and the track model of a cell; returns what the steps printed and the track's word."""
+def hint_faults(record):
+    """A routed cell must route from the guide's hint with every constraint kept. A hint that breaks constraints
+    is a fault, named by the guide's state and the first broken constraints; an unrouted cell's fault is its track
+    word, since no hint of an unsat model keeps every constraint."""
+    try:
+        guide, check = record["guide"], record["check"]
+        contested, unreached, broken = int(guide["contested"]), int(guide["unreached"]), int(check["broken"])
+        first, outcome = list(check["first"]), record["outcome"]
+    except (KeyError, TypeError, ValueError) as problem:
+        return [f"the route's record is garbled: {problem!r}"]
+    if outcome not in ROUTED or broken == 0:
+        return []
+    if contested == 0 and unreached == 0:
+        return [f"the guide ended uncontested and its hint breaks {broken} constraints: {'; '.join(first)}"]
+    return [f"the guide ended with {contested} contested resources and {unreached} terminals unreached, and its hint breaks {broken} constraints: {'; '.join(first)}"]
+
+
+def route_cell(cell, cells, build, args):
+    """Solve the row models and route the cell; returns what the steps printed, the track's word and the route's
+    record."""
+    seed, limit = args.seed, args.limit
     folder = build / "model" / cell
     printed = [opril(build, "row", cell, "--cells", cells)]
     if (ROOT / folder / "row.pbtxt").exists():
@@ -101,18 +122,24 @@ def route_cell(cell, cells, build, seed, limit, track_limit):
     printed.append(opril(build, "drawn", cell, "--cells", cells))
     if (ROOT / folder / "row_drawn.pbtxt").exists():
         solve(folder / "row_drawn.pbtxt", seed, limit)
-    text = opril(build, "track", cell, "--cells", cells)
-    printed.append(text)
     print("\n".join(f"      {line}" for line in "\n".join(printed).splitlines()))
-    track = folder / "track.pbtxt"
-    if not (ROOT / track).exists():
-        raise Failed("error", f"opril track wrote no {track}")
-    word = solve(track, seed, track_limit)
+    started = time.monotonic()
+    status, text = run([OPRIL, "route", cell, "--cells", cells, "--build", build, "--seed", seed, "--limit", args.track_limit, "--hinted-limit", args.hinted_limit, "--repair", args.repair, "--python", sys.executable])
+    print("\n".join(f"      {line}" for line in text.splitlines()) + f" [{time.monotonic() - started:.1f} s]")
+    printed.append(text)
+    path = ROOT / folder / "track.route.json"
+    try:
+        record = json.loads(path.read_text())
+        word = record["outcome"]
+    except (OSError, json.JSONDecodeError, KeyError, TypeError):
+        raise Failed("error", f"opril route wrote no record {path.relative_to(ROOT)}: {text}")
+    if status:
+        raise Failed(word, text, "track", record)
 
     # draw what routed, for DRC and LVS of the cases
     if word in ROUTED:
         print(f"      {opril(build, 'draw', cell, '--cells', cells)}")
-    return "\n".join(printed), word
+    return "\n".join(printed), word, record
 
 
 def placed_faults(wanted, orders, placed):
@@ -159,23 +186,23 @@ def stage_faults(cell, wanted, text):
 
 
 def check(cell, cells, build, wanted, args):
-    """Figures off their mark, faults of every step but the track solve, and the track solve's word: "found" for a
-    routing, None when it did not run."""
+    """Figures off their mark, faults of every step but the track solve, the track solve's word ("found" for a
+    routing, None when it did not run) and the faults of the guide's hint."""
     try:
         orders = solve_cell(cell, cells, build, args.seed, args.limit)
     except Failed as failed:
-        return [], [f"{failed.word}: {failed}"], None
+        return [], [f"{failed.word}: {failed}"], None, []
     wrong = stage_faults(cell, wanted, orders)
     if "track" not in wanted:
-        return wrong, [], None
+        return wrong, [], None, []
     try:
-        placed, word = route_cell(cell, cells, build, args.seed, args.limit, args.track_limit)
+        placed, word, record = route_cell(cell, cells, build, args)
     except Failed as failed:
         if failed.model == "track":
-            return wrong, [], failed.word
-        return wrong, [f"{failed.word}: {failed}"], None
+            return wrong, [], failed.word, hint_faults(failed.record)
+        return wrong, [f"{failed.word}: {failed}"], None, []
     wrong += placed_faults(wanted, orders, placed)
-    return wrong, [], ("found" if word in ROUTED else word)
+    return wrong, [], ("found" if word in ROUTED else word), hint_faults(record)
 
 
 def load_misses(path):
@@ -189,43 +216,61 @@ def load_misses(path):
 
 
 def listing(entry):
-    """The word and reason of a listed miss; raises ValueError when the entry is garbled."""
-    if not isinstance(entry, dict):
-        raise ValueError(f"the entry {entry!r} is not a table of says and reason")
-    if set(entry) != {"says", "reason"}:
-        raise ValueError(f"the entry has the keys {sorted(entry)}, not says and reason")
-    if entry["says"] not in MISS_WORDS:
-        raise ValueError(f"the entry says {entry['says']!r}, which is none of {', '.join(MISS_WORDS)}")
-    if not isinstance(entry["reason"], str) or not entry["reason"].strip():
-        raise ValueError("the entry gives no reason")
-    return entry["says"], entry["reason"]
+    """The words and reasons of a listed miss, a table of says and reason or a list of such tables with one word
+    each; raises ValueError when the entry is garbled."""
+    tables = entry if isinstance(entry, list) else [entry]
+    if not tables:
+        raise ValueError("the entry lists nothing")
+    found = {}
+    for table in tables:
+        if not isinstance(table, dict):
+            raise ValueError(f"the entry {table!r} is not a table of says and reason")
+        if set(table) != {"says", "reason"}:
+            raise ValueError(f"the entry has the keys {sorted(table)}, not says and reason")
+        if table["says"] not in MISS_WORDS:
+            raise ValueError(f"the entry says {table['says']!r}, which is none of {', '.join(MISS_WORDS)}")
+        if not isinstance(table["reason"], str) or not table["reason"].strip():
+            raise ValueError("the entry gives no reason")
+        if table["says"] in found:
+            raise ValueError(f"the entry lists {table['says']} twice")
+        found[table["says"]] = table["reason"]
+    return found
 
 
-def judge(entry, faults, word, wanted, wrong=()):
+def judge(entry, faults, word, wanted, wrong=(), hint=()):
     """Sort a cell or case into "pass", "miss" or "fail", with the lines to print.
 
     faults are those of every step but the track solve's word, which is None when the solve did not run, wanted
-    is the word that the solve must say, or None, and wrong lists the figures off their mark. A listed case misses
-    only when its track solve says exactly the listed word and nothing else fails, or, listed as "wrong", when
-    every step does what it must and only figures are off their mark."""
+    is the word that the solve must say, or None, wrong lists the figures off their mark and hint the faults of a
+    hint that broke constraints. A listed case misses only when nothing else fails and what it shows is exactly
+    what it lists: the track solve's word, "wrong" for figures off their mark, "hint" for a broken hint."""
     wrong = list(wrong)
+    hint = list(hint)
     said = []
     if wanted is not None and word != wanted:
         said = [f"the track solve says {word}, not {wanted}" if word is not None else "the track solve did not run"]
     if entry is None:
-        found = wrong + faults + said
+        found = wrong + hint + faults + said
         return ("fail" if found else "pass"), found
     try:
-        says, reason = listing(entry)
+        listed = listing(entry)
     except ValueError as problem:
-        return "fail", [f"garbled miss entry: {problem}"] + wrong + faults + said
-    if says == "wrong" and wrong and not faults and not said:
-        return "miss", [f"{line} (listed: {reason})" for line in wrong]
-    if says != "wrong" and not wrong and not faults and said and word == says:
-        return "miss", [f"the track solve says {word} (listed: {reason})"]
-    if not wrong and not faults and not said:
-        return "fail", [f"listed to miss with {says} ({reason}) but it passes; take it off the list"]
-    return "fail", [f"listed to miss only with {says}"] + wrong + faults + said
+        return "fail", [f"garbled miss entry: {problem}"] + wrong + hint + faults + said
+    words = ", ".join(sorted(listed))
+    if faults:
+        return "fail", [f"listed to miss only with {words}"] + wrong + hint + faults + said
+    shown = {}
+    if wrong:
+        shown["wrong"] = wrong
+    if hint:
+        shown["hint"] = hint
+    if said:
+        shown[word] = [f"the track solve says {word}"]
+    if shown and set(shown) == set(listed):
+        return "miss", [f"{line} (listed: {listed[kind]})" for kind, lines in shown.items() for line in lines]
+    if not shown:
+        return "fail", [f"listed to miss with {words} ({'; '.join(listed.values())}) but it passes; take it off the list"]
+    return "fail", [f"listed to miss only with {words}"] + wrong + hint + faults + said
 
 
 LABELS = {"pass": "PASS", "miss": "MISS", "fail": "FAIL"}
@@ -246,17 +291,17 @@ def test_one(name, args):
         path = case / "expect.toml"
         if path.exists():
             wanted = tomllib.loads(path.read_text())
-            wrong, faults, word = check(name, CASES.relative_to(ROOT), build, wanted, args)
+            wrong, faults, word, hint = check(name, CASES.relative_to(ROOT), build, wanted, args)
             says = wanted.get("track", {}).get("says")
-            outcome, lines = judge(wanted.get("miss"), faults, word, "found" if says in ROUTED else says, wrong)
+            outcome, lines = judge(wanted.get("miss"), faults, word, "found" if says in ROUTED else says, wrong, hint)
         else:
             outcome, lines = "fail", [f"{path.relative_to(ROOT)} is missing"]
     elif (ROOT / "cells" / name / "recipe.toml").exists():
         listed, _ = load_misses(MISSES)
         recipe = tomllib.loads((ROOT / "cells" / name / "recipe.toml").read_text())
         wanted = {"track": {"says": "found"}} if recipe.get("kind") == "logic" else {}
-        wrong, faults, word = check(name, "cells", build, wanted, args)
-        outcome, lines = judge(listed.get(name), faults, word, wanted.get("track", {}).get("says"), wrong)
+        wrong, faults, word, hint = check(name, "cells", build, wanted, args)
+        outcome, lines = judge(listed.get(name), faults, word, wanted.get("track", {}).get("says"), wrong, hint)
     else:
         outcome, lines = "fail", ["no library cell or model case has this name"]
     report(name, outcome, lines)
@@ -294,16 +339,47 @@ def summary(names):
     return 1 if counts["fail"] or faults or stale or not names else 0
 
 
+def route_records(names, folder):
+    """Judge the route records that the build wrote for library cells against the hint rule and the list of
+    misses; returns the exit status."""
+    listed, faults = load_misses(MISSES)
+    for fault in faults:
+        print(f"FAIL  {fault}")
+    failed = bool(faults) or not names
+    for name in names:
+        path = Path(folder) / name / "track.route.json"
+        try:
+            record = json.loads(path.read_text())
+            hint = hint_faults(record)
+        except (OSError, json.JSONDecodeError) as problem:
+            outcome, lines = "fail", [f"cannot read the route record {path}: {problem}"]
+        else:
+            entry = listed.get(name)
+            try:
+                listed_hint = "hint" in listing(entry) if entry is not None else False
+            except ValueError:
+                listed_hint = False
+            outcome, lines = judge({"says": "hint", "reason": listing(entry)["hint"]} if listed_hint else None, [], "found", "found", (), hint)
+        failed |= outcome == "fail"
+        report(name, outcome, lines)
+    return 1 if failed else 0
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="Solve the placement models of library cells and model cases.")
     parser.add_argument("--seed", required=True)
     parser.add_argument("--limit", required=True, help="deterministic time limit of each solve")
     parser.add_argument("--track-limit", required=True, help="deterministic time limit of each track solve")
+    parser.add_argument("--hinted-limit", required=True, help="deterministic time limit of a track solve from a hint that keeps every constraint")
+    parser.add_argument("--repair", required=True, help="most sites that a repair's free nets grow to")
     parser.add_argument("--one", metavar="NAME", help="test one cell or case, in build/test-model/NAME")
     parser.add_argument("--summary", nargs="+", metavar="NAME", help="judge the outcomes that the runs of these names wrote")
+    parser.add_argument("--routes", nargs="+", metavar="NAME", help="judge the route records that the build wrote for these library cells")
     args = parser.parse_args(argv)
-    if (args.one is None) == (args.summary is None):
-        parser.error("give --one NAME or --summary NAME...")
+    if [args.one, args.summary, args.routes].count(None) != 2:
+        parser.error("give --one NAME, --summary NAME... or --routes NAME...")
+    if args.routes is not None:
+        return route_records(args.routes, ROOT / "build" / "model")
     if args.one is not None:
         test_one(args.one, args)
         return 0

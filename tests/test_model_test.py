@@ -91,6 +91,8 @@ class Judge(unittest.TestCase):
             {"says": "solved", "reason": "nothing"},
             {"says": "Unsat", "reason": "no room for Y"},
             {"says": "unsat", "reason": "no room for Y", "step": "row"},
+            [],
+            [{"says": "unsat", "reason": "no room"}, {"says": "unsat", "reason": "twice"}],
         ]
         for entry in garbled:
             outcome, lines = self.tested.judge(entry, [], "unsat", "found")
@@ -166,6 +168,70 @@ class FirstWord(unittest.TestCase):
         self.assertEqual((word, len(faults)), ("error", 1))
 
 
+def record(contested, unreached, broken, outcome="found"):
+    return {"guide": {"rounds": 9, "contested": contested, "unreached": unreached}, "check": {"broken": broken, "first": ["M2.d n1 x480 t5"][:broken]}, "outcome": outcome}
+
+
+class TwoWords(unittest.TestCase):
+    listed = [{"says": "wrong", "reason": "5 sites against the kit's 4"}, {"says": "hint", "reason": "the guide misses M1.b"}]
+
+    def test_both_listed_and_shown_is_a_miss(self):
+        print("  a case listed with two words misses when it shows exactly both")
+        hint = model_test.hint_faults(record(2, 0, 1))
+        outcome, lines = model_test.judge(self.listed, [], "found", "found", ["the row's drawn is 5, not 4"], hint)
+        self.assertEqual(outcome, "miss")
+        self.assertEqual(len(lines), 2)
+
+    def test_one_of_two_shown_fails(self):
+        print("  a case listed with two words fails when it shows only one of them")
+        self.assertEqual(model_test.judge(self.listed, [], "found", "found", ["the row's drawn is 5, not 4"], [])[0], "fail")
+        self.assertEqual(model_test.judge(self.listed, [], "found", "found", [], model_test.hint_faults(record(2, 0, 1)))[0], "fail")
+
+
+class Hint(unittest.TestCase):
+    def test_a_routed_cell_with_a_broken_hint_is_a_fault(self):
+        print("  a routed cell whose hint breaks one constraint has a fault, with the guide clean or contested")
+        faults = model_test.hint_faults(record(0, 0, 1))
+        self.assertEqual(len(faults), 1)
+        self.assertIn("uncontested", faults[0])
+        self.assertIn("M2.d n1 x480 t5", faults[0])
+        self.assertIn("1 contested", model_test.hint_faults(record(1, 0, 1))[0])
+        self.assertIn("1 terminals unreached", model_test.hint_faults(record(0, 1, 1))[0])
+        self.assertEqual(model_test.hint_faults(record(0, 0, 0)), [])
+        self.assertEqual(model_test.hint_faults(record(3, 0, 0)), [])
+
+    def test_an_unrouted_cell_is_judged_by_its_word(self):
+        print("  an unsat or undecided cell has no hint fault")
+        self.assertEqual(model_test.hint_faults(record(2, 0, 4, "unsat")), [])
+        self.assertEqual(model_test.hint_faults(record(0, 0, 4, "undecided")), [])
+
+    def test_garbled_record_is_a_fault(self):
+        print("  a route record without its guide or check is a fault")
+        self.assertEqual(len(model_test.hint_faults({"outcome": "found"})), 1)
+        self.assertEqual(len(model_test.hint_faults({**record(0, 0, 1), "check": {"broken": "many", "first": []}})), 1)
+
+    def test_listed_hint_is_a_miss_and_unlisted_fails(self):
+        print("  a hint fault is a miss only where it is listed as hint, and alone")
+        hint = model_test.hint_faults(record(0, 0, 1))
+        listed = {"says": "hint", "reason": "the guide misses M2.d"}
+        self.assertEqual(model_test.judge(listed, [], "found", "found", (), hint)[0], "miss")
+        self.assertEqual(model_test.judge(None, [], "found", "found", (), hint)[0], "fail")
+        self.assertEqual(model_test.judge(listed, [], "found", "found", (), [])[0], "fail")
+        self.assertEqual(model_test.judge(listed, ["error: x"], "found", "found", (), hint)[0], "fail")
+        self.assertEqual(model_test.judge(LISTED, [], "unsat", "found", (), hint)[0], "fail")
+
+    def test_route_records_of_library_cells(self):
+        print("  the build's route records are judged, and a missing record fails")
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "opril_demo").mkdir()
+            (Path(folder) / "opril_demo" / "track.route.json").write_text(json.dumps(record(0, 0, 0)))
+            with contextlib.redirect_stdout(io.StringIO()):
+                self.assertEqual(model_test.route_records(["opril_demo"], folder), 0)
+                (Path(folder) / "opril_demo" / "track.route.json").write_text(json.dumps(record(0, 0, 2)))
+                self.assertEqual(model_test.route_records(["opril_demo"], folder), 1)
+                self.assertEqual(model_test.route_records(["opril_none"], folder), 1)
+
+
 class Misses(unittest.TestCase):
     def test_missing_or_garbled_file_fails(self):
         print("  a misses file that is missing or not TOML is a fault")
@@ -189,7 +255,8 @@ class Misses(unittest.TestCase):
             if expect.exists() and "[miss]" in expect.read_text():
                 listed.append(model_test.tomllib.loads(expect.read_text())["miss"])
         for entry in listed:
-            self.assertIn(model_test.listing(entry)[0], model_test.MISS_WORDS)
+            for word in model_test.listing(entry):
+                self.assertIn(word, model_test.MISS_WORDS)
 
 
 if __name__ == "__main__":

@@ -7,10 +7,11 @@ The generator `opril` draws a row cell from two sources in `cells/NAME/`: the sc
 | stage model | `opril model CELL` | `STAGE.pbtxt`, one per stage | order and orientation of the fingers and the diffusion they share, every order of least width |
 | row model | `opril row CELL` | `row.pbtxt`, for a cell of two or more stages | order, variant, orientation and place of each stage at the least width |
 | drawn row | `opril drawn CELL` | `row_drawn.pbtxt`, when the recipe adds sites | the same at the drawn width |
-| track model | `opril track CELL` | `track.pbtxt` | the routing on the grid |
+| track model | `opril track CELL` | `track.pbtxt`, with the guide's hint in `track.hint.json` | the routing on the grid |
+| route | `opril route CELL` | the track model, `track_repair_N.pbtxt` where the hint breaks constraints | the routing that the drawing reads, in `track.json` |
 | drawing | `opril draw CELL` | none | GDS and LEF from the solutions |
 
-`make cell CELL=NAME` runs the steps with the solver step between them, and solves only the models that the recipe states. Before it reads anything, each step removes the files that it writes and those of the later steps, with their solutions and the cell's GDS and LEF, so a step that fails leaves no file that a later step or sign-off would take for a current one. `opril drawn` prints both widths, as `opril: NAME least width N sites, drawn at M sites`. The options `--sites N` and `--metal3` of `opril drawn`, `opril track` and `opril draw` stand in for the recipe's `[routing]`, which `opril widen` uses.
+`make cell CELL=NAME` runs the steps with the solver step between them, and solves only the models that the recipe states. `opril route` writes the track model and runs the solver step on it itself (below, Track solve). Before it reads anything, each step removes the files that it writes and those of the later steps, with their solutions and the cell's GDS and LEF, so a step that fails leaves no file that a later step or sign-off would take for a current one. `opril drawn` prints both widths, as `opril: NAME least width N sites, drawn at M sites`. The options `--sites N` and `--metal3` of `opril drawn`, `opril track` and `opril draw` stand in for the recipe's `[routing]`, which `opril widen` uses.
 
 ## Hint check
 
@@ -46,7 +47,7 @@ The check reads a protobuf copy of the model once in Python, because Python read
 | `[fold]` | fingers of a device, by device name |
 | `[pins.NAME]` | `direction` (input or output), `track`, and `function` for an output |
 | `[[storage]]` | `bit`, `latch`, `nodes`: the storage nets of one latch, and `pairs`: its like pairs |
-| `[routing]` | `sites`: the sites that the drawn cell adds to the row model's least width (0 or more, 0 by default); `metal3`: whether the routing may use Metal3 (false by default); `guide`: whether the track model keeps each net to a guide routing (false by default; below, Guide) |
+| `[routing]` | `sites`: the sites that the drawn cell adds to the row model's least width (0 or more, 0 by default); `metal3`: whether the routing may use Metal3 (false by default) |
 
 The recipe gives no order of the stages, because the row model searches every order. A recipe with the key `order` is refused. The storage nets let the row model and the later upset and separation studies find the sensitive diffusions. The stages that hold the two nets of a like pair are kept at least 5.0 um apart, edge to edge of their Activ (SEP.pair), and the storage stages of two bits likewise (SEP.bit).
 
@@ -74,14 +75,14 @@ When the recipe adds sites, the row model is solved a second time with the width
 
 ## Finding the sites
 
-A placement of least width does not always route. `opril widen CELL --seed N --limit T` (or `make widen CELL=NAME`, with the Makefile's seed and limit) solves the stage models and the row model at its least width, then for 0, 1, 2 and more added sites up to `--most` (8 by default) solves the row model at that width and the track model of its placement, and stops at the first width that routes. Only when every width was unsat with two routing layers does it try again with Metal3. It writes one line for each width that it tried to `cells/NAME/widen.log`, which is committed, and prints the `[routing]` lines for the recipe. Where the row model stops at its limit with the best row found (`found`), widen takes that row, as the build does, and its log says `found`; the recipe's `guide` applies at every width.
+A placement of least width does not always route. `opril widen CELL --seed N --limit T` (or `make widen CELL=NAME`, with the Makefile's seed and limit) solves the stage models and the row model at its least width, then for 0, 1, 2 and more added sites up to `--most` (8 by default) solves the row model at that width, routes its placement as the build does (below, Track solve), and stops at the first width that routes. Only when every width was unsat with two routing layers does it try again with Metal3. It writes one line for each width that it tried to `cells/NAME/widen.log`, which is committed, and prints the `[routing]` lines for the recipe. Where the row model stops at its limit with the best row found (`found`), widen takes that row, as the build does, and its log says `found`.
 
 | Column of widen.log | Meaning |
 |---|---|
 | sites | sites added to the least width |
 | metal3 | whether the track model could use Metal3 |
 | row | the solve of the row model at that width (`optimal`, `unsat`, `undecided`, `error`, or `none` for a cell of one stage) |
-| track | the solve of the track model (`found` or `optimal` when it routes, `unsat`, `undecided`, `error`, or `-` when the row was not solved) |
+| track | the word of the route's last solve (`found` or `optimal` when it routes, `unsat`, `undecided`, `error`, or `-` when the row was not solved); a repair that does not route is followed by the whole model, so an unsat here is always the whole model's |
 | seconds | the time of both solves on the machine that ran it |
 
 The build then solves only what the recipe states. When the stated sites are too few for the routing, the track model is unsat and the build stops, so a cell is never widened behind your back.
