@@ -10,8 +10,8 @@ DRAFTS := opril_dfrh_1
 
 SOLVER_SEED := 1
 SOLVER_LIMIT := 60
-# The track model takes the best routing found within its own, smaller limit, which keeps the model test
-# inside the CI budget; every routed case of the model test routes within it (doc/generator.md).
+# A repair of the track model, and the whole model where no repair routes, take the best routing found within
+# their own, smaller limit, which keeps the model test inside the CI budget (doc/generator.md, Track solve).
 TRACK_LIMIT := 20
 # A whole model whose hint keeps every constraint starts from the guide's routing, and its solve only improves it,
 # within a limit of its own that keeps a small cell's solve within 10 s.

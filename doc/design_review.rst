@@ -1,7 +1,7 @@
 Design review
 =============
 
-Every finding of the design reviews stands in the table below with its severity, its fix or the reason for none, and the test or run that shows the fix. DR1 to DR8 come from the first review of the architecture, DR9, DR10, DR12 and DR14 from its review of the routing change, PR1 to PR5 from the second review of the plan, which read the plan and the specification without simulation, B1 to B4 were found while the first cells were built, RV1 to RV13 come from the review of the template, characteriser and flip-flop work, which tried each case on a clean clone of commit 0721f47, and RV14 to RV21 come from the review of the routing grid and the row cells at commit cfa1ce5, which drew cells from netlists written apart from the project, fed the generator and the characteriser damaged inputs, and ran CI on a clean clone with an empty HOME. Where the test or run does not exist yet, the part that will carry it is a row of ``signoff/pending``, named in the last column.
+Every finding of the design reviews stands in the table below with its severity, its fix or the reason for none, and the test or run that shows the fix. DR1 to DR8 come from the first review of the architecture, DR9, DR10, DR12 and DR14 from its review of the routing change, DR15 to DR18 from its review of the router at commit cfa1ce5 (DR19 comes with the separation deck), PR1 to PR5 from the second review of the plan, which read the plan and the specification without simulation, B1 to B4 were found while the first cells were built, RV1 to RV13 come from the review of the template, characteriser and flip-flop work, which tried each case on a clean clone of commit 0721f47, and RV14 to RV21 come from the review of the routing grid and the row cells at commit cfa1ce5, which drew cells from netlists written apart from the project, fed the generator and the characteriser damaged inputs, and ran CI on a clean clone with an empty HOME. Where the test or run does not exist yet, the part that will carry it is a row of ``signoff/pending``, named in the last column.
 
 Severity is high where the fault breaks a binding row or the hardening itself, medium where it costs area, time or a figure, and low where a check would catch it later anyway.
 
@@ -74,6 +74,26 @@ Severity is high where the fault breaks a binding row or the hardening itself, m
      - medium
      - The track model keeps, for every signal pin, at least two points on the block's 0.48 um Metal2 grid (site boundaries inside the cell, on Metal1 tracks) where the pin has Metal1, a Via1 landing clears other nets' Metal1 by M1.b, and the Metal2 landing for vertical Metal2 clears all in-cell Metal2 by M2.b.
      - ``tests/pin_access.py`` on every built and committed LEF in ``make test``, with its cases in ``tests/test_pin_access.py`` (a wire 0.20 um from a landing loses the point, 0.21 um keeps it). The routed block's DRC is not built yet (``opril:routed``).
+   * - DR15
+     - A keep-out of 0.21 um at a cut shuts a window off from its own terminals. Cut where an inverter ends on its output drain, the end contact's column is 0.255 um from the cut, and the half-site grid misses the ends of crossing stubs at about three cuts in eight.
+     - high
+     - A window is to treat each cut as a cell side, keeping half of each layer's spacing and half of V1.b, with cuts only at stage boundaries that share no diffusion and a grid column at each end of every stub. Not built yet.
+     - The windowed case cut next to an output drain comes with the windows (``plan:part:routing_windows``).
+   * - DR16
+     - Windows as large as 16 sites are still undecided without a feasible hint, and the guide ended contested at every width of opril_dfrh_1 tried, so windows would start from a broken hint.
+     - high
+     - Every constraint of the track model is named by its rule, nets and place, the guide runs on every cell and its routing is a complete hint, and the solver step checks the hint before it solves. Where the hint breaks constraints, a repair frees the nets that they name and those within a site of them, holds every other net to its hinted routing, and grows the free set a site at a time up to ``REPAIR_SITES``; the whole model follows where no repair routes. The window bound, the largest model that routes without a hint within the track limit, is measured on the cases and set in the Makefile (``WINDOW_BOUND``, 14,542 variables, case_mux2).
+     - ``tests/test_solve.py`` in ``make test`` (a hint that keeps every constraint, one that breaks exactly one, one that names a variable the model lacks, one that leaves a variable out). ``make test-model``: case_tg_latch routes from the guide's hint on its whole grid, where it was undecided without it, and case_mux2 routes; both pass drc, abutment, lvs and lef in ``make test``. A cell or case that routes from a hint that broke constraints fails unless listed with the word hint. opril_dfrh_1's figures are in ``doc/generator.md`` (Guide); it stays undecided (``plan:cell:opril_dfrh_1``).
+   * - DR17
+     - An unsat window's clause forbids one crossing assignment among millions, and every moved crossing leaves the windows beside it without a valid hint.
+     - high
+     - Each window is to take its crossings as assumption literals and return CP-SAT's core as the crossing model's clause, and the guide is to run again with the new crossings fixed. Not built yet.
+     - The case whose first crossing assignment one window refuses comes with the windows (``plan:part:routing_windows``).
+   * - DR18
+     - ``opril widen opril_dfrh_1`` ends every width with a refused crossing model reported as unsat, so by DR9 the widen log would allow Metal3.
+     - high
+     - The route's word is that of the whole model wherever a repair does not route, so an unsat in widen's log is always an unsat of the whole grid. A refused crossing model is to stop the build with "refused" and an undecided window with "undecided". The windows are not built yet.
+     - ``src/route.rs`` solves the whole model after every repair that does not route; the test that a refused crossing model never writes ``metal3 = true`` comes with the windows (``plan:part:routing_windows``).
    * - PR1
      - One inverter makes the reset of both low-going nodes of a DICE latch, so a strike on it flips the latch. The bench struck only storage nodes.
      - high

@@ -372,7 +372,7 @@ pub fn route(graph: &Graph, nets: &[Net], settings: Settings, judge: &mut dyn Fn
                     .iter()
                     .flat_map(|node| adjacent[*node].iter().map(move |(next, link)| (*node, *next, *link)))
                     .filter(|(node, next, link)| net.lacking[node].contains(link) && allowed(*link) && allowed(*next))
-                    .map(|(node, next, link)| (cost(*&link) + cost(next) + cost(node), node, next, link))
+                    .map(|(node, next, link)| (cost(link) + cost(next) + cost(node), node, next, link))
                     .min_by(|a, b| a.0.total_cmp(&b.0));
                 if let Some((_, node, next, link)) = stub {
                     hold(&mut resources, node);

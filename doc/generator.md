@@ -111,56 +111,92 @@ Two shapes of one net count as joined only where they meet along a stretch as wi
 
 The grid leaves out the columns of the half-site grid that lie closer than 0.20 um to a terminal's column. Those near pairs of nodes overlap, and with them the solver step found the first routing of the buffered NAND2 only after far more than the limit; without them it found one within 2 units of deterministic time. The site boundaries within a site of a pin's terminal stay, because the access points need them. Every site boundary of the cell made the transmission-gate latch's grid 29 columns wide instead of 17.
 
-The track model takes a limit of its own, `TRACK_LIMIT` (20) in the Makefile, below the stage and row models' 60, because it accepts the best routing found within the limit. The model test solves each case in a run folder of its own with one solver worker, several cases at once, so its time is about that of its longest case on 8 cores. The table gives the cells and the model cases that the track model routes, with the kit cell of the same function. The times are those of the model test run before the commit that added opril_buf_4 and the access points, on the 8-core machine of the development session while other jobs shared it; those of case_tg_latch, case_tg_latch_guide and opril_dfrh_1 are from the model test run before the commit that split case_tg_latch in two, with no other job running. The rows of case_inv_track7 and case_inv_1 are from the model test runs of the commits that added them, with other jobs on the machine, and those of case_pass_chain and case_pass_chain_wide from `make test-model` of the two cases (two jobs, seed 1, track limit 20) after their gates were put on X and Z, while other jobs shared the machine. Each routed case passes DRC, abutment, LVS and the LEF check in `signoff run tests/cases/model_cells.toml --only drc,abutment,lvs,lef`, and keeps two access points on every pin in `tests/pin_access.py`, both of which `make test` runs.
+Each constraint of the track model carries a name made of its rule, its nets and its place, such as `M1.b A,Y x480 t4`: the nets are those that the guide's hint puts on the shapes concerned, or every net that may own them where the hint puts none, and the place is x in nm and the track. The rule is the kit's where the constraint stands for one, and else one of the model's own words:
 
-| Cell | Sites | Kit cell | Kit sites | Track model variables | Track solve |
-|---|---|---|---|---|---|
-| opril_inv_2 | 4 | sg13g2_inv_2 | 4 | 3,257 | found at the limit, 4.5 s |
-| opril_buf_4 | 7 | sg13g2_buf_4 | 8 | 6,187 | found at the limit, 62 s |
-| opril_tiehi | 3 | sg13g2_tiehi | 4 | 2,233 | found at the limit, 2.2 s |
-| opril_tielo | 3 | sg13g2_tielo | 4 | 2,300 | found at the limit, 12.7 s |
-| case_inv_chain | 7 | none | | 4,181 | found at the limit, 70 s |
-| case_nand2 | 5 | sg13g2_nand2_1 | 4 | 6,418 | found at the limit, 42 s |
-| case_nor2 | 4 | sg13g2_nor2_1 | 4 | 3,759 | unsat, 0.6 s (listed miss) |
-| case_inv_track7 | 4 | sg13g2_inv_2 | 4 | 3,257 | found at the limit, 9.6 s |
-| case_inv_1 | 3 | sg13g2_inv_1 | 3 | 1,826 | unsat, 0.6 s (listed miss) |
-| case_aoi21 | 6 | sg13g2_a21oi_1 | 5 | 6,888 | found at the limit, 50 s |
-| case_nand4 | 8 | sg13g2_nand4_1 | 6 | 11,025 | found at the limit, 54 s |
-| case_nand4_narrow | 7 | sg13g2_nand4_1 | 6 | 10,871 | found at the limit, 38 s |
-| case_buffered_nand2 | 8 | sg13g2_nor2b_1 | 5 | 9,943 | found at the limit, 88 s |
-| case_pass_chain | 5 | none | | 4,165 | unsat, 0.8 s (DR9) |
-| case_pass_chain_wide | 6 | none | | 5,014 | found at the limit, 40 s |
-| case_tg_latch | 14 | sg13g2_dlhq_1 | 17 | 15,553 | undecided at the limit, 46 s (listed miss) |
-| case_tg_latch_guide | 14 | sg13g2_dlhq_1 | 17 | 7,079 (with the guide) | found at the limit, 101 s |
-| opril_dfrh_1 | 52 | sg13g2_dfrbp_1 | 29 | 128,262 | undecided at the limit, 112 s (listed miss) |
+| Rule | Constraint |
+|---|---|
+| M1.b, M1.e, M2.b, M2.e, M3.b, M3.e, V1.b, V2.b, Cnt.b, Gat.b | spacing and notches, including those against a net's fixed metal |
+| M1.d, M2.d, M3.d | least areas |
+| LU.d | band contacts |
+| used | one net at most on an item |
+| ends | a wire or via of a net needs its two nodes |
+| one | one choice for each terminal |
+| track | an input's pad on its recipe track |
+| access | a pin's access points |
+| flow, loose | connection and no loose metal |
 
-Every routed solve stopped at the limit with the best routing found, none proved the best (the solver step says `optimal` for that). The access points made every routed case slower to solve. case_tg_latch found its routing at the limit before them and finds none within it now; case_tg_latch_guide, the same latch with the guide, routes (below). case_nor2, which routed in 1.8 s, is unsat at 4 sites with them. Its unsat rests on the pad places of the plan, so it is a listed miss of the track model and not the unsat case of DR9. That case is case_pass_chain, whose three output risers, 0.78 um apart, leave no place in its 5 sites where a band contact keeps M1.b from them, so no routing on the template meets LU.d (its `expect.toml` gives the count). With one site more, case_pass_chain_wide has a place for a band contact at x = 0.24 um and routes. case_nand4_narrow, which was unsat at 7 sites on the first grid, routes now, because the site boundaries near the pins add columns to the grid.
+## Track solve
 
-Before the track limit was set apart, the same cases were solved at a limit of 60 in 143 to 410 s, and opril_dfrh_1 stopped undecided after 694 s. The recipe of case_pin_off_pads, whose input pin stands on a track where the pin's net has no pad, is now refused by the recipe check before any model (`tests/generator.rs`).
+`opril route CELL` writes the track model with the guide's hint (below, Guide), and the solver step checks the hint before anything is solved (`--check-only`). Then one of three solves routes the cell:
+
+1. When the hint keeps every constraint, the whole model is solved from it within `HINTED_LIMIT` (2) units of deterministic time. That solve starts from a routing and only improves it, so a small cell's track solve stays within seconds.
+2. When the hint breaks constraints, a repair is solved within `TRACK_LIMIT` (20). The nets that the broken constraints name, every net with a terminal or a hinted item within a site of a place that they name, and VDD are left free, and every other net is held to its hinted items and choices. Held variables keep their names with a domain of one value, so the drawing reads a repair's solution as any other. Where the repair finds no routing, the free set grows to the nets within two sites, and so on up to `REPAIR_SITES` (3). A reach that frees no further net is skipped, and a free set of every net is left to the whole model.
+3. When no repair routes, the whole model is solved from the hint within `TRACK_LIMIT`. Its word is the route's word, so an unsat of a route is always an unsat of the whole model, as widen's Metal3 rule and DR9 require.
+
+VDD is always free in a repair, because its band contacts were reserved before the guide routed and its straps are optional. The solution that routes is written to `track.json`. `track.route.json` records the guide's rounds, contested resources and unreached terminals, the hint check's count with the first ten names, each solve with its free nets, free variables, word and time, and the route's word. The model test fails a cell or case that routes from a hint that broke constraints, whether its guide ended clean or contested, unless it is a listed miss with the word `hint` (`tests/model_test.py`; `make test` also reads the records of the library cells that `make` built). A cell that does not route is judged by its track word alone, because no hint of an unsat model keeps every constraint.
+
+The table gives every cell and case before and after the guide's hint. Before is the model test of commit 5efe266, where each whole track model was solved without a hint within the track limit of 20, three cases at a time. After is the model test of commit 28e87e7 (seed 1, track limit 20, hinted limit 2, repairs to 3 sites), four cases at a time while a job of two cores shared the 8-core machine, and gives the guide's rounds and contested resources, the hint check and each solve of the route with its time. Every solve ran on one worker.
+
+| Cell | Sites | Kit cell | Kit sites | Variables | Before: whole model, no hint | Guide: rounds, contested | Hint | After: solves |
+|---|---|---|---|---|---|---|---|---|
+| opril_inv_2 | 4 | sg13g2_inv_2 | 4 | 3,257 | found, 3.6 s | 2, 0 | keeps all | whole found, 4.6 s |
+| opril_buf_4 | 7 | sg13g2_buf_4 | 8 | 6,187 | found, 51 s | 2, 0 | keeps all | whole found, 9.4 s |
+| opril_tiehi | 3 | sg13g2_tiehi | 4 | 2,229 | found, 2.6 s | 1, 0 | keeps all | whole found, 2.0 s |
+| opril_tielo | 3 | sg13g2_tielo | 4 | 2,297 | found, 14 s | 1500, 0, 1 unreached | breaks 1 | repair 1 found, 1.0 s |
+| case_inv_chain | 7 | none |  | 4,181 | found, 61 s | 5, 0 | keeps all | whole found, 6.5 s |
+| case_nand2 | 5 | sg13g2_nand2_1 | 4 | 6,418 | found, 42 s | 1500, 6 | breaks 2 | whole found, 53 s |
+| case_nor2 | 4 | sg13g2_nor2_1 | 4 | 3,759 | unsat, 0.7 s | 1500, 12 | breaks 18 | whole unsat, 0.7 s |
+| case_inv_track7 | 4 | sg13g2_inv_2 | 4 | 3,257 | found, 6.3 s | 2, 0 | keeps all | whole found, 7.6 s |
+| case_inv_1 | 3 | sg13g2_inv_1 | 3 | 1,826 | unsat, 0.9 s | 1500, 6 | breaks 5 | whole unsat, 0.7 s |
+| case_aoi21 | 6 | sg13g2_a21oi_1 | 5 | 6,888 | found, 42 s | 1500, 2 | breaks 3 | repair 1 found, 55 s |
+| case_nand4 | 8 | sg13g2_nand4_1 | 6 | 11,025 | found, 52 s | 1500, 10 | breaks 14 | whole found, 63 s |
+| case_nand4_narrow | 7 | sg13g2_nand4_1 | 6 | 10,871 | found, 37 s | 1500, 16 | breaks 18 | whole found, 46 s |
+| case_buffered_nand2 | 8 | sg13g2_nor2b_1 | 5 | 9,943 | found, 65 s | 2, 0 | keeps all | whole found, 7.2 s |
+| case_pass_chain | 5 | none |  | 4,165 | unsat, 0.6 s | 8, 2 | breaks 2 | repair 1 unsat, 0.9 s; whole unsat, 0.8 s |
+| case_pass_chain_wide | 6 | none |  | 5,014 | found, 43 s | 2, 0 | keeps all | whole found, 6.7 s |
+| case_tg_latch | 14 | sg13g2_dlhq_1 | 17 | 15,553 | undecided, 43 s | 12, 0 | keeps all | whole found, 9.5 s |
+| case_mux2 | 11 | sg13g2_mux2_1 | 10 | 14,542 | found, 63 s (1) | 1500, 2 | breaks 2 | repair 1 found, 52 s |
+| opril_dfrh_1 | 52 | sg13g2_dfrbp_1 | 29 | 128,262 | undecided, 92 s | 1500, 167 | breaks 110 | whole undecided, 136 s |
+
+(1) case_mux2 did not exist at commit 5efe266. Its figure is from the model test of the branch that added it, with the generator of that commit.
+
+Every cell and case whose hint keeps every constraint routes within 10 s, and the largest of them, case_tg_latch, routes from the hint where its whole grid was undecided without one. Six hints still break constraints: those of opril_tielo, case_aoi21, case_nand2, case_nand4, case_nand4_narrow and case_mux2, each a listed miss with the word `hint` that names what its guide leaves broken. They route through a repair or the whole model, and case_nand2, case_aoi21, case_nand4 and case_nand4_narrow, of 5 to 8 sites, take 46 to 63 s there, so the figure of no track solve above 10 s for a cell of 8 sites or fewer is reached only where the hint keeps every constraint.
+
+Every routed cell and case passes DRC, abutment, LVS and the LEF check in `signoff run tests/cases/model_cells.toml --only drc,abutment,lvs,lef` (case_tg_latch and case_mux2 among them), and keeps two access points on every pin in `tests/pin_access.py`, both of which `make test` runs. case_nor2 and case_inv_1 stay unsat on the whole grid, so they are listed misses of the track model, and case_pass_chain is the unsat case of DR9, whose three output risers, 0.78 um apart, leave no place in its 5 sites where a band contact keeps M1.b from them (its `expect.toml` gives the count). With one site more, case_pass_chain_wide has a place for a band contact and routes.
+
+The window bound is the largest track model that the solver step routes without a hint within the track limit. Each track model that the model test wrote at commit 28e87e7 was solved again without its hint (seed 1, limit 20, one worker, four at a time while three routes of opril_dfrh_1 shared the 8-core machine). case_mux2, of 14,542 variables, was the largest that routed (found in 90 s), and case_tg_latch, of 15,553, was undecided (55 s), as on every run before the guide. The Makefile sets `WINDOW_BOUND` to 14,542, and the routing of a larger cell in windows is the next part of the router (signoff/pending).
 
 ## Guide
 
-A recipe may ask for a guide (`[routing] guide = true`) where the solver step finds no routing of the whole grid within the track limit. `opril track` then routes every signal net first by negotiated congestion (`src/guide.rs`, the negotiation of "PathFinder: A Negotiation-Based Performance-Driven Router for FPGAs"): each net in turn takes the cheapest tree over its terminals, and a resource that another net uses, or stands too close to, costs more in each round and more again each round that it stays contested. The guide works on the track model's own grid, with the model's pruning of each net's items, and keeps these rules of the model as it routes: the spacing between nets on every layer, with the choices (pads and pin bars) as resources of their own; notches of one net, counted at the end of each round unless a resource of the net fills the gap; M1.d of a pad or a small fixed shape, left only by a Metal1 wire that adds what it lacks; the Metal1 that a Via1 landing off the net's fixed metal lacks, from the wire next to it; M2.d, as a horizontal Metal2 piece at least as long as the model's run between its two vias unless it turns; an input's pads on its pin's track; and it leaves out an item that stands too close to a fixed shape of its net where no shape of the net can fill the gap. A pin's place pays for each access point that its Metal1, or one Metal1 step from it along a track, does not give.
+The guide (`src/guide.rs`) routes every signal net of every cell on the track model's own grid by negotiated congestion, as in "PathFinder: A Negotiation-Based Performance-Driven Router for FPGAs": each net in turn takes the cheapest tree over its terminals, and a resource that another net uses, or stands too close to, costs more in each round and more again each round that it stays contested. Its routing is the hint of the track model, complete for every variable, and the guide prunes nothing from the model. The nets are taken in a new order each round, drawn from a fixed seed, so the guide repeats. The settings are fixed in the source: 1500 rounds at most, a first weight of 0.5 for present congestion that grows by 1.6 each round to at most 1000, and 1.0 of history for each round that a resource stays contested.
 
-The track model then keeps for each net only the nodes at the places (column and track, on either layer) of its guide's nodes, of its terminals' nodes and, for a pin, of the Metal1 step from each of its places; VDD keeps all of its own. The guide's usage is the model's hint. The solver step solves this smaller model as any other, and every rule of the track model holds in what it finds: the guide chooses nothing that the drawing reads. An unsat guided model says that no routing exists within the kept places, not that the cell cannot be routed. The settings are fixed in the source (1500 rounds at most, a first weight of 0.5 for present congestion that grows by 1.6 each round to at most 1000, and 1.0 of history for each round that a resource stays contested); the order of the nets in each round comes from a fixed seed, so the guide repeats.
+It keeps the rules of the track model as it routes:
 
-| Cell | Sites | Guide (rounds, contested resources) | Kept model variables | Track solve |
-|---|---|---|---|---|
-| case_tg_latch_guide | 14 | 10 rounds, none | 7,079 | found at the limit, 101 s in the model test |
+| Rule of the model | In the guide |
+|---|---|
+| spacing between nets | every item and choice (pads, pin bars) is a resource, and two resources closer than their layer's spacing conflict |
+| notches of one net | counted at the end of each round unless a resource of the net fills the gap; two cuts of one net and the poly of two pads have no filler |
+| notches against a net's fixed metal | an item near the net's fixed metal is used only with a resource that fills the gap |
+| one choice for each terminal | a terminal with choices is reached through exactly one of them, and a net of one terminal takes its cheapest place |
+| an input's pad on its track | one group of each input, the one with the most pad places on the pin's track, keeps its pad there |
+| M1.d | a pad or small fixed shape is left only by a Metal1 wire that adds what it lacks, and one that no path leaves takes such a wire |
+| M1.d of a Via1 landing | a path through a Via1 off the net's fixed metal takes a Metal1 wire at its landing that adds enough |
+| M2.d | a horizontal Metal2 piece between two vias is as long as the model's run unless it turns |
+| pin access | each access point of a pin is a resource, held by the places that cover it and by the Metal1 steps to a site boundary that a place needs; other nets' Metal1 near its Via1 landing, and any Metal2 or Via1 near its Metal2 landing or cut, conflict with it |
+| band contacts | reserved before the guide for LU.d, from the left, at the place that the fewest pads and items come near; nothing of a signal net comes near them |
 
-case_tg_latch_guide is case_tg_latch with `guide = true` in its recipe: the same latch, undecided at the limit on the whole grid (case_tg_latch, a listed miss), routes with the guide. Its figures are from the model test run, at seed 1 and track limit 20, before the commit that split case_tg_latch in two. Commit 6ba5139, which added the guide, had put the guide into case_tg_latch's own recipe; the case was split after it, so that the whole grid's miss stays listed. The guide is a heuristic, and its outcome turns on small things: with a growth of 1.3 and 0.5 of history, the guide of the same latch had no contested resource, and its kept model was unsat.
+The model has rules that the guide does not see as it routes, such as which of a point's two landings clears, so a round in which no resource is contested and every terminal is reached is judged against the whole model: the model is built with that round's routing as its hint and every constraint is evaluated. The resources of each broken constraint, or every resource of the nets that it names where it holds none, count as contested and gain history, and the negotiation goes on. Broken constraints that hold no resource of any signal net end the guide, because no round can mend them (LU.d in case_pass_chain). A guide that ends with no contested resource therefore writes a hint that keeps every constraint, and the solver step's own check in Python must agree. An access point's conflicts cost as much as any other, but they are settled by that judgement rather than counted as contested, because a pin with more points than it needs can lose one.
 
-opril_dfrh_1 does not route with the guide. On a copy of its recipe with `guide = true`, with the guide of commit 6ba5139, the guide ends its 1500 rounds with contested resources at every width tried, and every kept model was unsat at the track limit of 20:
+The hint gives every variable a value: each net's items and choices from the guide, the reserved band contacts with no strap, a flow along a tree from each net's root that carries one unit for each terminal beyond it, and each access point true where the routing gives it.
 
-| Sites | Worst cut | Contested resources after the guide | Kept model variables | Track solve |
-|---|---|---|---|---|
-| 52 (least) | 12 | 124 | 28,148 | unsat |
-| 56 | 11 | 59 | 29,752 | unsat |
-| 60 | 11 | 102 | 33,714 | unsat |
-| 64 | 9 | 35 | 32,481 | unsat |
-| 68 | 11 | 12 | 35,663 | unsat |
-| 72 | 10 | 4 | 39,578 | unsat |
+opril_dfrh_1 does not route yet. Its whole grid was routed with the guide's hint and the repairs at its least width and at 4 and 8 added sites, each in a run of `opril route` (seed 1, track limit 20, hinted limit 2, repairs to 3 sites) with the generator of commit 28e87e7, the three at once on the 8-core machine, on the rows that the row model found within its limit of 60 at each width:
 
-The rows at 56 to 72 sites are the row model's best rows found within its limit of 60 at each width (`opril drawn --sites`). Earlier versions of the guide in the same session, which kept fewer of the rules, reached no contested resource at 64 sites, and their kept models were unsat too. The whole grid of the 52-site row (128,260 variables) found no routing with 8 workers in more than 350 s of wall time, in a run apart from the build. Its recipe does not ask for the guide, so its listed miss in the model test is unchanged. `opril widen opril_dfrh_1 --seed 1 --limit 60 --track-limit 20`, run on the whole grid with the generator of commit 6ba5139 (whose summary line was reworded after it), tried 52 to 60 sites with two layers: the row model found a row at each width within its limit, and the track model was undecided at each, in 149 to 287 s a width (`cells/opril_dfrh_1/widen.log`). No width was unsat, so by DR9 Metal3 is not allowed, and widen stopped at its default of 8 added sites.
+| Sites | Worst cut | Guide | Hint check | Variables | Solves | Route |
+|---|---|---|---|---|---|---|
+| 52 (least) | 12 | 1500 rounds, 167 contested, none unreached, 90 s | breaks 110 | 128,262 | repair skipped (every net free); whole model undecided, 149 s | undecided, 246 s |
+| 56 | 11 | 1500 rounds, 74 contested, none unreached | breaks 48 | 125,224 | repair within 1 site (17 of 19 nets free, 124,617 variables) undecided, 97 s; within 2 sites (18 free) undecided, 96 s; whole model undecided, 84 s | undecided, 350 s |
+| 60 | 11 | 1500 rounds, 106 contested, 2 unreached | breaks 70 | 145,179 | repair within 1 site (17 free, 144,604 variables) undecided, 101 s; whole model undecided, 112 s | undecided, 316 s |
+
+The broken constraints lie all along the row (at 56 sites from x = 4.2 to 11.6 um and beyond), and the clock and reset nets run its whole length, so a site around them already frees almost every net and a repair is nearly the whole model. The guide's contested resources are mostly two nets on one node or wire in the pad rows and on track 5. Windows of fewer variables than the window bound, each with a hint of its own, are the next step of the router. Drawing the cell stays with its layout issue.
 
 The NAND2 misses the kit's 4 sites and is listed as a miss: its stage needs 1.95 um, because the PMOS Activ keeps 0.18 um from each side of the cell (pSD.c, since a tap beside it has no pSD) and the signal contact between two gates of two nets needs a pitch of 0.78 um.
