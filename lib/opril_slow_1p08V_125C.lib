@@ -81,52 +81,52 @@ library (opril_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0220978, 0.122815, 0.190208, 0.301547, 0.487898, 0.798433, 1.31596", \
-            "0.0468975, 0.15784, 0.225434, 0.336942, 0.523419, 0.834041, 1.35163", \
-            "0.0602573, 0.193029, 0.260635, 0.372194, 0.558736, 0.869413, 1.38704", \
-            "0.0773872, 0.263714, 0.331737, 0.443261, 0.629815, 0.940531, 1.4582", \
-            "0.0976789, 0.375289, 0.468862, 0.586244, 0.772688, 1.08332, 1.60095", \
-            "0.119567, 0.527064, 0.669956, 0.844207, 1.05883, 1.36937, 1.88672", \
-            "0.138989, 0.721886, 0.938346, 1.20522, 1.53356, 1.93379, 2.45953" \
+            "0.0222855, 0.123037, 0.190432, 0.301772, 0.488124, 0.79866, 1.31619", \
+            "0.0472199, 0.158047, 0.225647, 0.33716, 0.523641, 0.834265, 1.35185", \
+            "0.0606937, 0.193228, 0.26084, 0.372405, 0.558954, 0.869634, 1.38726", \
+            "0.0779763, 0.263914, 0.331932, 0.443465, 0.630026, 0.940748, 1.45842", \
+            "0.0984504, 0.37555, 0.469077, 0.586438, 0.772889, 1.08353, 1.60117", \
+            "0.120565, 0.527414, 0.67024, 0.84444, 1.05902, 1.36957, 1.88693", \
+            "0.140287, 0.72236, 0.938728, 1.20553, 1.53381, 1.934, 2.45973" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0125684, 0.154002, 0.250356, 0.409712, 0.67654, 1.12125, 1.86244", \
-            "0.0295039, 0.154015, 0.250365, 0.409716, 0.676542, 1.12125, 1.86244", \
-            "0.0439338, 0.156775, 0.250362, 0.409724, 0.676543, 1.12126, 1.86244", \
-            "0.0664467, 0.181531, 0.260474, 0.410074, 0.676546, 1.12126, 1.86244", \
-            "0.101713, 0.259869, 0.320063, 0.441704, 0.681519, 1.12126, 1.86244", \
-            "0.158431, 0.399293, 0.478093, 0.578933, 0.766603, 1.14627, 1.86245", \
-            "0.254109, 0.617064, 0.738608, 0.885349, 1.06975, 1.35742, 1.95283" \
+            "0.0126994, 0.154135, 0.250489, 0.409844, 0.676672, 1.12139, 1.86257", \
+            "0.0296213, 0.154146, 0.250497, 0.40985, 0.676675, 1.12139, 1.86258", \
+            "0.0440684, 0.156881, 0.250498, 0.409857, 0.676674, 1.12139, 1.86258", \
+            "0.0666835, 0.181587, 0.260572, 0.410198, 0.67668, 1.12139, 1.86258", \
+            "0.102096, 0.259916, 0.320111, 0.441785, 0.681633, 1.12139, 1.86258", \
+            "0.158976, 0.399377, 0.478143, 0.578969, 0.766672, 1.14637, 1.86258", \
+            "0.254889, 0.617232, 0.738714, 0.885412, 1.06979, 1.35748, 1.95292" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0208073, 0.106356, 0.163603, 0.258196, 0.41653, 0.680385, 1.12012", \
-            "0.0458511, 0.142454, 0.199853, 0.294566, 0.452986, 0.716899, 1.15667", \
-            "0.0602771, 0.178678, 0.236049, 0.330782, 0.489234, 0.753174, 1.19297", \
-            "0.0800099, 0.250321, 0.309246, 0.403814, 0.5622, 0.826124, 1.26592", \
-            "0.105811, 0.361269, 0.446542, 0.551125, 0.709024, 0.972666, 1.41231", \
-            "0.138702, 0.517473, 0.648129, 0.807074, 1.00242, 1.26677, 1.70562", \
-            "0.179947, 0.728675, 0.927946, 1.17238, 1.47214, 1.83676, 2.29507" \
+            "0.0209722, 0.106548, 0.163796, 0.25839, 0.416724, 0.68058, 1.12032", \
+            "0.0461528, 0.142634, 0.200038, 0.294755, 0.453178, 0.717092, 1.15687", \
+            "0.0606729, 0.178851, 0.236228, 0.330967, 0.489423, 0.753366, 1.19316", \
+            "0.0805397, 0.250503, 0.309416, 0.403991, 0.562383, 0.826312, 1.26611", \
+            "0.106526, 0.361506, 0.446738, 0.551292, 0.7092, 0.972847, 1.4125", \
+            "0.139661, 0.517791, 0.648387, 0.807284, 1.0026, 1.26694, 1.7058", \
+            "0.181204, 0.729108, 0.928294, 1.17266, 1.47237, 1.83695, 2.29524" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0099832, 0.122714, 0.199513, 0.326527, 0.539202, 0.89366, 1.48442", \
-            "0.0261488, 0.12273, 0.19952, 0.326529, 0.539203, 0.893662, 1.48443", \
-            "0.0397665, 0.126787, 0.199549, 0.326534, 0.539209, 0.893663, 1.48443", \
-            "0.0619893, 0.153632, 0.212636, 0.328009, 0.539211, 0.893665, 1.48443", \
-            "0.097237, 0.230916, 0.276142, 0.365054, 0.548283, 0.893664, 1.48443", \
-            "0.154145, 0.363209, 0.42829, 0.509268, 0.642958, 0.92944, 1.485", \
-            "0.249907, 0.574507, 0.67693, 0.798834, 0.949374, 1.15788, 1.59961" \
+            "0.0100886, 0.122819, 0.199618, 0.326632, 0.539307, 0.893765, 1.48453", \
+            "0.0262292, 0.122836, 0.199627, 0.326635, 0.539309, 0.893768, 1.48453", \
+            "0.0398962, 0.126862, 0.199651, 0.326642, 0.539313, 0.893769, 1.48453", \
+            "0.0621902, 0.153664, 0.212702, 0.3281, 0.539317, 0.89377, 1.48453", \
+            "0.0975745, 0.230937, 0.276158, 0.365103, 0.548365, 0.89377, 1.48453", \
+            "0.154653, 0.363268, 0.428316, 0.509277, 0.642995, 0.929512, 1.4851", \
+            "0.250637, 0.574636, 0.677004, 0.798871, 0.949391, 1.1579, 1.59967" \
           );
         }
       }
@@ -137,26 +137,26 @@ library (opril_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00562863, 0.0061832, 0.00621473, 0.00623471, 0.00624716, 0.00625464, 0.00625541", \
-            "0.00547933, 0.00595103, 0.00604945, 0.00612389, 0.00617604, 0.0062102, 0.00622819", \
-            "0.00559252, 0.00583874, 0.00594785, 0.00604456, 0.00612, 0.00617303, 0.0062046", \
-            "0.00594227, 0.00579342, 0.00586508, 0.00595581, 0.00604492, 0.0061176, 0.00616714", \
-            "0.00681822, 0.00601748, 0.00596661, 0.00596897, 0.0060128, 0.00607394, 0.00612916", \
-            "0.00882592, 0.00693558, 0.00663859, 0.00640888, 0.00626168, 0.00619454, 0.00617999", \
-            "0.013187, 0.00951311, 0.00875689, 0.00805634, 0.00745192, 0.00698683, 0.00667072" \
+            "0.00568441, 0.00624803, 0.00628015, 0.00630051, 0.0063132, 0.00632082, 0.00632167", \
+            "0.00552913, 0.00601128, 0.00611162, 0.00618751, 0.00624068, 0.00627551, 0.00629392", \
+            "0.00564073, 0.00589622, 0.00600769, 0.00610642, 0.00618342, 0.00623753, 0.00626982", \
+            "0.00598861, 0.00584782, 0.00592184, 0.006015, 0.00610628, 0.00618067, 0.0062314", \
+            "0.00686199, 0.00606917, 0.00602023, 0.00602489, 0.00607122, 0.00613467, 0.00619175", \
+            "0.00886616, 0.00698512, 0.00668962, 0.00646172, 0.00631675, 0.00625211, 0.00623999", \
+            "0.013223, 0.00956074, 0.00880586, 0.00810676, 0.00750405, 0.00704107, 0.0067274" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "-0.00117296, -0.000641831, -0.000616252, -0.000600244, -0.000590346, -0.000584406, -0.00058103", \
-            "-0.00137179, -0.000841217, -0.000752532, -0.000688893, -0.000645848, -0.000618287, -0.000601255", \
-            "-0.00125723, -0.000947612, -0.000840952, -0.000754049, -0.00069017, -0.000647005, -0.000619324", \
-            "-0.000889848, -0.000997173, -0.000915348, -0.000826033, -0.000747147, -0.000687323, -0.00064606", \
-            "2.26748e-5, -0.000767103, -0.000807584, -0.000796999, -0.000755255, -0.000705999, -0.000663639", \
-            "0.00208145, 0.000217954, -8.85863e-5, -0.000321285, -0.000469211, -0.0005442, -0.000574141", \
-            "0.0064985, 0.00298511, 0.0021979, 0.001462, 0.000827275, 0.000338502, -1.83799e-6" \
+            "-0.00115932, -0.000619842, -0.000593794, -0.00057749, -0.000567407, -0.000561354, -0.00055791", \
+            "-0.00136511, -0.000823227, -0.000732816, -0.000667934, -0.000624047, -0.000595944, -0.000578573", \
+            "-0.00125237, -0.00093231, -0.000823351, -0.000734608, -0.000669385, -0.000625314, -0.000597049", \
+            "-0.000886916, -0.000985211, -0.000900802, -0.000809048, -0.000728146, -0.000666838, -0.000624564", \
+            "2.32125e-5, -0.000758337, -0.000796536, -0.000783351, -0.000739022, -0.00068757, -0.000643556", \
+            "0.00207895, 0.000224189, -8.06147e-5, -0.000311152, -0.0004565, -0.000528818, -0.000556389", \
+            "0.00649237, 0.00298924, 0.00220349, 0.00146924, 0.000836549, 0.00035026, 1.26252e-5" \
           );
         }
       }
@@ -165,9 +165,9 @@ library (opril_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0060491;
-      rise_capacitance : 0.00605001;
-      fall_capacitance : 0.00604819;
+      capacitance : 0.00609324;
+      rise_capacitance : 0.00609415;
+      fall_capacitance : 0.00609234;
       max_transition : 2.5074;
     }
   }
@@ -206,52 +206,52 @@ library (opril_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0976158, 0.210881, 0.278716, 0.390336, 0.576864, 0.887508, 1.4051", \
-            "0.133367, 0.246416, 0.314309, 0.425986, 0.612555, 0.923225, 1.44084", \
-            "0.169398, 0.282203, 0.350135, 0.461866, 0.648491, 0.959203, 1.47684", \
-            "0.232316, 0.347792, 0.415528, 0.527181, 0.713797, 1.02452, 1.54218", \
-            "0.32244, 0.44915, 0.516376, 0.627251, 0.81327, 1.12366, 1.64114", \
-            "0.445576, 0.594078, 0.661078, 0.771156, 0.956274, 1.26549, 1.78203", \
-            "0.609976, 0.794399, 0.864393, 0.973535, 1.15696, 1.46489, 1.98013" \
+            "0.0962781, 0.209404, 0.277215, 0.388815, 0.575327, 0.885961, 1.40355", \
+            "0.13208, 0.244998, 0.312872, 0.42453, 0.611081, 0.921738, 1.43934", \
+            "0.168105, 0.280781, 0.348693, 0.460412, 0.647018, 0.957716, 1.47534", \
+            "0.230654, 0.346067, 0.413782, 0.52542, 0.712015, 1.02273, 1.54037", \
+            "0.32021, 0.44678, 0.513949, 0.624797, 0.810786, 1.12116, 1.63861", \
+            "0.442566, 0.590786, 0.6577, 0.767712, 0.952764, 1.26193, 1.77844", \
+            "0.606015, 0.789892, 0.859719, 0.968742, 1.15208, 1.45993, 1.97509" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0295065, 0.163885, 0.259542, 0.418633, 0.685355, 1.13001, 1.87116", \
-            "0.029633, 0.163908, 0.259551, 0.418637, 0.685356, 1.13001, 1.87116", \
-            "0.0303837, 0.163953, 0.259562, 0.418641, 0.685361, 1.13001, 1.87116", \
-            "0.0397294, 0.164586, 0.259669, 0.418652, 0.685359, 1.13001, 1.87116", \
-            "0.0576199, 0.170707, 0.26242, 0.419604, 0.685549, 1.13001, 1.87116", \
-            "0.0861176, 0.187467, 0.272391, 0.424901, 0.688217, 1.1312, 1.87141", \
-            "0.130118, 0.226468, 0.29853, 0.439394, 0.696127, 1.13616, 1.87415" \
+            "0.0292445, 0.163715, 0.259395, 0.418494, 0.685217, 1.12987, 1.87102", \
+            "0.029306, 0.163729, 0.259399, 0.418498, 0.68522, 1.12987, 1.87103", \
+            "0.030056, 0.16376, 0.25942, 0.418501, 0.685224, 1.12987, 1.87103", \
+            "0.0396842, 0.164421, 0.259537, 0.418506, 0.685225, 1.12987, 1.87103", \
+            "0.0576693, 0.170515, 0.262246, 0.419443, 0.685417, 1.12987, 1.87103", \
+            "0.0863486, 0.187287, 0.272213, 0.424717, 0.688043, 1.13104, 1.87127", \
+            "0.130572, 0.226317, 0.298335, 0.439223, 0.695978, 1.13597, 1.87396" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.1103, 0.218783, 0.277445, 0.372831, 0.531641, 0.795786, 1.2357", \
-            "0.144919, 0.25327, 0.311973, 0.407391, 0.566224, 0.830384, 1.27031", \
-            "0.179909, 0.288131, 0.346884, 0.442353, 0.601227, 0.865416, 1.30536", \
-            "0.242671, 0.353128, 0.411831, 0.507275, 0.66615, 0.930351, 1.37031", \
-            "0.331527, 0.453486, 0.512466, 0.607439, 0.765652, 1.02945, 1.46917", \
-            "0.448494, 0.590768, 0.651108, 0.746148, 0.903895, 1.16673, 1.60521", \
-            "0.595936, 0.769807, 0.834882, 0.931199, 1.08796, 1.34959, 1.78716" \
+            "0.108788, 0.217028, 0.275649, 0.371012, 0.529807, 0.793943, 1.23385", \
+            "0.143468, 0.251581, 0.310243, 0.40564, 0.564455, 0.828604, 1.26852", \
+            "0.178452, 0.286445, 0.345161, 0.440607, 0.599464, 0.863639, 1.30357", \
+            "0.240863, 0.351178, 0.409842, 0.505258, 0.664112, 0.928297, 1.36824", \
+            "0.32914, 0.450861, 0.509759, 0.604687, 0.762862, 1.02663, 1.46633", \
+            "0.445287, 0.587184, 0.647401, 0.742344, 0.900004, 1.16277, 1.60121", \
+            "0.591729, 0.764986, 0.829864, 0.92601, 1.08266, 1.34419, 1.78167" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0338426, 0.142245, 0.217016, 0.342754, 0.554896, 0.909179, 1.49986", \
-            "0.0339042, 0.142281, 0.217029, 0.34276, 0.554899, 0.909181, 1.49986", \
-            "0.0341718, 0.142352, 0.217055, 0.342762, 0.554903, 0.909181, 1.49986", \
-            "0.0423346, 0.143383, 0.217439, 0.342857, 0.554911, 0.909182, 1.49986", \
-            "0.0605944, 0.152484, 0.222621, 0.345066, 0.555493, 0.909199, 1.49986", \
-            "0.0900559, 0.173257, 0.237458, 0.354398, 0.560516, 0.911548, 1.50061", \
-            "0.135003, 0.214547, 0.269249, 0.375291, 0.573037, 0.919326, 1.50526" \
+            "0.0335925, 0.142044, 0.216864, 0.342643, 0.554805, 0.909092, 1.49977", \
+            "0.033659, 0.142068, 0.216871, 0.342646, 0.554806, 0.909094, 1.49977", \
+            "0.0340618, 0.142151, 0.216904, 0.34266, 0.554814, 0.909097, 1.49977", \
+            "0.0423057, 0.143198, 0.217289, 0.342752, 0.554824, 0.909097, 1.49977", \
+            "0.0607275, 0.152298, 0.22244, 0.344937, 0.555403, 0.909116, 1.49977", \
+            "0.0903631, 0.173103, 0.237276, 0.354213, 0.560366, 0.911416, 1.5005", \
+            "0.135523, 0.214425, 0.269049, 0.375101, 0.572891, 0.919181, 1.5051" \
           );
         }
       }
@@ -262,26 +262,26 @@ library (opril_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0113894, 0.0127522, 0.0128944, 0.0129856, 0.0130421, 0.0130761, 0.013096", \
-            "0.0112082, 0.0124374, 0.0126186, 0.012746, 0.0128282, 0.0128778, 0.0129067", \
-            "0.0111412, 0.0122047, 0.0124167, 0.0125836, 0.0127016, 0.0127775, 0.0128238", \
-            "0.0112626, 0.0120272, 0.0122529, 0.0124545, 0.0126146, 0.0127277, 0.0128013", \
-            "0.0118496, 0.0120875, 0.012295, 0.0125076, 0.0127, 0.0128523, 0.0129606", \
-            "0.0134491, 0.0127129, 0.012859, 0.0130434, 0.0132392, 0.0134174, 0.0135597", \
-            "0.0170323, 0.0145692, 0.0145925, 0.0146922, 0.0148435, 0.0150136, 0.015173" \
+            "0.0113648, 0.01271, 0.0128387, 0.0129188, 0.0129671, 0.0129954, 0.0130117", \
+            "0.0111907, 0.012407, 0.012579, 0.0126962, 0.0127689, 0.0128109, 0.0128344", \
+            "0.0111232, 0.0121783, 0.0123841, 0.0125429, 0.0126518, 0.0127195, 0.0127593", \
+            "0.011245, 0.012004, 0.0122264, 0.0124227, 0.0125755, 0.0126805, 0.0127466", \
+            "0.0118373, 0.012066, 0.0122721, 0.012482, 0.0126698, 0.0128157, 0.0129167", \
+            "0.013451, 0.0126924, 0.0128385, 0.013022, 0.0132158, 0.0133902, 0.0135269", \
+            "0.0170557, 0.0145503, 0.0145746, 0.0146748, 0.0148258, 0.0149945, 0.0151509" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.01564, 0.016994, 0.0171291, 0.0172171, 0.0172727, 0.0173067, 0.017327", \
-            "0.0154521, 0.0167116, 0.016876, 0.0169877, 0.0170597, 0.0171039, 0.0171303", \
-            "0.0153928, 0.0165099, 0.0167102, 0.0168581, 0.016959, 0.0170233, 0.0170629", \
-            "0.0155601, 0.0163421, 0.0165704, 0.0167595, 0.0169002, 0.0169956, 0.0170566", \
-            "0.0162459, 0.0163881, 0.0166105, 0.0168233, 0.0170013, 0.0171328, 0.0172221", \
-            "0.0179584, 0.0169735, 0.017135, 0.0173299, 0.0175223, 0.0176833, 0.0178028", \
-            "0.0215835, 0.0187653, 0.0187877, 0.0188973, 0.0190543, 0.0192168, 0.019356" \
+            "0.015387, 0.016716, 0.016839, 0.0169176, 0.0169666, 0.0169962, 0.0170136", \
+            "0.0152076, 0.0164487, 0.0166024, 0.016704, 0.0167678, 0.016806, 0.0168284", \
+            "0.0151491, 0.0162525, 0.0164446, 0.0165832, 0.0166754, 0.0167328, 0.0167674", \
+            "0.0153171, 0.0160891, 0.0163123, 0.0164941, 0.0166265, 0.0167141, 0.0167689", \
+            "0.0160085, 0.0161372, 0.0163572, 0.0165657, 0.0167373, 0.0168613, 0.0169435", \
+            "0.0177339, 0.0167235, 0.0168847, 0.0170779, 0.0172668, 0.0174223, 0.017535", \
+            "0.0213778, 0.0185169, 0.0185403, 0.0186502, 0.0188063, 0.0189661, 0.0191007" \
           );
         }
       }
@@ -290,9 +290,9 @@ library (opril_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00342848;
-      rise_capacitance : 0.0034291;
-      fall_capacitance : 0.00342787;
+      capacitance : 0.00319082;
+      rise_capacitance : 0.00319139;
+      fall_capacitance : 0.00319026;
       max_transition : 2.5074;
     }
   }

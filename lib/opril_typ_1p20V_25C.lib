@@ -81,52 +81,52 @@ library (opril_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0166695, 0.0810471, 0.124098, 0.195179, 0.314118, 0.512298, 0.842565", \
-            "0.0333187, 0.114502, 0.157665, 0.22887, 0.347918, 0.546177, 0.876499", \
-            "0.0414454, 0.148169, 0.191309, 0.262499, 0.381568, 0.57986, 0.91021", \
-            "0.0515799, 0.204668, 0.258364, 0.330353, 0.449373, 0.647638, 0.977989", \
-            "0.0630483, 0.281736, 0.361287, 0.459814, 0.585637, 0.783838, 1.11407", \
-            "0.073932, 0.380673, 0.498018, 0.644984, 0.828626, 1.05628, 1.38662", \
-            "0.0801397, 0.502292, 0.670662, 0.886534, 1.16081, 1.50172, 1.92312" \
+            "0.0167834, 0.0811859, 0.124239, 0.195322, 0.314262, 0.512442, 0.842709", \
+            "0.0335752, 0.114628, 0.157796, 0.229005, 0.348056, 0.546318, 0.876642", \
+            "0.0417697, 0.14829, 0.191434, 0.262629, 0.381703, 0.579998, 0.910351", \
+            "0.0519904, 0.20482, 0.258492, 0.330477, 0.449502, 0.647772, 0.978127", \
+            "0.0635772, 0.281933, 0.361449, 0.45995, 0.58576, 0.783966, 1.1142", \
+            "0.074614, 0.380929, 0.49823, 0.645158, 0.828771, 1.0564, 1.38674", \
+            "0.0810084, 0.502627, 0.670939, 0.886763, 1.161, 1.50188, 1.92325" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00898872, 0.0995594, 0.161901, 0.265005, 0.437643, 0.725374, 1.20493", \
-            "0.0253289, 0.10062, 0.161912, 0.265012, 0.437647, 0.725375, 1.20493", \
-            "0.0362772, 0.111582, 0.165412, 0.265023, 0.437649, 0.725381, 1.20493", \
-            "0.0535536, 0.148897, 0.191452, 0.276316, 0.438177, 0.725378, 1.20493", \
-            "0.0813529, 0.220776, 0.269492, 0.33727, 0.471192, 0.730839, 1.20493", \
-            "0.127911, 0.331169, 0.403412, 0.492857, 0.608926, 0.817566, 1.2309", \
-            "0.209928, 0.498237, 0.606885, 0.741537, 0.908633, 1.11893, 1.4437" \
+            "0.00903573, 0.0996457, 0.161987, 0.26509, 0.437729, 0.72546, 1.20501", \
+            "0.0254303, 0.10069, 0.161999, 0.265097, 0.437733, 0.725461, 1.20501", \
+            "0.0364215, 0.111634, 0.165484, 0.265109, 0.437734, 0.725467, 1.20502", \
+            "0.0537668, 0.148932, 0.191494, 0.276378, 0.438258, 0.725464, 1.20501", \
+            "0.0816526, 0.22084, 0.269531, 0.337311, 0.471248, 0.730914, 1.20502", \
+            "0.128331, 0.331272, 0.403483, 0.492905, 0.608963, 0.817617, 1.23097", \
+            "0.210462, 0.498401, 0.607006, 0.741619, 0.908688, 1.11897, 1.44375" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0157099, 0.0669819, 0.101231, 0.157797, 0.252463, 0.410206, 0.673093", \
-            "0.0331918, 0.102256, 0.136577, 0.193222, 0.28795, 0.44574, 0.708657", \
-            "0.0427255, 0.137305, 0.171942, 0.228546, 0.323265, 0.48106, 0.743984", \
-            "0.055605, 0.193281, 0.240358, 0.299848, 0.39442, 0.55213, 0.815014", \
-            "0.0725441, 0.272655, 0.343218, 0.429892, 0.537684, 0.695026, 0.957646", \
-            "0.0941636, 0.380219, 0.485916, 0.616797, 0.77887, 0.978245, 1.24366", \
-            "0.121546, 0.522279, 0.677059, 0.872626, 1.11795, 1.4198, 1.78988" \
+            "0.015805, 0.0670952, 0.101345, 0.157913, 0.252579, 0.410323, 0.67321", \
+            "0.0334211, 0.10236, 0.136684, 0.193333, 0.288063, 0.445854, 0.708772", \
+            "0.0430027, 0.137413, 0.172045, 0.228653, 0.323376, 0.481173, 0.744098", \
+            "0.0559842, 0.193413, 0.24047, 0.29995, 0.394527, 0.55224, 0.815126", \
+            "0.0730494, 0.27283, 0.343362, 0.430011, 0.537785, 0.695131, 0.957755", \
+            "0.0948243, 0.38045, 0.486104, 0.616951, 0.778998, 0.978352, 1.24377", \
+            "0.122399, 0.522588, 0.677312, 0.872831, 1.11812, 1.41994, 1.78999" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00703331, 0.0739444, 0.120246, 0.196821, 0.32504, 0.53874, 0.894905", \
-            "0.0220605, 0.0758902, 0.120262, 0.196827, 0.325043, 0.538743, 0.894908", \
-            "0.0327838, 0.0882775, 0.125677, 0.197128, 0.325055, 0.53875, 0.894908", \
-            "0.0498532, 0.125851, 0.154431, 0.212383, 0.327454, 0.538746, 0.894911", \
-            "0.0777475, 0.192295, 0.230073, 0.278254, 0.367581, 0.550159, 0.894908", \
-            "0.124581, 0.297301, 0.354756, 0.424647, 0.512805, 0.649408, 0.935861", \
-            "0.206938, 0.461084, 0.550175, 0.658085, 0.789526, 0.951778, 1.1709" \
+            "0.00706799, 0.0740077, 0.120309, 0.196885, 0.325104, 0.538803, 0.894969", \
+            "0.0221052, 0.0759365, 0.120327, 0.196889, 0.325108, 0.538807, 0.894971", \
+            "0.0328946, 0.088307, 0.125721, 0.197187, 0.325118, 0.538813, 0.894972", \
+            "0.0500138, 0.125863, 0.154451, 0.212422, 0.327509, 0.538809, 0.894975", \
+            "0.0780071, 0.192333, 0.230092, 0.278264, 0.36761, 0.550208, 0.894971", \
+            "0.124971, 0.297372, 0.354802, 0.424672, 0.512818, 0.649432, 0.935904", \
+            "0.20746, 0.461212, 0.550261, 0.65814, 0.789557, 0.951794, 1.17092" \
           );
         }
       }
@@ -137,26 +137,26 @@ library (opril_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00698315, 0.0077721, 0.0078375, 0.00788035, 0.00790774, 0.00792469, 0.00793503", \
-            "0.00711968, 0.0074116, 0.00755109, 0.00767367, 0.00776862, 0.00783511, 0.00787894", \
-            "0.00756933, 0.00736548, 0.00745993, 0.00757582, 0.00768646, 0.00777492, 0.00783823", \
-            "0.00865949, 0.00764425, 0.00758448, 0.00759407, 0.00765295, 0.0077289, 0.00779803", \
-            "0.0111227, 0.00879347, 0.0084183, 0.00813301, 0.00795623, 0.00787887, 0.00786487", \
-            "0.0164027, 0.0120142, 0.0110648, 0.0101816, 0.0094237, 0.00884861, 0.00846442", \
-            "0.0273795, 0.0199833, 0.0180192, 0.0160296, 0.0140998, 0.0123689, 0.010948" \
+            "0.00704872, 0.0078508, 0.00791739, 0.00796102, 0.00798891, 0.00800618, 0.00801672", \
+            "0.00717872, 0.00748248, 0.00762494, 0.00775005, 0.00784693, 0.00791477, 0.00795948", \
+            "0.00762623, 0.00743271, 0.0075302, 0.00764915, 0.00776247, 0.00785297, 0.00791772", \
+            "0.00871345, 0.00770809, 0.00765086, 0.00766346, 0.0077255, 0.00780428, 0.00787563", \
+            "0.0111729, 0.00885458, 0.00848134, 0.00819844, 0.0080246, 0.00795044, 0.00793944", \
+            "0.0164484, 0.0120729, 0.0111252, 0.0102438, 0.00948822, 0.00891593, 0.00853492", \
+            "0.0274203, 0.0200394, 0.0180772, 0.0160894, 0.0141613, 0.0124326, 0.0110142" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "-0.00179577, -0.00101147, -0.000960802, -0.000928388, -0.000907969, -0.000895406, -0.000887752", \
-            "-0.00175434, -0.00132637, -0.00119294, -0.00108716, -0.00101078, -0.000959642, -0.000926861", \
-            "-0.00133066, -0.00139708, -0.00128276, -0.00116837, -0.0010727, -0.00100249, -0.000954869", \
-            "-0.000265304, -0.00118471, -0.00120001, -0.00115982, -0.00109375, -0.00102837, -0.000976282", \
-            "0.00217572, -0.000133448, -0.000463672, -0.000693464, -0.000823046, -0.000878347, -0.000893945", \
-            "0.0074376, 0.0029561, 0.00203067, 0.00119973, 0.000515753, 1.39011e-5, -0.000322551", \
-            "0.018403, 0.0107701, 0.00876984, 0.00678948, 0.00492156, 0.00329521, 0.00199262" \
+            "-0.00178191, -0.00098523, -0.000933659, -0.000900661, -0.000879874, -0.000867082, -0.00085929", \
+            "-0.00174843, -0.001307, -0.00117078, -0.00106284, -0.000984891, -0.000932714, -0.000899267", \
+            "-0.00132719, -0.00138154, -0.00126399, -0.00114669, -0.00104868, -0.00097681, -0.000928075", \
+            "-0.000265037, -0.00117321, -0.00118546, -0.00114197, -0.00107279, -0.00100489, -0.000950969", \
+            "0.00217195, -0.000125339, -0.000453182, -0.000680037, -0.000806271, -0.000858311, -0.000871169", \
+            "0.00742915, 0.0029614, 0.00203793, 0.00120925, 0.000528071, 2.9514e-5, -0.000303566", \
+            "0.0183894, 0.0107724, 0.00877431, 0.00679594, 0.00493018, 0.00330646, 0.00200704" \
           );
         }
       }
@@ -165,9 +165,9 @@ library (opril_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00628613;
-      rise_capacitance : 0.00628707;
-      fall_capacitance : 0.00628519;
+      capacitance : 0.00633028;
+      rise_capacitance : 0.00633121;
+      fall_capacitance : 0.00632934;
       max_transition : 2.5074;
     }
   }
@@ -206,52 +206,52 @@ library (opril_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.06227, 0.134698, 0.178015, 0.249263, 0.368305, 0.566548, 0.896853", \
-            "0.0972756, 0.169408, 0.21278, 0.284093, 0.403193, 0.601475, 0.931805", \
-            "0.128342, 0.201414, 0.244718, 0.316016, 0.435128, 0.633428, 0.963774", \
-            "0.173773, 0.251887, 0.2949, 0.365835, 0.48474, 0.682932, 1.01322", \
-            "0.236695, 0.324579, 0.367328, 0.437874, 0.556329, 0.753956, 1.0839", \
-            "0.321566, 0.425848, 0.469198, 0.538982, 0.656602, 0.853681, 1.18294", \
-            "0.435387, 0.563378, 0.611605, 0.682099, 0.798692, 0.994733, 1.3231" \
+            "0.0614805, 0.133825, 0.177126, 0.248361, 0.367394, 0.565629, 0.895929", \
+            "0.0965051, 0.168556, 0.211918, 0.283221, 0.40231, 0.600582, 0.930906", \
+            "0.127414, 0.200432, 0.243719, 0.31501, 0.43411, 0.632399, 0.962737", \
+            "0.172556, 0.250577, 0.293563, 0.364485, 0.483374, 0.681554, 1.01183", \
+            "0.235095, 0.322803, 0.365513, 0.436024, 0.554444, 0.752049, 1.08198", \
+            "0.319498, 0.423467, 0.466735, 0.536465, 0.654042, 0.851079, 1.1803", \
+            "0.432762, 0.560252, 0.608345, 0.678728, 0.795269, 0.991266, 1.31958" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0184176, 0.105542, 0.167417, 0.27034, 0.442907, 0.730599, 1.21013", \
-            "0.0188345, 0.105582, 0.167427, 0.270347, 0.442911, 0.730601, 1.21013", \
-            "0.0234275, 0.105839, 0.167494, 0.270361, 0.442911, 0.730605, 1.21013", \
-            "0.0320637, 0.108298, 0.168504, 0.270657, 0.442924, 0.730605, 1.21013", \
-            "0.0460527, 0.115591, 0.172583, 0.272705, 0.443934, 0.730972, 1.21013", \
-            "0.067656, 0.13235, 0.183023, 0.278203, 0.446981, 0.732826, 1.21116", \
-            "0.10095, 0.167293, 0.209367, 0.294136, 0.455238, 0.73769, 1.21435" \
+            "0.0182522, 0.10543, 0.167319, 0.270248, 0.442817, 0.730508, 1.21004", \
+            "0.0187276, 0.105471, 0.167329, 0.270255, 0.442819, 0.730511, 1.21004", \
+            "0.0233496, 0.105738, 0.167391, 0.270268, 0.442823, 0.730515, 1.21004", \
+            "0.0320384, 0.108208, 0.168393, 0.27056, 0.442837, 0.730515, 1.21004", \
+            "0.0461761, 0.115418, 0.172462, 0.272582, 0.443816, 0.730874, 1.21004", \
+            "0.0678795, 0.132203, 0.182865, 0.278089, 0.446869, 0.7327, 1.21104", \
+            "0.101363, 0.16717, 0.209185, 0.293989, 0.455157, 0.737613, 1.21423" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0725296, 0.1396, 0.174958, 0.232136, 0.327155, 0.485113, 0.748128", \
-            "0.105771, 0.172692, 0.208095, 0.265315, 0.360368, 0.518348, 0.781377", \
-            "0.136604, 0.20418, 0.239592, 0.296819, 0.391884, 0.549878, 0.812917", \
-            "0.181475, 0.254618, 0.290185, 0.347153, 0.44198, 0.599833, 0.86279", \
-            "0.241313, 0.324228, 0.360536, 0.417704, 0.51235, 0.669604, 0.932045", \
-            "0.317724, 0.415714, 0.454149, 0.511857, 0.605995, 0.762856, 1.0249", \
-            "0.412713, 0.531838, 0.576, 0.637004, 0.731685, 0.887842, 1.1489" \
+            "0.0715955, 0.138507, 0.173834, 0.230994, 0.326004, 0.483956, 0.746967", \
+            "0.104872, 0.171636, 0.207011, 0.264214, 0.359254, 0.517226, 0.780251", \
+            "0.135545, 0.203018, 0.238402, 0.295614, 0.390667, 0.54865, 0.811683", \
+            "0.180134, 0.253124, 0.28865, 0.345593, 0.440398, 0.598234, 0.861181", \
+            "0.239581, 0.322263, 0.358496, 0.41561, 0.510202, 0.667428, 0.92985", \
+            "0.315512, 0.413142, 0.45147, 0.509083, 0.60316, 0.759963, 1.02194", \
+            "0.40992, 0.528545, 0.572555, 0.633407, 0.727986, 0.884089, 1.14509" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0214738, 0.0871308, 0.131942, 0.207465, 0.335183, 0.548715, 0.904809", \
-            "0.0216291, 0.0872035, 0.131967, 0.207474, 0.335186, 0.548718, 0.904812", \
-            "0.0250331, 0.087627, 0.132159, 0.207537, 0.335204, 0.548723, 0.904814", \
-            "0.0341979, 0.0918542, 0.134469, 0.20848, 0.335369, 0.548731, 0.904813", \
-            "0.0490715, 0.102151, 0.141881, 0.213145, 0.337748, 0.549717, 0.904989", \
-            "0.0715156, 0.121855, 0.156828, 0.222883, 0.343696, 0.553422, 0.907154", \
-            "0.105548, 0.157719, 0.187773, 0.245507, 0.357788, 0.561493, 0.912443" \
+            "0.021322, 0.0869939, 0.131837, 0.20739, 0.335126, 0.548663, 0.904758", \
+            "0.0215254, 0.0870478, 0.131863, 0.207403, 0.335131, 0.548664, 0.904759", \
+            "0.0249835, 0.0875095, 0.132053, 0.207454, 0.335142, 0.548666, 0.904764", \
+            "0.0343296, 0.0917402, 0.13438, 0.208394, 0.335307, 0.548674, 0.904764", \
+            "0.0491498, 0.102028, 0.14176, 0.213015, 0.337651, 0.549636, 0.904941", \
+            "0.0717877, 0.121714, 0.156689, 0.222742, 0.343586, 0.553307, 0.907053", \
+            "0.105972, 0.157674, 0.187641, 0.245376, 0.357694, 0.56144, 0.91237" \
           );
         }
       }
@@ -262,26 +262,26 @@ library (opril_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0141922, 0.0159128, 0.0161123, 0.0162415, 0.016322, 0.0163705, 0.0163995", \
-            "0.0139723, 0.0153266, 0.0156036, 0.0158182, 0.0159679, 0.0160639, 0.0161228", \
-            "0.0141499, 0.0151061, 0.0154015, 0.0156592, 0.0158586, 0.0159965, 0.0160855", \
-            "0.0148742, 0.0151381, 0.0154132, 0.0156891, 0.0159314, 0.0161174, 0.0162469", \
-            "0.0168228, 0.0158193, 0.0160174, 0.0162622, 0.016515, 0.0167374, 0.0169096", \
-            "0.0211242, 0.0179524, 0.0179923, 0.0181322, 0.0183355, 0.0185553, 0.0187537", \
-            "0.0297837, 0.0232074, 0.0229622, 0.0228847, 0.0229407, 0.0230826, 0.0232588" \
+            "0.0141629, 0.015865, 0.0160482, 0.0161633, 0.016233, 0.0162741, 0.0162982", \
+            "0.0139503, 0.0152929, 0.0155615, 0.0157653, 0.0159037, 0.0159898, 0.0160411", \
+            "0.0141288, 0.0150768, 0.0153672, 0.0156173, 0.0158069, 0.0159346, 0.0160147", \
+            "0.0148605, 0.0151112, 0.0153841, 0.0156559, 0.0158914, 0.0160687, 0.0161889", \
+            "0.0168271, 0.015794, 0.0159919, 0.0162352, 0.0164846, 0.0167013, 0.0168657", \
+            "0.0211544, 0.0179294, 0.0179705, 0.018111, 0.0183136, 0.0185309, 0.0187246", \
+            "0.0298452, 0.0231884, 0.0229454, 0.0228702, 0.0229277, 0.0230697, 0.0232445" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0195978, 0.0212575, 0.0214425, 0.0215641, 0.0216415, 0.0216893, 0.0217184", \
-            "0.0193753, 0.0207714, 0.0210248, 0.0212094, 0.0213345, 0.0214144, 0.0214639", \
-            "0.019614, 0.0205962, 0.0208849, 0.0211167, 0.0212851, 0.0213977, 0.0214695", \
-            "0.0205214, 0.0206644, 0.0209542, 0.0212197, 0.0214332, 0.0215863, 0.0216886", \
-            "0.0227262, 0.0213775, 0.0216048, 0.0218608, 0.0220994, 0.02229, 0.0224268", \
-            "0.0272696, 0.023538, 0.0236096, 0.023779, 0.0239908, 0.0241936, 0.0243579", \
-            "0.0360846, 0.0288154, 0.0285834, 0.0285433, 0.0286318, 0.0287831, 0.0289421" \
+            "0.019288, 0.0209188, 0.0210887, 0.0211984, 0.0212673, 0.0213093, 0.0213348", \
+            "0.0190773, 0.0204526, 0.0206948, 0.0208676, 0.0209823, 0.0210541, 0.0210981", \
+            "0.0193176, 0.0202832, 0.0205642, 0.0207859, 0.0209438, 0.0210473, 0.0211122", \
+            "0.0202333, 0.0203546, 0.0206404, 0.0208993, 0.0211037, 0.0212474, 0.0213414", \
+            "0.0224544, 0.0210693, 0.0212956, 0.0215485, 0.0217814, 0.021964, 0.0220922", \
+            "0.0270195, 0.0232315, 0.0233042, 0.0234734, 0.0236831, 0.0238813, 0.0240387", \
+            "0.0358615, 0.0285125, 0.0282825, 0.0282444, 0.0283339, 0.0284842, 0.0286397" \
           );
         }
       }
@@ -290,9 +290,9 @@ library (opril_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0035471;
-      rise_capacitance : 0.00354775;
-      fall_capacitance : 0.00354645;
+      capacitance : 0.00330944;
+      rise_capacitance : 0.00331005;
+      fall_capacitance : 0.00330884;
       max_transition : 2.5074;
     }
   }

@@ -51,8 +51,8 @@ pub fn log(cell: &str, settings: &Settings, least: i64, tried: &[Trial]) -> Stri
     let mut out = String::new();
     writeln!(
         out,
-        "# opril widen {cell}: least width {least} sites, solver seed {}, limit {}, track limit {}",
-        settings.seed, settings.limit, settings.track_limit
+        "# opril widen {cell}: least width {least} sites, solver seed {}, limit {}, track limit {}, hinted limit {}, repairs to {} sites",
+        settings.seed, settings.limit, settings.track_limit, settings.hinted_limit, settings.repair
     )
     .unwrap();
     writeln!(out, "# sites  metal3  row        track      seconds").unwrap();
@@ -269,7 +269,7 @@ mod tests {
         let text = log("opril_demo", &settings, 5, &[trial(0, false, "unsat"), trial(1, false, "found")]);
         assert_eq!(
             text,
-            "# opril widen opril_demo: least width 5 sites, solver seed 1, limit 60, track limit 20\n\
+            "# opril widen opril_demo: least width 5 sites, solver seed 1, limit 60, track limit 20, hinted limit 2, repairs to 3 sites\n\
              # sites  metal3  row        track      seconds\n\
              \x20     0  no      optimal    unsat      1.3\n\
              \x20     1  no      optimal    found      1.3\n"
