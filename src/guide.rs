@@ -50,13 +50,14 @@ pub struct Place {
     /// The access points, as resources, that the place's own Metal1 gives.
     pub covers: Vec<usize>,
     /// Steps that give a pin more access points: the resources of each (a wire and its far node) and the points
-    /// that it adds. A pin's place takes steps until the place gives the points that the pin needs.
+    /// that it adds. After its paths, a pin takes the cheapest points and steps of its chosen places until it
+    /// has the points that it needs.
     pub steps: Vec<(Vec<usize>, usize)>,
 }
 
-/// A net to route: its terminals, each a list of places; the first terminal is the root. A node on Metal1 that
-/// lacks area (a pad's, or a small fixed shape's) is left only by the links listed for it, the Metal1 wires that
-/// add what it lacks.
+/// A net to route: its terminals, each a list of places; the first terminal is the root. A place whose Metal1
+/// lacks area (a pad, or a small fixed shape) takes one of the links listed for its nodes, the Metal1 wires that
+/// add what it lacks: a path that leaves or reaches it by one, or else a stub of its own.
 pub struct Net {
     pub net: usize,
     pub terminals: Vec<Vec<Place>>,
@@ -208,41 +209,43 @@ pub fn route(graph: &Graph, nets: &[Net], settings: Settings, judge: &mut dyn Fn
                     }
                 }
             };
+            // the cheapest wire that adds the area that a place's Metal1 lacks, where the net holds none yet
+            let stub = |terminal: usize, place: usize, resources: &BTreeSet<usize>| -> Option<(f64, usize, usize, usize)> {
+                let nodes: Vec<usize> = net.terminals[terminal][place].nodes.iter().copied().filter(|node| net.lacking.contains_key(node) && allowed(*node)).collect();
+                if nodes.iter().any(|node| net.lacking[node].iter().any(|wire| resources.contains(wire))) {
+                    return None;
+                }
+                nodes
+                    .iter()
+                    .flat_map(|node| adjacent[*node].iter().map(move |(next, link)| (*node, *next, *link)))
+                    .filter(|(node, next, link)| net.lacking[node].contains(link) && allowed(*link) && allowed(*next))
+                    .map(|(node, next, link)| (cost(link) + cost(next) + cost(node), node, next, link))
+                    .min_by(|a, b| a.0.total_cmp(&b.0))
+            };
             let take = |terminal: usize, place: usize, tree: &mut BTreeSet<usize>, resources: &mut BTreeSet<usize>, chosen: &mut Vec<Option<usize>>| {
                 let one = &net.terminals[terminal][place];
                 tree.extend(one.nodes.iter().copied().filter(|node| allowed(*node)));
                 if let Some(resource) = one.resource {
                     hold(resources, resource);
                 }
-                // a pin holds the points of the place that it needs, then the cheapest steps for more
-                if net.access > 0 {
-                    let mut have = 0;
-                    for point in &one.covers {
-                        if have < net.access && allowed(*point) {
-                            hold(resources, *point);
-                            have += 1;
-                        }
-                    }
-                    let mut steps: Vec<&(Vec<usize>, usize)> = one.steps.iter().filter(|(step, _)| step.iter().all(|resource| allowed(*resource))).collect();
-                    steps.sort_by(|a, b| a.0.iter().map(|r| cost(*r)).sum::<f64>().total_cmp(&b.0.iter().map(|r| cost(*r)).sum::<f64>()));
-                    for (step, added) in steps {
-                        if have >= net.access {
-                            break;
-                        }
-                        for resource in step {
-                            hold(resources, *resource);
-                        }
-                        have += added;
-                    }
-                }
                 chosen[terminal] = Some(place);
+
+                // take the cheapest wire that adds the area that the place's Metal1 lacks, unless a path took one,
+                // so that the next paths see it
+                if let Some((_, node, next, link)) = stub(terminal, place, resources) {
+                    hold(resources, node);
+                    hold(resources, link);
+                    hold(resources, next);
+                    tree.insert(next);
+                }
             };
             for point in &net.fixed_points {
                 hold(&mut resources, *point);
             }
             let root: BTreeSet<usize> = net.terminals[0].iter().flat_map(|place| place.nodes.iter().copied()).filter(|node| allowed(*node)).collect();
-            if net.terminals[0].len() == 1 {
-                take(0, 0, &mut tree, &mut resources, &mut chosen);
+            let open_places: Vec<usize> = (0..net.terminals[0].len()).filter(|place| net.terminals[0][*place].resource.is_none_or(|resource| allowed(resource))).collect();
+            if open_places.len() == 1 {
+                take(0, open_places[0], &mut tree, &mut resources, &mut chosen);
                 rooted = true;
             } else {
                 tree.extend(root.iter().copied());
@@ -268,6 +271,11 @@ pub fn route(graph: &Graph, nets: &[Net], settings: Settings, judge: &mut dyn Fn
                         heap.push(Reverse(((start * 16.0) as u64, (*node, 0, none))));
                     }
                 }
+                let stubs: BTreeMap<(usize, usize), f64> = open
+                    .iter()
+                    .flat_map(|terminal| (0..net.terminals[*terminal].len()).map(move |place| (*terminal, place)))
+                    .map(|(terminal, place)| ((terminal, place), stub(terminal, place, &resources).map_or(0.0, |(price, ..)| price)))
+                    .collect();
                 let mut finish: Option<(f64, State, usize, usize)> = None;
                 while let Some(Reverse((_, state))) = heap.pop() {
                     let (node, short, pending) = state;
@@ -276,9 +284,13 @@ pub fn route(graph: &Graph, nets: &[Net], settings: Settings, judge: &mut dyn Fn
                         break;
                     }
                     if short == 0 && pending == none {
+                        // a place reached by a wire that does not add the area that it lacks pays for its stub
+                        let arrived = came.get(&state).map(|(_, link)| *link);
+                        let added = arrived.is_some_and(|link| net.lacking.get(&node).is_some_and(|wires| wires.contains(&link)));
                         for terminal in &open {
-                            if let Some((extra, place)) = cheapest(*terminal, node) {
-                                let total = here + extra;
+                            for place in 0..net.terminals[*terminal].len() {
+                                let Some(extra) = entry(*terminal, place, node) else { continue };
+                                let total = here + extra + if added { 0.0 } else { stubs[&(*terminal, place)] };
                                 if finish.is_none_or(|(least, ..)| total < least) {
                                     finish = Some((total, state, *terminal, place));
                                 }
@@ -286,8 +298,7 @@ pub fn route(graph: &Graph, nets: &[Net], settings: Settings, judge: &mut dyn Fn
                         }
                     }
                     for (next, link) in &adjacent[node] {
-                        let short_end = |end: usize| net.lacking.get(&end).is_some_and(|links| !links.contains(link));
-                        if !allowed(*next) || !allowed(*link) || short_end(node) || short_end(*next) {
+                        if !allowed(*next) || !allowed(*link) {
                             continue;
                         }
                         // a via down must be followed by a wire that its landing takes
@@ -336,11 +347,13 @@ pub fn route(graph: &Graph, nets: &[Net], settings: Settings, judge: &mut dyn Fn
                     at = *back;
                 }
                 if !rooted {
-                    // the first path fixes the root's place: the tree keeps that place and the path
+                    // the first path fixes the root's place, and the search starts again from that place and the
+                    // wire that it takes for its area
                     tree.clear();
                     let (_, place) = cheapest(0, at.0).expect("the path starts at a place of the root");
                     take(0, place, &mut tree, &mut resources, &mut chosen);
                     rooted = true;
+                    continue;
                 }
                 for resource in &path {
                     hold(&mut resources, *resource);
@@ -361,24 +374,32 @@ pub fn route(graph: &Graph, nets: &[Net], settings: Settings, judge: &mut dyn Fn
                     }
                 }
             }
-            // a chosen piece of Metal1 that lacks area and that no path left takes the cheapest wire that adds it
-            for (terminal, place) in chosen.iter().enumerate() {
-                let Some(place) = place else { continue };
-                let nodes: Vec<usize> = net.terminals[terminal][*place].nodes.iter().copied().filter(|node| net.lacking.contains_key(node) && allowed(*node)).collect();
-                if nodes.is_empty() || nodes.iter().any(|node| net.lacking[node].iter().any(|wire| resources.contains(wire))) {
-                    continue;
+            // a pin takes the access points that it needs last, so that their price sees the whole tree: the
+            // points of its chosen places and their steps, the cheapest for each point first
+            if net.access > 0 {
+                let mut offers: Vec<(Vec<usize>, usize)> = Vec::new();
+                for (terminal, place) in chosen.iter().enumerate() {
+                    let Some(place) = place else { continue };
+                    let one = &net.terminals[terminal][*place];
+                    offers.extend(one.covers.iter().filter(|point| allowed(**point)).map(|point| (vec![*point], 1)));
+                    offers.extend(one.steps.iter().filter(|(step, _)| step.iter().all(|resource| allowed(*resource))).cloned());
                 }
-                let stub = nodes
-                    .iter()
-                    .flat_map(|node| adjacent[*node].iter().map(move |(next, link)| (*node, *next, *link)))
-                    .filter(|(node, next, link)| net.lacking[node].contains(link) && allowed(*link) && allowed(*next))
-                    .map(|(node, next, link)| (cost(*&link) + cost(next) + cost(node), node, next, link))
-                    .min_by(|a, b| a.0.total_cmp(&b.0));
-                if let Some((_, node, next, link)) = stub {
-                    hold(&mut resources, node);
-                    hold(&mut resources, link);
-                    hold(&mut resources, next);
-                    tree.insert(next);
+                let price = |offer: &(Vec<usize>, usize)| offer.0.iter().map(|r| cost(*r)).sum::<f64>() / offer.1 as f64;
+                offers.sort_by(|a, b| price(a).total_cmp(&price(b)));
+                // two places of a pin can offer one point, which counts once
+                let mut have = 0;
+                for (step, _) in offers {
+                    if have >= net.access {
+                        break;
+                    }
+                    let added = step.iter().filter(|resource| **resource >= graph.first_point && !resources.contains(resource)).count();
+                    if added == 0 {
+                        continue;
+                    }
+                    for resource in step {
+                        hold(&mut resources, resource);
+                    }
+                    have += added;
                 }
             }
             let given = resources.iter().filter(|resource| **resource >= graph.first_point).count().saturating_sub(net.fixed_points.len());
@@ -535,6 +556,72 @@ mod tests {
         graph.cost[rung] = 1000;
         let guide = route(&graph, &nets, SETTINGS, &mut |_| (0, Vec::new()));
         assert!(guide.used[0].1.contains(&rung), "{:?}", guide.used[0].1);
+    }
+
+    #[test]
+    fn a_place_that_lacks_area_takes_its_wire_beside_the_path() {
+        // node 0 lacks area and only the rung up to node 3 adds it: the path keeps the first row and the rung is
+        // taken as a stub
+        let graph = grid(2, 3);
+        let wire = |a: usize, b: usize| graph.links.iter().find(|link| (link.0, link.1) == (a, b)).unwrap().2;
+        let (rung, first, second) = (wire(0, 3), wire(0, 1), wire(1, 2));
+        let mut net = plain(0, vec![vec![place(&[0])], vec![place(&[2])]]);
+        net.lacking = BTreeMap::from([(0, BTreeSet::from([rung]))]);
+        let guide = route(&graph, &[net], SETTINGS, &mut |_| (0, Vec::new()));
+        let used = &guide.used[0].1;
+        assert!(used.contains(&first) && used.contains(&second) && used.contains(&rung) && used.contains(&3), "{used:?}");
+        assert!(!used.contains(&4), "{used:?}");
+    }
+
+    #[test]
+    fn a_place_pays_for_the_area_that_it_lacks() {
+        // the far terminal is node 2, whose area needs a dear rung, or node 5 one step further: the net takes node 5
+        let mut graph = grid(2, 3);
+        let rung = graph.links.iter().find(|link| (link.0, link.1) == (2, 5)).unwrap().2;
+        graph.cost[rung] = 1000;
+        let mut net = plain(0, vec![vec![place(&[0])], vec![place(&[2]), place(&[5])]]);
+        net.lacking = BTreeMap::from([(2, BTreeSet::from([rung]))]);
+        let guide = route(&graph, &[net], SETTINGS, &mut |_| (0, Vec::new()));
+        assert_eq!(guide.places[0], vec![Some(0), Some(1)]);
+        assert!(!guide.used[0].1.contains(&rung), "{:?}", guide.used[0].1);
+    }
+
+    #[test]
+    fn a_point_offered_twice_counts_once() {
+        // both places give point 5, and a step from node 2 gives point 6: the pin needs two and takes both
+        let mut graph = grid(1, 3);
+        graph.cost.extend([1, 1]);
+        graph.owners.extend([vec![0], vec![0]]);
+        graph.conflicts.extend([vec![], vec![]]);
+        graph.notches.extend([vec![], vec![]]);
+        graph.moves.extend([Move::Lower, Move::Lower]);
+        graph.first_point = 5;
+        let with = |node: usize, steps: Vec<(Vec<usize>, usize)>| Place { nodes: vec![node], resource: None, points: 1 + steps.len(), covers: vec![5], steps };
+        let mut net = plain(0, vec![vec![with(0, Vec::new())], vec![with(2, vec![(vec![2, 6], 1)])]]);
+        net.access = 2;
+        let guide = route(&graph, &[net], SETTINGS, &mut |_| (0, Vec::new()));
+        assert_eq!((guide.clashes, guide.unreached, guide.rounds), (0, 0, 1));
+        assert!(guide.used[0].1.contains(&5) && guide.used[0].1.contains(&6), "{:?}", guide.used[0].1);
+    }
+
+    #[test]
+    fn a_pin_takes_a_point_that_its_path_leaves_free() {
+        // the root gives points 5 and 6, and the path to node 2 runs by wire 4, which blocks point 5
+        let mut graph = grid(1, 3);
+        graph.cost.extend([1, 1]);
+        graph.owners.extend([vec![0], vec![0]]);
+        graph.conflicts.extend([vec![4], vec![]]);
+        graph.notches.extend([vec![(4, Vec::new())], vec![]]);
+        graph.moves.extend([Move::Lower, Move::Lower]);
+        graph.conflicts[4].push(5);
+        graph.notches[4].push((5, Vec::new()));
+        graph.first_point = 5;
+        let root = Place { nodes: vec![0], resource: None, points: 2, covers: vec![5, 6], steps: Vec::new() };
+        let mut net = plain(0, vec![vec![root], vec![place(&[2])]]);
+        net.access = 1;
+        let guide = route(&graph, &[net], SETTINGS, &mut |_| (0, Vec::new()));
+        let used = &guide.used[0].1;
+        assert!(used.contains(&4) && used.contains(&6) && !used.contains(&5), "{used:?}");
     }
 
     #[test]

@@ -971,11 +971,12 @@ impl<'a> TrackModel<'a> {
                 }
             }
             // a pin keeps access points on the site boundaries (DR14): its fixed metal gives some, each place those
-            // of its own Metal1, and a Metal1 step along a track from the place to a boundary node gives more
+            // of its own Metal1, and a Metal1 step from the place, along a track or across, gives more
             let mut fixed_points: Vec<usize> = Vec::new();
             let access = if self.pins.contains(&net) {
                 let fixed_spots: BTreeSet<(i64, i64)> = self.terminals.iter().filter(|one| one.net == net).flat_map(|one| self.boundary_spots(&one.fixed)).collect();
                 fixed_points = fixed_spots.iter().filter_map(|(x, track)| point(net, *x, *track)).collect();
+                let fixed_rects: Vec<Rect> = self.fixed.iter().filter(|(layer, _, owner)| *layer == Layer::Metal1 && *owner == net).map(|(_, rect, _)| *rect).collect();
                 for places in &mut terminals {
                     for place in places.iter_mut() {
                         let own = match place.resource {
@@ -985,6 +986,10 @@ impl<'a> TrackModel<'a> {
                         let base = self.boundary_spots(&own);
                         place.covers = base.iter().filter(|spot| !fixed_spots.contains(spot)).filter_map(|(x, track)| point(net, *x, *track)).collect();
                         let mut steps: Vec<(Vec<usize>, usize)> = Vec::new();
+                        // the model counts a point under a Metal1 item of the net that touches the place's metal
+                        let mut metal = fixed_rects.clone();
+                        metal.extend(own.iter().copied());
+                        let touches = |rect: &Rect| metal.iter().any(|one| touching(one, rect));
                         for node in place.nodes.clone() {
                             // the node on the place's metal may reach a boundary point of its own
                             let spots = self.boundary_spots(&[self.items[node].shapes[0].1]);
@@ -995,12 +1000,13 @@ impl<'a> TrackModel<'a> {
                                 steps.push((step, added.len()));
                             }
                             for index in &self.incident[node] {
-                                let Kind::Edge { from, to, vertical: false } = self.items[*index].kind else { continue };
+                                let Kind::Edge { from, to, .. } = self.items[*index].kind else { continue };
                                 if self.items[*index].shapes[0].0 != Layer::Metal1 || !self.owners[*index].contains(&net) {
                                     continue;
                                 }
                                 let far = if from == node { to } else { from };
-                                let spots = self.boundary_spots(&[self.items[*index].shapes[0].1, self.items[far].shapes[0].1]);
+                                let rects: Vec<Rect> = [self.items[*index].shapes[0].1, self.items[far].shapes[0].1].into_iter().filter(|rect| touches(rect)).collect();
+                                let spots = self.boundary_spots(&rects);
                                 let added: Vec<usize> = spots.iter().filter(|spot| !base.contains(spot) && !fixed_spots.contains(spot)).filter_map(|(x, track)| point(net, *x, *track)).collect();
                                 if !added.is_empty() && self.owners[far].contains(&net) && self.owners[node].contains(&net) {
                                     let mut step = vec![node, *index, far];
@@ -1189,7 +1195,9 @@ impl<'a> TrackModel<'a> {
         for (offset, (others, any)) in blockers.iter().enumerate() {
             let index = first_point + offset;
             cost.push(1);
-            owners.push(vec![owner_of_point[&index]]);
+            // a reserved band contact blocks a point for good
+            let banded = others.iter().chain(any).any(|blocker| bands.iter().any(|band| count + band == *blocker));
+            owners.push(if banded { Vec::new() } else { vec![owner_of_point[&index]] });
             moves.push(guide::Move::Lower);
             conflicts.push(Vec::new());
             notches.push(Vec::new());
@@ -1221,6 +1229,8 @@ impl<'a> TrackModel<'a> {
             resources.insert(choice.name.clone(), count + index);
         }
         let symbols: BTreeMap<String, usize> = (0..self.nets.len()).map(|net| (symbol(&self.nets[net]), net)).collect();
+        // access points by the names of their variables in the model
+        let point_names: BTreeMap<String, (usize, usize)> = points.iter().map(|((net, x, track), index)| (format!("access_{}_{x}_{track}", symbol(&self.nets[*net])), (*index, *net))).collect();
         let mut judge = |used: &[BTreeSet<usize>]| -> (usize, Vec<usize>) {
             let (items, choices) = self.hint_sets(&order, used, &bands);
             let model = self.build(&items, &choices, None);
@@ -1229,7 +1239,22 @@ impl<'a> TrackModel<'a> {
             let broken_count = broken.len();
             for index in broken {
                 let (name, vars) = model.constraint(index);
-                let held: Vec<usize> = vars.iter().filter(|var| model.hinted(**var) == Some(1)).filter_map(|var| resources.get(model.name(*var)).copied()).collect();
+                let mut held: Vec<usize> = vars.iter().filter(|var| model.hinted(**var) == Some(1)).filter_map(|var| resources.get(model.name(*var)).copied()).collect();
+                // a pin short of access points contests each point that it holds and does not get, with its blockers
+                if name.starts_with("access ") {
+                    for var in vars.iter().filter(|var| model.hinted(**var) == Some(0)) {
+                        let Some((point, net)) = point_names.get(model.name(*var)) else { continue };
+                        let Some(mine) = order.iter().position(|one| one == net) else { continue };
+                        if !used[mine].contains(point) {
+                            continue;
+                        }
+                        held.push(*point);
+                        let (others, any) = &blockers[*point - first_point];
+                        let by_others = |blocker: &usize| used.iter().enumerate().any(|(at, set)| at != mine && set.contains(blocker));
+                        held.extend(others.iter().copied().filter(by_others));
+                        held.extend(any.iter().copied().filter(|blocker| used.iter().any(|set| set.contains(blocker))));
+                    }
+                }
                 if held.is_empty() {
                     let named = name.split_whitespace().nth(1).unwrap_or("");
                     for net in named.split(',').filter_map(|one| symbols.get(one)) {
