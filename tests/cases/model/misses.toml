@@ -7,6 +7,3 @@
 says = "undecided"
 reason = "the row model places the 15 stages of the DICE circuit in 52 sites with a worst cut of 12 nets, not proved the least; the guide ends its 1500 rounds contested, the repair frees every net, and the whole track model of 128,262 variables finds no routing within the track limit"
 
-[opril_tielo]
-says = "hint"
-reason = "the guide finds one access point of L_LO where two are needed, so it ends with that terminal unreached and its hint breaks the access of L_LO; a repair within one site routes the cell"

@@ -5,8 +5,6 @@
 # 1.0 um), so they share no diffusion with it. With those three devices at
 # 0.74 and 1.0 um the row's least width is 9 sites (opril model and row,
 # seed 1, limit 60).
-miss = { says = "hint", reason = "the guide ends its 1500 rounds with S and Sb within M2.b of each other on track 2 and with too few access points for S, so its hint breaks those constraints; a repair within one site routes the cell" }
-
 [stage.select]
 sites = 3
 

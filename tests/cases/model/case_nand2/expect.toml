@@ -2,10 +2,7 @@
 # takes 5 sites, because the pull-up needs 1.59 um between its outer Activ
 # edges (below) and 0.18 um of PMOS Activ to each cell side (pSD.c, since a tap
 # beside it has no pSD): 1.95 um against the 1.92 um of 4 sites.
-miss = [
-  { says = "wrong", reason = "5 sites against the kit's 4: the PMOS Activ keeps 0.18 um from each cell side for pSD.c and the signal contact between two gates of two nets needs a 0.78 um pitch" },
-  { says = "hint", reason = "the guide ends its 1500 rounds with A and B on one node on track 5, where the two gates of each input cross, and with too few access points for A, so its hint breaks those constraints; the repair frees every net and the whole model routes" },
-]
+miss = { says = "wrong", reason = "5 sites against the kit's 4: the PMOS Activ keeps 0.18 um from each cell side for pSD.c and the signal contact between two gates of two nets needs a 0.78 um pitch" }
 
 # A NAND2 pull-up drawn either way takes the same width, and only the order
 # with VDD at both ends can share diffusion with a neighbour's VDD.

@@ -2,8 +2,6 @@
 # its routing needs one site more (DR9): case_nand4_narrow is the same cell
 # without the added site and must be unsat. The kit's sg13g2_nand4_1 is 6 sites
 # wide.
-miss = { says = "hint", reason = "the guide ends its 1500 rounds with the pads and wires of A, B, C and D contested on tracks 4 to 6 and too few access points for some pins, so its hint breaks those constraints; the repair frees every net and the whole model routes" }
-
 [stage.nand]
 sites = 7
 

@@ -3,7 +3,7 @@
 # model was proved unsat (DR9). Since the grid keeps the site boundaries near
 # the pins for their access points, the same row routes at 7 sites, and the
 # unsat case of DR9 is case_pass_chain.
-miss = { says = "hint", reason = "the guide ends its 1500 rounds with the pads and wires of A, B, C and D contested on tracks 3 to 5, so its hint breaks those constraints; the repair frees every net and the whole model routes" }
+miss = { says = "hint", reason = "the guide ends its 1500 rounds with a pad of B and a node of A within M1.b of each other on track 4, because A takes the access point between the two pads of that track when its own Metal2 up the column at x = 0.48 um blocks its points there; its hint breaks that spacing and the access of A, B and C, and the repair frees every net and the whole model routes" }
 
 [stage.nand]
 sites = 7
