@@ -206,52 +206,52 @@ library (opril_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0962781, 0.209404, 0.277215, 0.388815, 0.575327, 0.885961, 1.40355", \
-            "0.13208, 0.244998, 0.312872, 0.42453, 0.611081, 0.921738, 1.43934", \
-            "0.168105, 0.280781, 0.348693, 0.460412, 0.647018, 0.957716, 1.47534", \
-            "0.230654, 0.346067, 0.413782, 0.52542, 0.712015, 1.02273, 1.54037", \
-            "0.32021, 0.44678, 0.513949, 0.624797, 0.810786, 1.12116, 1.63861", \
-            "0.442566, 0.590786, 0.6577, 0.767712, 0.952764, 1.26193, 1.77844", \
-            "0.606015, 0.789892, 0.859719, 0.968742, 1.15208, 1.45993, 1.97509" \
+            "0.0957407, 0.208784, 0.276587, 0.388181, 0.57469, 0.885322, 1.40291", \
+            "0.131555, 0.244391, 0.312257, 0.423908, 0.610456, 0.921111, 1.43871", \
+            "0.167575, 0.280173, 0.348074, 0.459788, 0.646391, 0.957086, 1.47471", \
+            "0.229959, 0.345356, 0.413058, 0.52469, 0.711279, 1.02199, 1.53963", \
+            "0.319226, 0.445804, 0.512966, 0.623813, 0.8098, 1.12017, 1.63762", \
+            "0.441129, 0.589391, 0.656302, 0.766319, 0.951375, 1.26055, 1.77707", \
+            "0.603932, 0.787896, 0.857711, 0.96675, 1.15011, 1.45798, 1.97315" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0292445, 0.163715, 0.259395, 0.418494, 0.685217, 1.12987, 1.87102", \
-            "0.029306, 0.163729, 0.259399, 0.418498, 0.68522, 1.12987, 1.87103", \
-            "0.030056, 0.16376, 0.25942, 0.418501, 0.685224, 1.12987, 1.87103", \
-            "0.0396842, 0.164421, 0.259537, 0.418506, 0.685225, 1.12987, 1.87103", \
-            "0.0576693, 0.170515, 0.262246, 0.419443, 0.685417, 1.12987, 1.87103", \
-            "0.0863486, 0.187287, 0.272213, 0.424717, 0.688043, 1.13104, 1.87127", \
-            "0.130572, 0.226317, 0.298335, 0.439223, 0.695978, 1.13597, 1.87396" \
+            "0.0290383, 0.163549, 0.259239, 0.418342, 0.685068, 1.12972, 1.87088", \
+            "0.0291181, 0.163564, 0.259244, 0.418347, 0.685071, 1.12972, 1.87088", \
+            "0.0298058, 0.163603, 0.259262, 0.418354, 0.685074, 1.12973, 1.87088", \
+            "0.039453, 0.164248, 0.259381, 0.41836, 0.685075, 1.12973, 1.87088", \
+            "0.0574023, 0.17032, 0.262088, 0.419296, 0.685266, 1.12973, 1.87088", \
+            "0.0858948, 0.187008, 0.271973, 0.424522, 0.687877, 1.13088, 1.87112", \
+            "0.129887, 0.225871, 0.297941, 0.438913, 0.695752, 1.13578, 1.87379" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.108788, 0.217028, 0.275649, 0.371012, 0.529807, 0.793943, 1.23385", \
-            "0.143468, 0.251581, 0.310243, 0.40564, 0.564455, 0.828604, 1.26852", \
-            "0.178452, 0.286445, 0.345161, 0.440607, 0.599464, 0.863639, 1.30357", \
-            "0.240863, 0.351178, 0.409842, 0.505258, 0.664112, 0.928297, 1.36824", \
-            "0.32914, 0.450861, 0.509759, 0.604687, 0.762862, 1.02663, 1.46633", \
-            "0.445287, 0.587184, 0.647401, 0.742344, 0.900004, 1.16277, 1.60121", \
-            "0.591729, 0.764986, 0.829864, 0.92601, 1.08266, 1.34419, 1.78167" \
+            "0.108168, 0.216284, 0.274884, 0.370234, 0.529022, 0.793153, 1.23306", \
+            "0.142861, 0.250852, 0.309494, 0.404876, 0.563685, 0.827828, 1.26774", \
+            "0.177845, 0.285716, 0.344411, 0.439844, 0.598691, 0.862862, 1.30279", \
+            "0.240099, 0.350359, 0.408999, 0.504399, 0.663244, 0.927422, 1.36736", \
+            "0.328062, 0.449764, 0.508639, 0.603559, 0.761724, 1.02549, 1.46519", \
+            "0.443724, 0.585651, 0.645844, 0.740772, 0.89843, 1.1612, 1.59965", \
+            "0.589499, 0.762839, 0.827687, 0.923817, 1.08047, 1.34202, 1.7795" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0335925, 0.142044, 0.216864, 0.342643, 0.554805, 0.909092, 1.49977", \
-            "0.033659, 0.142068, 0.216871, 0.342646, 0.554806, 0.909094, 1.49977", \
-            "0.0340618, 0.142151, 0.216904, 0.34266, 0.554814, 0.909097, 1.49977", \
-            "0.0423057, 0.143198, 0.217289, 0.342752, 0.554824, 0.909097, 1.49977", \
-            "0.0607275, 0.152298, 0.22244, 0.344937, 0.555403, 0.909116, 1.49977", \
-            "0.0903631, 0.173103, 0.237276, 0.354213, 0.560366, 0.911416, 1.5005", \
-            "0.135523, 0.214425, 0.269049, 0.375101, 0.572891, 0.919181, 1.5051" \
+            "0.0333368, 0.141793, 0.216625, 0.342418, 0.554589, 0.908879, 1.49956", \
+            "0.0333884, 0.141825, 0.216638, 0.342424, 0.554592, 0.908882, 1.49956", \
+            "0.0338323, 0.141906, 0.21667, 0.342436, 0.554596, 0.908885, 1.49956", \
+            "0.0421062, 0.142964, 0.217059, 0.342528, 0.554606, 0.908885, 1.49956", \
+            "0.0604434, 0.152047, 0.222198, 0.344707, 0.555185, 0.908902, 1.49956", \
+            "0.0898658, 0.17273, 0.236932, 0.353923, 0.56011, 0.911192, 1.50029", \
+            "0.134765, 0.213874, 0.268525, 0.374663, 0.572539, 0.918885, 1.50485" \
           );
         }
       }
@@ -262,26 +262,26 @@ library (opril_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0113648, 0.01271, 0.0128387, 0.0129188, 0.0129671, 0.0129954, 0.0130117", \
-            "0.0111907, 0.012407, 0.012579, 0.0126962, 0.0127689, 0.0128109, 0.0128344", \
-            "0.0111232, 0.0121783, 0.0123841, 0.0125429, 0.0126518, 0.0127195, 0.0127593", \
-            "0.011245, 0.012004, 0.0122264, 0.0124227, 0.0125755, 0.0126805, 0.0127466", \
-            "0.0118373, 0.012066, 0.0122721, 0.012482, 0.0126698, 0.0128157, 0.0129167", \
-            "0.013451, 0.0126924, 0.0128385, 0.013022, 0.0132158, 0.0133902, 0.0135269", \
-            "0.0170557, 0.0145503, 0.0145746, 0.0146748, 0.0148258, 0.0149945, 0.0151509" \
+            "0.0112918, 0.0126238, 0.0127507, 0.0128295, 0.0128771, 0.012905, 0.012921", \
+            "0.0111194, 0.0123234, 0.0124933, 0.0126091, 0.0126809, 0.0127225, 0.0127458", \
+            "0.0110538, 0.0120977, 0.0123012, 0.0124582, 0.0125658, 0.0126328, 0.0126721", \
+            "0.0111778, 0.0119271, 0.0121471, 0.0123412, 0.0124923, 0.012596, 0.0126614", \
+            "0.0117713, 0.0119928, 0.0121966, 0.0124042, 0.0125898, 0.012734, 0.0128338", \
+            "0.0133837, 0.0126225, 0.0127666, 0.0129479, 0.0131394, 0.0133118, 0.0134468", \
+            "0.0169826, 0.0144833, 0.0145063, 0.0146047, 0.0147536, 0.0149201, 0.0150746" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.015387, 0.016716, 0.016839, 0.0169176, 0.0169666, 0.0169962, 0.0170136", \
-            "0.0152076, 0.0164487, 0.0166024, 0.016704, 0.0167678, 0.016806, 0.0168284", \
-            "0.0151491, 0.0162525, 0.0164446, 0.0165832, 0.0166754, 0.0167328, 0.0167674", \
-            "0.0153171, 0.0160891, 0.0163123, 0.0164941, 0.0166265, 0.0167141, 0.0167689", \
-            "0.0160085, 0.0161372, 0.0163572, 0.0165657, 0.0167373, 0.0168613, 0.0169435", \
-            "0.0177339, 0.0167235, 0.0168847, 0.0170779, 0.0172668, 0.0174223, 0.017535", \
-            "0.0213778, 0.0185169, 0.0185403, 0.0186502, 0.0188063, 0.0189661, 0.0191007" \
+            "0.0152836, 0.0165998, 0.016721, 0.0167984, 0.0168467, 0.0168758, 0.016893", \
+            "0.0151062, 0.0163349, 0.0164868, 0.0165872, 0.0166501, 0.0166879, 0.01671", \
+            "0.0150494, 0.0161414, 0.0163312, 0.0164683, 0.0165595, 0.0166162, 0.0166503", \
+            "0.0152195, 0.0159814, 0.0162022, 0.016382, 0.0165128, 0.0165994, 0.0166535", \
+            "0.0159113, 0.0160331, 0.0162506, 0.0164567, 0.0166263, 0.0167488, 0.01683", \
+            "0.017634, 0.0166228, 0.0167818, 0.0169726, 0.0171591, 0.0173127, 0.017424", \
+            "0.0212708, 0.018419, 0.018441, 0.0185489, 0.0187028, 0.0188605, 0.0189932" \
           );
         }
       }
@@ -290,9 +290,9 @@ library (opril_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00319082;
-      rise_capacitance : 0.00319139;
-      fall_capacitance : 0.00319026;
+      capacitance : 0.0031546;
+      rise_capacitance : 0.00315516;
+      fall_capacitance : 0.00315405;
       max_transition : 2.5074;
     }
   }

@@ -206,52 +206,52 @@ library (opril_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0614805, 0.133825, 0.177126, 0.248361, 0.367394, 0.565629, 0.895929", \
-            "0.0965051, 0.168556, 0.211918, 0.283221, 0.40231, 0.600582, 0.930906", \
-            "0.127414, 0.200432, 0.243719, 0.31501, 0.43411, 0.632399, 0.962737", \
-            "0.172556, 0.250577, 0.293563, 0.364485, 0.483374, 0.681554, 1.01183", \
-            "0.235095, 0.322803, 0.365513, 0.436024, 0.554444, 0.752049, 1.08198", \
-            "0.319498, 0.423467, 0.466735, 0.536465, 0.654042, 0.851079, 1.1803", \
-            "0.432762, 0.560252, 0.608345, 0.678728, 0.795269, 0.991266, 1.31958" \
+            "0.0611632, 0.133456, 0.176752, 0.247983, 0.367013, 0.565247, 0.895546", \
+            "0.0961916, 0.168193, 0.211547, 0.282848, 0.401934, 0.600205, 0.930527", \
+            "0.127011, 0.200022, 0.243301, 0.314589, 0.433685, 0.631973, 0.96231", \
+            "0.172011, 0.25004, 0.293021, 0.363941, 0.482826, 0.681005, 1.01128", \
+            "0.234344, 0.322063, 0.364767, 0.435279, 0.553701, 0.751307, 1.08124", \
+            "0.31842, 0.422431, 0.465694, 0.53543, 0.653019, 0.85006, 1.17929", \
+            "0.431239, 0.558822, 0.606899, 0.677292, 0.79386, 0.989881, 1.31821" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0182522, 0.10543, 0.167319, 0.270248, 0.442817, 0.730508, 1.21004", \
-            "0.0187276, 0.105471, 0.167329, 0.270255, 0.442819, 0.730511, 1.21004", \
-            "0.0233496, 0.105738, 0.167391, 0.270268, 0.442823, 0.730515, 1.21004", \
-            "0.0320384, 0.108208, 0.168393, 0.27056, 0.442837, 0.730515, 1.21004", \
-            "0.0461761, 0.115418, 0.172462, 0.272582, 0.443816, 0.730874, 1.21004", \
-            "0.0678795, 0.132203, 0.182865, 0.278089, 0.446869, 0.7327, 1.21104", \
-            "0.101363, 0.16717, 0.209185, 0.293989, 0.455157, 0.737613, 1.21423" \
+            "0.0181261, 0.105329, 0.167224, 0.270156, 0.442726, 0.730419, 1.20995", \
+            "0.0185981, 0.105366, 0.167237, 0.270161, 0.44273, 0.730422, 1.20995", \
+            "0.0231913, 0.105636, 0.16729, 0.270173, 0.442735, 0.730425, 1.20995", \
+            "0.0319253, 0.108113, 0.168289, 0.270464, 0.44275, 0.730424, 1.20995", \
+            "0.0459494, 0.115237, 0.17233, 0.27248, 0.443716, 0.730782, 1.20995", \
+            "0.0675027, 0.131978, 0.182681, 0.277938, 0.446745, 0.732595, 1.21094", \
+            "0.100791, 0.166799, 0.208874, 0.293756, 0.454988, 0.737479, 1.21411" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0715955, 0.138507, 0.173834, 0.230994, 0.326004, 0.483956, 0.746967", \
-            "0.104872, 0.171636, 0.207011, 0.264214, 0.359254, 0.517226, 0.780251", \
-            "0.135545, 0.203018, 0.238402, 0.295614, 0.390667, 0.54865, 0.811683", \
-            "0.180134, 0.253124, 0.28865, 0.345593, 0.440398, 0.598234, 0.861181", \
-            "0.239581, 0.322263, 0.358496, 0.41561, 0.510202, 0.667428, 0.92985", \
-            "0.315512, 0.413142, 0.45147, 0.509083, 0.60316, 0.759963, 1.02194", \
-            "0.40992, 0.528545, 0.572555, 0.633407, 0.727986, 0.884089, 1.14509" \
+            "0.0712114, 0.138045, 0.173356, 0.230507, 0.325511, 0.483459, 0.746469", \
+            "0.104494, 0.171183, 0.206542, 0.263735, 0.358769, 0.516738, 0.779761", \
+            "0.135102, 0.202527, 0.237895, 0.295099, 0.390145, 0.548123, 0.811154", \
+            "0.179537, 0.252503, 0.288014, 0.344949, 0.439747, 0.597577, 0.860522", \
+            "0.238751, 0.321425, 0.357644, 0.414744, 0.50933, 0.666558, 0.928981", \
+            "0.314342, 0.412005, 0.450316, 0.507917, 0.60199, 0.758797, 1.02078", \
+            "0.408302, 0.527004, 0.570993, 0.631834, 0.726422, 0.882542, 1.14356" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.021322, 0.0869939, 0.131837, 0.20739, 0.335126, 0.548663, 0.904758", \
-            "0.0215254, 0.0870478, 0.131863, 0.207403, 0.335131, 0.548664, 0.904759", \
-            "0.0249835, 0.0875095, 0.132053, 0.207454, 0.335142, 0.548666, 0.904764", \
-            "0.0343296, 0.0917402, 0.13438, 0.208394, 0.335307, 0.548674, 0.904764", \
-            "0.0491498, 0.102028, 0.14176, 0.213015, 0.337651, 0.549636, 0.904941", \
-            "0.0717877, 0.121714, 0.156689, 0.222742, 0.343586, 0.553307, 0.907053", \
-            "0.105972, 0.157674, 0.187641, 0.245376, 0.357694, 0.56144, 0.91237" \
+            "0.0211597, 0.0868341, 0.131685, 0.207248, 0.334991, 0.548531, 0.904627", \
+            "0.0213597, 0.086888, 0.131715, 0.207259, 0.334997, 0.548533, 0.904629", \
+            "0.0248883, 0.0873492, 0.131899, 0.207304, 0.335002, 0.548535, 0.904633", \
+            "0.0341863, 0.0915838, 0.134227, 0.208244, 0.335167, 0.548542, 0.904633", \
+            "0.048935, 0.101822, 0.141559, 0.21283, 0.337493, 0.549503, 0.90481", \
+            "0.071385, 0.121433, 0.156412, 0.222503, 0.343385, 0.553137, 0.906904", \
+            "0.105378, 0.157216, 0.187222, 0.24501, 0.357417, 0.561224, 0.912184" \
           );
         }
       }
@@ -262,26 +262,26 @@ library (opril_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0141629, 0.015865, 0.0160482, 0.0161633, 0.016233, 0.0162741, 0.0162982", \
-            "0.0139503, 0.0152929, 0.0155615, 0.0157653, 0.0159037, 0.0159898, 0.0160411", \
-            "0.0141288, 0.0150768, 0.0153672, 0.0156173, 0.0158069, 0.0159346, 0.0160147", \
-            "0.0148605, 0.0151112, 0.0153841, 0.0156559, 0.0158914, 0.0160687, 0.0161889", \
-            "0.0168271, 0.015794, 0.0159919, 0.0162352, 0.0164846, 0.0167013, 0.0168657", \
-            "0.0211544, 0.0179294, 0.0179705, 0.018111, 0.0183136, 0.0185309, 0.0187246", \
-            "0.0298452, 0.0231884, 0.0229454, 0.0228702, 0.0229277, 0.0230697, 0.0232445" \
+            "0.0140737, 0.0157597, 0.0159403, 0.0160538, 0.0161225, 0.016163, 0.0161868", \
+            "0.0138649, 0.0151933, 0.015459, 0.0156605, 0.0157974, 0.0158825, 0.0159332", \
+            "0.0140459, 0.0149816, 0.0152689, 0.0155163, 0.0157037, 0.01583, 0.0159092", \
+            "0.0147789, 0.0150204, 0.0152904, 0.0155592, 0.015792, 0.0159673, 0.0160861", \
+            "0.0167437, 0.0157074, 0.0159028, 0.0161432, 0.0163897, 0.0166039, 0.0167663", \
+            "0.0210639, 0.0178467, 0.0178861, 0.0180242, 0.018224, 0.0184386, 0.0186299", \
+            "0.0297414, 0.0231091, 0.0228656, 0.0227889, 0.0228442, 0.0229838, 0.023156" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.019288, 0.0209188, 0.0210887, 0.0211984, 0.0212673, 0.0213093, 0.0213348", \
-            "0.0190773, 0.0204526, 0.0206948, 0.0208676, 0.0209823, 0.0210541, 0.0210981", \
-            "0.0193176, 0.0202832, 0.0205642, 0.0207859, 0.0209438, 0.0210473, 0.0211122", \
-            "0.0202333, 0.0203546, 0.0206404, 0.0208993, 0.0211037, 0.0212474, 0.0213414", \
-            "0.0224544, 0.0210693, 0.0212956, 0.0215485, 0.0217814, 0.021964, 0.0220922", \
-            "0.0270195, 0.0232315, 0.0233042, 0.0234734, 0.0236831, 0.0238813, 0.0240387", \
-            "0.0358615, 0.0285125, 0.0282825, 0.0282444, 0.0283339, 0.0284842, 0.0286397" \
+            "0.0191606, 0.0207765, 0.0209441, 0.0210522, 0.0211201, 0.0211615, 0.0211866", \
+            "0.018954, 0.0203154, 0.020555, 0.0207259, 0.0208392, 0.0209102, 0.0209537", \
+            "0.0191969, 0.0201501, 0.020428, 0.0206472, 0.0208033, 0.0209055, 0.0209697", \
+            "0.0201125, 0.0202257, 0.0205084, 0.0207642, 0.0209663, 0.0211083, 0.0212011", \
+            "0.0223298, 0.0209444, 0.0211679, 0.0214177, 0.0216478, 0.0218282, 0.0219548", \
+            "0.0268856, 0.0231102, 0.0231809, 0.0233475, 0.0235543, 0.0237499, 0.0239053", \
+            "0.0357128, 0.0283938, 0.0281636, 0.0281239, 0.028211, 0.0283586, 0.0285118" \
           );
         }
       }
@@ -290,9 +290,9 @@ library (opril_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00330944;
-      rise_capacitance : 0.00331005;
-      fall_capacitance : 0.00330884;
+      capacitance : 0.00327322;
+      rise_capacitance : 0.00327382;
+      fall_capacitance : 0.00327263;
       max_transition : 2.5074;
     }
   }

@@ -10,7 +10,7 @@ module opril_buf_4 (A, X, VDD, VSS);
   assign X = A;
 
   specify
-    (A => X) = (0.3645, 0.3456);
+    (A => X) = (0.3639, 0.3449);
   endspecify
 endmodule
 `endcelldefine

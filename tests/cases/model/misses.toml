@@ -6,4 +6,3 @@
 [opril_dfrh_1]
 says = "undecided"
 reason = "the row model places the 15 stages of the DICE circuit in 52 sites with a worst cut of 12 nets, not proved the least; the guide ends its 1500 rounds contested, the repair frees every net, and the whole track model of 128,262 variables finds no routing within the track limit"
-

@@ -135,36 +135,36 @@ Each constraint of the track model carries a name made of its rule, its nets and
 
 VDD is always free in a repair, because its band contacts were reserved before the guide routed and its straps are optional. The solution that routes is written to `track.json`. `track.route.json` records the guide's rounds, contested resources and unreached terminals, the hint check's count with the first ten names, each solve with its free nets, free variables, word and time, and the route's word. The model test fails a cell or case that routes from a hint that broke constraints, whether its guide ended clean or contested, unless it is a listed miss with the word `hint` (`tests/model_test.py`; `make test` also reads the records of the library cells that `make` built). A cell that does not route is judged by its track word alone, because no hint of an unsat model keeps every constraint.
 
-The table gives every cell and case before and after the guide's hint. Before is the model test of commit 5efe266, where each whole track model was solved without a hint within the track limit of 20, three cases at a time. After is the model test of commit 28e87e7 (seed 1, track limit 20, hinted limit 2, repairs to 3 sites), four cases at a time while a job of two cores shared the 8-core machine, and gives the guide's rounds and contested resources, the hint check and each solve of the route with its time. Every solve ran on one worker.
+The table gives every cell and case before and after the guide's hint. Before is the model test of commit 5efe266, where each whole track model was solved without a hint within the track limit of 20, three cases at a time. After is the model test of commit 9dcad00 (seed 1, track limit 20, hinted limit 2, repairs to 3 sites), four cases at a time with no other job on the 8-core machine, and gives the guide's rounds and contested resources, the hint check and each solve of the route with its time. Every solve ran on one worker.
 
 | Cell | Sites | Kit cell | Kit sites | Variables | Before: whole model, no hint | Guide: rounds, contested | Hint | After: solves |
 |---|---|---|---|---|---|---|---|---|
-| opril_inv_2 | 4 | sg13g2_inv_2 | 4 | 3,257 | found, 3.6 s | 2, 0 | keeps all | whole found, 4.6 s |
-| opril_buf_4 | 7 | sg13g2_buf_4 | 8 | 6,187 | found, 51 s | 2, 0 | keeps all | whole found, 9.4 s |
-| opril_tiehi | 3 | sg13g2_tiehi | 4 | 2,229 | found, 2.6 s | 1, 0 | keeps all | whole found, 2.0 s |
-| opril_tielo | 3 | sg13g2_tielo | 4 | 2,297 | found, 14 s | 1500, 0, 1 unreached | breaks 1 | repair 1 found, 1.0 s |
-| case_inv_chain | 7 | none |  | 4,181 | found, 61 s | 5, 0 | keeps all | whole found, 6.5 s |
-| case_nand2 | 5 | sg13g2_nand2_1 | 4 | 6,418 | found, 42 s | 1500, 6 | breaks 2 | whole found, 53 s |
-| case_nor2 | 4 | sg13g2_nor2_1 | 4 | 3,759 | unsat, 0.7 s | 1500, 12 | breaks 18 | whole unsat, 0.7 s |
+| opril_inv_2 | 4 | sg13g2_inv_2 | 4 | 3,257 | found, 3.6 s | 2, 0 | keeps all | whole found, 6.2 s |
+| opril_buf_4 | 7 | sg13g2_buf_4 | 8 | 6,187 | found, 51 s | 3, 0 | keeps all | whole found, 11 s |
+| opril_tiehi | 3 | sg13g2_tiehi | 4 | 2,229 | found, 2.6 s | 1, 0 | keeps all | whole found, 2.8 s |
+| opril_tielo | 3 | sg13g2_tielo | 4 | 2,297 | found, 14 s | 1, 0 | keeps all | whole found, 9.6 s |
+| case_inv_chain | 7 | none |  | 4,181 | found, 61 s | 2, 0 | keeps all | whole found, 11 s |
+| case_nand2 | 5 | sg13g2_nand2_1 | 4 | 6,418 | found, 42 s | 105, 0 | keeps all | whole found, 8.5 s |
+| case_nor2 | 4 | sg13g2_nor2_1 | 4 | 3,759 | unsat, 0.7 s | 1500, 6 | breaks 11 | whole unsat, 1.0 s |
 | case_inv_track7 | 4 | sg13g2_inv_2 | 4 | 3,257 | found, 6.3 s | 2, 0 | keeps all | whole found, 7.6 s |
-| case_inv_1 | 3 | sg13g2_inv_1 | 3 | 1,826 | unsat, 0.9 s | 1500, 6 | breaks 5 | whole unsat, 0.7 s |
-| case_aoi21 | 6 | sg13g2_a21oi_1 | 5 | 6,888 | found, 42 s | 1500, 2 | breaks 3 | repair 1 found, 55 s |
-| case_nand4 | 8 | sg13g2_nand4_1 | 6 | 11,025 | found, 52 s | 1500, 10 | breaks 14 | whole found, 63 s |
-| case_nand4_narrow | 7 | sg13g2_nand4_1 | 6 | 10,871 | found, 37 s | 1500, 16 | breaks 18 | whole found, 46 s |
-| case_buffered_nand2 | 8 | sg13g2_nor2b_1 | 5 | 9,943 | found, 65 s | 2, 0 | keeps all | whole found, 7.2 s |
-| case_pass_chain | 5 | none |  | 4,165 | unsat, 0.6 s | 8, 2 | breaks 2 | repair 1 unsat, 0.9 s; whole unsat, 0.8 s |
-| case_pass_chain_wide | 6 | none |  | 5,014 | found, 43 s | 2, 0 | keeps all | whole found, 6.7 s |
-| case_tg_latch | 14 | sg13g2_dlhq_1 | 17 | 15,553 | undecided, 43 s | 12, 0 | keeps all | whole found, 9.5 s |
-| case_mux2 | 11 | sg13g2_mux2_1 | 10 | 14,542 | found, 63 s (1) | 1500, 2 | breaks 2 | repair 1 found, 52 s |
-| opril_dfrh_1 | 52 | sg13g2_dfrbp_1 | 29 | 128,262 | undecided, 92 s | 1500, 167 | breaks 110 | whole undecided, 136 s |
+| case_inv_1 | 3 | sg13g2_inv_1 | 3 | 1,826 | unsat, 0.9 s | 1500, 0, 1 unreached | breaks 1 | repair 1 unsat, 0.8 s; whole unsat, 0.9 s |
+| case_aoi21 | 6 | sg13g2_a21oi_1 | 5 | 6,888 | found, 42 s | 6, 0 | keeps all | whole found, 8.3 s |
+| case_nand4 | 8 | sg13g2_nand4_1 | 6 | 11,025 | found, 52 s | 245, 0 | keeps all | whole found, 7.3 s |
+| case_nand4_narrow | 7 | sg13g2_nand4_1 | 6 | 10,871 | found, 37 s | 1500, 2 | breaks 4 | whole found, 47 s |
+| case_buffered_nand2 | 8 | sg13g2_nor2b_1 | 5 | 9,943 | found, 65 s | 4, 0 | keeps all | whole found, 9.0 s |
+| case_pass_chain | 5 | none |  | 4,165 | unsat, 0.6 s | 2, 2 | breaks 2 | repair 1 unsat, 0.9 s; whole unsat, 0.8 s |
+| case_pass_chain_wide | 6 | none |  | 5,014 | found, 43 s | 2, 0 | keeps all | whole found, 6.2 s |
+| case_tg_latch | 14 | sg13g2_dlhq_1 | 17 | 15,553 | undecided, 43 s | 154, 0 | keeps all | whole found, 10 s |
+| case_mux2 | 11 | sg13g2_mux2_1 | 10 | 14,542 | found, 63 s (1) | 26, 0 | keeps all | whole found, 10 s |
+| opril_dfrh_1 | 52 | sg13g2_dfrbp_1 | 29 | 128,262 | undecided, 92 s | 1500, 92 | breaks 68 | whole undecided, 118 s |
 
 (1) case_mux2 did not exist at commit 5efe266. Its figure is from the model test of the branch that added it, with the generator of that commit.
 
-Every cell and case whose hint keeps every constraint routes within 10 s, and the largest of them, case_tg_latch, routes from the hint where its whole grid was undecided without one. Six hints still break constraints: those of opril_tielo, case_aoi21, case_nand2, case_nand4, case_nand4_narrow and case_mux2, each a listed miss with the word `hint` that names what its guide leaves broken. They route through a repair or the whole model, and case_nand2, case_aoi21, case_nand4 and case_nand4_narrow, of 5 to 8 sites, take 46 to 63 s there, so the figure of no track solve above 10 s for a cell of 8 sites or fewer is reached only where the hint keeps every constraint.
+Every cell and case that routes, but case_nand4_narrow, routes from a hint that keeps every constraint, case_tg_latch among them, whose whole grid was undecided without one. Their solves took 2.8 to 11 s in that run, four at a time. Solved again one at a time from the same models and hints with no other job on the machine, each took 2.3 to 9.9 s (case_buffered_nand2 the longest, case_tg_latch 9.4 s and case_mux2 8.5 s), within the 10 s that a cell of 8 sites or fewer may take. case_nand4_narrow's guide ends with a pad of B and a node of A too close on track 4, because A takes the access point between the two pads of that track while its own Metal2 up the column at x = 0.48 um blocks its points there. Its hint breaks that spacing and the access of A, B and C, so it is a listed miss with the word `hint`, and it routes through the whole model in 47 s. case_nor2, case_inv_1 and case_pass_chain have no routing at all, so their guides cannot end clean.
 
 Every routed cell and case passes DRC, abutment, LVS and the LEF check in `signoff run tests/cases/model_cells.toml --only drc,abutment,lvs,lef` (case_tg_latch and case_mux2 among them), and keeps two access points on every pin in `tests/pin_access.py`, both of which `make test` runs. case_nor2 and case_inv_1 stay unsat on the whole grid, so they are listed misses of the track model, and case_pass_chain is the unsat case of DR9, whose three output risers, 0.78 um apart, leave no place in its 5 sites where a band contact keeps M1.b from them (its `expect.toml` gives the count). With one site more, case_pass_chain_wide has a place for a band contact and routes.
 
-The window bound is the largest track model that the solver step routes without a hint within the track limit. Each track model that the model test wrote at commit 28e87e7 was solved again without its hint (seed 1, limit 20, one worker, four at a time while three routes of opril_dfrh_1 shared the 8-core machine). case_mux2, of 14,542 variables, was the largest that routed (found in 90 s), and case_tg_latch, of 15,553, was undecided (55 s), as on every run before the guide. The Makefile sets `WINDOW_BOUND` to 14,542, and the routing of a larger cell in windows is the next part of the router (signoff/pending).
+The window bound is the largest track model that the solver step routes without a hint within the track limit. Each track model that the model test wrote at commit 28e87e7, whose variables and constraints, apart from their names, are those of every later commit of this change, was solved again without its hint (seed 1, limit 20, one worker, four at a time while three routes of opril_dfrh_1 shared the 8-core machine). case_mux2, of 14,542 variables, was the largest that routed (found in 90 s), and case_tg_latch, of 15,553, was undecided (55 s), as on every run before the guide. The Makefile sets `WINDOW_BOUND` to 14,542, and the routing of a larger cell in windows is the next part of the router (signoff/pending).
 
 ## Guide
 
@@ -179,24 +179,24 @@ It keeps the rules of the track model as it routes:
 | notches against a net's fixed metal | an item near the net's fixed metal is used only with a resource that fills the gap |
 | one choice for each terminal | a terminal with choices is reached through exactly one of them, and a net of one terminal takes its cheapest place |
 | an input's pad on its track | one group of each input, the one with the most pad places on the pin's track, keeps its pad there |
-| M1.d | a pad or small fixed shape is left only by a Metal1 wire that adds what it lacks, and one that no path leaves takes such a wire |
+| M1.d | a place on a pad or small fixed shape takes, with the place, the cheapest Metal1 wire that adds what it lacks, and a path that reaches the place by another wire pays for that wire |
 | M1.d of a Via1 landing | a path through a Via1 off the net's fixed metal takes a Metal1 wire at its landing that adds enough |
 | M2.d | a horizontal Metal2 piece between two vias is as long as the model's run unless it turns |
-| pin access | each access point of a pin is a resource, held by the places that cover it and by the Metal1 steps to a site boundary that a place needs; other nets' Metal1 near its Via1 landing, and any Metal2 or Via1 near its Metal2 landing or cut, conflict with it |
+| pin access | each access point of a pin is a resource; after its paths, a pin takes the cheapest points that its chosen places cover or that a Metal1 step from them (along or across the tracks) reaches, until it has two; other nets' Metal1 near a point's Via1 landing, and any Metal2 or Via1 near its Metal2 landing or cut, conflict with it, and a point under a reserved band contact is dropped |
 | band contacts | reserved before the guide for LU.d, from the left, at the place that the fewest pads and items come near; nothing of a signal net comes near them |
 
-The model has rules that the guide does not see as it routes, such as which of a point's two landings clears, so a round in which no resource is contested and every terminal is reached is judged against the whole model: the model is built with that round's routing as its hint and every constraint is evaluated. The resources of each broken constraint, or every resource of the nets that it names where it holds none, count as contested and gain history, and the negotiation goes on. Broken constraints that hold no resource of any signal net end the guide, because no round can mend them (LU.d in case_pass_chain). A guide that ends with no contested resource therefore writes a hint that keeps every constraint, and the solver step's own check in Python must agree. An access point's conflicts cost as much as any other, but they are settled by that judgement rather than counted as contested, because a pin with more points than it needs can lose one.
+The model has rules that the guide does not see as it routes, such as which of a point's two landings clears, so a round in which no resource is contested and every terminal is reached is judged against the whole model: the model is built with that round's routing as its hint and every constraint is evaluated. The resources of each broken constraint, or every resource of the nets that it names where it holds none, count as contested and gain history, and the negotiation goes on. For a pin short of access points, they are the points that it holds without getting them, with their blockers. Broken constraints that hold no resource of any signal net end the guide, because no round can mend them (LU.d in case_pass_chain). A guide that ends with no contested resource therefore writes a hint that keeps every constraint, and the solver step's own check in Python must agree. An access point's conflicts cost as much as any other, but they are settled by that judgement rather than counted as contested, because a pin with more points than it needs can lose one.
 
 The hint gives every variable a value: each net's items and choices from the guide, the reserved band contacts with no strap, a flow along a tree from each net's root that carries one unit for each terminal beyond it, and each access point true where the routing gives it.
 
-opril_dfrh_1 does not route yet. Its whole grid was routed with the guide's hint and the repairs at its least width and at 4 and 8 added sites, each in a run of `opril route` (seed 1, track limit 20, hinted limit 2, repairs to 3 sites) with the generator of commit 28e87e7, the three at once on the 8-core machine, on the rows that the row model found within its limit of 60 at each width:
+opril_dfrh_1 does not route yet. Its whole grid was routed with the guide's hint and the repairs at its least width, in the model test of commit 9dcad00 above, and at 4 and 8 added sites, in two runs of `opril route` with the generator of that commit (seed 1, track limit 20, hinted limit 2, repairs to 3 sites), the two at once on the 8-core machine, on the rows that the row model found within its limit of 60 at each width:
 
-| Sites | Worst cut | Guide | Hint check | Variables | Solves | Route |
+| Sites | Worst cut | Guide: rounds, contested, unreached | Hint check | Variables | Solves | Route |
 |---|---|---|---|---|---|---|
-| 52 (least) | 12 | 1500 rounds, 167 contested, none unreached, 90 s | breaks 110 | 128,262 | repair skipped (every net free); whole model undecided, 149 s | undecided, 246 s |
-| 56 | 11 | 1500 rounds, 74 contested, none unreached | breaks 48 | 125,224 | repair within 1 site (17 of 19 nets free, 124,617 variables) undecided, 97 s; within 2 sites (18 free) undecided, 96 s; whole model undecided, 84 s | undecided, 350 s |
-| 60 | 11 | 1500 rounds, 106 contested, 2 unreached | breaks 70 | 145,179 | repair within 1 site (17 free, 144,604 variables) undecided, 101 s; whole model undecided, 112 s | undecided, 316 s |
+| 52 (least) | 12 | 1500, 92, 0 | breaks 68 | 128,262 | repair skipped (every net free); whole model undecided, 118 s | undecided, 187 s |
+| 56 | 11 | 1500, 24, 0 | breaks 16 | 125,224 | repair within 1 site (16 of 19 nets free, 123,557 variables) undecided, 78 s; within 2 and 3 sites every net free; whole model undecided, 85 s | undecided, 215 s |
+| 60 | 11 | 1500, 2, 0 | breaks 3 | 145,179 | repair within 1 site (13 nets free, 135,916 variables) undecided, 96 s; within 2 sites (15 free, 141,160) undecided, 92 s; whole model undecided, 119 s | undecided, 367 s |
 
-The broken constraints lie all along the row (at 56 sites from x = 4.2 to 11.6 um and beyond), and the clock and reset nets run its whole length, so a site around them already frees almost every net and a repair is nearly the whole model. The guide's contested resources are mostly two nets on one node or wire in the pad rows and on track 5. Windows of fewer variables than the window bound, each with a hint of its own, are the next step of the router. Drawing the cell stays with its layout issue.
+The route's time includes the guide, about 60 s at 52 sites. At 60 sites the guide ends with two nets on one node at x = 15.7 um on track 7 and with too few access points for D and RESET_B, but the clock and reset nets run the whole row, so a site around those places already frees 13 of the 19 nets and a repair is nearly the whole model. Windows of fewer variables than the window bound, each with a hint of its own, are the next step of the router. Drawing the cell stays with its layout issue.
 
 The NAND2 misses the kit's 4 sites and is listed as a miss: its stage needs 1.95 um, because the PMOS Activ keeps 0.18 um from each side of the cell (pSD.c, since a tap beside it has no pSD) and the signal contact between two gates of two nets needs a pitch of 0.78 um.
