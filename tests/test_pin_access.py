@@ -15,7 +15,8 @@ import pin_access  # noqa: E402
 
 CHECK = ROOT / "tests" / "pin_access.py"
 CASES = ROOT / "tests" / "cases" / "pin_access"
-INVERTER = ROOT / "lef" / "opril_inv_2.lef"
+# the LEF of opril_inv_2 that `make` wrote at commit 5efe266, kept as a case for the hand calculation below
+INVERTER = ROOT / "tests" / "cases" / "pin_access" / "opril_inv_2.lef"
 TECH = ROOT / "tech"
 
 KEPT = {(480, 1680), (480, 2100)}
@@ -178,7 +179,7 @@ class PinAccess(unittest.TestCase):
         self.assertFailed(*run_check(path), "FAIL case_metal2_x A: 0 points on 0 tracks, fewer than 2\n    no grid point on its Metal1\n")
 
     def test_inverter_hand_calculation(self):
-        """Points of the committed opril_inv_2 LEF, worked out from its RECTs.
+        """Points of opril_inv_2's LEF of commit 5efe266, worked out from its RECTs.
 
         The cell is 1.92 um wide, so the inner grid lines are x 0.48, 0.96 and 1.44, and the tracks are y = 0.42 j.
         Pin A is a bar at x 0.16 to 0.32, y 1.60 to 2.60, with stubs to x 0.58 at y 1.60 to 1.76 and 2.44 to 2.60.
