@@ -384,7 +384,7 @@ fn track_model(options: &Options, tech: &Tech, name: &str, solve: Option<&route:
     error::write_text(&folder.join("track.hint.json"), &hint)?;
     println!("opril: wrote {}: {}, {} variables; the guide's hint {broken}", path.display(), model.summary(), written.len());
     if let Some(settings) = solve {
-        let word = route::solve(&model, &folder, settings)?;
+        let word = route::solve(&model, written.len(), &folder, settings)?;
         println!("opril: {name} routed ({word})");
     }
     Ok(())

@@ -67,7 +67,7 @@ fn solver(settings: &Settings, model: &Path, hint: &Path, limit: &str, extra: &[
 /// Check the hint, then solve the whole model where it keeps every constraint; else solve repairs whose free
 /// nets grow a site at a time, and the whole model where none routes. The solution that routes is written to
 /// track.json, and track.route.json records each step.
-pub fn solve(model: &TrackModel, folder: &Path, settings: &Settings) -> Result<String> {
+pub fn solve(model: &TrackModel, variables: usize, folder: &Path, settings: &Settings) -> Result<String> {
     let started = Instant::now();
     let whole = folder.join("track.pbtxt");
     let hint = folder.join("track.hint.json");
@@ -100,7 +100,6 @@ pub fn solve(model: &TrackModel, folder: &Path, settings: &Settings) -> Result<S
         Ok(solves.last().unwrap().routed())
     };
 
-    let variables = model.model().len();
     let mut routed = false;
     if broken.is_empty() {
         routed = run(&whole, None, Vec::new(), variables, &settings.hinted_limit)?;
@@ -122,7 +121,7 @@ pub fn solve(model: &TrackModel, folder: &Path, settings: &Settings) -> Result<S
             error::write_model(&path, &repaired.text())?;
             let names: Vec<String> = free.iter().map(|net| model.net_name(*net)).collect();
             println!("opril: repair within {reach} site{} of the broken constraints, free nets {}", if reach > 1 { "s" } else { "" }, names.join(" "));
-            if run(&path, Some(reach), names, model.free_variables(&free), &settings.limit)? {
+            if run(&path, Some(reach), names, repaired.open(), &settings.limit)? {
                 routed = true;
                 break;
             }

@@ -686,11 +686,6 @@ impl<'a> TrackModel<'a> {
         model
     }
 
-    /// Variables of a repair that are not held to one value.
-    pub fn free_variables(&self, free: &BTreeSet<usize>) -> usize {
-        self.build(&self.guide, &self.guide_choices, Some(free)).open()
-    }
-
     /// Nets by their symbols, sorted and joined by commas, for a constraint's name.
     fn net_list(&self, nets: impl Iterator<Item = usize>) -> String {
         let names: BTreeSet<String> = nets.map(|net| symbol(&self.nets[net])).collect();
@@ -1324,6 +1319,7 @@ impl<'a> TrackModel<'a> {
             }
             found
         };
+        let crowding: BTreeMap<usize, usize> = places.iter().map(|(_, band)| (*band, crowding(*band))).collect();
         let mut chosen: Vec<(i64, usize)> = Vec::new();
         let mut reach = lu;
         loop {
@@ -1336,9 +1332,9 @@ impl<'a> TrackModel<'a> {
             // prefer a place that also reaches the right side
             let finishing: Vec<&&(i64, usize)> = window.iter().filter(|(x, _)| width - x <= lu).collect();
             let pick = if finishing.is_empty() {
-                window.iter().min_by_key(|(x, band)| (crowding(*band), -x)).copied()
+                window.iter().min_by_key(|(x, band)| (crowding[band], -x)).copied()
             } else {
-                finishing.iter().min_by_key(|(x, band)| (crowding(*band), -x)).map(|one| **one)
+                finishing.iter().min_by_key(|(x, band)| (crowding[band], -x)).map(|one| **one)
             };
             let Some(pick) = pick else { return chosen.iter().map(|(_, band)| *band).collect() };
             chosen.push(*pick);
