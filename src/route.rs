@@ -83,8 +83,8 @@ pub fn solve(model: &TrackModel, variables: usize, folder: &Path, settings: &Set
         .and_then(Value::as_array)
         .ok_or_else(|| Error::at(&check, "no list of broken constraints"))?
         .iter()
-        .map(|name| name.as_str().unwrap_or("").to_string())
-        .collect();
+        .map(|name| name.as_str().map(str::to_string).ok_or_else(|| Error::at(&check, format!("a broken constraint's name {name} is not text"))))
+        .collect::<Result<_>>()?;
     let complete = report.get("complete").and_then(Value::as_bool).ok_or_else(|| Error::at(&check, "does not say whether the hint is complete"))?;
     if !complete {
         return Err(Error::at(&hint, "the guide's hint leaves variables without a value"));
