@@ -14,6 +14,7 @@ from max_capacitance import Failure, attribute, group, numbers
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 RELATIVE = 0.05
 FLOOR_NS = 0.002
+STEP_SCALES = (1.0, 0.9, 0.8)
 
 
 def values(body, where):
@@ -130,13 +131,13 @@ def worst(library, simulated):
     return found
 
 
-def deck(library, cell, pins, vdd, slew, loads):
-    """One input slew, up then down, for each load in turn."""
+def deck(library, cell, pins, vdd, slew, loads, scale=1.0):
+    """One input slew, up then down, for each load in turn, with the time step shortened by the scale."""
     ramp = slew * library["derate"] / (library["upper"] - library["lower"])
     settle = 1.0 + 15 * max(loads)
     first, second = 0.1, 0.1 + ramp + settle
     stop = second + ramp + settle
-    step = min(max(ramp / 100, 0.0001), 0.002)
+    step = min(max(ramp / 100, 0.0001), 0.002) * scale
     source, output = pins["input"], pins["output"]
     middle, low, high = library["input"] * vdd, library["lower"] * vdd, library["upper"] * vdd
     out_middle = library["output"] * vdd
@@ -163,35 +164,33 @@ def deck(library, cell, pins, vdd, slew, loads):
             f"meas tran rise_transition_{index} trig v({output}) val={low} rise=1 targ v({output}) val={high} rise=1",
         ]
     lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n", stop, step
+    return "\n".join(lines) + "\n"
 
 
 def simulate(library, cell, pins, vdd, folder, slew, loads):
     """ngspice's figures in ns at each load of one slew."""
-    name = f"slew_{slew:.6g}"
-    path = folder / f"{name}.sp"
-    text, stop, step = deck(library, cell, pins, vdd, slew, loads)
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(text)
-    if done.returncode:
-        raise Failure(f"ngspice exited with {done.returncode} on {path.name}; see its log")
-    check_log(text, stop, step, path.name)
-    return read_measures(text, loads, library["derate"], path.name)
+    # ngspice 45 can abort a run with "timestep too small" where a step lands a hair short of a breakpoint of the
+    # input or of the stop, so an aborted run is repeated with a shorter step, which moves the steps off it
+    for attempt, scale in enumerate(STEP_SCALES):
+        name = f"slew_{slew:.6g}_{attempt}"
+        path = folder / f"{name}.sp"
+        path.write_text(deck(library, cell, pins, vdd, slew, loads, scale))
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+        text = done.stdout + done.stderr
+        (folder / f"{name}.log").write_text(text)
+        if not check_log(text, done.returncode, path.name):
+            return read_measures(text, loads, library["derate"], path.name)
+        print(f"between: ngspice aborted {path.name}")
+    raise Failure(f"ngspice aborted each of {len(STEP_SCALES)} runs at {slew:.6g} ns; see their logs")
 
 
-def check_log(text, stop, step, where):
-    """Fail on any error, and on any abort but one that lies within a step of the stop."""
-    if re.search(r"(?im)^\s*error|failed", text):
+def check_log(text, code, where):
+    """Whether ngspice aborted the run; any other error fails."""
+    if re.search(r"(?i)timestep too small|aborted", text):
+        return True
+    if code or re.search(r"(?im)^\s*error|failed", text):
         raise Failure(f"ngspice failed on {where}; see its log")
-    # ngspice 45 sometimes ends a finished run with "timestep too small" at the stop itself
-    ends = re.findall(r"Timestep too small; time = (\S+),", text)
-    for time in ends:
-        if abs(float(time) * 1e9 - stop) > step:
-            raise Failure(f"ngspice stopped at {time} s of {stop:.6g} ns on {where}; see its log")
-    if len(re.findall(r"(?i)aborted", text)) != len(ends):
-        raise Failure(f"ngspice aborted a run on {where}; see its log")
+    return False
 
 
 def read_measures(text, loads, derate, where):

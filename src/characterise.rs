@@ -722,6 +722,7 @@ fn libraries(settings: &Settings, corners: &[Corner], cells: &[CellInfo], arcs: 
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::liberty::list;
 
     const LOADS: [f64; 3] = [0.01, 0.1, 0.3];
 
@@ -746,9 +747,9 @@ mod tests {
     }
 
     #[test]
-    fn just_past_the_limit_at_the_end_of_a_kit_index() {
+    fn just_past_the_limit_at_the_last_load_of_a_cell() {
         let loads = settings().loads("opril_inv_2").unwrap().index_2.clone();
-        let slews = |last: f64| [0.01, 0.4, 0.6, 0.9, 1.3, 2.0, last];
+        let slews = |last: f64| [0.01, 0.1, 0.2, 0.4, 0.6, 0.9, 1.3, 2.0, last];
         assert_eq!(max_capacitance(&loads, &slews(2.5074), &slews(1.0), 2.5074).unwrap(), 0.6);
         let found = max_capacitance(&loads, &slews(2.5075), &slews(1.0), 2.5074).unwrap();
         assert!(found < 0.6 && found > 0.5999, "{found}");
@@ -847,13 +848,12 @@ mod tests {
     }
 
     #[test]
-    fn each_cell_takes_the_load_index_of_its_kit_cell() {
+    fn each_cell_ends_on_the_last_load_of_its_kit_cell() {
         let settings = settings();
         for (cell, kit, last) in [("opril_inv_2", "sg13g2_inv_2", 0.6), ("opril_buf_4", "sg13g2_buf_4", 1.2)] {
             let found = settings.loads(cell).unwrap();
-            assert_eq!((found.kit.as_str(), found.index_2[0], found.index_2[6]), (kit, 0.001, last), "{cell}");
+            assert_eq!((found.kit.as_str(), found.index_2[0], found.index_2.last().copied()), (kit, 0.001, Some(last)), "{cell}");
         }
-        assert_eq!(settings.index_2[6], 0.3);
     }
 
     #[test]
@@ -861,10 +861,11 @@ mod tests {
         let mut settings = settings();
         assert!(settings.loads("opril_nand2_1").unwrap_err().contains("no [load.opril_nand2_1]"));
         for (loads, expected) in [
-            (vec![0.001, 0.0468, 0.078, 0.1296, 0.216, 0.6], "has 6 loads, the templates 7"),
-            (vec![0.001, 0.0468, 0.078, 0.1296, 0.36, 0.216, 0.6], "do not rise"),
-            (vec![0.001, 0.0468, 0.078, 0.078, 0.216, 0.36, 0.6], "do not rise"),
-            (vec![0.0, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6], "do not rise from above zero"),
+            (vec![0.001, 0.0035, 0.0085, 0.019, 0.04, 0.08, 0.16, 0.6], "has 8 loads, the templates 9"),
+            (vec![0.001, 0.0035, 0.0085, 0.019, 0.04, 0.08, 0.16, 0.3, 0.6, 1.2], "has 10 loads, the templates 9"),
+            (vec![0.001, 0.0035, 0.0085, 0.019, 0.04, 0.16, 0.08, 0.3, 0.6], "do not rise"),
+            (vec![0.001, 0.0035, 0.0085, 0.019, 0.04, 0.08, 0.08, 0.3, 0.6], "do not rise"),
+            (vec![0.0, 0.0035, 0.0085, 0.019, 0.04, 0.08, 0.16, 0.3, 0.6], "do not rise from above zero"),
         ] {
             settings.load.get_mut("opril_inv_2").unwrap().index_2 = loads;
             let error = settings.loads("opril_inv_2").unwrap_err();
@@ -896,16 +897,17 @@ mod tests {
                 let pin = entry.pins.iter().find(|pin| pin.name == "Y").unwrap();
                 let tables = [&pin.timings[0].cell_rise, &pin.timings[0].fall_transition, &pin.powers[0].rise];
                 assert!(tables.iter().all(|table| &table.index_2 == loads), "{}", entry.name);
-                let expected = if loads[6] == 0.6 { 0.6 } else { 2.5074 / 4.0 };
+                let expected = if loads.last() == Some(&0.6) { 0.6 } else { 2.5074 / 4.0 };
                 let limit = pin.max_capacitance.unwrap();
                 assert!((limit - expected).abs() < 1e-9, "{} {limit}", entry.name);
             }
 
-            // the templates keep the kit's index, and each table carries its own
+            // the templates keep their own index, and each table carries its cell's
             let text = liberty::write(header, entries).unwrap();
-            assert!(text.contains("index_2 (\"0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3\");\n  }"), "{text}");
+            let template = format!("\n    index_2 (\"{}\");\n  }}", list(&settings.index_2));
+            assert_eq!(text.matches(&template).count(), 2, "{text}");
             for loads in [first, second] {
-                let line = format!("index_2 (\"{}\");", loads.iter().map(|load| liberty::number(*load)).collect::<Vec<_>>().join(", "));
+                let line = format!("\n          index_2 (\"{}\");", list(loads));
                 assert_eq!(text.matches(&line).count(), 6, "{line}");
             }
         }

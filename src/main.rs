@@ -444,13 +444,7 @@ fn draw(options: &Options, tech: &Tech, name: &str) -> Result<()> {
 fn verilog_models(options: &Options, tech: &Tech) -> Result<()> {
     let path = options.lib.as_ref().expect("checked with the options");
     let library = liberty::read(&error::read_text(path)?).map_err(|problem| Error::at(path, problem))?;
-    let index: Vec<f64> = library
-        .children("lu_table_template")
-        .next()
-        .ok_or_else(|| Error::at(path, "no lu_table_template"))?
-        .numbers("index_1")
-        .map_err(|problem| Error::at(path, problem))?;
-    let middle = (index.len() / 2, index.len() / 2);
+    let middle = verilog::middle(&library).map_err(|problem| Error::at(path, problem))?;
     for name in &options.names {
         let source = Source::load(&options.cells, name, tech)?;
         let ports: Vec<verilog::Port> = source

@@ -18,6 +18,12 @@ fn table_value(timing: &Group, kind: &str, row: usize, column: usize) -> Result<
     values.get(row * columns + column).copied().ok_or_else(|| table.fault(format!("{kind} has no entry {row}, {column}")))
 }
 
+/// The middle grid point of the library's delay template, as (slew, load) positions.
+pub fn middle(library: &Group) -> Result<(usize, usize), String> {
+    let template = library.children("lu_table_template").next().ok_or_else(|| library.fault("the library has no lu_table_template"))?;
+    Ok((template.numbers("index_1")?.len() / 2, template.numbers("index_2")?.len() / 2))
+}
+
 /// A model with its function and, where the library times it, a specify block at one grid point.
 pub fn model(name: &str, ports: &[Port], functions: &[(String, Expr)], cell: Option<&Group>, point: (usize, usize), source: &str) -> Result<String, String> {
     let mut out = String::new();
@@ -49,4 +55,28 @@ pub fn model(name: &str, ports: &[Port], functions: &[(String, Expr)], cell: Opt
     }
     writeln!(out, "endmodule\n`endcelldefine").unwrap();
     Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::liberty;
+
+    fn library(index_1: &str, index_2: &str) -> Group {
+        liberty::read(&format!("library (x) {{\n  lu_table_template (T) {{\n    {index_1}\n    {index_2}\n  }}\n}}\n")).unwrap()
+    }
+
+    #[test]
+    fn middle_of_each_index_of_the_template() {
+        let found = middle(&library("index_1 (\"1, 2, 3, 4, 5, 6, 7, 8\");", "index_2 (\"1, 2, 3, 4, 5, 6, 7, 8, 9, 10\");")).unwrap();
+        assert_eq!(found, (4, 5));
+        let found = middle(&library("index_1 (\"1, 2, 3, 4, 5, 6, 7, 8, 9, 10\");", "index_2 (\"1, 2, 3, 4, 5, 6, 7\");")).unwrap();
+        assert_eq!(found, (5, 3));
+    }
+
+    #[test]
+    fn a_template_without_an_index_fails() {
+        assert!(middle(&library("index_1 (\"1, 2, 3\");", "")).is_err());
+        assert!(middle(&liberty::read("library (x) {\n}\n").unwrap()).is_err());
+    }
 }

@@ -447,19 +447,19 @@ fn library(build: &Path, corner: &str) -> bool {
 fn failed_char_removes_its_libraries_and_shows_the_log_error() {
     let build = char_build("stale_char");
 
-    // give the case the load index of a one-times buffer, so that its runs start
+    // give the case a load index of its own, so that its runs start
     let tech = build.join("tech");
     std::fs::create_dir_all(&tech).unwrap();
     for name in ["sg13g2.toml", "template.toml", "liberty.toml"] {
         std::fs::copy(Path::new("tech").join(name), tech.join(name)).unwrap();
     }
     let settings = std::fs::read_to_string(tech.join("liberty.toml")).unwrap()
-        + "\n[load.case_buf]\nkit = \"sg13g2_buf_1\"\nindex_2 = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]\n";
+        + "\n[load.case_buf]\nkit = \"sg13g2_buf_1\"\nindex_2 = [0.001, 0.002, 0.004, 0.0095, 0.02, 0.04, 0.08, 0.15, 0.3]\n";
     std::fs::write(tech.join("liberty.toml"), settings).unwrap();
     let (passed, text) = opril_with(&["char", "case_buf", "--jobs", "1"], &tech, &build);
     assert!(!passed);
     assert!(
-        text.contains("ngspice exited with exit status: 1, and the log's first error line is 'Error: Mismatch of .subckt ... .ends statements!' (16 of 16 runs failed)"),
+        text.contains("ngspice exited with exit status: 1, and the log's first error line is 'Error: Mismatch of .subckt ... .ends statements!' (18 of 18 runs failed)"),
         "{text}"
     );
     assert!(!library(&build, "typ_1p20V_25C") && !library(&build, "slow_1p08V_125C"), "a library stayed");

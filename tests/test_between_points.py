@@ -55,6 +55,20 @@ def read(text):
     return bench.read_library(written(text), "inv", "A", "Y")
 
 
+def with_fake_ngspice(folder, script, run):
+    """Run with an ngspice of the script's own on the PATH."""
+    fake = folder / "bin" / "ngspice"
+    fake.parent.mkdir(exist_ok=True)
+    fake.write_text(script)
+    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    saved = os.environ["PATH"]
+    os.environ["PATH"] = f"{fake.parent}:{saved}"
+    try:
+        return run()
+    finally:
+        os.environ["PATH"] = saved
+
+
 class ReadLibrary(unittest.TestCase):
     def test_reads_every_table_on_continued_lines(self):
         print("  the four tables, the thresholds and the sense are read, across a continued line")
@@ -160,16 +174,16 @@ class Simulation(unittest.TestCase):
 
     def test_edges_follow_the_sense(self):
         print("  an inverting arc times cell_fall from the rising input, a buffer cell_rise")
-        text, _, _ = bench.deck(self.library, "inv", self.pins, 1.2, 0.3, [0.001])
+        text = bench.deck(self.library, "inv", self.pins, 1.2, 0.3, [0.001])
         self.assertIn("meas tran cell_fall_0 trig v(A) val=0.6 rise=1 targ v(Y) val=0.6 fall=1", text)
         self.assertIn("meas tran cell_rise_0 trig v(A) val=0.6 fall=1 targ v(Y) val=0.6 rise=1", text)
-        text, _, _ = bench.deck(dict(self.library, inverting=False), "buf", self.pins, 1.2, 0.3, [0.001])
+        text = bench.deck(dict(self.library, inverting=False), "buf", self.pins, 1.2, 0.3, [0.001])
         self.assertIn("meas tran cell_rise_0 trig v(A) val=0.6 rise=1 targ v(Y) val=0.6 rise=1", text)
         self.assertIn("meas tran fall_transition_0 trig v(Y) val=0.96 fall=1 targ v(Y) val=0.24 fall=1", text)
 
     def test_ramp_is_the_slew_over_the_thresholds(self):
         print("  a 0.3 ns slew from 20 % to 80 % is a 0.5 ns ramp")
-        text, _, _ = bench.deck(self.library, "inv", self.pins, 1.2, 0.3, [0.001])
+        text = bench.deck(self.library, "inv", self.pins, 1.2, 0.3, [0.001])
         self.assertIn("pwl(0 0 0.1n 0 0.600000n 1.2", text)
 
     def test_measures_read_and_missing_fail(self):
@@ -182,41 +196,44 @@ class Simulation(unittest.TestCase):
         with self.assertRaises(bench.Failure):
             bench.read_measures(text.replace("cell_fall_1 = 2.5e-11", "cell_fall_1 = failed"), [0.001, 0.01], 1.0, "run")
 
-    def test_an_abort_only_at_the_stop_passes(self):
-        print("  a run that ends in 'timestep too small' at its stop passes, one step before it, or an abort alone, fails")
-        end = "doAnalyses: TRAN:  Timestep too small; time = 2.2787e-08, timestep = 2.5e-24: trouble with node \"vvss#branch\"\n\ntran simulation(s) aborted\n"
-        bench.check_log("cell_fall_0 = 1e-10\n" + end, 22.787, 0.002, "run")
+    def test_an_abort_is_told_from_a_failure(self):
+        print("  a run aborted with 'timestep too small' is told apart, and an error or an exit code fails")
+        end = "doAnalyses: TRAN:  Timestep too small; time = 1.8458e-08, timestep = 2.5e-24: trouble with node \"vvss#branch\"\n\ntran simulation(s) aborted\n"
+        self.assertTrue(bench.check_log("cell_fall_0 = 1e-10\n" + end + "Error: measure  rise_transition_0  trig(TARG) : out of interval\n", 0, "run"))
+        self.assertFalse(bench.check_log("cell_fall_0 = 1e-10\n", 0, "run"))
         with self.assertRaises(bench.Failure):
-            bench.check_log(end, 22.79, 0.002, "run")
+            bench.check_log("Error: no such model\n", 0, "run")
         with self.assertRaises(bench.Failure):
-            bench.check_log(end, 22.784, 0.002, "run")
+            bench.check_log("cell_fall_0 = 1e-10\n", 1, "run")
+
+    def test_an_aborted_run_is_repeated_with_a_shorter_step(self):
+        print("  a run that aborts twice is repeated with a step 0.9 and 0.8 times as long, and one that aborts each time fails")
+        folder = Path(tempfile.mkdtemp())
+        measures = "".join(f"echo {kind}_0 = 1.5e-11; " for kind in bench.TABLES)
+        script = f"#!/bin/sh\nif grep -q '0.0016' \"$2\"; then {measures}else echo 'tran simulation(s) aborted'; fi\n"
+        found = with_fake_ngspice(folder, script, lambda: bench.simulate(Simulation.library, "inv", Simulation.pins, 1.2, folder, 0.3, [0.001]))
+        self.assertAlmostEqual(found[0.001]["cell_rise"], 0.015)
+        self.assertEqual(sorted(path.name for path in folder.glob("slew_*.sp")), ["slew_0.3_0.sp", "slew_0.3_1.sp", "slew_0.3_2.sp"])
         with self.assertRaises(bench.Failure):
-            bench.check_log("tran simulation(s) aborted\n", 22.787, 0.002, "run")
-        with self.assertRaises(bench.Failure):
-            bench.check_log("Error: no such model\n", 22.787, 0.002, "run")
+            with_fake_ngspice(folder, "#!/bin/sh\necho 'tran simulation(s) aborted'\n", lambda: bench.simulate(Simulation.library, "inv", Simulation.pins, 1.2, folder, 0.3, [0.001]))
 
     def test_failing_ngspice_fails_the_bench(self):
         print("  an ngspice that exits with an error fails the bench")
         folder = Path(tempfile.mkdtemp())
-        fake = folder / "bin" / "ngspice"
-        fake.parent.mkdir()
-        fake.write_text("#!/bin/sh\necho 'Error: no such model'\nexit 1\n")
-        fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
         library_path = folder / "build" / "lib" / "opril_typ.lib"
         library_path.parent.mkdir(parents=True)
         library_path.write_text(library_text().replace("cell (inv)", "cell (opril_inv_2)"))
         saved = dict(os.environ)
         here = os.getcwd()
         try:
-            os.environ.update(PATH=f"{fake.parent}:{os.environ['PATH']}", SIGNOFF_CORNER="typ", SIGNOFF_VDD="1.2", SIGNOFF_DIR=str(folder))
+            os.environ.update(SIGNOFF_CORNER="typ", SIGNOFF_VDD="1.2", SIGNOFF_DIR=str(folder))
             os.chdir(folder)
-            code = bench.main(["--cell", "opril_inv_2", "--input", "A", "--output", "Y", "--ports", "A,Y,VDD,VSS", "--jobs", "1"])
+            code = with_fake_ngspice(folder, "#!/bin/sh\necho 'Error: no such model'\nexit 1\n", lambda: bench.main(["--cell", "opril_inv_2", "--input", "A", "--output", "Y", "--ports", "A,Y,VDD,VSS", "--jobs", "1"]))
         finally:
             os.chdir(here)
             os.environ.clear()
             os.environ.update(saved)
         self.assertEqual(code, 1)
-
 
 if __name__ == "__main__":
     unittest.main()

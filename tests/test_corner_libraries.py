@@ -169,18 +169,23 @@ def kit_library(corner):
     return parse_liberty(path.read_text(), path.name)
 
 
-def table_loads(cell, where):
-    """The one index_2 of every timing and power table of a cell, or None for a cell without tables."""
+def table_index(cell, where, name="index_2"):
+    """The one index_1 or index_2 of every timing and power table of a cell, or None for a cell without tables."""
     found = set()
     for pin in children(cell, "pin"):
         for kind, tables in TABLE_GROUPS.items():
             for group in children(pin, kind):
                 for table in tables:
                     for inner in children(group, table):
-                        found.add(tuple(numbers(inner, "index_2", f"{table} of {where}")))
+                        found.add(tuple(numbers(inner, name, f"{table} of {where}")))
     if len(found) > 1:
-        raise Failure(f"the tables of {where} have {len(found)} load indexes")
+        raise Failure(f"the tables of {where} have {len(found)} {name} lists")
     return found.pop() if found else None
+
+
+def max_capacitances(cell, where):
+    """max_capacitance of each output pin that states one."""
+    return {pin["names"][0]: number(pin, "max_capacitance", where) for pin in children(cell, "pin") if has(pin, "max_capacitance")}
 
 
 def crossing(loads, slower, limit):
@@ -366,18 +371,24 @@ class Libraries(unittest.TestCase):
             self.assertEqual(number(top, "nom_process", name), 1)
             self.assertEqual(number(conditions, "process", name), 1)
 
-    def test_each_cell_has_the_load_index_of_its_kit_cell(self):
-        print("  the tables of each cell have the index_2 of the kit's cell of the same function and drive, in the kit's Liberty")
+    def test_each_cell_keeps_the_slews_last_load_and_max_capacitance_of_its_kit_cell(self):
+        print("  each cell's tables hold every slew and the last load of the kit's cell of the same function and drive, and its outputs have the same max_capacitance")
         for corner in self.corners:
             top, kit = load_library(corner), kit_library(corner)
             for name, kit_name in KIT_CELLS.items():
-                where = f"{name} at {corner['name']}"
-                ours = table_loads(child(top, "cell", name, where), where)
-                theirs = table_loads(child(kit, "cell", kit_name, f"the kit at {corner['name']}"), f"{kit_name} at {corner['name']}")
-                print(f"  {where}: loads {ours and ours[-1]} pF at the end, {kit_name} {theirs and theirs[-1]} pF")
-                self.assertEqual(ours, theirs, where)
+                where, kit_where = f"{name} at {corner['name']}", f"{kit_name} at {corner['name']}"
+                ours, theirs = child(top, "cell", name, where), child(kit, "cell", kit_name, f"the kit at {corner['name']}")
+                loads, kit_loads = table_index(ours, where), table_index(theirs, kit_where)
+                limits, kit_limits = max_capacitances(ours, where), max_capacitances(theirs, kit_where)
+                print(f"  {where}: last load {loads and loads[-1]} pF, max_capacitance {limits}; {kit_name} {kit_loads and kit_loads[-1]} pF, {kit_limits}")
                 if name in ("opril_inv_2", "opril_buf_4"):
-                    self.assertIsNotNone(ours, where)
+                    self.assertIsNotNone(loads, where)
+                if loads is None or kit_loads is None:
+                    self.assertEqual(loads, kit_loads, where)
+                    continue
+                self.assertLessEqual(set(table_index(theirs, kit_where, "index_1")), set(table_index(ours, where, "index_1")), where)
+                self.assertEqual(loads[-1], kit_loads[-1], where)
+                self.assertEqual(limits, kit_limits, where)
 
         # the characteriser's settings name the same kit cells
         settings = tomllib.loads((ROOT / "tech" / "liberty.toml").read_text())
@@ -596,10 +607,10 @@ class Reading(unittest.TestCase):
 """
         cell = child(parse_liberty(text, "test"), "cell", "inv", "test")
         with self.assertRaises(Failure):
-            table_loads(cell, "test")
-        self.assertEqual(table_loads(child(parse_liberty(text.replace("0.3", "0.6"), "test"), "cell", "inv", "test"), "test"), (0.001, 0.6))
+            table_index(cell, "test")
+        self.assertEqual(table_index(child(parse_liberty(text.replace("0.3", "0.6"), "test"), "cell", "inv", "test"), "test"), (0.001, 0.6))
         with self.assertRaises(Failure):
-            table_loads(child(parse_liberty(text.replace('"0.001, 0.3"', '"0.001, 0.3x"'), "test"), "cell", "inv", "test"), "test")
+            table_index(child(parse_liberty(text.replace('"0.001, 0.3"', '"0.001, 0.3x"'), "test"), "cell", "inv", "test"), "test")
 
 
 if __name__ == "__main__":

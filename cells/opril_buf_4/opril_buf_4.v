@@ -10,7 +10,7 @@ module opril_buf_4 (A, X, VDD, VSS);
   assign X = A;
 
   specify
-    (A => X) = (0.3639, 0.3449);
+    (A => X) = (0.2406, 0.2444);
   endspecify
 endmodule
 `endcelldefine

@@ -10,7 +10,7 @@ module opril_inv_2 (A, Y, VDD, VSS);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.3305, 0.2999);
+    (A => Y) = (0.1906, 0.1809);
   endspecify
 endmodule
 `endcelldefine
