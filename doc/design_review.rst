@@ -1,7 +1,7 @@
 Design review
 =============
 
-Every finding of the design reviews stands in the table below with its severity, its fix or the reason for none, and the test or run that shows the fix. DR1 to DR8 come from the first review of the architecture, DR9, DR10, DR12 and DR14 from its review of the routing change, DR15 to DR18 from its review of the router at commit cfa1ce5 (DR19 comes with the separation deck), PR1 to PR5 from the second review of the plan, which read the plan and the specification without simulation, B1 to B4 were found while the first cells were built, RV1 to RV13 come from the review of the template, characteriser and flip-flop work, which tried each case on a clean clone of commit 0721f47, and RV14 to RV21 come from the review of the routing grid and the row cells at commit cfa1ce5, which drew cells from netlists written apart from the project, fed the generator and the characteriser damaged inputs, and ran CI on a clean clone with an empty HOME. Where the test or run does not exist yet, the part that will carry it is a row of ``signoff/pending``, named in the last column.
+Every finding of the design reviews stands in the table below with its severity, its fix or the reason for none, and the test or run that shows the fix. DR1 to DR8 come from the first review of the architecture, DR9, DR10, DR12 and DR14 from its review of the routing change, DR15 to DR18 from its review of the router at commit cfa1ce5 (DR19 comes with the separation deck), PR1 to PR5 from the second review of the plan, which read the plan and the specification without simulation, B1 to B4 were found while the first cells were built and B5 when a path of them was timed against ngspice, RV1 to RV13 come from the review of the template, characteriser and flip-flop work, which tried each case on a clean clone of commit 0721f47, and RV14 to RV21 come from the review of the routing grid and the row cells at commit cfa1ce5, which drew cells from netlists written apart from the project, fed the generator and the characteriser damaged inputs, and ran CI on a clean clone with an empty HOME. Where the test or run does not exist yet, the part that will carry it is a row of ``signoff/pending``, named in the last column.
 
 Severity is high where the fault breaks a binding row or the hardening itself, medium where it costs area, time or a figure, and low where a check would catch it later anyway.
 
@@ -139,6 +139,11 @@ Severity is high where the fault breaks a binding row or the hardening itself, m
      - medium
      - The tie policy of the architecture, where no strap is required: the track model places band contacts within LU.d and straps them where they fit.
      - case_buffered_nand2 routes in ``make test-model`` and is clean in ``signoff run tests/cases/model_cells.toml --only drc,lvs``, and ``tests/template_rules.py`` checks the band contacts of every library cell.
+   * - B5
+     - On the kit's load index, tables read between grid points up to 4.3 times the allowance fast.
+     - high
+     - Loads doubling from 1 fF, and a slew at 0.0576 ns.
+     - Rows ``*_between_points`` of ``signoff run``.
    * - RV1
      - With an empty HOME and RUSTUP_HOME unset, rustup finds no toolchain and ``.ci/run`` stops at its tools step.
      - high
@@ -242,5 +247,5 @@ Severity is high where the fault breaks a binding row or the hardening itself, m
    * - RV21
      - The tables and max_capacitance of opril_inv_2 and opril_buf_4 ended at 0.3 pF, where the kit's sg13g2_buf_4 runs to 1.2 pF and sg13g2_inv_2 to 0.6 pF, so a timing tool would refuse loads that the kit's cells take. The maxcap bench confirmed 0.3 pF only because the table stopped there, and it did not run on opril_buf_4.
      - medium
-     - Each cell's tables take the load index of the kit's cell of the same function and drive (``tech/liberty.toml``), written inside each table under the kit's template name, as the kit does. max_capacitance comes from the cell's own table, and the maxcap bench runs on opril_buf_4 as well, up to the last load of each cell's own tables.
-     - ``tests/test_corner_libraries.py``: each cell's index_2 against its kit cell's in the kit's Liberty, and max_capacitance from its own table. ``src/characterise.rs``: each cell keeps its own loads in both orders, decks step through the cell's loads, a missing or garbled load index fails. ``tests/test_max_capacitance.py``: the last load of the pin's own tables. The rows ``inv_2_max_capacitance`` and ``buf_4_max_capacitance`` of ``signoff run``.
+     - Each cell's tables end on the last load of the kit's cell of the same function and drive (``tech/liberty.toml``), and each table carries its cell's loads, as the kit's do. max_capacitance comes from the cell's own table, and the maxcap bench runs on opril_buf_4 as well, up to the last load of each cell's own tables.
+     - ``tests/test_corner_libraries.py``: the kit cell's slews, last load and max_capacitance, read in the kit's Liberty, in each cell's own, and max_capacitance from its own table. ``src/characterise.rs``: each cell keeps its own loads in both orders, decks step through the cell's loads, a missing or garbled load index fails. ``tests/test_max_capacitance.py``: the last load of the pin's own tables. The rows ``inv_2_max_capacitance`` and ``buf_4_max_capacitance`` of ``signoff run``.

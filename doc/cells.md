@@ -79,7 +79,7 @@ The goal of 2.0 times the kit's area is not reached by this placement. The first
 | typ_1p20V_25C | tt | 1.2 V | 25 C | mos_tt, res_typ, cap_typ, hbt_typ |
 | slow_1p08V_125C | ss | 1.08 V | 125 C | mos_ss, res_wcs, cap_wcs, hbt_wcs |
 
-The units, thresholds and table indexes are those of the kit's own Liberty files: times in ns, loads in pF, delays at 50 % of the swing, slews from 20 % to 80 %, and 7 by 7 tables on the input slews of TIMING_DELAY_7x7ds1 (0.0186 to 2.5074 ns). The loads of each cell's tables are those of the kit's cell of the same function and drive (Load index, below). Each ngspice run drives one input with a straight ramp whose 20 to 80 % time is the table's slew, first up and then down, for all seven loads in turn. The figures are defined as follows.
+The units and thresholds are those of the kit's own Liberty files: times in ns, loads in pF, delays at 50 % of the swing and slews from 20 % to 80 %. Each table has 8 input slews by 9 loads, under the templates TIMING_DELAY_8x9 and POWER_8x9. The slews are the kit's seven, from 0.0186 to 2.5074 ns, and 0.0576 ns, and each cell has loads of its own (Load index, below). Each ngspice run drives one input with a straight ramp whose 20 to 80 % time is the table's slew, first up and then down, for all nine loads in turn. The figures are defined as follows.
 
 | Figure | Definition |
 |---|---|
@@ -95,37 +95,57 @@ The units, thresholds and table indexes are those of the kit's own Liberty files
 
 ### Load index
 
-The kit scales the loads of its tables with the drive and writes them inside each table, under the one template name TIMING_DELAY_7x7ds1, whose own index ends at 0.3 pF. OPRIL does the same. `tech/liberty.toml` states the load index of each cell with arcs and the kit cell that it comes from, copied from the kit's Liberty files, and `opril char` runs and writes each cell's tables on it. The kit's tie cells have no tables, and neither have OPRIL's. The table below gives the last load and max_capacitance of each cell at both corners, against the kit cell's, whose max_capacitance is the same at both corners.
+A timing tool reads each table by bilinear interpolation at the slew and load that it finds on the net, so a table must agree with the transistors between its grid points as well as on them. The kit's own load indexes do not serve for that. sg13g2_inv_2's runs from 0.001 pF straight to 0.0468 pF, across the loads where the delay bends hardest and where fanouts of one to five gates lie. On that index, opril_inv_2's tables read up to 4.3 times the allowance of 5 % or 2 ps fast between grid points. The architecture's 7 by 7 tables on the kit's slews and each kit cell's load index therefore give way to the requirement that Liberty re-simulates within 5 % or 2 ps wherever a timing tool reads it.
+
+The loads of each cell therefore roughly double from 1 fF up to the last load of the kit's cell of the same function and drive, which is also that kit cell's max_capacitance. `tech/liberty.toml` states them, and `opril char` runs and writes each cell's tables on them. The slews keep the kit's seven and add 0.0576 ns. Between 0.0186 and 0.0966 ns the delays and slews at light loads bend so hard against the input slew that no load index brings that interval's centre within the allowance. The tie cells have no tables, as in the kit.
+
+| Cell | Kit cell | Loads |
+|---|---|---|
+| opril_inv_2 | sg13g2_inv_2 | 0.001, 0.0035, 0.0085, 0.019, 0.04, 0.08, 0.16, 0.3, 0.6 pF |
+| opril_buf_4 | sg13g2_buf_4 | 0.001, 0.007, 0.017, 0.038, 0.08, 0.16, 0.32, 0.6, 1.2 pF |
+
+`benches/between_points.py` simulates the extracted cell at the centre of every grid cell of its tables and at 0.01 pF on every slew, and reads each delay and slew table there as a timing tool does. It prints the greatest error over the allowance. As a check of the bench itself, it also compares its own simulation with the tables at the middle grid point, where the characteriser measured them. `signoff run` holds both figures to at most 1 at each corner, in the rows `inv_2_between_points`, `buf_4_between_points`, `inv_2_between_bench_on_grid` and `buf_4_between_bench_on_grid`.
+
+| Cell | Corner | Error over the allowance, between points | Worst table and point | On the grid |
+|---|---|---|---|---|
+| opril_inv_2 | typ_1p20V_25C | 0.69 | rise_transition at 0.0381 ns and 0.01375 pF | 0.008 |
+| opril_inv_2 | slow_1p08V_125C | 0.73 | rise_transition at 0.0381 ns and 0.00225 pF | 0.008 |
+| opril_buf_4 | typ_1p20V_25C | 0.38 | cell_fall at 1.8852 ns and 0.059 pF | 0.020 |
+| opril_buf_4 | slow_1p08V_125C | 0.59 | fall_transition at 0.2517 ns and 0.004 pF | 0.007 |
+
+The table below gives the last load and max_capacitance of each cell at both corners, against the kit cell's, whose max_capacitance is the same at both corners.
 
 | Cell | Kit cell | Last load | Kit's last load | max_capacitance, typ_1p20V_25C | max_capacitance, slow_1p08V_125C | Kit's max_capacitance | Ratio |
 |---|---|---|---|---|---|---|---|
 | opril_inv_2 | sg13g2_inv_2 | 0.6 pF | 0.6 pF | 0.6 pF | 0.6 pF | 0.6 pF | 1.00 |
 | opril_buf_4 | sg13g2_buf_4 | 1.2 pF | 1.2 pF | 1.2 pF | 1.2 pF | 1.2 pF | 1.00 |
 
-At the last load and the fastest input slew, the slower transition is the rise, of 1.205 ns for opril_inv_2 and 1.210 ns for opril_buf_4 at the typical corner, and of 1.862 ns and 1.871 ns at the slow corner. Neither table reaches max_transition, so max_capacitance is the last load. The maxcap benches found the same transitions at those loads and a ratio of 1 for both cells at both corners. Before this change every table ended at 0.3 pF, and max_capacitance stopped there at half of sg13g2_inv_2's figure and a quarter of sg13g2_buf_4's. The figures are from the Liberty files of `make` at commit b59d14b and from `signoff run signoff/opril.toml --only liberty,arcs,spec,rebuilt` at that commit, in which OpenSTA and Yosys read both files without a warning. The kit's figures are from sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib.
+At the last load and the fastest input slew, the slower transition is the rise, of 1.205 ns for opril_inv_2 and 1.210 ns for opril_buf_4 at the typical corner, and of 1.863 ns and 1.871 ns at the slow corner. Neither table reaches max_transition, so max_capacitance is the last load. The maxcap benches found the same transitions at those loads and a ratio of 1 for both cells at both corners.
+
+The figures of this section are from the Liberty files of `make` at commit f02f629 and from `signoff run signoff/opril.toml` at that commit, in which OpenSTA and Yosys read both files without a warning. The kit's figures are from sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib.
 
 ## opril_inv_2 beside sg13g2_inv_2
 
-The table gives each figure at an input slew of 0.3294 ns and a load of 0.0648 pF, the middle point of the kit's template, beside the kit's sg13g2_inv_2 at the same point and corner. Both cells' tables run on the loads of a two-times inverter, so both are interpolated there, as a timing tool reads them. The table was printed by `python3 benches/kit_table.py` from the Liberty files of `opril char` in the `make` run of commit b59d14b, which gave each cell the load index of its kit cell (Load index, below), and from the kit's Liberty files sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib.
+The table gives each figure at an input slew of 0.3294 ns and a load of 0.0648 pF, the middle point of the kit's template, beside the kit's sg13g2_inv_2 at the same point and corner. The load lies between grid points in both cells' tables, so both are interpolated there, as a timing tool reads them. The table was printed by `python3 benches/kit_table.py` from the Liberty files of `opril char` in the `make` run of commit f02f629, and from the kit's Liberty files sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib.
 
 | Corner | Figure | opril_inv_2 | sg13g2_inv_2 | Ratio |
 |---|---|---|---|---|
 | typ_1p20V_25C | area | 9.677 um2 | 7.258 um2 | 1.33 |
-| typ_1p20V_25C | rise delay | 235.6 ps | 248.7 ps | 0.95 |
-| typ_1p20V_25C | fall delay | 220.4 ps | 234.8 ps | 0.94 |
-| typ_1p20V_25C | rise slew | 173.4 ps | 197.8 ps | 0.88 |
-| typ_1p20V_25C | fall slew | 142.3 ps | 170.2 ps | 0.84 |
-| typ_1p20V_25C | input capacitance | 6.286 fF | 5.675 fF | 1.11 |
+| typ_1p20V_25C | rise delay | 234.6 ps | 248.7 ps | 0.94 |
+| typ_1p20V_25C | fall delay | 219.5 ps | 234.8 ps | 0.93 |
+| typ_1p20V_25C | rise slew | 173.8 ps | 197.8 ps | 0.88 |
+| typ_1p20V_25C | fall slew | 142.2 ps | 170.2 ps | 0.84 |
+| typ_1p20V_25C | input capacitance | 6.33 fF | 5.675 fF | 1.12 |
 | typ_1p20V_25C | leakage | 91.51 pW | 126 pW | 0.73 |
 | slow_1p08V_125C | area | 9.677 um2 | 7.258 um2 | 1.33 |
-| slow_1p08V_125C | rise delay | 303 ps | 332.2 ps | 0.91 |
-| slow_1p08V_125C | fall delay | 284.3 ps | 318.1 ps | 0.89 |
-| slow_1p08V_125C | rise slew | 227.1 ps | 258.1 ps | 0.88 |
-| slow_1p08V_125C | fall slew | 187.7 ps | 227.4 ps | 0.83 |
-| slow_1p08V_125C | input capacitance | 6.049 fF | 5.343 fF | 1.13 |
+| slow_1p08V_125C | rise delay | 302.5 ps | 332.2 ps | 0.91 |
+| slow_1p08V_125C | fall delay | 283.6 ps | 318.1 ps | 0.89 |
+| slow_1p08V_125C | rise slew | 228.2 ps | 258.1 ps | 0.88 |
+| slow_1p08V_125C | fall slew | 188.7 ps | 227.4 ps | 0.83 |
+| slow_1p08V_125C | input capacitance | 6.093 fF | 5.343 fF | 1.14 |
 | slow_1p08V_125C | leakage | 602.5 pW | 612.9 pW | 0.98 |
 
-opril_inv_2 has the kit's transistor sizes. At this point it is 5 to 11 % faster, with slews 12 to 17 % sharper, and its input capacitance is 11 to 13 % higher. That capacitance includes the two gate pads and the jumper that the split gates add. The kit's figures come from the kit's own characterisation, whose netlists and set-up are not this project's, so each ratio compares two characterisations as well as two layouts.
+opril_inv_2 has the kit's transistor sizes. At this point it is 6 to 11 % faster, with slews 12 to 17 % sharper, and its input capacitance is 12 to 14 % higher. That capacitance includes the two gate pads and the jumper that the split gates add. The kit's figures come from the kit's own characterisation, whose netlists and set-up are not this project's, so each ratio compares two characterisations as well as two layouts.
 
 ## opril_buf_4
 
@@ -136,21 +156,21 @@ The table gives each figure at the same point (input slew 0.3294 ns, load 0.0648
 | Corner | Figure | opril_buf_4 | sg13g2_buf_4 | Ratio |
 |---|---|---|---|---|
 | typ_1p20V_25C | area | 16.93 um2 | 14.52 um2 | 1.17 |
-| typ_1p20V_25C | rise delay | 227.6 ps | 244.3 ps | 0.93 |
-| typ_1p20V_25C | fall delay | 231.9 ps | 209.3 ps | 1.11 |
-| typ_1p20V_25C | rise slew | 84.59 ps | 88.53 ps | 0.96 |
-| typ_1p20V_25C | fall slew | 73.92 ps | 71.75 ps | 1.03 |
-| typ_1p20V_25C | input capacitance | 3.547 fF | 3.702 fF | 0.96 |
+| typ_1p20V_25C | rise delay | 229.7 ps | 244.3 ps | 0.94 |
+| typ_1p20V_25C | fall delay | 234.6 ps | 209.3 ps | 1.12 |
+| typ_1p20V_25C | rise slew | 82.29 ps | 88.53 ps | 0.93 |
+| typ_1p20V_25C | fall slew | 73.25 ps | 71.75 ps | 1.02 |
+| typ_1p20V_25C | input capacitance | 3.273 fF | 3.702 fF | 0.88 |
 | typ_1p20V_25C | leakage | 277.7 pW | 337.4 pW | 0.82 |
 | slow_1p08V_125C | area | 16.93 um2 | 14.52 um2 | 1.17 |
-| slow_1p08V_125C | rise delay | 311.9 ps | 339.8 ps | 0.92 |
-| slow_1p08V_125C | fall delay | 318.8 ps | 296.9 ps | 1.07 |
-| slow_1p08V_125C | rise slew | 125.8 ps | 131.1 ps | 0.96 |
-| slow_1p08V_125C | fall slew | 112 ps | 109.2 ps | 1.03 |
-| slow_1p08V_125C | input capacitance | 3.428 fF | 3.464 fF | 0.99 |
+| slow_1p08V_125C | rise delay | 313.7 ps | 339.8 ps | 0.92 |
+| slow_1p08V_125C | fall delay | 321.8 ps | 296.9 ps | 1.08 |
+| slow_1p08V_125C | rise slew | 122.1 ps | 131.1 ps | 0.93 |
+| slow_1p08V_125C | fall slew | 110.3 ps | 109.2 ps | 1.01 |
+| slow_1p08V_125C | input capacitance | 3.155 fF | 3.464 fF | 0.91 |
 | slow_1p08V_125C | leakage | 1515 pW | 1653 pW | 0.92 |
 
-The figure to reach was an area at most 1.4 times the kit's. opril_buf_4 reaches 1.17 (3.36 by 5.04 um against 3.84 by 3.78 um). It is 7 to 8 % faster on the rising output and 7 to 11 % slower on the falling output, and its input capacitance is 1 to 4 % lower.
+The figure to reach was an area at most 1.4 times the kit's. opril_buf_4 reaches 1.17 (3.36 by 5.04 um against 3.84 by 3.78 um). It is 6 to 8 % faster on the rising output and 8 to 12 % slower on the falling output, and its input capacitance is 9 to 12 % lower.
 
 ## opril_tiehi and opril_tielo
 
