@@ -112,7 +112,7 @@ class Reading(unittest.TestCase):
     table = ([0.1, 0.3], [0.001, 0.011, 0.031], [[0.01, 0.02, 0.04], [0.03, 0.05, 0.09]])
 
     def test_bilinear_against_a_hand_calculation(self):
-        print("  the reading at 0.15 ns and 0.016 pF is 0.03375 ns, worked by hand")
+        print("  the reading at 0.15 ns and 0.016 pF is 0.03375 ns, by the three steps written out in the test")
         # slew a quarter of the way, load a quarter of the way into the second column
         # near row 0.02 + 0.25 * 0.02 = 0.025, far row 0.05 + 0.25 * 0.04 = 0.06, then 0.025 + 0.25 * 0.035
         self.assertAlmostEqual(bench.bilinear(self.table, 0.15, 0.016), 0.03375, places=12)
