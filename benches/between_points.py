@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Delay tables between their grid points"""
 
-import argparse
 import os
 import re
 import subprocess
@@ -9,7 +8,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from max_capacitance import Failure, attribute, group, numbers
+from max_capacitance import Failure, attribute, cell_parser, closed, group, numbers, signoff_run
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 RELATIVE = 0.05
@@ -32,11 +31,7 @@ def timing_of(pin, related, where):
     """The body of the pin's timing group whose related_pin is the input."""
     bodies = []
     for start in re.finditer(r"\btiming\s*\(\s*\)\s*\{", pin):
-        depth, at = 1, start.end()
-        while depth and at < len(pin):
-            depth += {"{": 1, "}": -1}.get(pin[at], 0)
-            at += 1
-        body = pin[start.end():at - 1]
+        body = closed(pin, start.end(), f"a timing group of {where}")
         if re.search(rf"\brelated_pin\s*:\s*\"?{re.escape(related)}\"?\s*;", body):
             bodies.append(body)
     if len(bodies) != 1:
@@ -104,11 +99,11 @@ def bilinear(table, slew, load):
 
 def points(slews, loads, extra_loads):
     """The centre of every grid cell, and each extra load at every grid slew."""
-    found = [((a + b) / 2, (c + d) / 2, "centre") for a, b in zip(slews, slews[1:]) for c, d in zip(loads, loads[1:])]
+    found = [((a + b) / 2, (c + d) / 2) for a, b in zip(slews, slews[1:]) for c, d in zip(loads, loads[1:])]
     for load in extra_loads:
         if not loads[0] < load < loads[-1]:
             raise Failure(f"the load {load} pF lies outside the index {loads[0]} to {loads[-1]}")
-        found += [(slew, load, "extra") for slew in slews]
+        found += [(slew, load) for slew in slews]
     return found
 
 
@@ -211,25 +206,18 @@ def read_measures(text, loads, derate, where):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="Simulate a cell's delay and slew tables between their grid points and compare them with the bilinear reading.")
-    parser.add_argument("--cell", required=True)
-    parser.add_argument("--input", required=True)
-    parser.add_argument("--output", required=True)
-    parser.add_argument("--ports", required=True, help="the cell's ports in order, as one word with commas")
+    parser = cell_parser("Simulate a cell's delay and slew tables between their grid points and compare them with the bilinear reading.")
     parser.add_argument("--load", type=float, action="append", default=None, help="a load in pF to try at every grid slew (default 0.01)")
     parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once")
     args = parser.parse_args(argv)
     try:
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
+        corner, vdd, folder, pins = signoff_run(args)
         library = read_library(Path("build/lib") / f"opril_{corner}.lib", args.cell, args.input, args.output)
-        pins = {"input": args.input, "output": args.output, "ports": args.ports.split(",")}
         slews, loads, _ = library["tables"]["cell_rise"]
         between = points(slews, loads, args.load or [0.01])
         grid = (slews[len(slews) // 2], loads[len(loads) // 2])
         by_slew = {}
-        for slew, load, _ in between + [(*grid, "grid")]:
+        for slew, load in between + [grid]:
             by_slew.setdefault(slew, []).append(load)
         print(f"between: {args.cell} {args.input} to {args.output} at {corner}, {len(between)} points between the grid and one on it, {len(by_slew)} ngspice runs")
 
@@ -238,7 +226,7 @@ def main(argv):
             simulated = {(slew, load): figures for slew, run in runs.items() for load, figures in run.result().items()}
 
         on_grid = worst(library, {grid: simulated[grid]})
-        found = worst(library, {(slew, load): simulated[(slew, load)] for slew, load, _ in between})
+        found = worst(library, {point: simulated[point] for point in between})
     except (Failure, KeyError, ValueError) as problem:
         print(f"between: Error: {problem}")
         return 1

@@ -46,18 +46,42 @@ def transition_index(pin, where):
     return found.pop()
 
 
-def group(text, kind, name, where):
-    """The body of a group, by matching braces."""
-    found = re.search(rf"\b{kind}\s*\(\s*{re.escape(name)}\s*\)\s*\{{", text)
-    if not found:
-        raise Failure(f"{where} has no {kind} {name}")
-    depth, at = 1, found.end()
+def closed(text, start, where):
+    """The body of a group whose opening brace ends at start, by matching braces."""
+    depth, at = 1, start
     while depth and at < len(text):
         depth += {"{": 1, "}": -1}.get(text[at], 0)
         at += 1
     if depth:
-        raise Failure(f"{where}: {kind} {name} is not closed")
-    return text[found.end():at - 1]
+        raise Failure(f"{where} is not closed")
+    return text[start:at - 1]
+
+
+def group(text, kind, name, where):
+    """The body of a group, by its kind and name."""
+    found = re.search(rf"\b{kind}\s*\(\s*{re.escape(name)}\s*\)\s*\{{", text)
+    if not found:
+        raise Failure(f"{where} has no {kind} {name}")
+    return closed(text, found.end(), f"{where}: {kind} {name}")
+
+
+def cell_parser(description):
+    """Arguments of a bench on one arc of a cell."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--input", required=True)
+    parser.add_argument("--output", required=True)
+    parser.add_argument("--ports", required=True, help="the cell's ports in order, as one word with commas")
+    return parser
+
+
+def signoff_run(args):
+    """The corner, supply and run folder that signoff sets, and the pins of the arc."""
+    corner = os.environ["SIGNOFF_CORNER"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    pins = {"input": args.input, "output": args.output, "ports": args.ports.split(",")}
+    return corner, vdd, folder, pins
 
 
 def read_library(path, cell, output):
@@ -132,18 +156,10 @@ def limit(library, slower_at):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="Find an output's load limit by ngspice and compare it with Liberty's max_capacitance.")
-    parser.add_argument("--cell", required=True)
-    parser.add_argument("--input", required=True)
-    parser.add_argument("--output", required=True)
-    parser.add_argument("--ports", required=True, help="the cell's ports in order, as one word with commas")
-    args = parser.parse_args(argv)
+    args = cell_parser("Find an output's load limit by ngspice and compare it with Liberty's max_capacitance.").parse_args(argv)
     try:
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
+        corner, vdd, folder, pins = signoff_run(args)
         library = read_library(Path("build/lib") / f"opril_{corner}.lib", args.cell, args.output)
-        pins = {"input": args.input, "output": args.output, "ports": args.ports.split(",")}
         print(f"maxcap: {args.cell} {args.output} at {corner}, max_transition {library['max_transition']} ns, fastest slew {library['slew']} ns")
 
         def slower_at(load):

@@ -128,7 +128,7 @@ class Reading(unittest.TestCase):
     def test_points(self):
         print("  two by three grid gives two centres, and 0.01 pF adds one point for each slew")
         found = bench.points([0.1, 0.3], [0.001, 0.011, 0.031], [0.01])
-        self.assertEqual([(round(s, 9), round(l, 9)) for s, l, _ in found], [(0.2, 0.006), (0.2, 0.021), (0.1, 0.01), (0.3, 0.01)])
+        self.assertEqual([(round(s, 9), round(l, 9)) for s, l in found], [(0.2, 0.006), (0.2, 0.021), (0.1, 0.01), (0.3, 0.01)])
         for load in (0.001, 0.031, 0.05):
             with self.subTest(load=load), self.assertRaises(bench.Failure):
                 bench.points([0.1, 0.3], [0.001, 0.011, 0.031], [load])
